@@ -1,0 +1,31 @@
+# ----------------------------------------------------------------------------
+# Makefile   REIF build, tests and benches
+# ----------------------------------------------------------------------------
+CXX      ?= g++
+CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra
+BUILD    := build
+
+MEASURE  := src/measure/waves.cpp src/measure/edges.cpp src/measure/loop_figures.cpp src/measure/preset.cpp
+HEADERS  := $(wildcard src/measure/*.hpp)
+
+.PHONY: all test loop clean
+
+all: $(BUILD)/reif_measure $(BUILD)/test_measure
+
+$(BUILD)/reif_measure: src/tools/reif_measure.cpp $(MEASURE) $(HEADERS)
+	@mkdir -p $(BUILD)
+	$(CXX) $(CXXFLAGS) -o $@ src/tools/reif_measure.cpp $(MEASURE)
+
+$(BUILD)/test_measure: tests/test_measure.cpp $(MEASURE) $(HEADERS)
+	@mkdir -p $(BUILD)
+	$(CXX) $(CXXFLAGS) -o $@ tests/test_measure.cpp $(MEASURE)
+
+test: all
+	$(BUILD)/test_measure
+
+# loop at the typical corner, through the sign-off configuration
+loop: all
+	signoff sim signoff/reif.toml loop --corner tt
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,121 @@
+* ------------------------------------------------------------------
+* reif_osc.spice   two-stage quadrature ring, segmented, banked
+* ------------------------------------------------------------------
+
+* Enable devices sit at the rails, so a disabled segment leaves only the
+* input drains on the ring net and is cut from both rails.
+
+* ==================================================================
+* forward inverter, four segments
+* ==================================================================
+.subckt reif_osc_fwd in out vreg vss en0 en0b en1 en1b
+
+* segments 0 and 1
+xm01  n01  vreg    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=36    l=0.15 ad=10.44  as=10.44  pd=72.58  ps=72.58  $ tied on so every segment has the same stack
+xn01  out  in      n01  vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ two segments merged
+xq01  p01  vss     vreg vreg sky130_fd_pr__pfet_01v8_lvt w=120   l=0.35 ad=34.8   as=34.8   pd=240.58 ps=240.58 $ tied on so every segment has the same stack
+xp01  out  in      p01  vreg sky130_fd_pr__pfet_01v8_lvt w=24    l=0.35 ad=6.96   as=6.96   pd=48.58  ps=48.58  $ two segments merged
+
+* segment 2
+xm2   n2   en0     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=18    l=0.15 ad=5.22   as=5.22   pd=36.58  ps=36.58  $ three times the input so the stack costs little
+xn2   out  in      n2   vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ min L, 0.3 costs 22% of the speed at 0.9 V
+xq2   p2   en0b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=60    l=0.35 ad=17.4   as=17.4   pd=120.58 ps=120.58 $ five times the input, the pfet stack is the slow one
+xp2   out  in      p2   vreg sky130_fd_pr__pfet_01v8_lvt w=12    l=0.35 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ min L, twice the nfet for hole mobility
+
+* segment 3
+xm3   n3   en1     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=18    l=0.15 ad=5.22   as=5.22   pd=36.58  ps=36.58  $ same as segment 2
+xn3   out  in      n3   vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same as segment 2
+xq3   p3   en1b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=60    l=0.35 ad=17.4   as=17.4   pd=120.58 ps=120.58 $ same as segment 2
+xp3   out  in      p3   vreg sky130_fd_pr__pfet_01v8_lvt w=12    l=0.35 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ same as segment 2
+.ends reif_osc_fwd
+
+* The latch is 0.9 of the forward width. At 0.5 or less the ring can rest
+* in the static state with a equal to c, and a stronger latch only slows it.
+
+* ==================================================================
+* latch inverter, four segments
+* ==================================================================
+.subckt reif_osc_latch in out vreg vss en0 en0b en1 en1b
+
+* segments 0 and 1
+xm01  n01  vreg    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=32.4  l=0.15 ad=9.396  as=9.396  pd=65.38  ps=65.38  $ tied on so every segment has the same stack
+xn01  out  in      n01  vss  sky130_fd_pr__nfet_01v8_lvt w=10.8  l=0.15 ad=3.132  as=3.132  pd=22.18  ps=22.18  $ two segments merged
+xq01  p01  vss     vreg vreg sky130_fd_pr__pfet_01v8_lvt w=108   l=0.35 ad=31.32  as=31.32  pd=216.58 ps=216.58 $ tied on so every segment has the same stack
+xp01  out  in      p01  vreg sky130_fd_pr__pfet_01v8_lvt w=21.6  l=0.35 ad=6.264  as=6.264  pd=43.78  ps=43.78  $ two segments merged
+
+* segment 2
+xm2   n2   en0     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=16.2  l=0.15 ad=4.698  as=4.698  pd=32.98  ps=32.98  $ 0.9 of forward
+xn2   out  in      n2   vss  sky130_fd_pr__nfet_01v8_lvt w=5.4   l=0.15 ad=1.566  as=1.566  pd=11.38  ps=11.38  $ 0.9 of forward
+xq2   p2   en0b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=54    l=0.35 ad=15.66  as=15.66  pd=108.58 ps=108.58 $ 0.9 of forward
+xp2   out  in      p2   vreg sky130_fd_pr__pfet_01v8_lvt w=10.8  l=0.35 ad=3.132  as=3.132  pd=22.18  ps=22.18  $ 0.9 of forward
+
+* segment 3
+xm3   n3   en1     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=16.2  l=0.15 ad=4.698  as=4.698  pd=32.98  ps=32.98  $ same as segment 2
+xn3   out  in      n3   vss  sky130_fd_pr__nfet_01v8_lvt w=5.4   l=0.15 ad=1.566  as=1.566  pd=11.38  ps=11.38  $ same as segment 2
+xq3   p3   en1b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=54    l=0.35 ad=15.66  as=15.66  pd=108.58 ps=108.58 $ same as segment 2
+xp3   out  in      p3   vreg sky130_fd_pr__pfet_01v8_lvt w=10.8  l=0.35 ad=3.132  as=3.132  pd=22.18  ps=22.18  $ same as segment 2
+.ends reif_osc_latch
+
+* ==================================================================
+* band bank, one ring net
+* ==================================================================
+.subckt reif_osc_bank net vss band0 band1 band2 band3 band4
+
+xc0   net  s0      sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=1                                           $ unit 8.4 fF, 2.2% of the net at band 0
+xs0   s0   band0   vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 820 Ohm on, Q about 33 at 700 MHz
+xc1   net  s1      sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2                                           $ 2 units
+xs1   s1   band1   vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 2 units, same R*C as bit 0
+xc2   net  s2      sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4                                           $ 4 units
+xs2   s2   band2   vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 4 units, same R*C as bit 0
+xc3   net  s3      sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8                                           $ 8 units
+xs3   s3   band3   vss  vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 8 units, same R*C as bit 0
+xc4   net  s4      sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16                                          $ 16 units
+xs4   s4   band4   vss  vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 16 units, same R*C as bit 0
+.ends reif_osc_bank
+
+* ==================================================================
+* ring
+* ==================================================================
+.subckt reif_osc vreg vss a b c d band0 band1 band2 band3 band4 coarse0 coarse1
+
+* enable levels
+* The second inverter brings coarse down to the vreg level, so switched
+* segments see the same gate drive as the tied-on pair.
+xib0  en0b coarse0 vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ static level, slow edges are harmless
+xjb0  en0b coarse0 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2     l=0.35 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ static
+xie0  en0  en0b    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ static
+xje0  en0  en0b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2     l=0.35 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ static
+xib1  en1b coarse1 vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ static level, slow edges are harmless
+xjb1  en1b coarse1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2     l=0.35 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ static
+xie1  en1  en1b    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ static
+xje1  en1  en1b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2     l=0.35 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ static
+
+* forward ring
+* Running the inverters a to d to c to b makes b lag a by 90 degrees.
+xfad  a d vreg vss en0 en0b en1 en1b reif_osc_fwd
+xfdc  d c vreg vss en0 en0b en1 en1b reif_osc_fwd
+xfcb  c b vreg vss en0 en0b en1 en1b reif_osc_fwd
+xfba  b a vreg vss en0 en0b en1 en1b reif_osc_fwd
+
+* diagonal latches
+xlac  a c vreg vss en0 en0b en1 en1b reif_osc_latch
+xlca  c a vreg vss en0 en0b en1 en1b reif_osc_latch
+xlbd  b d vreg vss en0 en0b en1 en1b reif_osc_latch
+xldb  d b vreg vss en0 en0b en1 en1b reif_osc_latch
+
+* band banks
+xbanka a vss band0 band1 band2 band3 band4 reif_osc_bank
+xbankb b vss band0 band1 band2 band3 band4 reif_osc_bank
+xbankc c vss band0 band1 band2 band3 band4 reif_osc_bank
+xbankd d vss band0 band1 band2 band3 band4 reif_osc_bank
+
+* wiring
+cw_a    a    vss 5f  $ wire estimate
+cw_b    b    vss 5f  $ wire estimate
+cw_c    c    vss 5f  $ wire estimate
+cw_d    d    vss 5f  $ wire estimate
+cw_en0  en0  vss 10f $ wire estimate
+cw_en0b en0b vss 10f $ wire estimate
+cw_en1  en1  vss 10f $ wire estimate
+cw_en1b en1b vss 10f $ wire estimate
+.ends reif_osc
