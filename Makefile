@@ -8,7 +8,7 @@ BUILD    := build
 MEASURE  := src/measure/waves.cpp src/measure/edges.cpp src/measure/loop_figures.cpp src/measure/preset.cpp
 HEADERS  := $(wildcard src/measure/*.hpp)
 
-.PHONY: all test loop clean
+.PHONY: all test loop plots clean
 
 all: $(BUILD)/reif_measure $(BUILD)/test_measure
 
@@ -29,3 +29,10 @@ loop: all
 
 clean:
 	rm -rf $(BUILD)
+
+# lock transient plot from the last loop run at tt (make loop, or a whole sign-off run)
+LOOP_TT := $(firstword $(wildcard build/signoff/reif.sim.loop/spec/loop/tt/loop.txt build/signoff/reif/spec/loop/tt/loop.txt))
+
+plots: all
+	@test -n "$(LOOP_TT)" || { echo "no loop run at tt; run make loop first" >&2; exit 1; }
+	python3 bench/plot_lock.py $(LOOP_TT) doc/plots/lock_tt.png --vdd 1.8

@@ -30,6 +30,7 @@ STEP_SIZE = 1.0e-9
 STOP_TIME = 4.0e-6
 FIRST_EDGE = 10e-9
 REFERENCE_EDGE = 300e-12       # 0 to 100 %
+FEEDBACK_EDGE = 50e-12
 SOURCE_OHMS = 50
 MAX_STEP = 1 / TARGET_HZ / 50
 SETTLED_CYCLES = 20
@@ -47,6 +48,7 @@ def parse_arguments():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--presets-only", action="store_true")
+    parser.add_argument("--stop-us", type=float, default=STOP_TIME * 1e6, help="shorter runs while designing")
     arguments = parser.parse_args()
     for name in ("header", "netlist", "dir"):
         if not getattr(arguments, name):
@@ -169,7 +171,9 @@ def detector_deck(arguments):
         "vdd vdd 0 {vdd}",
         f"vrefsrc refsrc 0 pulse(0 {{vdd}} 5n {REFERENCE_EDGE:g} {REFERENCE_EDGE:g} {period / 2:g} {period:g})",
         f"rref refsrc ref {SOURCE_OHMS}",
-        f"vfb fb 0 pulse(0 {{vdd}} 5n 50p 50p {period / 2:g} {period:g})",
+        "* feedback edge placed at the reference edge's midpoint",
+        f"vfb fb 0 pulse(0 {{vdd}} {5e-9 + (REFERENCE_EDGE - FEEDBACK_EDGE) / 2:g} {FEEDBACK_EDGE:g} {FEEDBACK_EDGE:g} "
+        f"{period / 2:g} {period:g})",
         "xpfd vdd 0 ref fb up upb dn dnb reif_pfd",
         "cup up 0 5f",
         "cdn dn 0 5f",
@@ -215,12 +219,12 @@ def pump_deck(arguments, sel, vctrl):
 # ----------------------------------------------------------------------------
 # Whole loop
 # ----------------------------------------------------------------------------
-def reference_pwl(vdd):
+def reference_pwl(vdd, stop):
     period = 1 / REFERENCE_HZ
     points, edge, k = ["0 0"], REFERENCE_EDGE, 0
     while True:
         rise = FIRST_EDGE + k * period + (STEP_SIZE if FIRST_EDGE + k * period >= STEP_TIME else 0)
-        if rise > STOP_TIME + period:
+        if rise > stop + period:
             break
         fall = rise + period / 2
         points += [f"{rise - edge / 2:.12g} 0", f"{rise + edge / 2:.12g} {vdd:g}",
@@ -231,12 +235,13 @@ def reference_pwl(vdd):
 
 def loop_deck(arguments, preset, release):
     vdd = arguments.vdd
+    stop = arguments.stop_us * 1e-6
     levels = code_levels(preset["coarse"], preset["band"], preset["sel"], pump=True)
     vctrl = preset["vctrl"]
     return "\n".join([
         preamble(arguments, "REIF whole loop, transistors, reference phase step"),
         "vdd vdd 0 {vdd}",
-        reference_pwl(vdd),
+        reference_pwl(vdd, stop),
         f"rref refsrc ref {SOURCE_OHMS}",
         core_instance(),
         controls(vdd, {name: high for name, high in levels.items() if name != "pump_en"}),
@@ -248,7 +253,7 @@ def loop_deck(arguments, preset, release):
         RING_KICK.format(va=vctrl, vh=vctrl / 2),
         ".save v(ref) v(divout) v(out0) v(out1) v(out2) v(out3) v(vctrl) v(xcore.vreg) i(vdd)",
         ".control",
-        f"tran {MAX_STEP:.4g} {STOP_TIME + 10e-9:.6g} 0 {MAX_STEP:.4g}",
+        f"tran {MAX_STEP:.4g} {stop + 10e-9:.6g} 0 {MAX_STEP:.4g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "let ref = v(ref)",

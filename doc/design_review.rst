@@ -115,18 +115,19 @@ row in signoff/pending.
        the ring about 1.5 times, more than the bank and window left after the coarse
        choice, so the bank stops at 31 and cal_fail is set.
      - serious
-     - Tracking may also step the coarse code, or the drift from either temperature end
-       is budgeted after the coarse choice. The ramp is run from both ends at every N
-       with cal_fail clear.
-     - Still open, listed as ``review-temperature-span``. The drift measured at tt is in
-       section 2.
+     - None so far, because the ring as built drifts 4% at a held vreg at tt (section 2).
+       The model's ramp must start from both temperature ends at every N with cal_fail
+       clear.
+     - Model not built, listed as ``review-temperature-span``.
    * - S2
      - Four inverters in a loop have a static state (a and c high, b and d low), which
        can be stable at a latch ratio of 0.5, so the ring may never start.
      - serious
-     - Start the ring from both static states and from a regulator ramp at every coarse
-       code, and fail the bench unless it reaches quadrature.
-     - See section 2. The corner runs wait for the vco bench (``bench-vco``).
+     - Latch ratio raised from 0.5 to 0.9, where both static states are unstable. The
+       vco bench must start the ring from both static states and from a regulator ramp
+       at every coarse code and corner, and fail unless it reaches quadrature.
+     - bench/blocks/reif_osc_start.spice at tt, ss and ff and reif_osc_ramp.spice at tt
+       (section 2). The CI runs wait for the vco bench (``bench-vco``).
    * - S3
      - A write of N after start-up leaves the coarse code and icp_sel as they were, so
        N = 8 to 12 ends outside the window with cal_fail set.
@@ -146,4 +147,23 @@ row in signoff/pending.
 2 Runs made for the second review
 ---------------------------------
 
-RUNS_PLACEHOLDER
+Two of the second review's cases could be run on one block. Both runs are on the
+schematic with ideal vreg sources in the testbench, because the regulator is another
+block.
+
+S1 was checked with bench/blocks/reif_osc_temp.spice at the tt process, coarse 01 and
+vreg 0.90 V. The ring runs at 477.3 MHz at -40 C, 497.0 MHz at 27 C and 484.8 MHz at
+125 C (band 16), so its frequency at a held vreg moves 4%, not the 1.5 times that the case
+assumes. At one coarse code the bank and the window leave f(band 0, vhi) / f(band 31, vlo)
+of 2.84 at -40 C, 2.47 at 27 C and 2.17 at 125 C. The case therefore does not hold for the
+ring as built at tt. The ss and ff processes were not run over temperature, so the ramp
+from both temperature ends at every N stays a model case (``review-temperature-span``).
+
+S2 was checked with bench/blocks/reif_osc_start.spice at tt, ss and ff. At a latch ratio
+of 0.5 the static state set by .ic held for a whole 15 ns run, so the ratio was raised to
+0.9, where every ratio from 0.55 to 1.0 left both static states. With the final sizes all
+twelve cases a corner (coarse 00, 01 and 11, band 0 and 31, both static states) reached
+quadrature within 4 to 30 ns, and bench/blocks/reif_osc_ramp.spice started every coarse
+code from a regulator ramp at tt. On the ramp the nets wait at the all-equal point until
+round-off moves them, which took up to 36 ns after the ramp in simulation. The vco bench
+that repeats this at every corner in CI is not built yet (``bench-vco``).

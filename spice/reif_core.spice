@@ -30,13 +30,17 @@ xdiv    vdd vss tap0 n0 n1 n2 n3 div_rstb divout                 reif_div
 * tap dummies
 * Taps 1 to 3 carry the gates of the divider's clock input, so every buffer
 * sees the same load and the four phases stay equal.
-xdummy1n vss tap1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ divider clock gates
-xdummy1p vdd tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ divider clock gates
-xdummy2n vss tap2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ divider clock gates
-xdummy2p vdd tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ divider clock gates
-xdummy3n vss tap3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ divider clock gates
-xdummy3p vdd tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ divider clock gates
+xdummy1n vss tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ copy of the divider clock input nfet
+xdummy1p vdd tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ copy of the divider clock input pfet
+xdummy2n vss tap2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ copy of the divider clock input nfet
+xdummy2p vdd tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ copy of the divider clock input pfet
+xdummy3n vss tap3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ copy of the divider clock input nfet
+xdummy3p vdd tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ copy of the divider clock input pfet
 
+cw_tap0   tap0   vss 5f                                          $ wire estimate, equal on every tap
+cw_tap1   tap1   vss 5f                                          $ wire estimate, equal on every tap
+cw_tap2   tap2   vss 5f                                          $ wire estimate, equal on every tap
+cw_tap3   tap3   vss 5f                                          $ wire estimate, equal on every tap
 cw_vreg   vreg   vss 30f                                         $ wire estimate
 cw_divout divout vss 10f                                         $ wire estimate
 .ends reif_core

@@ -19,10 +19,10 @@ vfb fb 0 pulse(0 {vdd} {8n+tedge/2-10p} 20p 20p 9.98n 20n)
 xpfd vdd vss ref fb up upb dn dnb reif_pfd
 
 * switch gate loads
-cup  up  0 15f
-cupb upb 0 15f
-cdn  dn  0 15f
-cdnb dnb 0 15f
+cup  up  0 5f
+cupb upb 0 5f
+cdn  dn  0 5f
+cdnb dnb 0 5f
 
 .control
 echo "edge_ps  ref_to_fb_ps  up_ps  dn_ps  up_minus_dn_ps"

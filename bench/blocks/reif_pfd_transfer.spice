@@ -1,6 +1,6 @@
 reif_pfd transfer, reset pulse and output skew
 * ----------------------------------------------------------------------------
-* reif_pfd_transfer.spice   phase transfer sweep with 15 fF loads
+* reif_pfd_transfer.spice   phase transfer sweep with 5 fF loads
 * ----------------------------------------------------------------------------
 .include header.spice
 .param dly=0
@@ -19,10 +19,10 @@ vfb fb 0 pulse(0 {vdd} {8.24n+dly} 20p 20p 9.98n 20n)
 xpfd vdd vss ref fb up upb dn dnb reif_pfd
 
 * switch gate loads
-cup  up  0 15f
-cupb upb 0 15f
-cdn  dn  0 15f
-cdnb dnb 0 15f
+cup  up  0 5f
+cupb upb 0 5f
+cdn  dn  0 5f
+cdnb dnb 0 5f
 
 .control
 let half = 0
