@@ -22,6 +22,7 @@ $(BUILD)/test_measure: tests/test_measure.cpp $(MEASURE) $(HEADERS)
 
 test: all
 	$(BUILD)/test_measure
+	tests/test_cli.sh $(BUILD)/reif_measure
 
 # loop at the typical corner, through the sign-off configuration
 loop: all

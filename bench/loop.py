@@ -88,13 +88,18 @@ def values_of(text):
 # ----------------------------------------------------------------------------
 # Netlist pieces
 # ----------------------------------------------------------------------------
+# 1 pS from every node to ground lets the operating point converge with the
+# divider's dynamic nodes and the ring's disabled segments floating.
+OPTIONS = ".options method=trap rshunt=1e12"
+
+
 def preamble(arguments, title):
     return "\n".join([
         f"* {title}",
         f'.include "{arguments.header}"',
         f'.include "{arguments.netlist}"',
         f'.include "{CORE}"',
-        ".options method=trap",
+        OPTIONS,
         "",
     ])
 
@@ -167,7 +172,7 @@ def detector_deck(arguments):
         "* REIF detector run: coincident edges, the reset pulse is the up width",
         f'.include "{arguments.header}"',
         f'.include "{arguments.netlist}"',
-        ".options method=trap",
+        OPTIONS,
         "vdd vdd 0 {vdd}",
         f"vrefsrc refsrc 0 pulse(0 {{vdd}} 5n {REFERENCE_EDGE:g} {REFERENCE_EDGE:g} {period / 2:g} {period:g})",
         f"rref refsrc ref {SOURCE_OHMS}",
@@ -193,6 +198,7 @@ def pump_deck(arguments, sel, vctrl):
         "* REIF pump run: up and down current into a held filter node",
         f'.include "{arguments.header}"',
         f'.include "{arguments.netlist}"',
+        OPTIONS,
         "vdd vdd 0 {vdd}",
         "xbias vdd 0 vdd nbias pbias ncp reif_bias",
         "xcp vdd 0 ncp pbias pup pupb pdn pdnb vdd psel0 psel1 psel2 psel3 out reif_cp",

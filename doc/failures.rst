@@ -200,6 +200,14 @@ events, so the mixed steps ran slower than the whole transistor loop.
      - The XSPICE stand-in of the detector shared one circuit with the transistor pump,
        and its event breakpoints drove the step below the pump's convergence limit.
      - Separate detector and pump runs in the loop bench.
+   * - At ff the band runs stopped in the second operating point, after gmin and source
+       stepping had failed, and the transient operating point did not finish in 15
+       minutes.
+     - The divider's dynamic nodes and the internal nodes of the ring's disabled segments
+       have no DC path, so the matrix is singular without stepping.
+     - The loop bench sets rshunt=1e12 (1 pS from every node), after which dynamic gmin
+       stepping converges at once. The leak on vctrl is about 1 pA against a 1 uA pump
+       unit.
    * - With the first-cut detector the loop locked 104 ps late, over the 100 ps lock
        limit.
      - The detector made upb and dnb through pass gates with slow late edges, so each
