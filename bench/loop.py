@@ -89,8 +89,10 @@ def values_of(text):
 # Netlist pieces
 # ----------------------------------------------------------------------------
 # 1 pS from every node to ground lets the operating point converge with the
-# divider's dynamic nodes and the ring's disabled segments floating.
-OPTIONS = ".options method=trap rshunt=1e12"
+# divider's dynamic nodes and the ring's disabled segments floating. trtol=15 cuts
+# rejected steps at the edges, where the 33 ps cap already holds the step; device
+# bypass is left off, because it moved the lock error by 50 ps.
+OPTIONS = ".options method=trap rshunt=1e12 trtol=15"
 
 
 def preamble(arguments, title):

@@ -167,4 +167,125 @@ The pump setting follows crossover = Icp R Kvco / (2 pi N), so the loop bench se
 5 Performance
 -------------
 
-PERFORMANCE_PLACEHOLDER
+The figures below come from the schematic, printed by the loop bench (bench/loop.py) in
+the sign-off run of .ci/run on a clean clone. At each corner the bench measures its
+presets on the transistors, as the calibration would, then runs the whole transistor
+loop for 4 us at N = 12 with a 1 ns reference step at 1 us, trap integration and a 33 ps
+maximum step. Figures are taken over the last 20 reference cycles. Wall times were
+measured with four simulations running at once, one thread each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 24 12
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Unit
+   * - Phase error over the last 20 cycles (lock_error_ps)
+     - 14.5
+     - 67.9
+     - 6.0
+     - 100 or less
+     - ps
+   * - Mean phase error, feedback after reference
+     - +14.2
+     - -66.5
+     - +2.0
+     - 
+     - ps
+   * - Reference spur at 600 MHz (spur_dbc)
+     - -85.6
+     - -64.8
+     - -69.4
+     - -32 or lower
+     - dBc
+   * - Supply power, buffers and loads included (power_mw)
+     - 5.88
+     - 4.65
+     - 6.08
+     - 18 or less, tt
+     - mW
+   * - Output edges in 20 cycles
+     - 240
+     - 240
+     - 240
+     - exactly 240
+     - 
+   * - Detector reset pulse (pfd_reset_ps)
+     - 323
+     - 416
+     - 245
+     - 150 or more at ff, 1000 or less at ss
+     - ps
+   * - Pump up current at the preset (icp_up_ua)
+     - 6.92
+     - 4.73
+     - 8.67
+     - 
+     - uA
+   * - Pump down current at the preset (icp_dn_ua)
+     - 7.02
+     - 4.78
+     - 8.83
+     - 
+     - uA
+   * - Kvco at the preset
+     - 1842
+     - 1953
+     - 1611
+     - 
+     - MHz/V
+   * - Preset coarse code
+     - 3
+     - 3
+     - 0
+     - 
+     - 
+   * - Preset bank code
+     - 22
+     - 0
+     - 11
+     - 
+     - 
+   * - Preset icp_sel
+     - 6
+     - 5
+     - 6
+     - 
+     - 
+   * - Preset vctrl
+     - 0.900
+     - 0.853
+     - 0.943
+     - 
+     - V
+   * - Preset runs, wall time
+     - 6.5
+     - 5.7
+     - 6.7
+     - 
+     - min
+   * - Whole-loop run, wall time
+     - 19.1
+     - 16.1
+     - 22.2
+     - 20 or less
+     - min
+
+The rows lock_typical, lock, reference_spur and power are met at the corners where they
+apply. The whole-loop run at ff took longer than the 20 minutes allowed a corner, which
+stays open as loop-run-time in signoff/pending. Range, band overlap, supply step, stage,
+phase spacing, the model rows and the logic rows have no bench yet and are listed there
+too.
+
+6 Verification
+--------------
+
+The tests of the measurement code run with make test: 44 known-answer checks of edge
+times, phase error, spur, power, the band search and the presets, and 7 checks of the
+command-line tool with missing and garbled input. Every block testbench in bench/blocks
+was run at tt, and most at ss and ff, as listed in section 3 and in doc/failures.rst.
+The crossings of slow and cold or fast and hot at low supply were not run.

@@ -178,6 +178,10 @@ the failures met on the way.
      - 40.3
      - -78.3
      - 20.8
+   * - every block (second-cut detector, CI run)
+     - 14.5
+     - -85.6
+     - 19.1
 
 Loop minutes are wall time on a machine running five to eight simulations at once.
 The XSPICE stand-ins of the detector and divider force short time steps around their
@@ -216,3 +220,14 @@ events, so the mixed steps ran slower than the whole transistor loop.
      - Inverter-driven output pairs with a pass gate ahead of the true output, and equal
        receivers. The offset at zero pump charge fell from +101 to +0.2 ps at tt
        (bench/blocks/reif_pfd_pump.spice).
+   * - The whole-loop run took 22.2 minutes at ff in CI, over the 20 minutes allowed a
+       corner.
+     - About 11,000 time points and 52,000 iterations a 250 ns at ff, with device loading
+       taking three quarters of the time. The 33 ps step cap is needed for 50 steps a
+       cycle.
+     - trtol=15 with device bypass cut the run by 30%, but moved the tt lock error from
+       14.5 to 66.5 ps and the spur from -85.6 to -61.3 dBc, so bypass was dropped.
+       trtol=15 alone gave 15.3 ps at tt and 6.1 ps at ff (against 14.5 and 6.0) and cut
+       the iterations by about 15%, so the loop bench uses it. The spur moved from -85.6 to
+       -76.9 dBc at tt and from -69.4 to -83.7 dBc at ff, so spur figures below about
+       -60 dBc are at the simulation's numerical floor.

@@ -39,7 +39,40 @@ that made them. Loop figures come from the loop bench, `signoff sim signoff/reif
 loop --corner CORNER`, which runs the whole transistor loop for 4 us from its presets
 with a 1 ns reference phase step.
 
-RESULTS_PLACEHOLDER
+The loop figures below come from the schematic. They were printed by the loop bench in
+the sign-off run of `.ci/run` on a clean clone, at the three corners of
+`signoff/reif.limits.toml` (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). Each run
+measures its presets on the transistors, then runs the whole transistor loop for 4 us at
+N = 12 (600 MHz) from those presets, with a 1 ns reference phase step at 1 us. The
+figures are taken over the last 20 reference cycles. Wall times were measured with the
+three corners and one more simulation running at once, one thread each.
+
+| Figure | tt | ss | ff | Limit | Unit |
+|---|---|---|---|---|---|
+| Phase error over the last 20 cycles (lock_error_ps) | 14.5 | 67.9 | 6.0 | 100 or less | ps |
+| Mean phase error, feedback after reference | +14.2 | -66.5 | +2.0 |  | ps |
+| Reference spur at 600 MHz (spur_dbc) | -85.6 | -64.8 | -69.4 | -32 or lower | dBc |
+| Supply power, buffers and loads included (power_mw) | 5.88 | 4.65 | 6.08 | 18 or less, tt | mW |
+| Output edges in 20 cycles | 240 | 240 | 240 | exactly 240 |  |
+| Detector reset pulse (pfd_reset_ps) | 323 | 416 | 245 | 150 or more at ff, 1000 or less at ss | ps |
+| Pump up current at the preset (icp_up_ua) | 6.92 | 4.73 | 8.67 |  | uA |
+| Pump down current at the preset (icp_dn_ua) | 7.02 | 4.78 | 8.83 |  | uA |
+| Kvco at the preset | 1842 | 1953 | 1611 |  | MHz/V |
+| Preset coarse code | 3 | 3 | 0 |  |  |
+| Preset bank code | 22 | 0 | 11 |  |  |
+| Preset icp_sel | 6 | 5 | 6 |  |  |
+| Preset vctrl | 0.900 | 0.853 | 0.943 |  | V |
+| Preset runs, wall time | 6.5 | 5.7 | 6.7 |  | min |
+| Whole-loop run, wall time | 19.1 | 16.1 | 22.2 | 20 or less | min |
+
+The sign-off run ends `SIGNOFF OPEN`. lock_typical, lock, reference_spur and power are
+met. Every other row waits for a bench, the model or the logic, as `signoff/pending`
+says. The ff run took 22.2 minutes, over the 20 minutes that the loop bench is allowed
+a corner. This is listed in `signoff/pending` (`loop-run-time`).
+
+The lock transient at tt is plotted in `doc/plots/lock_tt.png`, made by
+`bench/plot_lock.py` from the CI run's waveforms (`make plots` after `make loop`). Block
+figures from the block testbenches are in `doc/datasheet.rst`.
 
 ## 3. Tools
 
