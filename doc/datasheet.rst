@@ -97,9 +97,9 @@ bench/blockrun.
        (reif_bias_op)
    * - reif_pfd
      - receivers and NAND tri-state detector with reset delay
-     - 56
-     - reset pulse 318 ps (253 ps ff, 414 ps ss), pair skew under 4 ps
-       (reif_pfd_reset, reif_pfd_transfer)
+     - 62
+     - reset pulse 325 ps (247 ps ff, 422 ps ss), offset at zero pump charge +0.2 ps
+       (reif_pfd_reset, reif_pfd_pump)
    * - reif_cp
      - 16-slice current-steering pump with dump buffer
      - 79
@@ -171,8 +171,8 @@ The figures below come from the schematic, printed by the loop bench (bench/loop
 the sign-off run of .ci/run on a clean clone. At each corner the bench measures its
 presets on the transistors, as the calibration would, then runs the whole transistor
 loop for 4 us at N = 12 with a 1 ns reference step at 1 us, trap integration and a 33 ps
-maximum step. Figures are taken over the last 20 reference cycles. Wall times were
-measured with four simulations running at once, one thread each.
+maximum step. Figures are taken over the last 20 reference cycles. The three corners
+ran at once, one thread each.
 
 .. list-table::
    :header-rows: 1
@@ -185,27 +185,27 @@ measured with four simulations running at once, one thread each.
      - Limit
      - Unit
    * - Phase error over the last 20 cycles (lock_error_ps)
-     - 14.5
-     - 67.9
-     - 6.0
+     - 16.8
+     - 57.5
+     - 6.1
      - 100 or less
      - ps
    * - Mean phase error, feedback after reference
-     - +14.2
-     - -66.5
-     - +2.0
+     - -5.0
+     - -55.3
+     - +1.0
      - 
      - ps
    * - Reference spur at 600 MHz (spur_dbc)
-     - -85.6
-     - -64.8
-     - -69.4
+     - -79.9
+     - -65.8
+     - -83.7
      - -32 or lower
      - dBc
    * - Supply power, buffers and loads included (power_mw)
      - 5.88
      - 4.65
-     - 6.08
+     - 6.07
      - 18 or less, tt
      - mW
    * - Output edges in 20 cycles
@@ -234,7 +234,7 @@ measured with four simulations running at once, one thread each.
      - uA
    * - Kvco at the preset
      - 1842
-     - 1953
+     - 1954
      - 1611
      - 
      - MHz/V
@@ -263,23 +263,23 @@ measured with four simulations running at once, one thread each.
      - 
      - V
    * - Preset runs, wall time
-     - 6.5
-     - 5.7
-     - 6.7
+     - 3.7
+     - 3.4
+     - 3.9
      - 
      - min
    * - Whole-loop run, wall time
-     - 19.1
-     - 16.1
-     - 22.2
+     - 10.8
+     - 9.1
+     - 12.2
      - 20 or less
      - min
 
 The rows lock_typical, lock, reference_spur and power are met at the corners where they
-apply. The whole-loop run at ff took longer than the 20 minutes allowed a corner, which
-stays open as loop-run-time in signoff/pending. Range, band overlap, supply step, stage,
-phase spacing, the model rows and the logic rows have no bench yet and are listed there
-too.
+apply, and every whole-loop run finished within the 20 minutes allowed a corner. Range,
+band overlap, supply step, stage, phase spacing, the model rows and the logic rows have
+no bench yet and are listed in signoff/pending. Spur figures below about -60 dBc are at
+the simulation's numerical floor.
 
 6 Verification
 --------------

@@ -96,7 +96,7 @@ row in signoff/pending.
        cannot hold at both ends.
      - moderate
      - Reset pulse 150 ps or more at ff and 1 ns or less at ss.
-     - bench/blocks/reif_pfd_reset.spice: 318 ps at tt, 414 ps at ss, 253 ps at ff
+     - bench/blocks/reif_pfd_reset.spice: 325 ps at tt, 422 ps at ss, 247 ps at ff
        (schematic). The loop bench prints pfd_reset_ps at every corner.
    * - R10
      - A 2.5% bank step gives 3.5 ns of phase error at half gain with a 3% LSB.

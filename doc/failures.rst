@@ -179,11 +179,12 @@ the failures met on the way.
      - -78.3
      - 20.8
    * - every block (second-cut detector, CI run)
-     - 14.5
-     - -85.6
-     - 19.1
+     - 16.8
+     - -79.9
+     - 10.8
 
-Loop minutes are wall time on a machine running five to eight simulations at once.
+Loop minutes are wall time on a machine running five to eight simulations at once, and
+three for the CI run.
 The XSPICE stand-ins of the detector and divider force short time steps around their
 events, so the mixed steps ran slower than the whole transistor loop.
 
@@ -230,4 +231,6 @@ events, so the mixed steps ran slower than the whole transistor loop.
        trtol=15 alone gave 15.3 ps at tt and 6.1 ps at ff (against 14.5 and 6.0) and cut
        the iterations by about 15%, so the loop bench uses it. The spur moved from -85.6 to
        -76.9 dBc at tt and from -69.4 to -83.7 dBc at ff, so spur figures below about
-       -60 dBc are at the simulation's numerical floor.
+       -60 dBc are at the simulation's numerical floor. With trtol=15 and the three
+       corners running at once, the CI run took 10.8, 9.1 and 12.2 minutes at tt, ss and
+       ff. Part of that gain is the lighter load on the machine.

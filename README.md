@@ -34,41 +34,37 @@ them.
 
 ## 2. Results
 
-The figures below come from the schematic (no layout is drawn yet) and name the run
-that made them. Loop figures come from the loop bench, `signoff sim signoff/reif.toml
-loop --corner CORNER`, which runs the whole transistor loop for 4 us from its presets
-with a 1 ns reference phase step.
-
-The loop figures below come from the schematic. They were printed by the loop bench in
-the sign-off run of `.ci/run` on a clean clone, at the three corners of
-`signoff/reif.limits.toml` (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C). Each run
-measures its presets on the transistors, then runs the whole transistor loop for 4 us at
-N = 12 (600 MHz) from those presets, with a 1 ns reference phase step at 1 us. The
-figures are taken over the last 20 reference cycles. Wall times were measured with the
-three corners and one more simulation running at once, one thread each.
+The loop figures below come from the schematic (no layout is drawn yet). They were
+printed by the loop bench in the sign-off run of `.ci/run` on a clean clone, at the three
+corners of `signoff/reif.limits.toml` (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C).
+Each run measures its presets on the transistors as the calibration would, then runs the
+whole transistor loop for 4 us at N = 12 (600 MHz) from those presets, with a 1 ns
+reference phase step at 1 us. The figures are taken over the last 20 reference cycles.
+The three corners ran at once, one thread each.
 
 | Figure | tt | ss | ff | Limit | Unit |
 |---|---|---|---|---|---|
-| Phase error over the last 20 cycles (lock_error_ps) | 14.5 | 67.9 | 6.0 | 100 or less | ps |
-| Mean phase error, feedback after reference | +14.2 | -66.5 | +2.0 |  | ps |
-| Reference spur at 600 MHz (spur_dbc) | -85.6 | -64.8 | -69.4 | -32 or lower | dBc |
-| Supply power, buffers and loads included (power_mw) | 5.88 | 4.65 | 6.08 | 18 or less, tt | mW |
+| Phase error over the last 20 cycles (lock_error_ps) | 16.8 | 57.5 | 6.1 | 100 or less | ps |
+| Mean phase error, feedback after reference | -5.0 | -55.3 | +1.0 |  | ps |
+| Reference spur at 600 MHz (spur_dbc) | -79.9 | -65.8 | -83.7 | -32 or lower | dBc |
+| Supply power, buffers and loads included (power_mw) | 5.88 | 4.65 | 6.07 | 18 or less, tt | mW |
 | Output edges in 20 cycles | 240 | 240 | 240 | exactly 240 |  |
 | Detector reset pulse (pfd_reset_ps) | 323 | 416 | 245 | 150 or more at ff, 1000 or less at ss | ps |
 | Pump up current at the preset (icp_up_ua) | 6.92 | 4.73 | 8.67 |  | uA |
 | Pump down current at the preset (icp_dn_ua) | 7.02 | 4.78 | 8.83 |  | uA |
-| Kvco at the preset | 1842 | 1953 | 1611 |  | MHz/V |
+| Kvco at the preset | 1842 | 1954 | 1611 |  | MHz/V |
 | Preset coarse code | 3 | 3 | 0 |  |  |
 | Preset bank code | 22 | 0 | 11 |  |  |
 | Preset icp_sel | 6 | 5 | 6 |  |  |
 | Preset vctrl | 0.900 | 0.853 | 0.943 |  | V |
-| Preset runs, wall time | 6.5 | 5.7 | 6.7 |  | min |
-| Whole-loop run, wall time | 19.1 | 16.1 | 22.2 | 20 or less | min |
+| Preset runs, wall time | 3.7 | 3.4 | 3.9 |  | min |
+| Whole-loop run, wall time | 10.8 | 9.1 | 12.2 | 20 or less | min |
 
 The sign-off run ends `SIGNOFF OPEN`. lock_typical, lock, reference_spur and power are
 met. Every other row waits for a bench, the model or the logic, as `signoff/pending`
-says. The ff run took 22.2 minutes, over the 20 minutes that the loop bench is allowed
-a corner. This is listed in `signoff/pending` (`loop-run-time`).
+says. The whole-loop runs took 10.8 min at tt, 9.1 min at ss and 12.2 min at ff, within
+the 20 minutes that the loop bench is allowed a corner. Spur figures below about -60 dBc
+are at the simulation's numerical floor (doc/failures.rst, section 5).
 
 The lock transient at tt is plotted in `doc/plots/lock_tt.png`, made by
 `bench/plot_lock.py` from the CI run's waveforms (`make plots` after `make loop`). Block
@@ -115,6 +111,8 @@ The repository holds the following.
 | `bench/blocks/` | block testbenches, run with `bench/blockrun DECK CORNER` |
 | `bench/behavioural/` | behavioural stand-ins used to close the loop first, never part of the product |
 | `bench/swap` | loop bench with chosen blocks as stand-ins |
+| `bench/header` | kit models and corner settings for own runs outside sign-off |
+| `bench/plot_lock.py` | lock transient plot |
 | `src/measure/`, `src/tools/` | measurement code (edges, phase error, spur, power, presets) |
 | `tests/` | known-answer tests of the measurement code |
 | `signoff/` | sign-off configuration, locked limits and open items |
