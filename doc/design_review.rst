@@ -56,7 +56,7 @@ row in signoff/pending.
      - C1 50 pF, C2 0.6 pF (zero at a tenth of crossover) and a regulator pole of
        25 MHz or more.
      - reif_lpf uses these values. bench/blocks/reif_ldo_ac.spice gives a 52 MHz pole at
-       tt and 36 MHz at ss at 1.1 mA. At 0.4 mA the pole is 16 MHz at ss, which stays
+       tt and 36 MHz at ss at 1.1 mA (schematic). At 0.4 mA the pole is 16 MHz at ss, which stays
        open in ``reif-ldo-light-load``. Peaking waits for the model
        (``reif:spec:peaking``).
    * - R5
@@ -75,7 +75,8 @@ row in signoff/pending.
      - Budget 1.2 ps a phase. Every buffer has the same tap output, the divider is on
        tap 0 and taps 1 to 3 carry equal dummy gates.
      - Taps and dummies are in reif_core. The buffer's threshold-mismatch estimate is
-       2.0 ps at tt, over its 0.8 ps budget, which stays open in ``reif-buf-mismatch``.
+       2.0 ps at tt (bench/blocks/reif_buf_mismatch.spice, schematic), over its 0.8 ps
+       budget, which stays open in ``reif-buf-mismatch``.
        The row waits for the spacing bench (``reif:spec:phase_spacing``).
    * - R7
      - Divided edges within 15 ps of the reference make 64-cycle counts read 63 to 65,
@@ -89,7 +90,7 @@ row in signoff/pending.
      - moderate
      - Jitter budget 8 ps, shared as resistor 4.5, OTA 4, ring 3 and pump 2 ps.
      - The regulator OTA is 11.6 nV/sqrt(Hz) at 1 MHz at tt
-       (bench/blocks/reif_ldo_ac.spice). The row waits for the model
+       (bench/blocks/reif_ldo_ac.spice, schematic). The row waits for the model
        (``reif:spec:jitter``).
    * - R9
      - Gate delay varies 2.3 to 3 times over corners, so a 150 to 300 ps reset window

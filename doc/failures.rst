@@ -6,8 +6,8 @@ REIF design failures
 ====================
 
 Each failure met while designing the first loop is listed with its cause and its
-fix. Block failures were found in the block testbenches under bench/blocks at the
-typical corner unless a corner is named. Loop failures were found with bench/swap,
+fix. Every figure here comes from the schematic. Block failures were found in the block
+testbenches under bench/blocks at the typical corner unless a corner is named. Loop failures were found with bench/swap,
 which runs the loop bench with chosen blocks as behavioural stand-ins.
 
 1 Oscillator (reif_osc)
