@@ -7,8 +7,9 @@ REIF design failures
 
 Each failure met while designing the first loop is listed with its cause and its
 fix. Every figure here comes from the schematic. Block failures were found in the block
-testbenches under bench/blocks at the typical corner unless a corner is named. Loop failures were found with bench/swap,
-which runs the loop bench with chosen blocks as behavioural stand-ins.
+testbenches under bench/blocks at the typical corner unless a corner is named. Loop
+failures were found with bench/swap, which runs the loop bench with chosen blocks as
+behavioural stand-ins.
 
 1 Oscillator (reif_osc)
 -----------------------
@@ -101,6 +102,24 @@ which runs the loop bench with chosen blocks as behavioural stand-ins.
      - The output inverter lagged the pass gate, and its p/n ratio of 3 put its
        threshold above mid-rail at 1.71 V.
      - Wider inverter, p/n ratio 2.5 and a trimmed pass gate, within 4 ps at every corner.
+   * - Second-cut reif_pfd with a plain inverter for up and two inverters for upb: up
+       led upb by 50 ps (67 ps at ss), an offset of +35 ps at ss against the pump.
+     - One inverter stage of delay between the pair.
+     - A pass gate ahead of the up inverter stands in for the extra stage.
+   * - A weak cross-coupled pair between up and upb left 20 ps of skew and slowed the up
+       edges to 60 ps.
+     - The pair fought the drivers instead of aligning them.
+     - Dropped, which also saved eight devices.
+   * - reif_pfd receivers at n 3 um, p 9 um put the zero of the up-dn width at +20 ps
+       (tt) and +31 ps (ss) with the 300 ps reference edge.
+     - The high threshold made the slow reference edge late against the sharp feedback
+       edge.
+     - Receivers at n 6 um, p 6 um, about 15 ps earlier.
+   * - A minimum-size NOR reset gave 340 ps at ff and 642 ps at ss, and moved the ss
+       offset to +19 ps.
+     - Weak pull-up and a slow inverter.
+     - NOR pull-up of 0.8 um and an inverter pull-down of 0.65 um (247 ps at ff, 422 ps
+       at ss).
    * - reif_div: x1 took 650 ps to rise at 800 MHz.
      - Five stacked 0.84 um PMOS.
      - Stack widened to 1.68 um.
@@ -184,7 +203,8 @@ the failures met on the way.
      - 10.8
 
 Loop minutes are wall time on a machine running five to eight simulations at once, and
-three for the CI run.
+three for the CI run. Every step before the CI run used the default trtol of 7 and no
+rshunt (see the last two failures below).
 The XSPICE stand-ins of the detector and divider force short time steps around their
 events, so the mixed steps ran slower than the whole transistor loop.
 
