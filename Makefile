@@ -10,7 +10,12 @@ HEADERS  := $(wildcard src/measure/*.hpp)
 
 .PHONY: all test loop plots clean
 
-all: $(BUILD)/reif_measure $(BUILD)/test_measure
+# block fragments add to these
+ALL_TARGETS  := $(BUILD)/reif_measure $(BUILD)/test_measure
+TEST_TARGETS :=
+include $(sort $(wildcard mk/*.mk))
+
+all: $(ALL_TARGETS)
 
 $(BUILD)/reif_measure: src/tools/reif_measure.cpp $(MEASURE) $(HEADERS)
 	@mkdir -p $(BUILD)
@@ -20,7 +25,7 @@ $(BUILD)/test_measure: tests/test_measure.cpp $(MEASURE) $(HEADERS)
 	@mkdir -p $(BUILD)
 	$(CXX) $(CXXFLAGS) -o $@ tests/test_measure.cpp $(MEASURE)
 
-test: all
+test: all $(TEST_TARGETS)
 	$(BUILD)/test_measure
 	tests/test_cli.sh $(BUILD)/reif_measure
 
