@@ -1,0 +1,550 @@
+// ----------------------------------------------------------------------------
+// reif_ctrl.sv   start-up sequencer, band search, tracking and registers
+// ----------------------------------------------------------------------------
+module reif_ctrl #(
+  // Waits in 50 MHz reference cycles, each beside the settling it covers.
+  // Figures are schematic runs at the slowest corner.
+  parameter int BIAS_SETTLE   = 100,  // 2 us, reif_bias enable
+  parameter int LDO_START     = 16,   // 0.32 us, reif_ldo 61 ns to 2 mV at ss plus ring start 36 ns
+  parameter int PRESET_SETTLE = 440,  // 8.8 us, reif_window preset step to 2 mV at ss
+  parameter int PRESET_COLD   = 680,  // 13.6 us, first preset from 0 V (8.8 us scaled by ln 450 / ln 53)
+  parameter int TRIAL_SETTLE  = 8,    // 0.16 us, regulator at a new ring load, 16 MHz pole at ss
+  parameter int TRIAL_COUNT   = 32,
+  parameter int GAIN_COUNT    = 128,
+  parameter int ARM_CYCLES    = 8,    // divider and detector held in reset before release
+  parameter int LOCK_WINDOW   = 64,
+  parameter int LOCK_WINDOWS  = 4,
+  parameter int TRACK_FILTER  = 4,
+  parameter int TRACK_WAIT    = 100,
+  parameter int TRACK_HOLDOFF = 512,  // tracking starts here if lock has not come first
+  parameter int REF_LOSS      = 15,   // divided edges without a reference edge
+
+  // icp_sel + 1 = floor(GAIN_K / gain), toward the lower current. 290 gives
+  // icp_sel 6 at a gain of 41 counts (1842 MHz/V, N = 12, 106 mV window).
+  parameter int GAIN_K        = 290
+) (
+  input  logic       rst_n,
+  input  logic       ref_clk,
+  input  logic       div_clk,
+  input  logic       hi,
+  input  logic       lo,
+  input  logic [2:0] addr,
+  input  logic [7:0] wdata,
+  input  logic       we,
+  output logic [7:0] rdata,
+  output logic       bias_en,
+  output logic       ldo_en,
+  output logic [1:0] pre,
+  output logic       pump_en,
+  output logic [3:0] icp_sel,
+  output logic [1:0] coarse,
+  output logic [4:0] band,
+  output logic [3:0] n,
+  output logic       div_rstb,
+  output logic       lock,
+  output logic       cal_fail
+);
+
+  // --------------------------------------------------------------------------
+  // Constants
+  // --------------------------------------------------------------------------
+  localparam int TW = 12;   // sequencer timer
+  localparam int CW = 10;   // divided-edge Gray counter
+
+  localparam logic [1:0] PRE_RELEASE = 2'b00;
+  localparam logic [1:0] PRE_MID     = 2'b01;
+  localparam logic [1:0] PRE_LO      = 2'b10;
+  localparam logic [1:0] PRE_HI      = 2'b11;
+
+  localparam logic [4:0] BAND_MID    = 5'd18;
+  localparam logic [1:0] BAND_LOWER  = 2'b10;
+
+  typedef enum logic [3:0] {
+    S_RESET     = 4'd0,
+    S_BIAS      = 4'd1,
+    S_LDO       = 4'd2,
+    S_PRESET    = 4'd3,
+    S_COARSE    = 4'd4,
+    S_SEARCH    = 4'd5,
+    S_GAIN_LO   = 4'd6,
+    S_GAIN_HI   = 4'd7,
+    S_ICP       = 4'd8,
+    S_ARM       = 4'd9,
+    S_LOCK_WAIT = 4'd10,
+    S_TRACK     = 4'd11
+  } state_t;
+
+  localparam logic [TW-1:0] T_BIAS     = TW'(BIAS_SETTLE - 1);
+  localparam logic [TW-1:0] T_LDO      = TW'(LDO_START - 1);
+  localparam logic [TW-1:0] T_PRESET   = TW'(PRESET_SETTLE - 1);
+  localparam logic [TW-1:0] T_COLD     = TW'(PRESET_COLD - 1);
+  localparam logic [TW-1:0] T_TRIAL_S  = TW'(TRIAL_SETTLE - 1);
+  localparam logic [TW-1:0] T_TRIAL_E  = TW'(TRIAL_SETTLE + TRIAL_COUNT - 1);
+  localparam logic [TW-1:0] T_GAIN_E   = TW'(GAIN_COUNT);
+  localparam logic [TW-1:0] T_ARM      = TW'(ARM_CYCLES - 1);
+  localparam logic [TW-1:0] T_HOLDOFF  = TW'(TRACK_HOLDOFF - 1);
+  localparam logic [TW-1:0] T_TRACK    = TW'(TRACK_WAIT);
+  localparam logic [TW-1:0] T_WINDOW   = TW'(LOCK_WINDOW - 1);
+  localparam logic [CW-1:0] TRIAL_REF  = CW'(TRIAL_COUNT);
+  localparam logic [CW-1:0] WINDOW_REF = CW'(LOCK_WINDOW);
+  localparam logic [12:0]   K          = 13'(GAIN_K);
+
+  function automatic logic [CW-1:0] to_gray(input logic [CW-1:0] value);
+    to_gray = value ^ (value >> 1);
+  endfunction
+
+  function automatic logic [CW-1:0] from_gray(input logic [CW-1:0] value);
+    from_gray[CW-1] = value[CW-1];
+    for (int i = CW - 2; i >= 0; i--) from_gray[i] = from_gray[i+1] ^ value[i];
+  endfunction
+
+  function automatic logic [CW-1:0] distance(input logic [CW-1:0] a, input logic [CW-1:0] b);
+    distance = (a > b) ? a - b : b - a;
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // Divided-clock domain
+  // --------------------------------------------------------------------------
+  logic [CW-1:0] gray_div;
+
+  always_ff @(posedge div_clk or negedge rst_n)
+    if (!rst_n) gray_div <= '0;
+    else        gray_div <= to_gray(from_gray(gray_div) + 1'b1);
+
+  // Reference watchdog. A 2-bit Gray tick from the reference domain is
+  // resynchronised here, so that lock can fall while the reference is stopped.
+  logic [1:0] ref_tick;
+  logic [1:0] tick_s1, tick_s2, tick_last;
+  logic [3:0] silent;
+  logic       ref_lost;
+
+  always_ff @(posedge div_clk or negedge rst_n)
+    if (!rst_n) begin
+      tick_s1   <= '0;
+      tick_s2   <= '0;
+      tick_last <= '0;
+      silent    <= '0;
+      ref_lost  <= 1'b0;
+    end else begin
+      tick_s1   <= ref_tick;
+      tick_s2   <= tick_s1;
+      tick_last <= tick_s2;
+      if (tick_s2 != tick_last) silent <= '0;
+      else if (silent != 4'(REF_LOSS)) silent <= silent + 1'b1;
+      ref_lost  <= (silent == 4'(REF_LOSS));
+    end
+
+  // --------------------------------------------------------------------------
+  // Count sampling
+  // --------------------------------------------------------------------------
+  // The count is taken on the falling reference edge, half a cycle from the
+  // divided edge in lock, and then passes two rising-edge flops.
+  logic [CW-1:0] gray_fall, gray_s1, gray_s2;
+  logic [CW-1:0] count_now;
+
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) gray_fall <= '0;
+    else        gray_fall <= gray_div;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      gray_s1 <= '0;
+      gray_s2 <= '0;
+    end else begin
+      gray_s1 <= gray_fall;
+      gray_s2 <= gray_s1;
+    end
+
+  assign count_now = from_gray(gray_s2);
+
+  // --------------------------------------------------------------------------
+  // Synchronisers
+  // --------------------------------------------------------------------------
+  logic hi_s1, hi_s2, lo_s1, lo_s2;
+  logic lost_s1, lost_s2;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      hi_s1    <= 1'b0;
+      hi_s2    <= 1'b0;
+      lo_s1    <= 1'b0;
+      lo_s2    <= 1'b0;
+      lost_s1  <= 1'b0;
+      lost_s2  <= 1'b0;
+      ref_tick <= '0;
+    end else begin
+      hi_s1    <= hi;
+      hi_s2    <= hi_s1;
+      lo_s1    <= lo;
+      lo_s2    <= lo_s1;
+      lost_s1  <= ref_lost;
+      lost_s2  <= lost_s1;
+      ref_tick <= {ref_tick[0], ~ref_tick[1]};
+    end
+
+  // --------------------------------------------------------------------------
+  // Registers
+  // --------------------------------------------------------------------------
+  logic       manual;
+  logic [1:0] coarse_manual;
+  logic [4:0] band_manual;
+  logic [3:0] icp_manual;
+  logic [7:0] gain;
+  logic       restart;
+  logic       n_valid;
+
+  assign n_valid = (wdata >= 8'd8) && (wdata <= 8'd12);
+  assign restart = we && ((addr == 3'd1 && n_valid) || (addr == 3'd0 && wdata[1]));
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      manual        <= 1'b0;
+      n             <= 4'd12;
+      coarse_manual <= 2'd1;
+      band_manual   <= BAND_MID;
+      icp_manual    <= 4'd6;
+    end else if (we) begin
+      case (addr)
+        3'd0:    manual        <= wdata[0];
+        3'd1:    if (n_valid) n <= wdata[3:0];
+        3'd3:    coarse_manual <= wdata[1:0];
+        3'd4:    band_manual   <= wdata[4:0];
+        3'd5:    icp_manual    <= wdata[3:0];
+        default: ;
+      endcase
+    end
+
+  // --------------------------------------------------------------------------
+  // Sequencer
+  // --------------------------------------------------------------------------
+  state_t        state;
+  logic [TW-1:0] timer;
+  logic [TW-1:0] preset_age;
+  logic          preset_cold;
+  logic [CW-1:0] count_start;
+  logic [CW-1:0] count_lo;
+  logic [1:0]    trial;
+  logic [1:0]    best_coarse;
+  logic [CW-1:0] best_error;
+  logic [1:0]    bit_index;
+  logic [2:0]    upper;
+  logic [12:0]   icp_sum;
+
+  logic [CW-1:0] count;
+  logic [CW-1:0] trial_error;
+  logic          trial_done;
+  logic          trial_fast;
+  logic          gain_ready;
+  logic          gain_done;
+  logic [12:0]   icp_next;
+
+  assign count       = count_now - count_start;
+  assign trial_error = distance(count, TRIAL_REF);
+  assign trial_done  = (timer == T_TRIAL_E);
+  assign trial_fast  = (count > TRIAL_REF);
+  assign gain_ready  = (preset_age >= (preset_cold ? T_COLD : T_PRESET));
+  assign gain_done   = (timer == T_GAIN_E);
+  assign icp_next    = icp_sum + {5'd0, gain};
+
+  // trial bit kept when the count is above the reference count
+  logic [2:0] trial_bit, next_bit, kept;
+  assign trial_bit = 3'b001 << bit_index;
+  assign next_bit  = trial_bit >> 1;
+  assign kept      = trial_fast ? upper : (upper & ~trial_bit);
+
+  // lock detector and tracking state, driven below
+  logic [TW-1:0] window_timer;
+  logic [CW-1:0] window_start;
+  logic [2:0]    good_windows;
+  logic          lock_q;
+  logic [TW-1:0] track_timer;
+  logic [2:0]    hi_run, lo_run;
+  logic          window_end;
+  logic          window_good;
+  logic          released;
+
+  assign window_end  = (window_timer == T_WINDOW);
+  assign window_good = (distance(count_now - window_start, WINDOW_REF) <= CW'(1));
+  assign released    = (state == S_LOCK_WAIT) || (state == S_TRACK);
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      state        <= S_RESET;
+      timer        <= '0;
+      preset_age   <= '0;
+      preset_cold  <= 1'b1;
+      count_start  <= '0;
+      count_lo     <= '0;
+      trial        <= '0;
+      best_coarse  <= '0;
+      best_error   <= '0;
+      bit_index    <= '0;
+      upper        <= '0;
+      icp_sum      <= '0;
+      gain         <= '0;
+      bias_en      <= 1'b0;
+      ldo_en       <= 1'b0;
+      pre          <= PRE_MID;
+      pump_en      <= 1'b0;
+      icp_sel      <= 4'd6;
+      coarse       <= 2'd0;
+      band         <= BAND_MID;
+      div_rstb     <= 1'b0;
+      cal_fail     <= 1'b0;
+      window_timer <= '0;
+      window_start <= '0;
+      good_windows <= '0;
+      lock_q       <= 1'b0;
+      track_timer  <= '0;
+      hi_run       <= '0;
+      lo_run       <= '0;
+    end else begin
+      timer <= timer + 1'b1;
+      if (preset_age != '1) preset_age <= preset_age + 1'b1;
+
+      // restart from the preset to vmid
+      if (restart && state >= S_PRESET) begin
+        state        <= S_PRESET;
+        timer        <= '0;
+        pre          <= PRE_MID;
+        preset_age   <= (pre == PRE_MID) ? preset_age : '0;
+        preset_cold  <= 1'b0;
+        pump_en      <= 1'b0;
+        div_rstb     <= 1'b0;
+        cal_fail     <= 1'b0;
+        lock_q       <= 1'b0;
+        good_windows <= '0;
+      end else begin
+        case (state)
+          S_RESET: begin
+            bias_en <= 1'b1;
+            timer   <= '0;
+            state   <= S_BIAS;
+          end
+
+          S_BIAS:
+            if (timer == T_BIAS) begin
+              ldo_en <= 1'b1;
+              timer  <= '0;
+              state  <= S_LDO;
+            end
+
+          S_LDO:
+            if (timer == T_LDO) begin
+              timer <= '0;
+              state <= S_PRESET;
+            end
+
+          // vmid preset, running since reset on the first start
+          S_PRESET:
+            if (preset_age >= (preset_cold ? T_COLD : T_PRESET)) begin
+              timer       <= '0;
+              preset_cold <= 1'b0;
+              if (manual) begin
+                coarse  <= coarse_manual;
+                band    <= band_manual;
+                icp_sel <= icp_manual;
+                state   <= S_ARM;
+              end else begin
+                div_rstb   <= 1'b1;
+                trial      <= 2'd0;
+                coarse     <= 2'd0;
+                band       <= BAND_MID;
+                best_error <= '1;
+                state      <= S_COARSE;
+              end
+            end
+
+          // coarse 0 and 1 at band 18, then coarse 1 at band 0, then coarse 3
+          // at band 18 only if coarse 1 cannot reach the target
+          S_COARSE: begin
+            if (timer == T_TRIAL_S) count_start <= count_now;
+            if (trial_done) begin
+              timer <= '0;
+              case (trial)
+                2'd0, 2'd1: begin
+                  if (trial_error < best_error) begin
+                    best_error  <= trial_error;
+                    best_coarse <= coarse;
+                  end
+                  if (trial == 2'd1) band <= 5'd0;
+                  coarse <= 2'd1;
+                  trial  <= trial + 1'b1;
+                end
+                2'd2:
+                  if (count < TRIAL_REF) begin
+                    coarse <= 2'd3;
+                    band   <= BAND_MID;
+                    trial  <= 2'd3;
+                  end else begin
+                    coarse    <= best_coarse;
+                    band      <= BAND_MID;
+                    upper     <= 3'b100;
+                    bit_index <= 2'd2;
+                    state     <= S_SEARCH;
+                  end
+                default: begin
+                  coarse    <= (trial_error < best_error) ? 2'd3 : best_coarse;
+                  band      <= BAND_MID;
+                  upper     <= 3'b100;
+                  bit_index <= 2'd2;
+                  state     <= S_SEARCH;
+                end
+              endcase
+            end
+          end
+
+          // upper three bank bits, binary, lower two at mid-code
+          S_SEARCH: begin
+            if (timer == T_TRIAL_S) count_start <= count_now;
+            if (trial_done) begin
+              timer <= '0;
+              if (bit_index == 2'd0) begin
+                band       <= {kept, BAND_LOWER};
+                pre        <= PRE_LO;
+                preset_age <= '0;
+                state      <= S_GAIN_LO;
+              end else begin
+                upper     <= kept | next_bit;
+                band      <= {kept | next_bit, BAND_LOWER};
+                bit_index <= bit_index - 1'b1;
+              end
+            end
+          end
+
+          S_GAIN_LO:
+            if (!gain_ready) timer <= '0;
+            else begin
+              if (timer == '0) count_start <= count_now;
+              if (gain_done) begin
+                count_lo   <= count;
+                pre        <= PRE_HI;
+                preset_age <= '0;
+                timer      <= '0;
+                state      <= S_GAIN_HI;
+              end
+            end
+
+          S_GAIN_HI:
+            if (!gain_ready) timer <= '0;
+            else begin
+              if (timer == '0) count_start <= count_now;
+              if (gain_done) begin
+                if (count <= count_lo)                 gain <= 8'd0;
+                else if (count - count_lo > CW'(255)) gain <= 8'd255;
+                else                                   gain <= 8'(count - count_lo);
+                icp_sum <= '0;
+                icp_sel <= 4'd0;
+                timer   <= '0;
+                state   <= S_ICP;
+              end
+            end
+
+          // largest icp_sel with (1 + icp_sel) gain <= K, one step a cycle
+          S_ICP:
+            if (gain == 8'd0) begin
+              icp_sel <= 4'd15;
+              timer   <= '0;
+              state   <= S_ARM;
+            end else if (timer == '0) begin
+              icp_sum <= {5'd0, gain};
+            end else if (icp_sel != 4'd15 && icp_next <= K) begin
+              icp_sum <= icp_next;
+              icp_sel <= icp_sel + 1'b1;
+            end else begin
+              timer <= '0;
+              state <= S_ARM;
+            end
+
+          // divider and detector in reset, then release, pump and divider together
+          S_ARM: begin
+            div_rstb <= 1'b0;
+            if (timer == T_ARM) begin
+              pre          <= PRE_RELEASE;
+              pump_en      <= 1'b1;
+              div_rstb     <= 1'b1;
+              timer        <= '0;
+              window_timer <= '0;
+              window_start <= count_now;
+              good_windows <= '0;
+              lock_q       <= 1'b0;
+              state        <= S_LOCK_WAIT;
+            end
+          end
+
+          S_LOCK_WAIT:
+            if (lock_q || timer == T_HOLDOFF) begin
+              track_timer <= T_TRACK;
+              hi_run      <= '0;
+              lo_run      <= '0;
+              state       <= S_TRACK;
+            end
+
+          // one bank step after TRACK_FILTER agreeing cycles, then TRACK_WAIT
+          S_TRACK:
+            if (track_timer != '0) begin
+              track_timer <= track_timer - 1'b1;
+              hi_run      <= '0;
+              lo_run      <= '0;
+            end else begin
+              hi_run <= (hi_s2 && !lo_s2) ? hi_run + 1'b1 : 3'd0;
+              lo_run <= (lo_s2 && !hi_s2) ? lo_run + 1'b1 : 3'd0;
+              if (hi_run == 3'(TRACK_FILTER - 1) && hi_s2 && !lo_s2) begin
+                track_timer <= T_TRACK;
+                if (band == 5'd0) cal_fail <= 1'b1;
+                else begin
+                  band     <= band - 1'b1;
+                  cal_fail <= 1'b0;
+                end
+              end else if (lo_run == 3'(TRACK_FILTER - 1) && lo_s2 && !hi_s2) begin
+                track_timer <= T_TRACK;
+                if (band == 5'd31) cal_fail <= 1'b1;
+                else begin
+                  band     <= band + 1'b1;
+                  cal_fail <= 1'b0;
+                end
+              end
+            end
+
+          default: state <= S_RESET;
+        endcase
+
+        // lock detector on 64-cycle windows after release
+        if (released) begin
+          window_timer <= window_end ? '0 : window_timer + 1'b1;
+          if (window_end) begin
+            window_start <= count_now;
+            if (window_good && !lost_s2) begin
+              if (good_windows != 3'(LOCK_WINDOWS)) good_windows <= good_windows + 1'b1;
+              if (good_windows == 3'(LOCK_WINDOWS - 1)) lock_q <= 1'b1;
+            end else begin
+              good_windows <= '0;
+              lock_q       <= 1'b0;
+            end
+          end
+          if (lost_s2) begin
+            good_windows <= '0;
+            lock_q       <= 1'b0;
+          end
+        end
+      end
+    end
+
+  assign lock = lock_q && !ref_lost;
+
+  // --------------------------------------------------------------------------
+  // Read mux
+  // --------------------------------------------------------------------------
+  always_comb
+    case (addr)
+      3'd0:    rdata = {7'd0, manual};
+      3'd1:    rdata = {4'd0, n};
+      3'd2:    rdata = {state, 1'b0, (state < S_LOCK_WAIT), cal_fail, lock};
+      3'd3:    rdata = {6'd0, coarse};
+      3'd4:    rdata = {3'd0, band};
+      3'd5:    rdata = {4'd0, icp_sel};
+      3'd6:    rdata = gain;
+      default: rdata = 8'd0;
+    endcase
+
+endmodule
