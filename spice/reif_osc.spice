@@ -29,8 +29,9 @@ xq3   p3   en1b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=60    l=0.35 ad=17.4 
 xp3   out  in      p3   vreg sky130_fd_pr__pfet_01v8_lvt w=12    l=0.35 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ same as segment 2
 .ends reif_osc_fwd
 
-* The latch is 0.9 of the forward width. At 0.5 or less the ring can rest
-* in the static state with a equal to c, and a stronger latch only slows it.
+* The latch is 0.7 of the forward width. At 0.5 or less the ring can rest
+* in the static state with a equal to c, and a stronger latch only slows it
+* (0.9 was 12% slower at ss).
 
 * ==================================================================
 * latch inverter, four segments
@@ -38,22 +39,22 @@ xp3   out  in      p3   vreg sky130_fd_pr__pfet_01v8_lvt w=12    l=0.35 ad=3.48 
 .subckt reif_osc_latch in out vreg vss en0 en0b en1 en1b
 
 * segments 0 and 1
-xm01  n01  vreg    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=32.4  l=0.15 ad=9.396  as=9.396  pd=65.38  ps=65.38  $ tied on so every segment has the same stack
-xn01  out  in      n01  vss  sky130_fd_pr__nfet_01v8_lvt w=10.8  l=0.15 ad=3.132  as=3.132  pd=22.18  ps=22.18  $ two segments merged
-xq01  p01  vss     vreg vreg sky130_fd_pr__pfet_01v8_lvt w=108   l=0.35 ad=31.32  as=31.32  pd=216.58 ps=216.58 $ tied on so every segment has the same stack
-xp01  out  in      p01  vreg sky130_fd_pr__pfet_01v8_lvt w=21.6  l=0.35 ad=6.264  as=6.264  pd=43.78  ps=43.78  $ two segments merged
+xm01  n01  vreg    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=25.2  l=0.15 ad=7.308  as=7.308  pd=50.98  ps=50.98  $ tied on so every segment has the same stack
+xn01  out  in      n01  vss  sky130_fd_pr__nfet_01v8_lvt w=8.4   l=0.15 ad=2.436  as=2.436  pd=17.38  ps=17.38  $ two segments merged
+xq01  p01  vss     vreg vreg sky130_fd_pr__pfet_01v8_lvt w=84    l=0.35 ad=24.36  as=24.36  pd=168.58 ps=168.58 $ tied on so every segment has the same stack
+xp01  out  in      p01  vreg sky130_fd_pr__pfet_01v8_lvt w=16.8  l=0.35 ad=4.872  as=4.872  pd=34.18  ps=34.18  $ two segments merged
 
 * segment 2
-xm2   n2   en0     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=16.2  l=0.15 ad=4.698  as=4.698  pd=32.98  ps=32.98  $ 0.9 of forward
-xn2   out  in      n2   vss  sky130_fd_pr__nfet_01v8_lvt w=5.4   l=0.15 ad=1.566  as=1.566  pd=11.38  ps=11.38  $ 0.9 of forward
-xq2   p2   en0b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=54    l=0.35 ad=15.66  as=15.66  pd=108.58 ps=108.58 $ 0.9 of forward
-xp2   out  in      p2   vreg sky130_fd_pr__pfet_01v8_lvt w=10.8  l=0.35 ad=3.132  as=3.132  pd=22.18  ps=22.18  $ 0.9 of forward
+xm2   n2   en0     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=12.6  l=0.15 ad=3.654  as=3.654  pd=25.78  ps=25.78  $ 0.7 of forward
+xn2   out  in      n2   vss  sky130_fd_pr__nfet_01v8_lvt w=4.2   l=0.15 ad=1.218  as=1.218  pd=8.98   ps=8.98   $ 0.7 of forward
+xq2   p2   en0b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=42    l=0.35 ad=12.18  as=12.18  pd=84.58  ps=84.58  $ 0.7 of forward
+xp2   out  in      p2   vreg sky130_fd_pr__pfet_01v8_lvt w=8.4   l=0.35 ad=2.436  as=2.436  pd=17.38  ps=17.38  $ 0.7 of forward
 
 * segment 3
-xm3   n3   en1     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=16.2  l=0.15 ad=4.698  as=4.698  pd=32.98  ps=32.98  $ same as segment 2
-xn3   out  in      n3   vss  sky130_fd_pr__nfet_01v8_lvt w=5.4   l=0.15 ad=1.566  as=1.566  pd=11.38  ps=11.38  $ same as segment 2
-xq3   p3   en1b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=54    l=0.35 ad=15.66  as=15.66  pd=108.58 ps=108.58 $ same as segment 2
-xp3   out  in      p3   vreg sky130_fd_pr__pfet_01v8_lvt w=10.8  l=0.35 ad=3.132  as=3.132  pd=22.18  ps=22.18  $ same as segment 2
+xm3   n3   en1     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=12.6  l=0.15 ad=3.654  as=3.654  pd=25.78  ps=25.78  $ same as segment 2
+xn3   out  in      n3   vss  sky130_fd_pr__nfet_01v8_lvt w=4.2   l=0.15 ad=1.218  as=1.218  pd=8.98   ps=8.98   $ same as segment 2
+xq3   p3   en1b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=42    l=0.35 ad=12.18  as=12.18  pd=84.58  ps=84.58  $ same as segment 2
+xp3   out  in      p3   vreg sky130_fd_pr__pfet_01v8_lvt w=8.4   l=0.35 ad=2.436  as=2.436  pd=17.38  ps=17.38  $ same as segment 2
 .ends reif_osc_latch
 
 * ==================================================================
