@@ -5,7 +5,7 @@ CXX      ?= g++
 CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra
 BUILD    := build
 
-MEASURE  := src/measure/waves.cpp src/measure/edges.cpp src/measure/loop_figures.cpp src/measure/preset.cpp
+MEASURE  := src/measure/waves.cpp src/measure/edges.cpp src/measure/loop_figures.cpp src/measure/compare.cpp
 HEADERS  := $(wildcard src/measure/*.hpp)
 
 .PHONY: all test loop plots clean

@@ -34,11 +34,11 @@ def main():
     done = subprocess.run([str(ROOT / "build" / "reif_measure"), "errors", arguments.waves, "--vdd", str(arguments.vdd),
                            "--reference-hz", "50e6"], capture_output=True, text=True, check=True)
     edges, errors = [], []
-    for line in done.stdout.split("\n"):
-        if line.strip() and "nan" not in line:
+    for line in done.stdout.split("\n")[1:]:
+        if line.strip():
             edge, error = map(float, line.split())
             edges.append(edge * 1e6)
-            errors.append(error)
+            errors.append(error * 1e12)
 
     figure, (top, bottom) = plot.subplots(2, 1, figsize=(7, 5), sharex=True)
     top.plot([t * 1e6 for t in time[::20]], vctrl[::20], linewidth=0.8)

@@ -9,9 +9,9 @@
 #include <string>
 #include <vector>
 
+#include "../src/measure/compare.hpp"
 #include "../src/measure/edges.hpp"
 #include "../src/measure/loop_figures.hpp"
-#include "../src/measure/preset.hpp"
 #include "../src/measure/waves.hpp"
 
 namespace {
@@ -56,18 +56,21 @@ void add_square(std::vector<double>& value, const std::vector<double>& time, con
     }
 }
 
-// Synthetic locked loop: reference at 50 MHz, feedback late by `lag`, output at
-// N times with a periodic time error of `ripple` seconds amplitude.
-reif::Waves synthetic_loop(int ratio, double lag, double ripple, int drop_output_edge, double supply_amps) {
+// Synthetic locked loop: reference at 50 MHz, feedback late by `lag` (by
+// `early_lag` over the first 25 cycles), output at N times with a periodic time
+// error of `ripple` seconds amplitude.
+reif::Waves synthetic_loop(int ratio, double lag, double ripple, int drop_output_edge, double supply_amps,
+                           double early_lag = NAN) {
     const double vdd = 1.8, reference_period = 20e-9, out_period = reference_period / ratio, step = 5e-12;
-    const int cycles = 26;
+    const int cycles = 46;
+    if (std::isnan(early_lag)) early_lag = lag;
     reif::Waves waves;
     for (double t = 0; t <= cycles * reference_period + 5e-9; t += step) waves.time.push_back(t);
 
     std::vector<double> reference_rises, feedback_rises, output_rises;
     for (int k = 0; k < cycles; ++k) {
         reference_rises.push_back(2e-9 + k * reference_period);
-        feedback_rises.push_back(2e-9 + k * reference_period + lag);
+        feedback_rises.push_back(2e-9 + k * reference_period + (k < 25 ? early_lag : lag));
     }
     for (int k = 0; k < cycles * ratio; ++k) {
         if (k == drop_output_edge) continue;
@@ -140,8 +143,20 @@ void test_loop() {
     near("worst of -70 and +30 ps", pick({-70e-12, period + 30e-12}), 70e-12, 1e-16);
 
     // a missing output edge in the window withholds the figure
-    const auto short_count = reif::loop_figures(synthetic_loop(ratio, 0, 0, 25 * ratio - 30, 1e-3), ratio, 1.8, 20);
+    const auto short_count = reif::loop_figures(synthetic_loop(ratio, 0, 0, 45 * ratio - 30, 1e-3), ratio, 1.8, 20);
     check("missing output edge is not counted", !short_count.counted && short_count.output_edges == 20 * ratio - 1);
+
+    // the window before the last, unequal means in both orders
+    for (double early : {-30e-12, 20e-12}) {
+        const double late = -early / 2;
+        const auto settling = reif::loop_figures(synthetic_loop(ratio, late, 0, -1, 1e-3, early), ratio, 1.8, 20);
+        near("window before the last, " + std::to_string(early * 1e12), settling.previous_mean_ps, early * 1e12, 0.5);
+        near("last window, " + std::to_string(early * 1e12), settling.mean_error_ps, late * 1e12, 0.5);
+    }
+    throws("one window is too short a run", [&] {
+        auto waves = synthetic_loop(ratio, 0, 0, -1, 1e-3);
+        reif::loop_figures(waves, ratio, 1.8, 30);
+    });
 
     // a wrong ratio is caught by the count
     check("wrong N is not counted", !reif::loop_figures(synthetic_loop(ratio, 0, 0, -1, 1e-3), 11, 1.8, 20).counted);
@@ -180,66 +195,95 @@ void test_waves() {
     });
 }
 
-// Band table of a ring that follows f = base * segments / 3 * (1.7 - 0.7 band / 31) * (1 + 1.5 (v - 0.9)).
-std::vector<reif::BandPoint> synthetic_bands(double base) {
-    std::vector<reif::BandPoint> points;
-    for (int coarse : {0, 1, 3})
-        for (int band = 0; band < 32; ++band)
-            for (double vctrl : {0.9, 0.846, 0.954}) {
-                const int segments = 2 + (coarse & 1) + (coarse >> 1 & 1);
-                points.push_back({coarse, band, vctrl,
-                                  base * segments / 3.0 * (1.7 - 0.7 * band / 31.0) * (1 + 1.5 * (vctrl - 0.9))});
-            }
-    return points;
+// Loop response to a reference step of `step` at `step_at`, midway between
+// reference edges: an error of -step at the next edge, decaying from there.
+reif::Trace step_response(double step, double step_at, double delay, double offset, double sign = 1) {
+    const double period = 20e-9, tau = 100e-9;
+    reif::Trace trace;
+    for (int k = 0; k < 120; ++k) {
+        const double t = 10e-9 + k * period;
+        const double since = t - step_at - delay;
+        trace.time.push_back(t);
+        trace.error.push_back(since > 0 ? sign * (-step * std::exp(-(since - period / 2) / tau) + offset) : 0.0);
+    }
+    return trace;
 }
 
-double synthetic_base(double hertz_at_coarse1_band18) { return hertz_at_coarse1_band18 / (1.7 - 0.7 * 18 / 31.0); }
+void test_compare() {
+    const double step = 1e-9, step_at = 1e-6, until = 2.3e-6, period = 20e-9;
+    const auto base = step_response(step, step_at, 0, 0);
+    auto pct = [&](const reif::Trace& a, const reif::Trace& b) {
+        return reif::compare_traces(a, b, step, step_at, until, period).worst_pct;
+    };
+    near("identical traces differ by 0", pct(base, base), 0, 1e-12);
+    const auto offset = step_response(step, step_at, 0, 0.1 * step);
+    near("10% offset gives 10", pct(base, offset), 10, 1e-9);
+    near("10% offset, other order", pct(offset, base), 10, 1e-9);
+    near("half the step gives 50", pct(base, step_response(step, step_at, 0, 0.5 * step)), 50, 1e-9);
+    check("cycles after the step", reif::compare_traces(base, base, step, step_at, until, period).cycles == 65);
 
-void test_preset() {
-    // 490 MHz at coarse 1 band 18, so 653 MHz at coarse 3 is the nearer one
-    const double base = synthetic_base(490e6);
-    const auto points = synthetic_bands(base);
-    const auto choice = reif::search_band(points, 600e6, 18);
-    check("coarse nearest the target", choice.coarse == 3);
-    // 600 MHz at band 22.6: trials 18 (fast, kept), 26 (slow), 22 (fast, kept)
-    check("search ends at band 22", choice.band == 22);
+    // a response two cycles late: the first stepped cycle is 100% apart
+    const auto late = step_response(step, step_at, 2 * period, 0);
+    near("shifted trace", pct(base, late), 100, 1e-9);
+    near("shifted trace, other order", pct(late, base), 100, 1e-9);
 
-    const auto preset = reif::choose_preset(points, 3, 600e6, 0.846, 0.954, 12, 0.016, 2.55e6);
-    check("preset band nearest the centre", preset.band == 23);
-    const double f23 = base * 4 / 3.0 * (1.7 - 0.7 * 23 / 31.0);
-    near("kvco of the band", preset.kvco, f23 * 1.5, 1.0);
-    near("vctrl for the target", preset.vctrl, 0.9 + (600e6 / f23 - 1) / 1.5, 1e-6);
-    const int units = static_cast<int>(std::lround(2 * M_PI * 12 * 2.55e6 / (f23 * 1.5 * 0.016)));
-    check("icp_sel from the crossover", preset.icp_sel == units - 1 && units > 1);
+    // swapped sign doubles the step at the first cycle
+    near("swapped sign", pct(base, step_response(step, step_at, 0, 0, -1)), 200, 1e-9);
 
-    // other rings take the other coarse codes
-    check("slow ring takes four segments", reif::search_band(synthetic_bands(synthetic_base(380e6)), 600e6, 18).coarse == 3);
-    check("fast ring takes three segments", reif::search_band(synthetic_bands(synthetic_base(700e6)), 600e6, 18).coarse == 1);
-    check("fastest ring takes two segments", reif::search_band(synthetic_bands(synthetic_base(850e6)), 600e6, 18).coarse == 0);
+    // worst of an early and a late difference, in both orders
+    auto early_bump = base, late_bump = base;
+    early_bump.error[50] += 0.3 * step;
+    early_bump.error[100] += 0.15 * step;
+    late_bump.error[50] += 0.15 * step;
+    late_bump.error[100] += 0.3 * step;
+    near("worst early difference", pct(base, early_bump), 30, 1e-9);
+    near("worst late difference", pct(late_bump, base), 30, 1e-9);
+    near("time of the worst", reif::compare_traces(base, late_bump, step, step_at, until, period).worst_time,
+         base.time[100], 1e-15);
 
-    throws("garbled band table fails", [] {
-        std::istringstream text("1 18 0.9 nonsense\n");
-        reif::read_band_points(text);
+    // differences before the step do not count
+    auto before = base;
+    before.error[10] += 0.9 * step;
+    near("difference before the step", pct(base, before), 0, 1e-12);
+
+    // model time grid half a cycle off does not pair
+    auto skewed = base;
+    for (double& t : skewed.time) t += period / 2;
+    throws("unpaired time grids fail", [&] { pct(base, skewed); });
+
+    // a missing cycle, a short trace and bad arguments fail
+    auto gap = base;
+    gap.time.erase(gap.time.begin() + 70);
+    gap.error.erase(gap.error.begin() + 70);
+    throws("missing cycle fails", [&] { pct(base, gap); });
+    throws("missing cycle fails, other order", [&] { pct(gap, base); });
+    auto short_trace = base;
+    short_trace.time.resize(90);
+    short_trace.error.resize(90);
+    throws("trace ending early fails", [&] { pct(base, short_trace); });
+    throws("zero step fails", [&] { reif::compare_traces(base, base, 0, step_at, until, period); });
+
+    // trace files
+    std::istringstream good("time_s phase_error_s\n# model\n1e-8 -2e-11\n3e-8 1.5e-11\n");
+    const auto read = reif::read_trace(good, "good");
+    near("trace value", read.error[1], 1.5e-11, 0);
+    throws("garbled trace fails", [] {
+        std::istringstream text("1e-8 -2e-11\n3e-8 nan\n");
+        reif::read_trace(text, "garbled");
     });
-    throws("missing band point fails", [] { reif::search_band({{1, 18, 0.9, 5e8}}, 600e6, 18); });
-
-    // the search names the run it lacks, in the order the logic would make them
-    std::vector<reif::BandPoint> partial;
-    for (const auto& point : points)
-        if (point.band == 18 && point.vctrl == 0.9) partial.push_back(point);
-    std::vector<int> asked;
-    for (int round = 0; round < 8; ++round) {
-        try {
-            reif::search_band(partial, 600e6, 18);
-            break;
-        } catch (const reif::MissingPoint& missing) {
-            asked.push_back(missing.band);
-            for (const auto& point : points)
-                if (point.coarse == missing.coarse && point.band == missing.band && point.vctrl == 0.9)
-                    partial.push_back(point);
-        }
-    }
-    check("trials asked one at a time: 26 then 22", asked == std::vector<int>({26, 22}));
+    throws("trace with three fields fails", [] {
+        std::istringstream text("1e-8 -2e-11 0\n3e-8 1e-12 0\n");
+        reif::read_trace(text, "wide");
+    });
+    throws("trace with time running back fails", [] {
+        std::istringstream text("3e-8 0\n1e-8 0\n");
+        reif::read_trace(text, "backwards");
+    });
+    throws("empty trace fails", [] {
+        std::istringstream text("time_s phase_error_s\n");
+        reif::read_trace(text, "empty");
+    });
+    throws("missing trace file fails", [] { reif::read_trace_file("no_such_trace.txt"); });
 }
 
 }  // namespace
@@ -250,7 +294,7 @@ int main() {
     test_loop();
     test_power();
     test_waves();
-    test_preset();
+    test_compare();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
 }

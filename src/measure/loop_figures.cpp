@@ -76,7 +76,7 @@ LoopFigures loop_figures(const Waves& waves, int ratio, double vdd, int cycles) 
     const double period = (reference.back() - reference.front()) / (reference.size() - 1);
     size_t last = reference.size() - 1;
     while (last > 0 && reference[last] + period / 2 > waves.time.back()) --last;
-    if (last < static_cast<size_t>(cycles)) throw std::runtime_error("too few reference edges before the end");
+    if (last < static_cast<size_t>(2 * cycles)) throw std::runtime_error("too few reference edges for two windows");
     const size_t first = last - cycles;
 
     LoopFigures figures;
@@ -99,6 +99,12 @@ LoopFigures loop_figures(const Waves& waves, int ratio, double vdd, int cycles) 
     }
     figures.lock_error_ps = worst * 1e12;
     figures.mean_error_ps = sum / errors.size() * 1e12;
+
+    // the window before, to show whether the error has settled
+    const std::vector<double> previous_reference(reference.begin() + first - cycles, reference.begin() + first);
+    sum = 0;
+    for (double error : phase_errors(previous_reference, feedback, period)) sum += error;
+    figures.previous_mean_ps = sum / cycles * 1e12;
 
     // spur over the output edges of the window
     auto begin = std::lower_bound(output.begin(), output.end(), figures.window_start);

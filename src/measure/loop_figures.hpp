@@ -18,7 +18,8 @@ struct LoopFigures {
     double window_start = 0;       // s
     double window_end = 0;         // s
     double lock_error_ps = 0;      // largest |t_fb - t_ref|
-    double mean_error_ps = 0;      // static phase offset
+    double mean_error_ps = 0;      // mean t_fb - t_ref over the window
+    double previous_mean_ps = 0;   // the same over the window before it
     double spur_dbc = 0;
     double power_mw = 0;
     double output_mhz = 0;
@@ -35,7 +36,8 @@ double mean_power(const std::vector<double>& time, const std::vector<double>& cu
                   double to);
 
 // Reference, feedback and output-phase columns are named ref, fb and out; the
-// supply current column is isupply (positive out of the supply).
+// supply current column is isupply (positive out of the supply). The window is
+// the last `cycles` reference cycles, and the run must hold two such windows.
 LoopFigures loop_figures(const Waves& waves, int ratio, double vdd, int cycles);
 
 }  // namespace reif

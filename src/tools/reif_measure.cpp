@@ -1,6 +1,8 @@
 // ----------------------------------------------------------------------------
 // reif_measure.cpp   figures of the loop bench's runs
 // ----------------------------------------------------------------------------
+#include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <iostream>
@@ -8,15 +10,15 @@
 #include <stdexcept>
 #include <string>
 
+#include "../measure/compare.hpp"
 #include "../measure/edges.hpp"
 #include "../measure/loop_figures.hpp"
-#include "../measure/preset.hpp"
 #include "../measure/waves.hpp"
 
 namespace {
 
 struct Options {
-    std::string command, file;
+    std::string command, file, second;
     std::map<std::string, double> numbers;
 
     double get(const std::string& name) const {
@@ -27,9 +29,15 @@ struct Options {
 };
 
 Options parse(int count, char** words) {
-    if (count < 3) throw std::runtime_error("usage: reif_measure loop|errors|search|preset FILE --name value ...");
-    Options options{words[1], words[2], {}};
-    for (int i = 3; i < count; i += 2) {
+    if (count < 3) throw std::runtime_error("usage: reif_measure loop|errors FILE | compare FILE FILE  --name value ...");
+    Options options{words[1], words[2], "", {}};
+    int first = 3;
+    if (options.command == "compare") {
+        if (count < 4) throw std::runtime_error("compare needs two trace files");
+        options.second = words[3];
+        first = 4;
+    }
+    for (int i = first; i < count; i += 2) {
         std::string name = words[i];
         if (name.rfind("--", 0) != 0 || i + 1 >= count) throw std::runtime_error("bad option " + name);
         size_t used = 0;
@@ -40,19 +48,15 @@ Options parse(int count, char** words) {
     return options;
 }
 
-std::vector<reif::BandPoint> table(const std::string& path) {
-    std::ifstream input(path);
-    if (!input) throw std::runtime_error("cannot open " + path);
-    return reif::read_band_points(input);
-}
-
 int run(const Options& options) {
     if (options.command == "loop") {
         const int ratio = static_cast<int>(options.get("ratio"));
         const auto waves = reif::read_waves_file(options.file, {"ref", "fb", "out", "isupply"});
         const auto figures = reif::loop_figures(waves, ratio, options.get("vdd"), static_cast<int>(options.get("cycles")));
         std::printf("output_edges = %d\nexpected_edges = %d\n", figures.output_edges, figures.expected_edges);
-        std::printf("output_mhz = %.4f\nmean_phase_error_ps = %.2f\n", figures.output_mhz, figures.mean_error_ps);
+        std::printf("output_mhz = %.4f\n", figures.output_mhz);
+        std::printf("mean_error_before_ps = %.2f\nmean_error_last_ps = %.2f\n", figures.previous_mean_ps,
+                    figures.mean_error_ps);
         if (!figures.counted) {
             std::fprintf(stderr, "no lock figure: %s\n", figures.why.c_str());
             return 3;
@@ -63,37 +67,33 @@ int run(const Options& options) {
     }
     if (options.command == "errors") {
         const double vdd = options.get("vdd");
+        const double origin = options.numbers.count("origin") ? options.get("origin") : 0.0;
         const auto waves = reif::read_waves_file(options.file, {"ref", "fb"});
         const auto reference = reif::crossings(waves.time, waves.column("ref"), vdd / 2, reif::Edge::rising, 0.1 * vdd);
         const auto feedback = reif::crossings(waves.time, waves.column("fb"), vdd / 2, reif::Edge::rising, 0.1 * vdd);
+        if (feedback.empty()) throw std::runtime_error("no feedback edges");
         const double period = 1 / options.get("reference-hz");
+
+        // Reference edges with no feedback edge within half a period are left
+        // out; the comparison fails on a missing cycle after the step.
+        std::printf("time_s phase_error_s\n");
         for (double edge : reference) {
             if (edge + period / 2 > waves.time.back()) break;
-            try {
-                const double error = reif::phase_errors({edge}, feedback, period).front();
-                std::printf("%.6e %.3f\n", edge, error * 1e12);
-            } catch (const std::exception&) {
-                std::printf("%.6e nan\n", edge);
-            }
+            auto after = std::lower_bound(feedback.begin(), feedback.end(), edge);
+            double best = INFINITY;
+            if (after != feedback.end()) best = *after - edge;
+            if (after != feedback.begin() && std::fabs(*(after - 1) - edge) < std::fabs(best)) best = *(after - 1) - edge;
+            if (std::fabs(best) < period / 2) std::printf("%.12e %.6e\n", edge - origin, best);
         }
         return 0;
     }
-    if (options.command == "search") {
-        try {
-            const auto choice = reif::search_band(table(options.file), options.get("target"),
-                                                  static_cast<int>(options.get("mid-band")));
-            std::printf("coarse = %d\nband = %d\n", choice.coarse, choice.band);
-        } catch (const reif::MissingPoint& missing) {
-            std::printf("need_coarse = %d\nneed_band = %d\n", missing.coarse, missing.band);
-        }
-        return 0;
-    }
-    if (options.command == "preset") {
-        const auto preset = reif::choose_preset(
-            table(options.file), static_cast<int>(options.get("coarse")), options.get("target"), options.get("vlo"),
-            options.get("vhi"), static_cast<int>(options.get("ratio")), options.get("unit-ir"), options.get("crossover"));
-        std::printf("band = %d\nvctrl = %.5f\nkvco_mhz_per_v = %.2f\nicp_sel = %d\nin_window = %d\n", preset.band,
-                    preset.vctrl, preset.kvco * 1e-6, preset.icp_sel, preset.in_window ? 1 : 0);
+    if (options.command == "compare") {
+        const auto a = reif::read_trace_file(options.file);
+        const auto b = reif::read_trace_file(options.second);
+        const auto result = reif::compare_traces(a, b, options.get("step"), options.get("step-at"), options.get("until"),
+                                                 options.get("period"));
+        std::printf("compared_cycles = %d\nmodel_error_at_us = %.4f\nmodel_error_pct = %.3f\n", result.cycles,
+                    result.worst_time * 1e6, result.worst_pct);
         return 0;
     }
     throw std::runtime_error("unknown command " + options.command);
