@@ -56,6 +56,10 @@ module reif_ctrl #(
   localparam logic [1:0] PRE_LO      = 2'b10;
   localparam logic [1:0] PRE_HI      = 2'b11;
 
+  localparam logic [1:0] STEP_NONE   = 2'b00;
+  localparam logic [1:0] STEP_DOWN   = 2'b01;
+  localparam logic [1:0] STEP_UP     = 2'b10;
+
   localparam logic [4:0] BAND_MID    = 5'd18;
   localparam logic [1:0] BAND_LOWER  = 2'b10;
 
@@ -258,7 +262,8 @@ module reif_ctrl #(
   logic [2:0]    good_windows;
   logic          lock_q;
   logic [TW-1:0] track_timer;
-  logic [2:0]    hi_run, lo_run;
+  logic [2:0]    agree;
+  logic [1:0]    request, request_q, last_step;
   logic          window_end;
   logic          window_good;
   logic          released;
@@ -266,6 +271,14 @@ module reif_ctrl #(
   assign window_end  = (window_timer == T_WINDOW);
   assign window_good = (distance(count_now - window_start, WINDOW_REF) <= CW'(1));
   assign released    = (state == S_LOCK_WAIT) || (state == S_TRACK);
+
+  // Both comparators asserted can only come from a failed comparator, and
+  // tracking then goes on in its last direction so that it ends at a code end.
+  always_comb
+    if (hi_s2 && !lo_s2)      request = STEP_DOWN;
+    else if (lo_s2 && !hi_s2) request = STEP_UP;
+    else if (hi_s2 && lo_s2)  request = last_step;
+    else                      request = STEP_NONE;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -296,8 +309,9 @@ module reif_ctrl #(
       good_windows <= '0;
       lock_q       <= 1'b0;
       track_timer  <= '0;
-      hi_run       <= '0;
-      lo_run       <= '0;
+      agree        <= '0;
+      request_q    <= STEP_NONE;
+      last_step    <= STEP_NONE;
     end else begin
       timer <= timer + 1'b1;
       if (preset_age != '1) preset_age <= preset_age + 1'b1;
@@ -475,8 +489,9 @@ module reif_ctrl #(
           S_LOCK_WAIT:
             if (lock_q || timer == T_HOLDOFF) begin
               track_timer <= T_TRACK;
-              hi_run      <= '0;
-              lo_run      <= '0;
+              agree       <= '0;
+              request_q   <= STEP_NONE;
+              last_step   <= STEP_NONE;
               state       <= S_TRACK;
             end
 
@@ -484,24 +499,31 @@ module reif_ctrl #(
           S_TRACK:
             if (track_timer != '0) begin
               track_timer <= track_timer - 1'b1;
-              hi_run      <= '0;
-              lo_run      <= '0;
+              agree       <= '0;
+              request_q   <= STEP_NONE;
             end else begin
-              hi_run <= (hi_s2 && !lo_s2) ? hi_run + 1'b1 : 3'd0;
-              lo_run <= (lo_s2 && !hi_s2) ? lo_run + 1'b1 : 3'd0;
-              if (hi_run == 3'(TRACK_FILTER - 1) && hi_s2 && !lo_s2) begin
+              request_q <= request;
+              if (request == STEP_NONE)      agree <= '0;
+              else if (request != request_q) agree <= 3'd1;
+              else                           agree <= agree + 1'b1;
+
+              if (request != STEP_NONE && request == request_q && agree == 3'(TRACK_FILTER - 1)) begin
                 track_timer <= T_TRACK;
-                if (band == 5'd0) cal_fail <= 1'b1;
-                else begin
-                  band     <= band - 1'b1;
-                  cal_fail <= 1'b0;
-                end
-              end else if (lo_run == 3'(TRACK_FILTER - 1) && lo_s2 && !hi_s2) begin
-                track_timer <= T_TRACK;
-                if (band == 5'd31) cal_fail <= 1'b1;
-                else begin
-                  band     <= band + 1'b1;
-                  cal_fail <= 1'b0;
+                agree       <= '0;
+                request_q   <= STEP_NONE;
+                last_step   <= request;
+                if (request == STEP_DOWN) begin
+                  if (band == 5'd0) cal_fail <= 1'b1;
+                  else begin
+                    band     <= band - 1'b1;
+                    cal_fail <= 1'b0;
+                  end
+                end else begin
+                  if (band == 5'd31) cal_fail <= 1'b1;
+                  else begin
+                    band     <= band + 1'b1;
+                    cal_fail <= 1'b0;
+                  end
                 end
               end
             end
