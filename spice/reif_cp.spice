@@ -6,44 +6,43 @@
 * ============================================================================
 * Enable and source mirror
 * ============================================================================
+* Both mirrors stay biased while the pump is disabled. en acts only at the
+* steering, so the full current is there as soon as en rises.
 xeninvn  enb   en    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ static logic, minimum
-xeninvp  enb   en    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ static logic, minimum
-xenpass  ncp   en    ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ carries no DC current
-xenclamp ngate enb   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ holds every sink off when disabled
-xenpull  pgate en    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ holds every source off when disabled
+xeninvp  enb   en    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26    $ drives the enable switch gates
 
-xref     pgate ngate vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ copy of the ncp diode, 1 uA
+xref     pgate ncp   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ copy of the ncp diode, 1 uA
 xrefdio  pgate pgate vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ same w/l as the source slices
 
 * ============================================================================
 * Select gating
 * ============================================================================
-* Each group has its own gate lines, passed from ngate/pgate or clamped off.
+* Each group has its own gate lines, passed from ncp and pgate or clamped off.
 * NMOS passes both lines because pgate sits near 0.56 V, below a PMOS pass threshold.
 xs0invn  selb0  sel0  vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static logic, minimum
 xs0invp  selb0  sel0  vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static logic, minimum
-xs0npass ngate  sel0  ngate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
+xs0npass ncp    sel0  ngate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
 xs0nclmp ngate0 selb0 vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
 xs0ppass pgate  sel0  pgate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
 xs0pclmp pgate0 sel0  vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
 
 xs1invn  selb1  sel1  vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static logic, minimum
 xs1invp  selb1  sel1  vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static logic, minimum
-xs1npass ngate  sel1  ngate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
+xs1npass ncp    sel1  ngate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
 xs1nclmp ngate1 selb1 vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
 xs1ppass pgate  sel1  pgate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
 xs1pclmp pgate1 sel1  vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
 
 xs2invn  selb2  sel2  vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static logic, minimum
 xs2invp  selb2  sel2  vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static logic, minimum
-xs2npass ngate  sel2  ngate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
+xs2npass ncp    sel2  ngate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
 xs2nclmp ngate2 selb2 vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
 xs2ppass pgate  sel2  pgate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
 xs2pclmp pgate2 sel2  vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
 
 xs3invn  selb3  sel3  vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static logic, minimum
 xs3invp  selb3  sel3  vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static logic, minimum
-xs3npass ngate  sel3  ngate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
+xs3npass ncp    sel3  ngate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
 xs3nclmp ngate3 selb3 vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
 xs3ppass pgate  sel3  pgate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
 xs3pclmp pgate3 sel3  vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gate line only, minimum
@@ -51,7 +50,7 @@ xs3pclmp pgate3 sel3  vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 a
 * ============================================================================
 * Sink slices
 * ============================================================================
-xsink00 nsum ngate  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ base slice, same w/l as the ncp diode
+xsink00 nsum ncp    vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ base slice, same w/l as the ncp diode
 xsink10 nsum ngate0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sel0 slice, unit
 xsink20 nsum ngate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sel1 slices, unit
 xsink21 nsum ngate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ unit
@@ -94,15 +93,26 @@ xsrc47 psum pgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 * All selected slices share one transmission gate per path. The PMOS is 2.5 times
 * the NMOS width because at 0.9 V the NMOS is in strong inversion and the PMOS is
 * barely on, and this ratio nulls the edge charge on out there.
-xupn   psum up   out  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ min L, 0.12 V worst drop at 12 uA
-xupp   psum upb  out  vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ width cancels xupn edge charge at 0.9 V
-xupdn  psum upb  dump vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ copy of the out path
-xupdp  psum up   dump vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ copy of the out path
+xupn   psum up   steer vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58    $ min L, 0.12 V worst drop at 12 uA
+xupp   psum upb  steer vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58    $ width cancels xupn edge charge at 0.9 V
+xupdn  psum upb  dump  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58    $ copy of the out path
+xupdp  psum up   dump  vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58    $ copy of the out path
 
-xdnn   nsum dn   out  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ min L, 0.12 V worst drop at 12 uA
-xdnp   nsum dnb  out  vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ width cancels xdnn edge charge at 0.9 V
-xdndn  nsum dnb  dump vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ copy of the out path
-xdndp  nsum dn   dump vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ copy of the out path
+xdnn   nsum dn   steer vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58    $ min L, 0.12 V worst drop at 12 uA
+xdnp   nsum dnb  steer vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58    $ width cancels xdnn edge charge at 0.9 V
+xdndn  nsum dnb  dump  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58    $ copy of the out path
+xdndp  nsum dn   dump  vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58    $ copy of the out path
+
+* enable
+* The enable gate sits between both out paths and out, so switch edges while the
+* pump is disabled never reach out. Disabled, both sums also go to the dump, and
+* the slices keep their current and their drain voltage.
+xenn   steer en   out   vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58    $ twice the steering gate, drop under 40 mV
+xenp   steer enb  out   vdd sky130_fd_pr__pfet_01v8 w=5   l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58   $ same 2.5 ratio as the steering
+xupbn  psum enb  dump  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58    $ copy of the dump path
+xupbp  psum en   dump  vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58    $ copy of the dump path
+xdnbn  nsum enb  dump  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58    $ copy of the dump path
+xdnbp  nsum en   dump  vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58    $ copy of the dump path
 
 * ============================================================================
 * Dump buffer
@@ -125,6 +135,8 @@ xbcap   dump  vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16                         
 cw_nsum   nsum   vss 10f   $ wire estimate
 cw_psum   psum   vss 10f   $ wire estimate
 cw_dump   dump   vss 5f    $ wire estimate
-cw_ngate  ngate  vss 10f   $ wire estimate
+cw_steer  steer  vss 5f    $ wire estimate
+cw_enb    enb    vss 5f    $ wire estimate
+cw_ncp    ncp    vss 10f   $ wire estimate
 cw_pgate  pgate  vss 10f   $ wire estimate
 .ends reif_cp
