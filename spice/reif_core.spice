@@ -9,7 +9,7 @@
 xbias   vdd vss bias_en nbias pbias ncp                          reif_bias
 
 * phase detector, pump, filter
-xpfd    vdd vss ref divout up upb dn dnb                         reif_pfd
+xpfd    vdd vss ref divout div_rstb up upb dn dnb                reif_pfd
 xcp     vdd vss ncp pbias up upb dn dnb pump_en sel0 sel1 sel2 sel3 vctrl reif_cp
 xlpf    vctrl vss                                                reif_lpf
 xwindow vdd vss nbias vctrl pre0 pre1 hi lo                      reif_window

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * reif_pfd.spice   NAND tri-state phase-frequency detector
 * ----------------------------------------------------------------------------
-.subckt reif_pfd vdd vss ref fb up upb dn dnb
+.subckt reif_pfd vdd vss ref fb rstb up upb dn dnb
 
 * ============================================================================
 * ref side
@@ -92,13 +92,19 @@ xpfbb    dnb         dn_int    vdd         vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0
 * ============================================================================
 * The reset is taken from up_n and dn_n, so the four outputs carry equal loads.
 * Its length comes from the series pull-up and the weak inverter pull-down.
-xnrs1    reset_on    up_n      vss         vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum, either input releases reset
-xnrs2    reset_on    dn_n      vss         vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ as above
+* rstb low holds reset_on high, which clears both edge latches and holds up and
+* dn low. Released while ref or fb is high, a side waits for that input to fall,
+* so the first compare is always on fresh edges.
+xnrs1    reset_on    up_n      reset_s0    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum, either input releases reset
+xnrs2    reset_on    dn_n      reset_s0    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ as above
+xnrs3    reset_s0    rstb      vss         vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ twice minimum, keeps the release speed
 xprs1    reset_on    up_n      reset_s1    vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15  ad=0.232 as=0.232 pd=2.18 ps=2.18      $ series pair, weak to stretch the pulse
 xprs2    reset_s1    dn_n      vdd         vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15  ad=0.232 as=0.232 pd=2.18 ps=2.18      $ as above
+xprs3    reset_on    rstb      vdd         vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum, static hold only
 xnrd     reset_dly   reset_on  vss         vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88    $ weak, sets the reset pulse length
 xprd     reset_dly   reset_on  vdd         vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58        $ fast release, drives four gate inputs
 
 cw_reset_dly reset_dly vss 2f $ wire estimate
 cw_reset_on  reset_on  vss 1f $ wire estimate
+cw_rstb      rstb      vss 2f $ wire estimate
 .ends reif_pfd

@@ -16,7 +16,7 @@ rref    refsrc ref 50
 * fb sharp at its own period
 vfb fb 0 pulse(0 {vdd} 8.24n 20p 20p {fbper/2-20p} {fbper})
 
-xpfd vdd vss ref fb up upb dn dnb reif_pfd
+xpfd vdd vss ref fb vdd up upb dn dnb reif_pfd
 
 * switch gate loads
 cup  up  0 5f

@@ -16,7 +16,7 @@ rref    refsrc ref 50
 * fb sharp, 50% points line up with ref
 vfb fb 0 pulse(0 {vdd} {8n+tedge/2-10p} 20p 20p 9.98n 20n)
 
-xpfd vdd vss ref fb up upb dn dnb reif_pfd
+xpfd vdd vss ref fb vdd up upb dn dnb reif_pfd
 
 * switch gate loads
 cup  up  0 5f

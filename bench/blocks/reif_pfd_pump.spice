@@ -15,7 +15,7 @@ rref    refsrc ref 50
 vfb     fb     0 pulse(0 {vdd} {5n+125p+dly} 50p 50p 10n 20n)
 
 xbias vdd 0 vdd nbias pbias ncp reif_bias
-xpfd  vdd 0 ref fb up upb dn dnb reif_pfd
+xpfd  vdd 0 ref fb vdd up upb dn dnb reif_pfd
 
 * pump at sel = 12, out held at mid-rail
 xcp  vdd 0 ncp pbias up upb dn dnb vdd 0 0 vdd vdd out reif_cp

@@ -14,7 +14,7 @@ vrefsrc refsrc 0 pulse(0 {vdd} 8n 20p 20p 9.98n 20n)
 rref    refsrc ref 50
 vfb     fb     0 pulse(0 {vdd} 8n 20p 20p 9.98n 20n)
 
-xpfd vdd vss ref fb up upb dn dnb reif_pfd
+xpfd vdd vss ref fb vdd up upb dn dnb reif_pfd
 
 * switch gate loads
 cup  up  0 5f
