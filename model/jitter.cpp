@@ -153,10 +153,19 @@ std::vector<JitterSource> jitter_by_source(const Table& table, const LoopPoint& 
     if (pump.rows.size() != 1) throw TableError(table.origin() + ": noise_pump has no single row for icp_sel");
     double pump_white = pump.rows[0][pump.column("white_a2_per_hz")];
     double pump_flicker = pump.rows[0][pump.column("flicker_a2")];
+    double pump_bandwidth = pump.rows[0][pump.column("bandwidth_hz")];
     Block pfd = table.block("pfd");
-    double duty = interpolate(pfd.values("temp_c"), pfd.values("reset_s"), point.temp_c) * point.ref_hz;
-    if (!(duty > 0 && duty < 1) || pump_white < 0 || pump_flicker < 0)
-        throw TableError(table.origin() + ": pump duty or noise out of range");
+    double pulse = interpolate(pfd.values("temp_c"), pfd.values("reset_s"), point.temp_c);
+    double duty = pulse * point.ref_hz;
+    if (!(duty > 0 && duty < 1) || pump_white < 0 || pump_flicker < 0 || !(pump_bandwidth > 0))
+        throw TableError(table.origin() + ": pump pulse or noise out of range");
+
+    // Each reference cycle the pump adds the charge of one pulse. Its white noise
+    // gives independent packets whose variance runs from W B tp^2 (noise slower
+    // than the pulse) to W tp / 2 (faster); its flicker is slow, so the average
+    // current carries duty^2 of it.
+    double packet = pump_white * pulse * pulse * pump_bandwidth / (1 + 2 * pump_bandwidth * pulse);
+    double pump_floor = 2 * point.ref_hz * packet;
 
     Spectrum resistor = spectrum_of(table, "noise_filter", "voc_v2_per_hz", point.temp_c);
     Spectrum regulator = spectrum_of(table, "noise_regulator", "vreg_v2_per_hz", point.temp_c);
@@ -173,7 +182,7 @@ std::vector<JitterSource> jitter_by_source(const Table& table, const LoopPoint& 
         Complex to_phase = 2 * pi * point.kvco_hz_per_v / s;
         Complex through_regulator = to_phase / (1.0 + s / (2 * pi * point.reg_pole_hz));
         Complex impedance = jitter::filter_impedance(f, point.r_ohm, point.c1_f, point.c2_f);
-        double pump_current = duty * pump_white + duty * duty * pump_flicker / f;
+        double pump_current = pump_floor + duty * duty * pump_flicker / f;
         freq.push_back(f);
         psd[0].push_back(std::norm(impedance * through_regulator * loop) * pump_current);
         psd[1].push_back(std::norm(through_regulator * loop) * resistor.at(f));

@@ -191,6 +191,26 @@ int main(int argc, char** argv) {
         check(closed < 0.5 * open, "the loop suppresses the regulator's low-frequency noise");
     }
 
+    // pump alone: in band the output is (2 pi N / Icp)^2 times the packets' current noise
+    {
+        auto table = Table::read(cases + "/jitter_pump_only.txt");
+        auto p = typical();
+        std::string psd = "build/test_jitter_pump.txt";
+        jitter_by_source(table, p, psd);
+        std::ifstream file(psd);
+        double f = 0, pump = 0;
+        for (std::string line; std::getline(file, line);)
+            if (!line.empty() && line[0] != '#') {
+                std::istringstream(line) >> f >> pump;
+                break;
+            }
+        double pulse = 3e-10, bandwidth = 1e8;
+        double packets = 2 * p.ref_hz * 1e-22 * pulse * pulse * bandwidth / (1 + 2 * bandwidth * pulse);
+        double in_band = std::pow(2 * pi * p.ratio / p.icp_a, 2) * packets;
+        near(f, 10e3, 1e-9, "PSD file starts at 10 kHz");
+        near(std::pow(10, pump / 10) * 2, in_band, 2e-3, "pump in band");
+    }
+
     // garbled and incomplete tables fail
     for (const char* name : {"jitter_no_regulator.txt", "jitter_phases_differ.txt", "jitter_short_band.txt"}) {
         throws([&] { jitter_by_source(Table::read(cases + "/" + name), typical(), ""); }, name);

@@ -1,0 +1,27 @@
+# ----------------------------------------------------------------------------
+# jitter.mk   jitter estimate tests and phase-noise plots
+# ----------------------------------------------------------------------------
+JITTER_SOURCES := model/jitter.cpp model/table.cpp
+
+ALL_TARGETS  += $(BUILD)/test_jitter
+TEST_TARGETS += jitter-test
+
+.PHONY: jitter-test jitter-plots
+
+$(BUILD)/test_jitter: tests/test_jitter.cpp $(JITTER_SOURCES) model/jitter.hpp model/table.hpp
+	@mkdir -p $(BUILD)
+	$(CXX) $(CXXFLAGS) -o $@ tests/test_jitter.cpp $(JITTER_SOURCES)
+
+jitter-test: $(BUILD)/test_jitter
+	$(BUILD)/test_jitter tests/cases
+	python3 tests/test_jitter.py
+
+# phase noise by source from the model bench's PSD files (make plots after a model run)
+JITTER_PSD := $(wildcard build/signoff/reif*/spec/model/*/phase_noise.txt)
+
+jitter-plots:
+	@test -n "$(JITTER_PSD)" || { echo "no phase_noise.txt from a model run" >&2; exit 1; }
+	for psd in $(JITTER_PSD); do \
+	  corner=$$(basename $$(dirname $$psd)); \
+	  python3 bench/plot_noise.py $$psd doc/plots/phase_noise_$$corner.png --corner $$corner || exit 1; \
+	done
