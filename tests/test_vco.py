@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# test_vco.py   tests of the ring measurement code
+# ----------------------------------------------------------------------------
+import math
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "bench"))
+import vco_measure as measure  # noqa: E402
+
+MHZ = 1e6
+
+
+# ----------------------------------------------------------------------------
+# Synthetic ring nets
+# ----------------------------------------------------------------------------
+def sampled(function, stop, step=5e-12):
+    times = [k * step for k in range(int(stop / step) + 1)]
+    return times, [function(t) for t in times]
+
+
+def sine(frequency, lag_degrees=0.0, amplitude=0.45, offset=0.45):
+    return lambda t: offset + amplitude * math.sin(2 * math.pi * (frequency * t - lag_degrees / 360))
+
+
+# ----------------------------------------------------------------------------
+# Waveform files and edges
+# ----------------------------------------------------------------------------
+class Waves(unittest.TestCase):
+    def test_reads_pairs(self):
+        times, waves = measure.read_waves(CASES / "vco_waves.txt", ["a", "c"])
+        self.assertEqual(times, [0.0, 1e-10, 2e-10, 3e-10])
+        self.assertEqual(waves["a"], [0.0, 0.3, 0.9, 0.6])
+        self.assertEqual(waves["c"], [0.9, 0.6, 0.0, 0.3])
+
+    def test_garbled_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_waves(CASES / "vco_waves_garbled.txt", ["a", "c"])
+
+    def test_missing_column_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_waves(CASES / "vco_waves.txt", ["a", "c", "vreg"])
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(OSError):
+            measure.read_waves(CASES / "vco_no_such_file.txt", ["a"])
+
+    def test_time_must_rise(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.crossings([0, 2e-10, 1e-10], [0, 1, 0])
+
+    def test_crossing_interpolates(self):
+        self.assertAlmostEqual(measure.crossings([0, 1e-9, 2e-9], [-1, 1, -1], 0.5)[0], 0.75e-9, delta=1e-15)
+
+    def test_crossing_direction(self):
+        rising = measure.crossings([0, 1e-9, 2e-9], [-1, 1, -1], 0.0, True)
+        falling = measure.crossings([0, 1e-9, 2e-9], [-1, 1, -1], 0.0, False)
+        self.assertAlmostEqual(rising[0], 0.5e-9, delta=1e-15)
+        self.assertAlmostEqual(falling[0], 1.5e-9, delta=1e-15)
+
+    def test_average_of_ramp(self):
+        self.assertAlmostEqual(measure.average([0, 1, 2], [0, 1, 2], 0.5, 1.5), 1.0)
+
+    def test_average_outside_run_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.average([0, 1, 2], [0, 1, 2], 0.5, 3)
+
+
+# ----------------------------------------------------------------------------
+# Periods and phases
+# ----------------------------------------------------------------------------
+class Periods(unittest.TestCase):
+    def test_known_frequency(self):
+        times, values = sampled(sine(600 * MHZ), 10e-9)
+        edges = measure.crossings(times, values, 0.45)
+        self.assertAlmostEqual(1 / measure.period(edges), 600 * MHZ, delta=0.01 * MHZ)
+
+    def test_uses_last_periods(self):
+        edges = [0, 2e-9, 4e-9, 5e-9, 6e-9, 7e-9]
+        self.assertAlmostEqual(measure.period(edges, 3), 1e-9, delta=1e-18)
+
+    def test_unsteady_periods_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.period([0, 1e-9, 2e-9, 3.2e-9], 3)
+
+    def test_too_few_edges_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.period([0, 1e-9, 2e-9], 3)
+
+    def test_quadrature_phases(self):
+        frequency = 500 * MHZ
+        nets = {}
+        for name, lag in zip("abcd", (0, 90, 180, 270)):
+            times, values = sampled(sine(frequency, lag), 12e-9)
+            nets[name] = measure.crossings(times, values, 0.45)
+        lags = measure.phases(nets["a"], {name: nets[name] for name in "bcd"})
+        self.assertAlmostEqual(lags["b"], 90, delta=0.2)
+        self.assertAlmostEqual(lags["c"], 180, delta=0.2)
+        self.assertAlmostEqual(lags["d"], 270, delta=0.2)
+        self.assertLess(measure.quadrature_error(lags), 0.2)
+
+    def test_swapped_nets_are_far_from_quadrature(self):
+        self.assertAlmostEqual(measure.quadrature_error({"b": 270, "c": 180, "d": 90}), 180)
+
+    def test_static_pair_is_far_from_quadrature(self):
+        self.assertAlmostEqual(measure.quadrature_error({"b": 90, "c": 0, "d": 270}), 180)
+
+    def test_worst_phase_picked_in_both_orders(self):
+        self.assertAlmostEqual(measure.quadrature_error({"b": 95, "c": 172, "d": 270}), 8)
+        self.assertAlmostEqual(measure.quadrature_error({"b": 82, "c": 185, "d": 270}), 8)
+
+    def test_missing_phase_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.quadrature_error({"b": 90, "c": 180})
+
+
+# ----------------------------------------------------------------------------
+# Bands
+# ----------------------------------------------------------------------------
+class Bands(unittest.TestCase):
+    def test_span_joins_overlapping_bands(self):
+        bands = [(300, 420), (400, 520), (510, 650), (640, 800)]
+        self.assertEqual(measure.covered_span(bands, 500), (300, 800))
+
+    def test_span_stops_at_gap(self):
+        bands = [(300, 420), (430, 560), (550, 650), (700, 800)]
+        self.assertEqual(measure.covered_span(bands, 500), (430, 650))
+
+    def test_span_in_any_order(self):
+        bands = [(640, 800), (300, 420), (510, 650), (400, 520)]
+        self.assertEqual(measure.covered_span(bands, 500), (300, 800))
+
+    def test_span_through_nested_band(self):
+        bands = [(450, 700), (480, 520), (200, 460)]
+        self.assertEqual(measure.covered_span(bands, 500), (200, 700))
+
+    def test_target_in_gap_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.covered_span([(300, 480), (520, 600)], 500)
+
+    def test_falling_band_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.covered_span([(300, 600), (700, 650)], 500)
+
+    def test_garbled_bands_fail(self):
+        for bands in ([], [(300, float("nan"))], [(300,)], [(0, 600)]):
+            with self.assertRaises(measure.MeasureError, msg=str(bands)):
+                measure.covered_span(bands, 500)
+
+    def test_overlap_known_value(self):
+        # centres 550 and 500, so a step of 50; overlap 520 - 450 = 70
+        self.assertAlmostEqual(measure.least_overlap_pct([(450, 650), (400, 600)]), 300.0)
+        # overlap 10 over a step of 50
+        self.assertAlmostEqual(measure.least_overlap_pct([(500, 600), (490, 510)]), 20.0)
+
+    def test_overlap_picks_worst_in_both_orders(self):
+        wide, narrow = (500, 600), (470, 510)
+        first = measure.least_overlap_pct([(530, 630), wide, narrow])
+        second = measure.least_overlap_pct([wide, narrow, (440, 480)])
+        self.assertAlmostEqual(first, 100 * 10 / 60)
+        self.assertAlmostEqual(second, 100 * 10 / 60)
+
+    def test_gap_gives_negative_overlap(self):
+        self.assertAlmostEqual(measure.least_overlap_pct([(520, 600), (400, 500)]), 100 * -20 / 110)
+
+    def test_bank_out_of_order_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.least_overlap_pct([(400, 500), (450, 550)])
+
+    def test_one_band_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.least_overlap_pct([(400, 500)])
+
+    def test_frequency_change(self):
+        self.assertAlmostEqual(measure.frequency_change_pct(600, 603), 0.5)
+        self.assertAlmostEqual(measure.frequency_change_pct(600, 597), 0.5)
+        with self.assertRaises(measure.MeasureError):
+            measure.frequency_change_pct(0, 600)
+
+
+# ----------------------------------------------------------------------------
+# One stage
+# ----------------------------------------------------------------------------
+def stage_waves(frequency, delay, stop=12e-9):
+    """Input difference a - c and output difference d - b of an inverting
+    stage whose output lags the inverted input by delay."""
+    times, stage_in = sampled(sine(frequency, 0, 0.9, 0.0), stop)
+    lag = 360 * delay * frequency + 180
+    return times, stage_in, sampled(sine(frequency, lag, 0.9, 0.0), stop)[1]
+
+
+class Stage(unittest.TestCase):
+    def test_quarter_period_stage(self):
+        frequency = 600 * MHZ
+        times, stage_in, stage_out = stage_waves(frequency, 1 / frequency / 4)
+        delay = measure.stage_delay(times, stage_in, stage_out)
+        self.assertAlmostEqual(delay, 1 / frequency / 4, delta=0.5e-12)
+        self.assertAlmostEqual(measure.excess_phase_deg(delay, frequency), 90, delta=0.2)
+        self.assertAlmostEqual(measure.predicted_frequency(delay), frequency, delta=1 * MHZ)
+
+    def test_slow_stage(self):
+        frequency = 600 * MHZ
+        times, stage_in, stage_out = stage_waves(frequency, 500e-12)
+        delay = measure.stage_delay(times, stage_in, stage_out)
+        self.assertAlmostEqual(delay, 500e-12, delta=0.5e-12)
+        self.assertAlmostEqual(measure.excess_phase_deg(delay, frequency), 108, delta=0.2)
+        self.assertAlmostEqual(measure.predicted_frequency(delay), 500 * MHZ, delta=1 * MHZ)
+
+    def test_non_inverting_output_is_half_a_period_off(self):
+        frequency = 600 * MHZ
+        times, stage_in, stage_out = stage_waves(frequency, 1 / frequency / 4)
+        delay = measure.stage_delay(times, stage_in, [-value for value in stage_out])
+        self.assertAlmostEqual(measure.excess_phase_deg(delay, frequency), 270, delta=0.2)
+
+    def test_prediction_error_both_ways(self):
+        self.assertAlmostEqual(measure.prediction_error_pct(660 * MHZ, 600 * MHZ), 10)
+        self.assertAlmostEqual(measure.prediction_error_pct(540 * MHZ, 600 * MHZ), 10)
+
+    def test_dead_output_fails(self):
+        frequency = 600 * MHZ
+        times, stage_in, _ = stage_waves(frequency, 1 / frequency / 4)
+        with self.assertRaises(measure.MeasureError):
+            measure.stage_delay(times, stage_in, [0.3] * len(times))
+
+    def test_short_run_fails(self):
+        frequency = 600 * MHZ
+        times, stage_in, stage_out = stage_waves(frequency, 1 / frequency / 4, stop=4e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.stage_delay(times, stage_in, stage_out)
+
+    def test_bad_delay_fails(self):
+        for delay in (0, -1e-12):
+            with self.assertRaises(measure.MeasureError):
+                measure.predicted_frequency(delay)
+            with self.assertRaises(measure.MeasureError):
+                measure.excess_phase_deg(delay, 600 * MHZ)
+
+    def test_one_period_repeats(self):
+        frequency = 500 * MHZ
+        times, values = sampled(sine(frequency), 6e-9)
+        moments, period = measure.one_period(times, values, 2e-9, 1 / frequency, 100)
+        self.assertEqual(len(moments), 101)
+        self.assertEqual(period[0], period[-1])
+        self.assertAlmostEqual(moments[-1], 2e-9, delta=1e-18)
+        self.assertAlmostEqual(period[25], 0.9, delta=1e-3)
+        self.assertAlmostEqual(period[75], 0.0, delta=1e-3)
+
+    def test_period_outside_run_fails(self):
+        times, values = sampled(sine(500 * MHZ), 3e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.one_period(times, values, 2e-9, 2e-9, 100)
+
+
+if __name__ == "__main__":
+    unittest.main()
