@@ -39,21 +39,24 @@ struct Spectrum {
     }
 };
 
-Spectrum spectrum_of(const Table& table, const std::string& name, const std::string& column, double temp_c) {
-    Block block = at_temperature(table, name, temp_c);
+Spectrum spectrum_of(const Block& block, const std::string& column, const std::string& where) {
     std::vector<std::pair<double, double>> rows;
     for (const auto& row : block.rows) rows.emplace_back(row[block.column("freq_hz")], row[block.column(column)]);
     std::sort(rows.begin(), rows.end());
     Spectrum out;
     for (const auto& [f, s] : rows) {
-        if (!(f > 0) || !(s > 0)) throw TableError(table.origin() + ": table " + name + " has a non-positive value");
-        if (!out.freq.empty() && f <= out.freq.back()) throw TableError(table.origin() + ": table " + name + " repeats a frequency");
+        if (!(f > 0) || !(s > 0)) throw TableError(where + " has a non-positive value");
+        if (!out.freq.empty() && f <= out.freq.back()) throw TableError(where + " repeats a frequency");
         out.freq.push_back(f);
         out.psd.push_back(s);
     }
     if (out.freq.size() < 2 || out.freq.front() > jitter::low_hz * 1.0001 || out.freq.back() < jitter::high_hz * 0.9999)
-        throw TableError(table.origin() + ": table " + name + " does not span 10 kHz to 25 MHz");
+        throw TableError(where + " does not span 10 kHz to 25 MHz");
     return out;
+}
+
+Spectrum spectrum_of(const Table& table, const std::string& name, const std::string& column, double temp_c) {
+    return spectrum_of(at_temperature(table, name, temp_c), column, table.origin() + ": table " + name);
 }
 
 void check_point(const LoopPoint& p) {
@@ -149,23 +152,24 @@ std::vector<JitterSource> jitter_by_source(const Table& table, const LoopPoint& 
                                    ring.values("flicker_a2"), int(nets));
 
     // pump, on only for the detector's reset pulse
-    Block pump = at_temperature(table, "noise_pump", point.temp_c).where("sel", point.icp_sel);
-    if (pump.rows.size() != 1) throw TableError(table.origin() + ": noise_pump has no single row for icp_sel");
-    double pump_white = pump.rows[0][pump.column("white_a2_per_hz")];
-    double pump_flicker = pump.rows[0][pump.column("flicker_a2")];
-    double pump_bandwidth = pump.rows[0][pump.column("bandwidth_hz")];
+    Block pump_rows = at_temperature(table, "noise_pump", point.temp_c).where("sel", point.icp_sel);
+    Spectrum pump = spectrum_of(pump_rows, "a2_per_hz", table.origin() + ": noise_pump at icp_sel");
     Block pfd = table.block("pfd");
     double pulse = interpolate(pfd.values("temp_c"), pfd.values("reset_s"), point.temp_c);
     double duty = pulse * point.ref_hz;
-    if (!(duty > 0 && duty < 1) || pump_white < 0 || pump_flicker < 0 || !(pump_bandwidth > 0))
-        throw TableError(table.origin() + ": pump pulse or noise out of range");
+    if (!(duty > 0 && duty < 0.5)) throw TableError(table.origin() + ": reset pulse out of range");
+    if (pump.freq.back() < 1e9) throw TableError(table.origin() + ": noise_pump stops below 1 GHz");
 
-    // Each reference cycle the pump adds the charge of one pulse. Its white noise
-    // gives independent packets whose variance runs from W B tp^2 (noise slower
-    // than the pulse) to W tp / 2 (faster); its flicker is slow, so the average
-    // current carries duty^2 of it.
-    double packet = pump_white * pulse * pulse * pump_bandwidth / (1 + 2 * pump_bandwidth * pulse);
-    double pump_floor = 2 * point.ref_hz * packet;
+    // The pump adds one pulse of charge a reference cycle, so its noise is
+    // sampled: the in-band part scaled by duty^2, plus every reference harmonic
+    // folded down through the pulse's sinc^2. Above the sweep it stays flat.
+    int harmonics = int(pump.freq.back() / point.ref_hz);
+    double folded = 0;
+    for (int m = 1; m <= harmonics; ++m) {
+        double x = pi * m * duty;
+        folded += pump.at(m * point.ref_hz) * std::pow(std::sin(x) / x, 2);
+    }
+    folded += pump.psd.back() / (2 * pi * pi * duty * duty * harmonics);
 
     Spectrum resistor = spectrum_of(table, "noise_filter", "voc_v2_per_hz", point.temp_c);
     Spectrum regulator = spectrum_of(table, "noise_regulator", "vreg_v2_per_hz", point.temp_c);
@@ -182,7 +186,7 @@ std::vector<JitterSource> jitter_by_source(const Table& table, const LoopPoint& 
         Complex to_phase = 2 * pi * point.kvco_hz_per_v / s;
         Complex through_regulator = to_phase / (1.0 + s / (2 * pi * point.reg_pole_hz));
         Complex impedance = jitter::filter_impedance(f, point.r_ohm, point.c1_f, point.c2_f);
-        double pump_current = pump_floor + duty * duty * pump_flicker / f;
+        double pump_current = duty * duty * (pump.at(f) + 2 * folded);
         freq.push_back(f);
         psd[0].push_back(std::norm(impedance * through_regulator * loop) * pump_current);
         psd[1].push_back(std::norm(through_regulator * loop) * resistor.at(f));

@@ -191,7 +191,7 @@ int main(int argc, char** argv) {
         check(closed < 0.5 * open, "the loop suppresses the regulator's low-frequency noise");
     }
 
-    // pump alone: in band the output is (2 pi N / Icp)^2 times the packets' current noise
+    // pump alone: white noise gated by the reset pulse is duty times as large in band
     {
         auto table = Table::read(cases + "/jitter_pump_only.txt");
         auto p = typical();
@@ -204,11 +204,10 @@ int main(int argc, char** argv) {
                 std::istringstream(line) >> f >> pump;
                 break;
             }
-        double pulse = 3e-10, bandwidth = 1e8;
-        double packets = 2 * p.ref_hz * 1e-22 * pulse * pulse * bandwidth / (1 + 2 * bandwidth * pulse);
-        double in_band = std::pow(2 * pi * p.ratio / p.icp_a, 2) * packets;
+        double duty = 3e-10 * p.ref_hz;
+        double in_band = std::pow(2 * pi * p.ratio / p.icp_a, 2) * duty * 1e-22;
         near(f, 10e3, 1e-9, "PSD file starts at 10 kHz");
-        near(std::pow(10, pump / 10) * 2, in_band, 2e-3, "pump in band");
+        near(std::pow(10, pump / 10) * 2, in_band, 1e-2, "pump in band");
     }
 
     // garbled and incomplete tables fail

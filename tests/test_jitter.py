@@ -155,6 +155,19 @@ def table_cases():
         raises(lambda: jitter.format_table("isf", ["temp_c", "phase_rad"], [[27]]), "short row written")
 
 
+def raw_cases():
+    cases = ROOT / "tests" / "cases"
+    freq, whole, bias = jitter.share_of(*jitter.read_raw(cases / "jitter_noise_raw.txt"), "xbias")
+    check(list(freq) == [1e3, 1e6], "rawfile frequencies")
+    near(whole[0], 25.0, 1e-12, "rawfile total noise power")
+    near(bias[0], 9.0, 1e-12, "bias share, not the .id part again")
+    near(bias[1], 0.09, 1e-12, "bias share at the second point")
+    near(float(jitter.share_of(*jitter.read_raw(cases / "jitter_noise_raw.txt"), "xldo")[2][0]), 16.0, 1e-12, "other share")
+    raises(lambda: jitter.share_of(*jitter.read_raw(cases / "jitter_noise_unequal_raw.txt"), "xbias"), "shares not adding up")
+    raises(lambda: jitter.read_raw(cases / "jitter_noise_cut_raw.txt"), "cut rawfile")
+    raises(lambda: jitter.read_raw(cases / "jitter_none_raw.txt"), "missing rawfile")
+
+
 def command_cases():
     # missing environment and a missing header fail with a non-zero exit
     script = str(ROOT / "bench" / "jitter.py")
@@ -184,6 +197,7 @@ def main():
     crossing_cases()
     fit_cases()
     table_cases()
+    raw_cases()
     command_cases()
     if failures:
         print(f"test_jitter.py: {len(failures)} failed")
