@@ -174,8 +174,23 @@ std::vector<JitterSource> jitter_by_source(const Table& table, const LoopPoint& 
     Spectrum resistor = spectrum_of(table, "noise_filter", "voc_v2_per_hz", point.temp_c);
     Spectrum regulator = spectrum_of(table, "noise_regulator", "vreg_v2_per_hz", point.temp_c);
 
+    // the part of the regulator's output noise that comes from reif_bias
+    Spectrum bias_share;
+    {
+        Block rows = at_temperature(table, "noise_regulator", point.temp_c);
+        std::vector<std::pair<double, double>> shares;
+        for (const auto& row : rows.rows)
+            shares.emplace_back(row[rows.column("freq_hz")], row[rows.column("bias_v2_per_hz")] / row[rows.column("vreg_v2_per_hz")]);
+        std::sort(shares.begin(), shares.end());
+        for (const auto& [f, share] : shares) {
+            if (!(share >= 0 && share <= 1.0001)) throw TableError(table.origin() + ": noise_regulator bias part out of range");
+            bias_share.freq.push_back(std::log(f));
+            bias_share.psd.push_back(std::min(share, 1.0));
+        }
+    }
+
     // output phase noise, one-sided rad^2/Hz
-    const std::vector<std::string> names = {"pump", "resistor", "regulator", "ring"};
+    const std::vector<std::string> names = {"pump", "resistor", "regulator", "bias", "ring"};
     std::vector<double> freq;
     std::vector<std::vector<double>> psd(names.size());
     int count = int(std::ceil(std::log10(jitter::high_hz / jitter::low_hz) * points_per_decade));
@@ -190,8 +205,10 @@ std::vector<JitterSource> jitter_by_source(const Table& table, const LoopPoint& 
         freq.push_back(f);
         psd[0].push_back(std::norm(impedance * through_regulator * loop) * pump_current);
         psd[1].push_back(std::norm(through_regulator * loop) * resistor.at(f));
-        psd[2].push_back(std::norm(to_phase * loop) * regulator.at(f));
-        psd[3].push_back(std::norm(loop) * (free.white / (f * f) + free.flicker / (f * f * f)));
+        double share = interpolate(bias_share.freq, bias_share.psd, std::log(f));
+        psd[2].push_back(std::norm(to_phase * loop) * regulator.at(f) * (1 - share));
+        psd[3].push_back(std::norm(to_phase * loop) * regulator.at(f) * share);
+        psd[4].push_back(std::norm(loop) * (free.white / (f * f) + free.flicker / (f * f * f)));
     }
 
     std::vector<JitterSource> sources;

@@ -22,8 +22,9 @@ struct JitterSource {
     double rms_ps;
 };
 
-// Integrated rms jitter from 10 kHz to 25 MHz, one entry a source, from the isf and noise
-// tables that bench/jitter.py appends. When psd_path is not empty, the output phase noise
+// Integrated rms jitter from 10 kHz to 25 MHz, one entry a source (pump, resistor, regulator,
+// bias, ring), from the isf and noise tables that bench/jitter.py appends. bias is the
+// reference bias's noise that reaches vreg through the regulator. When psd_path is not empty, the output phase noise
 // of every source (dBc/Hz) is written there against frequency. Throws reif::TableError when
 // a table it needs is missing or garbled.
 std::vector<JitterSource> jitter_by_source(const Table& table, const LoopPoint& point, const std::string& psd_path);

@@ -148,7 +148,7 @@ int main(int argc, char** argv) {
         p.icp_a = 1e-15;
         p.reg_pole_hz = 50e3;  // the regulator's own noise is at its output, after the pole
         auto sources = jitter_by_source(table, p, "");
-        check(sources.size() == 4, "four sources");
+        check(sources.size() == 5, "five sources");
         double expected = std::sqrt(p.kvco_hz_per_v * p.kvco_hz_per_v * 1e-16 * (1 / 10e3 - 1 / 25e6)) /
                           (2 * pi * p.freq_hz) * 1e12;
         for (const auto& source : sources) {
@@ -157,6 +157,13 @@ int main(int argc, char** argv) {
             else
                 check(source.rms_ps < 1e-3 * expected, source.name + " is quiet");
         }
+        double moved = 0, left = 0;
+        for (const auto& source : jitter_by_source(Table::read(cases + "/jitter_bias_only.txt"), p, "")) {
+            if (source.name == "bias") moved = source.rms_ps;
+            if (source.name == "regulator") left = source.rms_ps;
+        }
+        near(moved, expected, 2e-3, "regulator noise from the bias counts as bias");
+        check(left < 1e-3 * expected, "nothing is left for the regulator");
         auto cold = p;
         cold.temp_c = -40;
         throws([&] { jitter_by_source(table, cold, ""); }, "a temperature the table lacks");
@@ -175,7 +182,7 @@ int main(int argc, char** argv) {
         std::string psd = "build/test_jitter_psd.txt";
         auto sources = jitter_by_source(table, p, psd);
         auto text = read(psd);
-        check(text.find("# freq_hz pump resistor regulator ring total") != std::string::npos, "PSD file header");
+        check(text.find("# freq_hz pump resistor regulator bias ring total") != std::string::npos, "PSD file header");
         std::istringstream lines(text);
         int rows = 0;
         for (std::string line; std::getline(lines, line);)
