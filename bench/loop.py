@@ -68,7 +68,7 @@ def run_tool(*words):
 
 
 def values_of(text):
-    return {name.lower(): float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
+    return {name.lower(): float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", text)}
 
 
 # ----------------------------------------------------------------------------
@@ -187,7 +187,7 @@ def offset_deck(arguments, sel, vctrl):
     start = OFFSET_SETTLE * PERIOD
     stop = start + OFFSET_CYCLES * PERIOD
     return "\n".join([
-        preamble(arguments, "REIF detector and pump run: net charge per cycle at zero phase error", core=False),
+        preamble(arguments, "REIF detector and pump run: net charge per cycle, coincident edges", core=False),
         f"vdd vdd 0 {vdd:g}",
         *edge_sources(vdd),
         "cfb fb 0 10f",
