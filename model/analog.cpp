@@ -1,0 +1,327 @@
+// ----------------------------------------------------------------------------
+// analog.cpp   block behaviour interpolated from one corner's table
+// ----------------------------------------------------------------------------
+#include "analog.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <functional>
+#include <numeric>
+#include <tuple>
+
+namespace reif {
+
+namespace {
+
+// Thevenin resistance of the ladder at a tap (about 10 kOhm) and one switch path
+constexpr double default_preset_r = 11e3;
+
+// Values at the two table temperatures around temp, blended linearly.
+double blend(const Block& block, double temp, const std::function<double(const Block&)>& value) {
+    auto temps = block.distinct("temp_c");
+    if (temps.size() == 1) return value(block.where("temp_c", temps[0]));
+    size_t k = std::upper_bound(temps.begin(), temps.end(), temp) - temps.begin();
+    k = std::clamp<size_t>(k, 1, temps.size() - 1);
+    double low = value(block.where("temp_c", temps[k - 1]));
+    double high = value(block.where("temp_c", temps[k]));
+    return interpolate({temps[k - 1], temps[k]}, {low, high}, temp);
+}
+
+// Piecewise-linear interpolation of value_name against x_name.
+double along(const Block& rows, const std::string& x_name, double x, const std::string& value_name) {
+    std::vector<std::pair<double, double>> points;
+    int kx = rows.column(x_name), kv = rows.column(value_name);
+    for (const auto& row : rows.rows) points.emplace_back(row[kx], row[kv]);
+    std::sort(points.begin(), points.end());
+    std::vector<double> xs, vs;
+    for (const auto& [px, pv] : points) {
+        if (!xs.empty() && px == xs.back())
+            throw TableError("two rows at " + x_name + " = " + std::to_string(px));
+        xs.push_back(px);
+        vs.push_back(pv);
+    }
+    return interpolate(xs, vs, x);
+}
+
+// Interpolation on a grid: linear in outer between its two nearest values,
+// piecewise-linear in inner.
+double grid(const Block& rows, const std::string& outer_name, double outer, const std::string& inner_name,
+            double inner, const std::string& value_name) {
+    auto outers = rows.distinct(outer_name);
+    if (outers.size() == 1) return along(rows, inner_name, inner, value_name);
+    size_t k = std::upper_bound(outers.begin(), outers.end(), outer) - outers.begin();
+    k = std::clamp<size_t>(k, 1, outers.size() - 1);
+    double low = along(rows.where(outer_name, outers[k - 1]), inner_name, inner, value_name);
+    double high = along(rows.where(outer_name, outers[k]), inner_name, inner, value_name);
+    return interpolate({outers[k - 1], outers[k]}, {low, high}, outer);
+}
+
+// Least-squares quadratic (a line for two points) about the mean abscissa.
+Quadratic fit_quadratic(const std::vector<double>& x, const std::vector<double>& y) {
+    Quadratic q;
+    size_t count = x.size();
+    q.centre = std::accumulate(x.begin(), x.end(), 0.0) / count;
+    if (count == 1) {
+        q.c0 = y[0];
+        return q;
+    }
+    if (count == 2) {
+        q.c1 = (y[1] - y[0]) / (x[1] - x[0]);
+        q.c0 = y[0] + q.c1 * (q.centre - x[0]);
+        return q;
+    }
+    double s[5] = {0, 0, 0, 0, 0}, t[3] = {0, 0, 0};
+    for (size_t i = 0; i < count; ++i) {
+        double u = x[i] - q.centre, p = 1;
+        for (int j = 0; j < 5; ++j, p *= u) s[j] += p;
+        t[0] += y[i];
+        t[1] += y[i] * u;
+        t[2] += y[i] * u * u;
+    }
+    double m[3][4] = {{s[0], s[1], s[2], t[0]}, {s[1], s[2], s[3], t[1]}, {s[2], s[3], s[4], t[2]}};
+    for (int i = 0; i < 3; ++i) {
+        int pivot = i;
+        for (int r = i + 1; r < 3; ++r)
+            if (std::fabs(m[r][i]) > std::fabs(m[pivot][i])) pivot = r;
+        std::swap(m[i], m[pivot]);
+        if (m[i][i] == 0) throw TableError("band table: repeated vreg values");
+        for (int r = 0; r < 3; ++r) {
+            if (r == i) continue;
+            double share = m[r][i] / m[i][i];
+            for (int c = i; c < 4; ++c) m[r][c] -= share * m[i][c];
+        }
+    }
+    q.c0 = m[0][3] / m[0][0];
+    q.c1 = m[1][3] / m[1][1];
+    q.c2 = m[2][3] / m[2][2];
+    return q;
+}
+
+// Quadratic through three points, or a line through two.
+double lagrange(const double* x, const double* y, int count, double at) {
+    if (count == 1) return y[0];
+    if (count == 2) return y[0] + (y[1] - y[0]) * (at - x[0]) / (x[1] - x[0]);
+    double value = 0;
+    for (int i = 0; i < 3; ++i) {
+        double term = y[i];
+        for (int j = 0; j < 3; ++j)
+            if (j != i) term *= (at - x[j]) / (x[i] - x[j]);
+        value += term;
+    }
+    return value;
+}
+
+}  // namespace
+
+double over_temperature(const std::vector<double>& temps, const std::vector<double>& values, double temp) {
+    if (temps.size() == 1) return values[0];
+    size_t k = std::upper_bound(temps.begin(), temps.end(), temp) - temps.begin();
+    k = std::clamp<size_t>(k, 1, temps.size() - 1);
+    return interpolate({temps[k - 1], temps[k]}, {values[k - 1], values[k]}, temp);
+}
+
+// ----------------------------------------------------------------------------
+// Construction
+// ----------------------------------------------------------------------------
+Analog::Analog(const Table& table)
+    : corner_temp_(table.param("corner_temp_c")),
+      vdd_(table.param("vdd_v")),
+      preset_r_(table.has_param("preset_r_ohm") ? table.param("preset_r_ohm") : default_preset_r),
+      pump_(table.block("pump")),
+      offset_(table.block("offset")),
+      pfd_(table.block("pfd")),
+      filter_(table.block("filter")),
+      ldo_(table.block("ldo")),
+      window_(table.block("window")),
+      divider_(table.block("divider")) {
+    const std::string origin = table.origin() + ": ";
+    const Block& band = table.block("band");
+    for (const char* name : {"temp_c", "coarse", "band", "vctrl_v", "freq_hz", "vreg_v", "iring_a"}) {
+        try {
+            band.column(name);
+        } catch (const TableError& error) {
+            throw TableError(origin + "band: " + error.what());
+        }
+    }
+    for (const auto& [block, columns] : std::vector<std::pair<const Block*, std::vector<std::string>>>{
+             {&pump_, {"temp_c", "sel", "vctrl_v", "up_a", "dn_a"}},
+             {&offset_, {"temp_c", "sel", "vctrl_v", "charge_c"}},
+             {&pfd_, {"temp_c", "reset_s"}},
+             {&filter_, {"temp_c", "r_ohm", "c1_f", "c2_f"}},
+             {&ldo_, {"temp_c", "iload_a", "pole_hz", "offset_v", "rejection_db"}},
+             {&window_, {"temp_c", "vdd_v", "vlo_v", "vmid_v", "vhi_v", "hyst_v"}},
+             {&divider_, {"temp_c", "delay_s"}}})
+        for (const auto& name : columns) {
+            try {
+                block->column(name);
+            } catch (const TableError& error) {
+                throw TableError(origin + error.what());
+            }
+        }
+
+    temps_ = band.distinct("temp_c");
+    band_codes_ = band.distinct("band");
+    for (double code : band.distinct("coarse")) coarse_codes_.push_back(int(std::lround(code)));
+    if (band_codes_.size() < 2) throw TableError(origin + "band table needs two band codes or more");
+    for (int t = 0; t < int(temps_.size()); ++t) {
+        Block at_temp = band.where("temp_c", temps_[t]);
+        for (int coarse : coarse_codes_) {
+            Block at_coarse = at_temp.where("coarse", coarse);
+            for (int b = 0; b < int(band_codes_.size()); ++b) {
+                Block rows = at_coarse.where("band", band_codes_[b]);
+                if (rows.rows.size() < 2)
+                    throw TableError(origin + "band table: fewer than two vctrl points at temp " +
+                                     std::to_string(temps_[t]) + ", coarse " + std::to_string(coarse) +
+                                     ", band " + std::to_string(int(band_codes_[b])));
+                std::vector<std::pair<double, std::pair<double, double>>> points;
+                int kv = rows.column("vreg_v"), kf = rows.column("freq_hz"), ki = rows.column("iring_a");
+                for (const auto& row : rows.rows) points.push_back({row[kv], {row[kf], row[ki]}});
+                std::sort(points.begin(), points.end());
+                Fit fit;
+                std::vector<double> freq;
+                for (const auto& [v, values] : points) {
+                    if (values.first <= 0) throw TableError(origin + "band table: frequency not positive");
+                    fit.vreg.push_back(v);
+                    freq.push_back(values.first);
+                    fit.iring.push_back(values.second);
+                }
+                fit.freq = fit_quadratic(fit.vreg, freq);
+                fit.low = fit.vreg.front();
+                fit.high = fit.vreg.back();
+                fits_[{t, coarse, b}] = fit;
+            }
+        }
+    }
+    if (std::find(coarse_codes_.begin(), coarse_codes_.end(), 1) == coarse_codes_.end())
+        throw TableError(origin + "band table has no coarse code 1");
+}
+
+// ----------------------------------------------------------------------------
+// Ring
+// ----------------------------------------------------------------------------
+int Analog::electrical(int coarse) const {
+    if (coarse == 2) coarse = 1;   // two and three segments differ only in code 3
+    if (std::find(coarse_codes_.begin(), coarse_codes_.end(), coarse) == coarse_codes_.end())
+        throw TableError("band table has no coarse code " + std::to_string(coarse));
+    return coarse;
+}
+
+const Analog::Fit& Analog::fit(int temp_index, int coarse, int band_index) const {
+    return fits_.at({temp_index, coarse, band_index});
+}
+
+double Analog::ring_at(int coarse, int band, double vreg, int t) const {
+    // three band codes nearest the band
+    int count = std::min<int>(3, band_codes_.size());
+    int first = 0;
+    while (first + count < int(band_codes_.size()) &&
+           std::fabs(band_codes_[first + count] - band) < std::fabs(band_codes_[first] - band))
+        ++first;
+    double codes[3], periods[3];
+    for (int i = 0; i < count; ++i) {
+        const Fit& f = fit(t, coarse, first + i);
+        double value;
+        if (vreg < f.low) {
+            double slope = f.freq.c1 + 2 * f.freq.c2 * (f.low - f.freq.centre);
+            value = f.freq.at(f.low) + slope * (vreg - f.low);
+        } else if (vreg > f.high) {
+            double slope = f.freq.c1 + 2 * f.freq.c2 * (f.high - f.freq.centre);
+            value = f.freq.at(f.high) + slope * (vreg - f.high);
+        } else {
+            value = f.freq.at(vreg);
+        }
+        if (value <= 0) return 0;
+        codes[i] = band_codes_[first + i];
+        periods[i] = 1 / value;
+    }
+    double period = lagrange(codes, periods, count, band);
+    return period > 0 ? 1 / period : 0;
+}
+
+double Analog::ring_hz(int coarse, int band, double vreg, double temp) const {
+    coarse = electrical(coarse);
+    std::vector<double> values;
+    if (temps_.size() == 1) return ring_at(coarse, band, vreg, 0);
+    size_t k = std::upper_bound(temps_.begin(), temps_.end(), temp) - temps_.begin();
+    k = std::clamp<size_t>(k, 1, temps_.size() - 1);
+    double low = ring_at(coarse, band, vreg, int(k - 1)), high = ring_at(coarse, band, vreg, int(k));
+    if (low <= 0 || high <= 0) return 0;
+    return std::max(0.0, interpolate({temps_[k - 1], temps_[k]}, {low, high}, temp));
+}
+
+double Analog::current_at(int coarse, int band, double vreg, int t) const {
+    std::vector<double> codes, values;
+    for (int b = 0; b < int(band_codes_.size()); ++b) {
+        const Fit& f = fit(t, coarse, b);
+        codes.push_back(band_codes_[b]);
+        values.push_back(std::max(0.0, interpolate(f.vreg, f.iring, vreg)));
+    }
+    return interpolate(codes, values, band);
+}
+
+double Analog::ring_current(int coarse, int band, double vreg, double temp) const {
+    coarse = electrical(coarse);
+    std::vector<double> values;
+    for (int t = 0; t < int(temps_.size()); ++t) values.push_back(current_at(coarse, band, vreg, t));
+    return std::max(0.0, over_temperature(temps_, values, temp));
+}
+
+void Analog::vreg_span(int coarse, double temp, double& low, double& high) const {
+    coarse = electrical(coarse);
+    std::vector<double> lows, highs;
+    for (int t = 0; t < int(temps_.size()); ++t) {
+        double l = 1e9, h = -1e9;
+        for (int b = 0; b < int(band_codes_.size()); ++b) {
+            l = std::min(l, fit(t, coarse, b).low);
+            h = std::max(h, fit(t, coarse, b).high);
+        }
+        lows.push_back(l);
+        highs.push_back(h);
+    }
+    low = over_temperature(temps_, lows, temp);
+    high = over_temperature(temps_, highs, temp);
+}
+
+// ----------------------------------------------------------------------------
+// Pump, detector, filter, regulator, window, divider
+// ----------------------------------------------------------------------------
+void Analog::pump(int sel, double vctrl, double temp, double& up_a, double& dn_a) const {
+    up_a = blend(pump_, temp, [&](const Block& rows) { return grid(rows, "sel", sel, "vctrl_v", vctrl, "up_a"); });
+    dn_a = blend(pump_, temp, [&](const Block& rows) { return grid(rows, "sel", sel, "vctrl_v", vctrl, "dn_a"); });
+}
+
+double Analog::offset_charge(int sel, double vctrl, double temp) const {
+    return blend(offset_, temp, [&](const Block& rows) { return grid(rows, "sel", sel, "vctrl_v", vctrl, "charge_c"); });
+}
+
+double Analog::reset_s(double temp) const {
+    return blend(pfd_, temp, [](const Block& rows) { return rows.rows[0][rows.column("reset_s")]; });
+}
+
+FilterValues Analog::filter(double temp) const {
+    auto value = [&](const char* name) {
+        return blend(filter_, temp, [&](const Block& rows) { return rows.rows[0][rows.column(name)]; });
+    };
+    return {value("r_ohm"), value("c1_f"), value("c2_f")};
+}
+
+RegulatorValues Analog::regulator(double iload_a, double temp) const {
+    auto value = [&](const char* name) {
+        return blend(ldo_, temp, [&](const Block& rows) { return along(rows, "iload_a", iload_a, name); });
+    };
+    double rejection = std::fabs(value("rejection_db"));
+    return {value("pole_hz"), value("offset_v"), std::pow(10.0, -rejection / 20)};
+}
+
+WindowValues Analog::window(double temp, double vdd) const {
+    auto value = [&](const char* name) {
+        return blend(window_, temp, [&](const Block& rows) { return along(rows, "vdd_v", vdd, name); });
+    };
+    return {value("vlo_v"), value("vmid_v"), value("vhi_v"), value("hyst_v")};
+}
+
+double Analog::divider_delay(double temp) const {
+    return blend(divider_, temp, [](const Block& rows) { return rows.rows[0][rows.column("delay_s")]; });
+}
+
+}  // namespace reif

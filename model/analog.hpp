@@ -1,0 +1,92 @@
+// ----------------------------------------------------------------------------
+// analog.hpp   block behaviour interpolated from one corner's table
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <vector>
+
+#include "table.hpp"
+
+namespace reif {
+
+struct FilterValues {
+    double r_ohm, c1_f, c2_f;
+};
+
+struct RegulatorValues {
+    double pole_hz;
+    double offset_v;        // vreg - vctrl
+    double supply_gain;     // vreg change per volt of vdd
+};
+
+struct WindowValues {
+    double vlo_v, vmid_v, vhi_v, hyst_v;
+};
+
+// Quadratic in x about a centre.
+struct Quadratic {
+    double centre = 0, c0 = 0, c1 = 0, c2 = 0;
+    double at(double x) const {
+        double u = x - centre;
+        return c0 + u * (c1 + u * c2);
+    }
+};
+
+class Analog {
+public:
+    explicit Analog(const Table& table);
+
+    double corner_temp() const { return corner_temp_; }
+    double vdd() const { return vdd_; }
+    const std::vector<double>& temperatures() const { return temps_; }
+    const std::vector<double>& band_codes() const { return band_codes_; }
+    const std::vector<int>& coarse_codes() const { return coarse_codes_; }
+
+    // ring
+    // Frequency at a regulated rail. Each table temperature contributes a
+    // fitted quadratic in vreg a band code, the period is interpolated in band
+    // (the bank adds capacitance), and the result is linear in temperature.
+    // Zero where the fit reaches zero (ring stopped).
+    double ring_hz(int coarse, int band, double vreg, double temp) const;
+    double ring_current(int coarse, int band, double vreg, double temp) const;
+    // vreg range covered by the band table at one coarse code and temperature
+    void vreg_span(int coarse, double temp, double& low, double& high) const;
+
+    // pump and detector
+    void pump(int sel, double vctrl, double temp, double& up_a, double& dn_a) const;
+    double offset_charge(int sel, double vctrl, double temp) const;
+    double reset_s(double temp) const;
+
+    // filter, regulator, window, divider
+    FilterValues filter(double temp) const;
+    RegulatorValues regulator(double iload_a, double temp) const;
+    WindowValues window(double temp, double vdd) const;
+    double divider_delay(double temp) const;
+
+    // Preset path resistance: the ladder's Thevenin resistance at a tap and the
+    // switch path, from param preset_r_ohm when the table has it.
+    double preset_r_ohm() const { return preset_r_; }
+
+private:
+    struct Fit {
+        Quadratic freq;
+        double low, high;                  // vreg span of the rows
+        std::vector<double> vreg, iring;   // sorted by vreg
+    };
+    double ring_at(int coarse, int band, double vreg, int temp_index) const;
+    double current_at(int coarse, int band, double vreg, int temp_index) const;
+    const Fit& fit(int temp_index, int coarse, int band_index) const;
+    int electrical(int coarse) const;
+
+    double corner_temp_, vdd_, preset_r_;
+    std::vector<double> temps_, band_codes_;
+    std::vector<int> coarse_codes_;
+    std::map<std::tuple<int, int, int>, Fit> fits_;
+    Block pump_, offset_, pfd_, filter_, ldo_, window_, divider_;
+};
+
+// Linear interpolation in temperature of a value known at each table temperature.
+double over_temperature(const std::vector<double>& temps, const std::vector<double>& values, double temp);
+
+}  // namespace reif
