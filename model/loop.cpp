@@ -40,7 +40,7 @@ struct Loop::State {
     bool lock = false, cal_fail = false;
 
     // time and environment
-    double time = 0;
+    double time = 0, released = 0;
     double temp, temp_target, temp_rate = 0, temp_updated = 0;
     double vdd;
 
@@ -433,11 +433,14 @@ void Loop::reset(int hold_cycles) {
         s.read_logic();
         run_cycles(hold_cycles);
         s.logic->set_reset(false);
+        s.released = s.time;
         s.read_logic();
         if (s.ratio != 12) write(1, s.ratio);
     } else {
-        s.apply(Controls{}, false, false);
-        s.controls.n = s.ratio;
+        Controls controls;
+        controls.n = s.ratio;
+        s.apply(controls, false, false);
+        s.released = s.time;
     }
 }
 
@@ -464,6 +467,7 @@ bool Loop::run_until(const std::function<bool()>& done, double timeout_s) {
 }
 
 double Loop::time_s() const { return state_->time; }
+double Loop::released_s() const { return state_->released; }
 
 void Loop::write(int addr, int value) {
     State& s = *state_;

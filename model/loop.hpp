@@ -75,6 +75,7 @@ public:
     // Runs until done() holds at a reference edge or timeout_s passes; true when done.
     bool run_until(const std::function<bool()>& done, double timeout_s);
     double time_s() const;
+    double released_s() const;        // last release of rst_n
 
     // register bus
     // write() presents the bus before the next rising reference edge and
