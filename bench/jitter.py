@@ -5,6 +5,7 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -211,33 +212,44 @@ def white_flicker_fit(freq_hz, psd):
     return float(white), float(flicker), float(numpy.max(numpy.abs(numpy.log(model / psd))))
 
 
-def pump_noise(freq_hz, psd):
-    """White and flicker terms of the pump's output noise, and the white part's bandwidth.
+CONTRIBUTION_PART = re.compile(r"[._](1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs|thermal)$")
 
-    The terms are fitted up to 3 MHz, where the spectrum is flat apart from
-    flicker; the bandwidth is the integral of what is left over the whole sweep.
+
+def read_raw(path):
+    """Vectors of an ASCII rawfile with real values."""
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    lines = path.read_text().split("\n")
+    try:
+        start = next(k for k, line in enumerate(lines) if line.startswith("Variables:"))
+        stop = next(k for k, line in enumerate(lines) if line.startswith("Values:"))
+        names = [line.split()[1] for line in lines[start + 1:stop]]
+        tokens = " ".join(lines[stop + 1:]).split()
+        width = len(names) + 1
+        if not names or len(tokens) % width:
+            raise ValueError
+        values = numpy.array([float(token) for k, token in enumerate(tokens) if k % width], dtype=float)
+    except (StopIteration, IndexError, ValueError):
+        raise BenchError(f"{path.name} is not a readable ASCII rawfile") from None
+    return names, values.reshape(-1, len(names))
+
+
+def share_of(names, data, instance):
+    """Output noise power of every device under instance, against the total.
+
+    A device's total is the vector without a part suffix (.id, .1overf and so
+    on); the totals of all devices must add up to onoise_spectrum.
     """
-    freq_hz, psd = numpy.asarray(freq_hz, dtype=float), numpy.asarray(psd, dtype=float)
-    low = freq_hz <= 3e6
-    if numpy.count_nonzero(low) < 3 or freq_hz[-1] < 1e9:
-        raise BenchError("pump noise sweep must reach from below 3 MHz to 1 GHz or more")
-    white, flicker, _ = white_flicker_fit(freq_hz[low], psd[low])
-    if white <= 0:
-        raise BenchError("pump noise has no white part")
-    rest = numpy.clip(psd - flicker / freq_hz, 1e-3 * white * 1e-12, None)
-    return white, flicker, power_law_integral(freq_hz, rest) / white
-
-
-def power_law_integral(freq_hz, psd):
-    """Integral of a PSD that follows a power law between samples."""
-    total = 0.0
-    for f1, f2, s1, s2 in zip(freq_hz[:-1], freq_hz[1:], psd[:-1], psd[1:]):
-        slope = math.log(s2 / s1) / math.log(f2 / f1)
-        if abs(slope + 1) < 1e-9:
-            total += s1 * f1 * math.log(f2 / f1)
-        else:
-            total += s1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
-    return total
+    totals = [k for k, name in enumerate(names)
+              if name.startswith("onoise") and name != "onoise_spectrum" and not CONTRIBUTION_PART.search(name)]
+    if "onoise_spectrum" not in names or not totals:
+        raise BenchError("noise rawfile has no device contributions")
+    whole = data[:, names.index("onoise_spectrum")] ** 2
+    summed = sum(data[:, k] ** 2 for k in totals)
+    if numpy.max(numpy.abs(summed / whole - 1)) > 0.02:
+        raise BenchError("device contributions do not add up to the output noise")
+    part = sum((data[:, k] ** 2 for k in totals if f".{instance}." in names[k]), numpy.zeros(len(whole)))
+    return data[:, 0], whole, part
 
 
 # ============================================================================
@@ -333,11 +345,13 @@ def noise_deck(env, point, bias_points, ring_current, files):
     runs = []
     plot = 0
 
-    def noise(output, source, sweep, target):
+    def noise(output, source, sweep, target, raw=None):
         nonlocal plot
         plot += 2
-        runs.append(f"noise v({output}) {source} {sweep}")
+        runs.append(f"noise v({output}) {source} {sweep}" + (" 1" if raw else ""))
         runs.append(f"wrdata {target} noise{plot - 1}.onoise_spectrum")
+        if raw:
+            runs.extend([f"setplot noise{plot - 1}", f"write {raw}"])
 
     sweep = "dec 5 1k 100meg"
     fine = "dec 10 1k 100meg"
@@ -355,10 +369,11 @@ def noise_deck(env, point, bias_points, ring_current, files):
         noise("sensepump", "vholdpump", "dec 5 1k 10g", files["pump"].format(sel))
 
     # regulator with vctrl held, and the filter
-    noise("vregl", "vctrll", fine, files["regulator"])
+    noise("vregl", "vctrll", fine, files["regulator"], files["regulator_raw"])
     noise("vfilter", "ifilter", fine, files["filter"])
     runs.append(f"ac {fine}")
     runs.append(f"wrdata {files['impedance']} v(vfilter)")
+    runs.append(f"wrdata {files['regulation']} v(vregl)")
     control = "\n".join(runs)
 
     return f"""* device noise of the ring at bias points, pump, regulator and filter
@@ -402,6 +417,7 @@ vfix vfix 0 dc {vctrl:.6f}
 
 .control
 set num_threads=1
+set filetype=ascii
 {control}
 quit 0
 .endc
@@ -485,7 +501,8 @@ def measure(env, point, rundir, temp_c):
 
     # device noise
     noise_files = {"ring": "noise_ring_{}.txt", "pump": "noise_pump_{}.txt", "regulator": "noise_regulator.txt",
-                   "filter": "noise_filter.txt", "impedance": "filter_impedance.txt"}
+                   "filter": "noise_filter.txt", "impedance": "filter_impedance.txt",
+                   "regulation": "regulator_transfer.txt", "regulator_raw": "noise_regulator.raw"}
     minutes["noise"] = run_spice(rundir, "noise", noise_deck(env, point, bias_points, ring_current, noise_files), 900)
 
     ring_rows = []
@@ -496,14 +513,22 @@ def measure(env, point, rundir, temp_c):
     pump_rows = []
     for sel in range(16):
         freq, (density,) = load_columns(rundir / noise_files["pump"].format(sel), 1)
-        pump_rows.append([temp_c, sel, *pump_noise(freq, density ** 2)])
-    freq, (regulator,) = load_columns(rundir / noise_files["regulator"], 1)
-    regulator_rows = [[temp_c, f, d * d] for f, d in zip(freq, regulator)]
+        pump_rows += [[temp_c, sel, f, d * d] for f, d in zip(freq, density)]
+    freq, whole, bias = share_of(*read_raw(rundir / noise_files["regulator_raw"]), "xbias")
+    regulator_rows = [[temp_c, f, w, b] for f, w, b in zip(freq, whole, bias)]
     freq, (filtered,) = load_columns(rundir / noise_files["filter"], 1)
     freq_z, z_re, z_im = load_complex(rundir / noise_files["impedance"])
     if len(freq_z) != len(freq) or numpy.max(numpy.abs(freq_z / freq - 1)) > 1e-6:
         raise BenchError("filter noise and impedance sweeps differ")
     filter_rows = [[temp_c, f, d * d, re, im] for f, d, re, im in zip(freq, filtered, z_re, z_im)]
+    freq_h, h_re, h_im = load_complex(rundir / noise_files["regulation"])
+    regulation = numpy.hypot(h_re, h_im)
+    below = numpy.nonzero(regulation < regulation[0] / math.sqrt(2))[0]
+    if len(below) == 0:
+        raise BenchError("regulator transfer has no -3 dB point below 100 MHz")
+    k = int(below[0])
+    share = (regulation[k - 1] - regulation[0] / math.sqrt(2)) / (regulation[k - 1] - regulation[k])
+    pole = float(freq_h[k - 1] * (freq_h[k] / freq_h[k - 1]) ** share)
     boltzmann = 1.380649e-23
     thermal = numpy.median(filtered ** 2 / (4 * boltzmann * (temp_c + 273.15) * z_re))
 
@@ -513,7 +538,7 @@ def measure(env, point, rundir, temp_c):
     summary = {
         "freq": 1 / period, "net_cap": net_cap, "swing": swing, "charge": charge, "ring_current": ring_current,
         "gamma_rms": fourier_rms(fit) * charge, "gamma_dc": fit[0] * charge, "thermal": thermal,
-        "gamma_spread": float(numpy.std(gamma)), "minutes": minutes,
+        "gamma_spread": float(numpy.std(gamma)), "minutes": minutes, "pole": pole,
     }
     text = [f"# jitter sources at {temp_c:g} C, coarse {point[0]} band {point[1]} vctrl {point[2]:.4f} V "
             "(bench/jitter.py, schematic, estimate)",
@@ -530,6 +555,8 @@ def measure(env, point, rundir, temp_c):
             f"param isf_nets        {NETS}",
             f"param noise_ring_current_a {ring_current:.6g}",
             f"param noise_filter_thermal_ratio {thermal:.6g}",
+            f"param noise_regulator_pole_hz {pole:.6g}",
+            f"param noise_regulator_load_a {ring_current:.6g}",
             ""]
     text.append(format_table("isf_kick", ["temp_c", "phase_rad", "dphi_per_c"], isf_rows,
                              "phase shift per coulomb into net a, phase 0 at its rising mid-swing crossing"))
@@ -538,12 +565,12 @@ def measure(env, point, rundir, temp_c):
                              "Fourier fit of isf_kick (6 harmonics) at the noise bias points"))
     text.append(format_table("noise_ring", ["temp_c", "phase_rad", "white_a2_per_hz", "flicker_a2"], ring_rows,
                              "short-circuit noise current into net a with every net held at the bias point"))
-    text.append(format_table("noise_pump", ["temp_c", "sel", "white_a2_per_hz", "flicker_a2", "bandwidth_hz"], pump_rows,
-                             "pump output noise current, up and down paths both on; noise bandwidth of the white part"))
+    text.append(format_table("noise_pump", ["temp_c", "sel", "freq_hz", "a2_per_hz"], pump_rows,
+                             "pump output noise current, up and down paths both on"))
     text.append(format_table("noise_filter", ["temp_c", "freq_hz", "voc_v2_per_hz", "z_re_ohm", "z_im_ohm"],
                              filter_rows, "open-circuit noise and impedance of reif_lpf at vctrl"))
-    text.append(format_table("noise_regulator", ["temp_c", "freq_hz", "vreg_v2_per_hz"], regulator_rows,
-                             "regulator output noise, vctrl held, loaded to the ring's current"))
+    text.append(format_table("noise_regulator", ["temp_c", "freq_hz", "vreg_v2_per_hz", "bias_v2_per_hz"], regulator_rows,
+                             "regulator output noise, vctrl held, loaded to the ring's current; the part from reif_bias"))
     return "\n".join(text), summary
 
 

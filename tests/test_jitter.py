@@ -14,6 +14,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import jitter  # noqa: E402
+import plot_noise  # noqa: E402
 
 failures = []
 
@@ -168,6 +169,20 @@ def raw_cases():
     raises(lambda: jitter.read_raw(cases / "jitter_none_raw.txt"), "missing rawfile")
 
 
+def plot_cases():
+    cases = ROOT / "tests" / "cases"
+    names, columns = plot_noise.read_psd(cases / "jitter_psd.txt")
+    check(names == ["freq_hz", "pump", "total"], "PSD columns")
+    # -110 dBc/Hz from 10 kHz to 1 MHz: 2e-11 rad^2/Hz over 0.99 MHz
+    expected = math.sqrt(2e-11 * 0.99e6) / (2 * math.pi * 600e6) * 1e12
+    near(plot_noise.rms_ps(columns["freq_hz"], columns["total"], 600e6), expected, 1e-9, "rms of a flat PSD")
+    try:
+        plot_noise.read_psd(cases / "jitter_psd_short.txt")
+        check(False, "short PSD row did not fail")
+    except ValueError:
+        pass
+
+
 def command_cases():
     # missing environment and a missing header fail with a non-zero exit
     script = str(ROOT / "bench" / "jitter.py")
@@ -198,6 +213,7 @@ def main():
     fit_cases()
     table_cases()
     raw_cases()
+    plot_cases()
     command_cases()
     if failures:
         print(f"test_jitter.py: {len(failures)} failed")
