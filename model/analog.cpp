@@ -317,7 +317,16 @@ WindowValues Analog::window(double temp, double vdd) const {
     auto value = [&](const char* name) {
         return blend(window_, temp, [&](const Block& rows) { return along(rows, "vdd_v", vdd, name); });
     };
-    return {value("vlo_v"), value("vmid_v"), value("vhi_v"), value("hyst_v")};
+    WindowValues window{value("vlo_v"), value("vmid_v"), value("vhi_v"), value("hyst_v"), 0, 0, 0, 0};
+    // taps and separate hysteresis when the table has them
+    auto optional = [&](const char* name, double otherwise) {
+        return std::count(window_.columns.begin(), window_.columns.end(), name) ? value(name) : otherwise;
+    };
+    window.vlo_tap_v = optional("vlo_tap_v", window.vlo_v);
+    window.vhi_tap_v = optional("vhi_tap_v", window.vhi_v);
+    window.lo_hyst_v = optional("lo_hyst_v", window.hyst_v);
+    window.hi_hyst_v = optional("hi_hyst_v", window.hyst_v);
+    return window;
 }
 
 double Analog::divider_delay(double temp) const {

@@ -20,8 +20,11 @@ struct RegulatorValues {
     double supply_gain;     // vreg change per volt of vdd
 };
 
+// vlo_v and vhi_v are where lo and hi assert; each comparator releases its
+// own hysteresis back inside. The presets drive the ladder taps.
 struct WindowValues {
     double vlo_v, vmid_v, vhi_v, hyst_v;
+    double vlo_tap_v, vhi_tap_v, lo_hyst_v, hi_hyst_v;
 };
 
 // Quadratic in x about a centre.

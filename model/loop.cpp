@@ -206,13 +206,11 @@ struct Loop::State {
     void update_comparators() {
         double v = filter.v;
         bool powered = controls.bias_en;
-        double half = 0.5 * window.hyst_v;
-        // Each comparator trips half its hysteresis beyond its ladder tap.
         if (!powered) {
             hi = lo = false;
         } else {
-            if (hi ? v < window.vhi_v - half : v > window.vhi_v + half) hi = !hi;
-            if (lo ? v > window.vlo_v + half : v < window.vlo_v - half) lo = !lo;
+            if (hi ? v < window.vhi_v - window.hi_hyst_v : v > window.vhi_v) hi = !hi;
+            if (lo ? v > window.vlo_v + window.lo_hyst_v : v < window.vlo_v) lo = !lo;
         }
     }
 
@@ -349,7 +347,7 @@ struct Loop::State {
             double g_preset = 0, v_preset = 0;
             if (powered && controls.pre != 0) {
                 g_preset = 1 / analog.preset_r_ohm();
-                v_preset = controls.pre == 1 ? window.vmid_v : controls.pre == 2 ? window.vlo_v : window.vhi_v;
+                v_preset = controls.pre == 1 ? window.vmid_v : controls.pre == 2 ? window.vlo_tap_v : window.vhi_tap_v;
             }
             Expo vctrl, plate;
             filter.plan(current, g_preset, v_preset, vctrl, plate);

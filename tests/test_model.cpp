@@ -329,6 +329,47 @@ void test_start_up() {
     check(loop.counts().slips >= 0, "slips counted");
 }
 
+void test_hooks() {
+    Table table = Table::read(cases + "/model_tt_hand.txt");
+    Loop loop(table, 12, 27);
+    start_up(loop);
+    loop.run_cycles(2000);
+
+    // divided edge placed on the reference edge
+    loop.align_divided_edge();
+    loop.run_cycles(2);
+    check(std::fabs(loop.phase_error_s()) < 20e-12, "aligned edge error " + std::to_string(loop.phase_error_s()));
+    loop.run_cycles(1000);
+    check(loop.lock(), "lock holds with the edges aligned");
+
+    // hi stuck high steps the band down, one step a wait
+    int band = loop.band();
+    loop.clear_counts();
+    loop.force_hi(Force::high);
+    loop.run_cycles(250);
+    check(loop.band() < band, "hi stuck high steps the band down");
+    check(loop.counts().bank_steps >= 1 && loop.counts().bank_steps <= 3,
+          "bank steps with hi stuck: " + std::to_string(loop.counts().bank_steps));
+    loop.force_hi(Force::none);
+
+    // lo stuck high steps it back up
+    band = loop.band();
+    loop.force_lo(Force::high);
+    loop.run_cycles(250);
+    check(loop.band() > band, "lo stuck high steps the band up");
+    loop.force_lo(Force::none);
+    loop.run_cycles(3000);
+
+    // a stopped reference drops lock
+    check(loop.lock(), "locked before the reference stops");
+    loop.stop_reference(true);
+    loop.run_time(2e-6);
+    check(!loop.lock(), "lock falls with the reference stopped");
+    loop.stop_reference(false);
+    loop.run_cycles(10);
+    check(loop.counts().reference_edges > 0, "reference runs again");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -344,6 +385,7 @@ int main(int argc, char** argv) {
         test_tables();
         test_hand_table();
         test_start_up();
+        test_hooks();
     } catch (const std::exception& error) {
         std::printf("FAIL unexpected error: %s\n", error.what());
         ++failures;
