@@ -197,6 +197,28 @@ Ramp run_ramp(const Table& table, int ratio, double start_c, double far_c, doubl
     return ramp;
 }
 
+double forced_bank_steps(Loop& loop) {
+    require_lock(loop, "bank step");
+    double peak = 0;
+    for (bool down : {true, false}) {
+        int band = loop.band();
+        if (down ? band == 0 : band == 31) continue;
+        if (down) loop.force_hi(Force::high);
+        else loop.force_lo(Force::high);
+        bool moved = loop.run_until([&] { return loop.band() != band; }, 2e-6);
+        loop.force_hi(Force::none);
+        loop.force_lo(Force::none);
+        if (!moved) throw FigureError("bank step: the band did not move with a comparator held");
+        if (std::abs(loop.band() - band) != 1) throw FigureError("bank step: the band moved more than one code");
+        loop.on_edge([&](const Edge& edge) { peak = std::max(peak, std::fabs(edge.phase_error_s)); });
+        loop.run_time(step_watch_s);
+        loop.on_edge(nullptr);
+        loop.run_cycles(locked_settle);
+        require_lock(loop, "bank step");
+    }
+    return peak;
+}
+
 SupplyStep run_supply_step(const Table& table, int ratio, double step_v, double run_s) {
     SupplyStep result;
     result.step_v = step_v;

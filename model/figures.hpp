@@ -58,6 +58,11 @@ struct Ramp {
 // and ramp back.
 Ramp run_ramp(const Table& table, int ratio, double start_c, double far_c, double rate_c_per_s);
 
+// Locked loop: one bank step down and one up, each asked for by holding a
+// comparator asserted until the band moves. Returns the peak |phase error|
+// within 2 us of either step.
+double forced_bank_steps(Loop& loop);
+
 struct SupplyStep {
     double step_v = 0;
     long bank_steps = 0, slips = 0, unlocks = 0;

@@ -147,6 +147,11 @@ struct Loop::State {
         // The measured charge at zero phase error holds the overlap of both
         // currents, so only what the overlap does not explain is added as a packet.
         residual_c = analog.offset_charge(controls.icp_sel, pump_vctrl, temp) - (up_a - dn_a) * reset_s;
+        // The unit current is a share of vdd over a resistor, so the pump scales with the supply.
+        double share = vdd / analog.vdd();
+        up_a *= share;
+        dn_a *= share;
+        residual_c *= share;
         pump_valid = true;
     }
 

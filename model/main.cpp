@@ -218,7 +218,7 @@ int figures(const Options& options) {
     bool complete = true;
 
     // bandwidth at every N from the logic's own start-up
-    double lock_time_s = 0;
+    double lock_time_s = 0, forced_error = 0;
     LoopPoint jitter_point{};
     for (int ratio = lowest_ratio; ratio <= highest_ratio; ++ratio) {
         Loop loop(table, ratio, corner);
@@ -236,6 +236,9 @@ int figures(const Options& options) {
         Sweep sweep = sweep_bandwidth(loop);
         print("bandwidth_mhz", sweep.bandwidth_hz / 1e6, "%.3f");
         print(("peaking_db_n" + std::to_string(ratio)).c_str(), sweep.peaking_db, "%.3f");
+        double forced = forced_bank_steps(loop);
+        print(("bank_step_error_forced_ns_n" + std::to_string(ratio)).c_str(), forced * 1e9, "%.3f");
+        forced_error = std::max(forced_error, forced);
         worst_peaking = std::max(worst_peaking, sweep.peaking_db);
         if (ratio == highest_ratio) {
             lock_time_s = lock_s;
@@ -276,7 +279,8 @@ int figures(const Options& options) {
     print("ramp_unlocks", unlocks, "%.0f");
     print("ramp_cal_fail", cal_fail, "%.0f");
     print("ramp_bank_steps", bank_steps, "%.0f");
-    print("bank_step_error_ns", step_error * 1e9, "%.3f");
+    print("bank_step_error_ramp_ns", step_error * 1e9, "%.3f");
+    print("bank_step_error_ns", std::max(step_error, forced_error) * 1e9, "%.3f");
 
     // locked supply steps each way
     for (double sign : {+1.0, -1.0}) {
