@@ -47,3 +47,4 @@ $(BUILD)/test_model: tests/test_model.cpp model/figures.cpp $(MODEL_LIB) $(VERIL
 
 test-model: $(BUILD)/test_model $(BUILD)/reif_model
 	$(BUILD)/test_model tests/cases
+	tests/test_model_cli.sh $(BUILD)/reif_model tests/cases
