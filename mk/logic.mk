@@ -18,3 +18,21 @@ logic-lint: $(BUILD)/logic/lint.ok
 
 logic-reset-test: $(BUILD)/logic/lint.ok
 	bench/logic/test_reset_fault.sh
+
+# logic bench, linked with the loop model and its Verilated reif_ctrl
+ifneq ($(wildcard model/loop.cpp),)
+ALL_TARGETS += $(BUILD)/logic/logic_bench
+endif
+
+$(BUILD)/logic/logic_bench: bench/logic/logic_bench.cpp $(BUILD)/model/libreif_model.a \
+                            $(BUILD)/verilated/Vreif_ctrl__ALL.a $(wildcard model/*.hpp)
+	@mkdir -p $(dir $@)
+	$(CXX) $(MODEL_CXXFLAGS) -o $@ bench/logic/logic_bench.cpp $(MODEL_LDLIBS)
+
+ifneq ($(wildcard model/loop.cpp),)
+TEST_TARGETS += logic-fault-test
+endif
+
+.PHONY: logic-fault-test
+logic-fault-test: $(BUILD)/logic/logic_bench
+	bench/logic/test_logic_fault.sh

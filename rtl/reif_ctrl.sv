@@ -457,22 +457,23 @@ module reif_ctrl #(
           // largest icp_sel with (1 + icp_sel) gain <= K, one step a cycle
           S_ICP:
             if (gain == 8'd0) begin
-              icp_sel <= 4'd15;
-              timer   <= '0;
-              state   <= S_ARM;
+              icp_sel  <= 4'd15;
+              div_rstb <= 1'b0;
+              timer    <= '0;
+              state    <= S_ARM;
             end else if (timer == '0) begin
               icp_sum <= {5'd0, gain};
             end else if (icp_sel != 4'd15 && icp_next <= K) begin
               icp_sum <= icp_next;
               icp_sel <= icp_sel + 1'b1;
             end else begin
-              timer <= '0;
-              state <= S_ARM;
+              div_rstb <= 1'b0;
+              timer    <= '0;
+              state    <= S_ARM;
             end
 
           // divider and detector in reset, then release, pump and divider together
-          S_ARM: begin
-            div_rstb <= 1'b0;
+          S_ARM:
             if (timer == T_ARM) begin
               pre          <= PRE_RELEASE;
               pump_en      <= 1'b1;
@@ -484,7 +485,6 @@ module reif_ctrl #(
               lock_q       <= 1'b0;
               state        <= S_LOCK_WAIT;
             end
-          end
 
           S_LOCK_WAIT:
             if (lock_q || timer == T_HOLDOFF) begin
