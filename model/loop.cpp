@@ -19,7 +19,7 @@ namespace {
 constexpr double never = std::numeric_limits<double>::infinity();
 constexpr double two_pi = 6.283185307179586;
 constexpr double reference_hz = 50e6;
-constexpr double temp_resolution = 0.01;   // C between refreshes of temperature-dependent values
+constexpr double temp_resolution = 0.05;   // C between refreshes of temperature-dependent values
 constexpr double vreg_span = 0.010;        // local frequency fit, vreg either side of its centre
 constexpr double pump_resolution = 0.002;  // V of vctrl between pump lookups
 constexpr double load_resolution = 0.005;  // V of vreg between regulator lookups
