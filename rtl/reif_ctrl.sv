@@ -322,7 +322,6 @@ module reif_ctrl #(
         timer        <= '0;
         pre          <= PRE_MID;
         preset_age   <= (pre == PRE_MID) ? preset_age : '0;
-        preset_cold  <= 1'b0;
         pump_en      <= 1'b0;
         div_rstb     <= 1'b0;
         cal_fail     <= 1'b0;

@@ -314,6 +314,23 @@ Result n_write_during_search(const Table& table, const Start& clean10) {
     return {true, format("lock %.1f us after the write, %s", again.lock_s * 1e6, codes(again).c_str())};
 }
 
+// A write during the first preset must not shorten its wait from 0 V.
+Result n_write_during_preset(const Table& table) {
+    Loop loop(table, 12, table.param("corner_temp_c"));
+    loop.reset();
+    double begin = loop.time_s();
+    if (!run_to_state(loop, s_preset, 10e-6)) return {false, "preset never reached"};
+    loop.write(reg_n, 11);
+    if (!run_to_state(loop, s_coarse, 50e-6)) return {false, "no coarse choice after the write"};
+    double first_trial = (loop.time_s() - begin) / cycle_s;
+    if (first_trial < cold_preset_cycles - 2)
+        return {false, format("first trial %.0f cycles after reset, the preset from 0 V needs %d", first_trial,
+                              cold_preset_cycles)};
+    Start start = start_up(loop, startup_timeout_s, false);
+    if (!start.locked || loop.n() != 11) return {false, format("no lock at N = 11 (n %d)", loop.n())};
+    return {true, format("first trial %.0f cycles after reset, lock at N = 11", first_trial)};
+}
+
 Result n_refused(const Table& table, int value) {
     Loop loop(table, 12, table.param("corner_temp_c"));
     Start start = start_up(loop, startup_timeout_s);
@@ -437,6 +454,55 @@ Result edge_on_reference(const Table& table) {
     }
     if (loop.counts().lock_drops || !loop.lock()) return {false, "lock dropped with the edges aligned"};
     return {true, format("lock %.2f us after release, held over 32 aligned windows", lock_after * 1e6)};
+}
+
+// A reference step within one count keeps lock, one of several counts drops it.
+Result reference_step(const Table& table, double step_s, bool expect_drop) {
+    Loop loop(table, 12, table.param("corner_temp_c"));
+    Start start = start_up(loop, startup_timeout_s);
+    if (!start.locked) return {false, "no lock before the step"};
+    std::string why;
+    if (!hold(loop, 10e-6, why)) return {false, "before the step: " + why};
+    loop.clear_counts();
+    loop.set_reference_step(loop.time_s() + 1e-6, step_s);
+    loop.run_time(2e-6 + 2 * window_cycles * cycle_s);
+    long drops = loop.counts().lock_drops;
+    if (!expect_drop) {
+        if (!hold(loop, 20e-6, why) || drops) return {false, format("%.0f ns step: lock dropped", step_s * 1e9)};
+        return {true, format("%.0f ns step, lock held", step_s * 1e9)};
+    }
+    if (!drops) return {false, format("%.0f ns step: lock held", step_s * 1e9)};
+    bool again = loop.run_until([&] { return loop.lock(); }, 10 * window_cycles * cycle_s);
+    if (!again) return {false, format("%.0f ns step: no relock within 10 windows", step_s * 1e9)};
+    return {true, format("%.0f ns step, lock dropped and returned", step_s * 1e9)};
+}
+
+// Drift from the corner temperature to both ends with tracking.
+Result temperature_ramp(const Table& table, int ratio) {
+    Loop loop(table, ratio, table.param("corner_temp_c"));
+    Start start = start_up(loop, startup_timeout_s);
+    if (!start.locked) return {false, "no lock before the ramp"};
+    loop.clear_counts();
+    int lowest = loop.band(), highest = loop.band();
+    bool cal_fail = false;
+    for (double target : {125.0, -40.0}) {
+        loop.ramp_temperature(target, 1e6);
+        loop.run_until([&] {
+            lowest = std::min(lowest, loop.band());
+            highest = std::max(highest, loop.band());
+            cal_fail = cal_fail || loop.cal_fail();
+            return loop.temperature() == target;
+        }, 300e-6);
+        if (loop.temperature() != target) return {false, format("ramp did not reach %.0f C", target)};
+    }
+    std::string why;
+    bool held = hold(loop, 20e-6, why);
+    const auto& counts = loop.counts();
+    std::string steps = format("bands %d to %d, %ld bank steps", lowest, highest, counts.bank_steps);
+    if (cal_fail || counts.cal_fail_rises) return {false, "cal_fail rose on the ramp, " + steps};
+    if (counts.lock_drops) return {false, format("lock dropped %ld times, ", counts.lock_drops) + steps};
+    if (!held) return {false, why};
+    return {true, "lock held from 27 to 125 to -40 C at 1 C/us, " + steps};
 }
 
 Result reference_stop(const Table& table, bool relock) {
@@ -595,6 +661,7 @@ int main(int argc, char** argv) {
     run_check("startup_sequence", [&] { return startup_sequence(tt); });
     run_check("n_write_after_lock", [&] { return n_write_after_lock(tt, clean[typical][8]); });
     run_check("n_write_during_search", [&] { return n_write_during_search(tt, clean[typical][10]); });
+    run_check("n_write_during_preset", [&] { return n_write_during_preset(tt); });
     run_check("n_refused_7", [&] { return n_refused(tt, 7); });
     run_check("n_refused_13", [&] { return n_refused(tt, 13); });
     run_check("n_refused_24", [&] { return n_refused(tt, 24); });
@@ -606,6 +673,10 @@ int main(int argc, char** argv) {
     run_check("range_top_tracking", [&] { return range_end(tables.at("top"), 12, 0); });
     run_check("range_bottom_tracking", [&] { return range_end(tables.at("bottom"), 8, 31); });
     run_check("divided_edge_on_reference", [&] { return edge_on_reference(tt); });
+    run_check("lock_holds_8ns_step", [&] { return reference_step(tt, 8e-9, false); });
+    run_check("lock_drops_70ns_step", [&] { return reference_step(tt, 70e-9, true); });
+    run_check("temperature_ramp_n12", [&] { return temperature_ramp(tt, 12); });
+    run_check("temperature_ramp_n8", [&] { return temperature_ramp(tt, 8); });
     run_check("reference_stop_drops_lock", [&] { return reference_stop(tt, false); });
     run_check("reference_return_relocks", [&] { return reference_stop(tt, true); });
     run_check("reset_mid_search", [&] { return reset_mid_search(tt, clean12); });
