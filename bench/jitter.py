@@ -20,6 +20,9 @@ KICK_WIDTH_S = 8e-12        # flat top plus one edge
 KICK_C = 3.2e-15            # about 1% of the net's charge swing
 SETTLE_S = 40e-9
 STEPS_PER_CYCLE = 200
+TRIM_PASSES = 3
+TRIM_SLOPE = 1.8e9          # Hz/V, a middle Kvco; three passes converge from 1.2 to 2.5 GHz/V
+VCTRL_LOW, VCTRL_HIGH = 0.6, 1.3
 NOISE_PHASES = 16
 NETS = 4
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
@@ -89,7 +92,7 @@ def column_of(block, name):
 
 
 def pick_point(blocks, temp_c, vdd):
-    """Code and vctrl for 600 MHz nearest the window midpoint at temp_c."""
+    """Code that puts 600 MHz nearest the window midpoint at temp_c, and a starting vctrl."""
     if "band" not in blocks:
         raise BenchError("no band table in the table file, and no --coarse --band --vctrl given")
     band = blocks["band"]
@@ -106,19 +109,36 @@ def pick_point(blocks, temp_c, vdd):
         if near:
             vmid = min(near, key=lambda row: abs(row[k_wvdd] - vdd))[k_vmid]
     best = None
-    for code in sorted({(int(row[k_coarse]), int(row[k_band])) for row in rows}):
-        points = sorted((row[k_vctrl], row[k_freq]) for row in rows
-                        if int(row[k_coarse]) == code[0] and int(row[k_band]) == code[1])
-        volts = [v for v, _ in points]
-        freqs = [f for _, f in points]
-        if len(points) < 2 or not freqs[0] <= TARGET_HZ <= freqs[-1]:
+    for coarse in sorted({int(row[k_coarse]) for row in rows}):
+        # frequency at the midpoint for each band of this coarse setting
+        bands = []
+        for band_code in sorted({int(row[k_band]) for row in rows if int(row[k_coarse]) == coarse}):
+            points = sorted((row[k_vctrl], row[k_freq]) for row in rows
+                            if int(row[k_coarse]) == coarse and int(row[k_band]) == band_code)
+            if len(points) < 2:
+                continue
+            volts, freqs = [v for v, _ in points], [f for _, f in points]
+            slope = (freqs[-1] - freqs[0]) / (volts[-1] - volts[0])
+            if slope <= 0:
+                raise BenchError(f"band table: frequency falls with vctrl at coarse {coarse} band {band_code}")
+            bands.append((band_code, float(numpy.interp(vmid, volts, freqs)), slope))
+        if not bands:
             continue
-        vctrl = float(numpy.interp(TARGET_HZ, freqs, volts))
-        if best is None or abs(vctrl - vmid) < abs(best[2] - vmid):
-            best = (code[0], code[1], vctrl)
+        # log frequency is close to linear in the bank code
+        codes = numpy.arange(bands[0][0], bands[-1][0] + 1)
+        logs = numpy.interp(codes, [b for b, _, _ in bands], [math.log(f) for _, f, _ in bands])
+        index = int(numpy.argmin(numpy.abs(logs - math.log(TARGET_HZ))))
+        choice = int(codes[index])
+        slope = min(bands, key=lambda entry: abs(entry[0] - choice))[2]
+        miss = abs(logs[index] - math.log(TARGET_HZ))
+        vctrl = vmid + (TARGET_HZ - math.exp(logs[index])) / slope
+        if best is None or miss < best[0]:
+            best = (miss, coarse, choice, vctrl)
     if best is None:
-        raise BenchError(f"no code in the band table reaches {TARGET_HZ / 1e6:.0f} MHz at {temp_c} C")
-    return best
+        raise BenchError(f"band table has no code with two vctrl points at {temp_c} C")
+    if best[0] > math.log(1.25):
+        raise BenchError(f"no code in the band table comes within 25% of {TARGET_HZ / 1e6:.0f} MHz at {temp_c} C")
+    return best[1], best[2], min(max(best[3], VCTRL_LOW), VCTRL_HIGH)
 
 
 # ============================================================================
@@ -307,10 +327,28 @@ ikick 0 a pulse(0 0 {first:.6e} {edge:.1e} {edge:.1e} {KICK_WIDTH_S - edge:.1e} 
 .control
 set num_threads=1
 option reltol=1e-4
-tran 1p {SETTLE_S:.6e} 0 {tmax:.6e}
-meas tran tedge1 when v(a)={vctrl / 2:.4f} rise=8
-meas tran tedge2 when v(a)={vctrl / 2:.4f} rise=22
-let cycle = (tedge2 - tedge1) / 14
+
+* vctrl trim toward the target, a fixed-slope step a pass
+set vc = "{vctrl:.6f}"
+repeat {TRIM_PASSES}
+  alter vctl dc = $vc
+  tran 1p {SETTLE_S:.6e} 0 {tmax:.6e}
+  meas tran tedge1 when v(a)=0.4 rise=8
+  meas tran tedge2 when v(a)=0.4 rise=22
+  let cycle = (tedge2 - tedge1) / 14
+  let next = $vc + ({TARGET_HZ:.6e} - 1 / cycle) / {TRIM_SLOPE:.6e}
+  if next > {VCTRL_HIGH}
+    let next = {VCTRL_HIGH}
+  end
+  if next < {VCTRL_LOW}
+    let next = {VCTRL_LOW}
+  end
+  set simulated = "$vc"
+  set vc = "$&next"
+end
+alter vctl dc = $simulated
+
+* kicks at 1/{KICKS} of a cycle further each time
 let spacing = cycle * ({KICK_SPACING} + 1 / {KICKS})
 let stop = {first:.6e} + ({KICKS} * spacing) + cycle
 * shell variables, because vectors stay behind in the plot of the first run
@@ -322,7 +360,7 @@ wrdata {files['reference']} v(a) v(b) v(c) v(d) v(vreg) i(vring)
 alter @ikick[pulse] = [ 0 {amplitude:.6e} {first:.6e} {edge:.1e} {edge:.1e} {KICK_WIDTH_S - edge:.1e} $spacing ]
 tran 1p $stop 0 {tmax:.6e}
 wrdata {files['kicked']} v(a)
-echo "kick_spacing_s $spacing" > {files['spacing']}
+echo "kick_spacing_s $spacing vctrl_v $simulated" > {files['spacing']}
 quit 0
 .endc
 .end
@@ -478,10 +516,17 @@ def measure(env, point, rundir, temp_c):
     steady = time_b > SETTLE_S
     level = 0.5 * (va[steady].max() + va[steady].min())
     reference, kicked = crossings(time_b, va, level), crossings(time_c, va_kicked, level)
-    spacing = float((rundir / files["spacing"]).read_text().split()[1])
+    words = (rundir / files["spacing"]).read_text().split() if (rundir / files["spacing"]).exists() else []
+    if len(words) != 4 or words[0] != "kick_spacing_s" or words[2] != "vctrl_v":
+        raise BenchError(f"{files['spacing']} is missing or garbled")
+    spacing, vctrl = float(words[1]), float(words[3])
+    point = (point[0], point[1], vctrl)
     first = SETTLE_S + 0.3 / TARGET_HZ
     kick_times = first + spacing * numpy.arange(KICKS) + 0.5 * KICK_WIDTH_S
     phases, shifts, period = kick_response(reference, kicked, kick_times, KICK_C)
+    if abs(period * TARGET_HZ - 1) > 0.02:
+        raise BenchError(f"ring runs at {1e-6 / period:.1f} MHz after the vctrl trim, not {TARGET_HZ / 1e6:.0f} MHz "
+                         f"(vctrl {vctrl:.3f} V); choose another code")
     fit = fourier_fit(phases, shifts, 6)
 
     # net capacitance from the step a kick leaves on net a

@@ -129,6 +129,15 @@ table window temp_c vdd_v vlo_v vmid_v vhi_v hyst_v
 27 1.8 0.846 0.9 0.954 0.005
 """
 
+SPREAD = """table band temp_c coarse band vctrl_v freq_hz vreg_v iring_a
+27 2 0 0.80 700e6 0.79 1e-3
+27 2 0 1.00 900e6 0.99 1e-3
+27 2 31 0.80 300e6 0.79 1e-3
+27 2 31 1.00 500e6 0.99 1e-3
+27 0 0 0.80 300e6 0.79 1e-3
+27 0 0 1.00 400e6 0.99 1e-3
+"""
+
 
 def table_cases():
     with tempfile.TemporaryDirectory() as folder:
@@ -136,13 +145,21 @@ def table_cases():
         path.write_text(BAND)
         params, blocks = jitter.read_tables(path)
         near(params["corner_temp_c"], 27, 0, "param read")
-        check(jitter.pick_point(blocks, 27, 1.8) == (3, 22, 0.9), "code nearest the window midpoint")
+        coarse, band, vctrl = jitter.pick_point(blocks, 27, 1.8)
+        check((coarse, band) == (3, 22) and abs(vctrl - 0.9) < 1e-9, "code nearest the window midpoint")
         # the same rows in the other order pick the same code
         lines = BAND.split("\n")
         swapped = "\n".join(lines[:2] + lines[5:8] + lines[2:5] + lines[8:])
         path.write_text(swapped)
-        check(jitter.pick_point(jitter.read_tables(path)[1], 27, 1.8) == (3, 22, 0.9), "rows in the other order")
-        raises(lambda: jitter.pick_point(blocks, 125, 1.71), "no code reaches 600 MHz at 125 C")
+        coarse, band, vctrl = jitter.pick_point(jitter.read_tables(path)[1], 27, 1.8)
+        check((coarse, band) == (3, 22) and abs(vctrl - 0.9) < 1e-9, "rows in the other order")
+        raises(lambda: jitter.pick_point({"band": {"columns": blocks["band"]["columns"], "rows": [
+            [125, 3, 22, 0.8, 300e6, 0.79, 1e-3], [125, 3, 22, 1.0, 360e6, 0.99, 1e-3]]}}, 125, 1.71),
+            "no code comes near 600 MHz at 125 C")
+        path.write_text(SPREAD)
+        coarse, band, vctrl = jitter.pick_point(jitter.read_tables(path)[1], 27, 1.8)
+        check((coarse, band) == (2, 13), "band between table codes, log frequency linear in code")
+        near(vctrl, 0.9 + (600e6 - 800e6 * 0.5 ** (13 / 31)) / 1e9, 1e-6, "starting vctrl from the band's slope")
         raises(lambda: jitter.pick_point(blocks, -40, 1.98), "no rows at -40 C")
         raises(lambda: jitter.pick_point({}, 27, 1.8), "no band table")
 
