@@ -1,0 +1,406 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# vco.py   vco bench: bands, supply step and ring start-up
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import vco_measure as measure  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+COARSE_CODES = (0, 1, 3)        # code 2 enables segment 3 alone, a copy of segment 2
+BANDS = 32
+TARGET_HZ = 600e6
+HOLD_HZ = 500e6                 # the covered span must hold this
+RATIO = 12
+SEARCH_MID = 18                 # bank code of the coarse trials
+
+# band sweep: one transient per coarse code and window end, the bank stepped
+# through every code; each dwell grows with the code as the period does
+SWEEP_SETTLE = 14e-9
+DWELL_GROWTH = 0.025
+DWELL_FIRST = {0: 13e-9, 1: 10e-9, 3: 7.5e-9}
+MAX_STEP = {0: 40e-12, 1: 30e-12, 3: 20e-12}
+EDGE = 50e-12
+SWITCH_SKIP = 1e-9
+SWEEP_PERIODS = 3
+
+# supply step at the 600 MHz point
+STEP_AT = 40e-9
+STEP_SIZE = 0.09
+STEP_EDGE = 1e-9
+STEP_AFTER = 200e-9
+STEP_PERIODS = 4
+
+# start-up
+START_BAND = 31
+START_RUN = {0: 70e-9, 1: 60e-9, 3: 50e-9}
+START_WINDOW = 25e-9            # judged over the end of each run
+RAMP_AT = 5e-9
+RAMP_RUN = 150e-9
+KICK = 1e-3
+QUADRATURE_TOLERANCE = 10.0     # degrees
+SWING_SHARE = 0.8               # of vreg, peak to peak on a
+
+HOLD_OHMS = 1e3                 # filter node held through the source and C1
+HOLD_FARADS = 50e-12
+SIGNALS = ["a", "b", "c", "d", "vreg", "vctrl", "iring"]
+PASS_CURRENT = "@m.xldo.xm8.msky130_fd_pr__pfet_01v8_lvt[id]"
+
+
+def vector(signal):
+    return PASS_CURRENT if signal == "iring" else f"v({signal})"
+
+
+def parse_arguments():
+    parser = argparse.ArgumentParser(description="REIF vco bench at one corner")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--coarse", type=int, nargs="*", default=list(COARSE_CODES))
+    arguments = parser.parse_args()
+    for name in ("header", "netlist", "dir"):
+        if not getattr(arguments, name):
+            parser.error(f"--{name} (or SIGNOFF_{name.upper()}) is needed")
+    if not arguments.vdd > 0:
+        parser.error("--vdd (or SIGNOFF_VDD) is needed")
+    return arguments
+
+
+def fail(message):
+    print(f"vco bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def run_ngspice(folder, name, text):
+    deck = folder / f"{name}.spice"
+    deck.write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    log = folder / f"{name}.log"
+    started = time.time()
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    body = log.read_text(errors="replace")
+    trouble = re.findall(r"(?m)^.*(?:\berror\b|Timestep too small|simulation\(s\) aborted|"
+                         r"can't find|could not find|unknown subckt).*$", body, re.I)
+    if done.returncode != 0 or trouble:
+        fail(f"ngspice failed in {log}: {(trouble or ['exit code %d' % done.returncode])[0].strip()}")
+    print(f"# {name}: {time.time() - started:.0f} s")
+    return body
+
+
+def values_of(text, prefix):
+    rows = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == prefix:
+            rows[words[1]] = [float(word) for word in words[2:]]
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+# 1 pS from every node lets the operating point converge with the divider's
+# dynamic nodes and the disabled ring segments floating.
+OPTIONS = ".options method=trap rshunt=1e12"
+
+
+def circuit(arguments, title, supply="{vdd}", ldo_enable="{vdd}", bands=None):
+    lines = [
+        f"* {title}",
+        f'.include "{arguments.header}"',
+        f'.include "{arguments.netlist}"',
+        OPTIONS,
+        ".param vset=0.9 coarse=3 band=0 ka=0 kb=0 kc=0 kd=0 ea=0 eb=0",
+        "",
+        "* supplies and controls",
+        f"vdd      vdd      0 {supply}",
+        "vbias_en bias_en  0 {vdd}",
+        f"vldo_en  ldo_en   0 {ldo_enable}",
+        "vpre0    pre0     0 0",
+        "vpre1    pre1     0 0",
+        "vrstb    div_rstb 0 {vdd}",
+    ]
+    lines += [f"vn{bit}      n{bit}       0 {'{vdd}' if RATIO >> bit & 1 else 0}" for bit in range(4)]
+    lines += [
+        "vc0      coarse0  0 {vdd*(coarse-2*floor(coarse/2))}",
+        "vc1      coarse1  0 {vdd*floor(coarse/2)}",
+    ]
+    for bit in range(5):
+        if bands is None:
+            lines.append(f"vb{bit}      band{bit}    0 {{vdd*(floor(band/{1 << bit})-2*floor(band/{2 << bit}))}}")
+        else:
+            lines.append(f"vb{bit}      band{bit}    0 pwl({bands[bit]})")
+    lines += [
+        "",
+        "* filter node held through a source resistance and C1",
+        "vhold    held     0 {vset}",
+        f"rhold    held     vctrl {HOLD_OHMS:g}",
+        f"chold    vctrl    0 {HOLD_FARADS:g}",
+        "",
+        "* bias, window, regulator, ring",
+        "xbias    vdd 0 bias_en nbias pbias ncp reif_bias",
+        "xwindow  vdd 0 nbias vctrl pre0 pre1 hi lo reif_window",
+        "xldo     vdd 0 nbias ldo_en vctrl vreg reif_ldo",
+        "xosc     vreg 0 a b c d band0 band1 band2 band3 band4 coarse0 coarse1 reif_osc",
+        "",
+        "* buffers, divider on tap 0, tap dummies",
+        "xbuf0    vdd 0 a c out0 tap0 reif_buf",
+        "xbuf1    vdd 0 b d out1 tap1 reif_buf",
+        "xbuf2    vdd 0 c a out2 tap2 reif_buf",
+        "xbuf3    vdd 0 d b out3 tap3 reif_buf",
+        "xdiv     vdd 0 tap0 n0 n1 n2 n3 div_rstb divout reif_div",
+    ]
+    for tap in (1, 2, 3):
+        lines += [
+            f"xdummy{tap}n 0 tap{tap} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+            f"xdummy{tap}p vdd tap{tap} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+        ]
+    lines += [f"cw_tap{tap}  tap{tap}   0 5f" for tap in range(4)]
+    lines += ["cw_vreg  vreg     0 30f", "cw_div   divout   0 10f", "cdivload divout   0 10f"]
+    lines += [f"cload{k}   out{k}     0 150f" for k in range(4)]
+    lines += [
+        "",
+        "* ring state at the operating point",
+        ".ic v(a)={ka*vset+ea} v(b)={kb*vset+eb} v(c)={kc*vset} v(d)={kd*vset}",
+        ".save " + " ".join(vector(name) for name in SIGNALS) + " v(xwindow.vlo) v(xwindow.vmid) v(xwindow.vhi)",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def window_lines():
+    return [
+        "op",
+        "let wlo = v(xwindow.vlo)",
+        "let wmid = v(xwindow.vmid)",
+        "let whi = v(xwindow.vhi)",
+        "echo WINDOW levels $&wlo $&wmid $&whi",
+        "set wlo = $&wlo",
+        "set whi = $&whi",
+    ]
+
+
+def kick_lines(state):
+    """alterparam lines for a ring state: running (quadrature kick), either
+    static state with a millivolt on one net, or all low before a ramp."""
+    shares, kicks = {
+        "run": ((1, 0.5, 0, 0.5), (0, 0)),
+        "static_ac": ((1, 0, 1, 0), (KICK, 0)),
+        "static_bd": ((0, 1, 0, 1), (0, KICK)),
+        "ramp": ((0, 0, 0, 0), (KICK, 0)),
+    }[state]
+    lines = [f"alterparam k{net} = {share:g}" for net, share in zip("abcd", shares)]
+    return lines + [f"alterparam e{net} = {kick:g}" for net, kick in zip("ab", kicks)]
+
+
+def band_schedule(coarse):
+    """Band bit PWL strings and each code's window (start, stop)."""
+    first = DWELL_FIRST[coarse]
+    starts = [SWEEP_SETTLE]
+    for code in range(BANDS):
+        starts.append(starts[-1] + first * (1 + DWELL_GROWTH * code))
+    bits = []
+    for bit in range(5):
+        points = ["0 0"]
+        level = 0
+        for code in range(1, BANDS):
+            wanted = code >> bit & 1
+            if wanted != level:
+                at = starts[code]
+                points.append(f"{at - EDGE:.4e} {{vdd*{level}}} {at:.4e} {{vdd*{wanted}}}")
+                level = wanted
+        bits.append(" ".join(points))
+    windows = [(starts[code], starts[code + 1]) for code in range(BANDS)]
+    return bits, windows
+
+
+def wave_lines(name):
+    return [f"wrdata {name} " + " ".join(vector(signal) for signal in SIGNALS), "destroy all"]
+
+
+# ----------------------------------------------------------------------------
+# Band sweeps
+# ----------------------------------------------------------------------------
+def sweep(arguments, folder, coarse):
+    bits, windows = band_schedule(coarse)
+    stop = windows[-1][1]
+    lines = [circuit(arguments, f"REIF vco bench, bands at coarse {coarse}", bands=bits), ".control", *window_lines()]
+    for end in ("lo", "hi"):
+        lines += [f"alterparam vset = $w{end}", f"alterparam coarse = {coarse}", *kick_lines("run"), "reset",
+                  f"tran 10p {stop:.4e} 0 {MAX_STEP[coarse]:g}", *wave_lines(f"sweep_{coarse}_{end}.txt")]
+    lines += ["quit", ".endc", ".end", ""]
+    text = run_ngspice(folder, f"sweep_{coarse}", "\n".join(lines))
+    window = values_of(text, "WINDOW")["levels"]
+    rows = {}
+    for end in ("lo", "hi"):
+        times, waves = measure.read_waves(folder / f"sweep_{coarse}_{end}.txt", SIGNALS)
+        ring = measure.difference(waves["a"], waves["c"])
+        for code, (start, stop) in enumerate(windows):
+            edges = measure.crossings(times, ring, 0.0, True, start + SWITCH_SKIP, stop)
+            try:
+                cycle = measure.period(edges, SWEEP_PERIODS)
+            except measure.MeasureError as error:
+                fail(f"coarse {coarse} band {code} at v{end}: {error}")
+            vreg = measure.average(times, waves["vreg"], edges[-SWEEP_PERIODS - 1], edges[-1])
+            vctrl = measure.average(times, waves["vctrl"], edges[-SWEEP_PERIODS - 1], edges[-1])
+            current = measure.average(times, waves["iring"], edges[-SWEEP_PERIODS - 1], edges[-1])
+            rows[(code, end)] = (1 / cycle, vreg, vctrl, abs(current))
+    return window, rows
+
+
+# ----------------------------------------------------------------------------
+# Supply step at the 600 MHz point
+# ----------------------------------------------------------------------------
+def target_point(table, coarse_codes):
+    """The code the search settles on for 600 MHz: the coarse code whose band 18
+    is nearest at mid-window, then the band of the form 4k+2 nearest there.
+    vctrl is interpolated linearly over the window."""
+    def centre(coarse, code):
+        return (table[(coarse, code)][0][0] + table[(coarse, code)][1][0]) / 2
+
+    coarse = min(coarse_codes, key=lambda c: abs(centre(c, SEARCH_MID) - TARGET_HZ))
+    code = min(range(2, BANDS, 4), key=lambda b: abs(centre(coarse, b) - TARGET_HZ))
+    (f_lo, v_lo), (f_hi, v_hi) = table[(coarse, code)]
+    if not f_lo <= TARGET_HZ <= f_hi:
+        fail(f"the search's code for 600 MHz (coarse {coarse}, band {code}) spans "
+             f"{f_lo / 1e6:.1f} to {f_hi / 1e6:.1f} MHz")
+    return coarse, code, v_lo + (TARGET_HZ - f_lo) / (f_hi - f_lo) * (v_hi - v_lo)
+
+
+def supply_step(arguments, folder, coarse, code, vset):
+    vdd = arguments.vdd
+    stop = STEP_AT + STEP_AFTER + 2e-9
+    lines = [circuit(arguments, "REIF vco bench, supply steps", supply="pwl(0 {vdd} %g {vdd} %g {vdd+vstep})"
+                     % (STEP_AT, STEP_AT + STEP_EDGE)).replace(".param vset", ".param vstep=0 vset"), ".control"]
+    for name, size in (("up", STEP_SIZE), ("down", -STEP_SIZE)):
+        lines += [f"alterparam vset = {vset:.6f}", f"alterparam coarse = {coarse}", f"alterparam band = {code}",
+                  f"alterparam vstep = {size:g}", *kick_lines("run"), "reset",
+                  f"tran 10p {stop:.4e} 0 {MAX_STEP[coarse]:g}", *wave_lines(f"step_{name}.txt")]
+    lines += ["quit", ".endc", ".end", ""]
+    run_ngspice(folder, "step", "\n".join(lines))
+    worst = 0.0
+    for name in ("up", "down"):
+        times, waves = measure.read_waves(folder / f"step_{name}.txt", SIGNALS)
+        ring = measure.difference(waves["a"], waves["c"])
+        before = measure.crossings(times, ring, 0.0, True, STEP_AT - 10e-9, STEP_AT)
+        after = measure.crossings(times, ring, 0.0, True, STEP_AT + STEP_AFTER - 8e-9, STEP_AT + STEP_AFTER + 2e-9)
+        try:
+            change = measure.frequency_change_pct(1 / measure.period(before, STEP_PERIODS),
+                                                  1 / measure.period(after, STEP_PERIODS))
+        except measure.MeasureError as error:
+            fail(f"supply step {name}: {error}")
+        held = measure.average(times, waves["vctrl"], STEP_AT, STEP_AT + STEP_AFTER) - vset
+        print(f"# supply step {name}: frequency change {change:.3f} %, vctrl moved {1e3 * held:+.2f} mV")
+        worst = max(worst, change)
+    return worst
+
+
+# ----------------------------------------------------------------------------
+# Start-up from both static states and from a regulator ramp
+# ----------------------------------------------------------------------------
+def start_checks(arguments, folder, window, coarse_codes):
+    lines = [circuit(arguments, "REIF vco bench, start-up",
+                     ldo_enable="pwl(0 {vdd*static} %g {vdd*static} %g {vdd})" % (RAMP_AT, RAMP_AT + 0.2e-9))
+             .replace(".param vset", ".param static=1 vset"), ".control"]
+    cases = []
+    for coarse in coarse_codes:
+        for state in ("static_ac", "static_bd", "ramp"):
+            stop = RAMP_RUN if state == "ramp" else START_RUN[coarse]
+            name = f"start_{coarse}_{state}"
+            lines += [f"alterparam vset = {window[0]:.6f}", f"alterparam coarse = {coarse}",
+                      f"alterparam band = {START_BAND}", f"alterparam static = {0 if state == 'ramp' else 1}",
+                      *kick_lines(state), "reset", f"tran 10p {stop:.4e} 0 {MAX_STEP[coarse]:g}",
+                      *wave_lines(f"{name}.txt")]
+            cases.append((coarse, state, name, stop))
+    lines += ["quit", ".endc", ".end", ""]
+    run_ngspice(folder, "start", "\n".join(lines))
+    failures = 0
+    for coarse, state, name, stop in cases:
+        times, waves = measure.read_waves(folder / f"{name}.txt", SIGNALS)
+        try:
+            error, frequency, swing, parted = quadrature(times, waves, stop)
+            verdict = "quadrature" if error <= QUADRATURE_TOLERANCE and swing >= SWING_SHARE else "NOT IN QUADRATURE"
+            detail = (f"a and c apart by half of vreg at {1e9 * parted:.1f} ns, phase error {error:.1f} deg, "
+                      f"a swing {100 * swing:.0f}% of vreg, {frequency / 1e6:.1f} MHz")
+        except measure.MeasureError as problem:
+            verdict, detail = "NOT IN QUADRATURE", str(problem)
+        failures += verdict != "quadrature"
+        print(f"# start coarse {coarse} band {START_BAND} from {state}: {verdict} ({detail})")
+    return failures
+
+
+def quadrature(times, waves, stop):
+    """Phase error, frequency and swing at the end of a start-up run."""
+    start = stop - START_WINDOW
+    vreg = measure.average(times, waves["vreg"], start, stop)
+    half = {net: [value - vreg / 2 for value in waves[net]] for net in "abcd"}
+    edges = {net: measure.crossings(times, half[net], 0.0, True, start, stop) for net in "abcd"}
+    lags = measure.phases(edges["a"], {net: edges[net] for net in "bcd"})
+    split = [abs(value) for value in measure.difference(waves["a"], waves["c"])]
+    started = next((moment for moment, value in zip(times, split) if value > vreg / 2), None)
+    if started is None:
+        raise measure.MeasureError("a and c never part")
+    low = min(value for moment, value in zip(times, waves["a"]) if moment >= start)
+    high = max(value for moment, value in zip(times, waves["a"]) if moment >= start)
+    return measure.quadrature_error(lags), 1 / measure.period(edges["a"]), (high - low) / vreg, started
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def main():
+    arguments = parse_arguments()
+    folder = Path(arguments.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+
+    table, window = {}, None
+    for coarse in arguments.coarse:
+        window, rows = sweep(arguments, folder, coarse)
+        for code in range(BANDS):
+            table[(coarse, code)] = tuple((rows[(code, end)][0], rows[(code, end)][2]) for end in ("lo", "hi"))
+        print("# coarse band   f_vlo_MHz f_vhi_MHz   offset_vlo_mV offset_vhi_mV   iring_vlo_mA iring_vhi_mA")
+        for code in range(BANDS):
+            (f_lo, vreg_lo, vctrl_lo, i_lo), (f_hi, vreg_hi, vctrl_hi, i_hi) = rows[(code, "lo")], rows[(code, "hi")]
+            print(f"#   {coarse}    {code:2d}     {f_lo / 1e6:7.1f}   {f_hi / 1e6:7.1f}        "
+                  f"{1e3 * (vreg_lo - vctrl_lo):+6.1f}        {1e3 * (vreg_hi - vctrl_hi):+6.1f}"
+                  f"         {1e3 * i_lo:6.3f}       {1e3 * i_hi:6.3f}")
+    print(f"# window vlo {window[0]:.4f} V, vmid {window[1]:.4f} V, vhi {window[2]:.4f} V")
+
+    bands = [(ends[0][0], ends[1][0]) for ends in table.values()]
+    try:
+        fmin, fmax = measure.covered_span(bands, HOLD_HZ)
+        overlap = min(measure.least_overlap_pct([(table[(coarse, code)][0][0], table[(coarse, code)][1][0])
+                                                 for code in range(BANDS)]) for coarse in arguments.coarse)
+    except measure.MeasureError as error:
+        fail(str(error))
+
+    coarse, code, vset = target_point(table, arguments.coarse)
+    print(f"# 600 MHz point: coarse {coarse}, band {code}, vctrl {vset:.4f} V")
+    step = supply_step(arguments, folder, coarse, code, vset)
+    failures = start_checks(arguments, folder, window, arguments.coarse)
+
+    print(f"fmin_mhz = {fmin / 1e6:.2f}")
+    print(f"fmax_mhz = {fmax / 1e6:.2f}")
+    print(f"band_overlap_pct = {overlap:.2f}")
+    print(f"supply_step_pct = {step:.4f}")
+    print(f"start_failures = {failures}")
+    print(f"# bench time {time.time() - started:.0f} s")
+    if failures:
+        fail(f"{failures} start-up cases did not reach quadrature")
+
+
+if __name__ == "__main__":
+    main()
