@@ -11,12 +11,12 @@ module reif_ctrl #(
   parameter int TRIAL_SETTLE  = 8,    // 0.16 us, regulator at a new ring load, 16 MHz pole at ss
   parameter int TRIAL_COUNT   = 32,
   parameter int GAIN_COUNT    = 128,
-  parameter int ARM_CYCLES    = 8,    // divider and detector held in reset before release
+  parameter int ARM_CYCLES    = 8,    // 0.16 us, as TRIAL_SETTLE for manual codes loaded on entry
   parameter int LOCK_WINDOW   = 64,
   parameter int LOCK_WINDOWS  = 4,
   parameter int TRACK_FILTER  = 4,
-  parameter int TRACK_WAIT    = 100,
-  parameter int TRACK_HOLDOFF = 512,  // tracking starts here if lock has not come first
+  parameter int TRACK_WAIT    = 100,  // 2 us, twice R C1 at ss (1 us) after a bank step
+  parameter int TRACK_HOLDOFF = 512,  // 10 us, tracking starts here if lock has not come first
   parameter int REF_LOSS      = 15,   // divided edges without a reference edge
 
   // icp_sel + 1 = floor(GAIN_K / gain), toward the lower current. 290 gives
