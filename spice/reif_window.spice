@@ -9,19 +9,22 @@
 
 * input stage
 xtail tail  nbias vss  vss sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ half the nbias diode, 5 uA tail
-xinp  diode inp   tail vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ lvt for headroom at 0.8 V, long L for offset
-xinn  first inn   tail vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ matched to xinp
-xload diode diode vdd  vdd sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ long L keeps its offset share low
-xmirr first diode vdd  vdd sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xload
+xinp  diode inp   tail vss sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ lvt for headroom at 0.8 V, area for offset
+xinn  first inn   tail vss sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xinp
+xload diode diode vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ lvt keeps the pair saturated at 0.95 V and 1.71 V, area for offset
+xmirr first diode vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ matched to xload
 
 * hysteresis
-* A twentieth of the load current is added to the first-stage output while
-* the output is high, which holds the state for about 5 mV of input.
-xhsrc hyst  diode vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 1/20 of the load, about 0.13 uA
+* A small copy of the load current is added to the first-stage output while
+* the output is high, which holds the state for about 1.3 mV of input, under
+* a third of the vctrl step of one bank code.
+xhsrc hyst1 diode vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ three in series for a 1.2 to 1.5 mV hysteresis
+xhsr2 hyst2 diode hyst1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as above
+xhsr3 hyst  diode hyst2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as above
 xhsw  first second hyst vdd sky130_fd_pr__pfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum switch
 
 * gain stage
-xgain second first vdd vdd sky130_fd_pr__pfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ twice xmirr for no systematic offset
+xgain second first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ twice xmirr for no systematic offset
 xsink second nbias vss vss sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ 5 uA, matches xgain at balance
 
 * output inverter
@@ -33,34 +36,70 @@ cw_second second vss 2f                                                         
 .ends reif_window_comp
 
 * ------------------------------------------------------------------
-* window: ladder, two comparators, preset switches
+* window: reference, ladder, two comparators, preset buffer
 * ------------------------------------------------------------------
 .subckt reif_window vdd vss nbias vctrl pre0 pre1 hi lo
 
-* reference ladder
-* Every segment is built from one resistor unit so that the head resistance,
-* which has its own corner spread, cancels in the ratios. The taps sit at
-* 8/17, 1/2 and 9/17 of vdd.
-xrt1 vdd  top1 vss sky130_fd_pr__res_high_po_1p41 l=19.2                  $ 4.7 kOhm unit, 45 uA ladder
-xrt2 top1 top2 vss sky130_fd_pr__res_high_po_1p41 l=19.2                  $ unit
-xrt3 top2 top3 vss sky130_fd_pr__res_high_po_1p41 l=19.2                  $ unit
-xrt4 top3 vhi  vss sky130_fd_pr__res_high_po_1p41 l=19.2                  $ unit
-xrh1 vhi  vmid vss sky130_fd_pr__res_high_po_1p41 l=19.2                  $ four units in parallel, quarter unit
-xrh2 vhi  vmid vss sky130_fd_pr__res_high_po_1p41 l=19.2                  $ unit
-xrh3 vhi  vmid vss sky130_fd_pr__res_high_po_1p41 l=19.2                  $ unit
-xrh4 vhi  vmid vss sky130_fd_pr__res_high_po_1p41 l=19.2                  $ unit
-xrl1 vmid vlo  vss sky130_fd_pr__res_high_po_1p41 l=19.2                  $ four units in parallel, quarter unit
-xrl2 vmid vlo  vss sky130_fd_pr__res_high_po_1p41 l=19.2                  $ unit
-xrl3 vmid vlo  vss sky130_fd_pr__res_high_po_1p41 l=19.2                  $ unit
-xrl4 vmid vlo  vss sky130_fd_pr__res_high_po_1p41 l=19.2                  $ unit
-xrb1 vlo  bot1 vss sky130_fd_pr__res_high_po_1p41 l=19.2                  $ unit
-xrb2 bot1 bot2 vss sky130_fd_pr__res_high_po_1p41 l=19.2                  $ unit
-xrb3 bot2 bot3 vss sky130_fd_pr__res_high_po_1p41 l=19.2                  $ unit
-xrb4 bot3 vss  vss sky130_fd_pr__res_high_po_1p41 l=19.2                  $ unit
+* reference
+* A copy of the bias current through a resistor (rising with temperature) and
+* a wide diode in weak inversion (falling) gives vref near 0.79 V, flat over
+* temperature and independent of vdd. The window is fixed in volts because the
+* regulated ring follows vctrl in volts, not as a share of vdd.
+xrn   rcas  nbias vss   vss sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ 1:1 nbias copy, about 10 uA
+xrc   rpd   vref  rcas  vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  ad=5.8    as=5.8    pd=40.58 ps=40.58  $ wide cascode, holds xrn near 0.35 V for supply rejection
+xrpd  rpd   rpd   vdd   vdd sky130_fd_pr__pfet_01v8     w=16   l=4    ad=4.64   as=4.64   pd=32.58 ps=32.58  $ long L for supply rejection, w for a 0.3 V overdrive
+xrps  vref  rpd   vdd   vdd sky130_fd_pr__pfet_01v8     w=16   l=4    ad=4.64   as=4.64   pd=32.58 ps=32.58  $ matched to xrpd
+xrr   vref  vrefd vss       sky130_fd_pr__res_high_po_1p41 l=88.5                                        $ 21.7 kOhm, the rising share, sets vmid at 0.9 V
+xrd   vrefd vrefd vss   vss sky130_fd_pr__nfet_01v8     w=20   l=1    ad=5.8    as=5.8    pd=40.58 ps=40.58  $ wide for weak inversion, the falling share
+xcr   vref  vss             sky130_fd_pr__cap_mim_m3_1  w=22   l=22                                            $ 1 pF, filters the reference
+
+* ladder current
+* An OTA and a PMOS hold vset at vref across seven and a half resistor units,
+* and a copy of that PMOS feeds the ladder. The compensation capacitor goes to
+* vdd, so lgate follows a supply step and neither current moves.
+xlt   ltail nbias vss   vss sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ half the nbias diode, 5 uA tail
+xla   ldio  vset  ltail vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ lvt for headroom at 0.8 V
+xlb   lgate vref  ltail vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ matched to xla
+xlm   ldio  ldio  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ lvt keeps the pair saturated at 1.71 V
+xlo   lgate ldio  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xlm
+xlc   lgate vdd             sky130_fd_pr__cap_mim_m3_1  w=32   l=32                                            $ 2 pF dominant pole, tied to vdd for supply rejection
+xlf   vset  lgate vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=2    ad=2.61   as=2.61   pd=18.58 ps=18.58  $ 4.5 times xlo for 11 uA at the OTA balance
+xlps  vhi   lgate vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=2    ad=2.61   as=2.61   pd=18.58 ps=18.58  $ matched to xlf, feeds the ladder
+xrs1  vset  set1  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit, seven and a half to vss as at vfb
+xrs2  set1  set2  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
+xrs3  set2  set3  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
+xrs4  set3  set4  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
+xrs5  set4  set5  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
+xrs6  set5  set6  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
+xrs7  set6  set7  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
+xrs8  set7  vss   vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit, two in parallel
+xrs9  set7  vss   vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
+
+* ladder
+* Every segment is built from the same resistor unit as the vset string, so
+* the taps are fixed shares of vref: vlo 16/15, vmid 17/15 and vhi 18/15.
+xrh1  vhi   vmid  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ 9.4 kOhm unit, 11 uA ladder, two in parallel
+xrh2  vhi   vmid  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
+xrm1  vmid  vlo   vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit, two in parallel
+xrm2  vmid  vlo   vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
+xrl1  vlo   vfb   vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit, two in parallel
+xrl2  vlo   vfb   vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
+xrb1  vfb   bot1  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit, seven and a half to vss
+xrb2  bot1  bot2  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
+xrb3  bot2  bot3  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
+xrb4  bot3  bot4  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
+xrb5  bot4  bot5  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
+xrb6  bot5  bot6  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
+xrb7  bot6  bot7  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
+xrb8  bot7  vss   vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit, two in parallel
+xrb9  bot7  vss   vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
 
 cw_vhi  vhi  vss 10f                                                      $ wire estimate
 cw_vmid vmid vss 10f                                                      $ wire estimate
 cw_vlo  vlo  vss 10f                                                      $ wire estimate
+cw_vfb  vfb  vss 5f                                                       $ wire estimate
+cw_vset vset vss 5f                                                       $ wire estimate
+cw_vref vref vss 5f                                                       $ wire estimate
 
 * comparators
 xcmphi vdd vss nbias vctrl vhi   hi reif_window_comp
@@ -75,22 +114,40 @@ xi1n pre1b pre1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 cw_pre0b pre0b vss 5f                                                     $ wire estimate
 cw_pre1b pre1b vss 5f                                                     $ wire estimate
 
-* preset paths
-* Each path is two transmission gates in series, one per select bit, which
-* decodes the select without logic gates. The hi path closes on pre0 and
-* pre1, the lo path on pre1 and pre0b, the mid path on pre0 and pre1b.
-xhan vhi   pre0  hmid  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58       $ sized for about 1 kOhm per path
-xhap vhi   pre0b hmid  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ twice nfet width for mobility
-xhbn hmid  pre1  vctrl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58       $ as xhan
-xhbp hmid  pre1b vctrl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ as xhap
+* preset target select
+* The selected tap drives only the buffer input, so the ladder carries no
+* preset current. pre1 low selects vmid, also while released, so the buffer
+* already sits at vmid when a preset starts. pre1 high selects vhi on pre0
+* and vlo on pre0b.
+xman  vmid    pre1b target vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ no current, minimum
+xmap  vmid    pre1  target vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ no current, minimum
+xhan  vhi     pre0  hmid   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xman
+xhap  vhi     pre0b hmid   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as xmap
+xhbn  hmid    pre1  target vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xman
+xhbp  hmid    pre1b target vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as xmap
+xlan  vlo     pre0b lmid   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xman
+xlap  vlo     pre0  lmid   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as xmap
+xlbn  lmid    pre1  target vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xman
+xlbp  lmid    pre1b target vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as xmap
 
-xlan vlo   pre0b lmid  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58       $ as xhan
-xlap vlo   pre0  lmid  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ as xhap
-xlbn lmid  pre1  vctrl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58       $ as xhan
-xlbp lmid  pre1b vctrl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ as xhap
+cw_target target vss 5f                                                   $ wire estimate
 
-xman vmid  pre0  mmid  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58       $ as xhan
-xmap vmid  pre0b mmid  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ as xhap
-xmbn mmid  pre1b vctrl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58       $ as xhan
-xmbp mmid  pre1  vctrl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ as xhap
+* preset buffer
+* Unity-gain follower with the output on the diode side, the same as the pump's
+* dump buffer. Its 1/gm is about a tenth of the filter resistor.
+xft   ftail nbias vss   vss sky130_fd_pr__nfet_01v8     w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ four nbias diodes, 40 uA tail
+xfp   fmir  target ftail vss sky130_fd_pr__nfet_01v8_lvt w=20  l=0.5  ad=5.8    as=5.8    pd=40.58 ps=40.58  $ wide for gm, lvt for headroom
+xfn   pout  pout  ftail vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  ad=5.8    as=5.8    pd=40.58 ps=40.58  $ matched to xfp
+xfmd  fmir  fmir  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64   as=4.64   pd=32.58 ps=32.58  $ l=2 keeps the systematic offset near 1 mV
+xfmo  pout  fmir  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64   as=4.64   pd=32.58 ps=32.58  $ matched to xfmd
+xfc   pout  vss             sky130_fd_pr__cap_mim_m3_1  w=16   l=16                                            $ 0.5 pF, stable with the output open
+
+* preset output switch
+* Parallel devices on pre0 and pre1 close the switch on any preset code.
+xon0  pout  pre0  vctrl vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ about 1 kOhm with its pair
+xon1  pout  pre1  vctrl vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ as xon0
+xop0  pout  pre0b vctrl vdd sky130_fd_pr__pfet_01v8     w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ twice nfet width for mobility
+xop1  pout  pre1b vctrl vdd sky130_fd_pr__pfet_01v8     w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ as xop0
+
+cw_pout pout vss 10f                                                      $ wire estimate
 .ends reif_window

@@ -2,8 +2,8 @@
 * reif_window.spice   behavioural stand-in, window and preset
 * ----------------------------------------------------------------------------
 .subckt reif_window vdd vss nbias vctrl pre0 pre1 hi lo
-bhi hi vss v = v(vctrl, vss) > 0.53 * v(vdd, vss) ? v(vdd, vss) : 0
-blo lo vss v = v(vctrl, vss) < 0.47 * v(vdd, vss) ? v(vdd, vss) : 0
-bpre vctrl vss i = (v(pre0, vss) > 0.9 || v(pre1, vss) > 0.9) / 10k * (v(vctrl, vss) - v(vdd, vss)
-+ * ((v(pre1, vss) > 0.9) ? ((v(pre0, vss) > 0.9) ? 0.53 : 0.47) : 0.5))
+bhi hi vss v = v(vctrl, vss) > 0.9525 ? v(vdd, vss) : 0
+blo lo vss v = v(vctrl, vss) < 0.8475 ? v(vdd, vss) : 0
+bpre vctrl vss i = (v(pre0, vss) > 0.9 || v(pre1, vss) > 0.9) / 4k * (v(vctrl, vss)
++ - ((v(pre1, vss) > 0.9) ? ((v(pre0, vss) > 0.9) ? 0.9525 : 0.8475) : 0.9))
 .ends reif_window

@@ -33,23 +33,30 @@ xfhh vchh 0 reif_lpf
 
 .control
 tran 5n 11.5u 0 20n
-let supply = v(vdd)[0]
-let tap_mid = supply*0.5
-let tap_lo  = supply*8/17
-let tap_hi  = supply*9/17
 
-* settling to within 2 mV of the tap
-let target = tap_mid - 0.002
+* taps of the cell, and the level each preset holds at the end
+meas tran tap_mid find v(xwml.vmid) at=10.4u
+meas tran tap_lo  find v(xwml.vlo)  at=10.4u
+meas tran tap_hi  find v(xwml.vhi)  at=10.4u
+meas tran vml_on  find v(vcml) at=10.4u
+meas tran vmh_on  find v(vcmh) at=10.4u
+meas tran vll_on  find v(vcll) at=10.4u
+meas tran vlh_on  find v(vclh) at=10.4u
+meas tran vhl_on  find v(vchl) at=10.4u
+meas tran vhh_on  find v(vchh) at=10.4u
+
+* settling to within 2 mV of the held level
+let target = vml_on - 0.002
 meas tran t_mid_from_low  when v(vcml)=$&target from=0.5u to=10.4u cross=last
-let target = tap_mid + 0.002
+let target = vmh_on + 0.002
 meas tran t_mid_from_high when v(vcmh)=$&target from=0.5u to=10.4u cross=last
-let target = tap_lo - 0.002
+let target = vll_on - 0.002
 meas tran t_lo_from_low   when v(vcll)=$&target from=0.5u to=10.4u cross=last
-let target = tap_lo + 0.002
+let target = vlh_on + 0.002
 meas tran t_lo_from_high  when v(vclh)=$&target from=0.5u to=10.4u cross=last
-let target = tap_hi - 0.002
+let target = vhl_on - 0.002
 meas tran t_hi_from_low   when v(vchl)=$&target from=0.5u to=10.4u cross=last
-let target = tap_hi + 0.002
+let target = vhh_on + 0.002
 meas tran t_hi_from_high  when v(vchh)=$&target from=0.5u to=10.4u cross=last
 let settle_mid_low  = t_mid_from_low  - 0.5u
 let settle_mid_high = t_mid_from_high - 0.5u
@@ -58,11 +65,20 @@ let settle_lo_high  = t_lo_from_high  - 0.5u
 let settle_hi_low   = t_hi_from_low   - 0.5u
 let settle_hi_high  = t_hi_from_high  - 0.5u
 print settle_mid_low settle_mid_high settle_lo_low settle_lo_high settle_hi_low settle_hi_high
+let times = vector(6)
+let times[0] = settle_mid_low
+let times[1] = settle_mid_high
+let times[2] = settle_lo_low
+let times[3] = settle_lo_high
+let times[4] = settle_hi_low
+let times[5] = settle_hi_high
+let settle_worst_us = vecmax(times)*1e6
+print settle_worst_us
 
 * settling to within 10 mV, worst pair only
-let target = tap_hi - 0.010
+let target = vhl_on - 0.010
 meas tran t10_hi_from_low when v(vchl)=$&target from=0.5u to=10.4u cross=last
-let target = tap_lo + 0.010
+let target = vlh_on + 0.010
 meas tran t10_lo_from_high when v(vclh)=$&target from=0.5u to=10.4u cross=last
 let settle10_hi_low  = t10_hi_from_low - 0.5u
 let settle10_lo_high = t10_lo_from_high - 0.5u
@@ -71,13 +87,10 @@ print settle10_hi_low settle10_lo_high
 * source resistance seen by the filter, from the jump 100 ns after closing
 meas tran vjump find v(vcml) at=0.6u
 meas tran vzero find v(xfml.zero) at=0.6u
-let source_res = 16e3*(tap_mid - vjump)/(vjump - vzero)
+let source_res = 16e3*(vml_on - vjump)/(vjump - vzero)
 print source_res
 
-* residual error before release and step at release
-meas tran vml_on  find v(vcml) at=10.4u
-meas tran vhh_on  find v(vchh) at=10.4u
-meas tran vll_on  find v(vcll) at=10.4u
+* held level against the tap, and step at release
 meas tran vml_off find v(vcml) at=11.5u
 meas tran vhh_off find v(vchh) at=11.5u
 meas tran vll_off find v(vcll) at=11.5u
@@ -93,6 +106,7 @@ meas tran peak_lo  min v(vcll) from=10.5u to=10.7u
 let glitch_mid = peak_mid - vml_on
 let glitch_hi  = peak_hi - vhh_on
 let glitch_lo  = peak_lo - vll_on
+print tap_lo tap_mid tap_hi
 print err_mid err_hi err_lo step_mid step_hi step_lo glitch_mid glitch_hi glitch_lo
 .endc
 .end

@@ -19,21 +19,23 @@ clo   lo 0 5f
 
 * response to a 20 mV overdrive step about each tap, own supply
 vdds  vdds 0 {vdd}
-vstep vstep 0 pwl(0 {vdd*8/17+0.02} 1u {vdd*8/17+0.02} 1.001u {vdd*8/17-0.02} 3u {vdd*8/17-0.02}
-+                 3.001u {vdd*9/17-0.02} 5u {vdd*9/17-0.02} 5.001u {vdd*9/17+0.02})
+* The steps are taken about the cell's own taps, so they follow them at every
+* corner. The three phase sources give the steps their 1 ns edges.
+vph1  ph1 0 pwl(0 0 1u 0 1.001u 1)
+vph2  ph2 0 pwl(0 0 3u 0 3.001u 1)
+vph3  ph3 0 pwl(0 0 5u 0 5.001u 1)
+bstep vstep 0 v = (1 - v(ph2))*(v(xs.vlo) + 0.02 - 0.04*v(ph1)) + v(ph2)*(v(xs.vhi) - 0.02 + 0.04*v(ph3))
 xs    vdds 0 nbias vstep 0 0 hstep lstep reif_window
 chs   hstep 0 5f
 cls   lstep 0 5f
 
 .control
 op
-print @m.xw.xcmphi.xinp.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xw.xcmphi.xload.msky130_fd_pr__pfet_01v8[gm]
-let frac_lo  = v(xw.vlo)/v(vdd)
-let frac_mid = v(xw.vmid)/v(vdd)
-let frac_hi  = v(xw.vhi)/v(vdd)
-print v(xw.vlo) v(xw.vmid) v(xw.vhi) frac_lo frac_mid frac_hi
-let unit = @r.xw.xrt1.x0.rbody[r] + @r.xw.xrt1.x0.rhead[r]
-let ladder = (v(vdd) - v(xw.top1))/unit
+print @m.xw.xcmphi.xinp.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xw.xcmphi.xload.msky130_fd_pr__pfet_01v8_lvt[gm]
+let window = v(xw.vhi) - v(xw.vlo)
+print v(xw.vref) v(xw.vlo) v(xw.vmid) v(xw.vhi) window
+let unit = @r.xw.xrh1.x0.rbody[r] + @r.xw.xrh1.x0.rhead[r]
+let ladder = 2*(v(xw.vhi) - v(xw.vmid))/unit
 print unit ladder
 print -i(vdd)-10u
 print v(hi) v(lo)
@@ -59,12 +61,8 @@ let hi_hyst   = hi_up - hi_down
 let lo_hyst   = lo_up - lo_down
 let hi_offset = hi_up - vtaphi
 let lo_offset = lo_down - vtaplo
-let hi_up_frac   = hi_up/v(vdd)[0]
-let hi_down_frac = hi_down/v(vdd)[0]
-let lo_up_frac   = lo_up/v(vdd)[0]
-let lo_down_frac = lo_down/v(vdd)[0]
 print hi_hyst lo_hyst hi_offset lo_offset
-print hi_up_frac hi_down_frac lo_up_frac lo_down_frac
+print hi_up hi_down lo_up lo_down
 
 meas tran lo_delay trig at=1u targ v(lstep) val=0.9 rise=1
 meas tran hi_delay trig at=5u targ v(hstep) val=0.9 rise=1
