@@ -7,7 +7,7 @@ module reif_ctrl #(
   parameter int BIAS_SETTLE   = 100,  // 2 us, reif_bias enable
   parameter int LDO_START     = 16,   // 0.32 us, reif_ldo 61 ns to 2 mV at ss plus ring start 36 ns
   parameter int PRESET_SETTLE = 440,  // 8.8 us, reif_window preset step to 2 mV at ss
-  parameter int PRESET_COLD   = 680,  // 13.6 us, first preset from 0 V (8.8 us scaled by ln 450 / ln 53)
+  parameter int PRESET_COLD   = 680,  // 13.6 us from bias settled, first preset from 0 V (8.8 us x ln 450 / ln 53)
   parameter int TRIAL_SETTLE  = 8,    // 0.16 us, regulator at a new ring load, 16 MHz pole at ss
   parameter int TRIAL_COUNT   = 32,
   parameter int GAIN_COUNT    = 128,
@@ -335,11 +335,14 @@ module reif_ctrl #(
             state   <= S_BIAS;
           end
 
+          // The preset buffer runs from the bias, so the first preset is
+          // timed from the end of the bias settling.
           S_BIAS:
             if (timer == T_BIAS) begin
-              ldo_en <= 1'b1;
-              timer  <= '0;
-              state  <= S_LDO;
+              ldo_en     <= 1'b1;
+              preset_age <= '0;
+              timer      <= '0;
+              state      <= S_LDO;
             end
 
           S_LDO:
@@ -348,7 +351,6 @@ module reif_ctrl #(
               state <= S_PRESET;
             end
 
-          // vmid preset, running since reset on the first start
           S_PRESET:
             if (preset_age >= (preset_cold ? T_COLD : T_PRESET)) begin
               timer       <= '0;
