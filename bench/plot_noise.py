@@ -53,6 +53,7 @@ def main():
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--carrier-hz", type=float, default=600e6)
+    parser.add_argument("--run", default="", help="second title line naming the run that made the tables")
     arguments = parser.parse_args()
     try:
         import matplotlib
@@ -75,8 +76,9 @@ def main():
                       color="black" if name == "total" else None)
     axes.set_xlabel("Offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Phase noise at {arguments.carrier_hz / 1e6:.0f} MHz by source, {arguments.corner} "
-                   "(model estimate, 10 kHz to 25 MHz)", fontsize=10)
+    title = (f"Phase noise at {arguments.carrier_hz / 1e6:.0f} MHz by source, {arguments.corner} "
+             "(model estimate, 10 kHz to 25 MHz)")
+    axes.set_title(title + (f"\n{arguments.run}" if arguments.run else ""), fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=9)
     figure.tight_layout()
