@@ -32,11 +32,11 @@ xcpidle vdd 0 ncp pbias 0 vdd 0 vdd en sel0 sel1 sel2 sel3 outidle reif_cp
 
 .control
 let hi = vsupply
-let vlo = 0.47*hi - 1e-6
-let vhi = 0.53*hi + 1e-6
+let vlo = 0.84 - 1e-6
+let vhi = 0.97 + 1e-6
 let top = floor((hi - 0.4 - 0.3)/0.01 + 0.5)
 
-* sweeps per select code
+* sweeps per select code, window 0.84 to 0.97 V, the taps over every corner
 foreach code 0 11 15
   let value = $code
   let level0 = hi*(value - 2*floor(value/2))
