@@ -166,7 +166,7 @@ std::string codes(const Start& start) {
 // ----------------------------------------------------------------------------
 struct Setup {
     std::map<std::string, std::string> corners;   // corner name to table path
-    std::string top, bottom, slow;
+    std::string top, bottom, bottom_near, slow;
     int gain_k = 0;
 };
 
@@ -600,7 +600,8 @@ Result register_map(const Table& table) {
 
 int usage() {
     std::fprintf(stderr,
-                 "usage: logic_bench --corner NAME=TABLE ... --top TABLE --bottom TABLE --slow TABLE --gain-k K\n");
+                 "usage: logic_bench --corner NAME=TABLE ... --top TABLE --bottom TABLE --bottom-near TABLE --slow TABLE "
+                 "--gain-k K\n");
     return 2;
 }
 
@@ -618,11 +619,13 @@ int main(int argc, char** argv) {
             setup.corners[value.substr(0, eq)] = value.substr(eq + 1);
         } else if (arg == "--top") setup.top = value;
         else if (arg == "--bottom") setup.bottom = value;
+        else if (arg == "--bottom-near") setup.bottom_near = value;
         else if (arg == "--slow") setup.slow = value;
         else if (arg == "--gain-k") setup.gain_k = std::atoi(value.c_str());
         else return usage();
     }
-    if (setup.corners.empty() || setup.top.empty() || setup.bottom.empty() || setup.slow.empty() || setup.gain_k <= 0)
+    if (setup.corners.empty() || setup.top.empty() || setup.bottom.empty() || setup.bottom_near.empty() ||
+        setup.slow.empty() || setup.gain_k <= 0)
         return usage();
 
     std::map<std::string, Table> tables;
@@ -630,6 +633,7 @@ int main(int argc, char** argv) {
         for (const auto& [name, path] : setup.corners) tables.emplace(name, Table::read(path));
         tables.emplace("top", Table::read(setup.top));
         tables.emplace("bottom", Table::read(setup.bottom));
+        tables.emplace("bottom_near", Table::read(setup.bottom_near));
         tables.emplace("slow", Table::read(setup.slow));
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic bench: %s\n", error.what());
@@ -672,6 +676,7 @@ int main(int argc, char** argv) {
     run_check("end_code_31_in_window", [&] { return end_code_in_window(tt, 31); });
     run_check("range_top_tracking", [&] { return range_end(tables.at("top"), 12, 0); });
     run_check("range_bottom_tracking", [&] { return range_end(tables.at("bottom"), 8, 31); });
+    run_check("range_bottom_near_trip", [&] { return range_end(tables.at("bottom_near"), 8, 31); });
     run_check("divided_edge_on_reference", [&] { return edge_on_reference(tt); });
     run_check("lock_holds_8ns_step", [&] { return reference_step(tt, 8e-9, false); });
     run_check("lock_drops_70ns_step", [&] { return reference_step(tt, 70e-9, true); });

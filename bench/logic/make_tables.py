@@ -8,8 +8,9 @@ The ring follows f = K (vreg - Vt)^1.3 / vreg / (1 + 0.0215 band) with coarse
 steps of 1.40 and 1.345, fitted at tt to the held-vreg runs of reif_osc_temp
 (497.0 MHz at coarse 1, band 16, vreg 0.90 V, 27 C). The ss and ff rings move K
 and Vt, the special tables scale K to place the target at a code end or out of
-reach. Pump, filter, regulator, window and divider figures are the schematic
-ones of the first loop. None of it comes from a block run at these corners.
+reach. Pump, filter, regulator and divider figures are the schematic ones of
+the first loop, and the window is the one fixed in volts with 1.2 to 1.5 mV of
+hysteresis. None of it comes from a block run at these corners.
 """
 import math
 import sys
@@ -24,11 +25,15 @@ COARSE_STEP = {0: 1 / 1.40, 1: 1.0, 3: 1.345}
 BAND_LSB = 0.0215
 LDO_OFFSET = -0.005
 
+# The window is fixed in volts (taps at 16/15, 17/15 and 18/15 of a 0.794 V
+# reference), with 1.2 to 1.5 mV of hysteresis.
+VLO, VMID, VHI = 0.8471, 0.9000, 0.9529
+
 CORNERS = {
     #        temp  vdd   K scale  Vt shift  R      C1      C2       hysteresis  reset   delay
-    "tt": (27, 1.80, 1.00, 0.00, 16.0e3, 50e-12, 0.60e-12, 0.0044, 3.23e-10, 3.5e-10),
-    "ss": (125, 1.71, 0.95, 0.02, 17.6e3, 55e-12, 0.66e-12, 0.0047, 4.22e-10, 4.6e-10),
-    "ff": (-40, 1.89, 1.10, -0.04, 14.4e3, 45e-12, 0.54e-12, 0.0040, 2.47e-10, 2.6e-10),
+    "tt": (27, 1.80, 1.00, 0.00, 16.0e3, 50e-12, 0.60e-12, 0.0013, 3.23e-10, 3.5e-10),
+    "ss": (125, 1.71, 0.95, 0.02, 17.6e3, 55e-12, 0.66e-12, 0.0015, 4.22e-10, 4.6e-10),
+    "ff": (-40, 1.89, 1.10, -0.04, 14.4e3, 45e-12, 0.54e-12, 0.0012, 2.47e-10, 2.6e-10),
 }
 
 # name: corner, K scale on top of the corner's own, high vctrl points, note
@@ -36,12 +41,15 @@ SPECIAL = {
     "tt": ("tt", 1.0, False, "Typical corner"),
     "ss": ("ss", 1.0, False, "Slow corner"),
     "ff": ("ff", 1.0, False, "Fast corner"),
-    "top": ("ss", 0.7907, False,
-            "Slow corner with the ring slowed so that 600 MHz needs band 0 near vhi "
-            "(f(coarse 3, band 0, vhi) 612 MHz, band 2 reaches 587 MHz)"),
+    "top": ("ss", 1.0, False,
+            "Slow corner with the ring slowed so that 600 MHz needs band 0 after band 1 "
+            "leaves the window by 0.5 mV"),
     "bottom": ("ff", 1.0, False,
                "Fast corner, where 400 MHz needs band 31 just inside vlo after band 30 "
-               "leaves the window"),
+               "leaves the window, landing within the hysteresis of lo"),
+    "bottom_near": ("ff", 1.0, False,
+                    "Fast corner, where 400 MHz needs band 31 after band 30 leaves the window "
+                    "by 0.3 mV"),
     "slow": ("ss", 0.30, True,
              "Slow corner with the ring at 0.3 of its speed, so that no code reaches "
              "600 MHz below the pump's compliance"),
@@ -63,21 +71,34 @@ def ring_current(coarse, freq, vreg):
 
 
 def bottom_scale():
-    # f(coarse 0, band 30) at vlo - hysteresis/2 just above 400 MHz, at ff and -40 C
-    corner = "ff"
-    temp, vdd, *_ = CORNERS[corner]
-    hyst = CORNERS[corner][7]
-    vlo = 8 / 17 * vdd - hyst / 2 - 0.0005
-    return 400.3e6 / ring_hz(corner, 1.0, temp, 0, 30, vlo + LDO_OFFSET)
+    # f(coarse 0, band 30) just above 400 MHz where lo trips, at ff and -40 C
+    temp, hyst = CORNERS["ff"][0], CORNERS["ff"][7]
+    return 400.3e6 / ring_hz("ff", 1.0, temp, 0, 30, VLO - hyst / 2 - 0.0005 + LDO_OFFSET)
+
+
+def bottom_near_scale():
+    # f(coarse 0, band 30) at 400 MHz 0.3 mV under vlo, at ff and -40 C
+    temp = CORNERS["ff"][0]
+    return 400e6 / ring_hz("ff", 1.0, temp, 0, 30, VLO - 0.0003 + LDO_OFFSET)
+
+
+def top_scale():
+    # f(coarse 3, band 1) at 600 MHz 0.5 mV over vhi, at ss and 125 C
+    temp = CORNERS["ss"][0]
+    return 600e6 / ring_hz("ss", 1.0, temp, 3, 1, VHI + 0.0005 + LDO_OFFSET)
 
 
 def table_text(name):
     corner, scale, high_points, note = SPECIAL[name]
     if name == "bottom":
         scale = bottom_scale()
+    if name == "bottom_near":
+        scale = bottom_near_scale()
+    if name == "top":
+        scale = top_scale()
     temp, vdd, _, _, r, c1, c2, hyst, reset, delay = CORNERS[corner]
     temps = sorted({-40, temp, 125})
-    vlo, vmid, vhi = 8 / 17 * vdd, vdd / 2, 9 / 17 * vdd
+    vlo, vmid, vhi = VLO, VMID, VHI
     points = [vlo - 0.03, vlo, vmid, vhi, vhi + 0.03]
     if high_points:
         points += [1.10, 1.40]
@@ -134,7 +155,7 @@ def table_text(name):
     lines += ["", "table window  temp_c vdd_v vlo_v vmid_v vhi_v hyst_v"]
     for t in temps:
         for supply in (vdd - 0.09, vdd, vdd + 0.09):
-            lines.append(f"  {t:4d}  {supply:.2f}  {8 / 17 * supply:.4f}  {supply / 2:.4f}  {9 / 17 * supply:.4f}  {hyst:.4f}")
+            lines.append(f"  {t:4d}  {supply:.2f}  {vlo:.4f}  {vmid:.4f}  {vhi:.4f}  {hyst:.4f}")
 
     lines += ["", "table divider temp_c delay_s"]
     lines += [f"  {t:4d}  {delay * (1 + 0.002 * (t - temp)):.3e}" for t in temps]
