@@ -10,7 +10,7 @@ steps of 1.40 and 1.345, fitted at tt to the held-vreg runs of reif_osc_temp
 and Vt, the special tables scale K to place the target at a code end or out of
 reach. Pump, filter, regulator and divider figures are the schematic ones of
 the first loop, and the window is the one fixed in volts with 1.2 to 1.5 mV of
-hysteresis. None of it comes from a block run at these corners.
+hysteresis and a preset source of 4.2 kOhm (reif_window_preset at ss). None of it comes from a block run at these corners.
 """
 import math
 import sys
@@ -113,6 +113,7 @@ def table_text(name):
         f"param corner_temp_c   {temp}",
         f"param vdd_v           {vdd}",
         f"param scale_k         {scale:.4f}",
+        "param preset_r_ohm    4.2e3",
         "",
         "table band    temp_c coarse band vctrl_v freq_hz vreg_v iring_a",
     ]
