@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# pll.py   model and loop benches at one corner
+# ----------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "build" / "reif_model"
+RATIO = 12
+PRESETS = ("preset_coarse", "preset_band", "preset_icp_sel", "preset_vctrl_v")
+
+
+class BenchError(Exception):
+    pass
+
+
+def run(words, what, capture=False):
+    sys.stdout.flush()
+    done = subprocess.run([str(word) for word in words], cwd=ROOT, text=True,
+                          stdout=subprocess.PIPE if capture else None)
+    if done.returncode:
+        raise BenchError(f"{what} failed (exit code {done.returncode})")
+    return done.stdout
+
+
+def model_tool():
+    if not MODEL.exists():
+        run(["make", "-s", "build/reif_model"], "building the loop model")
+    return MODEL
+
+
+def model_bench(folder):
+    table = folder / "tables.txt"
+    run([sys.executable, "bench/tables.py", "--out", table], "bench/tables.py")
+    if not (ROOT / "bench" / "jitter.py").exists():
+        raise BenchError("bench/jitter.py is missing, so there is no jitter table")
+    run([sys.executable, "bench/jitter.py", "--table", table], "bench/jitter.py")
+    run([model_tool(), "figures", table, "--psd", folder / "psd.txt"], "reif_model figures")
+
+
+def loop_bench(folder):
+    table = folder / "tables_corner.txt"
+    run([sys.executable, "bench/tables.py", "--corner-temp-only", "--out", table], "bench/tables.py")
+    text = run([model_tool(), "startup", table, "--ratio", RATIO], "reif_model startup", capture=True)
+    sys.stderr.write(text)
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
+    missing = [name for name in PRESETS if name not in found]
+    if missing:
+        raise BenchError(f"reif_model startup printed no {' '.join(missing)}")
+
+    sys.path.insert(0, str(ROOT / "bench"))
+    import loop
+    arguments = SimpleNamespace(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                dir=str(folder), vdd=float(os.environ["SIGNOFF_VDD"]))
+    try:
+        return loop.run_loop(arguments, table, {name: found[name] for name in PRESETS})
+    except loop.BenchError as error:
+        raise BenchError(f"loop bench: {error}") from None
+
+
+def main():
+    modes = {"model": model_bench, "loop": loop_bench}
+    if len(sys.argv) != 2 or sys.argv[1] not in modes:
+        print("usage: pll.py model|loop", file=sys.stderr)
+        return 2
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+               if not os.environ.get(name)]
+    if missing:
+        print(f"pll: {' '.join(missing)} not set", file=sys.stderr)
+        return 1
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        status = modes[sys.argv[1]](folder)
+    except BenchError as error:
+        print(f"pll: {error}", file=sys.stderr)
+        return 1
+    return status or 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

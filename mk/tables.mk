@@ -1,0 +1,9 @@
+# ----------------------------------------------------------------------------
+# tables.mk   block-run measurement tests
+# ----------------------------------------------------------------------------
+.PHONY: tables-test
+
+TEST_TARGETS += tables-test
+
+tables-test:
+	python3 tests/test_tables.py

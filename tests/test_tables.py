@@ -1,0 +1,377 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# test_tables.py   tests of the block-run measurements
+# ----------------------------------------------------------------------------
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+specification = importlib.util.spec_from_file_location("tables", ROOT / "bench" / "tables.py")
+tables = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(tables)
+BenchError = tables.BenchError
+
+VDD = 1.8
+
+
+# ----------------------------------------------------------------------------
+# Synthetic signals
+# ----------------------------------------------------------------------------
+def grid(stop, step):
+    return [k * step for k in range(int(round(stop / step)) + 1)]
+
+
+def clock(times, freq, delay=0.0, high=VDD):
+    """Sine clock whose rising mid-level crossings fall at delay + k / freq."""
+    return [high / 2 * (1 + math.sin(2 * math.pi * freq * (t - delay))) for t in times]
+
+
+def ramp_up_down(times, low, high, top):
+    return [low + (high - low) * (t / top if t <= top else 2 - t / top) for t in times]
+
+
+def comparator(vin, rise_at, fall_at, start_high=False):
+    """Output with hysteresis: goes high above rise_at, low below fall_at."""
+    state, out = start_high, []
+    for v in vin:
+        if v > rise_at:
+            state = True
+        elif v < fall_at:
+            state = False
+        out.append(VDD if state else 0.0)
+    return out
+
+
+def inverted_comparator(vin, fall_at, rise_at):
+    """Output with hysteresis: goes high below fall_at, low above rise_at."""
+    state, out = True, []
+    for v in vin:
+        if v < fall_at:
+            state = True
+        elif v > rise_at:
+            state = False
+        out.append(VDD if state else 0.0)
+    return out
+
+
+def write_waves(folder, name, columns):
+    names = list(columns)
+    lines = [" ".join(names)]
+    lines += [" ".join(f"{columns[n][k]:.12e}" for n in names) for k in range(len(columns[names[0]]))]
+    path = Path(folder) / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+class WaveFiles(unittest.TestCase):
+    def test_reads_columns(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_waves(folder, "w.txt", {"time": [0, 1e-9, 2e-9], "v(out0)": [0, 0.9, 1.8]})
+            waves = tables.read_waves(path)
+        self.assertEqual(tables.column(waves, "V(OUT0)"), [0, 0.9, 1.8])
+        with self.assertRaises(BenchError):
+            tables.column(waves, "vreg")
+
+    def test_garbled_short_and_stuck_files_fail(self):
+        for name in ("tables_garbled_waves.txt", "tables_short_row_waves.txt", "tables_stuck_time_waves.txt"):
+            with self.subTest(name=name), self.assertRaises(BenchError):
+                tables.read_waves(CASES / name)
+
+    def test_missing_and_empty_files_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(BenchError):
+                tables.read_waves(Path(folder) / "none.txt")
+            (Path(folder) / "empty.txt").write_text(" time v(out0)\n")
+            with self.assertRaises(BenchError):
+                tables.read_waves(Path(folder) / "empty.txt")
+
+    def test_records(self):
+        text = "ROW taps 0 0.84 0.9 0.95\nnoise\nROW pump 1 0.9 2e-6 2.1e-6\n"
+        self.assertEqual(tables.records(text, "taps", 4), [[0, 0.84, 0.9, 0.95]])
+        with self.assertRaises(BenchError):
+            tables.records((CASES / "tables_short_record.txt").read_text(), "pump", 4)
+        with self.assertRaises(BenchError):
+            tables.records("ROW taps 0 0.84 nan 0.95\n", "taps", 4)
+        with self.assertRaises(BenchError):
+            tables.records("ROW taps 0 0.84 x 0.95\n", "taps", 4)
+
+
+# ----------------------------------------------------------------------------
+# Edges and averages
+# ----------------------------------------------------------------------------
+class Edges(unittest.TestCase):
+    def test_crossings_both_directions(self):
+        times = grid(10e-9, 10e-12)
+        wave = clock(times, 500e6, delay=0.3e-9)
+        rises = tables.crossings(times, wave, VDD / 2, True)
+        falls = tables.crossings(times, wave, VDD / 2, False)
+        self.assertAlmostEqual(rises[0], 0.3e-9, delta=1e-13)
+        self.assertAlmostEqual(falls[0], 1.3e-9, delta=1e-13)
+        self.assertEqual(len(tables.crossings(times, wave, VDD / 2, True, 2e-9, 6e-9)), 2)
+
+    def test_value_at_and_mean(self):
+        times = [0.0, 1.0, 2.0]
+        values = [0.0, 2.0, 2.0]
+        self.assertAlmostEqual(tables.value_at(times, values, 0.25), 0.5)
+        self.assertAlmostEqual(tables.mean_over(times, values, 0.0, 2.0), 1.5)
+        self.assertAlmostEqual(tables.integral(times, values, 1.0, 2.0), 2.0)
+        with self.assertRaises(BenchError):
+            tables.value_at(times, values, 3.0)
+        with self.assertRaises(BenchError):
+            tables.mean_over(times, values, 1.0, 1.0)
+
+
+class RingLevel(unittest.TestCase):
+    def level(self, freq, drift=0.0, stop=30e-9):
+        times = grid(stop, 5e-12)
+        out = clock(times, freq)
+        # ripple at the ring frequency must average out over whole periods
+        vreg = [0.9 + drift * t / stop + 5e-3 * math.sin(2 * math.pi * freq * t + 0.7) for t in times]
+        iring = [1e-3 + 1e-4 * math.cos(2 * math.pi * freq * t) for t in times]
+        return tables.ring_level(times, out, vreg, iring, 20e-9, stop, VDD / 2)
+
+    def test_known_answer(self):
+        for freq in (233e6, 612e6):
+            with self.subTest(freq=freq):
+                found, vreg, iring = self.level(freq)
+                self.assertAlmostEqual(found / freq, 1, delta=1e-4)
+                self.assertAlmostEqual(vreg, 0.9, delta=2e-5)
+                self.assertAlmostEqual(iring, 1e-3, delta=1e-7)
+
+    def test_unsettled_level_fails_either_way(self):
+        for drift in (-12e-3, 12e-3):
+            with self.subTest(drift=drift), self.assertRaises(BenchError):
+                self.level(612e6, drift=drift)
+        with self.assertRaises(BenchError):
+            self.level(150e6, drift=12e-3, stop=30e-9)
+
+    def test_too_slow_fails(self):
+        with self.assertRaises(BenchError):
+            self.level(80e6)
+
+
+# ----------------------------------------------------------------------------
+# Window comparators
+# ----------------------------------------------------------------------------
+class Window(unittest.TestCase):
+    TOP = 100e-6
+
+    def run_window(self, hi_rise, hi_fall, lo_fall, lo_rise, swap=False):
+        times = grid(2 * self.TOP, 20e-9)
+        vin = ramp_up_down(times, 0.80, 1.00, self.TOP)
+        hi = comparator(vin, hi_rise, hi_fall)
+        lo = inverted_comparator(vin, lo_fall, lo_rise)
+        if swap:
+            hi, lo = lo, hi
+        return tables.window_trips(times, vin, hi, lo, VDD / 2, self.TOP)
+
+    def test_known_trips_in_both_orders(self):
+        # hi with the larger hysteresis, then lo with the larger
+        for hi_hyst, lo_hyst in ((4e-3, 1.5e-3), (1.5e-3, 4e-3)):
+            with self.subTest(hi_hyst=hi_hyst):
+                found = self.run_window(0.955, 0.955 - hi_hyst, 0.845, 0.845 + lo_hyst)
+                self.assertAlmostEqual(found["vhi"], 0.955, delta=5e-5)
+                self.assertAlmostEqual(found["vlo"], 0.845, delta=5e-5)
+                self.assertAlmostEqual(found["hi_hyst"], hi_hyst, delta=1e-4)
+                self.assertAlmostEqual(found["lo_hyst"], lo_hyst, delta=1e-4)
+
+    def test_swapped_outputs_fail(self):
+        with self.assertRaises(BenchError):
+            self.run_window(0.955, 0.953, 0.845, 0.847, swap=True)
+
+    def test_comparator_that_never_switches_fails(self):
+        times = grid(2 * self.TOP, 20e-9)
+        vin = ramp_up_down(times, 0.80, 1.00, self.TOP)
+        lo = inverted_comparator(vin, 0.845, 0.847)
+        with self.assertRaises(BenchError):
+            tables.window_trips(times, vin, [0.0] * len(times), lo, VDD / 2, self.TOP)
+
+    def test_ramp_points_turn_at_the_top(self):
+        points, top = tables.ramp_points(0.85, 0.95)
+        self.assertEqual(max(points, key=lambda p: p[1])[0], top)
+        self.assertAlmostEqual(points[0][1], points[-1][1])
+        slow = [(b[1] - a[1]) / (b[0] - a[0]) for a, b in zip(points, points[1:]) if b[0] > a[0]]
+        self.assertAlmostEqual(min(abs(rate) for rate in slow if rate), tables.RAMP_SLOW, delta=1)
+
+
+# ----------------------------------------------------------------------------
+# Detector, pump and divider
+# ----------------------------------------------------------------------------
+class Detector(unittest.TestCase):
+    def test_overlap_width(self):
+        times = grid(20e-9, 5e-12)
+        up = [VDD if 5e-9 <= t < 5.4e-9 else 0.0 for t in times]
+        down = [VDD if 5.1e-9 <= t < 5.45e-9 else 0.0 for t in times]
+        self.assertAlmostEqual(tables.overlap_width(times, up, down, VDD / 2, 0, 20e-9), 0.3e-9, delta=1e-11)
+        self.assertAlmostEqual(tables.overlap_width(times, down, up, VDD / 2, 0, 20e-9), 0.3e-9, delta=1e-11)
+        with self.assertRaises(BenchError):
+            tables.overlap_width(times, up, [0.0] * len(times), VDD / 2, 0, 20e-9)
+
+    def test_held_charge_sign_and_size(self):
+        times = grid(20e-9, 10e-12)
+        for charge in (0.2e-15, -0.05e-15):
+            with self.subTest(charge=charge):
+                # a packet at 8 ns on 1 pF, with a 10 nA feed through 10 MOhm from 0.1 V below
+                vout = [0.9 + (charge / 1e-12 if t >= 8e-9 else 0.0) for t in times]
+                vset = 0.8
+                found = tables.held_charge(times, vout, 2e-9, 18e-9, 1e-12, 10e6, vset)
+                fed = tables.integral(times, [(vset - v) / 10e6 for v in vout], 2e-9, 18e-9)
+                self.assertAlmostEqual(found, charge - fed, delta=1e-21)
+                self.assertAlmostEqual(tables.held_charge(times, vout, 2e-9, 18e-9, 1e-12, 1e15, 0.9), charge,
+                                       delta=1e-21)
+
+    def test_edge_delay(self):
+        times = grid(70e-9, 5e-12)
+        tap = clock(times, 600e6)
+        period = 1 / 600e6
+        # output edges 0.2 ns after every twelfth rising tap edge, and after a falling edge
+        for offset, delay in ((0.0, 0.2e-9), (period / 2, 0.3e-9)):
+            with self.subTest(offset=offset):
+                edges = [k * 12 * period + offset + delay for k in range(4)]
+                out = [VDD if any(e <= t < e + 5e-9 for e in edges) else 0.0 for t in times]
+                self.assertAlmostEqual(tables.edge_delay(times, tap, out, VDD / 2), delay, delta=6e-12)
+
+    def test_edge_delay_fails_without_edges_or_when_it_moves(self):
+        times = grid(70e-9, 5e-12)
+        tap = clock(times, 600e6)
+        period = 1 / 600e6
+        out = [VDD if t >= 30e-9 else 0.0 for t in times]
+        with self.assertRaises(BenchError):
+            tables.edge_delay(times, tap, out, VDD / 2)
+        edges = [k * 12 * period + delay for k, delay in enumerate((0.2e-9, 0.2e-9, 0.4e-9, 0.2e-9))]
+        out = [VDD if any(e <= t < e + 5e-9 for e in edges) else 0.0 for t in times]
+        with self.assertRaises(BenchError):
+            tables.edge_delay(times, tap, out, VDD / 2)
+
+
+# ----------------------------------------------------------------------------
+# Regulator and filter
+# ----------------------------------------------------------------------------
+class Regulator(unittest.TestCase):
+    def test_cutoff_of_one_pole(self):
+        freqs = [1e3 * 10 ** (k / 20) for k in range(140)]
+        for pole in (16e6, 55e6):
+            with self.subTest(pole=pole):
+                gain = [0.98 / math.sqrt(1 + (f / pole) ** 2) for f in freqs]
+                self.assertAlmostEqual(tables.cutoff(freqs, gain) / pole, 1, delta=0.01)
+
+    def test_cutoff_never_reached_fails(self):
+        freqs = [1e3, 1e4, 1e5]
+        with self.assertRaises(BenchError):
+            tables.cutoff(freqs, [1.0, 0.9, 0.8])
+
+    def test_loads_span_the_ring(self):
+        band = [(27, 0, 0, 0.9, 5e8, 0.9, current) for current in (0.4e-3, 3e-3, 1e-3)]
+        loads = tables.ldo_loads(band)
+        self.assertEqual(len(loads), tables.LDO_LOADS)
+        self.assertAlmostEqual(loads[0], 0.4e-3 * tables.LDO_SPAN[0])
+        self.assertAlmostEqual(loads[-1], 3e-3 * tables.LDO_SPAN[1])
+
+
+class Filter(unittest.TestCase):
+    def test_known_elements(self):
+        for r, c1, c2 in ((16e3, 50e-12, 0.6e-12), (8e3, 100e-12, 1.5e-12)):
+            with self.subTest(r=r):
+                points = [(f, *tables.filter_admittance(r, c1, c2, f)) for f in tables.FILTER_FREQS]
+                found = tables.filter_elements(points)
+                for value, expected in zip(found, (r, c1, c2)):
+                    self.assertAlmostEqual(value / expected, 1, delta=1e-6)
+
+    def test_frequencies_in_the_wrong_order_fail(self):
+        points = [(f, *tables.filter_admittance(16e3, 50e-12, 0.6e-12, f)) for f in reversed(tables.FILTER_FREQS)]
+        with self.assertRaises(BenchError):
+            tables.filter_elements(points)
+
+    def test_pure_capacitor_fails(self):
+        points = [(f, 0.0, 2 * math.pi * f * 50e-12) for f in tables.FILTER_FREQS]
+        with self.assertRaises(BenchError):
+            tables.filter_elements(points)
+
+
+# ----------------------------------------------------------------------------
+# Netlist pieces and table file
+# ----------------------------------------------------------------------------
+CORE = """.subckt reif_core vdd vss ref vctrl
+xbias   vdd vss en nbias pbias ncp   reif_bias
+xpfd    vdd vss ref divout up upb dn dnb reif_pfd
+xldo    vdd vss nbias en vctrl vreg  reif_ldo
+xosc    vreg vss a b c d band0 band1 band2 band3 band4 coarse0
++ coarse1 reif_osc
+xdiv    vdd vss tap0 n0 n1 n2 n3 rstb divout reif_div   $ divider on tap 0
+cw_vreg vreg vss 30f   $ wire estimate
+.ends reif_core
+"""
+
+
+class Netlist(unittest.TestCase):
+    def test_ports_and_placement(self):
+        ports = tables.subckt_ports(".subckt cell a b\n+ c\n.ends\n.subckt other x params: w=1\n.ends\n")
+        self.assertEqual(ports, {"cell": ["a", "b", "c"], "other": ["x", "params:"]})
+        self.assertEqual(tables.place(ports, "x1", "cell", {"a": "1", "b": "2", "c": "3"}), "x1 1 2 3 cell")
+        self.assertEqual(tables.place(ports, "x1", "cell", {"a": "1", "b": "2", "c": "3", "d": "4"}, ("d",)),
+                         "x1 1 2 3 cell")
+        with self.assertRaises(BenchError):
+            tables.place(ports, "x1", "cell", {"a": "1", "b": "2"})
+        with self.assertRaises(BenchError):
+            tables.place(ports, "x1", "cell", {"a": "1", "b": "2", "c": "3", "d": "4"})
+        with self.assertRaises(BenchError):
+            tables.place(ports, "x1", "nocell", {})
+
+    def test_band_core(self):
+        text = tables.band_core(CORE)
+        self.assertIn(".subckt reif_core_band", text)
+        self.assertIn("xosc vreg_ring vss", text)
+        self.assertIn("vring vreg vreg_ring 0", text)
+        self.assertNotIn("reif_pfd", text)
+        self.assertNotIn("reif_div", text)
+        self.assertIn("cw_vreg vreg vss 30f", text)
+        with self.assertRaises(BenchError):
+            tables.band_core(CORE.replace("reif_osc", "reif_other"))
+        with self.assertRaises(BenchError):
+            tables.band_core(CORE.replace("xosc    vreg", "xosc    vdd"))
+
+    def test_table_rows(self):
+        text = tables.format_table("pfd", [(27.0, 3.3e-10)])
+        self.assertEqual(text, "table pfd temp_c reset_s\n27 3.3e-10")
+        with self.assertRaises(BenchError):
+            tables.format_table("pfd", [(27.0,)])
+        with self.assertRaises(BenchError):
+            tables.format_table("pfd", [(27.0, float("nan"))])
+
+
+class Command(unittest.TestCase):
+    def test_missing_environment_fails(self):
+        environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+        done = subprocess.run([sys.executable, str(ROOT / "bench" / "tables.py")], env=environment,
+                              capture_output=True, text=True)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("SIGNOFF_HEADER", done.stderr)
+
+    def test_missing_netlist_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            environment = dict(os.environ, SIGNOFF_HEADER=f"{folder}/header.spice",
+                               SIGNOFF_NETLIST=f"{folder}/nothing.spice", SIGNOFF_DIR=folder, SIGNOFF_CORNER="tt",
+                               SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
+            done = subprocess.run([sys.executable, str(ROOT / "bench" / "tables.py")], env=environment,
+                                  capture_output=True, text=True)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("tables_minutes", done.stdout)
+
+    def test_pll_needs_a_mode(self):
+        done = subprocess.run([sys.executable, str(ROOT / "bench" / "pll.py")], capture_output=True, text=True)
+        self.assertNotEqual(done.returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
