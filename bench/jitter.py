@@ -285,7 +285,6 @@ def isf_deck(env, point, files):
     coarse, band, vctrl = point
     period = 1 / TARGET_HZ
     first = SETTLE_S + 0.3 * period
-    stop = first + (KICKS * (KICK_SPACING + 1 / KICKS) + 1) * period
     tmax = period / STEPS_PER_CYCLE
     amplitude = KICK_C / KICK_WIDTH_S
     edge = 2e-12

@@ -2,6 +2,7 @@
 # jitter.mk   jitter estimate tests and phase-noise plots
 # ----------------------------------------------------------------------------
 JITTER_SOURCES := model/jitter.cpp model/table.cpp
+PLOT_PYTHON    ?= python3
 
 ALL_TARGETS  += $(BUILD)/test_jitter
 TEST_TARGETS += jitter-test
@@ -16,12 +17,12 @@ jitter-test: $(BUILD)/test_jitter
 	$(BUILD)/test_jitter tests/cases
 	python3 tests/test_jitter.py
 
-# phase noise by source from the model bench's PSD files (make plots after a model run)
+# phase noise by source from the model bench's PSD files; PLOT_PYTHON needs matplotlib
 JITTER_PSD := $(wildcard build/signoff/reif*/spec/model/*/phase_noise.txt)
 
 jitter-plots:
 	@test -n "$(JITTER_PSD)" || { echo "no phase_noise.txt from a model run" >&2; exit 1; }
 	for psd in $(JITTER_PSD); do \
 	  corner=$$(basename $$(dirname $$psd)); \
-	  python3 bench/plot_noise.py $$psd doc/plots/phase_noise_$$corner.png --corner $$corner || exit 1; \
+	  $(PLOT_PYTHON) bench/plot_noise.py $$psd doc/plots/phase_noise_$$corner.png --corner $$corner || exit 1; \
 	done
