@@ -107,12 +107,26 @@ module reif_ctrl #(
   endfunction
 
   // --------------------------------------------------------------------------
+  // Reset
+  // --------------------------------------------------------------------------
+  // Asserted at once, released on the second reference edge. The divided
+  // clock is stopped by div_rstb until the first trial, so its domain shares it.
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // --------------------------------------------------------------------------
   // Divided-clock domain
   // --------------------------------------------------------------------------
   logic [CW-1:0] gray_div;
 
-  always_ff @(posedge div_clk or negedge rst_n)
-    if (!rst_n) gray_div <= '0;
+  always_ff @(posedge div_clk or negedge reset_n)
+    if (!reset_n) gray_div <= '0;
     else        gray_div <= to_gray(from_gray(gray_div) + 1'b1);
 
   // Reference watchdog. A 2-bit Gray tick from the reference domain is
@@ -122,8 +136,8 @@ module reif_ctrl #(
   logic [3:0] silent;
   logic       ref_lost;
 
-  always_ff @(posedge div_clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge div_clk or negedge reset_n)
+    if (!reset_n) begin
       tick_s1   <= '0;
       tick_s2   <= '0;
       tick_last <= '0;
@@ -146,12 +160,12 @@ module reif_ctrl #(
   logic [CW-1:0] gray_fall, gray_s1, gray_s2;
   logic [CW-1:0] count_now;
 
-  always_ff @(negedge ref_clk or negedge rst_n)
-    if (!rst_n) gray_fall <= '0;
+  always_ff @(negedge ref_clk or negedge reset_n)
+    if (!reset_n) gray_fall <= '0;
     else        gray_fall <= gray_div;
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
       gray_s1 <= '0;
       gray_s2 <= '0;
     end else begin
@@ -167,8 +181,8 @@ module reif_ctrl #(
   logic hi_s1, hi_s2, lo_s1, lo_s2;
   logic lost_s1, lost_s2;
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
       hi_s1    <= 1'b0;
       hi_s2    <= 1'b0;
       lo_s1    <= 1'b0;
@@ -200,6 +214,7 @@ module reif_ctrl #(
   assign n_valid = (wdata >= 8'd8) && (wdata <= 8'd12);
   assign restart = we && ((addr == 3'd1 && n_valid) || (addr == 3'd0 && wdata[1]));
 
+  // Held only while rst_n is low, so a write on the first edge after it counts.
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       manual        <= 1'b0;
@@ -280,8 +295,8 @@ module reif_ctrl #(
     else if (hi_s2 && lo_s2)  request = last_step;
     else                      request = STEP_NONE;
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
       state        <= S_RESET;
       timer        <= '0;
       preset_age   <= '0;
