@@ -30,9 +30,12 @@ $(BUILD)/logic/logic_bench: bench/logic/logic_bench.cpp $(BUILD)/model/libreif_m
 	$(CXX) $(MODEL_CXXFLAGS) -o $@ bench/logic/logic_bench.cpp $(MODEL_LDLIBS)
 
 ifneq ($(wildcard model/loop.cpp),)
-TEST_TARGETS += logic-fault-test
+TEST_TARGETS += logic-bench-inputs logic-fault-test
 endif
 
-.PHONY: logic-fault-test
+.PHONY: logic-bench-inputs logic-fault-test
+logic-bench-inputs: $(BUILD)/logic/logic_bench
+	bench/logic/test_bench_inputs.sh
+
 logic-fault-test: $(BUILD)/logic/logic_bench
 	bench/logic/test_logic_fault.sh
