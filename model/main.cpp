@@ -170,8 +170,11 @@ int gain(const Options& options) {
     start_up(locked);
     locked.run_cycles(2000);
     Controls codes = locked.controls();
-    std::printf("# N %d, coarse %d, band %d, vctrl %.4f V, logic's icp_sel %d, Kvco %.1f MHz/V\n", ratio, codes.coarse,
-                codes.band, locked.vctrl(), codes.icp_sel, kvco(locked) / 1e6);
+    int count = locked.read(6);
+    std::printf("# N %d, coarse %d, band %d, vctrl %.4f V, logic's icp_sel %d, gain count %d, Kvco %.1f MHz/V\n", ratio,
+                codes.coarse, codes.band, locked.vctrl(), codes.icp_sel, count, kvco(locked) / 1e6);
+    double target = 3.2e6, best_below = 0;
+    int best_sel = -1;
     for (int sel = 0; sel < 16; ++sel) {
         Loop loop(table, ratio, temp, Drive::direct);
         loop.reset();
@@ -186,7 +189,7 @@ int gain(const Options& options) {
         // sweep_bandwidth asks lock() of the logic, so the sweep here is done by hand
         Sweep sweep;
         double below = 0, above = 0;
-        for (double f = 0.5e6; f < 12e6; f *= 1.15) {
+        for (double f = 0.5e6; f < 30e6; f *= 1.15) {
             double value = 20 * std::log10(std::abs(phase_response(loop, f, 50e-12, 400, 500)));
             sweep.peaking_db = std::max(sweep.peaking_db, value);
             if (value < -3) {
@@ -200,9 +203,17 @@ int gain(const Options& options) {
             double middle = std::sqrt(below * above);
             (20 * std::log10(std::abs(phase_response(loop, middle, 50e-12, 400, 500))) < -3 ? above : below) = middle;
         }
-        std::printf("icp_sel %2d  bandwidth_mhz %.3f  peaking_db %.2f\n", sel, std::sqrt(below * above) / 1e6,
-                    sweep.peaking_db);
+        double bandwidth = std::sqrt(below * above);
+        std::printf("icp_sel %2d  bandwidth_mhz %.3f  peaking_db %.2f\n", sel, bandwidth / 1e6, sweep.peaking_db);
+        if (bandwidth <= target && bandwidth > best_below) {
+            best_below = bandwidth;
+            best_sel = sel;
+        }
     }
+    // icp_sel + 1 = floor(GAIN_K / count) in the logic
+    if (best_sel >= 0 && count > 0)
+        std::printf("# highest icp_sel at or below 3.2 MHz: %d (%.3f MHz); GAIN_K from %d to %d gives it at count %d\n",
+                    best_sel, best_below / 1e6, (best_sel + 1) * count, (best_sel + 2) * count - 1, count);
     return 0;
 }
 
