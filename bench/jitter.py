@@ -528,9 +528,14 @@ def measure(env, point, rundir, temp_c):
                          f"(vctrl {vctrl:.3f} V); choose another code")
     fit = fourier_fit(phases, shifts, 6)
 
-    # net capacitance from the step a kick leaves on net a
-    after = kick_times + 0.5 * KICK_WIDTH_S + 2e-12
-    steps = numpy.interp(after, time_c, va_kicked) - numpy.interp(after, time_b, va)
+    # Net capacitance from the step a kick leaves on net a. By then earlier
+    # kicks have moved the kicked run, so it is compared with the unkicked run
+    # shifted by the lag of the last edge before the kick.
+    starts = kick_times - 0.5 * KICK_WIDTH_S
+    ends = starts + KICK_WIDTH_S + 2e-12
+    lags = (kicked - reference)[numpy.searchsorted(reference, starts) - 1]
+    steps = (numpy.interp(ends, time_c, va_kicked) - numpy.interp(ends - lags, time_b, va)) \
+        - (numpy.interp(starts, time_c, va_kicked) - numpy.interp(starts - lags, time_b, va))
     net_cap = KICK_C / float(numpy.median(steps))
     swing = float(va[steady].max() - va[steady].min())
     charge = net_cap * swing
