@@ -29,7 +29,7 @@ TARGET_HZ      = 600e6
 
 # band runs: one staircase of vctrl levels a transient
 LEVEL_SETTLE   = 20e-9            # the regulator's slow tail is within 0.3 mV by then
-LEVEL_MEASURE  = 10e-9
+LEVEL_MEASURE  = {0: 16e-9, 1: 10e-9, 3: 10e-9}   # by coarse code, two periods of its slowest band
 BAND_MAX_STEP  = 1 / TARGET_HZ / 50
 VREG_DRIFT     = 1e-3             # largest vreg move inside a measured level
 
@@ -576,15 +576,19 @@ def window_rows(bench, temp, windows, tag):
 # ============================================================================
 # Band runs: regulator, ring and buffers with vctrl held
 # ============================================================================
+def level_starts(levels, coarse):
+    step = LEVEL_SETTLE + LEVEL_MEASURE[coarse]
+    return [k * step for k in range(len(levels))], len(levels) * step
+
+
 def band_deck(bench, temp, levels, codes):
     vdd = bench.vdd
     core = bench.folder / "core_band.spice"
     core.write_text(band_core(CORE.read_text()))
-    stop = len(levels) * (LEVEL_SETTLE + LEVEL_MEASURE)
+    starts, stop = level_starts(levels, codes[0][0])
     points = []
-    for k, level in enumerate(levels):
-        begin = k * (LEVEL_SETTLE + LEVEL_MEASURE)
-        points += [(begin + (100e-12 if k else 0.0), level), (begin + LEVEL_SETTLE + LEVEL_MEASURE, level)]
+    for k, (begin, level) in enumerate(zip(starts, levels)):
+        points += [(begin + (100e-12 if k else 0.0), level), (starts[k + 1] if k + 1 < len(starts) else stop, level)]
     controls = {"bias_en": vdd, "ldo_en": vdd, "pump_en": 0, "pre0": 0, "pre1": 0, "div_rstb": vdd}
     controls |= bits("sel", 0, 4, vdd) | bits("coarse", 0, 2, vdd) | bits("band", 0, 5, vdd)
     controls |= bits("n", DIVIDER_RATIO, 4, vdd)
@@ -601,32 +605,36 @@ def band_deck(bench, temp, levels, codes):
              f"v(xcore.d)={levels[0] / 2 + 1e-3:.4f}",
              ".save v(out0) v(xcore.vreg) i(v.xcore.vring)",
              ".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, (coarse, band) in enumerate(codes):
+    for coarse, band in codes:
         for name, level in (bits("coarse", coarse, 2, vdd) | bits("band", band, 5, vdd)).items():
             lines.append(f"alter v{name} dc = {level:g}")
         lines += [f"tran 10p {stop:.9g} 0 {BAND_MAX_STEP:.4g}",
                   "let vreg = v(xcore.vreg)", "let iring = i(v.xcore.vring)",
-                  f"wrdata band{index}.txt v(out0) vreg iring", "destroy all"]
+                  f"wrdata band_{coarse}_{band}.txt v(out0) vreg iring", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def band_rows(bench, temp, levels, tag):
-    codes = [(coarse, band) for coarse in COARSE_CODES for band in BAND_CODES]
-    bench.run(f"band{tag}", band_deck(bench, temp, levels, codes), [f"band{k}.txt" for k in range(len(codes))])
+    """One process for each coarse code, since each has its own level timing."""
     rows = []
-    for index, (coarse, band) in enumerate(codes):
-        waves = bench.waves(f"band{index}.txt")
-        times = list(waves.values())[0]
-        for k, level in enumerate(levels):
-            begin = k * (LEVEL_SETTLE + LEVEL_MEASURE)
-            try:
-                freq, vreg, iring = ring_level(times, column(waves, "v(out0)"), column(waves, "vreg"),
-                                               column(waves, "iring"), begin + LEVEL_SETTLE,
-                                               begin + LEVEL_SETTLE + LEVEL_MEASURE, bench.vdd / 2)
-            except BenchError as error:
-                raise BenchError(f"band run at {temp:g} C, coarse {coarse}, band {band}, vctrl {level:.4f}: {error}")
-            rows.append((temp, coarse, band, level, freq, vreg, iring))
+    for coarse in COARSE_CODES:
+        codes = [(coarse, band) for band in BAND_CODES]
+        bench.run(f"band{tag}_{coarse}", band_deck(bench, temp, levels, codes),
+                  [f"band_{coarse}_{band}.txt" for band in BAND_CODES])
+        starts, _ = level_starts(levels, coarse)
+        for band in BAND_CODES:
+            waves = bench.waves(f"band_{coarse}_{band}.txt")
+            times = list(waves.values())[0]
+            for begin, level in zip(starts, levels):
+                try:
+                    freq, vreg, iring = ring_level(times, column(waves, "v(out0)"), column(waves, "vreg"),
+                                                   column(waves, "iring"), begin + LEVEL_SETTLE,
+                                                   begin + LEVEL_SETTLE + LEVEL_MEASURE[coarse], bench.vdd / 2)
+                except BenchError as error:
+                    raise BenchError(f"band run at {temp:g} C, coarse {coarse}, band {band}, "
+                                     f"vctrl {level:.4f}: {error}") from None
+                rows.append((temp, coarse, band, level, freq, vreg, iring))
     return rows
 
 
