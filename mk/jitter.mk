@@ -18,10 +18,10 @@ jitter-test: $(BUILD)/test_jitter
 	python3 tests/test_jitter.py
 
 # phase noise by source from the model bench's PSD files; PLOT_PYTHON needs matplotlib
-JITTER_PSD := $(wildcard build/signoff/reif*/spec/model/*/phase_noise.txt)
+JITTER_PSD := $(wildcard build/signoff/reif*/spec/model/*/psd.txt)
 
 jitter-plots:
-	@test -n "$(JITTER_PSD)" || { echo "no phase_noise.txt from a model run" >&2; exit 1; }
+	@test -n "$(JITTER_PSD)" || { echo "no psd.txt from a model run" >&2; exit 1; }
 	for psd in $(JITTER_PSD); do \
 	  corner=$$(basename $$(dirname $$psd)); \
 	  $(PLOT_PYTHON) bench/plot_noise.py $$psd doc/plots/phase_noise_$$corner.png --corner $$corner || exit 1; \
