@@ -454,6 +454,8 @@ vfix vfix 0 dc {vctrl:.6f}
 
 .control
 set num_threads=1
+* KLU cannot run .noise, so Sparse is asked for whatever the header sets
+option sparse
 set filetype=ascii
 {control}
 quit 0
