@@ -27,8 +27,10 @@ double blend(const Block& block, double temp, const std::function<double(const B
     return interpolate({temps[k - 1], temps[k]}, {low, high}, temp);
 }
 
-// Piecewise-linear interpolation of value_name against x_name.
-double along(const Block& rows, const std::string& x_name, double x, const std::string& value_name) {
+// Piecewise-linear interpolation of value_name against x_name, extrapolated
+// from the end segments, or held at the end rows when clamp is set.
+double along(const Block& rows, const std::string& x_name, double x, const std::string& value_name,
+             bool clamp = false) {
     std::vector<std::pair<double, double>> points;
     int kx = rows.column(x_name), kv = rows.column(value_name);
     for (const auto& row : rows.rows) points.emplace_back(row[kx], row[kv]);
@@ -40,6 +42,7 @@ double along(const Block& rows, const std::string& x_name, double x, const std::
         xs.push_back(px);
         vs.push_back(pv);
     }
+    if (clamp) x = std::clamp(x, xs.front(), xs.back());
     return interpolate(xs, vs, x);
 }
 
@@ -48,11 +51,11 @@ double along(const Block& rows, const std::string& x_name, double x, const std::
 double grid(const Block& rows, const std::string& outer_name, double outer, const std::string& inner_name,
             double inner, const std::string& value_name) {
     auto outers = rows.distinct(outer_name);
-    if (outers.size() == 1) return along(rows, inner_name, inner, value_name);
+    if (outers.size() == 1) return along(rows, inner_name, inner, value_name, true);
     size_t k = std::upper_bound(outers.begin(), outers.end(), outer) - outers.begin();
     k = std::clamp<size_t>(k, 1, outers.size() - 1);
-    double low = along(rows.where(outer_name, outers[k - 1]), inner_name, inner, value_name);
-    double high = along(rows.where(outer_name, outers[k]), inner_name, inner, value_name);
+    double low = along(rows.where(outer_name, outers[k - 1]), inner_name, inner, value_name, true);
+    double high = along(rows.where(outer_name, outers[k]), inner_name, inner, value_name, true);
     return interpolate({outers[k - 1], outers[k]}, {low, high}, outer);
 }
 
@@ -158,6 +161,11 @@ Analog::Analog(const Table& table)
                 throw TableError(origin + error.what());
             }
         }
+
+    auto pump_vctrl = pump_.values("vctrl_v");
+    pump_low_ = *std::min_element(pump_vctrl.begin(), pump_vctrl.end());
+    pump_high_ = *std::max_element(pump_vctrl.begin(), pump_vctrl.end());
+    if (!(pump_low_ > 0 && pump_high_ < vdd_)) throw TableError(origin + "pump rows must lie between 0 V and vdd");
 
     temps_ = band.distinct("temp_c");
     band_codes_ = band.distinct("band");
@@ -288,6 +296,12 @@ void Analog::vreg_span(int coarse, double temp, double& low, double& high) const
 void Analog::pump(int sel, double vctrl, double temp, double& up_a, double& dn_a) const {
     up_a = blend(pump_, temp, [&](const Block& rows) { return grid(rows, "sel", sel, "vctrl_v", vctrl, "up_a"); });
     dn_a = blend(pump_, temp, [&](const Block& rows) { return grid(rows, "sel", sel, "vctrl_v", vctrl, "dn_a"); });
+
+    // Outside the rows the currents are held, and they fade to zero at the
+    // rails, so that a runaway vctrl stops at the supply as the pump would.
+    double low = pump_low_, high = pump_high_;
+    if (vctrl > high) up_a *= std::clamp((vdd_ - vctrl) / (vdd_ - high), 0.0, 1.0);
+    if (vctrl < low) dn_a *= std::clamp(vctrl / low, 0.0, 1.0);
 }
 
 double Analog::offset_charge(int sel, double vctrl, double temp) const {
@@ -306,11 +320,14 @@ FilterValues Analog::filter(double temp) const {
 }
 
 RegulatorValues Analog::regulator(double iload_a, double temp) const {
+    // held at the end loads, because a pole extrapolated to no load can turn negative
     auto value = [&](const char* name) {
-        return blend(ldo_, temp, [&](const Block& rows) { return along(rows, "iload_a", iload_a, name); });
+        return blend(ldo_, temp, [&](const Block& rows) { return along(rows, "iload_a", iload_a, name, true); });
     };
     double rejection = std::fabs(value("rejection_db"));
-    return {value("pole_hz"), value("offset_v"), std::pow(10.0, -rejection / 20)};
+    double pole = value("pole_hz");
+    if (!(pole > 0)) throw TableError("ldo table: pole not positive at " + std::to_string(iload_a) + " A");
+    return {pole, value("offset_v"), std::pow(10.0, -rejection / 20)};
 }
 
 WindowValues Analog::window(double temp, double vdd) const {

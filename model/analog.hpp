@@ -83,6 +83,7 @@ private:
     int electrical(int coarse) const;
 
     double corner_temp_, vdd_, preset_r_;
+    double pump_low_ = 0, pump_high_ = 0;
     std::vector<double> temps_, band_codes_;
     std::vector<int> coarse_codes_;
     std::map<std::tuple<int, int, int>, Fit> fits_;

@@ -308,6 +308,18 @@ void test_hand_table() {
     near(up, 6.923e-6, 1e-9, "pump up at sel 6");
     analog.pump(3, 0.9, 27, up, dn);
     near(dn, 1.003e-6 * 4, 1e-9, "pump down at sel 3, between rows");
+    // held at the end rows: a pole extrapolated to no load would go negative
+    near(analog.regulator(0, 27).pole_hz, 30e6, 1, "regulator pole held below the lightest load");
+    near(analog.regulator(5e-3, 27).pole_hz, 66e6, 1, "regulator pole held above the heaviest load");
+    // pump compliance: held past the rows, zero at the rails
+    analog.pump(6, 1.0, 27, up, dn);
+    double held_up = up;
+    analog.pump(6, 0.983, 27, up, dn);
+    near(held_up, up, 1e-15, "pump held past its rows");
+    analog.pump(6, 1.8, 27, up, dn);
+    near(up, 0, 1e-15, "no up current at vdd");
+    analog.pump(6, 0.0, 27, up, dn);
+    near(dn, 0, 1e-15, "no down current at ground");
     near(analog.window(27, 1.845).vhi_v, 0.5 * (0.9529 + 1.0006), 1e-9, "window between supplies");
 }
 
