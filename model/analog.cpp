@@ -15,6 +15,7 @@ namespace {
 
 // Thevenin resistance of the ladder at a tap (about 10 kOhm) and one switch path
 constexpr double default_preset_r = 11e3;
+constexpr double compliance = 0.4;
 
 // Values at the two table temperatures around temp, blended linearly.
 double blend(const Block& block, double temp, const std::function<double(const Block&)>& value) {
@@ -297,9 +298,10 @@ void Analog::pump(int sel, double vctrl, double temp, double& up_a, double& dn_a
     up_a = blend(pump_, temp, [&](const Block& rows) { return grid(rows, "sel", sel, "vctrl_v", vctrl, "up_a"); });
     dn_a = blend(pump_, temp, [&](const Block& rows) { return grid(rows, "sel", sel, "vctrl_v", vctrl, "dn_a"); });
 
-    // Outside the rows the currents are held, and they fade to zero at the
-    // rails, so that a runaway vctrl stops at the supply as the pump would.
-    double low = pump_low_, high = pump_high_;
+    // Outside the rows the currents are held to the pump's compliance budget
+    // (0.4 V from either rail), and then fade to zero at the rails, so that a
+    // runaway vctrl stops at the supply as the pump would.
+    double low = std::min(pump_low_, compliance), high = std::max(pump_high_, vdd_ - compliance);
     if (vctrl > high) up_a *= std::clamp((vdd_ - vctrl) / (vdd_ - high), 0.0, 1.0);
     if (vctrl < low) dn_a *= std::clamp(vctrl / low, 0.0, 1.0);
 }

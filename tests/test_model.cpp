@@ -318,6 +318,8 @@ void test_hand_table() {
     near(held_up, up, 1e-15, "pump held past its rows");
     analog.pump(6, 1.8, 27, up, dn);
     near(up, 0, 1e-15, "no up current at vdd");
+    analog.pump(6, 1.6, 27, up, dn);
+    near(up, 0.5 * held_up, 1e-15, "up current halfway from compliance to vdd");
     analog.pump(6, 0.0, 27, up, dn);
     near(dn, 0, 1e-15, "no down current at ground");
     near(analog.window(27, 1.845).vhi_v, 0.5 * (0.9529 + 1.0006), 1e-9, "window between supplies");
