@@ -576,16 +576,19 @@ def window_rows(bench, temp, windows, tag):
 # ============================================================================
 # Band runs: regulator, ring and buffers with vctrl held
 # ============================================================================
-def level_starts(levels, coarse):
-    step = LEVEL_SETTLE + LEVEL_MEASURE[coarse]
-    return [k * step for k in range(len(levels))], len(levels) * step
+def level_starts(windows):
+    starts, now = [], 0.0
+    for window in windows:
+        starts.append(now)
+        now += LEVEL_SETTLE + window
+    return starts, now
 
 
-def band_deck(bench, temp, levels, codes):
+def band_deck(bench, temp, levels, windows, codes):
     vdd = bench.vdd
     core = bench.folder / "core_band.spice"
     core.write_text(band_core(CORE.read_text()))
-    starts, stop = level_starts(levels, codes[0][0])
+    starts, stop = level_starts(windows)
     points = []
     for k, (begin, level) in enumerate(zip(starts, levels)):
         points += [(begin + (100e-12 if k else 0.0), level), (starts[k + 1] if k + 1 < len(starts) else stop, level)]
@@ -615,22 +618,50 @@ def band_deck(bench, temp, levels, codes):
     return "\n".join(lines)
 
 
+def needed_windows(times, out, threshold, starts, windows):
+    """Measuring windows that hold two rising edges, from the periods seen in each whole level."""
+    needed = []
+    for begin, window in zip(starts, windows):
+        edges = crossings(times, out, threshold, True, begin, begin + LEVEL_SETTLE + window)
+        measured = [t for t in edges if t >= begin + LEVEL_SETTLE]
+        if len(measured) >= 2:
+            needed.append(window)
+        elif len(edges) >= 2:
+            needed.append(max(window, 2.5 * max(b - a for a, b in zip(edges, edges[1:]))))
+        else:
+            raise BenchError(f"fewer than two rising edges in the whole level at {begin:.4g} s")
+    return needed
+
+
 def band_rows(bench, temp, levels, tag):
-    """One process for each coarse code, since each has its own level timing."""
+    """One process for each coarse code; a code too slow for its windows is run again with longer ones."""
     rows = []
     for coarse in COARSE_CODES:
         codes = [(coarse, band) for band in BAND_CODES]
-        bench.run(f"band{tag}_{coarse}", band_deck(bench, temp, levels, codes),
-                  [f"band_{coarse}_{band}.txt" for band in BAND_CODES])
-        starts, _ = level_starts(levels, coarse)
+        windows = [LEVEL_MEASURE[coarse]] * len(levels)
+        for attempt in range(2):
+            bench.run(f"band{tag}_{coarse}", band_deck(bench, temp, levels, windows, codes),
+                      [f"band_{coarse}_{band}.txt" for band in BAND_CODES])
+            starts, _ = level_starts(windows)
+            waves = {band: bench.waves(f"band_{coarse}_{band}.txt") for band in BAND_CODES}
+            needed = windows
+            for band in BAND_CODES:
+                times = list(waves[band].values())[0]
+                found = needed_windows(times, column(waves[band], "v(out0)"), bench.vdd / 2, starts, windows)
+                needed = [max(a, b) for a, b in zip(needed, found)]
+            if needed == windows:
+                break
+            if attempt:
+                raise BenchError(f"band runs at {temp:g} C, coarse {coarse}: rings still too slow for the "
+                                 "lengthened levels")
+            windows = needed
         for band in BAND_CODES:
-            waves = bench.waves(f"band_{coarse}_{band}.txt")
-            times = list(waves.values())[0]
-            for begin, level in zip(starts, levels):
+            times = list(waves[band].values())[0]
+            for begin, window, level in zip(starts, windows, levels):
                 try:
-                    freq, vreg, iring = ring_level(times, column(waves, "v(out0)"), column(waves, "vreg"),
-                                                   column(waves, "iring"), begin + LEVEL_SETTLE,
-                                                   begin + LEVEL_SETTLE + LEVEL_MEASURE[coarse], bench.vdd / 2)
+                    freq, vreg, iring = ring_level(times, column(waves[band], "v(out0)"), column(waves[band], "vreg"),
+                                                   column(waves[band], "iring"), begin + LEVEL_SETTLE,
+                                                   begin + LEVEL_SETTLE + window, bench.vdd / 2)
                 except BenchError as error:
                     raise BenchError(f"band run at {temp:g} C, coarse {coarse}, band {band}, "
                                      f"vctrl {level:.4f}: {error}") from None

@@ -160,6 +160,18 @@ class RingLevel(unittest.TestCase):
         with self.assertRaises(BenchError):
             self.level(80e6)
 
+    def test_slow_levels_get_longer_windows(self):
+        times = grid(90e-9, 10e-12)
+        out = clock(times, 100e6, delay=1e-9)
+        starts, _ = tables.level_starts([10e-9, 10e-9, 10e-9])
+        needed = tables.needed_windows(times, out, VDD / 2, starts, [10e-9, 10e-9, 10e-9])
+        for window in needed:
+            self.assertAlmostEqual(window, 25e-9, delta=1e-11)
+        fast = clock(times, 400e6)
+        self.assertEqual(tables.needed_windows(times, fast, VDD / 2, starts, [10e-9] * 3), [10e-9] * 3)
+        with self.assertRaises(BenchError):
+            tables.needed_windows(times, clock(times, 20e6), VDD / 2, starts, [10e-9] * 3)
+
 
 # ----------------------------------------------------------------------------
 # Window comparators
