@@ -4,6 +4,7 @@
 #include "analog.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <functional>
 #include <numeric>
@@ -182,17 +183,21 @@ Analog::Analog(const Table& table)
                     throw TableError(origin + "band table: fewer than two vctrl points at temp " +
                                      std::to_string(temps_[t]) + ", coarse " + std::to_string(coarse) +
                                      ", band " + std::to_string(int(band_codes_[b])));
-                std::vector<std::pair<double, std::pair<double, double>>> points;
-                int kv = rows.column("vreg_v"), kf = rows.column("freq_hz"), ki = rows.column("iring_a");
-                for (const auto& row : rows.rows) points.push_back({row[kv], {row[kf], row[ki]}});
+                std::vector<std::array<double, 4>> points;
+                int kv = rows.column("vreg_v"), kf = rows.column("freq_hz"), ki = rows.column("iring_a"),
+                    kc = rows.column("vctrl_v");
+                for (const auto& row : rows.rows) points.push_back({row[kv], row[kf], row[ki], row[kc]});
                 std::sort(points.begin(), points.end());
                 Fit fit;
                 std::vector<double> freq;
-                for (const auto& [v, values] : points) {
-                    if (values.first <= 0) throw TableError(origin + "band table: frequency not positive");
-                    fit.vreg.push_back(v);
-                    freq.push_back(values.first);
-                    fit.iring.push_back(values.second);
+                for (const auto& point : points) {
+                    if (point[1] <= 0) throw TableError(origin + "band table: frequency not positive");
+                    if (!fit.vctrl.empty() && point[3] <= fit.vctrl.back())
+                        throw TableError(origin + "band table: vreg does not rise with vctrl");
+                    fit.vreg.push_back(point[0]);
+                    freq.push_back(point[1]);
+                    fit.iring.push_back(point[2]);
+                    fit.vctrl.push_back(point[3]);
                 }
                 fit.freq = fit_quadratic(fit.vreg, freq);
                 fit.low = fit.vreg.front();
@@ -275,20 +280,18 @@ double Analog::ring_current(int coarse, int band, double vreg, double temp) cons
     return std::max(0.0, over_temperature(temps_, values, temp));
 }
 
-void Analog::vreg_span(int coarse, double temp, double& low, double& high) const {
+double Analog::vreg_at(int coarse, double vctrl, double temp) const {
     coarse = electrical(coarse);
-    std::vector<double> lows, highs;
+    std::vector<double> values;
     for (int t = 0; t < int(temps_.size()); ++t) {
-        double l = 1e9, h = -1e9;
+        double sum = 0;
         for (int b = 0; b < int(band_codes_.size()); ++b) {
-            l = std::min(l, fit(t, coarse, b).low);
-            h = std::max(h, fit(t, coarse, b).high);
+            const Fit& f = fit(t, coarse, b);
+            sum += interpolate(f.vctrl, f.vreg, vctrl);
         }
-        lows.push_back(l);
-        highs.push_back(h);
+        values.push_back(sum / band_codes_.size());
     }
-    low = over_temperature(temps_, lows, temp);
-    high = over_temperature(temps_, highs, temp);
+    return over_temperature(temps_, values, temp);
 }
 
 // ----------------------------------------------------------------------------

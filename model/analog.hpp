@@ -53,8 +53,8 @@ public:
     // Zero where the fit reaches zero (ring stopped).
     double ring_hz(int coarse, int band, double vreg, double temp) const;
     double ring_current(int coarse, int band, double vreg, double temp) const;
-    // vreg range covered by the band table at one coarse code and temperature
-    void vreg_span(int coarse, double temp, double& low, double& high) const;
+    // Regulated rail at a held vctrl in the band runs, averaged over band codes.
+    double vreg_at(int coarse, double vctrl, double temp) const;
 
     // pump and detector
     void pump(int sel, double vctrl, double temp, double& up_a, double& dn_a) const;
@@ -75,7 +75,7 @@ private:
     struct Fit {
         Quadratic freq;
         double low, high;                  // vreg span of the rows
-        std::vector<double> vreg, iring;   // sorted by vreg
+        std::vector<double> vreg, iring, vctrl;   // sorted by vreg
     };
     double ring_at(int coarse, int band, double vreg, int temp_index) const;
     double current_at(int coarse, int band, double vreg, int temp_index) const;

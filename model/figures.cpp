@@ -243,10 +243,10 @@ double bank_lsb_share(const Analog& analog) {
     double worst = 0;
     for (double temp : analog.temperatures())
         for (int coarse : analog.coarse_codes()) {
-            double low, high;
-            analog.vreg_span(coarse, temp, low, high);
-            for (double vreg : {low, 0.5 * (low + high), high})
+            WindowValues window = analog.window(temp, analog.vdd());
+            for (double vctrl : {window.vlo_v, window.vmid_v, window.vhi_v})
                 for (int band = 0; band < 31; ++band) {
+                    double vreg = analog.vreg_at(coarse, vctrl, temp);
                     double f0 = analog.ring_hz(coarse, band, vreg, temp);
                     double f1 = analog.ring_hz(coarse, band + 1, vreg, temp);
                     if (f0 <= 0 || f1 <= 0) throw FigureError("bank step: the ring stops inside the band table");

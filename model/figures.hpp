@@ -73,7 +73,7 @@ struct SupplyStep {
 SupplyStep run_supply_step(const Table& table, int ratio, double step_v, double run_s);
 
 // Largest share of frequency that one bank LSB moves, over the table's
-// temperatures, coarse codes and vreg points.
+// temperatures and coarse codes, at vctrl on vlo, vmid and vhi.
 double bank_lsb_share(const Analog& analog);
 
 // Operating point of a locked loop for the jitter estimate.
