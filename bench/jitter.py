@@ -24,6 +24,7 @@ TRIM_PASSES = 3
 TRIM_SLOPE = 1.8e9          # Hz/V, a middle Kvco; three passes converge from 1.2 to 2.5 GHz/V
 VCTRL_LOW, VCTRL_HIGH = 0.6, 1.3
 NOISE_PHASES = 16
+MID_BAND = 16
 NETS = 4
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
@@ -124,19 +125,22 @@ def pick_point(blocks, temp_c, vdd):
             bands.append((band_code, float(numpy.interp(vmid, volts, freqs)), slope))
         if not bands:
             continue
-        # log frequency is close to linear in the bank code
+        # Log frequency is close to linear in the bank code. As the logic's
+        # search does, the coarse code is the one nearest the target at the
+        # bank's mid-code, and the bank code then comes nearest.
         codes = numpy.arange(bands[0][0], bands[-1][0] + 1)
         logs = numpy.interp(codes, [b for b, _, _ in bands], [math.log(f) for _, f, _ in bands])
+        middle = abs(float(numpy.interp(MID_BAND, codes, logs)) - math.log(TARGET_HZ))
         index = int(numpy.argmin(numpy.abs(logs - math.log(TARGET_HZ))))
         choice = int(codes[index])
         slope = min(bands, key=lambda entry: abs(entry[0] - choice))[2]
         miss = abs(logs[index] - math.log(TARGET_HZ))
         vctrl = vmid + (TARGET_HZ - math.exp(logs[index])) / slope
-        if best is None or miss < best[0]:
-            best = (miss, coarse, choice, vctrl)
+        if best is None or middle < best[0]:
+            best = (middle, coarse, choice, vctrl, miss)
     if best is None:
         raise BenchError(f"band table has no code with two vctrl points at {temp_c} C")
-    if best[0] > math.log(1.25):
+    if best[4] > math.log(1.25):
         raise BenchError(f"no code in the band table comes within 25% of {TARGET_HZ / 1e6:.0f} MHz at {temp_c} C")
     return best[1], best[2], min(max(best[3], VCTRL_LOW), VCTRL_HIGH)
 

@@ -129,6 +129,17 @@ table window temp_c vdd_v vlo_v vmid_v vhi_v hyst_v
 27 1.8 0.846 0.9 0.954 0.005
 """
 
+COARSE = """table band temp_c coarse band vctrl_v freq_hz vreg_v iring_a
+27 1 0 0.80 550e6 0.79 1e-3
+27 1 0 1.00 650e6 0.99 1e-3
+27 1 31 0.80 250e6 0.79 1e-3
+27 1 31 1.00 350e6 0.99 1e-3
+27 3 0 0.80 850e6 0.79 1e-3
+27 3 0 1.00 950e6 0.99 1e-3
+27 3 31 0.80 510e6 0.79 1e-3
+27 3 31 1.00 610e6 0.99 1e-3
+"""
+
 SPREAD = """table band temp_c coarse band vctrl_v freq_hz vreg_v iring_a
 27 2 0 0.80 700e6 0.79 1e-3
 27 2 0 1.00 900e6 0.99 1e-3
@@ -160,6 +171,11 @@ def table_cases():
         coarse, band, vctrl = jitter.pick_point(jitter.read_tables(path)[1], 27, 1.8)
         check((coarse, band) == (2, 13), "band between table codes, log frequency linear in code")
         near(vctrl, 0.9 + (600e6 - 800e6 * 0.5 ** (13 / 31)) / 1e9, 1e-6, "starting vctrl from the band's slope")
+        # the coarse code nearest the target at mid-code wins, as in the logic's search,
+        # even where another coarse code hits the target exactly at a bank end
+        path.write_text(COARSE)
+        coarse, band, vctrl = jitter.pick_point(jitter.read_tables(path)[1], 27, 1.8)
+        check(coarse == 3 and 24 <= band <= 28, "coarse code chosen at the bank's mid-code")
         raises(lambda: jitter.pick_point(blocks, -40, 1.98), "no rows at -40 C")
         raises(lambda: jitter.pick_point({}, 27, 1.8), "no band table")
 
