@@ -210,6 +210,19 @@ Analog::Analog(const Table& table)
         throw TableError(origin + "band table has no coarse code 1");
 }
 
+std::string Analog::missing_at(double temp) const {
+    auto has = [&](const std::vector<double>& temps) {
+        return std::any_of(temps.begin(), temps.end(), [&](double t) { return std::fabs(t - temp) <= 0.5; });
+    };
+    std::string missing;
+    if (!has(temps_)) missing += " band";
+    for (const auto& [name, block] : std::vector<std::pair<const char*, const Block*>>{
+             {"pump", &pump_}, {"offset", &offset_}, {"pfd", &pfd_}, {"filter", &filter_}, {"ldo", &ldo_},
+             {"window", &window_}, {"divider", &divider_}})
+        if (!has(block->distinct("temp_c"))) missing += std::string(" ") + name;
+    return missing;
+}
+
 // ----------------------------------------------------------------------------
 // Ring
 // ----------------------------------------------------------------------------

@@ -45,6 +45,8 @@ public:
     const std::vector<double>& temperatures() const { return temps_; }
     const std::vector<double>& band_codes() const { return band_codes_; }
     const std::vector<int>& coarse_codes() const { return coarse_codes_; }
+    // Names of the tables with no rows at temp (within 0.5 C), empty when all have them.
+    std::string missing_at(double temp) const;
 
     // ring
     // Frequency at a regulated rail. Each table temperature contributes a

@@ -225,6 +225,12 @@ int figures(const Options& options) {
     Table table = Table::read(options.table);
     Analog analog(table);
     double corner = analog.corner_temp();
+    // Ramps and temperature ends need every table at both ends of the range.
+    for (double temp : {cold_c, corner, hot_c}) {
+        std::string missing = analog.missing_at(temp);
+        if (!missing.empty())
+            throw FigureError(options.table + ": no rows at " + std::to_string(int(temp)) + " C in" + missing);
+    }
     double worst_peaking = -1e9;
     bool complete = true;
 
