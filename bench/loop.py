@@ -36,13 +36,14 @@ RELEASE        = FIRST_EDGE + 3 * PERIOD + 1e-9
 
 # The step falls midway between reference edges, after the start has settled.
 STEP_SIZE      = 1.0e-9
-STEP_TIME      = 2.0e-6
-STOP_TIME      = 7.0e-6
+STEP_TIME      = 1.8e-6
+STOP_TIME      = 5.2e-6
 
 # detector and pump runs at the preset
 OFFSET_SETTLE  = 3             # reference cycles before the charge is counted
 OFFSET_CYCLES  = 5
 PRESET_NAMES   = ("preset_coarse", "preset_band", "preset_icp_sel", "preset_vctrl_v")
+SPICEINIT      = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 
 
 class BenchError(Exception):
@@ -379,6 +380,12 @@ def main():
             parser.error(f"--{name} (or SIGNOFF_{name.upper()}) is needed")
     if not options.vdd > 0:
         parser.error("--vdd (or SIGNOFF_VDD) is needed")
+
+    # Outside sign-off the runs get the settings of sign-off's own .spiceinit.
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        Path(options.dir).mkdir(parents=True, exist_ok=True)
+        (Path(options.dir) / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        os.environ["SPICE_USERINIT_DIR"] = str(Path(options.dir).resolve())
 
     arguments = SimpleNamespace(header=options.header, netlist=options.netlist, dir=options.dir, vdd=options.vdd)
     presets = {"preset_coarse": options.coarse, "preset_band": options.band, "preset_icp_sel": options.sel,
