@@ -267,6 +267,33 @@ void test_tone_fit() {
     throws([] { fit_tone({0, 1}, {0, 1}, 1); }, "eight points", "tone fit with two points");
 }
 
+void test_first_order_loop() {
+    // C1 of 1 uF leaves the proportional path alone: H = G / (1 + G) with
+    // G = K / (s (1 + s R C2) (1 + s / regulator pole)) and K = Icp R Kvco / N
+    // = 1.6e6 /s (closed-loop pole 254.6 kHz).
+    Table table = Table::read(cases + "/model_linear_ring.txt");
+    Loop loop(table, 10, 27, Drive::direct);
+    loop.reset();
+    Controls controls;
+    controls.bias_en = controls.ldo_en = controls.div_rstb = controls.pump_en = true;
+    controls.coarse = 1;
+    controls.n = 10;
+    controls.icp_sel = 0;
+    loop.set_controls(controls);
+    loop.set_vctrl(0.9);
+    loop.run_cycles(2000);
+    near(loop.phase_error_s(), 0, 1e-12, "first-order loop locked at zero error");
+    const double gain = 1e-6 * 16e3 * 1e9 / 10, pole = 1 / (16e3 * 0.6e-12), regulator = 6.283185307179586 * 50e6;
+    for (double f : {0.1e6, 0.2546e6, 1.0e6}) {
+        std::complex<double> s(0, 6.283185307179586 * f);
+        std::complex<double> open = gain / (s * (1.0 + s / pole) * (1.0 + s / regulator));
+        std::complex<double> want = open / (1.0 + open);
+        std::complex<double> got = phase_response(loop, f, 50e-12, 400, 500);
+        near(std::abs(got), std::abs(want), 0.01 * std::abs(want), "first-order loop magnitude at " + std::to_string(f));
+        near(std::arg(got), std::arg(want), 0.02, "first-order loop phase at " + std::to_string(f));
+    }
+}
+
 // ----------------------------------------------------------------------------
 // Tables
 // ----------------------------------------------------------------------------
@@ -396,6 +423,7 @@ int main(int argc, char** argv) {
         test_divider_count();
         test_phase_sign();
         test_tone_fit();
+        test_first_order_loop();
         test_tables();
         test_hand_table();
         test_start_up();
