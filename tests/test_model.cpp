@@ -312,6 +312,19 @@ void test_tables() {
     throws([] { Loop loop(Table::read(cases + "/model_tt_hand.txt"), 13, 27); }, "ratio", "ratio 13");
 }
 
+void test_bank_step_order() {
+    // The hand table has its largest step at code 0, this one at code 30 to 31.
+    Table table = Table::read(cases + "/model_convex_bank.txt");
+    Analog analog(table);
+    auto period = [](double b) {
+        return 1.0 * (b - 16) * (b - 31) / (16.0 * 31.0) - 1.1 * b * (b - 31) / (16.0 * 15.0) +
+               1.5 * b * (b - 16) / (31.0 * 15.0);
+    };
+    double want = (period(31) - period(30)) / period(31);
+    near(bank_lsb_share(analog), want, 1e-7, "largest bank step at the top code");
+    check(want > (period(1) - period(0)) / period(1), "top step larger than the bottom one");
+}
+
 void test_hand_table() {
     Table table = Table::read(cases + "/model_tt_hand.txt");
     Analog analog(table);
@@ -426,6 +439,7 @@ int main(int argc, char** argv) {
         test_first_order_loop();
         test_tables();
         test_hand_table();
+        test_bank_step_order();
         test_start_up();
         test_hooks();
     } catch (const std::exception& error) {
