@@ -24,14 +24,16 @@ RATIO = 12
 SEARCH_MID = 18                 # bank code of the coarse trials
 
 # band sweep: one transient per coarse code and window end, the bank stepped
-# through every code; each dwell grows with the code as the period does
+# through every code; each dwell holds DWELL_PERIODS of the period at vlo,
+# interpolated over the bank from a probe of bands 0 and 31
 SWEEP_SETTLE = 14e-9
-DWELL_GROWTH = 0.025
-DWELL_FIRST = {0: 13e-9, 1: 10e-9, 3: 7.5e-9}
+DWELL_PERIODS = 3.4
 MAX_STEP = {0: 40e-12, 1: 30e-12, 3: 20e-12}
 EDGE = 50e-12
 SWITCH_SKIP = 1e-9
-SWEEP_PERIODS = 3
+SWEEP_PERIODS = 2
+PROBE_RUN = 28e-9
+PROBE_FROM = 10e-9
 
 # supply step at the 600 MHz point
 STEP_AT = 40e-9
@@ -205,12 +207,13 @@ def kick_lines(state):
     return lines + [f"alterparam e{net} = {kick:g}" for net, kick in zip("ab", kicks)]
 
 
-def band_schedule(coarse):
-    """Band bit PWL strings and each code's window (start, stop)."""
-    first = DWELL_FIRST[coarse]
+def band_schedule(slowest):
+    """Band bit PWL strings and each code's window (start, stop); slowest gives
+    the periods of bands 0 and 31 at vlo."""
+    fast, slow = slowest
     starts = [SWEEP_SETTLE]
     for code in range(BANDS):
-        starts.append(starts[-1] + first * (1 + DWELL_GROWTH * code))
+        starts.append(starts[-1] + SWITCH_SKIP + DWELL_PERIODS * (fast + (slow - fast) * code / (BANDS - 1)))
     bits = []
     for bit in range(5):
         points = ["0 0"]
@@ -233,16 +236,39 @@ def wave_lines(name):
 # ----------------------------------------------------------------------------
 # Band sweeps
 # ----------------------------------------------------------------------------
-def sweep(arguments, folder, coarse):
-    bits, windows = band_schedule(coarse)
+def probe(arguments, folder, coarse_codes):
+    """Window levels, and the ring periods of bands 0 and 31 at vlo for each coarse code."""
+    lines = [circuit(arguments, "REIF vco bench, period probe"), ".control", *window_lines()]
+    cases = [(coarse, band) for coarse in coarse_codes for band in (0, BANDS - 1)]
+    for coarse, band in cases:
+        lines += ["alterparam vset = $wlo", f"alterparam coarse = {coarse}", f"alterparam band = {band}",
+                  *kick_lines("run"), "reset", f"tran 10p {PROBE_RUN:g} 0 {MAX_STEP[coarse]:g}",
+                  *wave_lines(f"probe_{coarse}_{band}.txt")]
+    lines += ["quit", ".endc", ".end", ""]
+    text = run_ngspice(folder, "probe", "\n".join(lines))
+    window = values_of(text, "WINDOW")["levels"]
+    if len(window) != 3 or not window[0] < window[1] < window[2]:
+        fail(f"window levels {window} are not in order")
+    periods = {}
+    for coarse, band in cases:
+        times, waves = measure.read_waves(folder / f"probe_{coarse}_{band}.txt", SIGNALS)
+        edges = measure.crossings(times, measure.difference(waves["a"], waves["c"]), 0.0, True, PROBE_FROM)
+        try:
+            periods[(coarse, band)] = measure.period(edges, 2)
+        except measure.MeasureError as error:
+            fail(f"probe at coarse {coarse}, band {band}: {error}")
+    return window, {coarse: (periods[(coarse, 0)], periods[(coarse, BANDS - 1)]) for coarse in coarse_codes}
+
+
+def sweep(arguments, folder, coarse, slowest):
+    bits, windows = band_schedule(slowest)
     stop = windows[-1][1]
     lines = [circuit(arguments, f"REIF vco bench, bands at coarse {coarse}", bands=bits), ".control", *window_lines()]
     for end in ("lo", "hi"):
         lines += [f"alterparam vset = $w{end}", f"alterparam coarse = {coarse}", *kick_lines("run"), "reset",
                   f"tran 10p {stop:.4e} 0 {MAX_STEP[coarse]:g}", *wave_lines(f"sweep_{coarse}_{end}.txt")]
     lines += ["quit", ".endc", ".end", ""]
-    text = run_ngspice(folder, f"sweep_{coarse}", "\n".join(lines))
-    window = values_of(text, "WINDOW")["levels"]
+    run_ngspice(folder, f"sweep_{coarse}", "\n".join(lines))
     rows = {}
     for end in ("lo", "hi"):
         times, waves = measure.read_waves(folder / f"sweep_{coarse}_{end}.txt", SIGNALS)
@@ -257,7 +283,7 @@ def sweep(arguments, folder, coarse):
             vctrl = measure.average(times, waves["vctrl"], edges[-SWEEP_PERIODS - 1], edges[-1])
             current = measure.average(times, waves["iring"], edges[-SWEEP_PERIODS - 1], edges[-1])
             rows[(code, end)] = (1 / cycle, vreg, vctrl, abs(current))
-    return window, rows
+    return rows
 
 
 # ----------------------------------------------------------------------------
@@ -366,9 +392,10 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
 
-    table, window = {}, None
+    table = {}
+    window, slowest = probe(arguments, folder, arguments.coarse)
     for coarse in arguments.coarse:
-        window, rows = sweep(arguments, folder, coarse)
+        rows = sweep(arguments, folder, coarse, slowest[coarse])
         for code in range(BANDS):
             table[(coarse, code)] = tuple((rows[(code, end)][0], rows[(code, end)][2]) for end in ("lo", "hi"))
         print("# coarse band   f_vlo_MHz f_vhi_MHz   offset_vlo_mV offset_vhi_mV   iring_vlo_mA iring_vhi_mA")
