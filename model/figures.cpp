@@ -239,7 +239,7 @@ SupplyStep run_supply_step(const Table& table, int ratio, double step_v, double 
     return result;
 }
 
-double bank_lsb_share(const Analog& analog) {
+double bank_lsb_share(const Analog& analog, BankStep* where) {
     double worst = 0;
     for (double temp : analog.temperatures())
         for (int coarse : analog.coarse_codes()) {
@@ -250,7 +250,11 @@ double bank_lsb_share(const Analog& analog) {
                     double f0 = analog.ring_hz(coarse, band, vreg, temp);
                     double f1 = analog.ring_hz(coarse, band + 1, vreg, temp);
                     if (f0 <= 0 || f1 <= 0) throw FigureError("bank step: the ring stops inside the band table");
-                    worst = std::max(worst, std::fabs(f0 - f1) / f0);
+                    double share = std::fabs(f0 - f1) / f0;
+                    if (share > worst) {
+                        worst = share;
+                        if (where) *where = BankStep{share, temp, vctrl, coarse, band};
+                    }
                 }
         }
     return worst;

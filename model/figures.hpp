@@ -74,7 +74,11 @@ SupplyStep run_supply_step(const Table& table, int ratio, double step_v, double 
 
 // Largest share of frequency that one bank LSB moves, over the table's
 // temperatures and coarse codes, at vctrl on vlo, vmid and vhi.
-double bank_lsb_share(const Analog& analog);
+struct BankStep {
+    double share = 0, temp_c = 0, vctrl_v = 0;
+    int coarse = 0, band = 0;   // step from band to band + 1
+};
+double bank_lsb_share(const Analog& analog, BankStep* worst = nullptr);
 
 // Operating point of a locked loop for the jitter estimate.
 LoopPoint loop_point(Loop& loop);

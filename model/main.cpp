@@ -308,7 +308,10 @@ int figures(const Options& options) {
         print(("supply_step_slips" + tag).c_str(), result.slips + result.unlocks, "%.0f");
     }
 
-    print("bank_lsb_pct", 100 * bank_lsb_share(analog), "%.3f");
+    BankStep worst_step;
+    print("bank_lsb_pct", 100 * bank_lsb_share(analog, &worst_step), "%.3f");
+    std::printf("bank_lsb_worst = %g C, coarse %d, band %d to %d, vctrl %.4f V\n", worst_step.temp_c, worst_step.coarse,
+                worst_step.band, worst_step.band + 1, worst_step.vctrl_v);
     print("lock_time_us", lock_time_s * 1e6, "%.2f");
 
     // jitter estimate at N = 12, corner temperature
