@@ -168,6 +168,7 @@ Ramp run_ramp(const Table& table, int ratio, double start_c, double far_c, doubl
     loop.run_cycles(locked_settle);
     require_lock(loop, "ramp start");
     ramp.icp_sel = loop.icp_sel();
+    bool failed_at_start = loop.cal_fail();
     loop.clear_counts();
 
     StepWatch watch(loop);
@@ -191,7 +192,7 @@ Ramp run_ramp(const Table& table, int ratio, double start_c, double far_c, doubl
     const Counts& back = loop.counts();
     ramp.slips = out.slips + back.slips;
     ramp.unlocks = out.lock_drops + back.lock_drops;
-    ramp.cal_fail = out.cal_fail_rises + back.cal_fail_rises;
+    ramp.cal_fail = out.cal_fail_rises + back.cal_fail_rises + (failed_at_start ? 1 : 0);
     ramp.bank_steps = out.bank_steps + back.bank_steps;
     ramp.bank_step_error_s = watch.peak;
     return ramp;

@@ -49,7 +49,8 @@ struct Ramp {
     int ratio = 12;
     double start_c = 0, far_c = 0;
     int icp_sel = 0;
-    long slips = 0, unlocks = 0, cal_fail = 0, bank_steps = 0;
+    long slips = 0, unlocks = 0, bank_steps = 0;
+    long cal_fail = 0;               // rises, and one when set before the ramp
     double bank_step_error_s = 0;    // peak |phase error| after a bank step
     Sweep far_end;                   // bandwidth at the far end with icp_sel from the start
 };
