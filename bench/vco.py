@@ -49,9 +49,10 @@ START_WINDOW = 25e-9            # judged over the end of each run
 RAMP_AT = 5e-9
 RAMP_RUN = 150e-9
 KICK = 1e-3
-QUADRATURE_TOLERANCE = 10.0     # degrees
+QUADRATURE_TOLERANCE = 5.0      # degrees
 SWING_SHARE = 0.8               # of vreg, peak to peak on a
 
+LOGIC_OHMS = 1e3                # output resistance of a logic driver
 HOLD_OHMS = 1e3                 # filter node held through the source and C1
 HOLD_FARADS = 50e-12
 SIGNALS = ["a", "b", "c", "d", "vreg", "vctrl", "iring"]
@@ -118,7 +119,10 @@ def values_of(text, prefix):
 OPTIONS = ".options method=trap rshunt=1e12"
 
 
-def circuit(arguments, title, supply="{vdd}", ldo_enable="{vdd}", bands=None):
+def circuit(arguments, title, supply="{vdd}", ldo_enable="{vdd}", bands=None, code=None):
+    """The bench circuit. With code (coarse, band) every logic input is tied to
+    vdd or ground through the logic's own output resistance, so it follows a
+    supply step as the logic would."""
     lines = [
         f"* {title}",
         f'.include "{arguments.header}"',
@@ -128,6 +132,16 @@ def circuit(arguments, title, supply="{vdd}", ldo_enable="{vdd}", bands=None):
         "",
         "* supplies and controls",
         f"vdd      vdd      0 {supply}",
+    ]
+    if code is not None:
+        coarse, band = code
+        levels = {"bias_en": 1, "ldo_en": 1, "pre0": 0, "pre1": 0, "div_rstb": 1}
+        levels |= {f"n{bit}": RATIO >> bit & 1 for bit in range(4)}
+        levels |= {f"coarse{bit}": coarse >> bit & 1 for bit in range(2)}
+        levels |= {f"band{bit}": band >> bit & 1 for bit in range(5)}
+        return "\n".join(lines + [f"r{name:<8} {name:<8} {'vdd' if high else '0'} {LOGIC_OHMS:g}"
+                                   for name, high in levels.items()] + circuit_body())
+    lines += [
         "vbias_en bias_en  0 {vdd}",
         f"vldo_en  ldo_en   0 {ldo_enable}",
         "vpre0    pre0     0 0",
@@ -144,7 +158,11 @@ def circuit(arguments, title, supply="{vdd}", ldo_enable="{vdd}", bands=None):
             lines.append(f"vb{bit}      band{bit}    0 {{vdd*(floor(band/{1 << bit})-2*floor(band/{2 << bit}))}}")
         else:
             lines.append(f"vb{bit}      band{bit}    0 pwl({bands[bit]})")
-    lines += [
+    return "\n".join(lines + circuit_body())
+
+
+def circuit_body():
+    lines = [
         "",
         "* filter node held through a source resistance and C1",
         "vhold    held     0 {vset}",
@@ -179,7 +197,7 @@ def circuit(arguments, title, supply="{vdd}", ldo_enable="{vdd}", bands=None):
         ".save " + " ".join(vector(name) for name in SIGNALS) + " v(xwindow.vlo) v(xwindow.vmid) v(xwindow.vhi)",
         "",
     ]
-    return "\n".join(lines)
+    return lines
 
 
 def window_lines():
@@ -309,10 +327,10 @@ def supply_step(arguments, folder, coarse, code, vset):
     vdd = arguments.vdd
     stop = STEP_AT + STEP_AFTER + 2e-9
     lines = [circuit(arguments, "REIF vco bench, supply steps", supply="pwl(0 {vdd} %g {vdd} %g {vdd+vstep})"
-                     % (STEP_AT, STEP_AT + STEP_EDGE)).replace(".param vset", ".param vstep=0 vset"), ".control"]
+                     % (STEP_AT, STEP_AT + STEP_EDGE), code=(coarse, code))
+             .replace(".param vset", ".param vstep=0 vset"), ".control"]
     for name, size in (("up", STEP_SIZE), ("down", -STEP_SIZE)):
-        lines += [f"alterparam vset = {vset:.6f}", f"alterparam coarse = {coarse}", f"alterparam band = {code}",
-                  f"alterparam vstep = {size:g}", *kick_lines("run"), "reset",
+        lines += [f"alterparam vset = {vset:.6f}", f"alterparam vstep = {size:g}", *kick_lines("run"), "reset",
                   f"tran 10p {stop:.4e} 0 {MAX_STEP[coarse]:g}", *wave_lines(f"step_{name}.txt")]
     lines += ["quit", ".endc", ".end", ""]
     run_ngspice(folder, "step", "\n".join(lines))
