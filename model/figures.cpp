@@ -180,7 +180,7 @@ Ramp run_ramp(const Table& table, int ratio, double start_c, double far_c, doubl
     loop.ramp_temperature(far_c, rate_c_per_s);
     loop.run_time(leg_s + 10 * period);
     Counts out = loop.counts();
-    if (loop.lock() && !loop.cal_fail()) {
+    if (loop.lock()) {
         ramp.far_end = sweep_bandwidth(loop);
     }
     loop.clear_counts();

@@ -280,7 +280,7 @@ int figures(const Options& options) {
                 print(("peaking_db" + tag).c_str(), ramp.far_end.peaking_db, "%.3f");
                 worst_peaking = std::max(worst_peaking, ramp.far_end.peaking_db);
             } else {
-                std::fprintf(stderr, "reif_model: no bandwidth at %g C for N %d from %g C (lock lost or cal_fail)\n",
+                std::fprintf(stderr, "reif_model: no bandwidth at %g C for N %d from %g C (lock lost)\n",
                              far, ratio, start);
                 complete = false;
             }
