@@ -173,7 +173,7 @@ int gain(const Options& options) {
     int count = locked.read(6);
     std::printf("# N %d, coarse %d, band %d, vctrl %.4f V, logic's icp_sel %d, gain count %d, Kvco %.1f MHz/V\n", ratio,
                 codes.coarse, codes.band, locked.vctrl(), codes.icp_sel, count, kvco(locked) / 1e6);
-    double target = 3.2e6, best_below = 0;
+    double target = 3.2e6, best_below = 0, previous = 0, slices_for_target = 0;
     int best_sel = -1;
     for (int sel = 0; sel < 16; ++sel) {
         Loop loop(table, ratio, temp, Drive::direct);
@@ -209,7 +209,16 @@ int gain(const Options& options) {
             best_below = bandwidth;
             best_sel = sel;
         }
+        // pump slices (1 + icp_sel) for the target, interpolated between codes
+        if (sel > 0 && previous < target && bandwidth >= target)
+            slices_for_target = sel + (target - previous) / (bandwidth - previous);
+        previous = bandwidth;
+        // Codes far above the target say nothing about GAIN_K.
+        if (bandwidth > 3 * target) break;
     }
+    if (slices_for_target > 0 && count > 0)
+        std::printf("# 3.2 MHz needs %.3f slices, so GAIN_K = %.0f before the logic's rounding down\n",
+                    slices_for_target, slices_for_target * count);
     // icp_sel + 1 = floor(GAIN_K / count) in the logic
     if (best_sel >= 0 && count > 0)
         std::printf("# highest icp_sel at or below 3.2 MHz: %d (%.3f MHz); GAIN_K from %d to %d gives it at count %d\n",
