@@ -62,15 +62,15 @@ xp3   out  in      p3   vreg sky130_fd_pr__pfet_01v8_lvt w=8.4   l=0.35 ad=2.436
 * ==================================================================
 .subckt reif_osc_bank net vss band0 band1 band2 band3 band4
 
-xc0   net  s0      sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=1                                           $ unit 8.4 fF, 2.2% of the net at band 0
+xc0   net  s0      sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=1                                           $ unit 7.6 fF, 2.7% of the net at band 0 at ss
 xs0   s0   band0   vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 820 Ohm on, Q about 33 at 700 MHz
-xc1   net  s1      sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=2                                           $ 2 units
+xc1   net  s1      sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=2                                           $ 2 units
 xs1   s1   band1   vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 2 units, same R*C as bit 0
-xc2   net  s2      sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=4                                           $ 4 units
+xc2   net  s2      sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=4                                           $ 4 units
 xs2   s2   band2   vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 4 units, same R*C as bit 0
-xc3   net  s3      sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=8                                           $ 8 units
+xc3   net  s3      sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=8                                           $ 8 units
 xs3   s3   band3   vss  vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 8 units, same R*C as bit 0
-xc4   net  s4      sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 m=16                                          $ 16 units
+xc4   net  s4      sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=16                                          $ 16 units
 xs4   s4   band4   vss  vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 16 units, same R*C as bit 0
 .ends reif_osc_bank
 
