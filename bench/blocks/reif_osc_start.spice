@@ -30,8 +30,9 @@ cw_b  b 0 10f
 cw_c  c 0 10f
 cw_d  d 0 10f
 
-* static state, a and c together
-.ic v(a)={vr*high} v(b)={vr*(1-high)} v(c)={vr*high} v(d)={vr*(1-high)}
+* static state, a and c together, with 1 mV on a
+* An exactly symmetric state leaves only as fast as round-off grows.
+.ic v(a)={vr*high+0.001} v(b)={vr*(1-high)} v(c)={vr*high} v(d)={vr*(1-high)}
 
 .control
 echo "RES coarse band high a0 b0 c0 d0 start_ns f_MHz b_deg swing_ac"
