@@ -14,8 +14,8 @@ namespace reif {
 
 namespace {
 
-// Thevenin resistance of the ladder at a tap (about 10 kOhm) and one switch path
-constexpr double default_preset_r = 11e3;
+// preset buffer output and switch, from the window's preset settling at ss
+constexpr double default_preset_r = 4.2e3;
 constexpr double compliance = 0.4;
 
 // Values at the two table temperatures around temp, blended linearly.

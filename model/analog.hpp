@@ -69,8 +69,8 @@ public:
     WindowValues window(double temp, double vdd) const;
     double divider_delay(double temp) const;
 
-    // Preset path resistance: the ladder's Thevenin resistance at a tap and the
-    // switch path, from param preset_r_ohm when the table has it.
+    // Preset path resistance (preset buffer output and switch), from param
+    // preset_r_ohm when the table has it.
     double preset_r_ohm() const { return preset_r_; }
 
 private:
