@@ -19,9 +19,10 @@ module reif_ctrl #(
   parameter int TRACK_HOLDOFF = 512,  // 10 us, tracking starts here if lock has not come first
   parameter int REF_LOSS      = 15,   // divided edges without a reference edge
 
-  // icp_sel + 1 = floor(GAIN_K / gain), toward the lower current. 290 gives
-  // icp_sel 6 at a gain of 41 counts (1842 MHz/V, N = 12, 106 mV window).
-  parameter int GAIN_K        = 290
+  // icp_sel + 1 = floor(GAIN_K / gain), toward the lower current. A closed-loop
+  // bandwidth of 3.2 MHz needs 217 to 225 over tt, ss and ff at N = 8 and 12
+  // (reif_model gain, model on schematic tables), so the floor stays at or under it.
+  parameter int GAIN_K        = 220
 ) (
   input  logic       rst_n,
   input  logic       ref_clk,
