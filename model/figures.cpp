@@ -261,6 +261,24 @@ double bank_lsb_share(const Analog& analog, BankStep* where) {
     return worst;
 }
 
+double band_row_error(const Analog& analog, const Table& table) {
+    const Block& band = table.block("band");
+    int kt = band.column("temp_c"), kc = band.column("coarse"), kb = band.column("band"), kv = band.column("vctrl_v"),
+        kf = band.column("freq_hz");
+    double worst = 0;
+    for (const auto& row : band.rows) {
+        double temp = row[kt], vctrl = row[kv];
+        int coarse = int(std::lround(row[kc])), code = int(std::lround(row[kb]));
+        // the rail settles where the offset at its own load puts it
+        double vreg = vctrl;
+        for (int i = 0; i < 8; ++i)
+            vreg = vctrl + analog.regulator(analog.ring_current(coarse, code, vreg, temp), temp).offset_v;
+        double model = analog.ring_hz(coarse, code, vreg, temp);
+        worst = std::max(worst, std::fabs(model - row[kf]) / row[kf]);
+    }
+    return worst;
+}
+
 double kvco(const Loop& loop) {
     const Analog& analog = loop.analog();
     double dv = 1e-3;

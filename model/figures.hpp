@@ -81,6 +81,10 @@ struct BankStep {
 };
 double bank_lsb_share(const Analog& analog, BankStep* worst = nullptr);
 
+// Largest relative difference between a band row's frequency and the model's
+// at that row's vctrl, with vreg from the regulator at the ring's load.
+double band_row_error(const Analog& analog, const Table& table);
+
 // Operating point of a locked loop for the jitter estimate.
 LoopPoint loop_point(Loop& loop);
 

@@ -317,6 +317,7 @@ int figures(const Options& options) {
         print(("supply_step_slips" + tag).c_str(), result.slips + result.unlocks, "%.0f");
     }
 
+    print("band_row_error_pct", 100 * band_row_error(analog, table), "%.3f");
     BankStep worst_step;
     print("bank_lsb_pct", 100 * bank_lsb_share(analog, &worst_step), "%.3f");
     std::printf("bank_lsb_worst = %g C, coarse %d, band %d to %d, vctrl %.4f V\n", worst_step.temp_c, worst_step.coarse,

@@ -330,7 +330,8 @@ void test_hand_table() {
     Analog analog(table);
     // f = K (vreg - Vt)^1.3 / vreg / (1 + 0.0215 band): the period is linear in band
     near(bank_lsb_share(analog), 0.0215 / 1.0215, 1e-6, "bank LSB of the hand table");
-    // rows are reproduced
+    // rows are reproduced, also through the regulator's offset at the ring's load
+    check(band_row_error(analog, table) < 0.005, "band rows through the regulator within 0.5%");
     near(analog.ring_hz(3, 16, 0.895, 27), 6.58184e8, 1e3, "ring at a table row");
     near(analog.ring_hz(2, 16, 0.895, 27), analog.ring_hz(1, 16, 0.895, 27), 1e-3, "coarse 2 is coarse 1");
     // linear in temperature between rows
