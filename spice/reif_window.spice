@@ -53,6 +53,14 @@ xrr   vref  vrefd vss       sky130_fd_pr__res_high_po_1p41 l=88.5               
 xrd   vrefd vrefd vss   vss sky130_fd_pr__nfet_01v8     w=20   l=1    ad=5.8    as=5.8    pd=40.58 ps=40.58  $ wide for weak inversion, the falling share
 xcr   vref  vss             sky130_fd_pr__cap_mim_m3_1  w=22   l=22                                            $ 1 pF, filters the reference
 
+* reference start-up
+* The cascode takes its gate from vref, so the reference has a stable zero
+* state. xsi lifts vref until xss sees it and turns the kick off.
+xsu   kick  vss   vdd   vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak pull-up, under 0.1 uA
+xss   kick  vref  vss   vss sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ outruns the pull-up once vref is up
+xsi   vdd   kick  vref  vss sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long L, off with vref up
+cw_kick kick vss 2f                                                       $ wire estimate
+
 * ladder current
 * An OTA and a PMOS hold vset at vref across seven and a half resistor units,
 * and a copy of that PMOS feeds the ladder. The compensation capacitor goes to
