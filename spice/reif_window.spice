@@ -42,12 +42,12 @@ cw_second second vss 2f                                                         
 
 * reference
 * A copy of the bias current through a resistor (rising with temperature) and
-* a wide diode in weak inversion (falling) gives vref near 0.79 V, flat over
-* temperature and independent of vdd. The window is fixed in volts because the
-* regulated ring follows vctrl in volts, not as a share of vdd.
+* a wide diode in weak inversion (falling) gives vref near 0.80 V, flat over
+* temperature. It moves with vdd only as far as nbias does. The window is fixed
+* in volts because the regulated ring follows vctrl in volts.
 xrn   rcas  nbias vss   vss sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ 1:1 nbias copy, about 10 uA
-xrc   rpd   vref  rcas  vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  ad=5.8    as=5.8    pd=40.58 ps=40.58  $ wide cascode, holds xrn near 0.35 V for supply rejection
-xrpd  rpd   rpd   vdd   vdd sky130_fd_pr__pfet_01v8     w=16   l=4    ad=4.64   as=4.64   pd=32.58 ps=32.58  $ long L for supply rejection, w for a 0.3 V overdrive
+xrc   rpd   vref  rcas  vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  ad=5.8    as=5.8    pd=40.58 ps=40.58  $ wide cascode, holds xrn near 0.25 V for supply rejection
+xrpd  rpd   rpd   vdd   vdd sky130_fd_pr__pfet_01v8     w=16   l=4    ad=4.64   as=4.64   pd=32.58 ps=32.58  $ long L for supply rejection
 xrps  vref  rpd   vdd   vdd sky130_fd_pr__pfet_01v8     w=16   l=4    ad=4.64   as=4.64   pd=32.58 ps=32.58  $ matched to xrpd
 xrr   vref  vrefd vss       sky130_fd_pr__res_high_po_1p41 l=88.5                                        $ 21.7 kOhm, the rising share, sets vmid at 0.9 V
 xrd   vrefd vrefd vss   vss sky130_fd_pr__nfet_01v8     w=20   l=1    ad=5.8    as=5.8    pd=40.58 ps=40.58  $ wide for weak inversion, the falling share
