@@ -348,6 +348,23 @@ RegulatorValues Analog::regulator(double iload_a, double temp) const {
     return {pole, value("offset_v"), std::pow(10.0, -rejection / 20)};
 }
 
+double Analog::rail(int coarse, int band, double vctrl, double temp) const {
+    double vreg = vctrl;
+    for (int i = 0; i < 20; ++i) {
+        double next = vctrl + regulator(ring_current(coarse, band, vreg, temp), temp).offset_v;
+        if (std::fabs(next - vreg) < 1e-9) return next;
+        vreg = next;
+    }
+    return vreg;
+}
+
+double Analog::offset_slope(int coarse, int band, double vreg, double temp) const {
+    const double dv = 0.005;
+    double high = regulator(ring_current(coarse, band, vreg + dv, temp), temp).offset_v;
+    double low = regulator(ring_current(coarse, band, vreg - dv, temp), temp).offset_v;
+    return (high - low) / (2 * dv);
+}
+
 WindowValues Analog::window(double temp, double vdd) const {
     auto value = [&](const char* name) {
         return blend(window_, temp, [&](const Block& rows) { return along(rows, "vdd_v", vdd, name); });

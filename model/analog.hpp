@@ -66,6 +66,10 @@ public:
     // filter, regulator, window, divider
     FilterValues filter(double temp) const;
     RegulatorValues regulator(double iload_a, double temp) const;
+    // Rail at a held vctrl, where vreg = vctrl + offset at the ring's own load.
+    double rail(int coarse, int band, double vctrl, double temp) const;
+    // Change of the regulator offset with vreg, through the ring's load current.
+    double offset_slope(int coarse, int band, double vreg, double temp) const;
     WindowValues window(double temp, double vdd) const;
     double divider_delay(double temp) const;
 

@@ -269,22 +269,20 @@ double band_row_error(const Analog& analog, const Table& table) {
     for (const auto& row : band.rows) {
         double temp = row[kt], vctrl = row[kv];
         int coarse = int(std::lround(row[kc])), code = int(std::lround(row[kb]));
-        // the rail settles where the offset at its own load puts it
-        double vreg = vctrl;
-        for (int i = 0; i < 8; ++i)
-            vreg = vctrl + analog.regulator(analog.ring_current(coarse, code, vreg, temp), temp).offset_v;
-        double model = analog.ring_hz(coarse, code, vreg, temp);
+        double model = analog.ring_hz(coarse, code, analog.rail(coarse, code, vctrl, temp), temp);
         worst = std::max(worst, std::fabs(model - row[kf]) / row[kf]);
     }
     return worst;
 }
 
 double kvco(const Loop& loop) {
+    // through the regulator, whose offset moves with the ring's load
     const Analog& analog = loop.analog();
-    double dv = 1e-3;
-    return (analog.ring_hz(loop.coarse(), loop.band(), loop.vreg() + dv, loop.temperature()) -
-            analog.ring_hz(loop.coarse(), loop.band(), loop.vreg() - dv, loop.temperature())) /
-           (2 * dv);
+    int coarse = loop.coarse(), band = loop.band();
+    double dv = 1e-3, temp = loop.temperature();
+    double shift = loop.vreg() - analog.rail(coarse, band, loop.vctrl(), temp);
+    auto f = [&](double vctrl) { return analog.ring_hz(coarse, band, analog.rail(coarse, band, vctrl, temp) + shift, temp); };
+    return (f(loop.vctrl() + dv) - f(loop.vctrl() - dv)) / (2 * dv);
 }
 
 LoopPoint loop_point(Loop& loop) {

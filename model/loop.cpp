@@ -54,12 +54,13 @@ struct Loop::State {
     Filter filter;
     double vreg = 0;
     RegulatorValues regulator{};
-    double regulator_vreg = never;
+    double regulator_vreg = never, offset_slope = 0;
 
     // ring and divider
     Quadratic freq;
     bool freq_valid = false;
-    double phase = 0;   // ring cycles counted towards the next divider output
+    double phase = 0;           // ring cycles counted towards the next divider output
+    double ring_fraction = 0;   // ring phase past its last rising tap edge, in cycles
     std::deque<double> arrivals;
 
     // pump and detector
@@ -133,11 +134,16 @@ struct Loop::State {
         freq_valid = true;
     }
 
+    // The offset falls with the ring's load, which rises with vreg, so it is
+    // linearised about the present rail rather than held in steps; held steps
+    // taken during pump pulses left offsets of several mV behind.
     void refresh_regulator() {
         if (std::fabs(vreg - regulator_vreg) < load_resolution) return;
-        double load = analog.ring_current(controls.coarse, controls.band, std::max(vreg, 0.0), temp);
+        double centre = std::max(vreg, 0.0);
+        double load = analog.ring_current(controls.coarse, controls.band, centre, temp);
         regulator = analog.regulator(load, temp);
-        regulator_vreg = vreg;
+        offset_slope = std::min(0.5, analog.offset_slope(controls.coarse, controls.band, centre, temp));
+        regulator_vreg = centre;
     }
 
     void refresh_pump() {
@@ -197,7 +203,9 @@ struct Loop::State {
             up = dn = false;
             reset_end = never;
         } else if (!before.div_rstb) {
-            phase = 0;
+            // The first divided edge comes N tap edges after the release, and
+            // the first of them is the ring's next rising edge.
+            phase = ring_fraction;
         }
     }
 
@@ -361,8 +369,15 @@ struct Loop::State {
             double rate = two_pi * regulator.pole_hz;
             Expo rail;
             if (powered && controls.ldo_en) {
-                double shift = regulator.offset_v + regulator.supply_gain * (vdd - analog.vdd());
-                rail = follow(vctrl, shift, rate, vreg);
+                // dvreg/dt = rate (vctrl + offset + slope (vreg - centre) + supply - vreg)
+                double gain = 1 / (1 - offset_slope);
+                double shift = regulator.offset_v - offset_slope * regulator_vreg +
+                               regulator.supply_gain * (vdd - analog.vdd());
+                Expo scaled = vctrl;
+                scaled.a *= gain;
+                scaled.b *= gain;
+                for (double& c : scaled.c) c *= gain;
+                rail = follow(scaled, shift * gain, rate, vreg);
             } else {
                 rail = follow(Expo{}, 0, rate, vreg);
             }
@@ -401,6 +416,8 @@ struct Loop::State {
             vreg = rail.at(span);
             time = span == next - time ? next : time + span;
             if (controls.div_rstb) phase += phase_gain;
+            ring_fraction += phase_gain;
+            ring_fraction -= std::floor(ring_fraction);
             if (tap) {
                 phase -= controls.n;
                 if (phase < 0) phase = 0;
@@ -424,6 +441,7 @@ void Loop::reset(int hold_cycles) {
     s.filter.v = s.filter.v1 = 0;
     s.vreg = 0;
     s.phase = 0;
+    s.ring_fraction = 0;
     s.arrivals.clear();
     s.up = s.dn = false;
     s.reset_end = never;
@@ -563,12 +581,12 @@ void Loop::set_vctrl(double vctrl_v) {
     State& s = *state_;
     s.filter.v = s.filter.v1 = vctrl_v;
     s.regulator_vreg = never;
-    s.vreg = vctrl_v;
-    s.refresh_regulator();
     if (s.controls.bias_en && s.controls.ldo_en)
-        s.vreg = vctrl_v + s.regulator.offset_v + s.regulator.supply_gain * (s.vdd - s.analog.vdd());
+        s.vreg = s.analog.rail(s.controls.coarse, s.controls.band, vctrl_v, s.temp) +
+                 s.regulator.supply_gain * (s.vdd - s.analog.vdd());
     else
         s.vreg = 0;
+    s.refresh_regulator();
     s.freq_valid = false;
     s.pump_valid = false;
 }
