@@ -189,7 +189,7 @@ int gain(const Options& options) {
         // sweep_bandwidth asks lock() of the logic, so the sweep here is done by hand
         Sweep sweep;
         double below = 0, above = 0;
-        for (double f = 0.5e6; f < 30e6; f *= 1.15) {
+        for (double f = 0.1e6; f < 30e6; f *= 1.15) {
             double value = 20 * std::log10(std::abs(phase_response(loop, f, 50e-12, 400, 500)));
             sweep.peaking_db = std::max(sweep.peaking_db, value);
             if (value < -3) {
