@@ -11,21 +11,21 @@
 .subckt reif_osc_fwd in out vreg vss en0 en0b en1 en1b
 
 * segments 0 and 1
-xm01  n01  vreg    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=36    l=0.15 ad=10.44  as=10.44  pd=72.58  ps=72.58  $ tied on so every segment has the same stack
+xm01  n01  vreg    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=72    l=0.15 ad=20.88  as=20.88  pd=144.58 ps=144.58 $ tied on so every segment has the same stack
 xn01  out  in      n01  vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ two segments merged
-xq01  p01  vss     vreg vreg sky130_fd_pr__pfet_01v8_lvt w=120   l=0.35 ad=34.8   as=34.8   pd=240.58 ps=240.58 $ tied on so every segment has the same stack
+xq01  p01  vss     vreg vreg sky130_fd_pr__pfet_01v8_lvt w=240   l=0.35 ad=69.6   as=69.6   pd=480.58 ps=480.58 $ tied on so every segment has the same stack
 xp01  out  in      p01  vreg sky130_fd_pr__pfet_01v8_lvt w=24    l=0.35 ad=6.96   as=6.96   pd=48.58  ps=48.58  $ two segments merged
 
 * segment 2
-xm2   n2   en0     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=18    l=0.15 ad=5.22   as=5.22   pd=36.58  ps=36.58  $ three times the input so the stack costs little
+xm2   n2   en0     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=36    l=0.15 ad=10.44  as=10.44  pd=72.58  ps=72.58  $ six times the input, 12% faster than three at ss
 xn2   out  in      n2   vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ min L, 0.3 costs 22% of the speed at 0.9 V
-xq2   p2   en0b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=60    l=0.35 ad=17.4   as=17.4   pd=120.58 ps=120.58 $ five times the input, the pfet stack is the slow one
+xq2   p2   en0b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=120   l=0.35 ad=34.8   as=34.8   pd=240.58 ps=240.58 $ ten times the input, the pfet stack is the slow one
 xp2   out  in      p2   vreg sky130_fd_pr__pfet_01v8_lvt w=12    l=0.35 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ min L, twice the nfet for hole mobility
 
 * segment 3
-xm3   n3   en1     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=18    l=0.15 ad=5.22   as=5.22   pd=36.58  ps=36.58  $ same as segment 2
+xm3   n3   en1     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=36    l=0.15 ad=10.44  as=10.44  pd=72.58  ps=72.58  $ same as segment 2
 xn3   out  in      n3   vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same as segment 2
-xq3   p3   en1b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=60    l=0.35 ad=17.4   as=17.4   pd=120.58 ps=120.58 $ same as segment 2
+xq3   p3   en1b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=120   l=0.35 ad=34.8   as=34.8   pd=240.58 ps=240.58 $ same as segment 2
 xp3   out  in      p3   vreg sky130_fd_pr__pfet_01v8_lvt w=12    l=0.35 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ same as segment 2
 .ends reif_osc_fwd
 
@@ -39,21 +39,21 @@ xp3   out  in      p3   vreg sky130_fd_pr__pfet_01v8_lvt w=12    l=0.35 ad=3.48 
 .subckt reif_osc_latch in out vreg vss en0 en0b en1 en1b
 
 * segments 0 and 1
-xm01  n01  vreg    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=25.2  l=0.15 ad=7.308  as=7.308  pd=50.98  ps=50.98  $ tied on so every segment has the same stack
+xm01  n01  vreg    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=50.4  l=0.15 ad=14.616 as=14.616 pd=101.38 ps=101.38 $ tied on so every segment has the same stack
 xn01  out  in      n01  vss  sky130_fd_pr__nfet_01v8_lvt w=8.4   l=0.15 ad=2.436  as=2.436  pd=17.38  ps=17.38  $ two segments merged
-xq01  p01  vss     vreg vreg sky130_fd_pr__pfet_01v8_lvt w=84    l=0.35 ad=24.36  as=24.36  pd=168.58 ps=168.58 $ tied on so every segment has the same stack
+xq01  p01  vss     vreg vreg sky130_fd_pr__pfet_01v8_lvt w=168   l=0.35 ad=48.72  as=48.72  pd=336.58 ps=336.58 $ tied on so every segment has the same stack
 xp01  out  in      p01  vreg sky130_fd_pr__pfet_01v8_lvt w=16.8  l=0.35 ad=4.872  as=4.872  pd=34.18  ps=34.18  $ two segments merged
 
 * segment 2
-xm2   n2   en0     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=12.6  l=0.15 ad=3.654  as=3.654  pd=25.78  ps=25.78  $ 0.7 of forward
+xm2   n2   en0     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=25.2  l=0.15 ad=7.308  as=7.308  pd=50.98  ps=50.98  $ 0.7 of forward
 xn2   out  in      n2   vss  sky130_fd_pr__nfet_01v8_lvt w=4.2   l=0.15 ad=1.218  as=1.218  pd=8.98   ps=8.98   $ 0.7 of forward
-xq2   p2   en0b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=42    l=0.35 ad=12.18  as=12.18  pd=84.58  ps=84.58  $ 0.7 of forward
+xq2   p2   en0b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=84    l=0.35 ad=24.36  as=24.36  pd=168.58 ps=168.58 $ 0.7 of forward
 xp2   out  in      p2   vreg sky130_fd_pr__pfet_01v8_lvt w=8.4   l=0.35 ad=2.436  as=2.436  pd=17.38  ps=17.38  $ 0.7 of forward
 
 * segment 3
-xm3   n3   en1     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=12.6  l=0.15 ad=3.654  as=3.654  pd=25.78  ps=25.78  $ same as segment 2
+xm3   n3   en1     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=25.2  l=0.15 ad=7.308  as=7.308  pd=50.98  ps=50.98  $ same as segment 2
 xn3   out  in      n3   vss  sky130_fd_pr__nfet_01v8_lvt w=4.2   l=0.15 ad=1.218  as=1.218  pd=8.98   ps=8.98   $ same as segment 2
-xq3   p3   en1b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=42    l=0.35 ad=12.18  as=12.18  pd=84.58  ps=84.58  $ same as segment 2
+xq3   p3   en1b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=84    l=0.35 ad=24.36  as=24.36  pd=168.58 ps=168.58 $ same as segment 2
 xp3   out  in      p3   vreg sky130_fd_pr__pfet_01v8_lvt w=8.4   l=0.35 ad=2.436  as=2.436  pd=17.38  ps=17.38  $ same as segment 2
 .ends reif_osc_latch
 
@@ -62,7 +62,7 @@ xp3   out  in      p3   vreg sky130_fd_pr__pfet_01v8_lvt w=8.4   l=0.35 ad=2.436
 * ==================================================================
 .subckt reif_osc_bank net vss band0 band1 band2 band3 band4
 
-xc0   net  s0      sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=1                                           $ unit 7.6 fF, 2.7% of the net at band 0 at ss
+xc0   net  s0      sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=1                                           $ unit 7.6 fF, 2.3% of the net at band 0 at ss
 xs0   s0   band0   vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 820 Ohm on, Q about 33 at 700 MHz
 xc1   net  s1      sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=2                                           $ 2 units
 xs1   s1   band1   vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 2 units, same R*C as bit 0
