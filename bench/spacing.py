@@ -22,13 +22,14 @@ LOAD = "150f"
 HOLD_OHMS = 1000               # source impedance on the held filter node
 COARSE_ORDER = (0, 1, 3)       # slowest first; 2 is electrically 1
 
-TRIAL_STOP = 16e-9             # ring settles, then three periods are timed
-TRIAL_FROM = 8e-9
+TRIAL_STOP = 14.5e-9           # ring settles, then three periods are timed
+TRIAL_FROM = 7e-9
 TRIAL_STEP = 10e-12
 SECANT_ROUNDS = 2
+CONVERGED = 5e-4               # secant stops within this share of the target
 
-SETTLE = 20e-9                 # start-up, regulator and divider settle
-CYCLES = 24                    # periods averaged after settling
+SETTLE = 15e-9                 # start-up, regulator and divider settle
+CYCLES = 16                    # periods averaged after settling
 FINAL_STEP = 2e-12
 
 # reif_core instances that the bench leaves out: the filter node is held
@@ -216,16 +217,18 @@ def deck(header, netlist, vdd):
                     "if freq >= target", "  let low = band", "else", "  let high = band", "end"]
     control += ["let band = low", *set_codes()]
 
-    # filter node: secant on frequency, starting from vmid and 10 mV below
+    # filter node: secant on frequency, starting from vmid and 5 mV below
     control += ["let v0 = vset", "let f0 = 0", *trial("vctrl"), "let f0 = freq",
-                "let vset = v0 - 0.01", "alter vhold dc = $&vset", *trial("vctrl"), "let v1 = vset", "let f1 = freq"]
+                "let vset = v0 - 0.005", "alter vhold dc = $&vset", *trial("vctrl"), "let v1 = vset", "let f1 = freq"]
     for _ in range(SECANT_ROUNDS):
-        control += ["if f1 = f0", '  echo "SEARCH secant stalled"', "  quit 1", "end",
+        control += [f"if abs(f1 - target) > {CONVERGED:g}*target",
+                    "if f1 = f0 or f1 = 0 or f0 = 0", '  echo "SEARCH secant stalled"', "  quit 1", "end",
                     "let vset = v1 + (target - f1)*(v1 - v0)/(f1 - f0)",
                     "if vset > v1 + 0.05", "  let vset = v1 + 0.05", "end",
                     "if vset < v1 - 0.05", "  let vset = v1 - 0.05", "end",
                     "let v0 = v1", "let f0 = f1", "alter vhold dc = $&vset", *trial("vctrl"),
-                    "let v1 = vset", "let f1 = freq"]
+                    "let v1 = vset", "let f1 = freq", "end"]
+    control += ["let vset = v1", "alter vhold dc = $&vset"]
 
     # final run, outputs written for the measurement
     control += [
