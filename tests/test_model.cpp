@@ -294,6 +294,35 @@ void test_first_order_loop() {
     }
 }
 
+void test_load_offset() {
+    // vreg = vctrl + offset(iring(vreg)) with d offset / d vreg = -0.2, so the
+    // rail moves 1 / 1.2 V a volt of vctrl, and 500 MHz needs vreg = vctrl = 0.9 V.
+    Table table = Table::read(cases + "/model_load_offset.txt");
+    Analog analog(table);
+    near(analog.rail(1, 0, 0.9, 27), 0.9, 1e-9, "rail at the balance point");
+    near(analog.rail(1, 0, 0.912, 27) - 0.9, 0.010, 1e-6, "rail gain 1 / 1.2");
+    near(analog.offset_slope(1, 0, 0.9, 27), -0.2, 1e-9, "offset slope");
+
+    Loop loop(table, 10, 27, Drive::direct);
+    loop.reset();
+    Controls controls;
+    controls.bias_en = controls.ldo_en = controls.div_rstb = controls.pump_en = true;
+    controls.coarse = 1;
+    controls.n = 10;
+    controls.icp_sel = 6;
+    loop.set_controls(controls);
+    loop.set_vctrl(0.9);
+    loop.run_cycles(500);
+    near(kvco(loop), 1e9 / 1.2, 1e6, "Kvco through the regulator");
+
+    // A held offset taken while a pump pulse moves the rail would leave vctrl
+    // off its balance point; the linearised one settles back onto it.
+    loop.set_reference_step(loop.time_s() + 100e-9, 2e-9);
+    loop.run_time(30e-6);
+    near(loop.vreg(), 0.9, 2e-6, "rail back at 0.9 V after a step");
+    near(loop.vctrl(), 0.9, 5e-5, "vctrl back at its balance point after a step");
+}
+
 // ----------------------------------------------------------------------------
 // Tables
 // ----------------------------------------------------------------------------
@@ -438,6 +467,7 @@ int main(int argc, char** argv) {
         test_phase_sign();
         test_tone_fit();
         test_first_order_loop();
+        test_load_offset();
         test_tables();
         test_hand_table();
         test_bank_step_order();
