@@ -9,8 +9,10 @@ steps of 1.40 and 1.345, fitted at tt to the held-vreg runs of reif_osc_temp
 (497.0 MHz at coarse 1, band 16, vreg 0.90 V, 27 C). The ss and ff rings move K
 and Vt, the special tables scale K to place the target at a code end or out of
 reach. Pump, filter, regulator and divider figures are the schematic ones of
-the first loop, and the window is the one fixed in volts with 1.2 to 1.5 mV of
-hysteresis and a preset source of 4.2 kOhm (reif_window_preset at ss). None of it comes from a block run at these corners.
+the first loop. The window is the one fixed in volts, with the taps and the
+hysteresis of its schematic runs at each corner and a preset source of 4.2 kOhm
+(reif_window_preset at ss). The ring, pump and filter figures do not come from
+block runs at these corners.
 """
 import math
 import sys
@@ -25,15 +27,19 @@ COARSE_STEP = {0: 1 / 1.40, 1: 1.0, 3: 1.345}
 BAND_LSB = 0.0215
 LDO_OFFSET = -0.005
 
-# The window is fixed in volts (taps at 16/15, 17/15 and 18/15 of a 0.794 V
-# reference), with 1.2 to 1.5 mV of hysteresis.
-VLO, VMID, VHI = 0.8471, 0.9000, 0.9529
+# window taps and mean hysteresis, fixed in volts (reif_window_supply and
+# reif_window_trip, schematic)
+WINDOW = {
+    "tt": (0.8474, 0.9004, 0.9533, 0.00134),
+    "ss": (0.8540, 0.9073, 0.9607, 0.00125),
+    "ff": (0.8429, 0.8955, 0.9482, 0.00129),
+}
 
 CORNERS = {
-    #        temp  vdd   K scale  Vt shift  R      C1      C2       hysteresis  reset   delay
-    "tt": (27, 1.80, 1.00, 0.00, 16.0e3, 50e-12, 0.60e-12, 0.0013, 3.23e-10, 3.5e-10),
-    "ss": (125, 1.71, 0.95, 0.02, 17.6e3, 55e-12, 0.66e-12, 0.0015, 4.22e-10, 4.6e-10),
-    "ff": (-40, 1.89, 1.10, -0.04, 14.4e3, 45e-12, 0.54e-12, 0.0012, 2.47e-10, 2.6e-10),
+    #        temp  vdd   K scale  Vt shift  R      C1      C2       reset   delay
+    "tt": (27, 1.80, 1.00, 0.00, 16.0e3, 50e-12, 0.60e-12, 3.23e-10, 3.5e-10),
+    "ss": (125, 1.71, 0.95, 0.02, 17.6e3, 55e-12, 0.66e-12, 4.22e-10, 4.6e-10),
+    "ff": (-40, 1.89, 1.10, -0.04, 14.4e3, 45e-12, 0.54e-12, 2.47e-10, 2.6e-10),
 }
 
 # name: corner, K scale on top of the corner's own, high vctrl points, note
@@ -45,8 +51,8 @@ SPECIAL = {
             "Slow corner with the ring slowed so that 600 MHz needs band 0 after band 1 "
             "leaves the window by 0.5 mV"),
     "bottom": ("ff", 1.0, False,
-               "Fast corner, where 400 MHz needs band 31 just inside vlo after band 30 "
-               "leaves the window, landing within the hysteresis of lo"),
+               "Fast corner, where 400 MHz needs band 31 after band 30 leaves the window, and "
+               "band 31 locks half the hysteresis inside vlo, where lo stays asserted"),
     "bottom_near": ("ff", 1.0, False,
                     "Fast corner, where 400 MHz needs band 31 after band 30 leaves the window "
                     "by 0.3 mV"),
@@ -71,21 +77,23 @@ def ring_current(coarse, freq, vreg):
 
 
 def bottom_scale():
-    # f(coarse 0, band 30) just above 400 MHz where lo trips, at ff and -40 C
-    temp, hyst = CORNERS["ff"][0], CORNERS["ff"][7]
-    return 400.3e6 / ring_hz("ff", 1.0, temp, 0, 30, VLO - hyst / 2 - 0.0005 + LDO_OFFSET)
+    # f(coarse 0, band 31) at 400 MHz half the hysteresis above vlo, at ff and -40 C,
+    # so band 30 leaves the window and band 31 lands where lo stays asserted
+    temp = CORNERS["ff"][0]
+    vlo, _, _, hyst = WINDOW["ff"]
+    return 400e6 / ring_hz("ff", 1.0, temp, 0, 31, vlo + hyst / 2 + LDO_OFFSET)
 
 
 def bottom_near_scale():
     # f(coarse 0, band 30) at 400 MHz 0.3 mV under vlo, at ff and -40 C
     temp = CORNERS["ff"][0]
-    return 400e6 / ring_hz("ff", 1.0, temp, 0, 30, VLO - 0.0003 + LDO_OFFSET)
+    return 400e6 / ring_hz("ff", 1.0, temp, 0, 30, WINDOW["ff"][0] - 0.0003 + LDO_OFFSET)
 
 
 def top_scale():
     # f(coarse 3, band 1) at 600 MHz 0.5 mV over vhi, at ss and 125 C
     temp = CORNERS["ss"][0]
-    return 600e6 / ring_hz("ss", 1.0, temp, 3, 1, VHI + 0.0005 + LDO_OFFSET)
+    return 600e6 / ring_hz("ss", 1.0, temp, 3, 1, WINDOW["ss"][2] + 0.0005 + LDO_OFFSET)
 
 
 def table_text(name):
@@ -96,9 +104,9 @@ def table_text(name):
         scale = bottom_near_scale()
     if name == "top":
         scale = top_scale()
-    temp, vdd, _, _, r, c1, c2, hyst, reset, delay = CORNERS[corner]
+    temp, vdd, _, _, r, c1, c2, reset, delay = CORNERS[corner]
     temps = sorted({-40, temp, 125})
-    vlo, vmid, vhi = VLO, VMID, VHI
+    vlo, vmid, vhi, hyst = WINDOW[corner]
     points = [vlo - 0.03, vlo, vmid, vhi, vhi + 0.03]
     if high_points:
         points += [1.10, 1.40]
