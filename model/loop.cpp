@@ -64,8 +64,8 @@ struct Loop::State {
     std::deque<double> arrivals;
 
     // pump and detector
-    double up_a = 0, dn_a = 0, residual_c = 0, pump_vctrl = never;
-    bool pump_valid = false;
+    double up_a = 0, dn_a = 0, residual_c = 0, pump_vctrl = never, residual_vctrl = never;
+    bool pump_valid = false, residual_valid = false;
     bool up = false, dn = false;
     double reset_end = never;
 
@@ -114,7 +114,7 @@ struct Loop::State {
         delay_s = analog.divider_delay(temp);
         window = analog.window(temp, vdd);
         freq_valid = false;
-        pump_valid = false;
+        pump_valid = residual_valid = false;
         regulator_vreg = never;
     }
 
@@ -146,19 +146,29 @@ struct Loop::State {
         regulator_vreg = centre;
     }
 
+    // The unit current is a share of vdd over a resistor, so the pump scales with the supply.
     void refresh_pump() {
         if (pump_valid && std::fabs(filter.v - pump_vctrl) < pump_resolution) return;
         pump_vctrl = filter.v;
         analog.pump(controls.icp_sel, pump_vctrl, temp, up_a, dn_a);
-        // The measured charge at zero phase error holds the overlap of both
-        // currents, so only what the overlap does not explain is added as a packet.
-        residual_c = analog.offset_charge(controls.icp_sel, pump_vctrl, temp) - (up_a - dn_a) * reset_s;
-        // The unit current is a share of vdd over a resistor, so the pump scales with the supply.
         double share = vdd / analog.vdd();
         up_a *= share;
         dn_a *= share;
-        residual_c *= share;
         pump_valid = true;
+    }
+
+    // The measured charge at zero phase error holds the overlap of both
+    // currents, so only what the overlap does not explain is added as a
+    // packet. It is taken at the C1 plate, the resting vctrl of the table's
+    // held node, because vctrl itself is kicked away from rest by each pulse.
+    void refresh_residual() {
+        if (residual_valid && std::fabs(filter.v1 - residual_vctrl) < pump_resolution) return;
+        residual_vctrl = filter.v1;
+        double up, dn;
+        analog.pump(controls.icp_sel, residual_vctrl, temp, up, dn);
+        double share = vdd / analog.vdd();
+        residual_c = share * (analog.offset_charge(controls.icp_sel, residual_vctrl, temp) - (up - dn) * reset_s);
+        residual_valid = true;
     }
 
     // ------------------------------------------------------------------------
@@ -196,7 +206,7 @@ struct Loop::State {
             freq_valid = false;
             regulator_vreg = never;
         }
-        if (next.icp_sel != before.icp_sel) pump_valid = false;
+        if (next.icp_sel != before.icp_sel) pump_valid = residual_valid = false;
         if (!next.div_rstb) {
             phase = 0;
             arrivals.clear();
@@ -306,7 +316,7 @@ struct Loop::State {
         reset_end = never;
         up = dn = false;
         if (controls.pump_en && controls.bias_en) {
-            refresh_pump();
+            refresh_residual();
             filter.inject(residual_c);
         }
     }
@@ -588,7 +598,7 @@ void Loop::set_vctrl(double vctrl_v) {
         s.vreg = 0;
     s.refresh_regulator();
     s.freq_valid = false;
-    s.pump_valid = false;
+    s.pump_valid = s.residual_valid = false;
 }
 
 bool Loop::lock() const { return state_->lock; }
