@@ -41,24 +41,44 @@ cw_second second vss 2f                                                         
 .subckt reif_window vdd vss nbias vctrl pre0 pre1 hi lo
 
 * reference
-* A copy of the bias current through a resistor (rising with temperature) and
-* a wide diode in weak inversion (falling) gives vref near 0.80 V, flat over
-* temperature. It moves with vdd only as far as nbias does. The window is fixed
-* in volts because the regulated ring follows vctrl in volts.
-xrn   rcas  nbias vss   vss sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ 1:1 nbias copy, about 10 uA
-xrc   rpd   vref  rcas  vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  ad=5.8    as=5.8    pd=40.58 ps=40.58  $ wide cascode, holds xrn near 0.25 V for supply rejection
-xrpd  rpd   rpd   vdd   vdd sky130_fd_pr__pfet_01v8     w=16   l=4    ad=4.64   as=4.64   pd=32.58 ps=32.58  $ long L for supply rejection
-xrps  vref  rpd   vdd   vdd sky130_fd_pr__pfet_01v8     w=16   l=4    ad=4.64   as=4.64   pd=32.58 ps=32.58  $ matched to xrpd
-xrr   vref  vrefd vss       sky130_fd_pr__res_high_po_1p41 l=88.5                                        $ 21.7 kOhm, the rising share, sets vmid at 0.9 V
-xrd   vrefd vrefd vss   vss sky130_fd_pr__nfet_01v8     w=20   l=1    ad=5.8    as=5.8    pd=40.58 ps=40.58  $ wide for weak inversion, the falling share
+* A core of the kind used in bandgaps: the OTA holds na and nbt equal, so the
+* difference between the 1x and 8x diodes lies across xrq and the current
+* rises with temperature. A copy through xro and a third diode gives vref near
+* 0.80 V, flat over temperature. The OTA's output follows vdd through its PMOS
+* load and xqc, so neither the core current nor vref moves with the supply.
+xqt   qtail nbias vss   vss sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ half the nbias diode, 5 uA tail
+xqa   qmir  nbt   qtail vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ lvt for headroom at 0.75 V
+xqb   pg    na    qtail vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ matched to xqa
+xqm   qmir  qmir  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ long L for gain
+xqo   pg    qmir  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xqm
+xqc   pg    vdd             sky130_fd_pr__cap_mim_m3_1  w=22   l=22                                            $ 1 pF dominant pole, tied to vdd
+xpa   na    pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ long L, about 14 uA
+xpb   nbt   pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xpa
+xpc   vref  pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xpa
+xd1   na    na    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ 1x diode
+xrq   nbt   nb    vss       sky130_fd_pr__res_high_po_1p41 l=40                                          $ 9.8 kOhm, sets the core current
+xd2a  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ 8x diode, eight copies of xd1
+xd2b  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ copy of xd1
+xd2c  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ copy of xd1
+xd2d  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ copy of xd1
+xd2e  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ copy of xd1
+xd2f  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ copy of xd1
+xd2g  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ copy of xd1
+xd2h  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ copy of xd1
+xro   vref  vrd   vss       sky130_fd_pr__res_high_po_1p41 l=16                                          $ 0.4 of xrq, flat vref and vmid near 0.9 V
+xd3   vrd   vrd   vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ copy of xd1
 xcr   vref  vss             sky130_fd_pr__cap_mim_m3_1  w=22   l=22                                            $ 1 pF, filters the reference
 
+cw_na   na   vss 2f                                                       $ wire estimate
+cw_nbt  nbt  vss 2f                                                       $ wire estimate
+cw_pg   pg   vss 5f                                                       $ wire estimate
+
 * reference start-up
-* The cascode takes its gate from vref, so the reference has a stable zero
-* state. xsi lifts vref until xss sees it and turns the kick off.
+* Zero current is a stable state of the core. xsi lifts na until xss sees
+* vref and turns the kick off.
 xsu   kick  vss   vdd   vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak pull-up, under 0.1 uA
 xss   kick  vref  vss   vss sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ outruns the pull-up once vref is up
-xsi   vdd   kick  vref  vss sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long L, off with vref up
+xsi   vdd   kick  na    vss sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long L, off with vref up
 cw_kick kick vss 2f                                                       $ wire estimate
 
 * ladder current
