@@ -128,7 +128,7 @@ module reif_ctrl #(
 
   always_ff @(posedge div_clk or negedge reset_n)
     if (!reset_n) gray_div <= '0;
-    else        gray_div <= to_gray(from_gray(gray_div) + 1'b1);
+    else          gray_div <= to_gray(from_gray(gray_div) + 1'b1);
 
   // Reference watchdog. A 2-bit Gray tick from the reference domain is
   // resynchronised here, so that lock can fall while the reference is stopped.
@@ -163,7 +163,7 @@ module reif_ctrl #(
 
   always_ff @(negedge ref_clk or negedge reset_n)
     if (!reset_n) gray_fall <= '0;
-    else        gray_fall <= gray_div;
+    else          gray_fall <= gray_div;
 
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin
