@@ -135,8 +135,8 @@ struct Loop::State {
     }
 
     // The offset falls with the ring's load, which rises with vreg, so it is
-    // linearised about the present rail rather than held in steps; held steps
-    // taken during pump pulses left offsets of several mV behind.
+    // linearised about the present rail. Held in steps instead, it would keep
+    // whatever value a pump pulse left the rail at, several mV off.
     void refresh_regulator() {
         if (std::fabs(vreg - regulator_vreg) < load_resolution) return;
         double centre = std::max(vreg, 0.0);
