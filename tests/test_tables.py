@@ -385,5 +385,43 @@ class Command(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
 
 
+class ModelBench(unittest.TestCase):
+    """pll.py model in a copy of the tree with stand-ins for the table, jitter and model steps."""
+
+    STAND_IN = "import sys\nopen(sys.argv[sys.argv.index('{flag}') + 1], 'a').write('{text}')\nsys.exit({code})\n"
+
+    def run_model(self, tables_code=0, jitter_code=None):
+        with tempfile.TemporaryDirectory() as folder:
+            root = Path(folder)
+            (root / "bench").mkdir()
+            (root / "build").mkdir()
+            (root / "bench" / "pll.py").write_text((ROOT / "bench" / "pll.py").read_text())
+            (root / "bench" / "tables.py").write_text(
+                self.STAND_IN.format(flag="--out", text="param vdd_v 1.8\\n", code=tables_code))
+            if jitter_code is not None:
+                (root / "bench" / "jitter.py").write_text(
+                    self.STAND_IN.format(flag="--table", text="table noise_x a\\n", code=jitter_code))
+            model = root / "build" / "reif_model"
+            model.write_text("#!/bin/sh\necho \"bandwidth_mhz = 3.1\"\ncat \"$2\" >&2\n")
+            model.chmod(0o755)
+            environment = dict(os.environ, SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n", SIGNOFF_DIR=str(root / "run"),
+                               SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
+            return subprocess.run([sys.executable, str(root / "bench" / "pll.py"), "model"], env=environment,
+                                  capture_output=True, text=True)
+
+    def test_model_runs_tables_jitter_and_model(self):
+        done = self.run_model(jitter_code=0)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("bandwidth_mhz = 3.1", done.stdout)
+        self.assertIn("param vdd_v 1.8\ntable noise_x a", done.stderr)
+
+    def test_missing_or_failing_steps_fail(self):
+        for tables_code, jitter_code in ((0, None), (0, 1), (1, 0)):
+            with self.subTest(tables=tables_code, jitter=jitter_code):
+                done = self.run_model(tables_code, jitter_code)
+                self.assertNotEqual(done.returncode, 0)
+                self.assertNotIn("bandwidth_mhz", done.stdout)
+
+
 if __name__ == "__main__":
     unittest.main()
