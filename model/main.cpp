@@ -255,6 +255,7 @@ int figures(const Options& options) {
         double crossover = point.icp_a * point.r_ohm * point.kvco_hz_per_v / (6.283185307179586 * ratio) *
                            point.c1_f / (point.c1_f + point.c2_f);
         std::printf("icp_sel_n%d = %d\n", ratio, loop.icp_sel());
+        std::printf("gain_count_n%d = %d\n", ratio, loop.read(6));
         std::printf("codes_n%d = %d %d\n", ratio, loop.coarse(), loop.band());
         print(("kvco_mhz_per_v_n" + std::to_string(ratio)).c_str(), point.kvco_hz_per_v / 1e6, "%.1f");
         print(("crossover_mhz_n" + std::to_string(ratio)).c_str(), crossover / 1e6, "%.3f");
