@@ -60,7 +60,7 @@ RELEASE        = 2e-9
 TABLE_COLUMNS = {
     "band":    "temp_c coarse band vctrl_v freq_hz vreg_v iring_a",
     "pump":    "temp_c sel vctrl_v up_a dn_a",
-    "offset":  "temp_c sel vctrl_v charge_c",
+    "offset":  "temp_c sel vctrl_v charge_c leak_a",
     "pfd":     "temp_c reset_s",
     "filter":  "temp_c r_ohm c1_f c2_f",
     "ldo":     "temp_c iload_a pole_hz offset_v rejection_db",
@@ -768,11 +768,14 @@ def offset_rows(bench, temp, levels, tag):
     rows, resets = [], []
     start = FIRST_EDGE + 0.75 * PERIOD
     stop = start + PERIOD
+    # the quiet stretch between the rising and the falling reference edge gives the leakage alone
+    quiet = (FIRST_EDGE + PERIOD + 3e-9, FIRST_EDGE + 1.5 * PERIOD - 1e-9)
     for index, (sel, vctrl) in enumerate(cases):
         waves = bench.waves(f"offset{index}.txt")
         times = list(waves.values())[0]
         charge = held_charge(times, column(waves, "v(out)"), start, stop, HOLD_F, HOLD_OHMS, vctrl)
-        rows.append((temp, sel, vctrl, charge))
+        leak = held_charge(times, column(waves, "v(out)"), *quiet, HOLD_F, HOLD_OHMS, vctrl) / (quiet[1] - quiet[0])
+        rows.append((temp, sel, vctrl, charge, leak))
         resets.append(overlap_width(times, column(waves, "v(up)"), column(waves, "v(dn)"), bench.vdd / 2,
                                     start, stop))
     return rows, (temp, sum(resets) / len(resets))
@@ -837,6 +840,7 @@ def write_table(path, command, corner, temps, vdd, corner_temp, tables):
             f"# corner {corner}, temperatures {' '.join(f'{t:g}' for t in temps)} C, schematic block runs",
             "# window: vlo_v and vhi_v are where lo and hi assert, hyst_v the mean of both comparators' hysteresis,",
             "# vlo_tap_v and vhi_tap_v the ladder taps that the presets drive; offset charge is positive into vctrl",
+            "# and includes leak_a, the pump's current into vctrl between edges, over the whole cycle",
             f"param corner_temp_c {corner_temp:g}",
             f"param vdd_v {vdd:g}"]
     for name in TABLE_COLUMNS:
