@@ -179,10 +179,8 @@ Ramp run_ramp(const Table& table, int ratio, double start_c, double far_c, doubl
     follow();
     loop.ramp_temperature(far_c, rate_c_per_s);
     loop.run_time(leg_s + 10 * period);
+    if (loop.lock()) ramp.far_end = sweep_bandwidth(loop);
     Counts out = loop.counts();
-    if (loop.lock()) {
-        ramp.far_end = sweep_bandwidth(loop);
-    }
     loop.clear_counts();
     follow();
     loop.ramp_temperature(start_c, rate_c_per_s);
