@@ -47,26 +47,26 @@ cw_second second vss 2f                                                         
 * 0.80 V, flat over temperature. The OTA's output follows vdd through its PMOS
 * load and xqc, so neither the core current nor vref moves with the supply.
 xqt   qtail nbias vss   vss sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ half the nbias diode, 5 uA tail
-xqa   qmir  nbt   qtail vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ lvt for headroom at 0.75 V
-xqb   pg    na    qtail vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ matched to xqa
+xqa   qmir  nbt   qtail vss sky130_fd_pr__nfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ lvt for headroom at 0.75 V, area for offset
+xqb   pg    na    qtail vss sky130_fd_pr__nfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xqa
 xqm   qmir  qmir  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ long L for gain
 xqo   pg    qmir  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xqm
 xqc   pg    vdd             sky130_fd_pr__cap_mim_m3_1  w=22   l=22                                            $ 1 pF dominant pole, tied to vdd
 xpa   na    pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ long L, about 14 uA
 xpb   nbt   pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xpa
 xpc   vref  pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xpa
-xd1   na    na    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ 1x diode
+xd1   na    na    vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ 1x diode
 xrq   nbt   nb    vss       sky130_fd_pr__res_high_po_1p41 l=40                                          $ 9.8 kOhm, sets the core current
-xd2a  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ 8x diode, eight copies of xd1
-xd2b  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ copy of xd1
-xd2c  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ copy of xd1
-xd2d  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ copy of xd1
-xd2e  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ copy of xd1
-xd2f  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ copy of xd1
-xd2g  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ copy of xd1
-xd2h  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ copy of xd1
-xro   vref  vrd   vss       sky130_fd_pr__res_high_po_1p41 l=16                                          $ 0.4 of xrq, flat vref and vmid near 0.9 V
-xd3   vrd   vrd   vss   vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ copy of xd1
+xd2a  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ 8x diode, eight copies of xd1
+xd2b  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ copy of xd1
+xd2c  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ copy of xd1
+xd2d  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ copy of xd1
+xd2e  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ copy of xd1
+xd2f  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ copy of xd1
+xd2g  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ copy of xd1
+xd2h  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ copy of xd1
+xro   vref  vrd   vss       sky130_fd_pr__res_high_po_1p41 l=28                                          $ 0.7 of xrq, flat vref and vmid near 0.9 V
+xd3   vrd   vrd   vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ copy of xd1
 xcr   vref  vss             sky130_fd_pr__cap_mim_m3_1  w=22   l=22                                            $ 1 pF, filters the reference
 
 cw_na   na   vss 2f                                                       $ wire estimate
@@ -81,31 +81,22 @@ xss   kick  vref  vss   vss sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   
 xsi   vdd   kick  na    vss sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long L, off with vref up
 cw_kick kick vss 2f                                                       $ wire estimate
 
-* ladder current
-* An OTA and a PMOS hold vset at vref across seven and a half resistor units,
-* and a copy of that PMOS feeds the ladder. The compensation capacitor goes to
-* vdd, so lgate follows a supply step and neither current moves.
+* ladder driver
+* An OTA and a PMOS hold vfb at vref, so every tap is a fixed share of vref.
+* The compensation capacitor goes to vdd, so lgate follows a supply step and
+* the PMOS current does not move.
 xlt   ltail nbias vss   vss sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ half the nbias diode, 5 uA tail
-xla   ldio  vset  ltail vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ lvt for headroom at 0.8 V
-xlb   lgate vref  ltail vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ matched to xla
+xla   ldio  vfb   ltail vss sky130_fd_pr__nfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ lvt for headroom at 0.8 V, area for offset
+xlb   lgate vref  ltail vss sky130_fd_pr__nfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xla
 xlm   ldio  ldio  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ lvt keeps the pair saturated at 1.71 V
 xlo   lgate ldio  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xlm
-xlc   lgate vdd             sky130_fd_pr__cap_mim_m3_1  w=32   l=32                                            $ 2 pF dominant pole, tied to vdd for supply rejection
-xlf   vset  lgate vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=2    ad=2.61   as=2.61   pd=18.58 ps=18.58  $ 4.5 times xlo for 11 uA at the OTA balance
-xlps  vhi   lgate vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=2    ad=2.61   as=2.61   pd=18.58 ps=18.58  $ matched to xlf, feeds the ladder
-xrs1  vset  set1  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit, seven and a half to vss as at vfb
-xrs2  set1  set2  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
-xrs3  set2  set3  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
-xrs4  set3  set4  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
-xrs5  set4  set5  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
-xrs6  set5  set6  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
-xrs7  set6  set7  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
-xrs8  set7  vss   vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit, two in parallel
-xrs9  set7  vss   vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
+xlz   lgate lzero vss       sky130_fd_pr__res_high_po_1p41 l=20                                          $ 4.9 kOhm, a zero for 90 degrees of margin
+xlc   lzero vdd             sky130_fd_pr__cap_mim_m3_1  w=45   l=45                                            $ 4 pF dominant pole, tied to vdd for supply rejection
+xlp   vhi   lgate vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=2    ad=2.61   as=2.61   pd=18.58 ps=18.58  $ 4.5 times xlo for the 11 uA ladder
 
 * ladder
-* Every segment is built from the same resistor unit as the vset string, so
-* the taps are fixed shares of vref: vlo 16/15, vmid 17/15 and vhi 18/15.
+* Every segment is built from one resistor unit, so the taps are exact shares
+* of vfb: vlo 16/15, vmid 17/15 and vhi 18/15.
 xrh1  vhi   vmid  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ 9.4 kOhm unit, 11 uA ladder, two in parallel
 xrh2  vhi   vmid  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
 xrm1  vmid  vlo   vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit, two in parallel
@@ -126,7 +117,6 @@ cw_vhi  vhi  vss 10f                                                      $ wire
 cw_vmid vmid vss 10f                                                      $ wire estimate
 cw_vlo  vlo  vss 10f                                                      $ wire estimate
 cw_vfb  vfb  vss 5f                                                       $ wire estimate
-cw_vset vset vss 5f                                                       $ wire estimate
 cw_vref vref vss 5f                                                       $ wire estimate
 
 * comparators
