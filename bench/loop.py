@@ -25,6 +25,7 @@ RATIO          = 12
 TARGET_HZ      = RATIO * REFERENCE_HZ
 FIRST_EDGE     = 10e-9
 REFERENCE_EDGE = 300e-12       # 0 to 100 %
+CLOCK_EDGE     = 60e-12
 FEEDBACK_EDGE  = 50e-12
 SOURCE_OHMS    = 50
 MAX_STEP       = 1 / TARGET_HZ / 50
@@ -41,7 +42,7 @@ STOP_TIME      = 5.2e-6
 
 # detector and pump runs at the preset
 OFFSET_SETTLE  = 3             # reference cycles before the charge is counted
-OFFSET_CYCLES  = 5
+OFFSET_CYCLES  = 2
 PRESET_NAMES   = ("preset_coarse", "preset_band", "preset_icp_sel", "preset_vctrl_v")
 SPICEINIT      = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 
@@ -182,16 +183,27 @@ def pump_deck(arguments, sel, vctrl):
     ])
 
 
-def offset_deck(arguments, sel, vctrl):
-    """Detector into pump at zero phase error; the charge into the held node is the offset."""
+def offset_deck(arguments, sel, vctrl, reference_delay, cycles):
+    """Detector into pump, the feedback from the divider with its own load."""
     vdd = arguments.vdd
     start = OFFSET_SETTLE * PERIOD
-    stop = start + OFFSET_CYCLES * PERIOD
+    stop = start + cycles * PERIOD
+    clock = PERIOD / RATIO
+    half = REFERENCE_EDGE / 2
     return "\n".join([
         preamble(arguments, "REIF detector and pump run: net charge per cycle, coincident edges", core=False),
         f"vdd vdd 0 {vdd:g}",
-        *edge_sources(vdd),
-        "cfb fb 0 10f",
+        f"vrefsrc refsrc 0 pulse(0 {vdd:g} {reference_delay - half:.12g} {REFERENCE_EDGE:g} {REFERENCE_EDGE:g} "
+        f"{PERIOD / 2 - REFERENCE_EDGE:g} {PERIOD:g})",
+        f"rref refsrc ref {SOURCE_OHMS}",
+        "* divider clocked as from its buffer tap, its output loaded as in the core",
+        f"vclksrc clksrc 0 pulse(0 {vdd:g} 1n {CLOCK_EDGE:g} {CLOCK_EDGE:g} {clock / 2 - CLOCK_EDGE:.12g} {clock:.12g})",
+        f"rclk clksrc clk {SOURCE_OHMS}",
+        f"vdivrstb divrstb 0 pwl(0 0 2n 0 2.1n {vdd:g})",
+        *[f"vn{bit} n{bit} 0 dc {vdd if RATIO >> bit & 1 else 0}" for bit in range(4)],
+        "xdiv vdd 0 clk n0 n1 n2 n3 divrstb fb reif_div",
+        "cwire fb 0 10f",
+        "clogic fb 0 10f",
         "xbias vdd 0 vdd nbias pbias ncp reif_bias",
         "xpfd vdd 0 ref fb vdd up upb dn dnb reif_pfd",
         "xcp vdd 0 ncp pbias up upb dn dnb vdd sel0 sel1 sel2 sel3 out reif_cp",
@@ -201,27 +213,50 @@ def offset_deck(arguments, sel, vctrl):
         "set num_threads=1",
         f"tran 1p {stop + 1e-9:g} 0 5p",
         f"meas tran pump_charge integ i(vout) from={start:g} to={stop:g}",
+        f"meas tran reference_time when v(ref)={vdd / 2:g} rise=1 td={start:g}",
+        f"meas tran feedback_time when v(fb)={vdd / 2:g} rise=1 td={start - PERIOD / 2:g}",
         ".endc",
         ".end",
         "",
     ])
 
 
+def offset_charge(arguments, folder, sel, vctrl, current):
+    """Net pump charge per reference cycle with feedback and reference crossing vdd/2 together.
+
+    A short first run finds where the divider's edges fall; the second places the
+    reference there, and what is left of the phase error is taken out at the pump
+    current.
+    """
+    def run(name, delay, cycles):
+        found = values_of(run_ngspice(folder, name, offset_deck(arguments, sel, vctrl, delay, cycles)))
+        for key in ("pump_charge", "reference_time", "feedback_time"):
+            if key not in found:
+                raise BenchError(f"offset run gave no {key}; see {folder / name}.log")
+        error = found["feedback_time"] - found["reference_time"]
+        return found["pump_charge"] / cycles, (error + PERIOD / 2) % PERIOD - PERIOD / 2
+
+    charge, error = run("offset_align", PERIOD / 2, 1)
+    charge, error = run("offset", PERIOD / 2 + error, OFFSET_CYCLES)
+    if abs(error) > 5e-12:
+        raise BenchError(f"offset run left {error * 1e12:.1f} ps between reference and feedback")
+    return charge - current * error
+
+
 def detector_and_pump(arguments, folder, presets):
     sel, vctrl = presets["preset_icp_sel"], presets["preset_vctrl_v"]
     found = {}
-    for name, deck in (("detector", detector_deck(arguments)), ("pump", pump_deck(arguments, sel, vctrl)),
-                       ("offset", offset_deck(arguments, sel, vctrl))):
+    for name, deck in (("detector", detector_deck(arguments)), ("pump", pump_deck(arguments, sel, vctrl))):
         found |= values_of(run_ngspice(folder, name, deck))
-    for name in ("reset_width", "reset_width_dn", "icp_up", "icp_dn", "pump_charge"):
+    for name in ("reset_width", "reset_width_dn", "icp_up", "icp_dn"):
         if name not in found:
             raise BenchError(f"detector and pump runs gave no {name}; see {folder}")
     if not (found["icp_up"] > 0 and found["icp_dn"] > 0):
         raise BenchError(f"pump currents {found['icp_up']:g} A up, {found['icp_dn']:g} A down at the preset")
 
     # The loop settles where the phase error's charge cancels the offset.
-    charge = found["pump_charge"] / OFFSET_CYCLES
     current = (found["icp_up"] + found["icp_dn"]) / 2
+    charge = offset_charge(arguments, folder, sel, vctrl, current)
     return {
         "pfd_up_pulse_ps": found["reset_width"] * 1e12,
         "pfd_dn_pulse_ps": found["reset_width_dn"] * 1e12,
