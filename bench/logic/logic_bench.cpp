@@ -42,7 +42,7 @@ constexpr double relock_timeout_s = 200e-6;
 // expected state lengths in reference cycles
 constexpr int bias_cycles = 100;        // 2 us
 constexpr int ldo_cycles = 16;
-constexpr int cold_preset_cycles = 420; // from reset release to the first trial, 320 after the bias
+constexpr int cold_preset_cycles = 550; // from reset release to the first trial, 450 after the bias
 constexpr int trial_cycles = 40;        // 8 settling, 32 counted
 constexpr int gain_cycles = 250 + 128;  // preset settling, 128 counted
 constexpr int arm_cycles = 8;

@@ -30,9 +30,9 @@ LDO_OFFSET = -0.005
 # window taps and mean hysteresis, fixed in volts (reif_window_supply and
 # reif_window_trip, schematic)
 WINDOW = {
-    "tt": (0.8474, 0.9004, 0.9533, 0.00134),
-    "ss": (0.8540, 0.9073, 0.9607, 0.00125),
-    "ff": (0.8429, 0.8955, 0.9482, 0.00129),
+    "tt": (0.8477, 0.9007, 0.9537, 0.00131),
+    "ss": (0.8531, 0.9065, 0.9598, 0.00124),
+    "ff": (0.8499, 0.9030, 0.9562, 0.00126),
 }
 
 CORNERS = {

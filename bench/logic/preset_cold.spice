@@ -1,4 +1,4 @@
-* preset_cold   first vmid preset of the loop filter from 0 V
+* preset_cold   first vmid preset of the loop filter from 0 V after the bias enable
 .include header.spice
 
 * ------------------------------------------------------------------
@@ -6,12 +6,13 @@
 * ------------------------------------------------------------------
 
 vdd   vdd  0 {vdd}
-ibias vdd  nbias 10u
-xdio  nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* vmid selected from 0.5 us, bias already settled
-vsel  sel  0 pulse(0 {vdd} 0.5u 1n 1n 30u 60u)
-xw    vdd 0 nbias vc sel 0 hi lo reif_window
+* bias enabled at 0.5 us, pre = 01 held from the start as after reset
+ven   en   0 pwl(0 0 0.5u 0 0.501u {vdd})
+xbias vdd 0 en nbias pbias ncp reif_bias
+cw_pbias pbias 0 20f                                       $ pump mirror gates, estimate
+cw_ncp   ncp   0 20f                                       $ pump mirror gates, estimate
+xw    vdd 0 nbias vc vdd 0 hi lo reif_window
 xf    vc 0 reif_lpf
 .ic v(vc)=0 v(xf.zero)=0
 
