@@ -146,14 +146,12 @@ struct Loop::State {
         regulator_vreg = centre;
     }
 
-    // The unit current is a share of vdd over a resistor, so the pump scales with the supply.
+    // The unit current comes from the bias core's resistor voltage, not from
+    // vdd, so a supply step leaves the pump as the table has it.
     void refresh_pump() {
         if (pump_valid && std::fabs(filter.v - pump_vctrl) < pump_resolution) return;
         pump_vctrl = filter.v;
         analog.pump(controls.icp_sel, pump_vctrl, temp, up_a, dn_a);
-        double share = vdd / analog.vdd();
-        up_a *= share;
-        dn_a *= share;
         pump_valid = true;
     }
 
@@ -166,8 +164,7 @@ struct Loop::State {
         residual_vctrl = filter.v1;
         double up, dn;
         analog.pump(controls.icp_sel, residual_vctrl, temp, up, dn);
-        double share = vdd / analog.vdd();
-        residual_c = share * (analog.offset_charge(controls.icp_sel, residual_vctrl, temp) - (up - dn) * reset_s);
+        residual_c = analog.offset_charge(controls.icp_sel, residual_vctrl, temp) - (up - dn) * reset_s;
         residual_valid = true;
     }
 

@@ -4,14 +4,22 @@
 .subckt reif_lpf vctrl vss
 
 * zero: R in series with C1
-xr1  vctrl zero vss sky130_fd_pr__res_high_po_1p41 l=68             $ 16 kOhm, same unit as the pump's V-to-I resistor
-xc1a zero  vss  sky130_fd_pr__cap_mim_m3_1 w=79 l=79                  $ C1 12.5 pF of 50, four plates for a square floorplan
-xc1b zero  vss  sky130_fd_pr__cap_mim_m3_1 w=79 l=79                  $ C1 12.5 pF of 50
-xc1c zero  vss  sky130_fd_pr__cap_mim_m3_1 w=79 l=79                  $ C1 12.5 pF of 50
-xc1d zero  vss  sky130_fd_pr__cap_mim_m3_1 w=79 l=79                  $ C1 12.5 pF of 50
+* R is 8 kOhm, half the first loop's, because its thermal noise was the largest
+* jitter source left. C1 and C2 are doubled to hold the zero and the ripple pole,
+* and the pump runs twice the current for the same crossover.
+xr1  vctrl zero vss sky130_fd_pr__res_high_po_1p41 l=34             $ 8 kOhm, same unit as the pump's V-to-I resistor
+xc1a zero  vss  sky130_fd_pr__cap_mim_m3_1 w=79 l=79                  $ C1 12.5 pF of 100, eight plates for a square floorplan
+xc1b zero  vss  sky130_fd_pr__cap_mim_m3_1 w=79 l=79                  $ C1 12.5 pF of 100
+xc1c zero  vss  sky130_fd_pr__cap_mim_m3_1 w=79 l=79                  $ C1 12.5 pF of 100
+xc1d zero  vss  sky130_fd_pr__cap_mim_m3_1 w=79 l=79                  $ C1 12.5 pF of 100
+xc1e zero  vss  sky130_fd_pr__cap_mim_m3_1 w=79 l=79                  $ C1 12.5 pF of 100
+xc1f zero  vss  sky130_fd_pr__cap_mim_m3_1 w=79 l=79                  $ C1 12.5 pF of 100
+xc1g zero  vss  sky130_fd_pr__cap_mim_m3_1 w=79 l=79                  $ C1 12.5 pF of 100
+xc1h zero  vss  sky130_fd_pr__cap_mim_m3_1 w=79 l=79                  $ C1 12.5 pF of 100
 
 * ripple pole
-xc2  vctrl vss  sky130_fd_pr__cap_mim_m3_1 w=17 l=17                  $ C2 0.6 pF, pole 6.5 times crossover
+xc2a vctrl vss  sky130_fd_pr__cap_mim_m3_1 w=17 l=17                  $ C2 0.6 pF of 1.2, pole 6.5 times crossover
+xc2b vctrl vss  sky130_fd_pr__cap_mim_m3_1 w=17 l=17                  $ C2 0.6 pF of 1.2
 
-cw_vctrl vctrl vss 20f                                                $ wire estimate
+cw_vctrl vctrl vss 30f                                                $ wire estimate, longer run around the larger C1
 .ends reif_lpf

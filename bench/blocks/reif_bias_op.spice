@@ -23,22 +23,24 @@ xtp   dp    pbias vddt vddt sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 xtc   dc    ncp   0    0    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * filter resistor unit
-vrf   rf    0  0.016
-xrf   rf    0  0  sky130_fd_pr__res_high_po_1p41 l=68
+vrf   rf    0  0.008
+xrf   rf    0  0  sky130_fd_pr__res_high_po_1p41 l=34
 
 .control
+foreach t -40 27 125
+set temp = $t
 op
 let vsup   = v(vdd)
 let isup   = -i(vdd)
 let inbias = -i(vdn)
 let ipbias = i(vdp)
 let iunit  = -i(vdc)
-let rfilt  = -0.016/i(vrf)
+let rfilt  = -0.008/i(vrf)
 let vunit  = iunit*rfilt
-let ratio  = vunit/vsup
-let rtap   = v(xdut.ref)/vsup
-let offset = v(xdut.ref)-v(xdut.fb)
-print vsup isup inbias ipbias iunit rfilt vunit ratio rtap offset
+let vref   = v(xdut.src)
+let offset = v(xdut.src)-v(xdut.fb)
+print vsup isup inbias ipbias iunit rfilt vunit vref offset
 print v(nbias) v(pbias) v(ncp) v(xdut.gate) v(xdut.tail) v(xdut.pu)
+end
 .endc
 .end
