@@ -675,6 +675,13 @@ def band_rows(bench, temp, levels, tag):
 LDO_LOW_HZ = 1e3
 
 
+def rejection_db(supply_gain):
+    """DC supply rejection in dB, positive when vreg moves less than vdd."""
+    if not supply_gain > 0:
+        raise BenchError("regulator supply gain is not positive")
+    return -20 * math.log10(supply_gain)
+
+
 def ldo_loads(band):
     currents = [row[6] for row in band]
     low, high = min(currents) * LDO_SPAN[0], max(currents) * LDO_SPAN[1]
@@ -713,10 +720,8 @@ def ldo_rows(bench, temp, vctrl, loads, tag):
         op = bench.waves(f"ldo_op{k}.txt")
         ac = bench.waves(f"ldo_ac{k}.txt")
         supply = column(bench.waves(f"ldo_psr{k}.txt"), "supply")[0]
-        if not supply > 0:
-            raise BenchError("regulator supply gain is zero")
         pole = cutoff(list(ac.values())[0], column(ac, "gain"))
-        rows.append((temp, column(op, "iload")[0], pole, column(op, "offset")[0], -20 * math.log10(supply)))
+        rows.append((temp, column(op, "iload")[0], pole, column(op, "offset")[0], rejection_db(supply)))
     return rows
 
 

@@ -283,6 +283,12 @@ class Regulator(unittest.TestCase):
         with self.assertRaises(BenchError):
             tables.cutoff(freqs, [1.0, 0.9, 0.8])
 
+    def test_rejection_sign(self):
+        self.assertAlmostEqual(tables.rejection_db(0.01), 40.0)
+        self.assertAlmostEqual(tables.rejection_db(0.05), 26.0206, places=3)
+        with self.assertRaises(BenchError):
+            tables.rejection_db(0.0)
+
     def test_loads_span_the_ring(self):
         band = [(27, 0, 0, 0.9, 5e8, 0.9, current) for current in (0.4e-3, 3e-3, 1e-3)]
         loads = tables.ldo_loads(band)
