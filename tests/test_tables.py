@@ -421,6 +421,37 @@ class ModelBench(unittest.TestCase):
         self.assertIn("bandwidth_mhz = 3.1", done.stdout)
         self.assertIn("param vdd_v 1.8\ntable noise_x a", done.stderr)
 
+    def run_loop(self, startup):
+        with tempfile.TemporaryDirectory() as folder:
+            root = Path(folder)
+            (root / "bench").mkdir()
+            (root / "build").mkdir()
+            (root / "bench" / "pll.py").write_text((ROOT / "bench" / "pll.py").read_text())
+            (root / "bench" / "tables.py").write_text(
+                self.STAND_IN.format(flag="--out", text="param vdd_v 1.8\\n", code=0))
+            (root / "bench" / "loop.py").write_text(
+                "class BenchError(Exception):\n    pass\n\n\n"
+                "def run_loop(arguments, table_path, presets):\n"
+                "    print('loop', arguments.vdd, sorted(presets.items()))\n    return 0\n")
+            model = root / "build" / "reif_model"
+            model.write_text(f"#!/bin/sh\ntest \"$1\" = startup || exit 3\nprintf '{startup}'\n")
+            model.chmod(0o755)
+            environment = dict(os.environ, SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n", SIGNOFF_DIR=str(root / "run"),
+                               SIGNOFF_VDD="1.71", SIGNOFF_TEMP="125")
+            return subprocess.run([sys.executable, str(root / "bench" / "pll.py"), "loop"], env=environment,
+                                  capture_output=True, text=True)
+
+    def test_loop_passes_the_presets(self):
+        done = self.run_loop("preset_coarse = 3\\npreset_band = 0\\npreset_icp_sel = 6\\npreset_vctrl_v = 0.91\\n")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("loop 1.71 [('preset_band', '0'), ('preset_coarse', '3'), ('preset_icp_sel', '6'), "
+                      "('preset_vctrl_v', '0.91')]", done.stdout)
+
+    def test_loop_without_a_preset_fails(self):
+        done = self.run_loop("preset_coarse = 3\\npreset_band = 0\\npreset_vctrl_v = 0.91\\n")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("loop 1.71", done.stdout)
+
     def test_missing_or_failing_steps_fail(self):
         for tables_code, jitter_code in ((0, None), (0, 1), (1, 0)):
             with self.subTest(tables=tables_code, jitter=jitter_code):
