@@ -6,7 +6,7 @@ module reif_ctrl #(
   // Figures are schematic runs at the slowest corner.
   parameter int BIAS_SETTLE   = 100,  // 2 us, reif_bias enable
   parameter int LDO_START     = 16,   // 0.32 us, reif_ldo 61 ns to 2 mV at ss plus ring start 36 ns
-  parameter int PRESET_SETTLE = 250,  // 5.0 us, reif_window_preset at ss, 300 mV steps to 2 mV in 4.89 us
+  parameter int PRESET_SETTLE = 335,  // 6.7 us, reif_window_preset at ss, 300 mV steps to 2 mV in 6.62 us
   parameter int PRESET_COLD   = 450,  // 9.0 us from bias settled, preset_cold 10.79 us from bias enable at ss
   parameter int TRIAL_SETTLE  = 8,    // 0.16 us, regulator at a new ring load, 16 MHz pole at ss
   parameter int TRIAL_COUNT   = 32,

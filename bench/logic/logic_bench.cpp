@@ -44,7 +44,7 @@ constexpr int bias_cycles = 100;        // 2 us
 constexpr int ldo_cycles = 16;
 constexpr int cold_preset_cycles = 550; // from reset release to the first trial, 450 after the bias
 constexpr int trial_cycles = 40;        // 8 settling, 32 counted
-constexpr int gain_cycles = 250 + 128;  // preset settling, 128 counted
+constexpr int gain_cycles = 335 + 128;  // preset settling, 128 counted
 constexpr int arm_cycles = 8;
 
 // ----------------------------------------------------------------------------

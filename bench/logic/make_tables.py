@@ -8,11 +8,11 @@ The ring follows f = K (vreg - Vt)^1.3 / vreg / (1 + 0.0215 band) with coarse
 steps of 1.40 and 1.345, fitted at tt to the held-vreg runs of reif_osc_temp
 (497.0 MHz at coarse 1, band 16, vreg 0.90 V, 27 C). The ss and ff rings move K
 and Vt, the special tables scale K to place the target at a code end or out of
-reach. Pump, filter, regulator and divider figures are the schematic ones of
-the first loop. The window is the one fixed in volts, with the taps and the
-hysteresis of its schematic runs at each corner and a preset source of 4.2 kOhm
-(reif_window_preset at ss). The ring, pump and filter figures do not come from
-block runs at these corners.
+reach. Pump, regulator and divider figures are the schematic ones of the first
+loop, and the filter is the present one (8 kOhm, 100 pF, 1.2 pF). The window is
+fixed in volts, with the taps and hysteresis of its schematic runs at each
+corner and a preset source of 4.2 kOhm (reif_window_preset at ss). The ring,
+pump and filter figures do not come from block runs at these corners.
 """
 import math
 import sys
@@ -37,9 +37,9 @@ WINDOW = {
 
 CORNERS = {
     #        temp  vdd   K scale  Vt shift  R      C1      C2       reset   delay
-    "tt": (27, 1.80, 1.00, 0.00, 16.0e3, 50e-12, 0.60e-12, 3.23e-10, 3.5e-10),
-    "ss": (125, 1.71, 0.95, 0.02, 17.6e3, 55e-12, 0.66e-12, 4.22e-10, 4.6e-10),
-    "ff": (-40, 1.89, 1.10, -0.04, 14.4e3, 45e-12, 0.54e-12, 2.47e-10, 2.6e-10),
+    "tt": (27, 1.80, 1.00, 0.00, 8.0e3, 100e-12, 1.20e-12, 3.23e-10, 3.5e-10),
+    "ss": (125, 1.71, 0.95, 0.02, 8.8e3, 110e-12, 1.32e-12, 4.22e-10, 4.6e-10),
+    "ff": (-40, 1.89, 1.10, -0.04, 7.2e3, 90e-12, 1.08e-12, 2.47e-10, 2.6e-10),
 }
 
 # name: corner, K scale on top of the corner's own, high vctrl points, note
