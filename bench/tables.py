@@ -28,7 +28,7 @@ PERIOD         = 1 / REFERENCE_HZ
 TARGET_HZ      = 600e6
 
 # band runs: one staircase of vctrl levels a transient
-LEVEL_SETTLE   = 20e-9            # the regulator's slow tail is within 0.3 mV by then
+LEVEL_SETTLE   = 20e-9            # the regulator's slow tail is within 0.3 mV by then at tt
 LEVEL_MEASURE  = {0: 16e-9, 1: 10e-9, 3: 10e-9}   # by coarse code, two periods of its slowest band
 BAND_MAX_STEP  = 1 / TARGET_HZ / 50
 VREG_DRIFT     = 1e-3             # largest vreg move inside a measured level
@@ -155,29 +155,47 @@ def integral(times, values, start, stop):
     return mean_over(times, values, start, stop) * (stop - start)
 
 
+def vreg_drift(times, vreg, edges):
+    """vreg over the second half of the whole periods minus the first half (one period: minus the one before)."""
+    if len(edges) == 2:
+        return (mean_over(times, vreg, edges[0], edges[1])
+                - mean_over(times, vreg, max(times[0], 2 * edges[0] - edges[1]), edges[0]))
+    middle = edges[(len(edges) - 1) // 2]
+    return mean_over(times, vreg, middle, edges[-1]) - mean_over(times, vreg, edges[0], middle)
+
+
 def ring_level(times, out, vreg, iring, start, stop, threshold):
     """Frequency, vreg and ring current over the whole periods in [start, stop].
 
-    vreg must move less than VREG_DRIFT between the first and second half of
-    the periods (with one period, between it and the period before), or the
-    level had not settled.
+    vreg must move less than VREG_DRIFT within the periods, or the level had
+    not settled.
     """
     edges = crossings(times, out, threshold, True, start, stop)
     if len(edges) < 2:
         raise BenchError(f"{len(edges)} rising edges between {start:.4g} and {stop:.4g} s, 2 needed")
-    periods = len(edges) - 1
-    freq = periods / (edges[-1] - edges[0])
-    if periods == 1:
-        first = mean_over(times, vreg, 2 * edges[0] - edges[1], edges[0])
-        second = mean_over(times, vreg, edges[0], edges[1])
-    else:
-        middle = edges[periods // 2]
-        first = mean_over(times, vreg, edges[0], middle)
-        second = mean_over(times, vreg, middle, edges[-1])
-    if abs(second - first) > VREG_DRIFT:
-        raise BenchError(f"vreg moved {1e3 * (second - first):.2f} mV within the level at {start:.4g} s, "
-                         "so it had not settled")
+    drift = vreg_drift(times, vreg, edges)
+    if abs(drift) > VREG_DRIFT:
+        raise BenchError(f"vreg moved {1e3 * drift:.2f} mV within the level at {start:.4g} s, so it had not settled")
+    freq = (len(edges) - 1) / (edges[-1] - edges[0])
     return freq, mean_over(times, vreg, edges[0], edges[-1]), mean_over(times, iring, edges[0], edges[-1])
+
+
+def level_timing(times, out, vreg, threshold, begin, settle, window):
+    """Settling time and measuring window that a level needs.
+
+    The window must hold two rising edges (else 2.5 of the periods seen in the
+    whole level), and vreg must stay within VREG_DRIFT over it (else the
+    settling time doubles).
+    """
+    edges = crossings(times, out, threshold, True, begin, begin + settle + window)
+    measured = [t for t in edges if t >= begin + settle]
+    if len(measured) < 2:
+        if len(edges) < 2:
+            raise BenchError(f"fewer than two rising edges in the whole level at {begin:.4g} s")
+        return settle, max(window, 2.5 * max(b - a for a, b in zip(edges, edges[1:])))
+    if abs(vreg_drift(times, vreg, measured)) > VREG_DRIFT:
+        return 2 * settle, window
+    return settle, window
 
 
 def trip_points(times, vin, out, threshold, ramp_top):
@@ -576,19 +594,19 @@ def window_rows(bench, temp, windows, tag):
 # ============================================================================
 # Band runs: regulator, ring and buffers with vctrl held
 # ============================================================================
-def level_starts(windows):
+def level_starts(settles, windows):
     starts, now = [], 0.0
-    for window in windows:
+    for settle, window in zip(settles, windows):
         starts.append(now)
-        now += LEVEL_SETTLE + window
+        now += settle + window
     return starts, now
 
 
-def band_deck(bench, temp, levels, windows, codes):
+def band_deck(bench, temp, levels, settles, windows, codes):
     vdd = bench.vdd
     core = bench.folder / "core_band.spice"
     core.write_text(band_core(CORE.read_text()))
-    starts, stop = level_starts(windows)
+    starts, stop = level_starts(settles, windows)
     points = []
     for k, (begin, level) in enumerate(zip(starts, levels)):
         points += [(begin + (100e-12 if k else 0.0), level), (starts[k + 1] if k + 1 < len(starts) else stop, level)]
@@ -618,50 +636,35 @@ def band_deck(bench, temp, levels, windows, codes):
     return "\n".join(lines)
 
 
-def needed_windows(times, out, threshold, starts, windows):
-    """Measuring windows that hold two rising edges, from the periods seen in each whole level."""
-    needed = []
-    for begin, window in zip(starts, windows):
-        edges = crossings(times, out, threshold, True, begin, begin + LEVEL_SETTLE + window)
-        measured = [t for t in edges if t >= begin + LEVEL_SETTLE]
-        if len(measured) >= 2:
-            needed.append(window)
-        elif len(edges) >= 2:
-            needed.append(max(window, 2.5 * max(b - a for a, b in zip(edges, edges[1:]))))
-        else:
-            raise BenchError(f"fewer than two rising edges in the whole level at {begin:.4g} s")
-    return needed
-
-
 def band_rows(bench, temp, levels, tag):
-    """One process for each coarse code; a code too slow for its windows is run again with longer ones."""
+    """One process for each coarse code; a code whose levels are too short is run once more with longer ones."""
     rows = []
     for coarse in COARSE_CODES:
         codes = [(coarse, band) for band in BAND_CODES]
+        settles = [LEVEL_SETTLE] * len(levels)
         windows = [LEVEL_MEASURE[coarse]] * len(levels)
         for attempt in range(2):
-            bench.run(f"band{tag}_{coarse}", band_deck(bench, temp, levels, windows, codes),
+            bench.run(f"band{tag}_{coarse}", band_deck(bench, temp, levels, settles, windows, codes),
                       [f"band_{coarse}_{band}.txt" for band in BAND_CODES])
-            starts, _ = level_starts(windows)
+            starts, _ = level_starts(settles, windows)
             waves = {band: bench.waves(f"band_{coarse}_{band}.txt") for band in BAND_CODES}
-            needed = windows
+            needed = list(zip(settles, windows))
             for band in BAND_CODES:
                 times = list(waves[band].values())[0]
-                found = needed_windows(times, column(waves[band], "v(out0)"), bench.vdd / 2, starts, windows)
-                needed = [max(a, b) for a, b in zip(needed, found)]
-            if needed == windows:
+                for k, begin in enumerate(starts):
+                    found = level_timing(times, column(waves[band], "v(out0)"), column(waves[band], "vreg"),
+                                         bench.vdd / 2, begin, settles[k], windows[k])
+                    needed[k] = (max(needed[k][0], found[0]), max(needed[k][1], found[1]))
+            if needed == list(zip(settles, windows)) or attempt:
                 break
-            if attempt:
-                raise BenchError(f"band runs at {temp:g} C, coarse {coarse}: rings still too slow for the "
-                                 "lengthened levels")
-            windows = needed
+            settles, windows = [pair[0] for pair in needed], [pair[1] for pair in needed]
         for band in BAND_CODES:
             times = list(waves[band].values())[0]
-            for begin, window, level in zip(starts, windows, levels):
+            for begin, settle, window, level in zip(starts, settles, windows, levels):
                 try:
                     freq, vreg, iring = ring_level(times, column(waves[band], "v(out0)"), column(waves[band], "vreg"),
-                                                   column(waves[band], "iring"), begin + LEVEL_SETTLE,
-                                                   begin + LEVEL_SETTLE + window, bench.vdd / 2)
+                                                   column(waves[band], "iring"), begin + settle,
+                                                   begin + settle + window, bench.vdd / 2)
                 except BenchError as error:
                     raise BenchError(f"band run at {temp:g} C, coarse {coarse}, band {band}, "
                                      f"vctrl {level:.4f}: {error}") from None

@@ -162,15 +162,28 @@ class RingLevel(unittest.TestCase):
 
     def test_slow_levels_get_longer_windows(self):
         times = grid(90e-9, 10e-12)
-        out = clock(times, 100e6, delay=1e-9)
-        starts, _ = tables.level_starts([10e-9, 10e-9, 10e-9])
-        needed = tables.needed_windows(times, out, VDD / 2, starts, [10e-9, 10e-9, 10e-9])
-        for window in needed:
+        flat = [0.9] * len(times)
+        starts, stop = tables.level_starts([20e-9] * 3, [10e-9] * 3)
+        for found, expected in zip(starts + [stop], (0.0, 30e-9, 60e-9, 90e-9)):
+            self.assertAlmostEqual(found, expected, delta=1e-18)
+        slow = clock(times, 100e6, delay=1e-9)
+        for begin in starts:
+            settle, window = tables.level_timing(times, slow, flat, VDD / 2, begin, 20e-9, 10e-9)
+            self.assertEqual(settle, 20e-9)
             self.assertAlmostEqual(window, 25e-9, delta=1e-11)
         fast = clock(times, 400e6)
-        self.assertEqual(tables.needed_windows(times, fast, VDD / 2, starts, [10e-9] * 3), [10e-9] * 3)
+        self.assertEqual(tables.level_timing(times, fast, flat, VDD / 2, 30e-9, 20e-9, 10e-9), (20e-9, 10e-9))
         with self.assertRaises(BenchError):
-            tables.needed_windows(times, clock(times, 20e6), VDD / 2, starts, [10e-9] * 3)
+            tables.level_timing(times, clock(times, 20e6), flat, VDD / 2, 30e-9, 20e-9, 10e-9)
+
+    def test_unsettled_levels_get_longer_settling(self):
+        times = grid(90e-9, 10e-12)
+        fast = clock(times, 400e6)
+        for drift in (-0.3e6, 0.3e6):      # V/s, 3 mV over the window
+            with self.subTest(drift=drift):
+                vreg = [0.9 + drift * t for t in times]
+                self.assertEqual(tables.level_timing(times, fast, vreg, VDD / 2, 30e-9, 20e-9, 10e-9),
+                                 (40e-9, 10e-9))
 
 
 # ----------------------------------------------------------------------------
