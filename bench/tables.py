@@ -658,6 +658,9 @@ def band_rows(bench, temp, levels, tag):
             if needed == list(zip(settles, windows)) or attempt:
                 break
             settles, windows = [pair[0] for pair in needed], [pair[1] for pair in needed]
+            print(f"tables: coarse {coarse} at {temp:g} C again, levels settle "
+                  f"{' '.join(f'{1e9 * t:.0f}' for t in settles)} ns and measure "
+                  f"{' '.join(f'{1e9 * t:.0f}' for t in windows)} ns", file=sys.stderr)
         for band in BAND_CODES:
             times = list(waves[band].values())[0]
             for begin, settle, window, level in zip(starts, settles, windows, levels):
