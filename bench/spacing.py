@@ -175,9 +175,9 @@ def deck(header, netlist, vdd):
     final_stop = SETTLE + (CYCLES + 3) / TARGET_HZ
 
     def trial(label):
-        # a failed meas keeps its old value, so the period is cleared first
         # Vectors made after a tran belong to its plot, so the frequency goes
         # back to the const plot through a variable before the plot is destroyed.
+        # A failed meas keeps its old value, so the period is cleared first.
         return [
             f"tran {TRIAL_STEP:g} {TRIAL_STOP:g} 0 {TRIAL_STEP:g}",
             "let tper = -1",
@@ -287,7 +287,7 @@ def simulate(arguments):
                    "vctrl": float(final[3]), "ivdd": float(final[4])}
 
 
-def report(period, deviations, vdd):
+def report(period, deviations):
     print(f"error_ps = {worst(deviations) * 1e12:.3f}")
     print(f"frequency_mhz = {1e-6 / period:.3f}")
     for phase, value in zip((1, 2, 3), deviations):
@@ -330,7 +330,7 @@ def main():
     except BenchError as error:
         print(f"spacing bench: {error}", file=sys.stderr)
         sys.exit(1)
-    report(period, deviations, arguments.vdd)
+    report(period, deviations)
 
 
 if __name__ == "__main__":
