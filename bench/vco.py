@@ -49,6 +49,9 @@ START_WINDOW = 25e-9            # judged over the end of each run
 RAMP_AT = 5e-9
 RAMP_RUN = 150e-9
 KICK = 1e-3
+# A static state set at the rail itself left the operating point unsolved at
+# ff, so its high nets start a little under it.
+STATIC_HIGH = 0.8
 QUADRATURE_TOLERANCE = 5.0      # degrees
 SWING_SHARE = 0.8               # of vreg, peak to peak on a
 
@@ -217,8 +220,8 @@ def kick_lines(state):
     static state with a millivolt on one net, or all low before a ramp."""
     shares, kicks = {
         "run": ((1, 0.5, 0, 0.5), (0, 0)),
-        "static_ac": ((1, 0, 1, 0), (KICK, 0)),
-        "static_bd": ((0, 1, 0, 1), (0, KICK)),
+        "static_ac": ((STATIC_HIGH, 0, STATIC_HIGH, 0), (KICK, 0)),
+        "static_bd": ((0, STATIC_HIGH, 0, STATIC_HIGH), (0, KICK)),
         "ramp": ((0, 0, 0, 0), (KICK, 0)),
     }[state]
     lines = [f"alterparam k{net} = {share:g}" for net, share in zip("abcd", shares)]
