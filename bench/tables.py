@@ -779,7 +779,8 @@ def offset_rows(bench, temp, levels, tag):
     rows, resets = [], []
     start = FIRST_EDGE + 0.75 * PERIOD
     stop = start + PERIOD
-    # the quiet stretch between the rising and the falling reference edge gives the leakage alone
+    # Mean current between the rising and the falling reference edge: leakage, and any slow tail of the
+    # edge's charge (at ss and -40 C the tail carries more than the whole cycle's net charge).
     quiet = (FIRST_EDGE + PERIOD + 3e-9, FIRST_EDGE + 1.5 * PERIOD - 1e-9)
     for index, (sel, vctrl) in enumerate(cases):
         waves = bench.waves(f"offset{index}.txt")
