@@ -8,7 +8,7 @@ module reif_ctrl #(
   parameter int LDO_START     = 16,   // 0.32 us, reif_ldo 61 ns to 2 mV at ss plus ring start 36 ns
   parameter int PRESET_SETTLE = 335,  // 6.7 us, reif_window_preset at ss, 300 mV steps to 2 mV in 6.62 us
   parameter int PRESET_COLD   = 450,  // 9.0 us from bias settled, preset_cold 10.79 us from bias enable at ss
-  parameter int TRIAL_SETTLE  = 8,    // 0.16 us, regulator at a new ring load, 16 MHz pole at ss
+  parameter int TRIAL_SETTLE  = 8,    // 0.16 us, regulator at a new ring load, 22 MHz pole at ss and 0.53 mA
   parameter int TRIAL_COUNT   = 32,
   parameter int GAIN_COUNT    = 128,
   parameter int ARM_CYCLES    = 8,    // 0.16 us, as TRIAL_SETTLE for manual codes loaded on entry
