@@ -10,13 +10,11 @@ mkdir -p "$work"
 
 make -s build/logic/logic_bench >&2
 
-# corner tables from the model bench where committed, else the hand-made ones
+# block-run tables at each corner, and hand-made ones for the special cases
 args=()
 for corner in tt ss ff; do
   table=tests/cases/tables_$corner.txt
-  [ -f "$table" ] || table=tests/cases/logic_$corner.txt
-  [ -f "$table" ] || { echo "logic bench: no table for $corner" >&2; exit 1; }
-  echo "table $corner: $table"
+  [ -f "$table" ] || { echo "logic bench: no $table" >&2; exit 1; }
   args+=(--corner "$corner=$table")
 done
 

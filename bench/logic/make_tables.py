@@ -2,7 +2,8 @@
 # ----------------------------------------------------------------------------
 # make_tables.py   hand-made model tables for the logic bench
 # ----------------------------------------------------------------------------
-"""Writes tests/cases/logic_*.txt, model tables made by hand for the logic bench.
+"""Writes tests/cases/logic_*.txt, hand-made model tables for the logic bench cases
+that the block-run tables do not hold (a target at a code end or out of reach).
 
 The ring follows f = K (vreg - Vt)^1.3 / vreg / (1 + 0.0215 band) with coarse
 steps of 1.40 and 1.345, fitted at tt to the held-vreg runs of reif_osc_temp
@@ -44,9 +45,6 @@ CORNERS = {
 
 # name: corner, K scale on top of the corner's own, high vctrl points, note
 SPECIAL = {
-    "tt": ("tt", 1.0, False, "Typical corner"),
-    "ss": ("ss", 1.0, False, "Slow corner"),
-    "ff": ("ff", 1.0, False, "Fast corner"),
     "top": ("ss", 1.0, False,
             "Slow corner with the ring slowed so that 600 MHz needs band 0 after band 1 "
             "leaves the window by 0.5 mV"),

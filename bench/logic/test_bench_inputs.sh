@@ -11,7 +11,7 @@ work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 [ -x "$bench" ] || { echo "FAIL: $bench not built" >&2; exit 1; }
 
-sed '0,/^ *27 /s/^\( *27 *[0-9]* *[0-9]* *[0-9.]*\) *[0-9.e+]*/\1 fast/' "$cases/logic_tt.txt" > "$work/garbled.txt"
+sed '0,/^ *27 /s/^\( *27 *[0-9]* *[0-9]* *[0-9.]*\) *[0-9.e+]*/\1 fast/' "$cases/tables_tt.txt" > "$work/garbled.txt"
 grep -q ' fast ' "$work/garbled.txt" || { echo "FAIL: garbled table not made" >&2; exit 1; }
 
 fails=0
@@ -28,8 +28,8 @@ others=(--top "$cases/logic_top.txt" --bottom "$cases/logic_bottom.txt"
 
 expect_refusal "a garbled table" --corner "tt=$work/garbled.txt" "${others[@]}" --gain-k 290
 expect_refusal "a missing table" --corner "tt=$work/none.txt" "${others[@]}" --gain-k 290
-expect_refusal "no gain constant" --corner "tt=$cases/logic_tt.txt" "${others[@]}"
-expect_refusal "no special tables" --corner "tt=$cases/logic_tt.txt" --gain-k 290
+expect_refusal "no gain constant" --corner "tt=$cases/tables_tt.txt" "${others[@]}"
+expect_refusal "no special tables" --corner "tt=$cases/tables_tt.txt" --gain-k 290
 
 [ $fails -eq 0 ] || exit 1
 echo "logic bench inputs: garbled, missing and incomplete inputs refused"
