@@ -161,17 +161,23 @@ def covered_span(bands, target):
     return low, high
 
 
+OUT_OF_ORDER_PCT = -100.0
+
+
 def least_overlap_pct(bands):
     """Least overlap of neighbouring bank codes as a share of the step between
-    their centres. Bands are in bank-code order, and a higher code must be lower."""
+    their centres. Bands are in bank-code order. A code that is not lower than
+    the one before it breaks the bank's order, and the pair counts as
+    OUT_OF_ORDER_PCT, a failing overlap."""
     check_bands(bands)
     if len(bands) < 2:
         raise MeasureError("two bands or more are needed")
     worst = math.inf
-    for code, (upper_band, lower_band) in enumerate(zip(bands, bands[1:])):
+    for upper_band, lower_band in zip(bands, bands[1:]):
         step = sum(upper_band) / 2 - sum(lower_band) / 2
         if not step > 0:
-            raise MeasureError(f"bank code {code + 1} is not below code {code}")
+            worst = min(worst, OUT_OF_ORDER_PCT)
+            continue
         overlap = min(upper_band[1], lower_band[1]) - max(upper_band[0], lower_band[0])
         worst = min(worst, 100.0 * overlap / step)
     return worst

@@ -152,7 +152,7 @@ class Bands(unittest.TestCase):
                 measure.covered_span(bands, 500)
 
     def test_overlap_known_value(self):
-        # centres 550 and 500, so a step of 50; overlap 520 - 450 = 70
+        # centres 550 and 500, so a step of 50; overlap 600 - 450 = 150
         self.assertAlmostEqual(measure.least_overlap_pct([(450, 650), (400, 600)]), 300.0)
         # overlap 10 over a step of 50
         self.assertAlmostEqual(measure.least_overlap_pct([(500, 600), (490, 510)]), 20.0)
@@ -167,9 +167,10 @@ class Bands(unittest.TestCase):
     def test_gap_gives_negative_overlap(self):
         self.assertAlmostEqual(measure.least_overlap_pct([(520, 600), (400, 500)]), 100 * -20 / 110)
 
-    def test_bank_out_of_order_fails(self):
-        with self.assertRaises(measure.MeasureError):
-            measure.least_overlap_pct([(400, 500), (450, 550)])
+    def test_bank_out_of_order_is_a_failing_overlap(self):
+        self.assertEqual(measure.least_overlap_pct([(400, 500), (450, 550)]), measure.OUT_OF_ORDER_PCT)
+        self.assertEqual(measure.least_overlap_pct([(600, 700), (400, 500), (450, 550)]), measure.OUT_OF_ORDER_PCT)
+        self.assertEqual(measure.least_overlap_pct([(450, 550), (400, 500), (400, 500)]), measure.OUT_OF_ORDER_PCT)
 
     def test_one_band_fails(self):
         with self.assertRaises(measure.MeasureError):
