@@ -36,9 +36,15 @@ loop: all
 clean:
 	rm -rf $(BUILD)
 
-# lock transient plot from the last loop run at tt (make loop, or a whole sign-off run)
-LOOP_TT := $(firstword $(wildcard build/signoff/reif.sim.loop/spec/loop/tt/loop.txt build/signoff/reif/spec/loop/tt/loop.txt))
+# ----------------------------------------------------------------------------
+# Plots from a whole sign-off run (.ci/run); PLOT_PYTHON needs matplotlib
+# ----------------------------------------------------------------------------
+RUN      := build/signoff/reif/spec
+LOOP_TT  := $(RUN)/loop/tt/loop.txt
+VCO_LOGS := $(foreach corner,tt ss ff,$(corner)=$(RUN)/vco/$(corner)/command.log)
 
 plots: all
-	@test -n "$(LOOP_TT)" || { echo "no loop run at tt; run make loop first" >&2; exit 1; }
-	python3 bench/plot_lock.py $(LOOP_TT) doc/plots/lock_tt.png --vdd 1.8
+	@test -f $(LOOP_TT) || { echo "no loop run at tt in $(RUN); run .ci/run first" >&2; exit 1; }
+	$(PLOT_PYTHON) bench/plot_lock.py $(LOOP_TT) doc/plots/lock_tt.png --vdd 1.8
+	$(PLOT_PYTHON) bench/plot_tuning.py doc/plots/tuning.png $(VCO_LOGS) --run "vco bench of the sign-off run"
+	$(MAKE) -s jitter-plots
