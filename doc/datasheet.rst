@@ -17,10 +17,17 @@ five-transistor regulator holds the ring's rail vreg at the filter node vctrl. T
 is set by a 2-bit coarse code, which enables two, three or four equal segments of every
 ring inverter, and by a 5-bit MIM bank on all four nets.
 
-This release contains the analog blocks as schematics and the whole loop closed on
-transistors. The control logic (reif_ctrl), the C++ loop model and the drawn ring are
-not built yet, so the register map, the start-up timing and the model's figures are not
-given here. signoff/pending lists every part and row that is open.
+The control logic reif_ctrl starts the loop from reset. It enables the bias and the
+regulator, presets vctrl to the window's midpoint, chooses the coarse code and the upper
+three bank bits by counting divided edges against reference edges, measures the
+oscillator's gain from two counts with vctrl preset at the window's ends, sets the pump
+current from that gain, and releases the loop. While locked it steps the bank one code
+when vctrl leaves the window, so the loop follows temperature from -40 to 125 C.
+
+This release contains the analog blocks as schematics, the control logic in
+SystemVerilog, and the event-driven C++ loop model. The drawn ring and the logic's
+place-and-route flow are not done yet. signoff/pending lists every part and row that is
+open.
 
 2 Pins
 ------
@@ -73,70 +80,233 @@ from the logic, active high.
      - divide ratio N, 8 to 12
    * - div_rstb
      - input
-     - divider reset, active low, the first output edge comes N clock edges after it rises
+     - divider and detector reset, active low; the first output edge comes N clock
+       edges after it rises
 
-3 Blocks
---------
-
-The nine leaf cells are listed below with the figures that their own testbenches gave
-on the schematic at tt (1.8 V, 27 C). The benches are in bench/blocks and are run with
-bench/blockrun.
+The logic reif_ctrl has the ports below besides the controls above, which it drives
+(pre[1:0], icp_sel[3:0] to sel3..sel0, coarse[1:0], band[4:0], n[3:0]). It runs on the
+reference; only a Gray counter and a reference watchdog run on the divided clock.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 34 10 42
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Function
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - ref_clk, div_clk
+     - input
+     - reference and divided clock
+   * - hi, lo
+     - input
+     - window comparators, synchronised in two flip-flops
+   * - addr[2:0], wdata[7:0], we
+     - input
+     - register bus, a write is taken on the rising reference edge
+   * - rdata[7:0]
+     - output
+     - read data of addr
+   * - lock, cal_fail
+     - output
+     - lock detected, calibration failed
+
+3 Register map
+--------------
+
+The registers are listed below. Registers accept a write on the first reference edge
+after rst_n rises, and the sequencer starts two edges later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 10 14 54
+
+   * - Addr
+     - Name
+     - Access
+     - Reset
+     - Contents
+   * - 0
+     - CTRL
+     - rw
+     - 0x00
+     - bit 0 manual: the next start loads COARSE, BAND and ICP_SEL and skips the
+       search and gain measurement; bit 1 restart, self-clearing
+   * - 1
+     - N
+     - rw
+     - 12
+     - divide ratio, 8 to 12. Any other value is refused and reads back unchanged. An
+       accepted write drops lock, disables the pump and restarts from the preset to
+       vmid.
+   * - 2
+     - STATUS
+     - ro
+     - 0x00
+     - bit 0 lock, bit 1 cal_fail, bit 2 busy, bits 7:4 sequencer state
+   * - 3
+     - COARSE
+     - rw
+     - 0, manual 1
+     - reads the code in use, writes the manual value (1:0)
+   * - 4
+     - BAND
+     - rw
+     - 18, manual 18
+     - reads the code in use, writes the manual value (4:0)
+   * - 5
+     - ICP_SEL
+     - rw
+     - 6, manual 6
+     - reads the value in use, writes the manual value (3:0)
+   * - 6
+     - GAIN
+     - ro
+     - 0
+     - divided count at vhi minus the count at vlo over 128 reference cycles,
+       saturating
+   * - 7
+     - reserved
+     - ro
+     - 0
+     -
+
+Lock is declared after four 64-cycle windows whose divided counts are within one of
+64, and dropped after a window that differs by two or more, or 15 divided edges after
+the reference stops. icp_sel + 1 = floor(510 / GAIN), clamped to 0 to 15, so the pump
+rounds toward the lower current. cal_fail is set only when tracking sits at band 0 or
+31 with its comparator still asserted after the 100-cycle wait, and is cleared by the
+next bank step or a restart.
+
+4 Start-up timing
+-----------------
+
+Every wait is sized from a settling measured on the schematic at the slowest corner.
+The table gives each step of a start from reset at N = 12, as the logic bench measured
+it on the block-run tables (model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 20 22 30
+
+   * - State
+     - Step
+     - Outputs
+     - Length
+     - Sized from
+   * - 0
+     - reset release
+     - all off, pre 01
+     - 3 cycles
+     - two-flop reset release
+   * - 1
+     - bias settle
+     - bias_en
+     - 100 cycles, 2 us
+     - reif_bias enable
+   * - 2
+     - regulator and ring start
+     - ldo_en
+     - 16 cycles
+     - reif_ldo_tran, 61 ns to 2 mV at ss, and the ring's 36 ns start
+   * - 3
+     - preset to vmid
+     - pre 01
+     - until 450 cycles after the bias settle
+     - bench/logic/preset_cold.spice, 10.79 us at ss from vctrl at 0 V
+   * - 4
+     - coarse choice
+     - div_rstb high
+     - 3 trials of 40 cycles (4 when coarse 3 is needed)
+     - 8 cycles of settling for the regulator's 22 MHz light-load pole at ss, 32
+       counted
+   * - 5
+     - bank search
+     -
+     - 3 trials of 40 cycles
+     - as above
+   * - 6, 7
+     - gain at vlo, then at vhi
+     - pre 10, then 11
+     - 463 cycles each
+     - reif_window_preset, 6.62 us at ss into the 100 pF filter, then 128 counted
+   * - 8
+     - pump setting
+     -
+     - up to 17 cycles
+     -
+   * - 9
+     - arm
+     - div_rstb low
+     - 8 cycles
+     -
+   * - 10, 11
+     - release, lock wait, tracking
+     - pre 00, pump_en and div_rstb on one edge
+     - 4 or 5 windows of 64 cycles to lock
+     - lock rule
+
+Release comes 34.7 to 35.6 us after reset, and lock 39.9 to 42.0 us after reset at
+N = 8 to 12 on the tt, ss and ff tables. The lock_time stretch row (20 us) is not met,
+because the two gain presets and their counts take 18.5 us. In manual mode lock comes
+17.5 us after reset.
+
+5 Blocks
+--------
+
+The leaf cells are listed below with the figures that their own testbenches gave on the
+schematic at tt (1.8 V, 27 C), unless a corner is named. The benches are in bench/blocks
+and are run with bench/blockrun.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 52
 
    * - Cell
      - Function
-     - MOSFETs
-     - Figures at tt (testbench)
+     - Figures (testbench)
    * - reif_bias
-     - beta multiplier with start-up, ratiometric V-to-I for the pump unit
-     - 22
-     - nbias 10.1 uA, Iunit 1.005 uA, Iunit R / VDD within 0.48% over tt, ss and ff
+     - beta multiplier with start-up and filtered nbias, PTAT V-to-I for the pump unit
+     - Iunit 0.98 uA, Iunit R_filter 6.5, 8.0 and 10.2 mV at -40, 27 and 125 C
        (reif_bias_op)
    * - reif_pfd
-     - receivers and NAND tri-state detector with reset delay
-     - 62
-     - reset pulse 325 ps (247 ps ff, 422 ps ss), offset at zero pump charge +0.2 ps
-       (reif_pfd_reset, reif_pfd_pump)
+     - receivers, NAND tri-state detector with reset delay, reset input
+     - reset pulse 332 ps (252 ps ff, 432 ps ss), first compare after release equal to
+       the normal one (reif_pfd_reset, reif_pfd_release)
    * - reif_cp
-     - 16-slice current-steering pump with dump buffer
-     - 79
-     - 11.87 / 12.03 uA up and down at sel 11, mismatch 1.8% or less in the window
-       (reif_cp_dc)
+     - 16-slice current-steering pump, disabled at the steering
+     - within 0.7% of its current 20 ns after en at tt, ss and ff, up/down mismatch
+       1.85% or less in the window (reif_cp_enable, reif_cp_dc)
    * - reif_lpf
-     - R 16 kOhm in series with C1 50 pF, C2 0.6 pF across
-     - 0
+     - R 8 kOhm in series with C1 100 pF, C2 1.2 pF across
      - zero at 199 kHz
    * - reif_window
-     - ratiometric ladder, two comparators, preset switches
-     - 38
-     - taps at 8/17, 1/2 and 9/17 of vdd, hysteresis 4.4 mV (reif_window_trip)
+     - own 0.80 V reference, ladder, two comparators, preset buffer
+     - taps 0.848, 0.901 and 0.954 V, moving 0.16 to 0.41 mV for a 90 mV supply step,
+       hysteresis 1.30 mV, preset to 2 mV in 3.55 us into the first filter
+       (reif_window_supply, reif_window_trip, reif_window_preset)
    * - reif_ldo
      - 5T OTA with LVT pair, PMOS pass device, 200 pF output
-     - 8
-     - closed-loop pole 52 MHz at 1.1 mA, PSRR -45.7 dB, 11.6 nV/sqrt(Hz) at 1 MHz
+     - closed-loop pole 63 MHz at 1.6 mA, 59 degrees or more at 2.37 mA at ff
        (reif_ldo_ac)
    * - reif_osc
-     - four-net segmented latch ring and 5-bit bank
-     - 124
-     - 210 MHz to 1.05 GHz over every code and the window, bank LSB 2.2% or less,
-       Kvco 2.0 GHz/V at 600 MHz (reif_osc_tune)
+     - four-net segmented latch ring (latch 0.7) and 5-bit bank
+     - see section 7 (vco bench)
    * - reif_buf
      - PMOS-pair level restorer with main and tap outputs
-     - 13
-     - 258 ps delay, 92 ps edges into 150 fF, 0.64 mW at 600 MHz (reif_buf_tran)
+     - 262 ps delay, delay sigma 1.14 ps, 39 fF input, four buffers 5.03 mW at
+       600 MHz (reif_buf_tran, reif_buf_mismatch)
    * - reif_div
      - TSPC 2/3 prescaler and counter, N = 8 to 12
-     - 70
-     - exact division at 400 to 800 MHz, clock pin 1.6 fF (reif_div_count)
+     - exact division at 400 to 800 MHz (reif_div_count)
 
-4 Loop
+6 Loop
 ------
 
-The loop values below are the design values. Kvco is the measured gain from vctrl to
-the output frequency, which the loop bench reads at its preset point.
+The loop values below are the design values. Kvco is measured by the logic from its
+two gain counts and by the model from the band table.
 
 .. list-table::
    :header-rows: 1
@@ -146,146 +316,264 @@ the output frequency, which the loop bench reads at its preset point.
      - Value
      - Note
    * - Iunit R_filter
-     - 16 mV at 1.8 V
-     - ratiometric, set by construction
+     - 8.0 mV at 27 C, proportional to T
+     - set by construction
    * - Icp
-     - (1 + sel) Iunit
-     - sel from N / Kvco
+     - (1 + icp_sel) Iunit
+     - icp_sel from the gain count
    * - R, C1, C2
-     - 16 kOhm, 50 pF, 0.6 pF
+     - 8 kOhm, 100 pF, 1.2 pF
      - res_high_po, cap_mim_m3_1
-   * - crossover target
-     - 2.55 MHz
-     - zero at a tenth of it
+   * - closed-loop bandwidth target
+     - 3.2 MHz
+     - zero at about a tenth of crossover
    * - window vlo, vmid, vhi
-     - 8/17, 1/2, 9/17 of vdd
-     - 106 mV wide at 1.8 V
+     - 0.848, 0.901, 0.954 V at tt
+     - fixed in volts
 
-The pump setting follows crossover = Icp R Kvco / (2 pi N), so the loop bench sets
-1 + sel = 2 pi N f_c / (Kvco Iunit R) from its measured Kvco.
-
-5 Performance
+7 Performance
 -------------
 
-The figures below come from the schematic, printed by the loop bench (bench/loop.py) in
-the sign-off run of .ci/run on a clean clone. At each corner the bench measures its
-presets on the transistors, as the calibration would, then runs the whole transistor
-loop for 4 us at N = 12 with a 1 ns reference step at 1 us, trap integration and a 33 ps
-maximum step. Figures are taken over the last 20 reference cycles. The three corners
-ran at once, one thread each.
+The table gives every row of the specification with its figure at each corner and its
+source. Schematic figures come from the benches of signoff/reif.toml run with
+`signoff sim` on this release's cells; model figures come from the model bench, whose
+tables are made by block runs at the same corner. No layout is drawn, so no figure
+comes from an extracted netlist.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 10 10 10 24 12
+   :widths: 30 11 11 11 17 10 10
 
-   * - Figure
+   * - Row (figure)
      - tt
      - ss
      - ff
      - Limit
      - Unit
-   * - Phase error over the last 20 cycles (lock_error_ps)
-     - 16.8
-     - 57.5
-     - 6.1
+     - Source
+   * - range_low (vco.fmin_mhz)
+     - 247.6
+     - 192.6
+     - 361.4
+     - 400 or less
+     - MHz
+     - schematic
+   * - range_high (vco.fmax_mhz)
+     - 1062.9
+     - 850.6
+     - 1403.1
+     - 600 or more
+     - MHz
+     - schematic
+   * - band_overlap (vco.band_overlap_pct)
+     - 1660.6
+     - 1327.5
+     - 1977.1
+     - 33.34 or more
+     - %
+     - schematic
+   * - supply_step (vco.supply_step_pct)
+     - 0.859
+     - 0.557
+     - 0.947
+     - 0.5 or less, missed
+     - %
+     - schematic
+   * - stage_phase (stage.excess_phase_deg)
+     - 89.09
+     - 89.15
+     - 89.11
+     - 80 to 100
+     - deg
+     - schematic
+   * - stage_prediction (stage.prediction_error_pct)
+     - 1.02
+     - 0.96
+     - 0.99
+     - 10 or less
+     - %
+     - schematic
+   * - phase_spacing (spacing.error_ps), ten samples
+     - 8.18
+     -
+     -
+     - 6 or less, missed
+     - ps
+     - schematic
+   * - bandwidth (model.bandwidth_mhz), every N and both temperature ends
+     - 2.42 to 3.97
+     - 2.11 to 4.42
+     - 2.53 to 4.07
+     - 2 to 5
+     - MHz
+     - model
+   * - peaking (model.peaking_db)
+     - 0.67
+     - 0.62
+     - 0.85
+     - 1.5 or less
+     - dB
+     - model
+   * - jitter (model.jitter_ps), estimate
+     - 8.40
+     - 8.42
+     - 7.75
+     - 12 or less
+     - ps
+     - model
+   * - bank_lsb (model.bank_lsb_pct)
+     - 2.14
+     - 2.75
+     - 1.64
+     - 3 or less
+     - %
+     - model
+   * - ramp_slips, ramp_unlocks (model)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0
+     -
+     - model
+   * - bank_step_error (model.bank_step_error_ns)
+     - 1.11
+     - 1.90
+     - 1.06
+     - 3 or less
+     - ns
+     - model
+   * - lock_time (model.lock_time_us), stretch
+     - 41.2
+     - 42.0
+     - 41.2
+     - 20 or less
+     - us
+     - model
+   * - lock_typical, lock (loop.lock_error_ps)
+     - 29.4
+     -
+     - 7.4
      - 100 or less
      - ps
-   * - Mean phase error, feedback after reference
-     - -5.0
-     - -55.3
-     - +1.0
-     - 
-     - ps
-   * - Reference spur at 600 MHz (spur_dbc)
-     - -79.9
-     - -65.8
-     - -83.7
+     - schematic
+   * - reference_spur (loop.spur_dbc)
+     - -60.0
+     -
+     - -61.8
      - -32 or lower
      - dBc
-   * - Supply power, buffers and loads included (power_mw)
-     - 5.88
-     - 4.65
-     - 6.07
+     - schematic
+   * - power (loop.power_mw)
+     - 7.71
+     -
+     -
      - 18 or less, tt
      - mW
-   * - Output edges in 20 cycles
-     - 240
-     - 240
-     - 240
-     - exactly 240
-     - 
-   * - Detector reset pulse (pfd_reset_ps)
-     - 323
-     - 416
-     - 245
-     - 150 or more at ff, 1000 or less at ss
-     - ps
-   * - Pump up current at the preset (icp_up_ua)
-     - 6.92
-     - 4.73
-     - 8.67
-     - 
-     - uA
-   * - Pump down current at the preset (icp_dn_ua)
-     - 7.02
-     - 4.78
-     - 8.83
-     - 
-     - uA
-   * - Kvco at the preset
-     - 1842
-     - 1954
-     - 1611
-     - 
-     - MHz/V
-   * - Preset coarse code
-     - 3
-     - 3
-     - 0
-     - 
-     - 
-   * - Preset bank code
-     - 22
-     - 0
-     - 11
-     - 
-     - 
-   * - Preset icp_sel
-     - 6
-     - 5
-     - 6
-     - 
-     - 
-   * - Preset vctrl
-     - 0.900
-     - 0.853
-     - 0.943
-     - 
-     - V
-   * - Preset runs, wall time
-     - 3.7
-     - 3.4
-     - 3.9
-     - 
-     - min
-   * - Whole-loop run, wall time
-     - 10.8
-     - 9.1
-     - 12.2
+     - schematic
+   * - model_agreement (loop.model_error_pct)
+     - 10.5
+     -
+     - 3.6
      - 20 or less
-     - min
+     - %
+     - model and schematic
+   * - logic_bench (logic.failures)
+     - 1
+     -
+     -
+     - 0, missed
+     - checks
+     - model and logic
+   * - logic_reset (logic.unknown_outputs)
+     - 0
+     -
+     -
+     - 0
+     - outputs
+     - logic
 
-The rows lock_typical, lock, reference_spur and power are met at the corners where they
-apply, and every whole-loop run finished within the 20 minutes allowed a corner. Range,
-band overlap, supply step, stage, phase spacing, the model rows and the logic rows have
-no bench yet and are listed in signoff/pending. Spur figures below about -60 dBc are at
-the simulation's numerical floor.
+The jitter estimate is shared by source below (model estimate from schematic noise
+tables). ngspice has no periodic noise analysis, so the ring's sensitivity comes from 32
+charge kicks in one transient and every source's noise from .noise of the schematic,
+shaped by the loop in the model.
 
-6 Verification
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Source
+     - tt
+     - ss
+     - ff
+     - Unit
+   * - Pump
+     - 1.34
+     - 1.68
+     - 1.09
+     - ps
+   * - Filter resistor
+     - 5.77
+     - 6.09
+     - 4.86
+     - ps
+   * - Regulator
+     - 3.70
+     - 3.98
+     - 3.13
+     - ps
+   * - Bias through the regulator
+     - 4.43
+     - 3.60
+     - 4.82
+     - ps
+   * - Ring
+     - 1.46
+     - 1.49
+     - 1.48
+     - ps
+   * - Total
+     - 8.40
+     - 8.42
+     - 7.75
+     - ps
+
+8 Loop model
+------------
+
+The model is C++17 in model/, with reif_ctrl Verilated from rtl/reif_ctrl.sv. Events
+are reference edges, divided edges and detector reset ends. The filter, the regulator
+and the ring's phase are advanced in closed form between events, pump charge arrives as
+packets with the measured reset overlap and the measured charge at zero phase error,
+and the window comparators trip at their measured points with their hysteresis. The
+tables come from block runs at -40 C, the corner's temperature and 125 C
+(bench/tables.py, bench/jitter.py) and are interpolated over temperature.
+
+`make all` builds build/reif_model and generates the Verilated logic under
+build/verilated. The commands are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Command
+     - Output
+   * - reif_model figures TABLE [--psd FILE]
+     - every model row, about 25 s a corner
+   * - reif_model startup TABLE --ratio N
+     - the logic's presets and lock time
+   * - reif_model step TABLE --ratio N --coarse C --band B --icp-sel S --vctrl V
+       --step-s S --step-at-s T --stop-s T --trace FILE
+     - phase error a reference cycle after a step from presets
+   * - reif_model gain TABLE --ratio N
+     - bandwidth against icp_sel, and GAIN_K for 3.2 MHz
+
+9 Verification
 --------------
 
-The tests of the measurement code run with make test: 44 known-answer checks of edge
-times, phase error, spur, power, the band search and the presets, and 7 checks of the
-command-line tool with missing and garbled input. Every block testbench in bench/blocks
-was run at tt, and most at ss and ff, as listed in section 3 and in doc/failures.rst.
-The crossings of slow and cold or fast and hot at low supply were not run.
+make test runs the known-answer tests of the measurement code, the model, the jitter
+estimate, the band-run and bench measurements, the Icarus reset test and its planted
+bug, and the logic bench's input checks. The benches of signoff/reif.toml run at tt, ss
+and ff in CI, the spacing bench with ten mismatch samples. Three planted faults (the
+tracking direction in reif_ctrl, the filter resistor's length and a miscounted bank
+capacitor) are run by signoff. The crossings of slow and cold, fast and hot at low
+supply and passives against transistors were not run.

@@ -1,18 +1,19 @@
 .. ----------------------------------------------------------------------------
-.. design_review.rst   plan review findings and their cover
+.. design_review.rst   review findings and their cover
 .. ----------------------------------------------------------------------------
 
-REIF plan review
-================
+REIF design review
+==================
 
-1 Findings
-----------
+1 Plan findings
+---------------
 
 The plan was reviewed twice before design work, by reviewers who had no part in it
 and worked concrete cases by hand. The first review gave findings R1 to R11, the
 second gave cases S1 to S4. Each finding is listed below with its failing case, its
-severity, the fix and what covers it. A cover that is not built yet is named by its
-row in signoff/pending.
+severity, the fix and what covers it. A cover that is not built yet, or a row that is
+still missed, is named by its row in signoff/pending. Figures are from the schematic;
+a model figure says so.
 
 .. list-table::
    :header-rows: 1
@@ -29,9 +30,9 @@ row in signoff/pending.
      - serious
      - Every ring inverter is four equal segments and a 2-bit coarse code enables
        two, three or four of them at one latch ratio. Coarse is chosen before the bank.
-     - reif_osc built with segments; tt sweep in bench/blocks/reif_osc_sweep.spice.
-       Range rows wait for the vco bench (``reif:spec:range_low``, ``range_high``,
-       ``bench-vco``) and the crossings run (``crossings``).
+     - vco bench (bench/vco.py): range_low 247.6, 192.6 and 361.4 MHz and range_high
+       1062.9, 850.6 and 1403.1 MHz at tt, ss and ff. The crossings are not run
+       (``crossings``).
    * - R2
      - The search visits only codes 4c+2 at vmid, so a target in the top 14% or
        bottom 10% of the span sets cal_fail although the range rows pass.
@@ -39,132 +40,233 @@ row in signoff/pending.
      - At an end code the loop is released and tracking goes on. cal_fail is set only
        when tracking sits at code 0 or 31 with its comparator still asserted after
        the wait.
-     - Logic not built (``logic``, ``reif:spec:logic_bench``).
+     - Logic bench: range_top_tracking, range_bottom_near_trip and
+       unreachable_sets_cal_fail pass. range_bottom_tracking fails (F13 below).
    * - R3
      - A beta multiplier gives Icp R proportional to 1/(mu R), so loop gain runs from
        0.64 to 1.71 of nominal over corners.
      - serious
-     - The pump unit current is a ratiometric voltage over ten resistor units matched to
-       the filter resistor. icp_sel follows N / Kvco from the measured gain.
-     - bench/blocks/reif_bias_op.spice: Iunit R / VDD moves 0.48% over tt, ss and ff
-       (schematic). The loop bench prints icp_up_ua and icp_dn_ua at every corner.
-       Bandwidth rows wait for the model (``reif:spec:bandwidth``).
+     - The pump unit current is a voltage over a resistor matched to the filter
+       resistor. icp_sel follows N / Kvco from the measured gain.
+     - Model bench: bandwidth 2.42 to 3.97 MHz at tt, 2.11 to 4.42 at ss and 2.53 to
+       4.07 at ff over every N and both temperature ends (model).
    * - R4
      - Icp 10 uA, R 16 kOhm, C1 20 pF, C2 0.8 pF at 1 GHz/V and N = 12 peak 2.0 dB
        with the regulator pole and the sampling delay.
      - serious
-     - C1 50 pF, C2 0.6 pF (zero at a tenth of crossover) and a regulator pole of
-       25 MHz or more.
-     - reif_lpf uses these values. bench/blocks/reif_ldo_ac.spice gives a 52 MHz pole at
-       tt and 36 MHz at ss at 1.1 mA (schematic). At 0.4 mA the pole is 16 MHz at ss, which stays
-       open in ``reif-ldo-light-load``. Peaking waits for the model
-       (``reif:spec:peaking``).
+     - Zero at a tenth of crossover or lower and a regulator pole of 25 MHz or more.
+       The filter is now R 8 kOhm, C1 100 pF, C2 1.2 pF (F1).
+     - Model bench: peaking 0.67, 0.62 and 0.85 dB at tt, ss and ff, with the
+       regulator pole following the ring's load and the detector's sampling (model).
    * - R5
      - 30 dB of rejection turns a 90 mV step into 0.85% at slow and cold, and an
        NMOS OTA pair leaves saturation at vlo.
      - serious
      - 40 dB of DC rejection and LVT input pairs in the regulator, the comparators and
        the pump's dump buffer.
-     - bench/blocks/reif_ldo_tran.spice: PSRR -45.7 dB and a 0.58 mV error 200 ns
-       after a 90 mV step at tt (schematic). The row waits for the vco bench
-       (``reif:spec:supply_step``).
+     - vco bench supply step with the filter node held. The row is missed at every
+       corner because of the buffer's input capacitance (``reif:spec:supply_step``).
    * - R6
      - 1.5 ps of buffer sigma fails 6 ps spacing in 16% of seeds, and the divider's
        load makes one phase 2.6 ps late.
      - serious
      - Budget 1.2 ps a phase. Every buffer has the same tap output, the divider is on
        tap 0 and taps 1 to 3 carry equal dummy gates.
-     - Taps and dummies are in reif_core. The buffer's threshold-mismatch estimate is
-       2.0 ps at tt (bench/blocks/reif_buf_mismatch.spice, schematic), over its 0.8 ps
-       budget, which stays open in ``reif-buf-mismatch``.
-       The row waits for the spacing bench (``reif:spec:phase_spacing``).
+     - Spacing bench (bench/spacing.py, ten samples at tt): worst 8.18 ps, one sample
+       over 6 ps. The ring's own mismatch alone gives 8.63 ps and the buffers' alone
+       3.73 ps (``reif:spec:phase_spacing``, ``reif-osc-mismatch``).
    * - R7
      - Divided edges within 15 ps of the reference make 64-cycle counts read 63 to 65,
        so four exact windows take 38 us.
      - moderate
      - The Gray count is sampled on the falling reference edge, and lock is declared
        within one count.
-     - Logic not built (``logic``).
+     - Logic bench divided_edge_on_reference: lock 6.4 us after release with the
+       divided edge on the reference edge, held over 32 aligned windows (model).
    * - R8
      - The filter resistor alone integrates to 4.4 ps at tt, against a 3 ps budget.
      - moderate
-     - Jitter budget 8 ps, shared as resistor 4.5, OTA 4, ring 3 and pump 2 ps.
-     - The regulator OTA is 11.6 nV/sqrt(Hz) at 1 MHz at tt
-       (bench/blocks/reif_ldo_ac.spice, schematic). The row waits for the model
-       (``reif:spec:jitter``).
+     - Jitter budget 9.3 ps (F1).
+     - Model bench jitter by source (F1 below).
    * - R9
      - Gate delay varies 2.3 to 3 times over corners, so a 150 to 300 ps reset window
        cannot hold at both ends.
      - moderate
      - Reset pulse 150 ps or more at ff and 1 ns or less at ss.
-     - bench/blocks/reif_pfd_reset.spice: 325 ps at tt, 422 ps at ss, 247 ps at ff
-       (schematic). The loop bench prints pfd_reset_ps at every corner.
+     - bench/blocks/reif_pfd_reset.spice: 332 ps at tt, 432 ps at ss, 252 ps at ff.
+       The loop bench prints pfd_reset_ps at every corner.
    * - R10
      - A 2.5% bank step gives 3.5 ns of phase error at half gain with a 3% LSB.
      - moderate
      - Budget 2.6 ns at the lowest gain, with crossover at 1.5 MHz or more there.
-     - The row waits for the model (``reif:spec:bank_step_error``).
+     - Model bench: bank_step_error 1.11, 1.90 and 1.06 ns at tt, ss and ff, every
+       step of the temperature ramps and one forced step each way at every N (model).
    * - R11
      - A 4 us whole-loop run is 11 to 16 minutes a corner, and full characterisation
        in the loop bench would take 41 to 46.
      - moderate
-     - The loop bench measures only its preset point, one band trial a run, and batches
-       its sweeps in one ngspice process each.
-     - The loop bench prints preset_minutes and loop_minutes at every corner.
+     - The loop bench measures only its preset point and batches its sweeps.
+     - See F14.
    * - S1
-     - Locked at 125 C with three segments near the bank end, cooling to -40 C speeds
-       the ring about 1.5 times, more than the bank and window left after the coarse
-       choice, so the bank stops at 31 and cal_fail is set.
+     - Locked at 125 C near the bank end, cooling to -40 C speeds the ring more than
+       the bank and window left after the coarse choice, so the bank stops at 31 and
+       cal_fail is set.
      - serious
-     - None so far, because the ring as built drifts 4% at a held vreg at tt (section 2).
-       The model's ramp must start from both temperature ends at every N with cal_fail
-       clear.
-     - Model not built, listed as ``review-temperature-span``.
+     - The ring as built drifts 4% at a held vreg. The model's ramp starts from both
+       temperature ends at every N.
+     - Model bench ramps: no slip and no unlock at tt, ss and ff. At ff and N = 8
+       the ramp ends at band 31 with cal_fail set, because 400 MHz needs vctrl below
+       vlo at 125 C (``review-temperature-span``).
    * - S2
-     - Four inverters in a loop have a static state (a and c high, b and d low), which
-       can be stable at a latch ratio of 0.5, so the ring may never start.
+     - Four inverters in a loop have a static state, which can be stable at a latch
+       ratio of 0.5, so the ring may never start.
      - serious
-     - Latch ratio raised from 0.5 to 0.9, where both static states are unstable. The
-       vco bench must start the ring from both static states and from a regulator ramp
-       at every coarse code and corner, and fail unless it reaches quadrature.
-     - bench/blocks/reif_osc_start.spice at tt, ss and ff and reif_osc_ramp.spice at tt
-       (section 2). The CI runs wait for the vco bench (``bench-vco``).
+     - Latch ratio 0.7, where both static states are unstable. The vco bench starts
+       the ring from both static states and from a regulator ramp at every coarse code.
+     - vco bench start checks: nine of nine cases in quadrature at tt, ss and ff.
    * - S3
      - A write of N after start-up leaves the coarse code and icp_sel as they were, so
        N = 8 to 12 ends outside the window with cal_fail set.
      - moderate
      - Every accepted change of N drops lock, disables the pump and restarts the
-       sequence from the preset to vmid. The logic bench writes every N from 8 to 12
-       and writes N during the search.
-     - Logic not built, listed as ``review-n-write``.
+       sequence from the preset to vmid.
+     - Logic bench: n_write_after_lock, n_write_during_search, n_write_during_preset
+       and every N at each corner's tables pass; N = 7, 13 and 24 are refused (model).
    * - S4
-     - Kvco/f rises 1.7 times from 125 C to -40 C at a held frequency, so a pump set at
-       125 C gives about 6 MHz bandwidth at -40 C.
+     - Kvco/f rises 1.5 to 1.6 times from 125 C to -40 C at a held frequency, so a pump
+       set at one end misses the bandwidth row at the other.
      - moderate
-     - A temperature slope in the pump's V-to-I that offsets the Kvco drift, and
-       bandwidth and peaking judged at each temperature end with icp_sel from the other.
-     - Still open, listed as ``review-gain-drift``.
+     - The pump unit current is proportional to absolute temperature (the bias core's
+       resistor voltage), which follows the fall of Kvco with temperature.
+     - Model bench bandwidth at each temperature end with icp_sel from the other end,
+       within 2.11 to 4.42 MHz at every corner (model). Before the change the same
+       cases gave 1.36 to 1.60 MHz at 125 C.
 
 2 Runs made for the second review
 ---------------------------------
 
-Two of the second review's cases could be run on one block. Both runs are on the
-schematic with ideal vreg sources in the testbench, because the regulator is another
-block.
-
 S1 was checked with bench/blocks/reif_osc_temp.spice at the tt process, coarse 01 and
-vreg 0.90 V. The ring runs at 477.3 MHz at -40 C, 497.0 MHz at 27 C and 484.8 MHz at
-125 C (band 16), so its frequency at a held vreg moves 4%, not the 1.5 times that the case
-assumes. At one coarse code the bank and the window leave f(band 0, vhi) / f(band 31, vlo)
-of 2.84 at -40 C, 2.47 at 27 C and 2.17 at 125 C. The case therefore does not hold for the
-ring as built at tt. The ss and ff processes were not run over temperature, so the ramp
-from both temperature ends at every N stays a model case (``review-temperature-span``).
+vreg 0.90 V on the first ring. The ring ran at 477.3 MHz at -40 C, 497.0 MHz at 27 C and
+484.8 MHz at 125 C (band 16), so its frequency at a held vreg moved 4%, not the 1.5 times
+that the case assumed. The model's ramps now cover every corner.
 
 S2 was checked with bench/blocks/reif_osc_start.spice at tt, ss and ff. At a latch ratio
-of 0.5 the static state set by .ic held for a whole 15 ns run, so the ratio was raised to
-0.9, where every ratio from 0.55 to 1.0 left both static states. With the final sizes all
-twelve cases a corner (coarse 00, 01 and 11, band 0 and 31, both static states) reached
-quadrature within 4 to 30 ns, and bench/blocks/reif_osc_ramp.spice started every coarse
-code from a regulator ramp at tt. On the ramp the nets wait at the all-equal point until
-round-off moves them, which took up to 36 ns after the ramp in simulation. The vco bench
-that repeats this at every corner in CI is not built yet (``bench-vco``).
+of 0.5 the static state set by .ic held for a whole 15 ns run. The vco bench repeats the
+start from both static states, each with 1 mV on one net, and from a regulator ramp, at
+every coarse code and corner.
+
+3 Review of the first loop
+--------------------------
+
+The first closed loop was read as netlists and waveforms against the budgets, which gave
+findings F1 to F14. Each is listed below with its failing case, its fix and the test or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Kvco at 1.8 to 2.0 GHz/V doubles the filter resistor's and the regulator's
+       jitter, about 10 ps at ss against 12 ps.
+     - serious
+     - The bias core's noise reached vreg through the regulator's tail, so nbias is
+       filtered in reif_bias (400 kHz). The filter resistor is halved to 8 kOhm with C1
+       and C2 doubled and twice the pump current.
+     - Model bench jitter by source (doc/plots/phase_noise_CORNER.png): 8.40 ps at tt,
+       8.42 at ss and 7.75 at ff, estimate. Before: 14.9, 13.8 and 11.1 ps.
+   * - F2
+     - At ss 600 MHz needs the fastest code, before any layout wiring.
+     - serious
+     - Latch at 0.7 of the forward width, wider enable stacks.
+     - vco bench: 850.6 MHz at ss at coarse 3, band 0 and vhi. The extracted ring is
+       not drawn yet (``layout-reif_osc``).
+   * - F3
+     - Preset settling makes lock from reset about 40 us.
+     - moderate
+     - Every wait is sized from a measured settling at the slowest corner, with the
+       figure beside the constant. The preset now runs through a buffer.
+     - Logic bench startup_sequence. lock_time 41.2 us at tt (model), over the 20 us
+       stretch row.
+   * - F4
+     - The loop bench carries its own copy of the search.
+     - moderate
+     - Presets come from reif_ctrl's choice in the model's start-up run, and the copy
+       in src/measure is removed.
+     - The loop bench prints the codes the logic chose.
+   * - F5
+     - Fast codes draw twice the regulator's design load.
+     - moderate
+     - The latch change cut the fastest code's current to 2.37 mA at ff, where the
+       regulator keeps 59 degrees. Coarse 3 is tried only when coarse 1 cannot reach
+       the target. The model's regulator follows its load.
+     - vco bench prints vreg - vctrl at every code: +15.5 to -22.7 mV. At ss the pole
+       is 22 to 25 MHz at coarse 0 only (``reif-ldo-light-load``).
+   * - F6
+     - Buffer delay sigma 2.0 ps uses the whole spacing limit.
+     - serious
+     - Input pair 18/0.3 (5.4 um2), rising edge through the direct side, long-L
+       mirror.
+     - bench/blocks/reif_buf_mismatch.spice driven by the ring: 1.14 ps (3.3 ps for the
+       old cell on the same drive). The 0.8 ps budget stays open
+       (``reif-buf-mismatch``).
+   * - F7
+     - Start-up tests wait on round-off, not on the circuit.
+     - moderate
+     - Every start has 1 mV on one net.
+     - vco bench start checks at tt, ss and ff.
+   * - F8
+     - The lock figure is taken before the phase error has settled (-55 ps at ss).
+     - moderate
+     - The step comes at 1.8 us after the start has settled, and the run goes to
+       5.2 us. The loop bench prints the mean of its last two 20-cycle windows and the
+       detector and pump charge at zero phase error, with the feedback edge from
+       reif_div.
+     - bench/blocks/reif_pfd_charge.spice: -5.5, -12.6 and -10.6 ps at tt, ss and ff.
+       The loop bench: section 5 of the datasheet. The divider's slow output edge
+       adds about -16 ps at ss, and a slow drift of the ring at a held rail at ss is
+       not traced yet.
+   * - F9
+     - A 2.55 MHz crossover may put the closed-loop bandwidth near 5 MHz.
+     - moderate
+     - icp_sel + 1 = floor(GAIN_K / gain count), GAIN_K 510 for about 3.2 MHz,
+       rounded toward the lower current.
+     - Model bench bandwidth at every N, and reif_model gain.
+   * - F10
+     - The pump takes up to half a microsecond to enable, sinks first.
+     - serious
+     - Both mirrors stay biased and the pump is disabled at the steering.
+     - bench/blocks/reif_cp_enable.spice: within 0.7% of the settled current 20 ns
+       after en at sel 0, 6 and 15 at tt, ss and ff.
+   * - F11
+     - The detector carries a stale pulse into every release.
+     - serious
+     - Input rstb on reif_pfd, tied to div_rstb in reif_core.
+     - bench/blocks/reif_pfd_release.spice: the first compare after release is the
+       normal reset pulse at tt, ss and ff. The loop bench releases the divider,
+       detector and pump together.
+   * - F12
+     - The ratiometric window turns a supply step into bank steps.
+     - moderate
+     - The window is fixed in volts, from a reference in reif_window itself.
+     - bench/blocks/reif_window_supply.spice: the taps move 0.16 to 0.41 mV for 90 mV.
+       Model bench: no bank step after a locked 90 mV step either way, peak phase error
+       0.15 to 0.20 ns (model).
+   * - F13
+     - One bank LSB moves vctrl less than the comparators' hysteresis.
+     - moderate
+     - Hysteresis 1.21 to 1.32 mV.
+     - Logic bench end_code_0_in_window and end_code_31_in_window pass.
+       range_bottom_tracking fails: a lock point that lands inside the lo comparator's
+       hysteresis after the step to band 31 keeps lo asserted (``reif:spec:logic_bench``).
+   * - F14
+     - The loop bench runs out of time when CI fills the machine.
+     - serious
+     - The loop bench's block runs shrink to the start-up tables at the corner's
+       temperature, and every bench's minutes are set for a full machine.
+     - CI's own time, recorded in the datasheet.

@@ -37,6 +37,31 @@ behavioural stand-ins.
    * - At twice the minimum length the ring was 22% slower.
      - Little overdrive at 0.9 V on nfet_01v8_lvt.
      - Input nfets at minimum length. The pfets are at their 0.35 um minimum.
+   * - The ring reached 700 MHz at ss at its fastest code and vhi, short of the 750 MHz
+       that leaves room for the drawn ring's wiring.
+     - The latch at 0.9 of the forward width fought every transition.
+     - Latch at 0.7, which still leaves both static states within 10 ns with 1 mV on
+       one net at tt, ss and ff. 850.6 MHz at ss (vco bench).
+   * - The larger buffer input pair cost 15% of fmax at ss.
+     - About 100 fF more on each ring net against the ring's drive.
+     - Enable stacks at six (nfet) and ten (pfet) times the input width, 12% faster.
+   * - One bank LSB was 2.98% of frequency at ss (coarse 0, band 0).
+     - Less fixed capacitance on the nets after the latch change.
+     - Bank unit 1.8 um, 2.3% at ss.
+   * - The vco bench's start run from a static state at ff found no operating point.
+     - The high nets were set above the regulated rail.
+     - The static states start at 0.8 of vctrl, with 1 mV on one net.
+   * - supply_step is 0.86%, 0.56% and 0.95% at tt, ss and ff (vco bench), over the
+       0.5% row.
+     - The ring frequency moves against vreg: the buffer input pair's tail follows vdd,
+       and its gate capacitance on the ring nets with it. With the buffers on a fixed
+       supply the ss down-step gives -0.26%.
+     - Open in reif_buf (a tail current that does not follow vdd).
+   * - The spacing row missed by 2.2 ps with the resized buffer (8.18 ps worst of ten
+       samples at tt).
+     - The ring's own mismatch, about 2.4 ps a phase against a 0.9 ps budget. With the
+       buffers' mismatch off the worst was 8.63 ps.
+     - Open (``reif-osc-mismatch``).
 
 2 Buffer (reif_buf)
 -------------------
@@ -56,6 +81,22 @@ behavioural stand-ins.
    * - The first mirror-load comparator had 3.3 to 4.6 ps of delay sigma.
      - Its internal node swung slowly, so the mirror and first inverter dominated.
      - Pair at minimum length, a wider tail and a lighter first inverter (2.0 ps).
+   * - The buffer's delay sigma was 2.0 ps with pulse stand-ins for the ring nets, but
+       3.3 ps with the ring driving the same cell.
+     - The ring's nets cross at about 2.2 V/ns, slower than the 200 ps stand-in edges,
+       so each millivolt of offset costs more time.
+     - bench/blocks/reif_buf_mismatch.spice is driven by reif_osc at a held vreg.
+   * - With the rising output edge set through the mirror, the mirror kept 1.0 ps of
+       sigma and the first inverter's pfet another 0.6 ps.
+     - The mirror's pole delays the pull-down of o, and its offset reaches the input
+       scaled by gm_n / gm_p.
+     - Pair gates swapped and a fourth inverter, so the rising edge comes through the
+       direct side and the mirror sets only the falling edge. Pair 18/0.3, mirror 8/1
+       (1.14 ps).
+   * - Doubling the pair's area through its length (L 0.45 and 0.6) left the pair's
+       share near 1.1 ps.
+     - Less pair current and gm slowed o, and the gate load slowed the ring's edges.
+     - Area through width at L 0.3 with a wider tail.
 
 3 Regulator (reif_ldo)
 ----------------------
@@ -74,6 +115,13 @@ behavioural stand-ins.
        margin and up to 6 dB of peaking.
      - The pass-gate pole came down towards the loop crossover.
      - A 200 uA tail, 19 kOhm and a 200 pF output capacitor.
+   * - The regulator's block testbench gave 11.6 nV/sqrt(Hz) at vreg, a third of the
+       noise at vreg in the IP.
+     - It drives nbias from an ideal current into a diode, so reif_bias's noise was
+       absent. In the IP the bias core's diode alone gave 23.5 nV/sqrt(Hz) at 1 MHz
+       through the regulator's tail.
+     - nbias is filtered in reif_bias (200 kOhm, 2 pF). The jitter bench measures the
+       regulator with reif_bias.
 
 4 Pump, detector, divider, window and bias
 ------------------------------------------
@@ -131,11 +179,67 @@ behavioural stand-ins.
      - Not fixed. The divider is dynamic by choice and works from 20 MHz up.
    * - reif_window hysteresis of 9.6 mV.
      - Hysteresis device too strong against the load.
-     - A 1/20 copy of the load (3.4 to 4.7 mV).
-   * - reif_window presets take 5.6 to 6.8 us at tt to settle within 2 mV.
+     - A 1/20 copy of the load (3.4 to 4.7 mV), later replaced (below).
+   * - reif_window hysteresis of 3.4 to 4.7 mV, more than the 4.3 mV that one bank
+       code moves vctrl.
+     - A 1/20 copy of the load current.
+     - Three 0.42/8 LVT devices in series, 1.21 to 1.32 mV at tt, ss and ff. The larger
+       pair and loads that hold the offset sigma at 3.4 mV raise the delay at 20 mV
+       overdrive to 133 to 178 ns.
+   * - reif_window presets took 5.6 to 6.8 us at tt and up to 8.8 us at ss to settle
+       within 2 mV.
      - The ladder's Thevenin resistance (about 10 kOhm) with the 50 pF filter.
-     - Not fixed. A 90 uA ladder still took 4.3 to 5.5 us; the sequencer's settle time
-       must allow for it.
+     - A unity-gain follower drives vctrl from the selected tap: 3.55 us at tt and
+       4.89 us at ss into the first filter, 6.62 us at ss into the 100 pF filter.
+   * - reif_window taps moved 42 to 48 mV with a 90 mV supply step, and with vctrl held
+       10 mV inside the window the comparators stayed asserted for about 4 us.
+     - The ladder divided vdd, while the regulated ring follows vctrl in volts.
+     - Taps at 16/15, 17/15 and 18/15 of a 0.80 V reference from the window's own core.
+       The taps move 0.16 to 0.41 mV, and no comparator trips in the step test.
+   * - A reference made from a copy of nbias still moved 3.4 to 7.6 mV for 90 mV.
+     - nbias from reif_bias moves 1.6 mV for 90 mV at tt.
+     - The window's own core. nbias now sets tail currents only.
+   * - A ladder driven by a Miller-compensated PMOS moved the taps 27 to 29 mV for
+       100 ns supply steps.
+     - The Miller capacitor tied the PMOS gate to the output, so a supply step went
+       straight into its gate-source voltage.
+     - The compensation capacitor goes to vdd through 4.9 kOhm.
+   * - At 1.71 V the window comparator's trip moved 5 mV and its hysteresis vanished
+       near 0.95 V.
+     - Standard PMOS loads needed 1.24 V of gate drive and left the input pair out of
+       saturation.
+     - LVT loads.
+   * - The window reference stayed at zero after the bias was enabled.
+     - Zero current is a stable state of a self-referenced core.
+     - A kick device lifts the core until a sense device on vref turns it off.
+   * - reif_cp reached its current 0.11 to 0.65 us after pump_en, sinks first, and at
+       sel 15 the sources still gave half current 0.7 us after it.
+     - Disabled, the pump clamped ngate to vss and pulled pgate to vdd, and only the
+       1 uA reference recharged the gate lines.
+     - Both mirrors stay biased, and an enable gate and bypass gates to the dump disable
+       the pump at the steering. 20 ns after en the current is within 0.7% at sel 0, 6
+       and 15 at tt, ss and ff (bench/blocks/reif_cp_enable.spice).
+   * - With the enable gate, a lone 1 ns up pulse delivered 10.2 fC instead of 11.4 fC,
+       and at release vctrl falls 6.4 mV within 1 ns at tt.
+     - steer and psum rise by the gate's drop during a lone pulse and return that charge
+       to the dump. At release the floating steer node shares charge with C2.
+     - Accepted. At zero phase error the detector and pump deliver 0.04 to 0.09 fC a
+       cycle. The release kick is open.
+   * - reif_pfd carried an up pulse latched while the divider was held in reset into the
+       release, 80 ns long in the release testbench.
+     - The detector had no reset.
+     - Input rstb, tied to div_rstb, holds the reset node. The first compare after
+       release gives the normal reset pulse.
+   * - The pump unit current was flat over temperature, so a pump set at one
+       temperature end gave 1.4 to 1.6 MHz of bandwidth at the other (model).
+     - Kvco at a held frequency falls 1.5 to 1.6 times from -40 to 125 C.
+     - The V-to-I takes the bias core's resistor voltage, which rises 1.55 times over
+       the same span (bench/blocks/reif_bias_op.spice). The same cases now give 2.11 to
+       4.42 MHz.
+   * - The filter resistor's noise was the largest jitter source left, 8.2 ps at tt.
+     - 16 kOhm at Kvco near 2 GHz/V.
+     - R 8 kOhm with C1 100 pF and C2 1.2 pF, and twice the pump current, which keeps
+       the zero, the ripple pole and the crossover (5.8 ps at tt, model).
    * - reif_bias stayed at zero current without its start-up device.
      - The zero-current state of a beta multiplier is stable.
      - Weak long pull-up and a sense device that releases it.
@@ -254,3 +358,121 @@ events, so the mixed steps ran slower than the whole transistor loop.
        -60 dBc are at the simulation's numerical floor. With trtol=15 and the three
        corners running at once, the CI run took 10.8, 9.1 and 12.2 minutes at tt, ss and
        ff. Part of that gain is the lighter load on the machine.
+   * - At ss the loop settled 51 ps early, while the detector and pump run with a 50 ps
+       feedback edge gave -13.6 ps (loop bench run on its own, coarse 3, band 5).
+     - The divider's output rises in 418 ps at ss, and the detector's thresholds turn the
+       slow edge into charge (-29.1 ps with the divider's own edge). The rest is a drift:
+       vctrl and vreg both fall 0.06 to 0.1 mV/us at a held vreg - vctrl, so C1 keeps
+       discharging.
+     - The detector and pump run takes its feedback from reif_div with the core's load.
+       The drift at ss is open.
+   * - From a preset vctrl 2.6 mV above the lock point the phase error started at -440 ps
+       and took about 3 us to settle.
+     - Each mV of preset error gives about 170 ps of phase error, decaying with R C1.
+     - The step comes at 1.8 us and the run goes to 5.2 us, so the start tail has decayed
+       when the last windows are taken.
+   * - Under sign-off the whole-loop run took 27 min at tt and 32 min at ff with five
+       other runs on the machine, against 15.5 min for the same run alone.
+     - The run time per point doubles on a full machine. The cause was not isolated
+       further.
+     - The loop bench is allowed 75 minutes a corner.
+
+6 Control logic (reif_ctrl)
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Yosys rejected reif_ctrl at a return statement in a function.
+     - Its SystemVerilog front end does not accept return in functions.
+     - Function results are assigned to the function name.
+   * - The start-up check found div_rstb high in the first cycle of the arm state.
+     - div_rstb was cleared inside the state, one cycle after entry.
+     - div_rstb falls on the transition into the arm state.
+   * - A write of N during the first preset shortened its wait to that of a preset
+       within the window.
+     - The restart cleared the flag that selects the wait from 0 V.
+     - The restart keeps the flag (check n_write_during_preset).
+   * - With a two-flop reset synchroniser ten bench checks failed, because the N
+       written on the first edge after reset was lost.
+     - The registers were held in reset with the sequencer.
+     - The registers are reset by rst_n alone and the sequencer through the
+       synchroniser.
+   * - The first preset's wait of 6.24 us was short once the real bias and window
+       reference ran in the preset bench.
+     - The window reference starts 1 us after the bias enable.
+     - 10.79 us at ss from the bias enable (bench/logic/preset_cold.spice).
+   * - range_bottom_tracking (ff, N = 8): after the step to band 31 vctrl settled
+       0.6 mV inside vlo with lo still asserted, and cal_fail rose.
+     - One step at band 31 moves vctrl about 2.4 mV at cold ff, and lo releases only
+       1.3 mV above vlo, so a lock point inside the hysteresis keeps lo asserted. The
+       logic cannot tell this from a stuck comparator.
+     - Open (``reif:spec:logic_bench``).
+
+7 Loop model and its tables
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Start-up at 125 C never locked on the tt tables, and vreg diverged as the
+       regulator enabled.
+     - The regulator's pole was extrapolated below the lightest load in its table to the
+       stopped ring's zero load, where it turned negative.
+     - Regulator values are held at the table's end loads.
+   * - Once the loop lost control, vctrl ran to tens of volts in the model.
+     - Pump currents were extrapolated from rows 30 mV outside the window.
+     - Currents are held 0.4 V from either rail and fade to zero at the rails.
+   * - A phase step showed no overshoot in the model, against the linear loop and the
+       transistor run.
+     - The regulator offset was looked up in 5 mV steps of vreg and then held.
+     - The offset is linearised about the rail. Kvco is now taken through the regulator.
+   * - A table with the corner temperature alone let the ramps run at one temperature
+       and print zero slips.
+     - The ramps interpolated over a single temperature.
+     - reif_model figures refuses a table without rows at -40 C, the corner and 125 C.
+   * - The detector and pump charge at zero phase error changed three times with the
+       maximum time step (0.21, 0.12 and 0.038 fC at 200, 50 and 20 ps).
+     - Loose truncation-error control at the edges, and displacement spikes in the
+       holding source's current.
+     - reltol 1e-4 and trtol 1 in that run, and the node held by 1 pF fed through
+       10 MOhm with the charge taken from its voltage (within 2% from 200 to 5 ps).
+   * - DC sweeps of reif_cp at sel above 0 took 8 minutes.
+     - Dynamic gmin stepping at every point.
+     - Four operating points a sel. The cause in the cell was not looked for.
+   * - Fixed measuring windows of the band runs failed at ss and -40 C.
+     - The slowest code runs at 106 MHz there.
+     - The levels are lengthened from the periods seen in the run, and the coarse code
+       runs once more.
+   * - A deck title containing the word error matched the bench's ngspice error filter.
+     - The filter reads every line of the log.
+     - Deck titles avoid the word.
+
+8 Jitter estimate
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The jitter estimate was 14.9 ps at tt and 13.8 ps at ss against 12 ps (model
+       estimate on schematic noise tables).
+     - reif_bias's noise reached vreg through the regulator's tail (8 to 11.6 ps), and
+       the 16 kOhm filter resistor added 6.6 to 9.0 ps.
+     - nbias filtered in reif_bias and the filter resistor halved: 8.40, 8.42 and 7.75 ps
+       at tt, ss and ff.
+   * - With the new filter and the first GAIN_K the bandwidth fell to 1.1 MHz and the
+       jitter rose to 16.5 ps at tt.
+     - GAIN_K was set for the 16 kOhm filter, so icp_sel came out at half the current.
+     - GAIN_K 510 from reif_model gain, for about 3.2 MHz.
