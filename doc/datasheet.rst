@@ -451,14 +451,14 @@ comes from an extracted netlist.
      - model
    * - lock_typical, lock (loop.lock_error_ps)
      - 29.4
-     -
+     - 29.0
      - 7.4
      - 100 or less
      - ps
      - schematic
    * - reference_spur (loop.spur_dbc)
      - -60.0
-     -
+     - -70.7
      - -61.8
      - -32 or lower
      - dBc
@@ -472,7 +472,7 @@ comes from an extracted netlist.
      - schematic
    * - model_agreement (loop.model_error_pct)
      - 10.5
-     -
+     - 13.2
      - 3.6
      - 20 or less
      - %

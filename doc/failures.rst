@@ -56,7 +56,12 @@ behavioural stand-ins.
      - The ring frequency moves against vreg: the buffer input pair's tail follows vdd,
        and its gate capacitance on the ring nets with it. With the buffers on a fixed
        supply the ss down-step gives -0.26%.
-     - Open in reif_buf (a tail current that does not follow vdd).
+     - Open. A tail fed from pbias with the 18/0.3 pair stayed in triode and gave 0.85%
+       at ss in a ring-and-buffer deck. A tail gate from a local diode chain fed by a
+       pbias copy, with a 36/0.15 pair, gave 0.23% at ss (vco bench), but the buffer's
+       delay sigma rose from 1.14 to 8.60 ps, from the chain's own mismatch, and the
+       spacing bench gave 16.0 and 17.2 ps on its first two samples, so it was not
+       taken. A bias shared by the four buffers is the next step.
    * - The spacing row missed by 2.2 ps with the resized buffer (8.18 ps worst of ten
        samples at tt).
      - The ring's own mismatch, about 2.4 ps a phase against a 0.9 ps budget. With the

@@ -67,10 +67,10 @@ layout is drawn, so no figure comes from an extracted netlist. The datasheet
 | ramp_slips, ramp_unlocks | 0, 0 | 0, 0 | 0, 0 | 0 | | model |
 | bank_step_error | 1.11 | 1.90 | 1.06 | 3 or less | ns | model |
 | lock_time, stretch | 41.2 | 42.0 | 41.2 | 20 or less | us | model |
-| lock_typical, lock | 29.4 | | 7.4 | 100 or less | ps | schematic |
-| reference_spur | -60.0 | | -61.8 | -32 or lower | dBc | schematic |
+| lock_typical, lock | 29.4 | 29.0 | 7.4 | 100 or less | ps | schematic |
+| reference_spur | -60.0 | -70.7 | -61.8 | -32 or lower | dBc | schematic |
 | power | 7.71 | | | 18 or less, tt | mW | schematic |
-| model_agreement | 10.5 | | 3.6 | 20 or less | % | model and schematic |
+| model_agreement | 10.5 | 13.2 | 3.6 | 20 or less | % | model and schematic |
 | logic_bench | 1 | | | 0, missed | checks | model and logic |
 | logic_reset | 0 | | | 0 | outputs | logic |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | | | | | | not built |
