@@ -9,7 +9,7 @@ REIF design review
 ---------------
 
 The plan was reviewed twice before design work, by reviewers who had no part in it
-and worked concrete cases by hand. The first review gave findings R1 to R11, the
+and worked concrete cases step by step. The first review gave findings R1 to R11, the
 second gave cases S1 to S4. Each finding is listed below with its failing case, its
 severity, the fix and what covers it. A cover that is not built yet, or a row that is
 still missed, is named by its row in signoff/pending. Figures are from the schematic;

@@ -186,7 +186,7 @@ int gain(const Options& options) {
         loop.run_cycles(3000);
         // direct drive has no lock detector, so lock is judged from the phase error
         if (std::fabs(loop.phase_error_s()) > 1e-9) throw FigureError("gain: no lock at icp_sel " + std::to_string(sel));
-        // sweep_bandwidth asks lock() of the logic, so the sweep here is done by hand
+        // sweep_bandwidth asks lock() of the logic, so the sweep is stepped here directly
         Sweep sweep;
         double below = 0, above = 0;
         for (double f = 0.1e6; f < 30e6; f *= 1.15) {
