@@ -51,6 +51,9 @@ class BenchError(Exception):
     pass
 
 
+STEPPING_WARNING = re.compile(r"^Warning: (?:Dynamic gmin|gmin|source) stepping failed\s*$")
+
+
 def run_ngspice(folder, name, text):
     deck = folder / f"{name}.spice"
     deck.write_text(text)
@@ -58,7 +61,11 @@ def run_ngspice(folder, name, text):
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     body = log.read_text(errors="replace")
-    trouble = re.findall(r"(?m)^.*(?:\berror\b|Timestep too small|simulation\(s\) aborted|failed).*$", body, re.I)
+    # A failed stepping method is only a warning when the next one converges;
+    # a real failure ends in an error or an aborted simulation.
+    trouble = [line for line in
+               re.findall(r"(?m)^.*(?:\berror\b|Timestep too small|simulation\(s\) aborted|failed).*$", body, re.I)
+               if not STEPPING_WARNING.match(line)]
     if done.returncode != 0 or trouble:
         raise BenchError(f"ngspice failed in {log}: {(trouble or ['exit code %d' % done.returncode])[0].strip()}")
     return body
