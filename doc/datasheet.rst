@@ -335,9 +335,10 @@ two gain counts and by the model from the band table.
 -------------
 
 The table gives every row of the specification with its figure at each corner and its
-source. Schematic figures come from the benches of signoff/reif.toml run with
-`signoff sim` on this release's cells; model figures come from the model bench, whose
-tables are made by block runs at the same corner. No layout is drawn, so no figure
+source. Schematic and model figures come from the benches of signoff/reif.toml in a
+run of .ci/run on a clean clone of commit 2b61eb7, except the loop bench at ff, which
+comes from a signoff sim run of commit 946731a. The model bench makes its tables by
+block runs at the same corner. No layout is drawn, so no figure
 comes from an extracted netlist.
 
 .. list-table::
@@ -450,28 +451,28 @@ comes from an extracted netlist.
      - us
      - model
    * - lock_typical, lock (loop.lock_error_ps)
-     - 29.4
+     - 22.5
      - 29.0
      - 7.4
      - 100 or less
      - ps
      - schematic
    * - reference_spur (loop.spur_dbc)
-     - -60.0
+     - -68.5
      - -70.7
      - -61.8
      - -32 or lower
      - dBc
      - schematic
    * - power (loop.power_mw)
-     - 7.71
+     - 7.69
      -
      -
      - 18 or less, tt
      - mW
      - schematic
    * - model_agreement (loop.model_error_pct)
-     - 10.5
+     - 8.4
      - 13.2
      - 3.6
      - 20 or less
@@ -566,6 +567,12 @@ build/verilated. The commands are:
      - phase error a reference cycle after a step from presets
    * - reif_model gain TABLE --ratio N
      - bandwidth against icp_sel, and GAIN_K for 3.2 MHz
+
+The loop bench's mean phase error over the two 20-cycle windows before the end of the
+run was -4.6 and -12.5 ps at tt and -23.4 and -23.5 ps at ss, so at tt a tail of about
+8 ps was still decaying at 5.2 us. The pump's charge at zero phase error, with the
+feedback edge from the divider, was -5.7 ps at tt, -21.8 ps at ss and +1.1 ps at ff as a
+phase. The whole-loop runs took 37.4 min at tt and 28.0 min at ss in the CI run.
 
 9 Verification
 --------------

@@ -45,9 +45,12 @@ and the logic is `rtl/reif_ctrl.sv`.
 
 Every row of `signoff/reif.limits.toml` is listed below with its figure at tt
 (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C) and its source. Schematic
-figures come from the benches of `signoff/reif.toml` run with `signoff sim` on this
-release's cells. Model figures come from the model bench, which makes its tables from
-block runs at the same corner and then runs the C++ model with the Verilated logic. No
+figures come from the benches of `signoff/reif.toml` in a run of `.ci/run` on a clean
+clone of commit 2b61eb7, except the loop bench at ff, which comes from a `signoff sim`
+run of commit 946731a (the same cells but for the loop bench's settling checks) because
+the CI run's ff loop had not finished when this was written. Model figures come from the
+model bench of the same CI run, which makes its tables from block runs at the same
+corner and then runs the C++ model with the Verilated logic. No
 layout is drawn, so no figure comes from an extracted netlist. The datasheet
 (`doc/datasheet.rst`, section 7) gives the same table with the jitter shared by source.
 
@@ -67,10 +70,10 @@ layout is drawn, so no figure comes from an extracted netlist. The datasheet
 | ramp_slips, ramp_unlocks | 0, 0 | 0, 0 | 0, 0 | 0 | | model |
 | bank_step_error | 1.11 | 1.90 | 1.06 | 3 or less | ns | model |
 | lock_time, stretch | 41.2 | 42.0 | 41.2 | 20 or less | us | model |
-| lock_typical, lock | 29.4 | 29.0 | 7.4 | 100 or less | ps | schematic |
-| reference_spur | -60.0 | -70.7 | -61.8 | -32 or lower | dBc | schematic |
-| power | 7.71 | | | 18 or less, tt | mW | schematic |
-| model_agreement | 10.5 | 13.2 | 3.6 | 20 or less | % | model and schematic |
+| lock_typical, lock | 22.5 | 29.0 | 7.4 | 100 or less | ps | schematic |
+| reference_spur | -68.5 | -70.7 | -61.8 | -32 or lower | dBc | schematic |
+| power | 7.69 | | | 18 or less, tt | mW | schematic |
+| model_agreement | 8.4 | 13.2 | 3.6 | 20 or less | % | model and schematic |
 | logic_bench | 1 | | | 0, missed | checks | model and logic |
 | logic_reset | 0 | | | 0 | outputs | logic |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | | | | | | not built |
@@ -81,7 +84,8 @@ charge per reference cycle at zero phase error at the preset, then runs the whol
 transistor loop at N = 12 for 5.2 us from those presets, releasing the divider, the
 detector and the pump together, with a 1 ns reference phase step at 1.8 us. The lock
 figures are taken over the last 20 reference cycles, and the mean phase error of the
-20 cycles before them shows that the error has settled. The model then runs the same
+20 cycles before them shows how far the error has settled: -4.6 and -12.5 ps at tt,
+-23.4 and -23.5 ps at ss, so at tt a tail of about 8 ps was still decaying at 5.2 us. The model then runs the same
 presets and step, and model_error_pct is the largest difference of the two phase-error
 traces after the step, as a share of the step.
 
