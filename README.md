@@ -47,7 +47,8 @@ Every row of `signoff/reif.limits.toml` is listed below with its figure at tt
 (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C) and its source. Schematic
 figures come from the benches of `signoff/reif.toml` in a run of `.ci/run` on a clean
 clone of commit 2b61eb7, except the loop bench at ff, which comes from a `signoff sim`
-run of commit 946731a (the same cells but for the loop bench's settling checks) because
+run of commit 946731a (the same cells, with an earlier block-run script and one logic
+wait shorter) because
 the CI run's ff loop had not finished when this was written. Model figures come from the
 model bench of the same CI run, which makes its tables from block runs at the same
 corner and then runs the C++ model with the Verilated logic. No
