@@ -572,7 +572,10 @@ The loop bench's mean phase error over the two 20-cycle windows before the end o
 run was -4.6 and -12.5 ps at tt and -23.4 and -23.5 ps at ss, so at tt a tail of about
 8 ps was still decaying at 5.2 us. The pump's charge at zero phase error, with the
 feedback edge from the divider, was -5.7 ps at tt, -21.8 ps at ss and +1.1 ps at ff as a
-phase. The whole-loop runs took 37.4 min at tt and 28.0 min at ss in the CI run.
+phase. The whole-loop runs took 37.4 min at tt and 28.0 min at ss in the CI run, which
+ran up to eight benches at once. In that run the tt and ss loop benches ended 53 and 44
+minutes after the start. The total CI time was not recorded, because the run was still in
+its ff loop bench and its fault reruns when this was written.
 
 9 Verification
 --------------
