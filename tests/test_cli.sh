@@ -39,5 +39,57 @@ check "missing trace fails" $? 2
 "$tool" compare "$cases/loop_trace_transistor.txt" "$cases/loop_trace_model.txt" --step 1e-9 --step-at 100e-9 >/dev/null 2>&1
 check "missing option fails" $? 2
 
+# short run in lock: tones over a 50 ps quadratic drift, ten cycles
+waves=$(mktemp -d)
+trap 'rm -rf "$waves"' EXIT
+python3 "$cases/spur_waves.py" "$waves"
+check "spur and settling waves written" $? 0
+spur() { "$tool" spur "$1" --ratio 12 --vdd 1.8 --cycles "${2:-10}"; }
+within() { awk -v got="$2" -v want="$3" -v tolerance="$4" 'BEGIN {d = got - want; exit !(got != "" && d <= tolerance && -d <= tolerance)}'
+  check "$1" $? 0; }
+within "-60 dBc tone over drift" "$(spur "$waves/spur_tone_60.txt" | figure spur_dbc)" -60 0.5
+within "-40 dBc tone over drift" "$(spur "$waves/spur_tone_40.txt" | figure spur_dbc)" -40 0.5
+single=$(spur "$waves/spur_tone_60.txt" | figure spur_dbc)
+twice=$(spur "$waves/spur_tone_54.txt" | figure spur_dbc)
+within "twice the tone is 6 dB up" "$(awk -v a="$single" -v b="$twice" 'BEGIN {print b - a}')" 6.02 0.1
+check "spur edge count" "$(spur "$waves/spur_tone_60.txt" | figure output_edges)" 120
+check "spur power" "$(spur "$waves/spur_tone_60.txt" | figure power_mw)" 9.0000
+# 600 MHz less the 50 ps drift over 119 periods
+within "spur output frequency" "$(spur "$waves/spur_tone_60.txt" | figure output_mhz)" 599.849 0.01
+spur "$waves/spur_dropped.txt" >"$waves/dropped.out" 2>"$waves/dropped.err"
+check "dropped output edge exits 3" $? 3
+check "no spur for a dropped edge" "$(figure spur_dbc <"$waves/dropped.out")" ""
+check "the reason goes to stderr" "$(grep -c "119 output edges" "$waves/dropped.err")" 1
+spur "$waves/spur_no_isupply.txt" >/dev/null 2>&1
+check "spur without isupply fails" $? 2
+spur "$waves/spur_garbled.txt" >/dev/null 2>&1
+check "garbled spur run fails" $? 2
+spur "$waves/spur_tone_60.txt" 11 >/dev/null 2>&1
+check "spur over too many cycles fails" $? 2
+spur "$cases/no_such_file.txt" >/dev/null 2>&1
+check "spur of a missing file fails" $? 2
+
+# settling run with no output nets, against the full command on the same ref and fb
+settle() { "$tool" loop "$1" --ratio 12 --vdd 1.8 --cycles "${3:-20}" $2; }
+for name in mean_error_before_ps mean_error_last_ps lock_error_ps; do
+  check "no-output $name as loop" "$(settle "$waves/settling_lock.txt" --no-output | figure $name)" \
+    "$(settle "$waves/settling_full.txt" "" | figure $name)"
+done
+check "no-output mean before" "$(settle "$waves/settling_lock.txt" --no-output | figure mean_error_before_ps)" -30.00
+check "no-output mean last" "$(settle "$waves/settling_lock.txt" --no-output | figure mean_error_last_ps)" 15.00
+check "no-output lock error" "$(settle "$waves/settling_lock.txt" --no-output | figure lock_error_ps)" 20.00
+check "no-output prints no output figures" \
+  "$(settle "$waves/settling_lock.txt" --no-output | grep -cE 'output_edges|output_mhz|spur_dbc|power_mw')" 0
+settle "$waves/settling_lock.txt" "" >/dev/null 2>&1
+check "loop without out fails" $? 2
+settle "$waves/spur_tone_60.txt" --no-output >/dev/null 2>&1
+check "no-output without fb fails" $? 2
+settle "$cases/garbled_waves.txt" --no-output >/dev/null 2>&1
+check "garbled settling run fails" $? 2
+settle "$waves/settling_lock.txt" --no-output 30 >/dev/null 2>&1
+check "no-output over too many cycles fails" $? 2
+settle "$cases/no_such_file.txt" --no-output >/dev/null 2>&1
+check "no-output of a missing file fails" $? 2
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------------
 // test_measure.cpp   known-answer tests of the loop measurements
 // ----------------------------------------------------------------------------
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -87,6 +88,44 @@ reif::Waves synthetic_loop(int ratio, double lag, double ripple, int drop_output
     return waves;
 }
 
+// Output edges of `cycles` reference cycles at N x 50 MHz from `start`, with a
+// tone of `dbc` at `harmonic` times the reference rate and a quadratic drift
+// reaching `drift` at the last edge.
+std::vector<double> toned_edges(int ratio, int cycles, double dbc, double phase, double drift, double start = 6.8e-6,
+                                int harmonic = 1) {
+    const double period = 20e-9 / ratio;
+    const double amplitude = 2 * std::pow(10, dbc / 20) * period / (2 * M_PI);
+    const int count = ratio * cycles;
+    std::vector<double> edges;
+    for (int k = 0; k < count; ++k) {
+        const double share = double(k) / (count - 1);
+        edges.push_back(start + k * period + drift * share * share +
+                        amplitude * std::cos(2 * M_PI * harmonic * k / ratio + phase));
+    }
+    return edges;
+}
+
+// Short run started in lock: `cycles` reference edges, output edges of
+// toned_edges over the whole run less `drop_output_edge`, isupply 5 mA.
+reif::Waves short_run(int ratio, int cycles, double dbc, double drift, int drop_output_edge) {
+    const double vdd = 1.8, reference_period = 20e-9, step = 5e-12;
+    reif::Waves waves;
+    for (double t = 0; t <= 2e-9 + (cycles - 1) * reference_period + 5e-9; t += step) waves.time.push_back(t);
+
+    std::vector<double> reference_rises;
+    for (int k = 0; k < cycles; ++k) reference_rises.push_back(2e-9 + k * reference_period);
+    auto output_rises = toned_edges(ratio, cycles, dbc, 0.4, drift, 2.1e-9);
+    if (drop_output_edge >= 0) output_rises.erase(output_rises.begin() + drop_output_edge);
+
+    std::vector<double> reference, output;
+    add_square(reference, waves.time, reference_rises, reference_period / 2, 200e-12, vdd);
+    add_square(output, waves.time, output_rises, reference_period / ratio / 2, 40e-12, vdd);
+    waves.columns["ref"] = reference;
+    waves.columns["out"] = output;
+    waves.columns["isupply"] = std::vector<double>(waves.time.size(), 5e-3);
+    return waves;
+}
+
 void test_crossings() {
     std::vector<double> time, value;
     for (int i = 0; i <= 1000; ++i) {
@@ -160,6 +199,104 @@ void test_loop() {
 
     // a wrong ratio is caught by the count
     check("wrong N is not counted", !reif::loop_figures(synthetic_loop(ratio, 0, 0, -1, 1e-3), 11, 1.8, 20).counted);
+}
+
+void test_spur_fit() {
+    const int ratio = 12, cycles = 10;
+    const double drift = 50e-12;
+
+    // known tones over a quadratic drift, two phases
+    for (double dbc : {-60.0, -40.0}) {
+        for (double phase : {0.0, 1.1}) {
+            const auto edges = toned_edges(ratio, cycles, dbc, phase, drift);
+            near("quadratic fit, " + std::to_string(int(dbc)) + " dBc, phase " + std::to_string(phase),
+                 reif::spur_dbc_quadratic(edges, ratio), dbc, 0.5);
+        }
+    }
+    const double single = reif::spur_dbc_quadratic(toned_edges(ratio, cycles, -60, 0.4, drift), ratio);
+    const double twice = reif::spur_dbc_quadratic(toned_edges(ratio, cycles, -60 + 20 * std::log10(2.0), 0.4, drift), ratio);
+    near("quadratic fit, twice the tone is 6 dB up", twice - single, 6.02, 0.1);
+    near("quadratic fit, two cycles", reif::spur_dbc_quadratic(toned_edges(ratio, 2, -60, 0.4, drift), ratio), -60, 0.5);
+
+    // the drift is what the quadratic term is for
+    check("drift alone is no spur", reif::spur_dbc_quadratic(toned_edges(ratio, cycles, -400, 0, drift), ratio) < -150);
+    check("a straight line misreads the drifted tone",
+          std::fabs(reif::spur_dbc(toned_edges(ratio, cycles, -60, 0, drift), ratio) + 60) > 0.5);
+    check("second harmonic is not the tone",
+          reif::spur_dbc_quadratic(toned_edges(ratio, cycles, -40, 0.3, drift, 6.8e-6, 2), ratio) < -80);
+
+    // straight-line fit, old answers
+    near("straight line, -60 dBc tone", reif::spur_dbc(toned_edges(ratio, cycles, -60, 0, 0), ratio), -60, 0.2);
+    near("straight line, -40 dBc tone", reif::spur_dbc(toned_edges(ratio, cycles, -40, 1.1, 0), ratio), -40, 0.2);
+
+    throws("quadratic fit, too few edges", [&] {
+        auto edges = toned_edges(ratio, 2, -60, 0, 0);
+        edges.pop_back();
+        reif::spur_dbc_quadratic(edges, ratio);
+    });
+    throws("quadratic fit, two edges a cycle", [&] { reif::spur_dbc_quadratic(toned_edges(2, 10, -60, 0, 0), 2); });
+    throws("quadratic fit, edges running back", [&] {
+        auto edges = toned_edges(ratio, cycles, -60, 0, 0);
+        std::reverse(edges.begin(), edges.end());
+        reif::spur_dbc_quadratic(edges, ratio);
+    });
+}
+
+void test_spur_figures() {
+    const int ratio = 12, cycles = 10;
+    const auto edges = toned_edges(ratio, 12, -60, 0.4, 50e-12, 2.1e-9);
+    for (double dbc : {-60.0, -40.0}) {
+        const auto figures = reif::spur_figures(short_run(ratio, 12, dbc, 50e-12, -1), ratio, 1.8, cycles);
+        const std::string label = "short run, " + std::to_string(int(dbc)) + " dBc";
+        check(label + ", counted", figures.counted && figures.output_edges == cycles * ratio);
+        near(label + ", spur", figures.spur_dbc, dbc, 0.5);
+        near(label + ", power", figures.power_mw, 9.0, 1e-6);
+    }
+    const auto figures = reif::spur_figures(short_run(ratio, 12, -60, 50e-12, -1), ratio, 1.8, cycles);
+    near("short run, output frequency", figures.output_mhz, (cycles * ratio - 1) / (edges[119] - edges[0]) * 1e-6, 1e-3);
+
+    // window of the last whole cycles only
+    check("dropped edge before the window is counted",
+          reif::spur_figures(short_run(ratio, 13, -60, 50e-12, 5), ratio, 1.8, cycles).counted);
+    const auto dropped = reif::spur_figures(short_run(ratio, 12, -60, 50e-12, 60), ratio, 1.8, cycles);
+    check("dropped edge in the window is not counted", !dropped.counted && dropped.output_edges == cycles * ratio - 1 &&
+                                                           dropped.spur_dbc == 0 && !dropped.why.empty());
+    check("wrong N is not counted", !reif::spur_figures(short_run(ratio, 12, -60, 0, -1), 11, 1.8, cycles).counted);
+    throws("short run, too few cycles", [&] { reif::spur_figures(short_run(ratio, 11, -60, 0, -1), ratio, 1.8, cycles); });
+    throws("short run, missing isupply", [&] {
+        auto waves = short_run(ratio, 12, -60, 0, -1);
+        waves.columns.erase("isupply");
+        reif::spur_figures(waves, ratio, 1.8, cycles);
+    });
+    throws("short run, missing out", [&] {
+        auto waves = short_run(ratio, 12, -60, 0, -1);
+        waves.columns.erase("out");
+        reif::spur_figures(waves, ratio, 1.8, cycles);
+    });
+}
+
+void test_lock_figures() {
+    const int ratio = 12;
+    for (double early : {-30e-12, 20e-12}) {
+        auto waves = synthetic_loop(ratio, -early / 2, 0, -1, 1e-3, early);
+        const auto full = reif::loop_figures(waves, ratio, 1.8, 20);
+        waves.columns.erase("out");
+        waves.columns.erase("isupply");
+        const auto lock = reif::lock_figures(waves, 1.8, 20);
+        const std::string label = ", early " + std::to_string(early * 1e12);
+        check("no-output lock error" + label, lock.lock_error_ps == full.lock_error_ps);
+        check("no-output last mean" + label, lock.mean_error_ps == full.mean_error_ps);
+        check("no-output mean before" + label, lock.previous_mean_ps == full.previous_mean_ps);
+        near("no-output mean before, known" + label, lock.previous_mean_ps, early * 1e12, 0.5);
+    }
+    throws("no-output, one window is too short a run", [&] {
+        reif::lock_figures(synthetic_loop(ratio, 0, 0, -1, 1e-3), 1.8, 30);
+    });
+    throws("no-output, missing fb", [&] {
+        auto waves = synthetic_loop(ratio, 0, 0, -1, 1e-3);
+        waves.columns.erase("fb");
+        reif::lock_figures(waves, 1.8, 20);
+    });
 }
 
 void test_power() {
@@ -292,6 +429,9 @@ int main() {
     test_crossings();
     test_phase_errors();
     test_loop();
+    test_spur_fit();
+    test_spur_figures();
+    test_lock_figures();
     test_power();
     test_waves();
     test_compare();

@@ -20,6 +20,7 @@ namespace {
 struct Options {
     std::string command, file, second;
     std::map<std::string, double> numbers;
+    bool no_output = false;
 
     double get(const std::string& name) const {
         auto found = numbers.find(name);
@@ -29,26 +30,41 @@ struct Options {
 };
 
 Options parse(int count, char** words) {
-    if (count < 3) throw std::runtime_error("usage: reif_measure loop|errors FILE | compare FILE FILE  --name value ...");
-    Options options{words[1], words[2], "", {}};
+    if (count < 3)
+        throw std::runtime_error("usage: reif_measure loop|spur|errors FILE | compare FILE FILE  --name value ...");
+    Options options{words[1], words[2], "", {}, false};
     int first = 3;
     if (options.command == "compare") {
         if (count < 4) throw std::runtime_error("compare needs two trace files");
         options.second = words[3];
         first = 4;
     }
-    for (int i = first; i < count; i += 2) {
+    for (int i = first; i < count;) {
         std::string name = words[i];
+        if (name == "--no-output") {
+            if (options.command != "loop") throw std::runtime_error("--no-output is an option of loop only");
+            options.no_output = true;
+            ++i;
+            continue;
+        }
         if (name.rfind("--", 0) != 0 || i + 1 >= count) throw std::runtime_error("bad option " + name);
         size_t used = 0;
         const double value = std::stod(words[i + 1], &used);
         if (used != std::string(words[i + 1]).size()) throw std::runtime_error("bad value for " + name);
         options.numbers[name.substr(2)] = value;
+        i += 2;
     }
     return options;
 }
 
 int run(const Options& options) {
+    if (options.command == "loop" && options.no_output) {
+        const auto waves = reif::read_waves_file(options.file, {"ref", "fb"});
+        const auto figures = reif::lock_figures(waves, options.get("vdd"), static_cast<int>(options.get("cycles")));
+        std::printf("mean_error_before_ps = %.2f\nmean_error_last_ps = %.2f\nlock_error_ps = %.2f\n",
+                    figures.previous_mean_ps, figures.mean_error_ps, figures.lock_error_ps);
+        return 0;
+    }
     if (options.command == "loop") {
         const int ratio = static_cast<int>(options.get("ratio"));
         const auto waves = reif::read_waves_file(options.file, {"ref", "fb", "out", "isupply"});
@@ -63,6 +79,19 @@ int run(const Options& options) {
         }
         std::printf("lock_error_ps = %.2f\nspur_dbc = %.2f\npower_mw = %.4f\n", figures.lock_error_ps,
                     figures.spur_dbc, figures.power_mw);
+        return 0;
+    }
+    if (options.command == "spur") {
+        const int ratio = static_cast<int>(options.get("ratio"));
+        const auto waves = reif::read_waves_file(options.file, {"ref", "out", "isupply"});
+        const auto figures = reif::spur_figures(waves, ratio, options.get("vdd"), static_cast<int>(options.get("cycles")));
+        std::printf("output_edges = %d\nexpected_edges = %d\n", figures.output_edges, figures.expected_edges);
+        std::printf("output_mhz = %.4f\n", figures.output_mhz);
+        if (!figures.counted) {
+            std::fprintf(stderr, "no spur figure: %s\n", figures.why.c_str());
+            return 3;
+        }
+        std::printf("spur_dbc = %.2f\npower_mw = %.4f\n", figures.spur_dbc, figures.power_mw);
         return 0;
     }
     if (options.command == "errors") {
