@@ -24,16 +24,23 @@ RATIO = 12
 SEARCH_MID = 18                 # bank code of the coarse trials
 
 # band sweep: one transient per coarse code and window end, the bank stepped
-# through every code; each dwell holds DWELL_PERIODS of the period at vlo,
-# interpolated over the bank from a probe of bands 0 and 31
-SWEEP_SETTLE = 14e-9
-DWELL_PERIODS = 3.4
+# through every code; each code is measured over DWELL_PERIODS of its period
+# at vlo, interpolated over the bank from a probe of bands 0 and 31, after
+# SWITCH_PERIODS. The first period after a switch runs up to 2.9% long (band
+# 16 at vlo, ss, -40 C), so it is skipped.
+SWEEP_SETTLE = 14e-9            # regulator settled to 0.05% at ss, -40 C
+SWITCH_PERIODS = 1.1
+DWELL_PERIODS = 3.2
 MAX_STEP = {0: 40e-12, 1: 30e-12, 3: 20e-12}
 EDGE = 50e-12
-SWITCH_SKIP = 1e-9
 SWEEP_PERIODS = 2
+
+# period probe: a case that shows too few edges in PROBE_RUN is run again for
+# PROBE_PERIODS and a margin of the period it showed (band 31 of coarse 0 is
+# 114 MHz at ss, -40 C)
 PROBE_RUN = 28e-9
-PROBE_FROM = 10e-9
+PROBE_FROM = 10e-9              # regulator settled to 0.05% at ss, -40 C
+PROBE_PERIODS = 2
 
 # supply step at the 600 MHz point
 STEP_AT = 40e-9
@@ -42,12 +49,14 @@ STEP_EDGE = 1e-9
 STEP_AFTER = 200e-9
 STEP_PERIODS = 4
 
-# start-up
+# start-up: each run is judged from START_BY (RAMP_BY from a ramp) to its end,
+# over the longer of START_WINDOW and START_PERIODS of band 31 at vlo
 START_BAND = 31
-START_RUN = {0: 70e-9, 1: 60e-9, 3: 50e-9}
-START_WINDOW = 25e-9            # judged over the end of each run
+START_BY = {0: 45e-9, 1: 35e-9, 3: 25e-9}
+RAMP_BY = 125e-9
+START_WINDOW = 25e-9
+START_PERIODS = 4.5
 RAMP_AT = 5e-9
-RAMP_RUN = 150e-9
 KICK = 1e-3
 # A static state set at the rail itself left the operating point unsolved at
 # ff, so its high nets start a little under it.
@@ -229,12 +238,13 @@ def kick_lines(state):
 
 
 def band_schedule(slowest):
-    """Band bit PWL strings and each code's window (start, stop); slowest gives
-    the periods of bands 0 and 31 at vlo."""
+    """Band bit PWL strings and each code's measuring window (start, stop);
+    slowest gives the periods of bands 0 and 31 at vlo."""
     fast, slow = slowest
+    cycles = [fast + (slow - fast) * code / (BANDS - 1) for code in range(BANDS)]
     starts = [SWEEP_SETTLE]
-    for code in range(BANDS):
-        starts.append(starts[-1] + SWITCH_SKIP + DWELL_PERIODS * (fast + (slow - fast) * code / (BANDS - 1)))
+    for cycle in cycles:
+        starts.append(starts[-1] + (SWITCH_PERIODS + DWELL_PERIODS) * cycle)
     bits = []
     for bit in range(5):
         points = ["0 0"]
@@ -246,7 +256,7 @@ def band_schedule(slowest):
                 points.append(f"{at - EDGE:.4e} {{vdd*{level}}} {at:.4e} {{vdd*{wanted}}}")
                 level = wanted
         bits.append(" ".join(points))
-    windows = [(starts[code], starts[code + 1]) for code in range(BANDS)]
+    windows = [(starts[code] + SWITCH_PERIODS * cycles[code], starts[code + 1]) for code in range(BANDS)]
     return bits, windows
 
 
@@ -259,26 +269,50 @@ def wave_lines(name):
 # ----------------------------------------------------------------------------
 def probe(arguments, folder, coarse_codes):
     """Window levels, and the ring periods of bands 0 and 31 at vlo for each coarse code."""
-    lines = [circuit(arguments, "REIF vco bench, period probe"), ".control", *window_lines()]
     cases = [(coarse, band) for coarse in coarse_codes for band in (0, BANDS - 1)]
-    for coarse, band in cases:
-        lines += ["alterparam vset = $wlo", f"alterparam coarse = {coarse}", f"alterparam band = {band}",
-                  *kick_lines("run"), "reset", f"tran 10p {PROBE_RUN:g} 0 {MAX_STEP[coarse]:g}",
-                  *wave_lines(f"probe_{coarse}_{band}.txt")]
-    lines += ["quit", ".endc", ".end", ""]
-    text = run_ngspice(folder, "probe", "\n".join(lines))
-    window = values_of(text, "WINDOW")["levels"]
-    if len(window) != 3 or not window[0] < window[1] < window[2]:
-        fail(f"window levels {window} are not in order")
+    window, edges = probe_run(arguments, folder, "probe", dict.fromkeys(cases, PROBE_RUN))
+
+    longer = {}
+    for case in cases:
+        if len([moment for moment in edges[case] if moment >= PROBE_FROM]) <= PROBE_PERIODS:
+            try:
+                longer[case] = measure.run_for_periods(edges[case], PROBE_FROM, PROBE_PERIODS)
+            except measure.MeasureError as error:
+                fail(f"probe at coarse {case[0]}, band {case[1]}: {error}")
+    if longer:
+        edges |= probe_run(arguments, folder, "probe_slow", longer)[1]
+
     periods = {}
     for coarse, band in cases:
-        times, waves = measure.read_waves(folder / f"probe_{coarse}_{band}.txt", SIGNALS)
-        edges = measure.crossings(times, measure.difference(waves["a"], waves["c"]), 0.0, True, PROBE_FROM)
         try:
-            periods[(coarse, band)] = measure.period(edges, 2)
+            periods[(coarse, band)] = measure.period([moment for moment in edges[(coarse, band)]
+                                                      if moment >= PROBE_FROM], PROBE_PERIODS)
         except measure.MeasureError as error:
             fail(f"probe at coarse {coarse}, band {band}: {error}")
     return window, {coarse: (periods[(coarse, 0)], periods[(coarse, BANDS - 1)]) for coarse in coarse_codes}
+
+
+def probe_run(arguments, folder, name, runs):
+    """One deck with a transient of the given length for each (coarse, band)
+    at vlo; the window levels and every rising edge of a - c."""
+    lines = [circuit(arguments, "REIF vco bench, period probe"), ".control", *window_lines()]
+    for (coarse, band), stop in runs.items():
+        lines += ["alterparam vset = $wlo", f"alterparam coarse = {coarse}", f"alterparam band = {band}",
+                  *kick_lines("run"), "reset", f"tran 10p {stop:.4e} 0 {MAX_STEP[coarse]:g}",
+                  *wave_lines(f"{name}_{coarse}_{band}.txt")]
+    lines += ["quit", ".endc", ".end", ""]
+    text = run_ngspice(folder, name, "\n".join(lines))
+    window = values_of(text, "WINDOW").get("levels", [])
+    if len(window) != 3 or not window[0] < window[1] < window[2]:
+        fail(f"window levels {window} are not in order")
+    edges = {}
+    for coarse, band in runs:
+        try:
+            times, waves = measure.read_waves(folder / f"{name}_{coarse}_{band}.txt", SIGNALS)
+            edges[(coarse, band)] = measure.crossings(times, measure.difference(waves["a"], waves["c"]), 0.0, True)
+        except measure.MeasureError as error:
+            fail(f"probe at coarse {coarse}, band {band}: {error}")
+    return window, edges
 
 
 def sweep(arguments, folder, coarse, slowest):
@@ -295,7 +329,7 @@ def sweep(arguments, folder, coarse, slowest):
         times, waves = measure.read_waves(folder / f"sweep_{coarse}_{end}.txt", SIGNALS)
         ring = measure.difference(waves["a"], waves["c"])
         for code, (start, stop) in enumerate(windows):
-            edges = measure.crossings(times, ring, 0.0, True, start + SWITCH_SKIP, stop)
+            edges = measure.crossings(times, ring, 0.0, True, start, stop)
             try:
                 cycle = measure.period(edges, SWEEP_PERIODS)
             except measure.MeasureError as error:
@@ -321,8 +355,8 @@ def target_point(table, coarse_codes):
     code = min(range(2, BANDS, 4), key=lambda b: abs(centre(coarse, b) - TARGET_HZ))
     (f_lo, v_lo), (f_hi, v_hi) = table[(coarse, code)]
     if not f_lo <= TARGET_HZ <= f_hi:
-        fail(f"the search's code for 600 MHz (coarse {coarse}, band {code}) spans "
-             f"{f_lo / 1e6:.1f} to {f_hi / 1e6:.1f} MHz")
+        raise measure.MeasureError(f"the search's code for 600 MHz (coarse {coarse}, band {code}) spans "
+                                   f"{f_lo / 1e6:.1f} to {f_hi / 1e6:.1f} MHz")
     return coarse, code, v_lo + (TARGET_HZ - f_lo) / (f_hi - f_lo) * (v_hi - v_lo)
 
 
@@ -357,56 +391,95 @@ def supply_step(arguments, folder, coarse, code, vset):
 # ----------------------------------------------------------------------------
 # Start-up from both static states and from a regulator ramp
 # ----------------------------------------------------------------------------
-def start_checks(arguments, folder, window, coarse_codes):
+def start_checks(arguments, folder, window, slowest):
     lines = [circuit(arguments, "REIF vco bench, start-up",
                      ldo_enable="pwl(0 {vdd*static} %g {vdd*static} %g {vdd})" % (RAMP_AT, RAMP_AT + 0.2e-9))
              .replace(".param vset", ".param static=1 vset"), ".control"]
     cases = []
-    for coarse in coarse_codes:
+    for coarse, (_, cycle) in slowest.items():
         for state in ("static_ac", "static_bd", "ramp"):
-            stop = RAMP_RUN if state == "ramp" else START_RUN[coarse]
+            start, stop = start_window(RAMP_BY if state == "ramp" else START_BY[coarse], cycle)
             name = f"start_{coarse}_{state}"
             lines += [f"alterparam vset = {window[0]:.6f}", f"alterparam coarse = {coarse}",
                       f"alterparam band = {START_BAND}", f"alterparam static = {0 if state == 'ramp' else 1}",
                       *kick_lines(state), "reset", f"tran 10p {stop:.4e} 0 {MAX_STEP[coarse]:g}",
                       *wave_lines(f"{name}.txt")]
-            cases.append((coarse, state, name, stop))
+            cases.append((coarse, state, name, start, stop))
     lines += ["quit", ".endc", ".end", ""]
     run_ngspice(folder, "start", "\n".join(lines))
     failures = 0
-    for coarse, state, name, stop in cases:
+    for coarse, state, name, start, stop in cases:
         times, waves = measure.read_waves(folder / f"{name}.txt", SIGNALS)
         try:
-            error, frequency, swing, parted = quadrature(times, waves, stop)
+            error, frequency, swing, parted = quadrature(times, waves, start, stop)
             verdict = "quadrature" if error <= QUADRATURE_TOLERANCE and swing >= SWING_SHARE else "NOT IN QUADRATURE"
             detail = (f"a and c apart by half of vreg at {1e9 * parted:.1f} ns, phase error {error:.1f} deg, "
                       f"a swing {100 * swing:.0f}% of vreg, {frequency / 1e6:.1f} MHz")
         except measure.MeasureError as problem:
             verdict, detail = "NOT IN QUADRATURE", str(problem)
         failures += verdict != "quadrature"
-        print(f"# start coarse {coarse} band {START_BAND} from {state}: {verdict} ({detail})")
+        print(f"# start coarse {coarse} band {START_BAND} from {state}, judged {1e9 * start:.0f} to "
+              f"{1e9 * stop:.1f} ns: {verdict} ({detail})")
     return failures
 
 
-def quadrature(times, waves, stop):
-    """Phase error, frequency and swing at the end of a start-up run."""
-    start = stop - START_WINDOW
+def start_window(by, cycle):
+    """Judged span of a start run: from by, the longer of START_WINDOW and
+    START_PERIODS of the ring's period cycle."""
+    # The end is the run's stop time as the deck and the wave file write it,
+    # to five digits, so that the window never ends past the last sample.
+    return by, float(f"{by + max(START_WINDOW, START_PERIODS * cycle):.4e}")
+
+
+def quadrature(times, waves, start, stop):
+    """Phase error, frequency and swing over [start, stop] of a start-up run,
+    and the time a and c first stand half of vreg apart."""
     vreg = measure.average(times, waves["vreg"], start, stop)
+    split = [abs(value) for value in measure.difference(waves["a"], waves["c"])]
+    parted = next((moment for moment, value in zip(times, split) if value > vreg / 2), None)
+    if parted is None:
+        ends = [waves[net][-1] for net in "abcd"]
+        raise measure.MeasureError(f"no start in {1e9 * stop:.1f} ns: a and c never stand half of vreg apart, "
+                                   f"and a, b, c and d end between {min(ends):.3f} and {max(ends):.3f} V "
+                                   f"with vreg/2 at {vreg / 2:.3f} V")
     half = {net: [value - vreg / 2 for value in waves[net]] for net in "abcd"}
     edges = {net: measure.crossings(times, half[net], 0.0, True, start, stop) for net in "abcd"}
-    lags = measure.phases(edges["a"], {net: edges[net] for net in "bcd"})
-    split = [abs(value) for value in measure.difference(waves["a"], waves["c"])]
-    started = next((moment for moment, value in zip(times, split) if value > vreg / 2), None)
-    if started is None:
-        raise measure.MeasureError("a and c never part")
+    try:
+        lags = measure.phases(edges["a"], {net: edges[net] for net in "bcd"})
+        error = measure.quadrature_error(lags)
+    except measure.MeasureError as problem:
+        raise measure.MeasureError(f"{problem}, a and c apart by half of vreg at {1e9 * parted:.1f} ns") from None
     low = min(value for moment, value in zip(times, waves["a"]) if moment >= start)
     high = max(value for moment, value in zip(times, waves["a"]) if moment >= start)
-    return measure.quadrature_error(lags), 1 / measure.period(edges["a"]), (high - low) / vreg, started
+    return error, 1 / measure.period(edges["a"]), (high - low) / vreg, parted
 
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
+def band_figures(table, coarse_codes):
+    """fmin_mhz, fmax_mhz and band_overlap_pct from the band table, and a note
+    for each figure that has no value."""
+    figures, notes = {}, []
+    bands = [(ends[0][0], ends[1][0]) for ends in table.values()]
+    try:
+        fmin, fmax = measure.covered_span(bands, HOLD_HZ)
+        figures |= {"fmin_mhz": f"{fmin / 1e6:.2f}", "fmax_mhz": f"{fmax / 1e6:.2f}"}
+    except measure.MeasureError as error:
+        notes.append(f"fmin_mhz and fmax_mhz not measured: {error}")
+    try:
+        overlap = min(measure.least_overlap_pct([(table[(coarse, code)][0][0], table[(coarse, code)][1][0])
+                                                 for code in range(BANDS)]) for coarse in coarse_codes)
+        figures["band_overlap_pct"] = f"{overlap:.2f}"
+    except measure.MeasureError as error:
+        notes.append(f"band_overlap_pct not measured: {error}")
+    return figures, notes
+
+
+def note(message):
+    print(f"vco bench: {message}", file=sys.stderr)
+
+
 def main():
     arguments = parse_arguments()
     folder = Path(arguments.dir).resolve()
@@ -427,27 +500,31 @@ def main():
                   f"         {1e3 * i_lo:6.3f}       {1e3 * i_hi:6.3f}")
     print(f"# window vlo {window[0]:.4f} V, vmid {window[1]:.4f} V, vhi {window[2]:.4f} V")
 
-    bands = [(ends[0][0], ends[1][0]) for ends in table.values()]
+    figures, notes = band_figures(table, arguments.coarse)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    for message in notes:
+        note(message)
+
+    # supply step at the 600 MHz point
+    # With no 600 MHz code supply_step_pct stays unprinted, so sign-off finds
+    # the row not measured and fails it. The start checks still run.
     try:
-        fmin, fmax = measure.covered_span(bands, HOLD_HZ)
-        overlap = min(measure.least_overlap_pct([(table[(coarse, code)][0][0], table[(coarse, code)][1][0])
-                                                 for code in range(BANDS)]) for coarse in arguments.coarse)
+        coarse, code, vset = target_point(table, arguments.coarse)
     except measure.MeasureError as error:
-        fail(str(error))
+        note(f"supply_step not judged: {error}")
+    else:
+        print(f"# 600 MHz point: coarse {coarse}, band {code}, vctrl {vset:.4f} V")
+        print(f"supply_step_pct = {supply_step(arguments, folder, coarse, code, vset):.4f}")
 
-    coarse, code, vset = target_point(table, arguments.coarse)
-    print(f"# 600 MHz point: coarse {coarse}, band {code}, vctrl {vset:.4f} V")
-    step = supply_step(arguments, folder, coarse, code, vset)
-    failures = start_checks(arguments, folder, window, arguments.coarse)
-
-    print(f"fmin_mhz = {fmin / 1e6:.2f}")
-    print(f"fmax_mhz = {fmax / 1e6:.2f}")
-    print(f"band_overlap_pct = {overlap:.2f}")
-    print(f"supply_step_pct = {step:.4f}")
+    # start-up
+    # A start that misses quadrature is reported, not a failed simulation, so
+    # the exit status stays 0 and the band figures above are still judged.
+    failures = start_checks(arguments, folder, window, slowest)
     print(f"start_failures = {failures}")
-    print(f"# bench time {time.time() - started:.0f} s")
     if failures:
-        fail(f"{failures} start-up cases did not reach quadrature")
+        note(f"{failures} start-up cases did not reach quadrature")
+    print(f"# bench time {time.time() - started:.0f} s")
 
 
 if __name__ == "__main__":

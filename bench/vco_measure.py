@@ -101,6 +101,17 @@ def period(edges, count=3, spread=0.02):
     return mean
 
 
+def run_for_periods(edges, settle, count, margin=0.5):
+    """Run length that holds count periods after settle, with margin periods
+    to spare, at the last period among edges."""
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} edges, 2 needed to size a longer run")
+    cycle = edges[-1] - edges[-2]
+    if not cycle > 0:
+        raise MeasureError("edges out of order")
+    return settle + (count + 1 + margin) * cycle
+
+
 def phases(reference, others, count=3):
     """Lag of each edge list behind the reference edges over the last count
     periods, in degrees from 0 to 360."""

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "bench"))
+import vco  # noqa: E402
 import vco_measure as measure  # noqa: E402
 
 MHZ = 1e6
@@ -90,6 +91,25 @@ class Periods(unittest.TestCase):
     def test_too_few_edges_fail(self):
         with self.assertRaises(measure.MeasureError):
             measure.period([0, 1e-9, 2e-9], 3)
+
+    def test_run_for_periods_known_length(self):
+        # the probe of coarse 0, band 31 at ss, -40 C: 8.76 ns, two edges after 10 ns
+        edges = [6.72e-9, 15.49e-9, 24.25e-9]
+        self.assertAlmostEqual(measure.run_for_periods(edges, 10e-9, 2), 10e-9 + 3.5 * 8.76e-9, delta=1e-15)
+        self.assertAlmostEqual(measure.run_for_periods(edges, 10e-9, 2, margin=0), 10e-9 + 3 * 8.76e-9, delta=1e-15)
+
+    def test_run_for_periods_holds_its_edges(self):
+        cycle = 8.76e-9
+        for lag in range(0, 360, 30):
+            stop = measure.run_for_periods([0, cycle], 10e-9, 2)
+            times, values = sampled(sine(1 / cycle, lag), stop, 20e-12)
+            edges = measure.crossings(times, values, 0.45, True, 10e-9)
+            self.assertGreaterEqual(len(edges), 3, msg=f"lag {lag}")
+
+    def test_run_for_periods_needs_two_edges(self):
+        for edges in ([], [5e-9], [6e-9, 5e-9]):
+            with self.assertRaises(measure.MeasureError, msg=str(edges)):
+                measure.run_for_periods(edges, 10e-9, 2)
 
     def test_quadrature_phases(self):
         frequency = 500 * MHZ
@@ -181,6 +201,135 @@ class Bands(unittest.TestCase):
         self.assertAlmostEqual(measure.frequency_change_pct(600, 597), 0.5)
         with self.assertRaises(measure.MeasureError):
             measure.frequency_change_pct(0, 600)
+
+
+# ----------------------------------------------------------------------------
+# Bench schedule, start-up judgement and figures
+# ----------------------------------------------------------------------------
+def bank_table(tops, step=0.015, spread=0.15, vlo=0.85, vhi=0.95):
+    """Band table of the bench, {(coarse, code): ((f_vlo, vlo), (f_vhi, vhi))},
+    with band centres falling by step of tops[coarse] for each code."""
+    table = {}
+    for coarse, top in tops.items():
+        for code in range(vco.BANDS):
+            centre = top * (1 - step * code)
+            table[(coarse, code)] = ((centre * (1 - spread), vlo), (centre * (1 + spread), vhi))
+    return table
+
+
+def ring_waves(frequency, stop, start_at=0.0, vreg=0.86):
+    """Four nets in quadrature about vreg/2 from start_at, all at vreg/2 before."""
+    waves = {}
+    for name, lag in zip("abcd", (0, 90, 180, 270)):
+        net = sine(frequency, lag, vreg / 2, vreg / 2)
+        times, waves[name] = sampled(lambda t: net(t - start_at) if t >= start_at else vreg / 2, stop + 20e-12, 20e-12)
+    waves["vreg"] = [vreg] * len(times)
+    return times, waves
+
+
+class Schedule(unittest.TestCase):
+    def test_windows_open_after_switch(self):
+        fast, slow = 5.17e-9, 8.77e-9
+        bits, windows = vco.band_schedule((fast, slow))
+        self.assertEqual(len(bits), 5)
+        self.assertEqual(len(windows), vco.BANDS)
+        self.assertAlmostEqual(windows[0][0], vco.SWEEP_SETTLE + vco.SWITCH_PERIODS * fast, delta=1e-15)
+        self.assertAlmostEqual(windows[-1][1] - windows[-1][0], vco.DWELL_PERIODS * slow, delta=1e-15)
+        self.assertIn(f"{windows[0][1]:.4e} {{vdd*1}}", bits[0])
+        for code in range(1, vco.BANDS):
+            switch = windows[code - 1][1]
+            cycle = fast + (slow - fast) * code / (vco.BANDS - 1)
+            self.assertAlmostEqual(windows[code][0] - switch, vco.SWITCH_PERIODS * cycle, delta=1e-15)
+
+    def test_every_window_holds_its_periods(self):
+        fast, slow = 5.17e-9, 8.77e-9
+        for lag in (0, 120, 240):
+            for code in (0, 16, 31):
+                cycle = fast + (slow - fast) * code / (vco.BANDS - 1)
+                start, stop = vco.band_schedule((fast, slow))[1][code]
+                times, values = sampled(sine(1 / cycle, lag), stop, 20e-12)
+                edges = measure.crossings(times, values, 0.45, True, start, stop)
+                self.assertGreaterEqual(len(edges), vco.SWEEP_PERIODS + 1, msg=f"code {code}, lag {lag}")
+
+    def test_start_window_counts_periods_of_a_slow_ring(self):
+        self.assertEqual(vco.start_window(45e-9, 2e-9), (45e-9, 70e-9))
+        start, stop = vco.start_window(45e-9, 8.77e-9)
+        self.assertEqual(start, 45e-9)
+        self.assertAlmostEqual(stop, 45e-9 + vco.START_PERIODS * 8.77e-9, delta=1e-12)
+
+    def test_start_window_ends_on_the_written_stop_time(self):
+        # the ramp run of coarse 0 at ss, -40 C: 1.6445e-07 in the deck and wave file
+        self.assertEqual(vco.start_window(vco.RAMP_BY, 8.7673e-9)[1], float("1.64450000e-07"))
+
+
+class Start(unittest.TestCase):
+    def test_slow_ring_in_quadrature(self):
+        frequency = 114 * MHZ
+        start, stop = vco.start_window(45e-9, 1 / frequency)
+        times, waves = ring_waves(frequency, stop)
+        error, measured, swing, parted = vco.quadrature(times, waves, start, stop)
+        self.assertLess(error, 0.5)
+        self.assertAlmostEqual(measured, frequency, delta=0.1 * MHZ)
+        self.assertAlmostEqual(swing, 1.0, delta=0.01)
+        self.assertLess(parted, 1 / frequency / 4)
+
+    def test_fixed_window_is_short_for_a_slow_ring(self):
+        times, waves = ring_waves(114 * MHZ, 70e-9)
+        with self.assertRaises(measure.MeasureError):
+            vco.quadrature(times, waves, 45e-9, 70e-9)
+
+    def test_late_start_is_named(self):
+        # the ramp of coarse 0 at ss, -40 C: the nets rest together above vreg/2
+        start, stop = vco.start_window(vco.RAMP_BY, 8.7673e-9)
+        times = [k * 1e-10 for k in range(1646)]
+        waves = {name: [level] * len(times) for name, level in zip("abcd", (0.503, 0.503, 0.510, 0.509))}
+        waves["vreg"] = [0.888] * len(times)
+        with self.assertRaisesRegex(measure.MeasureError, r"no start in 164\.4 ns: a and c never stand half of vreg "
+                                                          r"apart, and a, b, c and d end between 0\.503 and 0\.510 V "
+                                                          r"with vreg/2 at 0\.444 V"):
+            vco.quadrature(times, waves, start, stop)
+
+    def test_start_inside_window_gives_its_time(self):
+        start, stop = vco.start_window(45e-9, 1 / (114 * MHZ))
+        times, waves = ring_waves(114 * MHZ, stop, start_at=stop - 20e-9)
+        with self.assertRaisesRegex(measure.MeasureError, r"4 needed, a and c apart by half of vreg at 65\.\d ns"):
+            vco.quadrature(times, waves, start, stop)
+
+
+class Figures(unittest.TestCase):
+    def test_target_point_known_code(self):
+        # band 18 centres 365, 511 and 657 MHz, so coarse 3; its band 22 is
+        # centred on 603 MHz, 512.55 to 693.45 MHz over the window
+        table = bank_table({0: 500 * MHZ, 1: 700 * MHZ, 3: 900 * MHZ})
+        for order in ((0, 1, 3), (3, 1, 0)):
+            coarse, code, vset = vco.target_point(table, order)
+            self.assertEqual((coarse, code), (3, 22))
+            self.assertAlmostEqual(vset, 0.85 + 0.1 * 87.45 / 180.9, delta=1e-9)
+
+    def test_target_point_short_of_600_mhz(self):
+        # the search's code, coarse 3 band 2, reaches 591.2 MHz; band 0 reaches 609.5 MHz
+        table = bank_table({0: 300 * MHZ, 1: 400 * MHZ, 3: 530 * MHZ})
+        with self.assertRaisesRegex(measure.MeasureError, r"coarse 3, band 2\) spans 437\.0 to 591\.2 MHz"):
+            vco.target_point(table, (0, 1, 3))
+
+    def test_band_figures_known_values(self):
+        # least overlap at codes 30 and 31: (0.28275 - 0.0045 * 30) / 0.015
+        figures, notes = vco.band_figures(bank_table({0: 500 * MHZ, 1: 700 * MHZ, 3: 900 * MHZ}), (0, 1, 3))
+        self.assertEqual(figures, {"fmin_mhz": "227.38", "fmax_mhz": "1035.00", "band_overlap_pct": "985.00"})
+        self.assertEqual(notes, [])
+
+    def test_band_figures_without_500_mhz(self):
+        figures, notes = vco.band_figures(bank_table({0: 300 * MHZ, 1: 350 * MHZ, 3: 400 * MHZ}), (0, 1, 3))
+        self.assertEqual(figures, {"band_overlap_pct": "985.00"})
+        self.assertEqual(len(notes), 1)
+        self.assertIn("fmin_mhz and fmax_mhz not measured: no band holds", notes[0])
+
+    def test_band_figures_with_a_falling_band(self):
+        table = bank_table({0: 500 * MHZ, 1: 700 * MHZ, 3: 900 * MHZ})
+        table[(1, 7)] = ((600 * MHZ, 0.85), (590 * MHZ, 0.95))
+        figures, notes = vco.band_figures(table, (0, 1, 3))
+        self.assertEqual(figures, {})
+        self.assertEqual(len(notes), 2)
 
 
 # ----------------------------------------------------------------------------
