@@ -2,10 +2,15 @@
 # ----------------------------------------------------------------------------
 # test_vco.py   tests of the ring measurement code
 # ----------------------------------------------------------------------------
+import contextlib
+import io
 import math
+import os
 import sys
+import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -330,6 +335,29 @@ class Figures(unittest.TestCase):
         figures, notes = vco.band_figures(table, (0, 1, 3))
         self.assertEqual(figures, {})
         self.assertEqual(len(notes), 2)
+
+
+class Simulator(unittest.TestCase):
+    def run_with(self, body):
+        """run_ngspice with an ngspice stand-in that runs body."""
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            stand_in = folder / "ngspice"
+            stand_in.write_text(f"#!/bin/sh\n{body}\n")
+            stand_in.chmod(0o755)
+            with mock.patch.dict(os.environ, {"PATH": f"{folder}{os.pathsep}{os.environ['PATH']}"}), \
+                    contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
+                return vco.run_ngspice(folder, "deck", "* deck\n.end\n")
+
+    def test_clean_run_returns_its_log(self):
+        self.assertIn("WINDOW levels 0.85 0.90 0.95", self.run_with("echo WINDOW levels 0.85 0.90 0.95"))
+
+    def test_failed_runs_exit_non_zero(self):
+        for body in ("exit 1", "echo 'Error: no such vector a'", "echo 'doAnalyses: TRAN:  Timestep too small'",
+                     "echo 'simulation(s) aborted'"):
+            with self.assertRaises(SystemExit, msg=body) as raised:
+                self.run_with(body)
+            self.assertEqual(raised.exception.code, 1, msg=body)
 
 
 # ----------------------------------------------------------------------------
