@@ -29,9 +29,9 @@ test: all $(TEST_TARGETS)
 	$(BUILD)/test_measure
 	tests/test_cli.sh $(BUILD)/reif_measure
 
-# loop at the typical corner, through the sign-off configuration
+# whole loop at the typical corner, through the sign-off configuration
 loop: all extract
-	signoff sim signoff/reif.toml loop --corner tt
+	REIF_LOOP_RUN=whole signoff sim signoff/reif.toml loop --corner tt
 
 clean:
 	rm -rf $(BUILD)

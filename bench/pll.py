@@ -14,6 +14,12 @@ MODEL = ROOT / "build" / "reif_model"
 RATIO = 12
 PRESETS = ("preset_coarse", "preset_band", "preset_icp_sel", "preset_vctrl_v")
 
+# The whole loop took 34.6, 29.8 and 42.8 minutes at tt, ss and ff in the CI
+# run of 7caae8c, so the two-run split stands in for it at tt and ff.
+# REIF_LOOP_RUN=whole or split overrides the choice.
+SPLIT_CORNERS = ("tt", "ff")
+LOOP_RUNS = ("whole", "split")
+
 
 class BenchError(Exception):
     pass
@@ -59,17 +65,29 @@ def corner_presets(folder):
     return table, arguments, {name: found[name] for name in PRESETS}
 
 
+def loop_run():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise BenchError("SIGNOFF_CORNER not set")
+    chosen = os.environ.get("REIF_LOOP_RUN") or ("split" if corner in SPLIT_CORNERS else "whole")
+    if chosen not in LOOP_RUNS:
+        raise BenchError(f"REIF_LOOP_RUN is {chosen}, not one of {' '.join(LOOP_RUNS)}")
+    return corner, chosen
+
+
 def loop_bench(folder):
+    corner, chosen = loop_run()
     table, arguments, presets = corner_presets(folder)
-    import loop
-    try:
-        return loop.run_loop(arguments, table, presets)
-    except loop.BenchError as error:
-        raise BenchError(f"loop bench: {error}") from None
+    sys.stdout.flush()
+    if chosen == "whole":
+        print(f"# whole loop on transistors at {corner}")
+        import loop
+        try:
+            return loop.run_loop(arguments, table, presets)
+        except loop.BenchError as error:
+            raise BenchError(f"loop bench: {error}") from None
 
-
-def split_bench(folder):
-    table, arguments, presets = corner_presets(folder)
+    print(f"# two-run split at {corner}: settling run on a ring stand-in, then transistor cycles")
     import split
     for name in PRESETS:
         print(f"{name} = {presets[name]}")
@@ -80,9 +98,9 @@ def split_bench(folder):
 
 
 def main():
-    modes = {"model": model_bench, "loop": loop_bench, "split": split_bench}
+    modes = {"model": model_bench, "loop": loop_bench}
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
-        print("usage: pll.py model|loop|split", file=sys.stderr)
+        print("usage: pll.py model|loop", file=sys.stderr)
         return 2
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
                if not os.environ.get(name)]

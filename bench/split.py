@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# split.py   settling run with logic and stand-ins, ten transistor cycles
+# split.py   settling run on a ring stand-in, ten transistor cycles
 # ----------------------------------------------------------------------------
 import math
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -13,8 +12,6 @@ import loop
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "spice" / "reif_core.spice"
-COSIM_DECK = ROOT / "bench" / "cosim" / "reif_ctrl_cosim.spice"
-COSIM_OBJECT = ROOT / "build" / "cosim" / "reif_ctrl_cosim.so"
 MEASURE = ROOT / "build" / "reif_measure"
 MODEL = ROOT / "build" / "reif_model"
 
@@ -24,21 +21,38 @@ MODEL = ROOT / "build" / "reif_model"
 PERIOD          = loop.PERIOD
 RATIO           = loop.RATIO
 FIRST_EDGE      = loop.FIRST_EDGE
-MAX_STEP        = loop.MAX_STEP
-FIT_TOLERANCE   = 0.01           # stand-in ring against the band table
+STANDIN         = "reif_ring_div_fit"
+FIT_TOLERANCE   = 0.01           # stand-in against the band table
 
-# settling run, times from the logic's release of divider and pump
-STEP_AFTER      = 1.73e-6
-SETTLE_AFTER    = 6.8e-6
+# settling run, the whole loop's reset, step and stop
+STEP_TIME       = loop.STEP_TIME
+STOP_TIME       = loop.STOP_TIME
 SETTLED_CYCLES  = loop.SETTLED_CYCLES
+SETTLING_STEP   = 200e-12        # no ring nets, so the cap follows the reference
 
-# transistor run
+# The settling run keeps ngspice's trtol of 1, so the pump pulses set their
+# own steps. With the whole loop's trtol of 15 the steps followed the cap
+# alone, and at tt the mean lock error went +50.7, -9.4, +3.1 and -3.2 ps at
+# caps of 200, 100, 50 and 25 ps; with 1 the 200 and 100 ps caps gave -3.0 ps.
+SETTLING_OPTIONS = ".options method=trap rshunt=1e12 trtol=1"
+
+# divider start run
+START_RATIOS    = (8, 12)
+START_CLOCK     = 1e-9
+START_CYCLES    = 3              # tap edges before the release
+
+# transistor runs
 RUN_CYCLES      = 10
 PHASE_OFFSET    = 100e-12
 RING_START      = 3              # reference cycles before the release
-TRANSISTOR_STEP = MAX_STEP
+TRANSISTOR_STEP = loop.MAX_STEP
+SPUR_CYCLES     = 8              # the lock run's last cycles, after the release transient
+FREE_FROM       = 20e-9          # the ring has settled from its kick
+TRIM_TOLERANCE  = 1e-4           # 2 ps of drift a reference cycle
+TRIM_RUNS       = 3
 
-CODE_NAMES = ("coarse", "band", "icp_sel", "n", "pre", "pump_en", "div_rstb", "cal_fail")
+LOCK_FIGURES = ("lock_error_ps", "mean_error_last_ps", "mean_error_before_ps")
+SPUR_FIGURES = ("output_edges", "expected_edges", "output_mhz", "spur_dbc", "power_mw")
 
 
 class BenchError(Exception):
@@ -175,16 +189,16 @@ def ring_hz(fits, coarse, band, vreg):
 
 
 # ============================================================================
-# Stand-ins
+# Stand-in for ring, buffers and divider
 # ============================================================================
-def ring_standin(fits, vdd, name="reif_osc_fit"):
-    """Two-integrator ring with frequency and supply current from the band table."""
-    level = vdd / 2
-    bit = lambda node: f"(v({node}, vss) > {level:g})"
-    band = " + ".join(f"{1 << k} * {bit(f'band{k}')}" for k in range(5))
-    lines = [f".subckt {name} vreg vss a b c d band0 band1 band2 band3 band4 coarse0 coarse1",
-             f"bcode code vss v = {band}",
-             "rcode code vss 1meg"]
+def bit(node, vdd):
+    return f"(v({node}, vss) > {vdd / 2:g})"
+
+
+def table_nodes(fits, vdd):
+    """Nodes hz (ring frequency) and currentmA (ring current) from the band table at the codes and vreg."""
+    band = " + ".join(f"{1 << k} * {bit(f'band{k}', vdd)}" for k in range(5))
+    lines = [f"bcode code vss v = {band}", "rcode code vss 1meg"]
     ring_nodes = {}
     for coarse in sorted({code for code, _ in fits}):
         codes = band_codes(fits, coarse)
@@ -225,8 +239,7 @@ def ring_standin(fits, vdd, name="reif_osc_fit"):
             lines.append(f"bi{coarse}_{code} i{coarse}_{code} vss v = max({expression}, 0) * 1e3")
             lines.append(f"ri{coarse}_{code} i{coarse}_{code} vss 1meg")
             currents.append(f"i{coarse}_{code}")
-        low, high = codes[0], codes[-1]
-        middle = codes[1]
+        low, middle, high = codes
         lines.append(f"bc{coarse} c{coarse} vss v = (v(code, vss) < {middle} ? "
                      f"v({currents[0]}, vss) + (v({currents[1]}, vss) - v({currents[0]}, vss)) * (v(code, vss) - {low}) / {middle - low} : "
                      f"v({currents[1]}, vss) + (v({currents[2]}, vss) - v({currents[1]}, vss)) * (v(code, vss) - {middle}) / {high - middle})")
@@ -236,37 +249,79 @@ def ring_standin(fits, vdd, name="reif_osc_fit"):
     # coarse 2 enables the same segments as 1
     def by_coarse(kind):
         node = {code: ring_nodes[electrical(code, fits)][kind] for code in range(4)}
-        return (f"({bit('coarse1')} ? ({bit('coarse0')} ? v({node[3]}, vss) : v({node[2]}, vss)) : "
-                f"({bit('coarse0')} ? v({node[1]}, vss) : v({node[0]}, vss)))")
+        high, low = bit("coarse1", vdd), bit("coarse0", vdd)
+        return (f"({high} ? ({low} ? v({node[3]}, vss) : v({node[2]}, vss)) : "
+                f"({low} ? v({node[1]}, vss) : v({node[0]}, vss)))")
 
-    lines += [
+    return lines + [
         "* period in ns, current in mA",
         f"bperiod period vss v = {by_coarse(0)}",
         "rperiod period vss 1meg",
         "bhz hz vss v = v(period, vss) > 1e-3 ? 1e9 / v(period, vss) : 0",
         "rhz hz vss 1meg",
-        "",
-        "* phase states",
-        "* A two-integrator oscillator keeps its states near 1, so the phase never grows",
-        "* into a large node voltage that would loosen the error control.",
-        "bx vss x i = (time > 0) * (-6.2831853 * v(hz, vss) * v(y, vss) + 1e8 * (1 - v(x, vss)^2 - v(y, vss)^2) * v(x, vss))",
-        "by vss y i = (time > 0) * ( 6.2831853 * v(hz, vss) * v(x, vss) + 1e8 * (1 - v(x, vss)^2 - v(y, vss)^2) * v(y, vss))",
-        "cx x vss 1",
-        "cy y vss 1",
-        "vone one vss 1",
-        "rx x one 1e12",
-        "ry y vss 1e12",
-        "",
-        "* four nets and the ring current",
-        "ba a vss v = v(vreg, vss) * (0.5 + 0.5 * tanh(4 * v(x, vss)))",
-        "bb b vss v = v(vreg, vss) * (0.5 + 0.5 * tanh(4 * v(y, vss)))",
-        "bc c vss v = v(vreg, vss) * (0.5 - 0.5 * tanh(4 * v(x, vss)))",
-        "bd d vss v = v(vreg, vss) * (0.5 - 0.5 * tanh(4 * v(y, vss)))",
         f"bcurrent currentmA vss v = {by_coarse(1)}",
-        "rcurrent currentmA vss 1meg",
-        "bload vreg vss i = 1e-3 * v(currentmA, vss)",
-        f".ends {name}",
-        ""]
+        "rcurrent currentmA vss 1meg"]
+
+
+def ring_div_standin(fits, vdd, delay, lead, edge, name=STANDIN):
+    """Ring, buffers and divider as one divided phase, from the band table and the divider runs.
+
+    delay is the table's tap-to-output delay, lead the count of ring edges
+    after the release beyond N that the transistor divider waits for its first
+    output edge, and edge the output's 10 to 90 % rise.
+    """
+    if not delay > 0 or not edge > 0:
+        raise BenchError(f"divider delay {delay:g} s and edge {edge:g} s must be positive")
+    if lead != int(lead):
+        raise BenchError(f"divider lead of {lead} ring edges is not a count")
+    ratio = " + ".join(f"{1 << k} * {bit(f'n{k}', vdd)}" for k in range(4))
+    reset = f"6.2831853 * {0.5 - lead:g} / v(ratio, vss)"
+    ramp = edge / 0.8
+    lines = [f".subckt {name} vdd vss vreg band0 band1 band2 band3 band4 coarse0 coarse1 n0 n1 n2 n3 div_rstb divout",
+             *table_nodes(fits, vdd),
+             "",
+             "* divided frequency in rad/s",
+             f"bratio ratio vss v = max({ratio}, 1)",
+             "rratio ratio vss 1meg",
+             "bw w vss v = 6.2831853 * v(hz, vss) / v(ratio, vss)",
+             "rw w vss 1meg",
+             "* run follows div_rstb's own ramp, which a trapezoidal step integrates exactly, so",
+             "* the phase starts at the ramp's midpoint wherever the time points fall",
+             f"brun run vss v = min(max(v(div_rstb, vss) / {vdd:g}, 0), 1)",
+             "rrun run vss 1meg",
+             "",
+             "* divided phase",
+             "* In reset the states are pulled to the phase from which the first divided",
+             "* edge comes N + lead - 1/2 ring periods after the release, the ring's own",
+             "* phase at the release being taken as half a period from its next edge.",
+             f"bx0 x0 vss v = cos({reset})",
+             f"by0 y0 vss v = sin({reset})",
+             "rx0 x0 vss 1meg",
+             "ry0 y0 vss 1meg",
+             "bx vss x i = v(run, vss) * (-v(w, vss) * v(y, vss) + 1e8 * (1 - v(x, vss)^2 - v(y, vss)^2) * v(x, vss))"
+             " + (1 - v(run, vss)) * 1e9 * (v(x0, vss) - v(x, vss))",
+             "by vss y i = v(run, vss) * ( v(w, vss) * v(x, vss) + 1e8 * (1 - v(x, vss)^2 - v(y, vss)^2) * v(y, vss))"
+             " + (1 - v(run, vss)) * 1e9 * (v(y0, vss) - v(y, vss))",
+             "cx x vss 1",
+             "cy y vss 1",
+             "",
+             "* output, the divider delay as a phase lag at the present frequency",
+             f"bdelayed delayed vss v = v(y, vss) * cos(v(w, vss) * {delay:.6g}) - v(x, vss) * sin(v(w, vss) * {delay:.6g})",
+             "rdelayed delayed vss 1meg",
+             "* arm rises in the low half cycle after the release, so the high half that",
+             "* the reset phase starts in gives no edge, as the divider's own first-edge mask",
+             "barm vss arm i = 2e9 * (v(run, vss) * (0.5 - 0.5 * tanh(20 * (v(delayed, vss) + 0.5))) * (1 - v(arm, vss))"
+             " - (1 - v(run, vss)) * v(arm, vss))",
+             "carm arm vss 1",
+             "rarm arm vss 1e12",
+             "* A linear ramp is crossed exactly between time points that both lie on it,",
+             "* which a curved edge at the settling run's step cap is not.",
+             f"bout divout vss v = v(vdd, vss) * v(arm, vss) * min(max(0.5 + v(delayed, vss) / (max(v(w, vss), 1e6) * {ramp:.6g}), 0), 1)",
+             "",
+             "* ring current from vreg",
+             "bload vreg vss i = 1e-3 * v(currentmA, vss)",
+             f".ends {name}",
+             ""]
     return "\n".join(lines)
 
 
@@ -280,37 +335,16 @@ def divider_delay(table_path):
     return rows[0]["delay_s"]
 
 
-def divider_standin(delay, vdd, ratio=RATIO, name="reif_div_fit", tap_load=True):
-    """Divide by the loop's N, tap rising edge to output rising edge as in the divider table."""
-    read, gate, edge = 10e-12, 20e-12, 50e-12
-    count = delay - read - gate - edge / 2
-    if count <= 0:
-        raise BenchError(f"divider delay {delay:g} s is shorter than the stand-in's own gates")
-    if ratio % 2:
-        raise BenchError("the stand-in divides by an even N only")
-    load = ["* the divider's clock input pair, so the tap sees its own load",
-            "xinn vss clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-            "xinp vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"]
-    return "\n".join([
-        f".subckt {name} vdd vss clk n0 n1 n2 n3 rstb out",
-        *(load if tap_load else []),
-        "aread  [clk rstb] [dclk drstb] div_read",
-        "agate  [dclk drstb] gated div_and",
-        "acount gated count div_count",
-        "adrive [count] [out] div_drive",
-        f".model div_read  adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay={read:g} fall_delay={read:g})",
-        f".model div_and   d_and(rise_delay={gate:g} fall_delay={gate:g})",
-        f".model div_count d_fdiv(div_factor={ratio} high_cycles={ratio // 2} i_count=0 "
-        f"rise_delay={count:.6g} fall_delay={count:.6g})",
-        f".model div_drive dac_bridge(out_low=0 out_high={vdd:g} t_rise={edge:g} t_fall={edge:g})",
-        f".ends {name}",
-        ""])
+STANDIN_CELLS = {"reif_osc": 1, "reif_buf": 4, "reif_div": 1}
+TAP_NETS = {f"tap{k}" for k in range(4)}
+RING_NETS = {"a", "b", "c", "d"}
 
 
-def core_variant(text, name, ring=None, divider=None, pump_probe=False):
-    """reif_core under another name, with the ring or divider replaced, or the pump current probed."""
+def core_variant(text, name, standin=None, pump_probe=False):
+    """reif_core under another name, with ring, buffers, divider and taps replaced by standin, or the pump
+    current probed."""
     joined = re.sub(r"\n\+", " ", text)
-    lines, found, inside = [], set(), False
+    lines, dropped, probed, inside = [], {}, False, False
     for line in joined.splitlines():
         line = line.split("$", 1)[0].rstrip()
         words = line.split()
@@ -319,6 +353,9 @@ def core_variant(text, name, ring=None, divider=None, pump_probe=False):
             lines.append(line.replace("reif_core", name, 1))
             continue
         if words[:1] == [".ends"] and inside:
+            if standin:
+                lines.append(f"xring vdd vss vreg band0 band1 band2 band3 band4 coarse0 coarse1 n0 n1 n2 n3 div_rstb divout "
+                             f"{standin}")
             if pump_probe:
                 lines.append("vpump pump vctrl 0")
             lines.append(f".ends {name}")
@@ -326,41 +363,49 @@ def core_variant(text, name, ring=None, divider=None, pump_probe=False):
             continue
         if not inside:
             continue
-        cell = words[-1] if words and words[0][:1].lower() == "x" else None
-        if cell == "reif_osc" and ring:
-            words[-1] = ring
-            found.add(cell)
-        elif cell == "reif_div" and divider:
-            words[-1] = divider
-            found.add(cell)
-        elif cell == "reif_cp" and pump_probe:
+        kind = words[0][:1].lower() if words else ""
+        cell = words[-1] if kind == "x" else None
+        nets = {word for word in words[1:] if "=" not in word}
+        if standin and (cell in STANDIN_CELLS or (kind in ("x", "c") and nets & TAP_NETS)):
+            dropped[cell] = dropped.get(cell, 0) + 1
+            continue
+        if standin and kind and kind != "*" and nets & (RING_NETS | TAP_NETS):
+            raise BenchError(f"reif_core line '{line}' is left on a ring or tap net")
+        if cell == "reif_cp" and pump_probe:
             if words[-2] != "vctrl":
                 raise BenchError("reif_cp in reif_core does not drive vctrl")
             words[-2] = "pump"
-            found.add(cell)
+            probed = True
         lines.append(" ".join(words))
-    wanted = {cell for cell, used in (("reif_osc", ring), ("reif_div", divider), ("reif_cp", pump_probe)) if used}
-    if found != wanted:
-        raise BenchError(f"reif_core has no {' '.join(sorted(wanted - found))}")
+    if standin:
+        missing = [f"{count} {cell}" for cell, count in STANDIN_CELLS.items() if dropped.get(cell) != count]
+        if missing:
+            raise BenchError(f"reif_core does not hold exactly {', '.join(missing)}")
+    if pump_probe and not probed:
+        raise BenchError("reif_core has no reif_cp")
     return "\n".join(lines) + "\n"
 
 
-def fit_check_deck(fits, vdd, points, settle=40e-9, periods=10):
-    """The stand-in ring alone, one run for each table point, at the point's codes and vreg."""
-    lines = ["* REIF stand-in ring at the band table's points", ring_standin(fits, vdd),
-             "vreg vreg 0 dc 0.9", *[f"v{bit} {bit} 0 dc 0" for bit in
-                                   ("band0", "band1", "band2", "band3", "band4", "coarse0", "coarse1")],
-             "xosc vreg 0 a b c d band0 band1 band2 band3 band4 coarse0 coarse1 reif_osc_fit",
+def fit_check_deck(fits, vdd, delay, lead, edge, points, step, settle=5e-9, periods=4):
+    """The stand-in alone at N = RATIO, one run for each table point at its codes and vreg."""
+    lines = ["* REIF ring and divider stand-in at the band table's points",
+             ring_div_standin(fits, vdd, delay, lead, edge),
+             f"vdd vdd 0 {vdd:g}",
+             "vreg vreg 0 dc 0.9",
+             *[f"v{node} {node} 0 dc 0" for node in ("band0", "band1", "band2", "band3", "band4", "coarse0", "coarse1")],
+             *[f"vn{k} n{k} 0 dc {vdd if RATIO >> k & 1 else 0:g}" for k in range(4)],
+             f"vrstb div_rstb 0 pwl(0 0 {settle:g} 0 {settle + 100e-12:g} {vdd:g})",
+             f"xring vdd 0 vreg band0 band1 band2 band3 band4 coarse0 coarse1 n0 n1 n2 n3 div_rstb divout {STANDIN}",
              ".control", "set num_threads=1"]
     for k, (coarse, band, vreg) in enumerate(points):
-        window = (periods + 2) / ring_hz(fits, coarse, band, vreg)
+        window = (periods + 2) * RATIO / ring_hz(fits, coarse, band, vreg)
         lines += [f"alter vreg dc = {vreg:.6f}"]
         lines += [f"alter vband{bit} dc = {vdd if band >> bit & 1 else 0:g}" for bit in range(5)]
         lines += [f"alter vcoarse{bit} dc = {vdd if coarse >> bit & 1 else 0:g}" for bit in range(2)]
-        lines += [f"tran 20p {settle + window:g} 0 20p",
-                  f"meas tran first when v(a)={vreg / 2:.6f} rise=1 td={settle:g}",
-                  f"meas tran last when v(a)={vreg / 2:.6f} rise={periods + 1} td={settle:g}",
-                  f"let hz = {periods} / (last - first)",
+        lines += [f"tran {step:.4g} {settle + window:g} 0 {step:.4g}",
+                  f"meas tran first when v(divout)={vdd / 2:g} rise=1",
+                  f"meas tran last when v(divout)={vdd / 2:g} rise={periods + 1}",
+                  f"let hz = {periods * RATIO} / (last - first)",
                   f"echo \"point{k}_hz = $&hz\"",
                   "let current = -i(vreg)[0]",
                   f"echo \"point{k}_iring = $&current\""]
@@ -368,10 +413,10 @@ def fit_check_deck(fits, vdd, points, settle=40e-9, periods=10):
     return "\n".join(lines)
 
 
-def fit_check(fits, vdd, folder, table_rows):
-    """Worst frequency and current error of the stand-in at the table's own points."""
+def fit_check(fits, vdd, delay, lead, edge, folder, table_rows, step):
+    """Worst frequency and current error of the stand-in at the table's own points, in %."""
     points = [(int(row["coarse"]), int(row["band"]), row["vreg_v"]) for row in table_rows]
-    body = run_ngspice(folder, "fit_check", fit_check_deck(fits, vdd, points))
+    body = run_ngspice(folder, "fit_check", fit_check_deck(fits, vdd, delay, lead, edge, points, step))
     found = dict(re.findall(r"(?m)^(point\d+_\w+) = (\S+)$", body))
     worst_hz = worst_current = 0.0
     for k, row in enumerate(table_rows):
@@ -398,108 +443,191 @@ def values_of(text):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", text)}
 
 
-def release_time(folder, codes, stop=14e-6):
-    """Release of divider and pump after manual entry, from the logic alone."""
-    text = COSIM_DECK.read_text()
-    values = {"coarse": codes["preset_coarse"], "band": codes["preset_band"], "icp_sel": codes["preset_icp_sel"],
-              "ratio": RATIO, "stop": f"{stop * 1e6:g}u"}
-    for name, value in values.items():
-        text, count = re.subn(rf"(?m)^\.param {name}(\s+)= \S+$", rf".param {name}\g<1>= {value}", text)
-        if count != 1:
-            raise BenchError(f"{COSIM_DECK.name} has no .param {name}")
-    text = text.replace('"build/cosim/', f'"{ROOT}/build/cosim/').replace(" build/cosim/", f" {ROOT}/build/cosim/")
-    found = values_of(run_ngspice(folder, "release", text))
-    if "release_time_us" not in found:
-        raise BenchError(f"the logic alone gave no release time; see {folder}/release.log")
-    if found.get("unknown_outputs") != 0:
-        raise BenchError("the logic alone left outputs unknown")
-    return found["release_time_us"] * 1e-6
+# ----------------------------------------------------------------------------
+# Divider start on transistors
+# ----------------------------------------------------------------------------
+def divider_start_deck(arguments, ratios=START_RATIOS):
+    """reif_div at each ratio on one tap clock at the target frequency, released midway between tap edges."""
+    vdd = arguments.vdd
+    clock = 1 / loop.TARGET_HZ
+    release = START_CLOCK + loop.CLOCK_EDGE / 2 + (START_CYCLES + 0.5) * clock
+    stop = release + (max(ratios) + 2.5) * clock * 2
+    lines = [loop.preamble(arguments, "REIF divider start: first output edge after the release", core=False),
+             f"vdd vdd 0 {vdd:g}",
+             f"vclksrc clksrc 0 pulse(0 {vdd:g} {START_CLOCK:g} {loop.CLOCK_EDGE:g} {loop.CLOCK_EDGE:g} "
+             f"{clock / 2 - loop.CLOCK_EDGE:.12g} {clock:.12g})",
+             f"rclk clksrc clk {loop.SOURCE_OHMS}",
+             "ctap clk 0 5f",
+             f"vrstb rstb 0 pwl(0 0 {release - 50e-12:.12g} 0 {release + 50e-12:.12g} {vdd:g})"]
+    for ratio in ratios:
+        lines += [*[f"vn{ratio}_{k} n{ratio}_{k} 0 dc {vdd if ratio >> k & 1 else 0:g}" for k in range(4)],
+                  f"xdiv{ratio} vdd 0 clk {' '.join(f'n{ratio}_{k}' for k in range(4))} rstb out{ratio} reif_div",
+                  f"cwire{ratio} out{ratio} 0 10f",
+                  f"clogic{ratio} out{ratio} 0 10f",
+                  f"xpfd{ratio} vdd 0 0 out{ratio} vdd up{ratio} upb{ratio} dn{ratio} dnb{ratio} reif_pfd"]
+    lines += [".control", "set num_threads=1", f"tran 2p {stop:.6g} 0 10p",
+              f"meas tran release when v(rstb)={vdd / 2:g} rise=1",
+              'echo "release_s = $&release"']
+    for ratio in ratios:
+        lines += [f"meas tran first{ratio} when v(out{ratio})={vdd / 2:g} rise=1",
+                  f"meas tran second{ratio} when v(out{ratio})={vdd / 2:g} rise=2",
+                  f"meas tran low{ratio} when v(out{ratio})={0.1 * vdd:g} rise=2",
+                  f"meas tran high{ratio} when v(out{ratio})={0.9 * vdd:g} rise=2",
+                  f'echo "first{ratio}_s = $&first{ratio}"', f'echo "second{ratio}_s = $&second{ratio}"',
+                  f'echo "low{ratio}_s = $&low{ratio}"', f'echo "high{ratio}_s = $&high{ratio}"']
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def divider_start(body, ratios=START_RATIOS):
+    """Ring edges from the release to the first output edge at each ratio, and the output's rise at RATIO.
+
+    The release falls midway between tap edges, so the first output edge comes
+    the count less half a tap period after it, plus the divider's own delay,
+    which is below a tap period.
+    """
+    found = values_of(body)
+    clock = 1 / loop.TARGET_HZ
+    names = ["release_s"] + [f"{kind}{ratio}_s" for ratio in ratios for kind in ("first", "second", "low", "high")]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"divider start run printed no {' '.join(missing)}")
+    counts = {}
+    for ratio in ratios:
+        divided = (found[f"second{ratio}_s"] - found[f"first{ratio}_s"]) / clock
+        if abs(divided - ratio) > 0.05:
+            raise BenchError(f"reif_div at N = {ratio} gave an output period of {divided:.3f} tap periods")
+        counts[ratio] = math.floor((found[f"first{ratio}_s"] - found["release_s"]) / clock + 0.5)
+    leads = {count - ratio for ratio, count in counts.items()}
+    if len(leads) != 1:
+        raise BenchError(f"reif_div waits for {counts} tap edges after the release, not N plus one lead")
+    edge = found[f"high{RATIO}_s"] - found[f"low{RATIO}_s"]
+    if not 0 < edge < clock / 2:
+        raise BenchError(f"reif_div output rise of {edge * 1e12:.1f} ps")
+    return {"lead": leads.pop(), "counts": counts, "edge_s": edge}
 
 
 # ----------------------------------------------------------------------------
 # Settling run
 # ----------------------------------------------------------------------------
-def settling_deck(arguments, core_file, codes, vctrl, release, step_time, stop):
+def settling_deck(arguments, core_file, presets, step_time, stop, step_cap):
     vdd = arguments.vdd
+    vctrl = presets["preset_vctrl_v"]
+    held = loop.controls(vdd, {name: level for name, level in loop.code_levels(0, 0, 0).items()
+                               if name in loop.HELD})
     return "\n".join([
-        f"* REIF settling run, stand-in ring and divider, logic in d_cosim",
+        "* REIF settling run, ring and divider stand-in, reif_ctrl in d_cosim, reference phase step",
         f'.include "{arguments.header}"',
         f'.include "{arguments.netlist}"',
         f'.include "{core_file}"',
-        loop.OPTIONS,
+        SETTLING_OPTIONS,
         "",
         f"vdd vdd 0 {vdd:g}",
         loop.reference_pwl(vdd, step_time, stop),
         f"rref refsrc ref {loop.SOURCE_OHMS}",
         loop.core_instance().replace(" reif_core", " reif_core_split"),
+        held,
         loop.loads(),
         "",
-        "* reset and register bus",
-        *loop.bus_sources(vdd, codes),
+        "* reset and register bus, manual mode on the preset codes",
+        *loop.bus_sources(vdd, presets),
         "",
-        *loop.logic_lines(vdd, COSIM_OBJECT),
+        *loop.logic_lines(vdd, loop.LOGIC_OBJECT, loop.HELD),
         "",
         f".ic v(vctrl)={vctrl:.6f} v(xcore.xlpf.zero)={vctrl:.6f}",
-        ".save v(ref) v(divout) v(out0) v(vctrl) v(xcore.vreg) v(xcore.xlpf.zero) i(vdd) "
-        + " ".join(f"v({node})" for node in loop.LOGIC_OUTPUTS),
+        ".save v(ref) v(divout) v(vctrl) v(xcore.vreg) v(xcore.xlpf.zero) i(vdd) "
+        + " ".join(f"v({'logic_' + node if node in loop.HELD else node})" for node in loop.LOGIC_OUTPUTS[8:]),
         ".control",
         "set num_threads=1",
-        loop.KEEP_TRTOL,
-        f"tran {MAX_STEP:.4g} {stop + 10e-9:.6g} 0 {MAX_STEP:.4g}",
+        f"tran {step_cap:.4g} {stop + 10e-9:.6g} 0 {step_cap:.4g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "let ref = v(ref)",
         "let fb = v(divout)",
-        "let out = v(out0)",
         "let isupply = -i(vdd)",
         "let vctrl = v(vctrl)",
         "let vreg = v(xcore.vreg)",
-        "wrdata loop.txt ref fb out isupply vctrl vreg",
-        "let lock_seen = vecmax(v(lock)) gt " + f"{vdd / 2:g}",
+        "wrdata loop.txt ref fb isupply vctrl vreg",
+        f"meas tran release_at when v(pump_en)={vdd / 2:g} rise=1",
+        'echo "release_at_s = $&release_at"',
+        f"meas tran vctrl_release find v(vctrl) when v(pump_en)={vdd / 2:g} rise=1",
+        'echo "vctrl_release_v = $&vctrl_release"',
+        f"let lock_seen = vecmax(v(lock)) gt {vdd / 2:g}",
         'echo "lock_seen = $&lock_seen"',
         "if lock_seen",
         f"  meas tran lock_at when v(lock)={vdd / 2:g} rise=1",
         '  echo "lock_at_s = $&lock_at"',
         "end",
-        f"meas tran release_at when v(pump_en)={vdd / 2:g} rise=1",
-        '  echo "release_at_s = $&release_at"',
-        f"meas tran vctrl_release find v(vctrl) when v(pump_en)={vdd / 2:g} rise=1",
-        'echo "vctrl_release_v = $&vctrl_release"',
-        *loop.code_readout(vdd),
+        *loop.code_readout(vdd, loop.HELD),
         "let vctrl_end = vctrl[$&last]",
         "let zero_end = v(xcore.xlpf.zero)[$&last]",
         "let vreg_end = vreg[$&last]",
-        "let lock_end = v(lock)[$&last]",
         'echo "vctrl_end_v = $&vctrl_end"',
         'echo "zero_end_v = $&zero_end"',
         'echo "vreg_end_v = $&vreg_end"',
-        'echo "lock_end = $&lock_end"',
         ".endc",
         ".end",
         ""])
 
 
-SETTLING_FIGURES = ("lock_seen", "release_at_s", "vctrl_release_v", "vctrl_end_v", "zero_end_v", "vreg_end_v",
-                    "lock_end", *[f"final_{name}" for name in CODE_NAMES])
+END_VOLTAGES = ("vctrl_end_v", "zero_end_v", "vreg_end_v")
 
 
-def settling_figures(body):
-    """Figures that the settling deck echoes; a missing or garbled one fails."""
+def settling_figures(body, vdd):
+    """Release, lock, final codes and end voltages that the settling deck echoes; a missing or garbled one fails."""
+    try:
+        found = loop.logic_figures(body, vdd)
+    except loop.BenchError as error:
+        raise BenchError(str(error).replace("whole-loop", "settling")) from None
+    for name in END_VOLTAGES:
+        values = re.findall(rf"(?m)^{name} = (.*)$", body)
+        if len(values) != 1:
+            raise BenchError(f"settling log gives {name} {len(values)} times")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise BenchError(f"settling log: {name} = {values[0].strip()} is not a number") from None
+    return found
+
+
+def lock_figures(text):
+    """lock_error_ps and the mean errors of reif_measure loop --no-output."""
     found = {}
-    for line in body.splitlines():
-        match = re.match(r"^(\w+) = (.*)$", line.strip())
-        if not match or match.group(1) not in SETTLING_FIGURES + ("lock_at_s",):
-            continue
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if not match:
+            raise BenchError(f"reif_measure loop: unparsed line '{line.strip()}'")
         try:
             found[match.group(1)] = float(match.group(2))
         except ValueError:
-            raise BenchError(f"settling run: garbled line '{line.strip()}'") from None
-    missing = [name for name in SETTLING_FIGURES if name not in found]
+            raise BenchError(f"reif_measure loop: {line.strip()} is not a number") from None
+    missing = [name for name in LOCK_FIGURES if name not in found]
     if missing:
-        raise BenchError(f"settling run printed no {' '.join(missing)}")
-    if found["lock_seen"] not in (0, 1) or (found["lock_seen"] == 1) != ("lock_at_s" in found):
-        raise BenchError("settling run: lock_seen and lock_at_s disagree")
-    return found
+        raise BenchError(f"reif_measure loop printed no {' '.join(missing)}")
+    return {name: found[name] for name in LOCK_FIGURES}
+
+
+def spur_figures(code, text, error):
+    """Spur, power and edge counts of reif_measure spur; exit code 3 is a wrong count."""
+    if code == 3:
+        raise BenchError(f"transistor lock run: {error}")
+    if code:
+        raise BenchError(f"reif_measure spur failed: {error}")
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if not match:
+            raise BenchError(f"reif_measure spur: unparsed line '{line.strip()}'")
+        try:
+            found[match.group(1)] = (int if match.group(1).endswith("_edges") else float)(match.group(2))
+        except ValueError:
+            raise BenchError(f"reif_measure spur: {line.strip()} is not a number") from None
+    missing = [name for name in SPUR_FIGURES if name not in found]
+    if missing:
+        raise BenchError(f"reif_measure spur printed no {' '.join(missing)}")
+    if found["output_edges"] != found["expected_edges"]:
+        raise BenchError(f"reif_measure spur counted {found['output_edges']} output edges, "
+                         f"not {found['expected_edges']}")
+    return {name: found[name] for name in SPUR_FIGURES}
 
 
 # ----------------------------------------------------------------------------
@@ -639,8 +767,8 @@ def correction_sign(error, pump_charge):
 
 
 def cycle_figures(path, vdd, first_reference, cycles, ratio=RATIO):
-    """Counts, first-cycle and whole charge, and power over the cycles from first_reference."""
-    times, columns = read_waves(path, ("ref", "fb", "out", "isupply", "ipump"))
+    """Output edge counts, phase errors and pump charge over the cycles from first_reference."""
+    times, columns = read_waves(path, ("ref", "fb", "out", "ipump"))
     level, hysteresis = vdd / 2, 0.1 * vdd
     reference = [edge for edge in rising_edges(times, columns["ref"], level, hysteresis)
                  if edge >= first_reference - PERIOD / 4]
@@ -667,8 +795,6 @@ def cycle_figures(path, vdd, first_reference, cycles, ratio=RATIO):
         "last_error_ps": errors[-1] * 1e12,
         "first_charge_fc": charge(times, columns["ipump"], first - PERIOD / 2, first + PERIOD / 2) * 1e15,
         "total_charge_fc": charge(times, columns["ipump"], first - PERIOD / 2, reference[-1] - PERIOD / 2) * 1e15,
-        "power_mw": charge(times, columns["isupply"], reference[0], reference[-1])
-                    / (reference[-1] - reference[0]) * vdd * 1e3,
     }
 
 
@@ -679,91 +805,115 @@ def say(name, value, form=".3f"):
     print(f"{name} = {value:{form}}")
 
 
-def run_split(arguments, table_path, presets):
-    """Settling run, transistor cycles and model comparison at one corner; prints figures, returns 0 or 1."""
+def run_split(arguments, table_path, presets, step_cap=SETTLING_STEP):
+    """Block runs, settling run, model comparison and transistor cycles at one corner.
+
+    Prints name = number lines under a # line naming each run, and returns 0,
+    or 1 when lock, the logic's codes, the output count or a correction sign
+    fails; raises BenchError when a run or a measurement cannot be made.
+    """
     presets = {name: (float if name.endswith("_v") else int)(presets[name]) for name in loop.PRESET_NAMES}
     folder = Path(arguments.dir)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = arguments.vdd
-    for path in (MEASURE, MODEL, COSIM_OBJECT):
+    for path in (MEASURE, MODEL, loop.LOGIC_OBJECT):
         if not path.exists():
             raise BenchError(f"no {path.relative_to(ROOT)}; run make all")
+    failures = []
 
-    # stand-ins fitted to the corner's tables
+    # detector and pump at the preset
     started = time.monotonic()
+    try:
+        block_figures = loop.detector_and_pump(arguments, folder, presets)
+    except loop.BenchError as error:
+        raise BenchError(str(error)) from None
+    print("# detector and pump runs at the preset (transistors)")
+    for name, value in block_figures.items():
+        say(name, value)
+    say("block_minutes", (time.monotonic() - started) / 60, ".2f")
+
+    # stand-in fitted to the corner's tables and the divider's start
+    start = divider_start(run_ngspice(folder, "divider_start", divider_start_deck(arguments)))
+    print(f"# divider start (reif_div on transistors, tap clock at {loop.TARGET_HZ / 1e6:.0f} MHz, released midway"
+          " between tap edges)")
+    for ratio, count in start["counts"].items():
+        say(f"divider_first_edge_n{ratio}", count, "d")
+    say("divider_edge_ps", start["edge_s"] * 1e12, ".1f")
     fits = ring_fits(table_path)
     blocks, params = read_table(table_path)
     rows = [row for row in blocks["band"] if abs(row["temp_c"] - params["corner_temp_c"]) <= 0.5]
-    core_file = folder / "core_split.spice"
-    core_file.write_text(core_variant(CORE.read_text(), "reif_core_split", ring="reif_osc_fit",
-                                      divider="reif_div_fit")
-                         + ring_standin(fits, vdd) + divider_standin(divider_delay(table_path), vdd))
-    hz_error, current_error = fit_check(fits, vdd, folder, rows)
-    print("# stand-in ring against the corner's band table (behavioural, at the table's points)")
+    delay = divider_delay(table_path)
+    standin = ring_div_standin(fits, vdd, delay, start["lead"], start["edge_s"])
+    hz_error, current_error = fit_check(fits, vdd, delay, start["lead"], start["edge_s"], folder, rows, step_cap)
+    print(f"# {STANDIN} alone at the band table's {len(rows)} points, N = {RATIO} (behavioural)")
     say("fit_freq_error_pct", hz_error)
     say("fit_current_error_pct", current_error)
+    say("divider_delay_ps", delay * 1e12, ".1f")
     if hz_error > FIT_TOLERANCE * 100:
-        raise BenchError(f"stand-in ring is {hz_error:.2f} % off the band table")
+        raise BenchError(f"the stand-in runs {hz_error:.2f} % off the band table")
+    core_file = folder / "core_split.spice"
+    core_file.write_text(core_variant(CORE.read_text(), "reif_core_split", standin=STANDIN) + standin)
 
     # settling run
-    release = release_time(folder, presets)
-    step_time = release + STEP_AFTER
-    stop = release + SETTLE_AFTER
-    run_ngspice(folder, "settling", settling_deck(arguments, core_file, presets, presets["preset_vctrl_v"],
-                                                  release, step_time, stop))
-    state = settling_figures((folder / "settling.log").read_text(errors="replace"))
+    started = time.monotonic()
+    run_ngspice(folder, "settling", settling_deck(arguments, core_file, presets, STEP_TIME, STOP_TIME, step_cap))
     minutes = (time.monotonic() - started) / 60
+    state = settling_figures((folder / "settling.log").read_text(errors="replace"), vdd)
+    try:
+        figures, logic_failures = loop.logic_state(state, presets, STOP_TIME)
+    except loop.BenchError as error:
+        raise BenchError(str(error)) from None
+    failures += logic_failures
     code, text, error = loop.run_tool(MEASURE, "loop", folder / "loop.txt", "--ratio", RATIO, "--vdd", vdd,
-                                      "--cycles", SETTLED_CYCLES)
-    if code not in (0, 3):
-        raise BenchError(f"settling run measurement: {error}")
-    measured = values_of(text)
-    print("# settling run: stand-in ring and divider fitted at the corner, every other block transistors,"
-          " reif_ctrl in d_cosim")
-    say("settling_minutes", minutes, ".2f")
-    say("release_us", state["release_at_s"] * 1e6, ".4f")
-    say("step_us", step_time * 1e6, ".4f")
-    say("stop_us", stop * 1e6, ".4f")
-    locked = state["lock_seen"] == 1 and state["lock_end"] > vdd / 2
-    if state["lock_seen"] == 1:
-        say("lock_asserted_us", state["lock_at_s"] * 1e6, ".4f")
-        say("lock_after_release_us", (state["lock_at_s"] - state["release_at_s"]) * 1e6, ".4f")
-    for name in ("output_mhz", "mean_error_before_ps", "mean_error_last_ps", "lock_error_ps"):
-        if name in measured:
-            say(name, measured[name], ".2f" if name != "output_mhz" else ".4f")
-    for name in CODE_NAMES:
-        say(f"{name}_end", int(state[f"final_{name}"]), "d")
-    say("vctrl_release_v", state["vctrl_release_v"], ".4f")
-    say("vctrl_end_v", state["vctrl_end_v"], ".4f")
-    say("vreg_end_v", state["vreg_end_v"], ".4f")
-    sys.stdout.flush()
+                                      "--cycles", SETTLED_CYCLES, "--no-output")
     if code:
-        print(f"split bench: settling run {error.strip()}", file=sys.stderr)
-    if not locked:
-        print("split bench: lock did not assert and stay asserted in the settling run", file=sys.stderr)
-    if state["final_n"] != RATIO:
-        raise BenchError(f"the logic holds N = {int(state['final_n'])}, the stand-in divides by {RATIO}")
+        raise BenchError(f"settling run measurement: {error}")
+    lock = lock_figures(text)
+    print(f"# settling run: {STANDIN} for ring, buffers and divider, fitted at the corner; every other block"
+          f" transistors, reif_ctrl in d_cosim, step cap {step_cap * 1e12:.0f} ps")
+    say("settling_minutes", minutes, ".2f")
+    for name, value in figures.items():
+        say(name, value, ".4f" if isinstance(value, float) else "d")
+    for name in LOCK_FIGURES:
+        say(name, lock[name], ".2f")
+    for name in END_VOLTAGES:
+        say(name, state[name], ".4f")
+    sys.stdout.flush()
 
     # model against the settling run
     print("# model against the settling run's step response")
-    sys.stdout.write(model_comparison(vdd, folder, table_path, presets, state, step_time, stop))
+    sys.stdout.write(model_comparison(vdd, folder, table_path, presets, state, STEP_TIME, STOP_TIME))
     sys.stdout.flush()
+    if state["final_n"] != RATIO:
+        raise BenchError(f"the logic holds N = {int(state['final_n'])}, so the transistor runs have no N = {RATIO}")
 
     # ten cycles on transistors
     started = time.monotonic()
     probe_file = folder / "core_probe.spice"
     probe_file.write_text(core_variant(CORE.read_text(), "reif_core_probe", pump_probe=True))
-    transistor = transistor_runs(arguments, folder, probe_file, state)
-    print("# transistor run: every block transistors (the ring as its netlist in SIGNOFF_NETLIST),"
-          f" {RUN_CYCLES} reference cycles from the settling run's end state")
+    transistor = transistor_runs(arguments, folder, probe_file, state, fits)
+    code, text, error = loop.run_tool(MEASURE, "spur", folder / "cycles_lock.txt", "--ratio", RATIO, "--vdd", vdd,
+                                      "--cycles", SPUR_CYCLES)
+    output = spur_figures(code, text, error)
+    print("# transistor runs: every block transistors (the ring as SIGNOFF_NETLIST gives it),"
+          f" {RUN_CYCLES} reference cycles from the settling run's end state with vctrl trimmed to the ring's"
+          f" {loop.TARGET_HZ / 1e6:.0f} MHz; spur and power over the lock run's last {SPUR_CYCLES}")
     say("transistor_minutes", (time.monotonic() - started) / 60, ".2f")
     for name, value in transistor.items():
         say(name, value, "d" if isinstance(value, int) else ".3f")
-    print("split bench: spur_dbc is not given by the transistor run, because ten reference cycles from an imposed"
-          " state hold the start's own phase settling at the reference rate", file=sys.stderr)
-    good = (transistor["divided_count_min"] == transistor["divided_count_max"] == RATIO
-            and transistor["correction_late_sign"] == 1 and transistor["correction_early_sign"] == 1)
-    return 0 if locked and code == 0 and good else 1
+    for name in SPUR_FIGURES:
+        say(name, output[name], "d" if isinstance(output[name], int) else ".4f" if name != "spur_dbc" else ".2f")
+    for run in ("lock", "late", "early"):
+        suffix = "" if run == "lock" else f"_{run}"
+        if not transistor[f"divided_count{suffix}_min"] == transistor[f"divided_count{suffix}_max"] == RATIO:
+            failures.append(f"the {run} run's divided cycles hold {transistor[f'divided_count{suffix}_min']} to "
+                            f"{transistor[f'divided_count{suffix}_max']} output edges, not {RATIO}")
+    for run in ("late", "early"):
+        if transistor[f"correction_{run}_sign"] != 1:
+            failures.append(f"the pump's first charge in the {run} run does not correct the phase error")
+    for failure in failures:
+        print(f"split bench: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 def model_comparison(vdd, folder, table_path, presets, state, step_time, stop):
@@ -791,16 +941,79 @@ def model_comparison(vdd, folder, table_path, presets, state, step_time, stop):
     return text
 
 
-def transistor_runs(arguments, folder, core_file, state):
-    """An alignment run with no reference edge after the release, then the reference late and early by
+def free_running_hz(path, vdd, start, end):
+    """Output frequency from the rising edges of out between start and end."""
+    times, columns = read_waves(path, ("out",))
+    edges = [edge for edge in rising_edges(times, columns["out"], vdd / 2, 0.1 * vdd) if start <= edge <= end]
+    if len(edges) < 2 * RATIO:
+        raise BenchError(f"{len(edges)} output edges from {start * 1e9:.1f} to {end * 1e9:.1f} ns, "
+                         f"{2 * RATIO} needed for a frequency")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def trim_volts(fits, coarse, band, vreg, measured_hz, target_hz=loop.TARGET_HZ):
+    """Shift of vctrl, and with it vreg, that brings the ring from measured_hz to target_hz, at the table's slope."""
+    step = 1e-3
+    slope = (ring_hz(fits, coarse, band, vreg + step) - ring_hz(fits, coarse, band, vreg - step)) / (2 * step)
+    if not slope > 0:
+        raise BenchError(f"the band table gives no rising frequency at coarse {coarse}, band {band}, {vreg:.4f} V")
+    return (target_hz - measured_hz) / slope
+
+
+def trim_start(measure, start, fits, coarse, band):
+    """Shifts the start voltages together until measure(start) gives the target within TRIM_TOLERANCE.
+
+    Returns the start and each run's (vctrl, frequency).
+    """
+    tried = []
+    for attempt in range(TRIM_RUNS + 1):
+        hz = measure(start)
+        tried.append((start["vctrl_end_v"], hz))
+        if abs(hz / loop.TARGET_HZ - 1) <= TRIM_TOLERANCE:
+            return start, tried
+        if attempt == TRIM_RUNS:
+            break
+
+        # the table's slope first, then the secant through the last two runs
+        if len(tried) == 1:
+            shift = trim_volts(fits, coarse, band, start["vreg_end_v"], hz)
+        else:
+            (v0, f0), (v1, f1) = tried[-2:]
+            if not (f1 - f0) / (v1 - v0) > 0:
+                raise BenchError("the transistor ring's frequency does not rise with vctrl between trims")
+            shift = (loop.TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
+        start = {name: value + shift for name, value in start.items()}
+    raise BenchError(f"the transistor ring runs at {tried[-1][1] / 1e6:.3f} MHz after {TRIM_RUNS} trims of vctrl")
+
+
+def transistor_runs(arguments, folder, core_file, state, fits):
+    """Alignment runs with no reference edge after the release, then the reference late and early by
     PHASE_OFFSET, and on time."""
     release = FIRST_EDGE + RING_START * PERIOD + 1e-9
     nominal = [FIRST_EDGE + k * PERIOD for k in range(RING_START + 1)]
+    align_stop = release + 2 * PERIOD
+    figures = {}
+
+    # start frequency trimmed to the target
+    # The stand-in interpolates between the table's band codes, so at the end
+    # state the transistor ring can run some tenths of a percent off; the
+    # cycles start in lock only once vctrl is moved to the transistors' own
+    # lock point. The pump is enabled as in the later runs, because its
+    # enable moves vctrl.
+    def measure(start):
+        run_ngspice(folder, "align", transistor_deck(arguments, core_file, dict(state, **start), release, nominal,
+                                                     align_stop))
+        return free_running_hz(folder / "cycles.txt", arguments.vdd, FREE_FROM, release)
+
+    start, tried = trim_start(measure, {name: state[name] for name in END_VOLTAGES}, fits,
+                              int(state["final_coarse"]), int(state["final_band"]))
+    figures["free_untrimmed_mhz"] = tried[0][1] / 1e6
+    figures["free_mhz"] = tried[-1][1] / 1e6
+    figures["start_trim_mv"] = (start["vctrl_end_v"] - state["vctrl_end_v"]) * 1e3
+    figures["start_trims"] = len(tried) - 1
+    state = dict(state, **start)
 
     # first divided edge after the release
-    align_stop = release + 2 * PERIOD
-    # The pump is enabled as in the later runs, because its enable moves vctrl.
-    run_ngspice(folder, "align", transistor_deck(arguments, core_file, state, release, nominal, align_stop))
     times, columns = read_waves(folder / "cycles.txt", ("fb", "out"))
     feedback = [edge for edge in rising_edges(times, columns["fb"], arguments.vdd / 2, 0.1 * arguments.vdd)
                 if edge > release]
@@ -809,7 +1022,6 @@ def transistor_runs(arguments, folder, core_file, state):
     (folder / "align.txt").write_bytes((folder / "cycles.txt").read_bytes())
     first = feedback[0]
 
-    figures = {}
     for name, offset in (("late", PHASE_OFFSET), ("early", -PHASE_OFFSET), ("lock", 0.0)):
         compared = [first + offset + k * PERIOD for k in range(RUN_CYCLES + 2)]
         stop = compared[RUN_CYCLES] + PERIOD / 2 + 1e-9
@@ -818,13 +1030,9 @@ def transistor_runs(arguments, folder, core_file, state):
         (folder / f"cycles_{name}.txt").write_bytes((folder / "cycles.txt").read_bytes())
         found = cycle_figures(folder / f"cycles_{name}.txt", arguments.vdd, first + offset, RUN_CYCLES)
         if name == "lock":
-            figures["divided_count_min"] = found["divided_count_min"]
-            figures["divided_count_max"] = found["divided_count_max"]
-            figures["reference_count_min"] = found["reference_count_min"]
-            figures["reference_count_max"] = found["reference_count_max"]
-            figures["first_error_ps"] = found["first_error_ps"]
-            figures["last_error_ps"] = found["last_error_ps"]
-            figures["power_mw"] = found["power_mw"]
+            for key in ("divided_count_min", "divided_count_max", "reference_count_min", "reference_count_max",
+                        "first_error_ps", "last_error_ps"):
+                figures[key] = found[key]
         else:
             figures[f"offset_{name}_ps"] = offset * 1e12
             figures[f"first_charge_{name}_fc"] = found["first_charge_fc"]

@@ -102,7 +102,6 @@ class Measurements(unittest.TestCase):
         self.assertAlmostEqual(found["first_error_ps"], 200, delta=1)
         self.assertAlmostEqual(found["first_charge_fc"], 2.0, delta=0.1)
         self.assertAlmostEqual(found["total_charge_fc"], 20.0, delta=1)
-        self.assertAlmostEqual(found["power_mw"], 5e-3 * VDD * 1e3, delta=1e-3)
         self.assertEqual(split.correction_sign(found["first_error_ps"], found["first_charge_fc"]), 1)
 
     def test_cycles_with_an_early_divided_clock_and_the_wrong_pump(self):
@@ -123,6 +122,18 @@ class Measurements(unittest.TestCase):
         with self.assertRaises(split.BenchError):
             split.cycle_figures(self.path, VDD, START, 10)
 
+    def test_free_running_frequency(self):
+        period = 1 / 601.2e6
+        step = 10e-12
+        lines = ["time out"] + [f"{k * step:.6e} {square(k * step, period, 0.3e-9):.6f}" for k in range(int(80e-9 / step))]
+        self.path.write_text("\n".join(lines) + "\n")
+        self.assertAlmostEqual(split.free_running_hz(self.path, VDD, 20e-9, 70e-9) / 601.2e6, 1, delta=1e-6)
+        with self.assertRaises(split.BenchError):
+            split.free_running_hz(self.path, VDD, 20e-9, 50e-9)
+        self.path.write_text(self.path.read_text().replace("time out", "time fb"))
+        with self.assertRaises(split.BenchError):
+            split.free_running_hz(self.path, VDD, 20e-9, 70e-9)
+
     def test_garbled_missing_and_empty_waves_fail(self):
         write_cycles(self.path, 100e-12, 1)
         lines = self.path.read_text().splitlines()
@@ -139,46 +150,119 @@ class Measurements(unittest.TestCase):
 
 
 # ----------------------------------------------------------------------------
-# Settling run's echoed figures
+# Figures read from the runs and from reif_measure
 # ----------------------------------------------------------------------------
-SETTLING_LOG = """Circuit: REIF settling run
-lock_seen = 1
-lock_at_s = 1.64e-05
-release_at_s = 1.1231e-05
-vctrl_release_v = 0.9031
-final_coarse = 1
-final_band = 18
-final_icp_sel = 10
-final_n = 12
-final_pre = 0
-final_pump_en = 1
-final_div_rstb = 1
-final_cal_fail = 0
-vctrl_end_v = 0.8902
-zero_end_v = 0.8899
-vreg_end_v = 0.8801
-lock_end = 1.89
-"""
-
-
 class SettlingFigures(unittest.TestCase):
+    log = (CASES / "settling.log").read_text()
+
     def test_known_log(self):
-        found = split.settling_figures(SETTLING_LOG)
-        self.assertEqual(found["final_band"], 18)
-        self.assertAlmostEqual(found["lock_at_s"], 16.4e-6)
-        self.assertAlmostEqual(found["vreg_end_v"], 0.8801)
+        found = split.settling_figures(self.log, VDD)
+        self.assertEqual(found["final_band"], 14)
+        self.assertEqual(found["final_n"], 12)
+        self.assertAlmostEqual(found["lock_at_s"], 6.8121e-6)
+        self.assertAlmostEqual(found["release_at_s"], 0.41205e-6)
+        self.assertAlmostEqual(found["vctrl_end_v"], 0.889731)
+        self.assertAlmostEqual(found["zero_end_v"], 0.889702)
+        self.assertAlmostEqual(found["vreg_end_v"], 0.871044)
 
-    def test_missing_figure_fails(self):
-        with self.assertRaises(split.BenchError):
-            split.settling_figures(SETTLING_LOG.replace("final_band = 18\n", ""))
+    def test_missing_garbled_and_repeated_figures_fail(self):
+        for bad in (self.log.replace("final_band = 14\n", ""),
+                    self.log.replace("vreg_end_v = 0.871044\n", ""),
+                    self.log.replace("zero_end_v = 0.889702", "zero_end_v = 0.88x"),
+                    self.log.replace("lock_at_s = 6.8121e-06", "lock_at_s = "),
+                    self.log.replace("lock_at_s = 6.8121e-06\n", ""),
+                    self.log + "vctrl_end_v = 0.9\n",
+                    self.log + "final_n = 8\n",
+                    ""):
+            with self.assertRaises(split.BenchError):
+                split.settling_figures(bad, VDD)
 
-    def test_garbled_figure_fails(self):
-        with self.assertRaises(split.BenchError):
-            split.settling_figures(SETTLING_LOG.replace("vctrl_end_v = 0.8902", "vctrl_end_v = "))
+    def test_a_run_without_lock_reads_and_fails_the_logic_check(self):
+        found = split.settling_figures(self.log.replace("lock_seen = 1\nlock_at_s = 6.8121e-06\n", "lock_seen = 0\n")
+                                       .replace("final_lock = 1", "final_lock = 0"), VDD)
+        presets = {"preset_coarse": 3, "preset_band": 14, "preset_icp_sel": 10, "preset_vctrl_v": 0.88959}
+        _, failures = split.loop.logic_state(found, presets, split.STOP_TIME)
+        self.assertEqual(failures, ["lock never asserted"])
+        _, failures = split.loop.logic_state(split.settling_figures(self.log, VDD), presets, split.STOP_TIME)
+        self.assertEqual(failures, [])
 
-    def test_lock_time_without_lock_fails(self):
-        with self.assertRaises(split.BenchError):
-            split.settling_figures(SETTLING_LOG.replace("lock_seen = 1", "lock_seen = 0"))
+
+class LockFigures(unittest.TestCase):
+    text = (CASES / "lock.txt").read_text()
+
+    def test_known_output(self):
+        found = split.lock_figures(self.text)
+        self.assertEqual(found, {"lock_error_ps": 14.52, "mean_error_last_ps": -2.87, "mean_error_before_ps": -3.21})
+
+    def test_missing_garbled_and_unparsed_lines_fail(self):
+        for bad in (self.text.replace("lock_error_ps = 14.52\n", ""),
+                    self.text.replace("14.52", "14.5x"),
+                    self.text + "no lock figure\n",
+                    ""):
+            with self.assertRaises(split.BenchError):
+                split.lock_figures(bad)
+
+
+class SpurFigures(unittest.TestCase):
+    text = (CASES / "spur.txt").read_text()
+
+    def test_known_output(self):
+        found = split.spur_figures(0, self.text, "")
+        self.assertEqual(found["output_edges"], 96)
+        self.assertAlmostEqual(found["spur_dbc"], -71.35)
+        self.assertAlmostEqual(found["power_mw"], 8.3127)
+        self.assertAlmostEqual(found["output_mhz"], 600.0021)
+
+    def test_wrong_count_missing_and_garbled_output_fail(self):
+        cases = [(3, self.text.split("spur_dbc")[0], "no spur figure: 95 output edges in the last 8 reference cycles"),
+                 (2, "", "reif_measure: no column out"),
+                 (0, self.text.replace("output_edges = 96", "output_edges = 95"), ""),
+                 (0, self.text.replace("power_mw = 8.3127\n", ""), ""),
+                 (0, self.text.replace("-71.35", "-71.3.5"), ""),
+                 (0, self.text + "spur window 2\n", ""),
+                 (0, "", "")]
+        for code, text, error in cases:
+            with self.assertRaises(split.BenchError):
+                split.spur_figures(code, text, error)
+
+
+class DividerStart(unittest.TestCase):
+    log = (CASES / "divider_start.log").read_text()
+
+    def test_known_log(self):
+        found = split.divider_start(self.log)
+        self.assertEqual(found["counts"], {8: 8, 12: 12})
+        self.assertEqual(found["lead"], 0)
+        self.assertAlmostEqual(found["edge_s"], 332.4e-12, delta=0.1e-12)
+
+    def test_a_first_edge_a_tap_period_late_is_a_lead_of_one(self):
+        period = 1 / split.loop.TARGET_HZ
+        text = self.log
+        for name in ("first8_s", "second8_s", "low8_s", "high8_s", "first12_s", "second12_s", "low12_s", "high12_s"):
+            value = split.values_of(self.log)[name]
+            text = text.replace(f"{name} = ", f"{name} = {value + period:.6e}\n#")
+        found = split.divider_start(text)
+        self.assertEqual(found["counts"], {8: 9, 12: 13})
+        self.assertEqual(found["lead"], 1)
+
+    def test_leads_that_differ_with_n_fail_in_both_orders(self):
+        period = 1 / split.loop.TARGET_HZ
+        values = split.values_of(self.log)
+        for ratio in (8, 12):
+            text = self.log.replace(f"first{ratio}_s = ", f"first{ratio}_s = {values[f'first{ratio}_s'] + period:.6e}\n#")
+            text = text.replace(f"second{ratio}_s = ",
+                                f"second{ratio}_s = {values[f'second{ratio}_s'] + period:.6e}\n#")
+            with self.assertRaises(split.BenchError):
+                split.divider_start(text)
+
+    def test_wrong_period_missing_and_garbled_figures_fail(self):
+        for bad in (self.log.replace("second12_s = 4.62333e-08", "second12_s = 4.79e-08"),
+                    self.log.replace("high12_s = 4.64357e-08\n", ""),
+                    self.log.replace("release_s = 6.8667e-09", "release_s = 6.8x"),
+                    self.log.replace("high12_s = 4.64357e-08", "high12_s = 4.60e-08"),
+                    ""):
+            with self.assertRaises(split.BenchError):
+                split.divider_start(bad)
 
 
 # ----------------------------------------------------------------------------
@@ -218,70 +302,176 @@ class Fits(unittest.TestCase):
             with self.assertRaises(split.BenchError):
                 split.read_table(Path(folder) / "missing.txt")
 
+    def test_trim_moves_the_ring_to_the_target_either_way(self):
+        fits = split.ring_fits(TABLE)
+        for factor in (1.005, 0.995):
+            vreg = 0.88
+            measured = split.ring_hz(fits, 1, 18, vreg)
+            shift = split.trim_volts(fits, 1, 18, vreg, measured, measured / factor)
+            self.assertEqual(shift < 0, factor > 1)
+            self.assertAlmostEqual(split.ring_hz(fits, 1, 18, vreg + shift) * factor / measured, 1, delta=1e-4)
+
+    def test_start_trim_reaches_the_target_with_a_slope_off_the_table(self):
+        fits = split.ring_fits(TABLE)
+        start = {"vctrl_end_v": 0.89, "zero_end_v": 0.889, "vreg_end_v": 0.88}
+        slope = (split.ring_hz(fits, 1, 18, 0.881) - split.ring_hz(fits, 1, 18, 0.879)) / 2e-3
+        for offset, factor in ((0.005, 0.7), (-0.004, 1.4)):
+            ring = lambda volts: split.loop.TARGET_HZ * (1 + offset) + factor * slope * (volts["vctrl_end_v"] - 0.89)
+            trimmed, tried = split.trim_start(ring, start, fits, 1, 18)
+            self.assertLessEqual(abs(ring(trimmed) / split.loop.TARGET_HZ - 1), split.TRIM_TOLERANCE)
+            self.assertEqual(tried[0], (0.89, split.loop.TARGET_HZ * (1 + offset)))
+            self.assertAlmostEqual(trimmed["zero_end_v"] - trimmed["vctrl_end_v"], -1e-3, delta=1e-9)
+            self.assertEqual(trimmed["vctrl_end_v"] < 0.89, offset > 0)
+
+    def test_start_trim_fails_on_a_ring_that_does_not_follow(self):
+        fits = split.ring_fits(TABLE)
+        start = {"vctrl_end_v": 0.89, "zero_end_v": 0.89, "vreg_end_v": 0.88}
+        for ring in (lambda volts: 601e6, lambda volts: 601e6 - 2e9 * (volts["vctrl_end_v"] - 0.89)):
+            with self.assertRaises(split.BenchError):
+                split.trim_start(ring, start, fits, 1, 18)
+        trimmed, tried = split.trim_start(lambda volts: split.loop.TARGET_HZ, start, fits, 1, 18)
+        self.assertEqual((trimmed, len(tried)), (start, 1))
+
     def test_divider_delay_from_the_table(self):
         self.assertAlmostEqual(split.divider_delay(TABLE), 3.62234e-10)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "table.txt"
+            path.write_text(TABLE.read_text().replace("table divider temp_c delay_s\n-40 3.62234e-10\n", ""))
+            with self.assertRaises(split.BenchError):
+                split.divider_delay(path)
 
-    def test_core_variant_replaces_ring_and_divider(self):
-        text = split.core_variant(split.CORE.read_text(), "reif_core_split", ring="reif_osc_fit",
-                                  divider="reif_div_fit")
+    def test_core_variant_replaces_ring_buffers_divider_and_taps(self):
+        text = split.core_variant(split.CORE.read_text(), "reif_core_split", standin=split.STANDIN)
         self.assertIn(".subckt reif_core_split ", text)
-        self.assertRegex(text, r"(?m)^xosc .* reif_osc_fit$")
-        self.assertRegex(text, r"(?m)^xdiv .* reif_div_fit$")
-        self.assertNotRegex(text, r"(?m) reif_osc$| reif_div$")
+        self.assertRegex(text, r"(?m)^xring vdd vss vreg band0 band1 band2 band3 band4 coarse0 coarse1 "
+                               r"n0 n1 n2 n3 div_rstb divout reif_ring_div_fit$")
+        self.assertNotRegex(text, r"(?m) (reif_osc|reif_buf|reif_div)$")
+        self.assertNotRegex(text, r"\btap[0-3]\b")
+        for block in ("reif_bias", "reif_pfd", "reif_cp", "reif_lpf", "reif_window", "reif_ldo"):
+            self.assertRegex(text, rf"(?m) {block}$")
+        self.assertRegex(text, r"(?m)^cw_vreg vreg vss 30f")
+        self.assertRegex(text, r"(?m)^cw_divout divout vss 10f")
+
+    def test_core_variant_probes_the_pump(self):
         probe = split.core_variant(split.CORE.read_text(), "reif_core_probe", pump_probe=True)
         self.assertRegex(probe, r"(?m)^xcp .* pump reif_cp$")
         self.assertIn("vpump pump vctrl 0", probe)
+        self.assertRegex(probe, r"(?m)^xosc .* reif_osc$")
+
+    def test_core_variant_of_another_core_fails(self):
+        core = split.CORE.read_text()
+        for bad in (core.replace("reif_div\n", "reif_divider\n"),
+                    core.replace("xbuf3 ", "* xbuf3 "),
+                    core.replace(".ends reif_core", "cstray a vss 1f\n.ends reif_core")):
+            with self.assertRaises(split.BenchError):
+                split.core_variant(bad, "x", standin=split.STANDIN)
         with self.assertRaises(split.BenchError):
-            split.core_variant(split.CORE.read_text().replace("reif_osc", "reif_vco"), "x", ring="reif_osc_fit")
+            split.core_variant(core.replace("reif_cp", "reif_pump"), "x", pump_probe=True)
 
 
 # ----------------------------------------------------------------------------
-# Stand-ins in ngspice
+# Stand-in in ngspice
 # ----------------------------------------------------------------------------
+DELAY = 3.62234e-10
+EDGE = 300e-12
+
+
+def standin_run(fits, lines, measures, vreg=0.9, coarse=1, band=18, ratio=12, release=(50e-9,), stop=200e-9,
+                step=50e-12, lead=0, delay=DELAY, hold=100e-9):
+    """The stand-in alone at fixed codes and vreg; div_rstb rises at each release and falls hold after it."""
+    points = ["0 0"]
+    for at in release:
+        points += [f"{at - 50e-12:.12g} 0", f"{at + 50e-12:.12g} {VDD}", f"{at + hold:.12g} {VDD}",
+                   f"{at + hold + 100e-12:.12g} 0"]
+    deck = "\n".join([
+        "* REIF stand-in test", split.ring_div_standin(fits, VDD, delay, lead, EDGE),
+        f"vreg vreg 0 {vreg}",
+        *[f"vband{k} band{k} 0 {VDD if band >> k & 1 else 0}" for k in range(5)],
+        *[f"vcoarse{k} coarse{k} 0 {VDD if coarse >> k & 1 else 0}" for k in range(2)],
+        *[f"vn{k} n{k} 0 {VDD if ratio >> k & 1 else 0}" for k in range(4)],
+        f"vrstb div_rstb 0 pwl({' '.join(points)})",
+        f"vdd vdd 0 {VDD}",
+        "xring vdd 0 vreg band0 band1 band2 band3 band4 coarse0 coarse1 n0 n1 n2 n3 div_rstb divout reif_ring_div_fit",
+        "cload divout 0 20f", *lines,
+        ".control", "set num_threads=1", f"tran {step:g} {stop:g} 0 {step:g}",
+        *[line for name, what in measures.items() for line in (f"meas tran {name} {what}", f'echo "{name} = $&{name}"')],
+        ".endc", ".end", ""])
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / "standin.spice").write_text(deck)
+        done = subprocess.run(["ngspice", "-b", "standin.spice"], cwd=folder, capture_output=True, text=True)
+    found = split.values_of(done.stdout)
+    if done.returncode or set(found) < set(measures):
+        raise AssertionError(f"ngspice failed:\n{done.stdout[-3000:]}{done.stderr[-2000:]}")
+    return found
+
+
 class StandinRuns(unittest.TestCase):
-    def test_ring_runs_at_the_table_frequency(self):
-        fits = split.ring_fits(TABLE)
+    fits = split.ring_fits(TABLE)
+    level = VDD / 2
+
+    def rising(self, number, after=0):
+        return f"when v(divout)={self.level} rise={number} td={after:g}"
+
+    def test_runs_at_the_table_frequency_over_n_at_the_table_points(self):
         blocks, _ = split.read_table(TABLE)
         rows = [row for row in blocks["band"] if row["band"] in (0, 31) or row["coarse"] == 1]
         with tempfile.TemporaryDirectory() as folder:
-            hz_error, current_error = split.fit_check(fits, VDD, Path(folder), rows)
-        self.assertLess(hz_error, 1.0)
-        self.assertLess(current_error, 0.1)
+            hz_error, current_error = split.fit_check(self.fits, VDD, DELAY, 0, EDGE, Path(folder), rows, 100e-12)
+        self.assertLess(hz_error, 0.1)
+        self.assertLess(current_error, 0.01)
 
-    def test_ring_at_codes_between_the_table_points(self):
-        fits = split.ring_fits(TABLE)
-        row = {"coarse": 1, "band": 18, "vreg_v": 0.88}
-        row["freq_hz"] = split.ring_hz(fits, 1, 18, 0.88)
-        row["iring_a"] = 1.0
+    def test_fit_check_sees_a_frequency_off_the_table(self):
+        row = {"coarse": 1, "band": 18, "vreg_v": 0.88, "iring_a": 1.4e-3}
+        right = dict(row, freq_hz=split.ring_hz(self.fits, 1, 18, 0.88))
+        wrong = dict(row, freq_hz=split.ring_hz(self.fits, 1, 20, 0.88))
         with tempfile.TemporaryDirectory() as folder:
-            hz_error, _ = split.fit_check(fits, VDD, Path(folder), [row])
-            wrong = dict(row, freq_hz=split.ring_hz(fits, 1, 20, 0.88))
-            wrong_error, _ = split.fit_check(fits, VDD, Path(folder), [wrong])
-        self.assertLess(hz_error, 1.0)
+            right_error, _ = split.fit_check(self.fits, VDD, DELAY, 0, EDGE, Path(folder), [right], 100e-12)
+            wrong_error, _ = split.fit_check(self.fits, VDD, DELAY, 0, EDGE, Path(folder), [wrong], 100e-12)
+        self.assertLess(right_error, 0.1)
         self.assertGreater(wrong_error, 1.0)
 
-    def test_divider_divides_and_delays_as_the_table(self):
-        delay = split.divider_delay(TABLE)
-        period = 1 / 600e6
-        deck = "\n".join([
-            "* REIF stand-in divider", split.divider_standin(delay, VDD, tap_load=False),
-            f"vclk clk 0 pulse(0 {VDD} 1n 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})",
-            f"vrstb rstb 0 pwl(0 0 2.2n 0 2.3n {VDD})",
-            "xdiv 0 0 clk 0 0 0 0 rstb out reif_div_fit",
-            ".control", "set num_threads=1", "tran 5p 80n",
-            f"meas tran out1 when v(out)={VDD / 2} rise=2",
-            f"meas tran out2 when v(out)={VDD / 2} rise=3",
-            "let divided = (out2 - out1) / " + f"{period:.9g}",
-            'echo "divided = $&divided"',
-            'echo "out1 = $&out1"', ".endc", ".end", ""])
-        with tempfile.TemporaryDirectory() as folder:
-            (Path(folder) / "div.spice").write_text(deck)
-            done = subprocess.run(["ngspice", "-b", "div.spice"], cwd=folder, capture_output=True, text=True)
-        found = split.values_of(done.stdout)
-        self.assertEqual(done.returncode, 0, done.stdout[-2000:])
-        self.assertAlmostEqual(found["divided"], 12, delta=0.01)
-        clock_edge = 1e-9 + 25e-12 + round((found["out1"] - 1e-9 - delay) / period) * period
-        self.assertAlmostEqual(found["out1"] - clock_edge, delay, delta=5e-12)
+    def test_divides_by_eight_and_twelve_from_the_n_bits(self):
+        ring = split.ring_hz(self.fits, 1, 18, 0.88)
+        for ratio in (8, 12):
+            found = standin_run(self.fits, [], {"first": self.rising(2), "last": self.rising(6)}, vreg=0.88,
+                                ratio=ratio, hold=200e-9, stop=260e-9)
+            self.assertAlmostEqual((found["last"] - found["first"]) / 4 * ring, ratio, delta=0.01)
+
+    def test_first_edge_after_the_release(self):
+        ring = split.ring_hz(self.fits, 1, 18, 0.88)
+        for ratio, lead in ((12, 0), (8, 0), (12, 1)):
+            found = standin_run(self.fits, [], {"release": f"when v(div_rstb)={self.level} rise=1",
+                                                "first": self.rising(1)}, vreg=0.88, ratio=ratio, lead=lead)
+            expected = (ratio + lead - 0.5) / ring + DELAY
+            self.assertAlmostEqual(found["first"] - found["release"], expected, delta=3e-12)
+
+    def test_delay_moves_the_first_edge(self):
+        measures = {"release": f"when v(div_rstb)={self.level} rise=1", "first": self.rising(1)}
+        short = standin_run(self.fits, [], measures, delay=DELAY)
+        long = standin_run(self.fits, [], measures, delay=2 * DELAY)
+        self.assertAlmostEqual((long["first"] - long["release"]) - (short["first"] - short["release"]), DELAY,
+                               delta=2e-12)
+
+    def test_holds_in_reset_and_restarts_on_each_release(self):
+        measures = {"first": self.rising(1, 0), "again": self.rising(1, 200e-9),
+                    "held": "max v(divout) from=155e-9 to=299e-9"}
+        found = standin_run(self.fits, [], measures, release=(50e-9, 300e-9), stop=360e-9)
+        self.assertLess(found["held"], 0.01 * VDD)
+        self.assertAlmostEqual(found["again"] - 300e-9, found["first"] - 50e-9, delta=1e-12)
+
+    def test_no_edge_before_release_and_a_clean_rise(self):
+        measures = {"before": "max v(divout) from=0 to=49e-9", "low": f"when v(divout)={0.1 * VDD} rise=2",
+                    "high": f"when v(divout)={0.9 * VDD} rise=2"}
+        found = standin_run(self.fits, [], measures)
+        self.assertLess(found["before"], 0.01 * VDD)
+        self.assertAlmostEqual(found["high"] - found["low"], EDGE, delta=0.02 * EDGE)
+
+    def test_draws_the_table_current_from_vreg(self):
+        blocks, _ = split.read_table(TABLE)
+        for row in [row for row in blocks["band"] if row["coarse"] == 3 and row["band"] == 16][:2]:
+            found = standin_run(self.fits, [], {"current": "avg i(vreg) from=10e-9 to=40e-9"}, vreg=row["vreg_v"],
+                                coarse=3, band=16, stop=60e-9)
+            self.assertAlmostEqual(-found["current"] / row["iring_a"], 1, delta=1e-3)
 
 
 if __name__ == "__main__":
