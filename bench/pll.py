@@ -66,9 +66,8 @@ def corner_presets(folder):
 
 
 def loop_run():
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not corner:
-        raise BenchError("SIGNOFF_CORNER not set")
+    """Corner and run for the loop mode; with no corner named the whole loop runs."""
+    corner = os.environ.get("SIGNOFF_CORNER") or "unnamed corner"
     chosen = os.environ.get("REIF_LOOP_RUN") or ("split" if corner in SPLIT_CORNERS else "whole")
     if chosen not in LOOP_RUNS:
         raise BenchError(f"REIF_LOOP_RUN is {chosen}, not one of {' '.join(LOOP_RUNS)}")

@@ -3,6 +3,7 @@
 # test_split.py   split bench stand-ins and measurements, known answers
 # ----------------------------------------------------------------------------
 import math
+import os
 import subprocess
 import sys
 import tempfile
@@ -11,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+import pll  # noqa: E402
 import split  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "split"
@@ -263,6 +265,31 @@ class DividerStart(unittest.TestCase):
                     ""):
             with self.assertRaises(split.BenchError):
                 split.divider_start(bad)
+
+
+class LoopRunChoice(unittest.TestCase):
+    def choose(self, **environment):
+        saved = {name: os.environ.pop(name, None) for name in ("SIGNOFF_CORNER", "REIF_LOOP_RUN")}
+        try:
+            os.environ.update(environment)
+            return pll.loop_run()
+        finally:
+            for name, value in saved.items():
+                os.environ.pop(name, None)
+                if value is not None:
+                    os.environ[name] = value
+
+    def test_split_at_tt_and_ff_whole_at_ss(self):
+        self.assertEqual(self.choose(SIGNOFF_CORNER="tt"), ("tt", "split"))
+        self.assertEqual(self.choose(SIGNOFF_CORNER="ff"), ("ff", "split"))
+        self.assertEqual(self.choose(SIGNOFF_CORNER="ss"), ("ss", "whole"))
+        self.assertEqual(self.choose(), ("unnamed corner", "whole"))
+
+    def test_override_either_way_and_a_wrong_name_fails(self):
+        self.assertEqual(self.choose(SIGNOFF_CORNER="tt", REIF_LOOP_RUN="whole"), ("tt", "whole"))
+        self.assertEqual(self.choose(SIGNOFF_CORNER="ss", REIF_LOOP_RUN="split"), ("ss", "split"))
+        with self.assertRaises(pll.BenchError):
+            self.choose(SIGNOFF_CORNER="tt", REIF_LOOP_RUN="Split")
 
 
 # ----------------------------------------------------------------------------
