@@ -46,10 +46,14 @@ RUN_CYCLES      = 10
 PHASE_OFFSET    = 100e-12
 RING_START      = 3              # reference cycles before the release
 TRANSISTOR_STEP = loop.MAX_STEP
-SPUR_CYCLES     = 8              # the lock run's last cycles, after the release transient
 FREE_FROM       = 20e-9          # the ring has settled from its kick
 TRIM_TOLERANCE  = 1e-4           # 2 ps of drift a reference cycle
 TRIM_RUNS       = 3
+
+# The first two cycles after the release carry the pump enable's kick on
+# vctrl (0.8 mV at tt, which moves the divided edge by 40 ps), so spur and
+# power are taken over the last 8 of the 10.
+SPUR_CYCLES     = 8
 
 LOCK_FIGURES = ("lock_error_ps", "mean_error_last_ps", "mean_error_before_ps")
 SPUR_FIGURES = ("output_edges", "expected_edges", "output_mhz", "spur_dbc", "power_mw")
