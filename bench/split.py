@@ -46,9 +46,13 @@ RUN_CYCLES      = 10
 PHASE_OFFSET    = 100e-12
 RING_START      = 3              # reference cycles before the release
 TRANSISTOR_STEP = loop.MAX_STEP
-FREE_FROM       = 20e-9          # the ring has settled from its kick
-TRIM_TOLERANCE  = 1e-4           # 2 ps of drift a reference cycle
 TRIM_RUNS       = 3
+
+# The free-running ring's frequency is taken from 40 ns to the release. At ff
+# it still moved by about 1e-4 over 25 ns there after the kick, so the trim
+# stops within 3e-4, a drift of 6 ps a reference cycle.
+FREE_FROM       = 40e-9
+TRIM_TOLERANCE  = 3e-4
 
 # The first two cycles after the release carry the pump enable's kick on
 # vctrl (0.8 mV at tt, which moves the divided edge by 40 ps), so spur and
@@ -949,9 +953,9 @@ def free_running_hz(path, vdd, start, end):
     """Output frequency from the rising edges of out between start and end."""
     times, columns = read_waves(path, ("out",))
     edges = [edge for edge in rising_edges(times, columns["out"], vdd / 2, 0.1 * vdd) if start <= edge <= end]
-    if len(edges) < 2 * RATIO:
+    if len(edges) <= RATIO:
         raise BenchError(f"{len(edges)} output edges from {start * 1e9:.1f} to {end * 1e9:.1f} ns, "
-                         f"{2 * RATIO} needed for a frequency")
+                         f"{RATIO + 1} needed for a frequency")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 

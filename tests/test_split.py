@@ -130,8 +130,9 @@ class Measurements(unittest.TestCase):
         lines = ["time out"] + [f"{k * step:.6e} {square(k * step, period, 0.3e-9):.6f}" for k in range(int(80e-9 / step))]
         self.path.write_text("\n".join(lines) + "\n")
         self.assertAlmostEqual(split.free_running_hz(self.path, VDD, 20e-9, 70e-9) / 601.2e6, 1, delta=1e-6)
+        self.assertAlmostEqual(split.free_running_hz(self.path, VDD, 40e-9, 61e-9) / 601.2e6, 1, delta=1e-6)
         with self.assertRaises(split.BenchError):
-            split.free_running_hz(self.path, VDD, 20e-9, 50e-9)
+            split.free_running_hz(self.path, VDD, 40e-9, 59e-9)
         self.path.write_text(self.path.read_text().replace("time out", "time fb"))
         with self.assertRaises(split.BenchError):
             split.free_running_hz(self.path, VDD, 20e-9, 70e-9)
