@@ -31,9 +31,10 @@ SETTLED_CYCLES  = loop.SETTLED_CYCLES
 SETTLING_STEP   = 200e-12        # no ring nets, so the cap follows the reference
 
 # The settling run keeps ngspice's trtol of 1, so the pump pulses set their
-# own steps. With the whole loop's trtol of 15 the steps followed the cap
-# alone, and at tt the mean lock error went +50.7, -9.4, +3.1 and -3.2 ps at
-# caps of 200, 100, 50 and 25 ps; with 1 the 200 and 100 ps caps gave -3.0 ps.
+# own steps. In settling runs at tt with the whole loop's trtol of 15 the
+# steps followed the cap alone, and the mean lock error went +50.7, -9.4,
+# +3.1 and -3.2 ps at caps of 200, 100, 50 and 25 ps; with 1 the 200 and
+# 100 ps caps gave -3.02 and -3.04 ps.
 SETTLING_OPTIONS = ".options method=trap rshunt=1e12 trtol=1"
 
 # divider start run
@@ -48,15 +49,16 @@ RING_START      = 3              # reference cycles before the release
 TRANSISTOR_STEP = loop.MAX_STEP
 TRIM_RUNS       = 3
 
-# The free-running ring's frequency is taken from 40 ns to the release. At ff
-# it still moved by about 1e-4 over 25 ns there after the kick, so the trim
-# stops within 3e-4, a drift of 6 ps a reference cycle.
+# The free-running ring's frequency is taken from 40 ns to the release. In
+# alignment runs at ff (extracted ring) it still moved by about 1e-4 over
+# 25 ns there after the kick, so the trim stops within 3e-4, a drift of 6 ps
+# a reference cycle.
 FREE_FROM       = 40e-9
 TRIM_TOLERANCE  = 3e-4
 
 # The first two cycles after the release carry the pump enable's kick on
-# vctrl (0.8 mV at tt, which moves the divided edge by 40 ps), so spur and
-# power are taken over the last 8 of the 10.
+# vctrl (0.8 mV in the lock run at tt, which moved the divided edge by 40 ps),
+# so spur and power are taken over the last 8 of the 10.
 SPUR_CYCLES     = 8
 
 LOCK_FIGURES = ("lock_error_ps", "mean_error_last_ps", "mean_error_before_ps")
