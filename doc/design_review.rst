@@ -272,3 +272,69 @@ run that covers it.
      - The loop bench's block runs shrink to the start-up tables at the corner's
        temperature, and every bench's minutes are set for a full machine.
      - CI's own time, recorded in the datasheet.
+
+4 Findings on the loop with its logic and drawn ring
+----------------------------------------------------
+
+The landed loop, with reif_ctrl in the whole-loop run and the drawn ring, was read
+against the specification's words, with runs added at points that no bench named. It
+gave findings V1 to V7, listed below with what covers each so far. A finding whose fix
+is not built yet names its open item in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The sign-off corners are not the ring's extremes. At ss, 1.71 V, -40 C the
+       fastest code the search can choose reaches 598.5 MHz at vhi on the extracted
+       ring, and at sf, 1.71 V, -40 C 600 MHz lies above the window.
+     - serious
+     - The oscillator rows are judged at -40 and 125 C at every process corner. The
+       range at every crossing with margin is not built yet.
+     - vco bench at six points: range_low, range_high and band_overlap met at all six,
+       the search's code at ss -40 C spans 352.1 to 598.4 MHz (crossing-ss-cold-search,
+       reif:spec:supply_step).
+   * - V2
+     - The transistor loop starts at the model's lock point, never where the product
+       releases.
+     - serious
+     - Not built yet.
+     - Open. The loop bench still starts from the presets.
+   * - V3
+     - Phase spacing is measured as positions against out0, not as the four spacings.
+     - serious
+     - Not built yet.
+     - Open (reif:spec:phase_spacing).
+   * - V4
+     - The model's bank rows see three codes of 32, so no carry step is judged.
+     - moderate
+     - Not built yet.
+     - Open. The split's start trim takes out the same interpolation error (+0.47% at
+       tt, coarse 3, band 14).
+   * - V5
+     - The vco bench picks the supply-step code with its own copy of the search.
+     - moderate
+     - Not built yet. Where that code misses 600 MHz the row is left unmeasured, not
+       the bench stopped.
+     - Open (reif:spec:supply_step at ss -40 C).
+   * - V6
+     - The whole-loop run passes 30 minutes a corner, and the split was no faster.
+     - moderate
+     - The split's stand-in for ring, buffers and divider has the divided phase as its
+       state, so the settling run steps at the reference's pace. The loop bench runs
+       the split at tt and ff and the whole loop at ss.
+     - Loop bench: 10.8 min at tt and 13.6 min at ff (signoff sim, commit 4c80013),
+       with lock asserted in the settling run, 12 edges a cycle and the right
+       correction sign in the transistor cycles.
+   * - V7
+     - At slow and cold the ring takes up to 0.44 us to start, past the logic's
+       0.32 us wait.
+     - moderate
+     - Not built yet. The start cases are judged on a project row.
+     - ring_start, open at ss -40 C (reif:spec:ring_start).

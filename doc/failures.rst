@@ -104,6 +104,32 @@ behavioural stand-ins.
        attempt 3 and check supply_step at ss on the extracted ring, whose wiring adds
        current.
 
+   * - With the oscillator rows judged at -40 C at every corner, the vco bench stopped
+       at ss, 1.71 V, -40 C on the extracted ring after its probe ("2 edges, 3 needed"),
+       so no row was measured there.
+     - At coarse 0, band 31 and vlo the ring runs at 114 MHz (8.77 ns), and the probe's
+       18 ns after its 10 ns settle holds two edges. The sweep then failed the same way
+       at coarse 0, band 16, where the first period after all five bank bits switch runs
+       2.9% long.
+     - A probe case with too few edges runs again for 3.5 of the periods it showed, and
+       the sweep skips 1.1 periods after each bank switch before a 3.2-period window.
+       The bench takes 12.4 min there (signoff sim, commit bc7d301).
+   * - At the same point the bench stopped again on the supply step, because the
+       search's code for 600 MHz (coarse 3, band 2) spans 352.1 to 598.4 MHz.
+     - The window tops out below 600 MHz on every code the search can choose there.
+     - The bench prints the band figures, says on stderr that the supply step was not
+       judged and why, and leaves supply_step_pct unprinted, so that sign-off marks the
+       row not measured. The range itself is open in signoff/pending
+       (crossing-ss-cold-search).
+   * - A start case that missed quadrature ended the vco bench, which voided the band
+       rows at that point. At ss and -40 C the three starts from the regulator's ramp
+       miss, so band_overlap could not be judged there, and the band-4 planted fault
+       had no passing row to turn.
+     - The start checks had no row of their own.
+     - The bench prints start_failures and goes on, and signoff/reif.toml judges it on
+       a project row, ring_start (at most 0 cases, at -40 and 125 C at every corner),
+       open at ss and -40 C.
+
 2 Buffer (reif_buf)
 -------------------
 
@@ -443,6 +469,29 @@ events, so the mixed steps ran slower than the whole transistor loop.
        clock ran through the arm state (an Icarus run of the same build gave 61 with the
        divided clock started 20 ns after the release, 79 - 15 = 64 with it running).
      - The loop bench runs to 7.0 us, past the fifth window at 6.81 us.
+
+   * - The whole loop with the logic took 34.6 min at tt and 42.8 min at ff in the CI
+       run of 7caae8c, and 32.1 min at ff in a signoff sim run with four other runs on
+       the machine (commit 6e3d5a5), over the specification's 30 minutes a corner.
+     - The run steps at the ring's pace for 7.0 us, and the lock detector needs five
+       64-cycle windows after the release.
+     - The two-run split serves at tt and ff. Its settling run has one stand-in for the
+       ring, the buffers and the divider whose state is the divided phase, so it steps
+       at the reference's pace (3.0 min at tt), and ten transistor cycles follow
+       (4.6 min). The whole loop stays at ss (29.8 min).
+   * - The split's settling run gave a lock error of 72.9 ps with a 200 ps step cap,
+       9.5 ps at 100 ps, 5.0 ps at 50 ps and 3.2 ps at 25 ps (tt).
+     - With the loop deck's trtol of 15 the pump pulses set no time step of their own,
+       so the cap alone set the step through each pulse.
+     - The settling run uses trtol 1. The 200 ps and 100 ps caps then agree within
+       0.27 ps (3.42 and 3.69 ps).
+   * - The transistor ring started from the settling run's end state ran at 603.4 MHz
+       at tt and 597.5 MHz at ff, so the ten transistor cycles slipped against the
+       reference.
+     - The band table holds bank codes 0, 16 and 31 only. At coarse 3, band 14 and
+       0.89 V the transistor ring runs 608.09 MHz against 605.27 MHz interpolated.
+     - The transistor runs trim vctrl to the ring's own 600 MHz within 3e-4 before the
+       release (-1.84 mV at tt, +1.27 mV at ff, two trims each).
 
 6 Control logic (reif_ctrl)
 ---------------------------

@@ -44,26 +44,13 @@ and the logic is `rtl/reif_ctrl.sv`.
 
 ## 2. Results
 
-Every row of `signoff/reif.limits.toml` is listed below with its figure at tt
-(1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C) and its source. The figures
-come from the benches of `signoff/reif.toml` in a run of `.ci/run` on a clean clone of
-commit 75fe3a0, except the whole-loop rows (lock_typical, lock, reference_spur, power and
-model_agreement), which come from the CI run of commit 7caae8c, whose whole-loop run
-carries reif_ctrl. Every other row gave the same figure in both runs. In that run reif_osc is the extracted layout (capacitance only) and the
-other cells are schematics, so "extracted" below means the loop or block with the
-drawn ring. Model figures come from the model bench of the same run, which makes its
-tables from block runs on the extracted ring at the same corner and then runs the C++
-model with the Verilated logic. The drawn ring's own row, ring_quadrature of
-`signoff/reif_osc.toml`, is 0.486, 0.948 and 0.578 ps at tt, ss and ff against 6 ps in
-the same run. The datasheet (`doc/datasheet.rst`, sections 5.1 and 7) compares the
-schematic and the extracted ring and shares the jitter by source.
-
 | Row | tt | ss | ff | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
-| range_low | 217.9 | 172.7 | 309.1 | 400 or less | MHz | extracted |
-| range_high | 885.5 | 718.9 | 1155.6 | 600 or more | MHz | extracted |
-| band_overlap | 1389.0 | 1142.1 | 1543.0 | 33.34 or more | % | extracted |
-| supply_step | 0.493 | 0.553 | 0.535 | 0.5 or less, missed at ss and ff | % | extracted |
+| range_low, -40 / 125 C | 193.6 / 247.0 | 114.0 / 172.7 | 309.1 / 363.6 | 400 or less | MHz | extracted |
+| range_high, -40 / 125 C | 871.9 / 878.9 | 629.1 / 719.0 | 1155.6 / 1091.2 | 600 or more | MHz | extracted |
+| band_overlap, -40 / 125 C | 1653.1 / 1164.3 | 1731.4 / 1149.5 | 1549.2 / 1145.5 | 33.34 or more | % | extracted |
+| supply_step, -40 / 125 C | 0.765 / 0.109 | not measured / 0.553 | 0.535 / 0.078 | 0.5 or less, missed | % | extracted |
+| ring_start (project row), -40 / 125 C | 0 / 0 | 3 / 0 | 0 / 0 | 0, missed | cases | extracted |
 | stage_phase | 88.60 | 88.87 | 88.46 | 80 to 100 | deg | extracted |
 | stage_prediction | 1.58 | 1.28 | 1.74 | 10 or less | % | extracted |
 | phase_spacing, ten samples | 7.20 | | | 6 or less, missed | ps | extracted |
@@ -74,46 +61,79 @@ schematic and the extracted ring and shares the jitter by source.
 | ramp_slips, ramp_unlocks | 0, 0 | 0, 0 | 0, 0 | 0 | | model |
 | bank_step_error | 1.11 | 1.49 | 1.03 | 3 or less | ns | model |
 | lock_time, stretch | 42.0 | 42.0 | 41.2 | 20 or less | us | model |
-| lock_typical, lock | 18.0 | 20.8 | 10.1 | 100 or less | ps | extracted |
-| reference_spur | -80.2 | -70.9 | -59.1 | -32 or lower | dBc | extracted |
-| power | 8.31 | | | 18 or less, tt | mW | extracted |
-| model_agreement | 8.0 | 5.6 | 5.3 | 20 or less | % | model and extracted |
+| lock_typical, lock | 3.42 (settling run) | 20.83 (whole loop) | 7.07 (settling run) | 100 or less | ps | tt, ff: split; ss: extracted |
+| reference_spur | -53.7 (transistor cycles) | -70.9 (whole loop) | -73.2 (transistor cycles) | -32 or lower | dBc | extracted |
+| power | 8.31 (transistor cycles) | | | 18 or less, tt | mW | extracted |
+| model_agreement | 2.4 (settling run) | 5.6 (whole loop) | 3.0 (settling run) | 20 or less | % | model against the run named |
 | logic_bench | 1 | | | 0, missed | checks | model and logic |
 | logic_reset | 0 | | | 0 | outputs | logic |
 | logic_setup_slack | 0.421 | | | 0 or more | ns | flow |
 | logic_hold_slack | 0.142 | | | 0 or more | ns | flow |
 | logic_route_violations | 0 | | | 0 | violations | flow |
 
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The four
+oscillator rows and the project's ring_start row are judged at -40 C and at 125 C at
+every process corner, because near threshold the regulated ring is slower cold than
+hot. Their figures come from `signoff sim signoff/reif.toml vco` at each of the six
+points on the vco bench of commit bc7d301. At ss and -40 C the fastest code that the
+band search can choose (coarse 3, band 2) reaches 598.4 MHz at vhi, so there is no
+600 MHz point for the supply step and the row is not measured there, and the three
+starts from the regulator's ramp stay near half of vreg to the end of their runs.
+
+"Extracted" means the drawn reif_osc as extracted (capacitance only) with the other
+cells as schematics. The stage, spacing, model, logic and flow rows come from the
+benches of `signoff/reif.toml` in a run of `.ci/run` on a clean clone of commit 75fe3a0,
+which the later code has not changed. Model figures come from the model bench, which
+makes its tables from block runs on the extracted ring at the same corner and then runs
+the C++ model with the Verilated logic. The drawn ring's own row, ring_quadrature of
+`signoff/reif_osc.toml`, is 0.486, 0.948 and 0.578 ps at tt, ss and ff against 6 ps in
+the same run. The datasheet (`doc/datasheet.rst`, sections 5.1 and 7) compares the
+schematic and the extracted ring and shares the jitter by source.
+
 The loop bench takes its presets from the logic's choice in the model's start-up run
-at that corner, measures the detector's reset pulse, the pump currents and the pump's
-charge per reference cycle at zero phase error at the preset, then runs the whole
-transistor loop at N = 12 with reif_ctrl itself in ngspice's d_cosim (Verilator). The
-analog blocks start settled at the preset (bias and regulator enabled, the filter at
-the preset vctrl), so the logic's enables and filter preset are read back but not
-wired, and its start-up waits before the arm state are cut to 4 cycles in this build
-(`make cosim`). The logic is written into manual mode on the preset codes over its
-bus, releases the divider, the detector and the pump 0.41 us after reset, and then
-acts on the loop with its lock detector and tracking. A 1 ns reference phase step
-comes at 2.14 us, and the run goes to 7.0 us. The bench fails unless lock asserts and
-holds, cal_fail stays low and the logic ends on the preset's coarse and icp_sel and
-N = 12. The lock figures are taken over the last 20 reference cycles, and the mean
-phase error of the 20 cycles before them shows how far the error has settled. The
-model then runs the same codes and step from the vctrl at the release, and
+at that corner and measures the detector's reset pulse, the pump currents and the
+pump's charge per reference cycle at zero phase error at the preset. At ss it then
+runs the whole transistor loop at N = 12 with reif_ctrl itself in ngspice's d_cosim
+(Verilator). The analog blocks start settled at the preset, so the logic's enables and
+filter preset are read back but not wired, and its start-up waits before the arm state
+are cut to 4 cycles in this build (`make cosim`). The logic is written into manual mode
+on the preset codes over its bus, releases the divider, the detector and the pump
+0.41 us after reset, and then acts on the loop with its lock detector and tracking. A
+1 ns reference phase step comes at 2.14 us, and the run goes to 7.0 us. The bench fails
+unless lock asserts and holds, cal_fail stays low and the logic ends on the preset's
+coarse and icp_sel and N = 12. The lock figures are taken over the last 20 reference
+cycles. The model runs the same codes and step from the vctrl at the release, and
 model_error_pct is the largest difference of the two phase-error traces after the
 step, as a share of the step.
 
-With the logic in the loop, `signoff sim signoff/reif.toml loop` at each corner on
-commit 607de92 (extracted ring, the three corners at once with other runs on the
-machine) gave:
+At tt and ff the whole loop took 34.6 and 42.8 minutes in the CI run of 7caae8c (29.8 at
+ss), over the specification's 30 minutes a corner, so the specification's two-run split
+(`bench/split.py`) takes its place there. Its settling run is the same deck with one
+stand-in for the ring, the buffers and the divider, whose state is the divided phase.
+The stand-in runs at f/N, with the ring frequency and current taken from the corner's
+band table and the first divided edge after the release from a transistor run of
+reif_div, so the simulator steps at the reference's pace. Every other block is
+transistors, and the logic acts as in the whole loop. Ten reference cycles on
+transistors alone then start from the settling run's end state, with vctrl trimmed to
+the transistor ring's own 600 MHz, and show 12 output edges a cycle and the pump's
+correction of the right sign for a reference 100 ps late and 100 ps early. Spur and
+power come from the last 8 cycles of the run on time. The split's figures come from
+`signoff sim signoff/reif.toml loop` on commit 4c80013, and the ss figures from the CI
+run of 7caae8c.
 
-| Corner | lock asserted | lock_error | settling, 20 cycles before | reference_spur | power | model_agreement | run |
+| Corner | run | lock asserted | lock_error | reference_spur | power | model_agreement | time |
 |---|---|---|---|---|---|---|---|
-| tt | 6.81 us | 17.97 ps | -4.2 ps | -80.2 dBc | 8.31 mW | 8.0 % | 33.3 min |
-| ss | 6.81 us | 20.83 ps | -20.3 ps | -70.9 dBc | 7.35 mW | 5.6 % | 26.4 min |
-| ff | 6.81 us | 10.10 ps | 0.5 ps | -59.1 dBc | 9.44 mW | 5.3 % | 42.6 min |
+| tt | split | 6.81 us | 3.42 ps | -53.7 dBc | 8.31 mW | 2.4 % | 10.8 min |
+| ss | whole loop | 6.81 us | 20.83 ps | -70.9 dBc | 7.35 mW | 5.6 % | 29.8 min |
+| ff | split | 6.81 us | 7.07 ps | -73.2 dBc | 9.44 mW | 3.0 % | 13.6 min |
+| ff | whole loop | 6.81 us | 10.10 ps | -59.1 dBc | 9.44 mW | 5.3 % | 35.7 min |
 
-The CI run of 7caae8c, on the same code, gave the same figures in 34.6, 29.8 and 42.8
-minutes at tt, ss and ff.
+The ff whole-loop figures come from `REIF_LOOP_RUN=whole` on commit 6e3d5a5, whose loop
+code is that of 7caae8c, with four other runs on the machine. The split's spur is an
+upper bound, because ten cycles from an imposed state keep some of the pull-in (with
+the start trimmed to 1e-4 in place of 3e-4 the tt spur read -67.3 dBc). Its
+model_agreement compares the model with a settling run whose ring is the model's own
+table fit, so it checks the other blocks and the logic, not the ring.
 
 Lock asserts 6.40 us after the release at every corner, after five 64-cycle windows,
 because the first window counts about 61 while the held divider starts. No bank step
@@ -142,8 +162,8 @@ is on the list of open items, `signoff/pending`. The plots need matplotlib
 
 ## 4. Commands
 
-The main job, the whole loop at the typical corner on the extracted ring, with its
-figures printed (it draws and extracts the ring first):
+The main job, the whole transistor loop at the typical corner on the extracted ring,
+with its figures printed (it draws and extracts the ring first):
 
     make loop
 
@@ -178,7 +198,7 @@ The repository holds the following.
 | `rtl/sim/` | simulation wrapper of reif_ctrl for ngspice's d_cosim, in two builds (`make cosim`) |
 | `flow/` | stock OpenROAD flow on reif_ctrl: script, settings, constraints |
 | `model/` | event-driven C++ loop model, table reader, jitter estimate |
-| `bench/pll.py` | model and loop benches: block runs, model, whole-loop run |
+| `bench/pll.py` | model and loop benches: block runs, model, whole loop at ss and the split at tt and ff (`REIF_LOOP_RUN=whole` or `split` overrides) |
 | `bench/tables.py`, `bench/jitter.py` | block runs that make the model's tables, noise and ISF runs |
 | `bench/loop.py` | whole-loop transistor bench with reif_ctrl in d_cosim, and model comparison |
 | `bench/vco.py`, `bench/stage.py`, `bench/spacing.py` | ring, stage and phase-spacing benches |
@@ -186,7 +206,7 @@ The repository holds the following.
 | `bench/logic.sh`, `bench/logic/` | logic bench around the model, Icarus reset test |
 | `bench/flow.py` | flow bench: slack at both corners and route violations from the flow's reports |
 | `bench/cosim/` | reif_ctrl in d_cosim on ideal clocks, manual mode to lock |
-| `bench/split.py` | two-run split of the whole loop (settling run with fitted ring and divider, ten transistor cycles), for a corner whose whole-loop run would pass 30 minutes; not run in CI and without figures |
+| `bench/split.py` | two-run split of the whole loop: settling run with a stand-in for ring, buffers and divider at the divided phase, then ten transistor cycles |
 | `bench/blocks/` | block testbenches, run with `bench/blockrun DECK CORNER` |
 | `bench/behavioural/` | behavioural stand-ins used to close the loop first, never part of the product |
 | `bench/plot_*.py` | lock, tuning, phase-noise and layout plots |
