@@ -860,3 +860,11 @@ the vco bench's start deck, at ss_cold and at ss.
 
 The time is from the start of the run to where a and c first stand half of vreg apart.
 The regulator is enabled at 5 ns.
+
+The vco bench now judges each start over the longer of 25 ns and 4.5 periods of band 31
+at vlo, and its runs at ss_cold last up to 164 ns. In `signoff sim signoff/reif.toml vco
+--corner ss --at temp=-40` on commit bc7d301 (extracted ring) both static starts reach
+quadrature at every coarse code (114.0, 167.9 and 219.2 MHz), and the three starts from
+the regulator's ramp still end with the four nets at 0.503 to 0.510 V, vreg/2 being
+0.444 V. Sign-off judges these cases on the project row ring_start, open in
+signoff/pending.
