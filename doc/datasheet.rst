@@ -392,7 +392,8 @@ drawn ring's own row, driven alone at 600 MHz with a buffer pair on each net.
 
 Every row that held on the schematic holds on the extracted ring, so no part of the
 ring or its layout was changed for speed. range_high at ss, the row closest to its
-limit, is 718.9 MHz against 600 MHz. The layout is shown in doc/plots/reif_osc_layout.png
+limit, is 718.9 MHz at the corner's 125 C and 629.1 MHz at -40 C (section 7), against
+600 MHz. The layout is shown in doc/plots/reif_osc_layout.png
 (make layout-plot).
 
 5.2 Control logic flow
@@ -475,18 +476,27 @@ two gain counts and by the model from the band table.
 7 Performance
 -------------
 
-The table gives every row of the specification with its figure at each corner and its
-source. The figures come from the benches of signoff/reif.toml, the flow bench among
-them, in a run of .ci/run on a clean clone of commit 75fe3a0, except the whole-loop rows
-(lock_typical, lock, reference_spur, power and model_agreement), which come from the CI
-run of commit 7caae8c, where the whole-loop run carries reif_ctrl. Every other row gave
-the same figure in both runs. Extracted means the drawn reif_osc as extracted (capacitance
-only) with the other blocks as schematics. The model bench makes its tables by block
-runs on the extracted ring at the same corner.
+The table gives every row of the specification and the project's ring_start row with
+its figure at each corner and its source. The oscillator rows (range_low, range_high,
+band_overlap, supply_step and ring_start) are judged at -40 C and 125 C at every process
+corner, at the corner's supply, and each of their cells gives the -40 C figure first.
+They come from signoff sim runs of the vco bench of commit bc7d301, one at each of the
+six points, which took 623 to 816 s each. The loop rows (lock_typical, lock,
+reference_spur, power and model_agreement) come from the two-run split at tt and ff
+(signoff sim runs of commit 4c80013) and from the whole loop at ss (CI run of commit
+7caae8c), and each cell names its run (section 8.1). The other rows come from the
+benches of signoff/reif.toml, the flow bench among them, in a run of .ci/run on a clean
+clone of commit 75fe3a0, and gave the same figures in the CI run of 7caae8c.
+
+Extracted means the drawn reif_osc as extracted (capacitance only) with the other
+blocks as schematics. The split's transistor lock run is extracted in this sense, and
+its settling run has a fit to the extracted ring's band table in place of the ring,
+buffers and divider. The model bench makes its tables by block runs on the extracted
+ring at the same corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 11 11 11 17 10 10
+   :widths: 24 15 15 15 13 8 10
 
    * - Row (figure)
      - tt
@@ -496,32 +506,39 @@ runs on the extracted ring at the same corner.
      - Unit
      - Source
    * - range_low (vco.fmin_mhz)
-     - 217.9
-     - 172.7
-     - 309.1
+     - 193.6 / 247.0
+     - 114.0 / 172.7
+     - 309.1 / 363.6
      - 400 or less
      - MHz
      - extracted
    * - range_high (vco.fmax_mhz)
-     - 885.5
-     - 718.9
-     - 1155.6
+     - 871.9 / 878.9
+     - 629.1 / 719.0
+     - 1155.6 / 1091.2
      - 600 or more
      - MHz
      - extracted
    * - band_overlap (vco.band_overlap_pct)
-     - 1389.0
-     - 1142.1
-     - 1543.0
+     - 1653.1 / 1164.3
+     - 1731.4 / 1149.5
+     - 1549.2 / 1145.5
      - 33.34 or more
      - %
      - extracted
    * - supply_step (vco.supply_step_pct)
-     - 0.493
-     - 0.553
-     - 0.535
-     - 0.5 or less, missed at ss and ff
+     - 0.765 / 0.109
+     - no figure / 0.553
+     - 0.535 / 0.078
+     - 0.5 or less, missed at tt -40 C, ss 125 C and ff -40 C
      - %
+     - extracted
+   * - ring_start (vco.start_failures), project row
+     - 0 / 0
+     - 3 / 0
+     - 0 / 0
+     - 0, missed at ss -40 C
+     - cases
      - extracted
    * - stage_phase (stage.excess_phase_deg)
      - 88.60
@@ -594,33 +611,33 @@ runs on the extracted ring at the same corner.
      - us
      - model
    * - lock_typical, lock (loop.lock_error_ps)
-     - 18.0
-     - 20.8
-     - 10.1
+     - 3.4, settling run
+     - 20.8, whole loop
+     - 7.1, settling run
      - 100 or less
      - ps
-     - extracted
+     - settling run at tt and ff, whole loop at ss
    * - reference_spur (loop.spur_dbc)
-     - -80.2
-     - -70.9
-     - -59.1
+     - -53.7, transistor lock run
+     - -70.9, whole loop
+     - -73.2, transistor lock run
      - -32 or lower
      - dBc
-     - extracted
+     - transistor lock run at tt and ff, whole loop at ss
    * - power (loop.power_mw)
-     - 8.31
+     - 8.31, transistor lock run
      -
      -
      - 18 or less, tt
      - mW
-     - extracted
+     - transistor lock run
    * - model_agreement (loop.model_error_pct)
-     - 8.0
-     - 5.6
-     - 5.3
+     - 2.4, settling run
+     - 5.6, whole loop
+     - 3.0, settling run
      - 20 or less
      - %
-     - model and extracted
+     - model against the settling run at tt and ff, against the whole loop at ss
    * - logic_bench (logic.failures)
      - 1
      -
@@ -656,6 +673,16 @@ runs on the extracted ring at the same corner.
      - 0
      - violations
      - flow
+
+At ss and -40 C the band search's code for 600 MHz (coarse 3, band 2) spans 352.1 to
+598.4 MHz, so supply_step, which is taken at 600 MHz, has no figure there. At the same
+point the three starts from the regulator's ramp miss quadrature. The four nets stay
+between 0.503 and 0.510 V, with vreg/2 at 0.444 V, to the end of their 150 to 164 ns
+runs. The vco bench starts the ring from two static states and from the regulator's
+ramp at every coarse code, and every other start, at all six points, reaches quadrature.
+
+The split's figures carry the caveats of section 8.1. Its spur is an upper bound, and
+its model_agreement checks the other blocks and the logic, not the ring.
 
 The jitter estimate is shared by source below (model estimate, model bench of the CI
 run of commit 75fe3a0, with noise tables from the extracted ring and the other blocks'
@@ -742,10 +769,129 @@ error over the 20 cycles before the last 20 of -4.2 ps at tt, -20.3 ps at ss and
 at ff. The pump's charge at zero phase error, with the feedback edge from the divider,
 was -6.7 ps at tt, -16.6 ps at ss and -0.02 ps at ff as a phase. Those runs took 33.3,
 26.4 and 42.6 min at tt, ss and ff with the three corners at once and other runs on
-the machine, and the same runs in the CI run of 7caae8c took 34.6, 29.8 and 42.8 min, against the specification's 30 minutes a corner at tt and ff (signoff/pending,
-loop-corner-time and ci-time). The two-run split of the specification (bench/split.py)
-should take the whole loop's place at those corners, but it is not run in CI, because
-its settling run is no faster, and it has no figures.
+the machine, and the same runs in the CI run of 7caae8c took 34.6, 29.8 and 42.8 min.
+
+8.1 Loop bench runs
+~~~~~~~~~~~~~~~~~~~
+
+The loop bench (bench/pll.py loop) runs the whole loop on transistors (bench/loop.py)
+at ss and the specification's two-run split (bench/split.py) at tt and ff, because at
+those two corners the whole loop takes longer than the specification's 30 minutes a
+corner. REIF_LOOP_RUN=whole or split overrides the choice, and make loop runs the whole
+loop at tt.
+
+The split's settling run puts one stand-in, reif_ring_div_fit, in place of the ring,
+the buffers and the divider. Its state is the divided phase, which it advances as a
+two-integrator oscillator at f_ring/N, with f_ring from fits to the corner's band table
+and N from the n bits. The phase is held in reset, and the first divided edge after the
+release is placed from a short transistor run of reif_div. The output edge, the divider
+delay and the ring current drawn from vreg come from the table. Every other block is on
+transistors, and reif_ctrl runs in d_cosim in manual mode on the presets, as in the
+whole loop. The reference steps 1 ns late at 2.14 us, and the run stops at 7.0 us, with
+a 200 ps step cap and trtol 1. lock_error_ps is read from this run, and the model is
+compared with it for model_error_pct.
+
+Ten reference cycles then run on transistors alone, the extracted ring included, from
+the settling run's end state. vctrl is trimmed first so that the transistor ring runs
+at its own 600 MHz within 3e-4. Four runs follow: an alignment run, the reference
+100 ps late, the reference 100 ps early, and the reference on time (the lock run). Spur
+and power are taken over the last 8 cycles of the lock run, where reif_measure fits a
+quadratic trend and the reference-rate tone together.
+
+The table gives the split's figures from signoff sim runs of commit 4c80013, beside the
+whole loop at ff (signoff sim run of commit 6e3d5a5, with the loop code of 7caae8c) and
+at ss (CI run of commit 7caae8c).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - tt, split
+     - ff, split
+     - ff, whole loop
+     - ss, whole loop
+   * - lock_error_ps (ps)
+     - 3.42, settling run
+     - 7.07, settling run
+     - 10.10
+     - 20.83
+   * - mean error, last 20 cycles (ps)
+     - -3.02
+     - 2.87
+     - 1.59
+     -
+   * - mean error, the 20 cycles before (ps)
+     - -2.70
+     - 1.73
+     - 0.45
+     - -20.3
+   * - lock asserted after reset (us)
+     - 6.81, settling run
+     - 6.81, settling run
+     - 6.81
+     - 6.81
+   * - spur_dbc (dBc)
+     - -53.74, transistor lock run
+     - -73.22, transistor lock run
+     - -59.07
+     - -70.9
+   * - power_mw (mW)
+     - 8.312, transistor lock run
+     - 9.442, transistor lock run
+     - 9.440
+     - 7.35
+   * - model_error_pct (%)
+     - 2.36, model against the settling run
+     - 3.01, model against the settling run
+     - 5.32
+     - 5.6
+   * - output edges, transistor runs
+     - 12 every cycle
+     - 12 every cycle
+     - 240 in 20 cycles
+     - 240 in 20 cycles
+   * - correction sign, reference 100 ps late and early
+     - right in both
+     - right in both
+     -
+     -
+   * - stand-in against the band table (%)
+     - 0.084
+     - 0.143
+     -
+     -
+   * - transistor ring at the settling end state, untrimmed
+     - 603.37 MHz, trim -1.84 mV
+     - 597.54 MHz, trim +1.27 mV
+     -
+     -
+   * - run time (min)
+     - 10.8
+     - 13.6
+     - 32.1
+     - 29.8
+
+At tt the split bench took 10.8 min: 1.8 for the band tables, 1.0 for the block runs,
+3.0 for the settling run and 4.6 for the transistor runs. At ff it took 13.6 min (2.6,
+1.1, 3.2 and 6.4). The whole loop at ff took 32.1 min for its loop run and 35.7 min for
+the bench, with four other runs on the machine.
+
+The following caveats apply to the split's figures:
+
+* The split's spur is an upper bound, because ten cycles from an imposed state keep
+  some pull-in. With the start trimmed within 1e-4 the tt spur read -67.29 dBc, against
+  -53.74 dBc within 3e-4, the bench's setting.
+* model_error_pct compares the model with a settling run whose ring is the model's own
+  table fit, so at tt and ff it checks the other blocks and the logic, not the ring.
+* The settling run's lock error leaves out the ring's and the divider's own coupling.
+  At ff the whole loop gave 10.10 ps, against 7.07 ps from the split.
+* With the loop deck's trtol of 15 the pump pulses set no step of their own, and the
+  settling run's lock error moved with the step cap (72.9 ps at 200 ps, 9.5 at 100, 5.0
+  at 50 and 3.2 at 25). With trtol 1 the 200 ps and 100 ps caps agree within 0.27 ps.
+* The band table holds bank codes 0, 16 and 31 only. At tt, coarse 3 and 0.89 V the
+  transistor ring runs at 608.09 MHz at band 14, against 605.27 MHz interpolated
+  (+0.47%), and the start trim takes this difference out.
 
 9 Verification
 --------------
@@ -753,13 +899,19 @@ its settling run is no faster, and it has no figures.
 make test runs the known-answer tests of the measurement code, the model, the jitter
 estimate, the band-run, ring, stage, spacing and loop-log measurements, the finger
 merge of the extracted ring, the flow bench's report reading, the logic in d_cosim
-against its lock time, the loop bench's reading of the logic's state, the Icarus reset test and its planted bug, and the logic bench's
-input checks. The benches of signoff/reif.toml run at tt, ss and ff in CI, the spacing
-bench with ten mismatch samples, and the flow bench once. signoff/reif_osc.toml runs
-DRC, LVS, extraction and ring_quadrature on the drawn ring. Four planted faults are
-run by signoff: the tracking direction in reif_ctrl, the filter resistor's length, a
-miscounted bank capacitor (drawn and in the schematic) and a bank landed on the wrong
-net in the layout. Outside CI, make crossings runs the shortest testbench of every
+against its lock time, the Icarus reset test and its planted bug, and the logic
+bench's input checks. For the loop bench it tests the reading of the logic's state and
+the choice of run, and for the split its measurements, table fit, start trim and
+stand-in.
+
+In CI the benches of signoff/reif.toml run at tt, ss and ff. The vco bench runs at
+-40 C and 125 C at each of them, six points in all, and gives the band rows and
+ring_start at every point. The loop bench runs the whole loop at ss and the two-run
+split at tt and ff (section 8.1). The spacing bench runs ten mismatch samples, and the
+flow bench runs once. signoff/reif_osc.toml runs DRC, LVS, extraction and
+ring_quadrature on the drawn ring. Four planted faults are run by signoff: the tracking
+direction in reif_ctrl, the filter resistor's length, a miscounted bank capacitor (drawn
+and in the schematic) and a bank landed on the wrong net in the layout. Outside CI, make crossings runs the shortest testbench of every
 block at four more corners (slow and cold, fast and hot at low supply, and typical
 transistors with high and with low passives). doc/crossings.rst gives every figure and
 the misses, which stay open in signoff/pending. The model and loop benches were not run
