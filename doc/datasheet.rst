@@ -24,10 +24,9 @@ oscillator's gain from two counts with vctrl preset at the window's ends, sets t
 current from that gain, and releases the loop. While locked it steps the bank one code
 when vctrl leaves the window, so the loop follows temperature from -40 to 125 C.
 
-This release contains the analog blocks as schematics, the control logic in
-SystemVerilog, and the event-driven C++ loop model. The drawn ring and the logic's
-place-and-route flow are not done yet. signoff/pending lists every part and row that is
-open.
+This release contains the analog blocks as schematics, the ring drawn in Magic, the
+control logic in SystemVerilog with its place-and-route flow, and the event-driven C++
+loop model. signoff/pending lists every part and row that is open.
 
 2 Pins
 ------
