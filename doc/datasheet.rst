@@ -915,3 +915,11 @@ block at four more corners (slow and cold, fast and hot at low supply, and typic
 transistors with high and with low passives). doc/crossings.rst gives every figure and
 the misses, which stay open in signoff/pending. The model and loop benches were not run
 at the crossings.
+
+A run of .ci/run on a clean clone of commit 7ec060a, with an empty HOME, took 74
+minutes: 10 for the build, the layout and make test, 37 for the benches, and 35 for the
+three fault reruns, which run one after another. Each gave its figure as in sections 7
+and 8.1. The loop bench took 10.7, 24.7 and 13.1 min at tt, ss and ff, and the vco bench
+644 to 782 s a point. reif ended SIGNOFF OPEN, with supply_step, phase_spacing,
+logic_bench and ring_start failing and on the pending list, and every fault caught.
+reif_osc ended SIGNOFF PASS.

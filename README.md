@@ -119,7 +119,9 @@ the transistor ring's own 600 MHz, and show 12 output edges a cycle and the pump
 correction of the right sign for a reference 100 ps late and 100 ps early. Spur and
 power come from the last 8 cycles of the run on time. The split's figures come from
 `signoff sim signoff/reif.toml loop` on commit 4c80013, and the ss figures from the CI
-run of 7caae8c.
+run of 7caae8c. The clean-clone CI run of 7ec060a gave the same figure for every oscillator
+and loop row, in 10.7, 24.7 and 13.1 minutes at tt, ss and ff for the loop bench and 11
+to 13 minutes a point for the vco bench.
 
 | Corner | run | lock asserted | lock_error | reference_spur | power | model_agreement | time |
 |---|---|---|---|---|---|---|---|
@@ -173,9 +175,11 @@ The tests, which CI runs:
 
 CI (`bash .ci/run`) builds everything, draws and extracts the ring, runs `make test`,
 runs `signoff run` on every configuration in `signoff/` at once, prints `signoff/pending`, and fails on any verdict other
-than `SIGNOFF PASS` or `SIGNOFF OPEN`. The CI run of 7caae8c took 88 minutes, with up to
-eight benches at once; the specification aims at 30
-minutes (open item `ci-time`). `make plots` draws the plots from the waveforms
+than `SIGNOFF PASS` or `SIGNOFF OPEN`. A run of `.ci/run` on a clean clone of 7ec060a
+(empty HOME, CI=true) ended with reif at SIGNOFF OPEN and reif_osc at SIGNOFF PASS in
+74 minutes: 10 for the build and tests, 37 for the benches with up to eight at once, and
+35 for the three fault reruns one after another. The specification aims at 30 minutes
+(open item `ci-time`). `make plots` draws the plots from the waveforms
 and logs of such a run. `make crossings` runs every block's shortest testbench at the
 corner crossings, outside CI (`doc/crossings.rst`).
 
