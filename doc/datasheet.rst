@@ -485,7 +485,9 @@ reference_spur, power and model_agreement) come from the two-run split at tt and
 (signoff sim runs of commit 4c80013) and from the whole loop at ss (CI run of commit
 7caae8c), and each cell names its run (section 8.1). The other rows come from the
 benches of signoff/reif.toml, the flow bench among them, in a run of .ci/run on a clean
-clone of commit 75fe3a0, and gave the same figures in the CI run of 7caae8c.
+clone of commit 75fe3a0, and gave the same figures in the CI run of 7caae8c. The run of
+.ci/run on a clean clone of commit 7ec060a gave every figure of this table again,
+unchanged to the digits shown.
 
 Extracted means the drawn reif_osc as extracted (capacitance only) with the other
 blocks as schematics. The split's transistor lock run is extracted in this sense, and

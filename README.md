@@ -82,8 +82,9 @@ starts from the regulator's ramp stay near half of vreg to the end of their runs
 
 "Extracted" means the drawn reif_osc as extracted (capacitance only) with the other
 cells as schematics. The stage, spacing, model, logic and flow rows come from the
-benches of `signoff/reif.toml` in a run of `.ci/run` on a clean clone of commit 75fe3a0,
-which the later code has not changed. Model figures come from the model bench, which
+benches of `signoff/reif.toml` in a run of `.ci/run` on a clean clone of commit 75fe3a0.
+The run of `.ci/run` on a clean clone of 7ec060a (section 4) gave every figure of the
+table again, unchanged to the digits shown. Model figures come from the model bench, which
 makes its tables from block runs on the extracted ring at the same corner and then runs
 the C++ model with the Verilated logic. The drawn ring's own row, ring_quadrature of
 `signoff/reif_osc.toml`, is 0.486, 0.948 and 0.578 ps at tt, ss and ff against 6 ps in
