@@ -93,10 +93,16 @@ def rising_edges(time, values, level, start=0.0):
     return edges
 
 
-def spacing(time, waves, level, start, cycles):
-    """Mean delay of out1..out3 after out0 against 1/4, 1/2 and 3/4 of a period.
+SPACINGS = ("out0_out1", "out1_out2", "out2_out3", "out3_out0")
 
-    Returns the period and the three deviations in seconds (positive = late).
+
+def spacing(time, waves, level, start, cycles):
+    """Mean deviation of the four adjacent spacings from a quarter period.
+
+    Each cycle runs from one out0 rising edge to the next. The spacings are
+    out0 to out1, out1 to out2, out2 to out3 and out3 to the next out0, each
+    less a quarter of that cycle's period. Returns the mean period and the four
+    mean deviations in seconds, in the order of SPACINGS (positive = long).
     """
     edges = {name: rising_edges(time, values, level, start) for name, values in waves.items()}
     reference = edges["out0"]
@@ -108,17 +114,19 @@ def spacing(time, waves, level, start, cycles):
     if max(gaps) > 1.1 * period or min(gaps) < 0.9 * period:
         raise BenchError(f"out0 periods spread from {min(gaps):g} to {max(gaps):g} s")
 
-    deviations = []
-    for phase in (1, 2, 3):
-        later = edges[f"out{phase}"]
-        delays = []
-        for edge in reference[:cycles]:
-            following = [t for t in later if t > edge]
-            if not following or following[0] - edge >= period:
-                raise BenchError(f"out{phase} has no rising edge within a period after out0 at {edge:g} s")
-            delays.append(following[0] - edge)
-        deviations.append(sum(delays) / len(delays) - phase * period / 4)
-    return period, deviations
+    totals = [0.0] * len(SPACINGS)
+    for begin, end in zip(reference, reference[1:]):
+        positions = [begin]
+        for phase in (1, 2, 3):
+            inside = [t for t in edges[f"out{phase}"] if begin < t < end]
+            if len(inside) != 1:
+                raise BenchError(f"out{phase} has {len(inside)} rising edges in the out0 cycle from {begin:g} s")
+            positions.append(inside[0])
+        positions.append(end)
+        quarter = (end - begin) / 4
+        for k in range(len(SPACINGS)):
+            totals[k] += positions[k + 1] - positions[k] - quarter
+    return period, [total / cycles for total in totals]
 
 
 def worst(deviations):
@@ -290,8 +298,8 @@ def simulate(arguments):
 def report(period, deviations):
     print(f"error_ps = {worst(deviations) * 1e12:.3f}")
     print(f"frequency_mhz = {1e-6 / period:.3f}")
-    for phase, value in zip((1, 2, 3), deviations):
-        print(f"deviation{phase}_ps = {value * 1e12:.3f}")
+    for name, value in zip(SPACINGS, deviations):
+        print(f"spacing_{name}_ps = {value * 1e12:.3f}")
 
 
 def parse_arguments():

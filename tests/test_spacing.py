@@ -77,24 +77,46 @@ class Spacing(unittest.TestCase):
     def test_exact_quarters(self):
         period, deviations = measure(*waves([0, 0, 0]))
         self.assertAlmostEqual(period, PERIOD, delta=1e-15)
+        self.assertEqual(len(deviations), 4)
         for value in deviations:
             self.assertLess(abs(value), 0.01e-12)
 
+    def test_opposite_offsets_add(self):
+        _, deviations = measure(*waves([4e-12, -4e-12, 0]))
+        expected = [4e-12, -8e-12, 4e-12, 0]
+        for got, value in zip(deviations, expected):
+            self.assertAlmostEqual(got, value, delta=0.02e-12)
+        self.assertAlmostEqual(spacing.worst(deviations), 8e-12, delta=0.02e-12)
+
+    def test_opposite_offsets_other_order(self):
+        _, deviations = measure(*waves([-4e-12, 4e-12, 0]))
+        self.assertAlmostEqual(deviations[1], 8e-12, delta=0.02e-12)
+        self.assertAlmostEqual(spacing.worst(deviations), 8e-12, delta=0.02e-12)
+
     def test_known_offsets(self):
         _, deviations = measure(*waves([3e-12, -5e-12, 1e-12]))
-        for got, expected in zip(deviations, [3e-12, -5e-12, 1e-12]):
+        for got, expected in zip(deviations, [3e-12, -8e-12, 6e-12, -1e-12]):
             self.assertAlmostEqual(got, expected, delta=0.02e-12)
-        self.assertAlmostEqual(spacing.worst(deviations), 5e-12, delta=0.02e-12)
 
-    def test_worst_in_the_other_order(self):
-        _, deviations = measure(*waves([-5e-12, 1e-12, 3e-12]))
-        self.assertAlmostEqual(spacing.worst(deviations), 5e-12, delta=0.02e-12)
-        _, deviations = measure(*waves([1e-12, 3e-12, -5e-12]))
-        self.assertAlmostEqual(spacing.worst(deviations), 5e-12, delta=0.02e-12)
+    def test_last_spacing_closes_the_cycle(self):
+        _, deviations = measure(*waves([0, 0, 5e-12]))
+        self.assertAlmostEqual(deviations[3], -5e-12, delta=0.02e-12)
+        self.assertAlmostEqual(sum(deviations), 0, delta=0.02e-12)
+
+    def test_worst_found_in_each_spacing(self):
+        cases = {0: [6e-12, 2e-12, 1e-12], 1: [1e-12, 7e-12, 5e-12],
+                 2: [0, -3e-12, 3e-12], 3: [1e-12, 2e-12, 6e-12]}
+        for place, offsets in cases.items():
+            _, deviations = measure(*waves(offsets))
+            magnitudes = [abs(value) for value in deviations]
+            self.assertEqual(magnitudes.index(max(magnitudes)), place, offsets)
+            self.assertAlmostEqual(spacing.worst(deviations), 6e-12, delta=0.02e-12)
 
     def test_late_worst_beats_early(self):
-        _, deviations = measure(*waves([-2e-12, 4e-12, 0]))
-        self.assertAlmostEqual(spacing.worst(deviations), 4e-12, delta=0.02e-12)
+        _, deviations = measure(*waves([-2e-12, -2e-12, 5e-12]))
+        self.assertAlmostEqual(spacing.worst(deviations), 7e-12, delta=0.02e-12)
+        _, deviations = measure(*waves([5e-12, -2e-12, -2e-12]))
+        self.assertAlmostEqual(spacing.worst(deviations), 7e-12, delta=0.02e-12)
 
     def test_other_frequency(self):
         period = 1 / 400e6
@@ -102,9 +124,15 @@ class Spacing(unittest.TestCase):
         self.assertAlmostEqual(period_found, period, delta=1e-15)
         self.assertAlmostEqual(spacing.worst(deviations), 2e-12, delta=0.02e-12)
 
-    def test_swapped_phases_are_a_large_error(self):
+    def test_reversed_order_is_a_large_error(self):
         time, values = waves([0, 0, 0])
         values["out1"], values["out3"] = values["out3"], values["out1"]
+        _, deviations = measure(time, values)
+        self.assertAlmostEqual(spacing.worst(deviations), PERIOD / 2, delta=0.05e-12)
+
+    def test_adjacent_swap_is_a_large_error(self):
+        time, values = waves([0, 0, 0])
+        values["out1"], values["out2"] = values["out2"], values["out1"]
         _, deviations = measure(time, values)
         self.assertAlmostEqual(spacing.worst(deviations), PERIOD / 2, delta=0.05e-12)
 
@@ -116,10 +144,18 @@ class Spacing(unittest.TestCase):
                 values["out1"][k] = early["out1"][k]
         _, deviations = measure(time, values, start=5e-9)
         self.assertAlmostEqual(deviations[0], 4e-12, delta=0.02e-12)
+        self.assertAlmostEqual(deviations[1], -4e-12, delta=0.02e-12)
 
     def test_stuck_phase_fails(self):
         time, values = waves([0, 0, 0])
         values["out2"] = [0.0] * len(time)
+        with self.assertRaises(spacing.BenchError):
+            measure(time, values)
+
+    def test_doubled_phase_fails(self):
+        time, values = waves([0, 0, 0])
+        _, fast = waves([0, 0, 0], period=PERIOD / 2)
+        values["out3"] = fast["out3"]
         with self.assertRaises(spacing.BenchError):
             measure(time, values)
 
@@ -140,8 +176,9 @@ class Files(unittest.TestCase):
             done = self.run_cli(path)
         self.assertEqual(done.returncode, 0, done.stderr)
         figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
-        self.assertAlmostEqual(float(figures["error_ps"]), 2.5, delta=0.02)
-        self.assertAlmostEqual(float(figures["deviation3_ps"]), -1.0, delta=0.02)
+        self.assertAlmostEqual(float(figures["error_ps"]), 3.5, delta=0.02)
+        self.assertAlmostEqual(float(figures["spacing_out2_out3_ps"]), -3.5, delta=0.02)
+        self.assertAlmostEqual(float(figures["spacing_out3_out0_ps"]), 1.0, delta=0.02)
 
     def test_garbled_file_fails(self):
         done = self.run_cli(CASES / "spacing_garbled.txt")
