@@ -3,6 +3,7 @@
 # vco.py   vco bench: bands, supply step and ring start-up
 # ----------------------------------------------------------------------------
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -10,7 +11,8 @@ import sys
 import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
 import vco_measure as measure  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -21,7 +23,17 @@ BANDS = 32
 TARGET_HZ = 600e6
 HOLD_HZ = 500e6                 # the covered span must hold this
 RATIO = 12
-SEARCH_MID = 18                 # bank code of the coarse trials
+
+# range margins: the fastest code the search can choose at vhi, the slowest
+# code at vlo
+SEARCH_FASTEST = (3, 2)
+SLOWEST = (0, 31)
+RANGE_TOP_HZ = 600e6
+RANGE_BOTTOM_HZ = 400e6
+
+# operating point of the supply step, from the logic's start-up in the model
+MODEL = ROOT / "build" / "reif_model"
+STARTUP_NAMES = ("preset_coarse", "preset_band", "preset_vctrl_v", "cal_fail")
 
 # band sweep: one transient per coarse code and window end, the bank stepped
 # through every code; each code is measured over DWELL_PERIODS of its period
@@ -81,6 +93,8 @@ def parse_arguments():
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--temp", default=os.environ.get("SIGNOFF_TEMP"))
     parser.add_argument("--coarse", type=int, nargs="*", default=list(COARSE_CODES))
     arguments = parser.parse_args()
     for name in ("header", "netlist", "dir"):
@@ -342,22 +356,77 @@ def sweep(arguments, folder, coarse, slowest):
 
 
 # ----------------------------------------------------------------------------
-# Supply step at the 600 MHz point
+# Supply step on the logic's code
 # ----------------------------------------------------------------------------
-def target_point(table, coarse_codes):
-    """The code the search settles on for 600 MHz: the coarse code whose band 18
-    is nearest at mid-window, then the band of the form 4k+2 nearest there.
-    vctrl is interpolated linearly over the window."""
-    def centre(coarse, code):
-        return (table[(coarse, code)][0][0] + table[(coarse, code)][1][0]) / 2
+def parse_startup(text):
+    """Code, vctrl and cal_fail that reif_model startup printed."""
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
+    missing = [name for name in STARTUP_NAMES if name not in found]
+    if missing:
+        raise measure.MeasureError(f"reif_model startup printed no {' '.join(missing)}")
+    try:
+        coarse, band, cal_fail = (int(found[name]) for name in ("preset_coarse", "preset_band", "cal_fail"))
+        vctrl = float(found["preset_vctrl_v"])
+    except ValueError:
+        raise measure.MeasureError("reif_model startup printed a preset that is not a number") from None
+    if coarse not in COARSE_CODES or not 0 <= band < BANDS or not 0 < vctrl < 2 or cal_fail not in (0, 1):
+        raise measure.MeasureError(f"reif_model startup chose coarse {coarse}, band {band}, "
+                                   f"vctrl {vctrl:g} V, cal_fail {cal_fail}, out of range")
+    return {"coarse": coarse, "band": band, "vctrl": vctrl, "cal_fail": cal_fail}
 
-    coarse = min(coarse_codes, key=lambda c: abs(centre(c, SEARCH_MID) - TARGET_HZ))
-    code = min(range(2, BANDS, 4), key=lambda b: abs(centre(coarse, b) - TARGET_HZ))
-    (f_lo, v_lo), (f_hi, v_hi) = table[(coarse, code)]
-    if not f_lo <= TARGET_HZ <= f_hi:
-        raise measure.MeasureError(f"the search's code for 600 MHz (coarse {coarse}, band {code}) spans "
-                                   f"{f_lo / 1e6:.1f} to {f_hi / 1e6:.1f} MHz")
-    return coarse, code, v_lo + (TARGET_HZ - f_lo) / (f_hi - f_lo) * (v_hi - v_lo)
+
+def logic_point(arguments, folder):
+    """The code that reif_ctrl settles on for 600 MHz at this corner and
+    temperature: the corner's tables at its own temperature, then the
+    model's start-up at N = 12, as the loop bench takes its presets."""
+    if not (arguments.corner and arguments.temp):
+        raise measure.MeasureError("no corner or temperature (--corner, --temp or SIGNOFF_CORNER, SIGNOFF_TEMP)")
+    environment = os.environ | {"SIGNOFF_HEADER": str(Path(arguments.header).resolve()),
+                                "SIGNOFF_NETLIST": str(Path(arguments.netlist).resolve()),
+                                "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": arguments.corner,
+                                "SIGNOFF_VDD": f"{arguments.vdd:g}", "SIGNOFF_TEMP": str(arguments.temp)}
+    table = folder / "tables_corner.txt"
+    started = time.time()
+    with open(folder / "tables.log", "w") as log:
+        done = subprocess.run([sys.executable, "bench/tables.py", "--corner-temp-only", "--out", str(table),
+                               "--rundir", str(folder / "tables")], cwd=ROOT, env=environment,
+                              stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode:
+        raise measure.MeasureError(f"bench/tables.py failed (exit code {done.returncode}, see {folder / 'tables.log'})")
+    print(f"# corner tables: {time.time() - started:.0f} s")
+
+    if not MODEL.exists():
+        subprocess.run(["make", "-s", "build/reif_model"], cwd=ROOT, stdout=subprocess.DEVNULL)
+    try:
+        done = subprocess.run([str(MODEL), "startup", str(table), "--ratio", str(RATIO)], cwd=ROOT,
+                              capture_output=True, text=True)
+    except OSError as error:
+        raise measure.MeasureError(f"reif_model: {error}") from None
+    (folder / "startup.txt").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise measure.MeasureError(f"reif_model startup failed (exit code {done.returncode})")
+    return parse_startup(done.stdout)
+
+
+def step_point(table, point):
+    """vctrl of the step run on the logic's code and how it was found.
+
+    The sweep's two window ends of that code are interpolated linearly to
+    600 MHz. The model's preset is second choice, because the model's band
+    table holds bank codes 0, 16 and 31 only. A code that does not reach
+    600 MHz inside the window is run at the nearer window end."""
+    code = (point["coarse"], point["band"])
+    if code not in table:
+        return point["vctrl"], "the model's preset, as the sweep did not run this coarse code"
+    (f_lo, v_lo), (f_hi, v_hi) = table[code]
+    if not f_hi > f_lo:
+        raise measure.MeasureError(f"coarse {code[0]}, band {code[1]} falls with vctrl "
+                                   f"({f_lo / 1e6:.1f} to {f_hi / 1e6:.1f} MHz)")
+    if TARGET_HZ > f_hi:
+        return v_hi, f"vhi, as the code reaches only {f_hi / 1e6:.1f} MHz there"
+    if TARGET_HZ < f_lo:
+        return v_lo, f"vlo, as the code runs at {f_lo / 1e6:.1f} MHz there"
+    return v_lo + (TARGET_HZ - f_lo) / (f_hi - f_lo) * (v_hi - v_lo), "the sweep, 600 MHz between vlo and vhi"
 
 
 def supply_step(arguments, folder, coarse, code, vset):
@@ -476,6 +545,23 @@ def band_figures(table, coarse_codes):
     return figures, notes
 
 
+def margin_figures(table):
+    """search_margin_pct and bottom_margin_pct from the band table, and a note
+    for each figure that has no value."""
+    figures, notes = {}, []
+    for name, code, end, share in (("search_margin_pct", SEARCH_FASTEST, 1, lambda f: f / RANGE_TOP_HZ - 1),
+                                   ("bottom_margin_pct", SLOWEST, 0, lambda f: 1 - f / RANGE_BOTTOM_HZ)):
+        if code not in table:
+            notes.append(f"{name} not measured: the sweep holds no coarse {code[0]}, band {code[1]}")
+            continue
+        frequency = table[code][end][0]
+        if not (math.isfinite(frequency) and frequency > 0):
+            notes.append(f"{name} not measured: coarse {code[0]}, band {code[1]} has no valid frequency")
+            continue
+        figures[name] = f"{100 * share(frequency):.2f}"
+    return figures, notes
+
+
 def note(message):
     print(f"vco bench: {message}", file=sys.stderr)
 
@@ -506,16 +592,27 @@ def main():
     for message in notes:
         note(message)
 
-    # supply step at the 600 MHz point
-    # With no 600 MHz code supply_step_pct stays unprinted, so sign-off finds
-    # the row not measured and fails it. The start checks still run.
+    figures, notes = margin_figures(table)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    for message in notes:
+        note(message)
+
+    # supply step on the logic's code
+    # With no code from the model supply_step_pct stays unprinted, so sign-off
+    # finds the row not measured and fails it. The start checks still run.
     try:
-        coarse, code, vset = target_point(table, arguments.coarse)
+        point = logic_point(arguments, folder)
+        vset, source = step_point(table, point)
     except measure.MeasureError as error:
         note(f"supply_step not judged: {error}")
     else:
-        print(f"# 600 MHz point: coarse {coarse}, band {code}, vctrl {vset:.4f} V")
-        print(f"supply_step_pct = {supply_step(arguments, folder, coarse, code, vset):.4f}")
+        print(f"# step code from reif_model startup: coarse {point['coarse']}, band {point['band']}, "
+              f"preset vctrl {point['vctrl']:.4f} V, cal_fail {point['cal_fail']}")
+        print(f"# step point: vctrl {vset:.4f} V from {source}")
+        if point["cal_fail"]:
+            note("reif_model startup ended with cal_fail set, supply step judged on its code all the same")
+        print(f"supply_step_pct = {supply_step(arguments, folder, point['coarse'], point['band'], vset):.4f}")
 
     # start-up
     # A start that misses quadrature is reported, not a failed simulation, so

@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # test_vco.py   tests of the ring measurement code
 # ----------------------------------------------------------------------------
+import argparse
 import contextlib
 import io
 import math
@@ -302,20 +303,99 @@ class Start(unittest.TestCase):
 
 
 class Figures(unittest.TestCase):
-    def test_target_point_known_code(self):
-        # band 18 centres 365, 511 and 657 MHz, so coarse 3; its band 22 is
-        # centred on 603 MHz, 512.55 to 693.45 MHz over the window
+    def test_step_point_inside_window(self):
+        # coarse 1, band 6 of a 700 MHz bank: 541.45 to 732.55 MHz over the window
         table = bank_table({0: 500 * MHZ, 1: 700 * MHZ, 3: 900 * MHZ})
-        for order in ((0, 1, 3), (3, 1, 0)):
-            coarse, code, vset = vco.target_point(table, order)
-            self.assertEqual((coarse, code), (3, 22))
-            self.assertAlmostEqual(vset, 0.85 + 0.1 * 87.45 / 180.9, delta=1e-9)
+        vset, source = vco.step_point(table, {"coarse": 1, "band": 6, "vctrl": 0.88293, "cal_fail": 0})
+        self.assertAlmostEqual(vset, 0.85 + 0.1 * 58.55 / 191.1, delta=1e-9)
+        self.assertIn("the sweep", source)
 
-    def test_target_point_short_of_600_mhz(self):
-        # the search's code, coarse 3 band 2, reaches 591.2 MHz; band 0 reaches 609.5 MHz
+    def test_step_point_short_of_600_mhz(self):
+        # coarse 3, band 2 reaches 591.2 MHz at vhi, so the step runs there
         table = bank_table({0: 300 * MHZ, 1: 400 * MHZ, 3: 530 * MHZ})
-        with self.assertRaisesRegex(measure.MeasureError, r"coarse 3, band 2\) spans 437\.0 to 591\.2 MHz"):
-            vco.target_point(table, (0, 1, 3))
+        vset, source = vco.step_point(table, {"coarse": 3, "band": 2, "vctrl": 0.97, "cal_fail": 1})
+        self.assertEqual(vset, 0.95)
+        self.assertEqual(source, "vhi, as the code reaches only 591.2 MHz there")
+
+    def test_step_point_over_600_mhz(self):
+        # coarse 3, band 2 starts at 688.5 MHz at vlo
+        table = bank_table({0: 500 * MHZ, 1: 700 * MHZ, 3: 835 * MHZ})
+        vset, source = vco.step_point(table, {"coarse": 3, "band": 2, "vctrl": 0.80, "cal_fail": 1})
+        self.assertEqual(vset, 0.85)
+        self.assertEqual(source, "vlo, as the code runs at 688.5 MHz there")
+
+    def test_step_point_without_the_code_takes_the_preset(self):
+        table = bank_table({3: 900 * MHZ})
+        vset, source = vco.step_point(table, {"coarse": 1, "band": 6, "vctrl": 0.88293, "cal_fail": 0})
+        self.assertEqual(vset, 0.88293)
+        self.assertIn("the model's preset", source)
+
+    def test_step_point_on_a_falling_band_fails(self):
+        table = bank_table({1: 700 * MHZ})
+        table[(1, 6)] = ((640 * MHZ, 0.85), (590 * MHZ, 0.95))
+        with self.assertRaises(measure.MeasureError):
+            vco.step_point(table, {"coarse": 1, "band": 6, "vctrl": 0.88, "cal_fail": 0})
+
+    def test_startup_known_presets(self):
+        point = vco.parse_startup((CASES / "vco_startup_tt.txt").read_text())
+        self.assertEqual(point, {"coarse": 1, "band": 6, "vctrl": 0.88293, "cal_fail": 0})
+
+    def test_startup_missing_or_garbled_fails(self):
+        for name in ("vco_startup_no_cal_fail.txt", "vco_startup_garbled.txt"):
+            with self.assertRaises(measure.MeasureError, msg=name):
+                vco.parse_startup((CASES / name).read_text())
+        with self.assertRaises(measure.MeasureError):
+            vco.parse_startup("")
+
+    def test_startup_out_of_range_fails(self):
+        text = (CASES / "vco_startup_tt.txt").read_text()
+        for old, new in (("preset_band = 6", "preset_band = 32"), ("preset_coarse = 1", "preset_coarse = 2"),
+                         ("preset_vctrl_v = 0.88293", "preset_vctrl_v = -0.1"), ("cal_fail = 0", "cal_fail = 2")):
+            with self.assertRaises(measure.MeasureError, msg=new):
+                vco.parse_startup(text.replace(old, new))
+
+    def test_logic_point_needs_corner_and_temperature(self):
+        arguments = argparse.Namespace(header="h.spice", netlist="n.spice", vdd=1.8, corner=None, temp="27")
+        with self.assertRaisesRegex(measure.MeasureError, "no corner or temperature"):
+            vco.logic_point(arguments, Path(tempfile.gettempdir()))
+
+    def test_margins_known_values(self):
+        # coarse 3, band 2 at vhi: 880 * 0.97 * 1.15 = 981.64 MHz; coarse 0,
+        # band 31 at vlo: 500 * 0.535 * 0.85 = 227.375 MHz
+        figures, notes = vco.margin_figures(bank_table({0: 500 * MHZ, 1: 700 * MHZ, 3: 880 * MHZ}))
+        self.assertEqual(figures, {"search_margin_pct": "63.61", "bottom_margin_pct": "43.16"})
+        self.assertEqual(notes, [])
+
+    def test_margins_negative(self):
+        # 598.4 MHz at the top, as the extracted ring gives at ss, -40 C, and
+        # 421 MHz at the bottom
+        table = bank_table({0: 500 * MHZ, 3: 900 * MHZ})
+        table[(3, 2)] = ((400 * MHZ, 0.8518), (598.4 * MHZ, 0.9583))
+        table[(0, 31)] = ((421 * MHZ, 0.8731), (560 * MHZ, 0.98))
+        figures, notes = vco.margin_figures(table)
+        self.assertEqual(figures, {"search_margin_pct": "-0.27", "bottom_margin_pct": "-5.25"})
+        self.assertEqual(notes, [])
+
+    def test_margins_read_the_right_end(self):
+        # vlo and vhi swapped in the table would give 60.00 and -12.50
+        table = bank_table({0: 500 * MHZ, 3: 900 * MHZ})
+        table[(3, 2)] = ((640 * MHZ, 0.85), (660 * MHZ, 0.95))
+        table[(0, 31)] = ((350 * MHZ, 0.85), (450 * MHZ, 0.95))
+        figures, _ = vco.margin_figures(table)
+        self.assertEqual(figures, {"search_margin_pct": "10.00", "bottom_margin_pct": "12.50"})
+
+    def test_margins_without_their_codes(self):
+        figures, notes = vco.margin_figures(bank_table({1: 700 * MHZ}))
+        self.assertEqual(figures, {})
+        self.assertEqual(notes, ["search_margin_pct not measured: the sweep holds no coarse 3, band 2",
+                                 "bottom_margin_pct not measured: the sweep holds no coarse 0, band 31"])
+
+    def test_margins_with_a_garbled_frequency(self):
+        table = bank_table({0: 500 * MHZ, 3: 900 * MHZ})
+        table[(0, 31)] = ((math.nan, 0.85), (450 * MHZ, 0.95))
+        figures, notes = vco.margin_figures(table)
+        self.assertEqual(list(figures), ["search_margin_pct"])
+        self.assertEqual(notes, ["bottom_margin_pct not measured: coarse 0, band 31 has no valid frequency"])
 
     def test_band_figures_known_values(self):
         # least overlap at codes 30 and 31: (0.28275 - 0.0045 * 30) / 0.015
