@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# crossings.py   crossing runs: filter run and figure summary
+# crossings.py   crossing runs: filter, vco bench and summary
 # ----------------------------------------------------------------------------
 import argparse
 import math
@@ -35,6 +35,11 @@ FAILED_MEASURE = re.compile(r"^\s*(?:Error: measure\s+(\w+)\s|\.?meas\w*\s+\w+\s
 # reif_div_count looks for one output edge past the last that it counts; that
 # meas failing is the divider working, and the deck prints spurious 0 for it.
 EXPECTED_FAILURES = {"reif_div_count": {"extra"}}
+
+# The vco bench's own lines start with "# " and name a phase error in every
+# start case, so they are read for figures but not for trouble. Its ngspice
+# logs stay in their own files and a failed run exits non-zero.
+BENCH_COMMENTS = {"vco"}
 
 
 class CrossingError(Exception):
@@ -112,11 +117,12 @@ def figures(text):
     return found
 
 
-def trouble(text, expected=()):
-    """Lines that mean the run went wrong, less the failed meas named in expected."""
+def trouble(text, expected=(), comments=False):
+    """Lines that mean the run went wrong, less the failed meas named in expected
+    and, with comments, a bench's own lines that start with "# "."""
     problems = []
     for line in text.splitlines():
-        if not TROUBLE.search(line):
+        if not TROUBLE.search(line) or comments and line.startswith("# "):
             continue
         failed = FAILED_MEASURE.search(line)
         if failed and (failed.group(1) or failed.group(2)).lower() in expected:
@@ -140,7 +146,7 @@ def judge(folder):
     if not log.exists():
         raise CrossingError("no run.log")
     text = log.read_text(errors="replace")
-    problems = trouble(text, EXPECTED_FAILURES.get(folder.name, set()))
+    problems = trouble(text, EXPECTED_FAILURES.get(folder.name, set()), folder.name in BENCH_COMMENTS)
     if problems:
         raise CrossingError(f"{len(problems)} trouble lines, first: {problems[0]}")
     found = figures(text)
@@ -188,13 +194,9 @@ def filter_corners(r, c1, c2):
     return 1 / (2 * math.pi * r * c1), (c1 + c2) / (2 * math.pi * r * c1 * c2)
 
 
-def filter_run(corner, folder):
-    """R, C1 and C2 of reif_lpf from its admittance at two frequencies, as the loop tables measure it."""
-    import tables
-
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
+def write_header(corner, folder):
+    """header.spice of bench/header at corner in folder; its path, temperature and supply."""
+    header = Path(folder) / "header.spice"
     done = subprocess.run([str(ROOT / "bench" / "header"), corner], capture_output=True, text=True)
     if done.returncode != 0:
         raise CrossingError(f"bench/header {corner}: {done.stderr.strip()}")
@@ -204,10 +206,33 @@ def filter_run(corner, folder):
         temp, vdd = float(settings["temp"]), float(settings["param vdd="])
     except (KeyError, ValueError):
         raise CrossingError(f"bench/header {corner} gave no .temp or vdd") from None
+    return header, temp, vdd
 
+
+def write_cells(folder, ring=None):
+    """cells.spice in folder: every cell of spice/, with ring in place of the
+    schematic reif_osc when it is given."""
     cells = [path for path in sorted((ROOT / "spice").glob("reif_*.spice")) if path.name != "reif_core.spice"]
-    netlist = folder / "cells.spice"
+    if ring is not None:
+        ring = Path(ring)
+        if not ring.is_file():
+            raise CrossingError(f"no extracted ring at {ring} (make layout extract)")
+        if not re.search(r"(?mi)^\.subckt\s+reif_osc\s", ring.read_text(errors="replace")):
+            raise CrossingError(f"{ring} holds no reif_osc")
+        cells = [ring if path.name == "reif_osc.spice" else path for path in cells]
+    netlist = Path(folder) / "cells.spice"
     netlist.write_text("".join(path.read_text() + "\n" for path in cells))
+    return netlist
+
+
+def filter_run(corner, folder):
+    """R, C1 and C2 of reif_lpf from its admittance at two frequencies, as the loop tables measure it."""
+    import tables
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, temp, vdd = write_header(corner, folder)
+    netlist = write_cells(folder)
 
     try:
         bench = tables.Bench(header, netlist, folder, vdd, temp)
@@ -220,6 +245,27 @@ def filter_run(corner, folder):
 
 
 # ============================================================================
+# vco bench on the extracted ring
+# ============================================================================
+EXTRACTED_RING = ROOT / "build" / "layout" / "reif_osc.spice"
+
+
+def vco_run(corner, folder, ring=EXTRACTED_RING, coarse=None):
+    """The vco bench at corner on the extracted ring and the other cells'
+    schematics; its exit status."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, temp, vdd = write_header(corner, folder)
+    netlist = write_cells(folder, ring)
+    command = [sys.executable, str(ROOT / "bench" / "vco.py"), "--header", str(header), "--netlist", str(netlist),
+               "--dir", str(folder / "vco"), "--vdd", f"{vdd:g}", "--corner", corner, "--temp", f"{temp:g}"]
+    if coarse:
+        command += ["--coarse", *[str(code) for code in coarse]]
+    print("# " + " ".join(command[1:]), flush=True)
+    return subprocess.run(command, cwd=ROOT).returncode
+
+
+# ============================================================================
 # Command line
 # ============================================================================
 def main(argv=None):
@@ -228,6 +274,11 @@ def main(argv=None):
     run = commands.add_parser("filter", help="reif_lpf elements at one corner")
     run.add_argument("corner")
     run.add_argument("folder")
+    bench = commands.add_parser("vco", help="vco bench on the extracted ring at one corner")
+    bench.add_argument("corner")
+    bench.add_argument("folder")
+    bench.add_argument("--ring", default=str(EXTRACTED_RING))
+    bench.add_argument("--coarse", type=int, nargs="*")
     summary = commands.add_parser("collect", help="figures of every run folder into one summary")
     summary.add_argument("--out", required=True)
     summary.add_argument("folders", nargs="+")
@@ -242,6 +293,13 @@ def main(argv=None):
         for name, value in values.items():
             print(f"{name} = {value:.6g}")
         return 0
+
+    if options.command == "vco":
+        try:
+            return vco_run(options.corner, options.folder, options.ring, options.coarse)
+        except (CrossingError, OSError) as error:
+            print(f"crossings: vco at {options.corner}: {error}", file=sys.stderr)
+            return 1
 
     failed = collect(options.folders, options.out)
     print(Path(options.out).read_text().splitlines()[-1])

@@ -2,7 +2,7 @@
 # crossings.mk   block decks at the crossings, outside CI
 # ----------------------------------------------------------------------------
 CROSSING_DIR     := $(BUILD)/crossings
-CROSSING_CORNERS := tt ss_cold ff_hot tt_rc_high tt_rc_low
+CROSSING_CORNERS := tt ss_cold ff_hot sf_cold fs_hot tt_rc_high tt_rc_low
 CROSSING_DECKS   := reif_bias_dead reif_pfd_reset reif_cp_tran reif_lpf reif_window_trip \
                     reif_ldo_ac reif_osc_bufload reif_buf_tran reif_div_count
 CROSSING_JOBS    ?= 3
@@ -39,3 +39,25 @@ $(CROSSING_DIR)/%/status:
 	awk -v start=$$started -v stop=$$(date +%s.%N) 'BEGIN { printf "%.1f\n", stop - start }' > $(@D)/seconds; \
 	echo $$status > $@; \
 	echo "crossings: $$deck at $$corner, exit $$status"
+
+# ----------------------------------------------------------------------------
+# vco bench on the extracted ring at one crossing
+# ----------------------------------------------------------------------------
+CROSSING         ?=
+CROSSING_VCO_DIR := $(CROSSING_DIR)/$(CROSSING)/vco
+
+.PHONY: crossing-vco
+
+# The extraction is taken as it stands and never remade here, so a run does
+# not overwrite the netlist under other runs. Run make extract after a change
+# to the layout.
+crossing-vco: $(BUILD)/reif_model
+	@[ -n "$(CROSSING)" ] || { echo "crossing-vco: name the corner, CROSSING=sf_cold" >&2; exit 2; }
+	@[ -f $(BUILD)/layout/reif_osc.spice ] || { echo "crossing-vco: no extracted ring, make extract" >&2; exit 2; }
+	rm -rf $(CROSSING_VCO_DIR)
+	@mkdir -p $(CROSSING_VCO_DIR)
+	@started=$$(date +%s); \
+	python3 bench/crossings.py vco $(CROSSING) $(CROSSING_VCO_DIR) > $(CROSSING_VCO_DIR)/run.log 2>&1; \
+	echo $$? > $(CROSSING_VCO_DIR)/status; \
+	echo $$(( $$(date +%s) - started )) > $(CROSSING_VCO_DIR)/seconds
+	python3 bench/crossings.py collect --out $(CROSSING_VCO_DIR)/summary.txt $(CROSSING_VCO_DIR)

@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # test_crossings.py   tests of the crossing-run figure collector
 # ----------------------------------------------------------------------------
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -140,6 +141,85 @@ class Runs(unittest.TestCase):
             out = str(Path(root) / "summary.txt")
             self.assertEqual(crossings.main(["collect", "--out", out, str(good)]), 0)
             self.assertEqual(crossings.main(["collect", "--out", out, str(bad), str(good)]), 1)
+
+
+# ----------------------------------------------------------------------------
+# vco bench on the extracted ring
+# ----------------------------------------------------------------------------
+VCO_FIGURES = ["fmin_mhz = 151.20", "fmax_mhz = 571.64", "band_overlap_pct = 38.10", "search_margin_pct = -9.13",
+               "bottom_margin_pct = 62.20", "supply_step_pct = 0.6120", "start_failures = 0"]
+
+
+class VcoRun(unittest.TestCase):
+    def test_bench_comments_are_not_trouble(self):
+        with tempfile.TemporaryDirectory() as root:
+            self.assertEqual(crossings.judge(run_folder(root, "sf_cold", "vco", "vco_bench.log")), VCO_FIGURES)
+
+    def test_comments_are_trouble_in_other_decks(self):
+        with tempfile.TemporaryDirectory() as root:
+            with self.assertRaisesRegex(crossings.CrossingError, "1 trouble lines, first: # start coarse 3"):
+                crossings.judge(run_folder(root, "sf_cold", "reif_osc_bufload", "vco_bench.log"))
+
+    def test_unjudged_step_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            with self.assertRaisesRegex(crossings.CrossingError, "supply_step not judged"):
+                crossings.judge(run_folder(root, "sf_cold", "vco", "vco_not_judged.log"))
+
+    def test_extracted_ring_replaces_the_schematic(self):
+        with tempfile.TemporaryDirectory() as root:
+            ring = Path(root) / "ring.spice"
+            ring.write_text("* drawn ring\n.subckt reif_osc vreg vss a b c d\n.ends\n")
+            text = crossings.write_cells(root, ring).read_text()
+        self.assertIn("* drawn ring\n", text)
+        self.assertEqual(text.lower().count(".subckt reif_osc "), 1)
+        self.assertEqual(text.lower().count(".subckt reif_ldo "), 1)
+        self.assertNotIn(".subckt reif_core ", text.lower())
+
+    def test_schematic_ring_without_extraction(self):
+        with tempfile.TemporaryDirectory() as root:
+            text = crossings.write_cells(root).read_text()
+        self.assertEqual(text.lower().count(".subckt reif_osc "), 1)
+        self.assertNotIn("extracted by Magic", text)
+
+    def test_missing_or_wrong_ring_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            with self.assertRaisesRegex(crossings.CrossingError, "no extracted ring"):
+                crossings.write_cells(root, Path(root) / "none.spice")
+            other = Path(root) / "other.spice"
+            other.write_text(".subckt reif_osc_bare vreg vss\n.ends\n")
+            with self.assertRaisesRegex(crossings.CrossingError, "holds no reif_osc"):
+                crossings.write_cells(root, other)
+            self.assertEqual(crossings.main(["vco", "sf_cold", root, "--ring", str(other)]), 1)
+
+
+class Header(unittest.TestCase):
+    def settings(self, corner):
+        done = subprocess.run([str(ROOT / "bench" / "header"), corner], capture_output=True, text=True)
+        self.assertEqual(done.returncode, 0, msg=done.stderr)
+        return done.stdout
+
+    def test_skewed_crossings(self):
+        for corner, section, vdd, temp, passives in (("sf_cold", "sf", "1.71", "-40", "res_high__cap_high"),
+                                                    ("fs_hot", "fs", "1.89", "125", "res_low__cap_low")):
+            with self.subTest(corner=corner):
+                text = self.settings(corner)
+                self.assertIn(f"/corners/{section}.spice\n", text)
+                self.assertIn(f"\n.temp {temp}\n.param vdd={vdd}\n", text)
+                self.assertIn(f"/rescap/{passives}.spice\n", text)
+                self.assertIn("parameters_fet_" + section, text)
+
+    def test_unknown_corner_fails(self):
+        done = subprocess.run([str(ROOT / "bench" / "header"), "nokit"], capture_output=True, text=True)
+        self.assertEqual(done.returncode, 2)
+
+    def test_every_crossing_has_a_header(self):
+        corners = next(line for line in (ROOT / "mk" / "crossings.mk").read_text().splitlines()
+                       if line.startswith("CROSSING_CORNERS")).split(":=")[1].split()
+        self.assertIn("sf_cold", corners)
+        self.assertIn("fs_hot", corners)
+        for corner in corners:
+            with self.subTest(corner=corner):
+                self.assertIn(f"\n.param vdd=", self.settings(corner))
 
 
 # ----------------------------------------------------------------------------
