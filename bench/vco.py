@@ -73,13 +73,22 @@ KICK = 1e-3
 # A static state set at the rail itself left the operating point unsolved at
 # ff, so its high nets start a little under it.
 STATIC_HIGH = 0.8
-QUADRATURE_TOLERANCE = 5.0      # degrees
-SWING_SHARE = 0.8               # of vreg, peak to peak on a
+QUADRATURE_TOLERANCE = 5.0      # degrees, ring nets and buffer outputs
+
+# A start is judged at the buffer outputs, which must reach both levels in
+# every period, because the buffers switch at the crossing of a and c. The
+# ring's own swing is only printed. On the extracted ring at fs, 1.89 V,
+# 125 C (coarse 0, band 31, vlo) each net turns 0.15 V above ground, 82% of
+# vreg, with the outputs rail to rail.
+OUTPUTS = ["out0", "out1", "out2", "out3"]
+OUTPUT_LOW = 0.1                # of vdd, the highest low level allowed
+OUTPUT_HIGH = 0.9               # of vdd, the lowest high level allowed
 
 LOGIC_OHMS = 1e3                # output resistance of a logic driver
 HOLD_OHMS = 1e3                 # filter node held through the source and C1
 HOLD_FARADS = 50e-12
 SIGNALS = ["a", "b", "c", "d", "vreg", "vctrl", "iring"]
+START_SIGNALS = SIGNALS + OUTPUTS
 PASS_CURRENT = "@m.xldo.xm8.msky130_fd_pr__pfet_01v8_lvt[id]"
 
 
@@ -220,7 +229,7 @@ def circuit_body():
         "",
         "* ring state at the operating point",
         ".ic v(a)={ka*vset+ea} v(b)={kb*vset+eb} v(c)={kc*vset} v(d)={kd*vset}",
-        ".save " + " ".join(vector(name) for name in SIGNALS) + " v(xwindow.vlo) v(xwindow.vmid) v(xwindow.vhi)",
+        ".save " + " ".join(vector(name) for name in START_SIGNALS) + " v(xwindow.vlo) v(xwindow.vmid) v(xwindow.vhi)",
         "",
     ]
     return lines
@@ -274,8 +283,8 @@ def band_schedule(slowest):
     return bits, windows
 
 
-def wave_lines(name):
-    return [f"wrdata {name} " + " ".join(vector(signal) for signal in SIGNALS), "destroy all"]
+def wave_lines(name, signals=SIGNALS):
+    return [f"wrdata {name} " + " ".join(vector(signal) for signal in signals), "destroy all"]
 
 
 # ----------------------------------------------------------------------------
@@ -472,24 +481,46 @@ def start_checks(arguments, folder, window, slowest):
             lines += [f"alterparam vset = {window[0]:.6f}", f"alterparam coarse = {coarse}",
                       f"alterparam band = {START_BAND}", f"alterparam static = {0 if state == 'ramp' else 1}",
                       *kick_lines(state), "reset", f"tran 10p {stop:.4e} 0 {MAX_STEP[coarse]:g}",
-                      *wave_lines(f"{name}.txt")]
+                      *wave_lines(f"{name}.txt", START_SIGNALS)]
             cases.append((coarse, state, name, start, stop))
     lines += ["quit", ".endc", ".end", ""]
     run_ngspice(folder, "start", "\n".join(lines))
     failures = 0
     for coarse, state, name, start, stop in cases:
-        times, waves = measure.read_waves(folder / f"{name}.txt", SIGNALS)
+        times, waves = measure.read_waves(folder / f"{name}.txt", START_SIGNALS)
         try:
             error, frequency, swing, parted = quadrature(times, waves, start, stop)
-            verdict = "quadrature" if error <= QUADRATURE_TOLERANCE and swing >= SWING_SHARE else "NOT IN QUADRATURE"
+            output_error, low, high = buffer_outputs(times, waves, arguments.vdd, start, stop)
+            started = (error <= QUADRATURE_TOLERANCE and output_error <= QUADRATURE_TOLERANCE
+                       and low <= OUTPUT_LOW and high >= OUTPUT_HIGH)
+            verdict = "quadrature" if started else "NOT IN QUADRATURE"
             detail = (f"a and c apart by half of vreg at {1e9 * parted:.1f} ns, phase error {error:.1f} deg, "
-                      f"a swing {100 * swing:.0f}% of vreg, {frequency / 1e6:.1f} MHz")
+                      f"a swing {100 * swing:.0f}% of vreg, {frequency / 1e6:.1f} MHz, outputs "
+                      f"{100 * low:.1f}% to {100 * high:.1f}% of vdd, output phase error {output_error:.1f} deg")
         except measure.MeasureError as problem:
             verdict, detail = "NOT IN QUADRATURE", str(problem)
         failures += verdict != "quadrature"
         print(f"# start coarse {coarse} band {START_BAND} from {state}, judged {1e9 * start:.0f} to "
               f"{1e9 * stop:.1f} ns: {verdict} ({detail})")
     return failures
+
+
+def buffer_outputs(times, waves, vdd, start, stop):
+    """Phase error of out1, out2 and out3 behind out0 over [start, stop], and
+    the highest low and lowest high level of any output period, over vdd."""
+    edges = {name: measure.crossings(times, waves[name], vdd / 2, True, start, stop) for name in OUTPUTS}
+    try:
+        lags = measure.phases(edges["out0"], dict(zip("bcd", (edges[name] for name in OUTPUTS[1:]))))
+    except measure.MeasureError as problem:
+        raise measure.MeasureError(f"buffer outputs: {problem}") from None
+    error = measure.quadrature_error(lags)
+
+    low, high = -math.inf, math.inf
+    for name in OUTPUTS:
+        for first, second in zip(edges[name], edges[name][1:]):
+            period = [value for moment, value in zip(times, waves[name]) if first <= moment <= second]
+            low, high = max(low, min(period)), min(high, max(period))
+    return error, low / vdd, high / vdd
 
 
 def start_window(by, cycle):

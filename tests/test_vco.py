@@ -302,6 +302,62 @@ class Start(unittest.TestCase):
             vco.quadrature(times, waves, start, stop)
 
 
+def output_waves(frequency, stop, vdd=1.89, lags=(0, 90, 180, 270), levels=None):
+    """Buffer outputs as steep clipped sines; levels maps an output to its
+    (low, high) share of vdd."""
+    levels = levels or {}
+    waves = {}
+    for name, lag in zip(vco.OUTPUTS, lags):
+        low, high = levels.get(name, (0.0, 1.0))
+        net = sine(frequency, lag, 4 * vdd, vdd / 2)
+        times, waves[name] = sampled(lambda t: min(max(net(t), low * vdd), high * vdd), stop, 20e-12)
+    return times, waves
+
+
+class Outputs(unittest.TestCase):
+    def test_clean_outputs(self):
+        times, waves = output_waves(320 * MHZ, 40e-9)
+        error, low, high = vco.buffer_outputs(times, waves, 1.89, 10e-9, 40e-9)
+        self.assertLess(error, 0.5)
+        self.assertEqual((low, high), (0.0, 1.0))
+
+    def test_levels_of_the_worst_output(self):
+        for name in ("out0", "out3"):
+            levels = {name: (0.15, 0.85), "out1": (0.05, 0.95)}
+            times, waves = output_waves(320 * MHZ, 40e-9, levels=levels)
+            _, low, high = vco.buffer_outputs(times, waves, 1.89, 10e-9, 40e-9)
+            self.assertAlmostEqual(low, 0.15, delta=1e-9, msg=name)
+            self.assertAlmostEqual(high, 0.85, delta=1e-9, msg=name)
+
+    def test_one_short_period_counts(self):
+        times, waves = output_waves(320 * MHZ, 40e-9)
+        waves["out2"] = [min(value, 0.8 * 1.89) if 20e-9 <= moment <= 23e-9 else value
+                         for moment, value in zip(times, waves["out2"])]
+        _, low, high = vco.buffer_outputs(times, waves, 1.89, 10e-9, 40e-9)
+        self.assertEqual(low, 0.0)
+        self.assertAlmostEqual(high, 0.8, delta=1e-9)
+
+    def test_swapped_outputs(self):
+        times, waves = output_waves(320 * MHZ, 40e-9, lags=(0, 270, 180, 90))
+        error, _, _ = vco.buffer_outputs(times, waves, 1.89, 10e-9, 40e-9)
+        self.assertAlmostEqual(error, 180.0, delta=0.5)
+
+    def test_quarter_late_output(self):
+        times, waves = output_waves(320 * MHZ, 40e-9, lags=(0, 96, 180, 270))
+        error, _, _ = vco.buffer_outputs(times, waves, 1.89, 10e-9, 40e-9)
+        self.assertAlmostEqual(error, 6.0, delta=0.2)
+
+    def test_stuck_output_fails(self):
+        times, waves = output_waves(320 * MHZ, 40e-9)
+        waves["out3"] = [0.3 * 1.89] * len(times)
+        with self.assertRaisesRegex(measure.MeasureError, "buffer outputs"):
+            vco.buffer_outputs(times, waves, 1.89, 10e-9, 40e-9)
+
+    def test_start_file_without_outputs_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_waves(CASES / "vco_waves.txt", vco.START_SIGNALS)
+
+
 class Figures(unittest.TestCase):
     def test_step_point_inside_window(self):
         # coarse 1, band 6 of a 700 MHz bank: 541.45 to 732.55 MHz over the window
