@@ -41,6 +41,9 @@ EXPECTED_FAILURES = {"reif_div_count": {"extra"}}
 # logs stay in their own files and a failed run exits non-zero.
 BENCH_COMMENTS = {"vco"}
 
+# the vco bench's notes on figures it could not give
+BENCH_NOTE = re.compile(r"^vco bench: ")
+
 
 class CrossingError(Exception):
     pass
@@ -178,7 +181,9 @@ def collect(folders, out):
             failed += 1
             lines += [f"== {name}: FAILED{run_time(folder)}, {error}", ""]
             continue
-        lines += [f"== {name}: ok, {len(found)} figures{run_time(folder)}", *found, ""]
+        notes = [f"note: {line.strip()}" for line in (folder / "run.log").read_text(errors="replace").splitlines()
+                 if BENCH_NOTE.match(line)]
+        lines += [f"== {name}: ok, {len(found)} figures{run_time(folder)}", *found, *notes, ""]
     lines.append(f"crossings: {len(folders) - failed} runs ok, {failed} failed")
     Path(out).write_text("\n".join(lines) + "\n")
     return failed

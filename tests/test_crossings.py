@@ -155,6 +155,15 @@ class VcoRun(unittest.TestCase):
         with tempfile.TemporaryDirectory() as root:
             self.assertEqual(crossings.judge(run_folder(root, "sf_cold", "vco", "vco_bench.log")), VCO_FIGURES)
 
+    def test_summary_keeps_the_bench_notes(self):
+        with tempfile.TemporaryDirectory() as root:
+            folder = run_folder(root, "sf_cold", "vco", "vco_bench.log")
+            out = Path(root) / "summary.txt"
+            self.assertEqual(crossings.collect([folder], out), 0)
+            text = out.read_text()
+        self.assertIn("\n".join(VCO_FIGURES) + "\nnote: vco bench: fmin_mhz and fmax_mhz not measured: no band holds "
+                      "5e+08\nnote: vco bench: reif_model startup ended with cal_fail set", text)
+
     def test_comments_are_trouble_in_other_decks(self):
         with tempfile.TemporaryDirectory() as root:
             with self.assertRaisesRegex(crossings.CrossingError, "1 trouble lines, first: # start coarse 3"):
