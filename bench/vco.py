@@ -77,9 +77,9 @@ QUADRATURE_TOLERANCE = 5.0      # degrees, ring nets and buffer outputs
 
 # A start is judged at the buffer outputs, which must reach both levels in
 # every period, because the buffers switch at the crossing of a and c. The
-# ring's own swing is only printed. On the extracted ring at fs, 1.89 V,
-# 125 C (coarse 0, band 31, vlo) each net turns 0.15 V above ground, 82% of
-# vreg, with the outputs rail to rail.
+# ring's own swing is only printed. At fs, 1.89 V, 125 C (coarse 0, band 31,
+# vlo) the extracted ring's nets swing 82% of vreg before the resize of
+# e75396d and 86% after, turning above ground, with the outputs rail to rail.
 OUTPUTS = ["out0", "out1", "out2", "out3"]
 OUTPUT_LOW = 0.1                # of vdd, the highest low level allowed
 OUTPUT_HIGH = 0.9               # of vdd, the lowest high level allowed
