@@ -41,36 +41,65 @@ cw_second second vss 2f                                                         
 .subckt reif_window vdd vss nbias vctrl pre0 pre1 hi lo
 
 * reference
-* A core of the kind used in bandgaps: the OTA holds na and nbt equal, so the
-* difference between the 1x and 8x diodes lies across xrq and the current
-* rises with temperature. A copy through xro and a third diode gives vref near
-* 0.80 V, flat over temperature. The OTA's output follows vdd through its PMOS
-* load and xqc, so neither the core current nor vref moves with the supply.
+* A current-mode bandgap core on vertical PNPs. The OTA holds na and nb equal,
+* so the 1x and 24x emitters differ by Vt ln 24 across xr0, and xr1a and xr1b
+* add a current proportional to Vbe. The sum is flat over temperature, and vref
+* is that current in xr3 and xr3t, so it is set by resistor ratios and not by a
+* MOS threshold. The OTA's output follows vdd through its PMOS load and xqc, so
+* neither the core current nor vref moves with the supply.
 xqt   qtail nbias vss   vss sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ half the nbias diode, 5 uA tail
-xqa   qmir  nbt   qtail vss sky130_fd_pr__nfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ lvt for headroom at 0.75 V, area for offset
-xqb   pg    na    qtail vss sky130_fd_pr__nfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xqa
-xqm   qmir  qmir  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ long L for gain
-xqo   pg    qmir  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xqm
+xqa   qmir  nb    qtail vss sky130_fd_pr__nfet_01v8_lvt w=64   l=4    ad=18.56  as=18.56  pd=128.58 ps=128.58 $ lvt for headroom at 0.53 V and 125 C, area for offset
+xqb   pg    na    qtail vss sky130_fd_pr__nfet_01v8_lvt w=64   l=4    ad=18.56  as=18.56  pd=128.58 ps=128.58 $ matched to xqa
+xqm   qmir  qmir  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=12   ad=2.32   as=2.32   pd=16.58 ps=16.58  $ density of xpa, so pg rests near qmir
+xqo   pg    qmir  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=12   ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xqm
 xqc   pg    vdd             sky130_fd_pr__cap_mim_m3_1  w=22   l=22                                            $ 1 pF dominant pole, tied to vdd
-xpa   na    pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ long L, about 14 uA
-xpb   nbt   pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xpa
-xpc   vref  pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xpa
-xd1   na    na    vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ 1x diode
-xrq   nbt   nb    vss       sky130_fd_pr__res_high_po_1p41 l=40                                          $ 9.8 kOhm, sets the core current
-xd2a  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ 8x diode, eight copies of xd1
-xd2b  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ copy of xd1
-xd2c  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ copy of xd1
-xd2d  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ copy of xd1
-xd2e  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ copy of xd1
-xd2f  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ copy of xd1
-xd2g  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ copy of xd1
-xd2h  nb    nb    vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ copy of xd1
-xro   vref  vrd   vss       sky130_fd_pr__res_high_po_1p41 l=28                                          $ 0.7 of xrq, flat vref and vmid near 0.9 V
-xd3   vrd   vrd   vss   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ copy of xd1
-xcr   vref  vss             sky130_fd_pr__cap_mim_m3_1  w=22   l=22                                            $ 1 pF, filters the reference
+xpa   na    pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=24   l=12   ad=6.96   as=6.96   pd=48.58 ps=48.58  $ about 7 uA, area for mirror match
+xpb   nb    pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=24   l=12   ad=6.96   as=6.96   pd=48.58 ps=48.58  $ matched to xpa
+xpc   vref  pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=24   l=12   ad=6.96   as=6.96   pd=48.58 ps=48.58  $ matched to xpa
+
+* bipolar array
+* Drawn as a 5 x 5 array with xq1 in the centre.
+xq1   vss   vss   na        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ 1x emitter
+xq2a  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ 24x emitter, 24 copies of xq1
+xq2b  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2c  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2d  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2e  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2f  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2g  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2h  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2i  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2j  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2k  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2l  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2m  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2n  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2o  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2p  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2q  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2r  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2s  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2t  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2u  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2v  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2w  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+xq2x  vss   vss   ne        sky130_fd_pr__pnp_05v5_W3p40L3p40                                              $ copy of xq1
+
+* core resistors
+* The core resistors are the ladder's resistor in multiples of its 38.4 um
+* unit, so vref is set by length ratios. The ratio of xr1a and xr1b to xr0 sets
+* the temperature slope.
+* xr3t trims the level: every micron of its length moves vref by about 0.2%,
+* which is 2.1 mV at vhi and 1.8 mV at vlo.
+xr0   nb    ne    vss       sky130_fd_pr__res_high_po_1p41 l=115.2                                         $ three units
+xr1a  na    vss   vss       sky130_fd_pr__res_high_po_1p41 l=734.4                                         $ 19.125 units
+xr1b  nb    vss   vss       sky130_fd_pr__res_high_po_1p41 l=734.4                                         $ matched to xr1a
+xr3   vref  vtrim vss       sky130_fd_pr__res_high_po_1p41 l=460.8                                         $ twelve units
+xr3t  vtrim vss   vss       sky130_fd_pr__res_high_po_1p41 l=8.3                                           $ level trim
+xcr   vref  vss             sky130_fd_pr__cap_mim_m3_1  w=45   l=45                                            $ 4 pF, a 0.5 us pole that hides the core's supply transients
 
 cw_na   na   vss 2f                                                       $ wire estimate
-cw_nbt  nbt  vss 2f                                                       $ wire estimate
+cw_nb   nb   vss 2f                                                       $ wire estimate
 cw_pg   pg   vss 5f                                                       $ wire estimate
 
 * reference start-up
@@ -92,26 +121,23 @@ xlm   ldio  ldio  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   
 xlo   lgate ldio  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xlm
 xlz   lgate lzero vss       sky130_fd_pr__res_high_po_1p41 l=20                                          $ 4.9 kOhm, a zero for 90 degrees of margin
 xlc   lzero vdd             sky130_fd_pr__cap_mim_m3_1  w=45   l=45                                            $ 4 pF dominant pole, tied to vdd for supply rejection
-xlp   vhi   lgate vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=9    l=2    ad=2.61   as=2.61   pd=18.58 ps=18.58  $ 4.5 times xlo for the 11 uA ladder
+xlp   vhi   lgate vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=11   l=2    ad=3.19   as=3.19   pd=22.58 ps=22.58  $ 5.5 times xlo for the 14 uA ladder
 
 * ladder
 * Every segment is built from one resistor unit, so the taps are exact shares
-* of vfb: vlo 16/15, vmid 17/15 and vhi 18/15.
-xrh1  vhi   vmid  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ 9.4 kOhm unit, 11 uA ladder, two in parallel
+* of vfb: vlo 13/12, vmid 14/12 and vhi 15/12.
+xrh1  vhi   vmid  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ 9.4 kOhm unit, 14 uA ladder, two in parallel
 xrh2  vhi   vmid  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
 xrm1  vmid  vlo   vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit, two in parallel
 xrm2  vmid  vlo   vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
 xrl1  vlo   vfb   vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit, two in parallel
 xrl2  vlo   vfb   vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
-xrb1  vfb   bot1  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit, seven and a half to vss
+xrb1  vfb   bot1  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit, six to vss
 xrb2  bot1  bot2  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
 xrb3  bot2  bot3  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
 xrb4  bot3  bot4  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
 xrb5  bot4  bot5  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
-xrb6  bot5  bot6  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
-xrb7  bot6  bot7  vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
-xrb8  bot7  vss   vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit, two in parallel
-xrb9  bot7  vss   vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
+xrb6  bot5  vss   vss sky130_fd_pr__res_high_po_1p41 l=38.4                                                 $ unit
 
 cw_vhi  vhi  vss 10f                                                      $ wire estimate
 cw_vmid vmid vss 10f                                                      $ wire estimate
