@@ -110,4 +110,19 @@ xbanka a vss band0 band1 band2 band3 band4 reif_osc_bank
 xbankb b vss band0 band1 band2 band3 band4 reif_osc_bank
 xbankc c vss band0 band1 band2 band3 band4 reif_osc_bank
 xbankd d vss band0 band1 band2 band3 band4 reif_osc_bank
+
+* start hold
+* From the regulator's enable every net settles at the inverters' trip point,
+* where the ring grows too slowly at ss and -40 C to start on round-off.
+* holdb follows vreg through xrh and xch (45 ns at tt), so hold pulls a low
+* while vreg rises and lets go once it has settled. b, c and d each carry the
+* same nfet held off, so every net has the same load.
+xch   holdb vss     sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1                                                       $ 102 fF
+xrh   holdb vreg    vss  sky130_fd_pr__res_xhigh_po_0p35 l=60                                                    $ 442 kOhm at tt, half of it left coarse 0 unstarted at ss and -40 C
+xih   hold  holdb   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ static level
+xjh   hold  holdb   vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2     l=0.35 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ static level
+xha   a     hold    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 2 um started as soon as 4 um
+xhb   b     vss     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ load of xha, off
+xhc   c     vss     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ load of xha, off
+xhd   d     vss     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ load of xha, off
 .ends reif_osc
