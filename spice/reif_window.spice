@@ -95,7 +95,7 @@ xr0   nb    ne    vss       sky130_fd_pr__res_high_po_1p41 l=115.2              
 xr1a  na    vss   vss       sky130_fd_pr__res_high_po_1p41 l=734.4                                         $ 19.125 units
 xr1b  nb    vss   vss       sky130_fd_pr__res_high_po_1p41 l=734.4                                         $ matched to xr1a
 xr3   vref  vtrim vss       sky130_fd_pr__res_high_po_1p41 l=460.8                                         $ twelve units
-xr3t  vtrim vss   vss       sky130_fd_pr__res_high_po_1p41 l=8.3                                           $ level trim
+xr3t  vtrim vss   vss       sky130_fd_pr__res_high_po_1p41 l=8.2                                           $ level trim
 xcr   vref  vss             sky130_fd_pr__cap_mim_m3_1  w=45   l=45                                            $ 4 pF, a 0.5 us pole that hides the core's supply transients
 
 cw_na   na   vss 2f                                                       $ wire estimate
@@ -115,8 +115,8 @@ cw_kick kick vss 2f                                                       $ wire
 * The compensation capacitor goes to vdd, so lgate follows a supply step and
 * the PMOS current does not move.
 xlt   ltail nbias vss   vss sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ half the nbias diode, 5 uA tail
-xla   ldio  vfb   ltail vss sky130_fd_pr__nfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ lvt for headroom at 0.8 V, area for offset
-xlb   lgate vref  ltail vss sky130_fd_pr__nfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xla
+xla   ldio  vfb   ltail vss sky130_fd_pr__nfet_01v8_lvt w=32   l=4    ad=9.28   as=9.28   pd=64.58 ps=64.58  $ lvt for headroom at 0.8 V, area for offset
+xlb   lgate vref  ltail vss sky130_fd_pr__nfet_01v8_lvt w=32   l=4    ad=9.28   as=9.28   pd=64.58 ps=64.58  $ matched to xla
 xlm   ldio  ldio  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ lvt keeps the pair saturated at 1.71 V
 xlo   lgate ldio  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xlm
 xlz   lgate lzero vss       sky130_fd_pr__res_high_po_1p41 l=20                                          $ 4.9 kOhm, a zero for 90 degrees of margin
