@@ -10,7 +10,7 @@
 # outputs and the bank in its own slice, one forward gate and one latch gate.
 # The pitches below come from the kit's generators (0.48 um nfet and 0.64 um
 # pfet finger pitch) and the MIM rule capm.11 (1.34 um from a capacitor to
-# other met3), which sets the 5.28 x 3.82 um bank pitch and so the slice width.
+# other met3), which sets the 4.8 x 3.34 um bank pitch and so the slice width.
 
 random seed 130
 snap internal
@@ -141,15 +141,6 @@ proc stub {x y1 y2} {
     via1v $x $y2
 }
 
-# substrate tap column from y1 down to y2
-proc vtap {x y1 y2} {
-    rect psubdiff [expr {$x-0.205}] [expr {$y2-0.12}] [expr {$x+0.205}] [expr {$y1+0.12}]
-    rect psubdiffcont [expr {$x-0.085}] $y2 [expr {$x+0.085}] $y1
-    rect li    [expr {$x-0.165}] [expr {$y2-0.08}] [expr {$x+0.165}] [expr {$y1+0.08}]
-    rect mcon  [expr {$x-0.085}] $y2 [expr {$x+0.085}] $y1
-    vwire m1 $x [expr {$y2-0.1}] [expr {$y1+0.1}] 0.5
-}
-
 # taps: n+ in the well to vreg, p+ in the substrate to vss
 proc tap {kind y x1 x2} {
     if {$kind eq "n"} {set diff nsubdiff; set cont nsubdiffcont} \
@@ -165,9 +156,9 @@ proc tap {kind y x1 x2} {
 # floorplan, um
 # ============================================================================
 # slices and inverter groups
-set width    21.12
-set fwdx     4.4
-set latchx   17.4
+set width    19.2
+set fwdx     4.0
+set latchx   15.2
 
 # bus tracks, each net between two vss shields; the wide pitch keeps the
 # nets' coupling to the shields low
@@ -177,69 +168,35 @@ set top      [expr {4 * $pitch}]
 set shields  [list $top [expr {2 * $pitch}] 0.0 [expr {-2 * $pitch}] [expr {-$top}]]
 
 # rows above the bus: pfet inputs, forward and latch enables, well taps
-set yPin     [expr {$top + 4.9}]
-set yPfwd    [expr {$top + 25.0}]
-set yPlatch  [expr {$top + 47.85}]
-set yVrail   [expr {$top + 38.3}]
-set yNtap    [list [expr {$top + 9.7}] $yVrail [expr {$top + 59.5}]]
-array set lowP [list en1b [expr {$top + 10.4}] en0b [expr {$top + 11.0}] vss [expr {$top + 11.6}]]
-array set topP [list vss [expr {$top + 57.6}] en0b [expr {$top + 58.2}] en1b [expr {$top + 58.8}]]
+set yPin     [expr {$top + 4.1}]
+set yPfwd    [expr {$top + 20.9}]
+set yPlatch  [expr {$top + 43.0}]
+set yVrail   [expr {$top + 31.7}]
+set yNtap    [list [expr {$top + 8.1}] $yVrail [expr {$top + 56.4}]]
+array set lowP [list en1b [expr {$top + 8.8}] en0b [expr {$top + 9.4}] vss [expr {$top + 10.0}]]
+array set topP [list vss [expr {$top + 54.5}] en0b [expr {$top + 55.1}] en1b [expr {$top + 55.7}]]
 
 # rows below the bus: nfet inputs, enables and switches, control lines
-set yNin     [expr {-$top - 4.9}]
-set yNen     [expr {-$top - 23.4}]
+set yNin     [expr {-$top - 4.1}]
+set yNen     [expr {-$top - 18.6}]
 set yVssN    [expr {$yNen + 0.25}]
-set yPtap    [list [expr {-$top - 9.7}] [expr {-$top - 42.0}]]
+set yPtap    [list [expr {-$top - 8.3}] [expr {-$top - 33.6}]]
 foreach net {vreg en0 en1 band0 band1 band2 band3 band4} {
-    set lineN($net) [expr {-$top - 37.0 - 0.6 * [llength [array names lineN]]}]
+    set lineN($net) [expr {-$top - 28.6 - 0.6 * [llength [array names lineN]]}]
 }
 
-# bank: MIM units on a 5.28 x 3.82 um pitch, top dummy row centre
-# The array sits 0.97 um left in its slices to put the channel between
-# columns 1 and 2 under the top-plate line.
-set mimw     2.28
-set mimx     5.28
-set mimy     3.82
-set mimShift -0.97
-set yDummy   [expr {-$top - 46.1}]
+# bank: MIM units on a 4.8 x 3.34 um pitch, top dummy row centre
+set mimx     4.8
+set mimy     3.34
+set yDummy   [expr {-$top - 37.4}]
 
 # spines and cell edge
 set xVss    -10.5
 set xVreg   -12.0
-set xEnd     84.7
+set xEnd     77.0
 
 # enable level lines on met3
 array set xLine {coarse0 -8.55 en0b -7.25 en0 -5.15 coarse1 -4.35 en1b -3.05 en1 -0.95}
-
-# ============================================================================
-# device sizes, per inverter kind
-# ============================================================================
-# Inputs: pfet width, fingers and the columns of output and sources 01, 2
-# and 3, then the same for the nfet. The segment widths follow from the
-# finger share of each source.
-array set inputs {
-    f {7.5  8 {{1 3 5 7} {2 4} {0 8} 6}  7.5 6 {{1 3 5} {2 4} 0 6}}
-    l {5.25 8 {{1 3 5 7} {2 4} {0 8} 6}  4.2 8 {{1 3 5 7} {2 4} {0 8} 6}}
-}
-
-# Enables: pfet width, fingers and gate groups, then the nfet. Every group
-# takes an even finger count, so that no drain column is shared between two
-# internal nodes.
-array set enables {
-    f {25.0 24 {vss 0 11 en0b 12 17 en1b 18 23}  22.5 12 {vreg 0 7 en0 8 9 en1 10 11}}
-    l {17.5 24 {vss 0 11 en0b 12 17 en1b 18 23}  25.2  8 {vreg 0 3 en0 4 5 en1 6 7}}
-}
-
-# drain columns of each gate group
-proc drains {groups} {
-    set result {}
-    foreach {net f1 f2} $groups {
-        set cols {}
-        for {set k [expr {$f1 + 1}]} {$k <= $f2 + 1} {incr k 2} {lappend cols $k}
-        lappend result $cols
-    }
-    return $result
-}
 
 # ============================================================================
 # one inverter: input pair and its enables
@@ -247,25 +204,26 @@ proc drains {groups} {
 # kind f (forward) or l (latch); in and out are ring nets
 proc inverter {s kind in out} {
     global width fwdx latchx yPin yPfwd yPlatch yNin yNen yVrail lowP topP lineN track
-    global inputs enables
     set x0 [expr {$s * $width}]
     if {$kind eq "f"} {
-        set xc [expr {$x0 + $fwdx}]
-        set levels {-2.7 -0.9 0.9 2.7}
-        set ypen $yPfwd; set sidepen -1
-        set penlevels {-11.8 -11.0 -10.2}
-        set nenlevels {10.2 9.4 8.6}
+        set xc [expr {$x0 + $fwdx}]; set wi 6.0
+        set levels {-2.25 -0.75 0.75 2.25}
+        set ypen $yPfwd; set wpen 20.0; set nfpen 24; set sidepen -1
+        set pengroups {vss 0 11 en0b 12 17 en1b 18 23}
+        set pendrains {{1 3 5 7 9 11} {13 15 17} {19 21 23}}
+        set penlevels {-9.3 -8.5 -7.7}
+        set wnen 18.0; set nenlevels {8.0 7.2 6.4}
     } else {
-        set xc [expr {$x0 + $latchx}]
+        set xc [expr {$x0 + $latchx}]; set wi 4.2
         set levels {-1.5 -0.5 0.5 1.5}
-        set ypen $yPlatch; set sidepen 1
-        set penlevels {-7.85 -7.05 -6.25}
-        set nenlevels {11.4 10.6 9.8}
+        set ypen $yPlatch; set wpen 21.0; set nfpen 16; set sidepen 1
+        set pengroups {vss 0 7 en0b 8 11 en1b 12 15}
+        set pendrains {{1 3 5 7} {9 11} {13 15}}
+        set penlevels {-9.6 -8.8 -8.0}
+        set wnen 12.6; set nenlevels {5.8 5.0 4.2}
     }
-    lassign $inputs($kind) wp nfp colsp wn nfn colsn
-    lassign $enables($kind) wpen nfpen pengroups wnen nfnen nengroups
-    set pendrains [drains $pengroups]
-    set nendrains [drains $nengroups]
+
+    # enables take fingers of 18 to 21 um, inputs 6 and 4.2 um
 
     # gate, internal nodes 01 2 3, output
     set xg  [expr {$xc - 1.6}]
@@ -275,23 +233,29 @@ proc inverter {s kind in out} {
     # input pair
     set p pin${kind}_$out
     set n nin${kind}_$out
-    mos $p sky130_fd_pr__pfet_01v8_lvt $wp 0.35 $nfp $xc $yPin
-    mos $n sky130_fd_pr__nfet_01v8_lvt $wn 0.15 $nfn $xc $yNin
+    mos $p sky130_fd_pr__pfet_01v8_lvt $wi 0.35 8 $xc $yPin
+    mos $n sky130_fd_pr__nfet_01v8_lvt $wi 0.15 4 $xc $yNin
 
-    # input columns: output, then sources 01, 2 and 3
+    # pfet input columns: S2 D S01 D S01 D S3 D S2
     lassign $levels lo l1 l2 hi
-    foreach level [list $lo $l1 $l2 $hi] cp $colsp cn $colsn x [list $xo {*}$xi] {
-        strap $p [expr {$yPin + $level}] $cp $x
-        strap $n [expr {$yNin - $level}] $cn $x
-    }
+    strap $p [expr {$yPin + $lo}] {1 3 5 7} $xo
+    strap $p [expr {$yPin + $l1}] {2 4} [lindex $xi 0]
+    strap $p [expr {$yPin + $l2}] {0 8} [lindex $xi 1]
+    strap $p [expr {$yPin + $hi}] {6} [lindex $xi 2]
+
+    # nfet input columns: S2 D S01 D S3
+    strap $n [expr {$yNin - $lo}] {1 3} $xo $xo
+    strap $n [expr {$yNin - $l1}] {2} [lindex $xi 0]
+    strap $n [expr {$yNin - $l2}] {0} [lindex $xi 1]
+    strap $n [expr {$yNin - $hi}] {4} [lindex $xi 2]
 
     # gate bars, both ends
-    gatebar $p  1 0 [expr {$nfp - 1}] $xg
-    gatebar $p -1 0 [expr {$nfp - 1}] $xg
-    gatebar $n  1 1 [expr {$nfn - 1}] $xg
-    gatebar $n -1 0 [expr {$nfn - 2}] $xg
-    polybar $n  1 0 [expr {$nfn - 1}]
-    polybar $n -1 0 [expr {$nfn - 1}]
+    gatebar $p  1 0 7 $xg
+    gatebar $p -1 0 7 $xg
+    gatebar $n  1 1 3 $xg
+    gatebar $n -1 0 2 $xg
+    polybar $n  1 0 3
+    polybar $n -1 0 3
 
     # gate line, met3 across the bus
     set ytop [pady $p 1]
@@ -327,12 +291,10 @@ proc inverter {s kind in out} {
 
     # nfet enables, sources on the vss line through the row centre
     set ne nen${kind}_$out
-    mos $ne sky130_fd_pr__nfet_01v8_lvt $wnen 0.15 $nfnen $xc $yNen
-    for {set k 0} {$k <= $nfnen} {incr k 2} {
-        via1v [col $ne $k] [expr {$yNen + 0.25}]
-        if {$k < $nfnen} {padfill $ne 1 [expr {$k + 1}]}
-    }
-    foreach {net f1 f2} $nengroups {
+    mos $ne sky130_fd_pr__nfet_01v8_lvt $wnen 0.15 8 $xc $yNen
+    foreach k {0 2 4 6 8} {via1v [col $ne $k] [expr {$yNen + 0.25}]}
+    padfill $ne 1 {1 3 5 7}
+    foreach {net f1 f2} {vreg 0 3 en0 4 5 en1 6 7} {
         polybar $ne -1 $f1 $f2
         gatebar $ne -1 $f1 [expr {$f2 - 1}]
         stub [finger $ne $f1] [pady $ne -1] $lineN($net)
@@ -340,7 +302,7 @@ proc inverter {s kind in out} {
 
     # internal nodes: input sources to enable drains
     foreach x $xi l [list $l1 $l2 $hi] ype $penlevels yne $nenlevels \
-            dp $pendrains dn $nendrains {
+            dp $pendrains dn {{1 3} {5} {7}} {
         set ype [expr {$ypen + $ype}]
         set yne [expr {$yNen + $yne}]
         strap $pe $ype $dp $x $x
@@ -362,29 +324,21 @@ proc inverter {s kind in out} {
 # small bits share the column nearest their switches, because a long route
 # loads a small bit most.
 array set bitplace {4 {0 0 7} 3 {3 0 7} 2 {2 0 3} 1 {2 4 5} 0 {2 6 6}}
-array set bitdrop  {4 {-0.6 7.99} 3 {-0.6 18.55} 2 {-2.1 12.92} 1 {-1.6 13.37} 0 {-1.1 13.82}}
-
-# switch centres and finger counts
-# The largest switch takes two fingers to keep the row no taller than the
-# latch enable.
-array set switchx  {4 9.3 3 10.75 2 11.95 1 13.15 0 14.35}
-array set switchnf {4 2 3 1 2 1 1 1 0 1}
+array set bitdrop  {4 {-0.6 8.0} 3 {-0.6 17.6} 2 {-2.1 12.45} 1 {-1.6 12.9} 0 {-1.1 13.35}}
 
 proc unity {r} {return [expr {$::yDummy - $::mimy * ($r + 1)}]}
-proc unitx {c} {return [expr {$c * $::mimx + $::mimx / 2 + $::mimShift}]}
+proc unitx {c} {return [expr {$c * $::mimx + $::mimx / 2}]}
 
 proc bank {s net} {
-    global width yNen yVssN lineN bitplace bitdrop switchx switchnf track
+    global width yNen yVssN lineN bitplace bitdrop track
     set x0 [expr {$s * $width}]
 
     foreach k {0 1 2 3 4} {
-        set nf $switchnf($k)
-        set w [expr {1.6 * (1 << $k) / $nf}]
+        set w [expr {1 << $k}]
         set sw sw${k}_$net
-        mos $sw sky130_fd_pr__nfet_01v8 $w 0.15 $nf [expr {$x0 + $switchx($k)}] $yNen
-        for {set i 0} {$i <= $nf} {incr i 2} {via1v [col $sw $i] $yVssN}
-        padfill $sw 1 [expr {$nf - 1}]
-        if {$nf > 1} {polybar $sw -1 0 [expr {$nf - 1}]}
+        mos $sw sky130_fd_pr__nfet_01v8 $w 0.15 1 [expr {$x0 + 7.0 + 1.2 * (4 - $k)}] $yNen
+        via1v [col $sw 0] $yVssN
+        padfill $sw 1 0
         stub [finger $sw 0] [pady $sw -1] $lineN(band$k)
 
         # drain line down to its jog, then to the first unit of the bit
@@ -408,7 +362,7 @@ proc bank {s net} {
     set ybar [expr {$::yDummy - $::mimy / 2}]
     foreach c {0 1 2 3} last {7 7 6 7} {
         set xs [expr {[unitx [expr {4 * $s + $c}]] - 0.73}]
-        vwire m4 $xs [unity $last] $ybar 0.3
+        vwire m4 $xs [unity $last] $ybar 0.6
     }
     hwire m4 $ybar [expr {[unitx [expr {4 * $s}]] - 1.435}] \
         [expr {[unitx [expr {4 * $s + 3}]] - 0.025}] 0.4
@@ -436,10 +390,12 @@ proc plate {c r} {
     return dummy
 }
 
+# The generator's 2 um minimum is its own default; capm.1 allows 1 um, so
+# the schematic's 1.8 um units are drawn with wmin and lmin lowered.
 proc mimarray {} {
-    global mimw mimx mimy
+    global mimx mimy
     set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-        [list w $mimw l $mimw]]
+        {w 1.8 l 1.8 wmin 1.8 lmin 1.8}]
     set unit [place sky130_fd_pr__cap_mim_m3_1 mim_proto $params 0 0]
     select cell mim_proto
     delete
@@ -454,16 +410,16 @@ proc mimarray {} {
 
             # dummies: top plate shorted to the bottom plate
             if {$p eq "dummy"} {
-                rect m4 [expr {$x - 0.03}] [expr {$y - 0.24}] [expr {$x + 1.6}] [expr {$y + 0.24}]
+                rect m4 [expr {$x - 0.03}] [expr {$y - 0.24}] [expr {$x + 1.34}] [expr {$y + 0.24}]
             }
 
             # Bottom plates of one group are joined by narrow straps, not
             # filled: the plate's met3 is most of the switch node's load.
             if {$c < 16 && [plate [expr {$c + 1}] $r] eq $p} {
-                hwire m3 $y [expr {$x + 2.04}] [expr {$x + $mimx - 2.04}] 0.5
+                hwire m3 $y [expr {$x + 1.8}] [expr {$x + $mimx - 1.8}] 0.5
             }
             if {$r < 8 && [plate $c [expr {$r + 1}]] eq $p} {
-                vwire m3 [expr {$x + 1.04}] [expr {$y - $mimy + 1.31}] [expr {$y - 1.31}] 0.5
+                vwire m3 [expr {$x + 0.8}] [expr {$y - $mimy + 1.07}] [expr {$y - 1.07}] 0.5
             }
         }
     }
@@ -536,7 +492,7 @@ levels
 mimarray
 
 # well over every pfet row, taps to vreg and vss
-rect nwell -9.0 [expr {$top + 0.6}] [expr {$xEnd + 0.6}] [expr {$top + 60.0}]
+rect nwell -9.0 [expr {$top + 0.6}] [expr {$xEnd + 0.6}] [expr {$top + 56.9}]
 foreach y $yNtap {
     tap n $y -8.5 $xEnd
     hwire m1 $y $xVreg $xEnd 0.5
@@ -548,14 +504,8 @@ foreach y $yPtap {
     hwire m1 $y $xVss $xEnd 0.5
 }
 
-# The enable row is too tall for the two tap rows alone (latch-up, 15 um),
-# so a tap column stands between the slices.
-foreach s {0 1 2 3 4} {
-    vtap [expr {$s * $width - 0.62}] [lindex $yPtap 0] [expr {$yNen - 12.6}]
-}
-
 # bus
-foreach net {a b c d} {hwire m2 $track($net) [expr {$fwdx - 1.9}] [expr {3 * $width + $latchx + 1.9}] 0.2}
+foreach net {a b c d} {hwire m2 $track($net) 0.0 [expr {4 * $width}] 0.2}
 foreach y $shields {
     hwire m2 $y $xVss $xEnd 0.2
     via2 $xVss $y
@@ -578,7 +528,7 @@ via2 $xVreg $lineN(vreg)
 vwire m3 $xVss  [expr {$yDummy - 0.5}] [expr {$topP(vss) + 0.2}] 1.0
 vwire m3 $xVreg $lineN(vreg) [expr {[lindex $yNtap end] + 0.2}] 1.0
 foreach y $yPtap {via1v $xVss $y; via2 $xVss $y}
-hwire m3 $yDummy $xVss [expr {[unitx -1] - 2.04}] 1.0
+hwire m3 $yDummy $xVss [expr {[unitx -1] - 1.8}] 1.0
 
 # ============================================================================
 # ports, in the order of the schematic
@@ -591,7 +541,7 @@ proc pin {name layer x y index} {
 }
 pin vreg m3 $xVreg 20.0 1
 pin vss  m3 $xVss 20.0 2
-foreach net {a b c d} i {3 4 5 6} {pin $net m2 [expr {3 * $width + $latchx + 1.7}] $track($net) $i}
+foreach net {a b c d} i {3 4 5 6} {pin $net m2 [expr {4 * $width - 0.2}] $track($net) $i}
 foreach k {0 1 2 3 4} {pin band$k m2 0.7 $lineN(band$k) [expr {7 + $k}]}
 pin coarse0 m3 $xLine(coarse0) 0.0 12
 pin coarse1 m3 $xLine(coarse1) 0.0 13

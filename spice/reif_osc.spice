@@ -11,28 +11,27 @@
 .subckt reif_osc_fwd in out vreg vss en0 en0b en1 en1b
 
 * segments 0 and 1
-xm01  n01  vreg    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=180   l=0.15 ad=52.2   as=52.2   pd=360.58 ps=360.58 $ tied on so every segment has the same stack
-xn01  out  in      n01  vss  sky130_fd_pr__nfet_01v8_lvt w=30    l=0.15 ad=8.7    as=8.7    pd=60.58  ps=60.58  $ two segments merged
-xq01  p01  vss     vreg vreg sky130_fd_pr__pfet_01v8_lvt w=300   l=0.35 ad=87     as=87     pd=600.58 ps=600.58 $ tied on so every segment has the same stack
-xp01  out  in      p01  vreg sky130_fd_pr__pfet_01v8_lvt w=30    l=0.35 ad=8.7    as=8.7    pd=60.58  ps=60.58  $ two segments merged
+xm01  n01  vreg    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=72    l=0.15 ad=20.88  as=20.88  pd=144.58 ps=144.58 $ tied on so every segment has the same stack
+xn01  out  in      n01  vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ two segments merged
+xq01  p01  vss     vreg vreg sky130_fd_pr__pfet_01v8_lvt w=240   l=0.35 ad=69.6   as=69.6   pd=480.58 ps=480.58 $ tied on so every segment has the same stack
+xp01  out  in      p01  vreg sky130_fd_pr__pfet_01v8_lvt w=24    l=0.35 ad=6.96   as=6.96   pd=48.58  ps=48.58  $ two segments merged
 
 * segment 2
-xm2   n2   en0     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=45    l=0.15 ad=13.05  as=13.05  pd=90.58  ps=90.58  $ six times the input, 12% faster than three at ss
-xn2   out  in      n2   vss  sky130_fd_pr__nfet_01v8_lvt w=7.5   l=0.15 ad=2.175  as=2.175  pd=15.58  ps=15.58  $ 2.5 times 3 um, the nfet inputs carry 84% of the ring's mismatch
-xq2   p2   en0b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=150   l=0.35 ad=43.5   as=43.5   pd=300.58 ps=300.58 $ ten times the input, the pfet stack is the slow one
-xp2   out  in      p2   vreg sky130_fd_pr__pfet_01v8_lvt w=15    l=0.35 ad=4.35   as=4.35   pd=30.58  ps=30.58  $ 1.25 times 12 um, 10% of the mismatch, wider costs speed and current
+xm2   n2   en0     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=36    l=0.15 ad=10.44  as=10.44  pd=72.58  ps=72.58  $ six times the input, 12% faster than three at ss
+xn2   out  in      n2   vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ min L, 0.3 costs 22% of the speed at 0.9 V
+xq2   p2   en0b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=120   l=0.35 ad=34.8   as=34.8   pd=240.58 ps=240.58 $ ten times the input, the pfet stack is the slow one
+xp2   out  in      p2   vreg sky130_fd_pr__pfet_01v8_lvt w=12    l=0.35 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ min L, twice the nfet for hole mobility
 
 * segment 3
-xm3   n3   en1     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=45    l=0.15 ad=13.05  as=13.05  pd=90.58  ps=90.58  $ same as segment 2
-xn3   out  in      n3   vss  sky130_fd_pr__nfet_01v8_lvt w=7.5   l=0.15 ad=2.175  as=2.175  pd=15.58  ps=15.58  $ same as segment 2
-xq3   p3   en1b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=150   l=0.35 ad=43.5   as=43.5   pd=300.58 ps=300.58 $ same as segment 2
-xp3   out  in      p3   vreg sky130_fd_pr__pfet_01v8_lvt w=15    l=0.35 ad=4.35   as=4.35   pd=30.58  ps=30.58  $ same as segment 2
+xm3   n3   en1     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=36    l=0.15 ad=10.44  as=10.44  pd=72.58  ps=72.58  $ same as segment 2
+xn3   out  in      n3   vss  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ same as segment 2
+xq3   p3   en1b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=120   l=0.35 ad=34.8   as=34.8   pd=240.58 ps=240.58 $ same as segment 2
+xp3   out  in      p3   vreg sky130_fd_pr__pfet_01v8_lvt w=12    l=0.35 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ same as segment 2
 .ends reif_osc_fwd
 
-* The latch pfets are 0.7 of the forward pfets. The latch nfets are twice
-* their former 4.2 um for matching, 1.12 of the forward nfets. At a ratio of
-* 0.5 or less the ring can rest in the static state with a equal to c, and a
-* stronger latch only slows it (0.9 was 12% slower at ss).
+* The latch is 0.7 of the forward width. At 0.5 or less the ring can rest
+* in the static state with a equal to c, and a stronger latch only slows it
+* (0.9 was 12% slower at ss).
 
 * ==================================================================
 * latch inverter, four segments
@@ -40,22 +39,22 @@ xp3   out  in      p3   vreg sky130_fd_pr__pfet_01v8_lvt w=15    l=0.35 ad=4.35 
 .subckt reif_osc_latch in out vreg vss en0 en0b en1 en1b
 
 * segments 0 and 1
-xm01  n01  vreg    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=100.8 l=0.15 ad=29.232 as=29.232 pd=202.18 ps=202.18 $ tied on so every segment has the same stack
-xn01  out  in      n01  vss  sky130_fd_pr__nfet_01v8_lvt w=16.8  l=0.15 ad=4.872  as=4.872  pd=34.18  ps=34.18  $ two segments merged
-xq01  p01  vss     vreg vreg sky130_fd_pr__pfet_01v8_lvt w=210   l=0.35 ad=60.9   as=60.9   pd=420.58 ps=420.58 $ tied on so every segment has the same stack
-xp01  out  in      p01  vreg sky130_fd_pr__pfet_01v8_lvt w=21    l=0.35 ad=6.09   as=6.09   pd=42.58  ps=42.58  $ two segments merged
+xm01  n01  vreg    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=50.4  l=0.15 ad=14.616 as=14.616 pd=101.38 ps=101.38 $ tied on so every segment has the same stack
+xn01  out  in      n01  vss  sky130_fd_pr__nfet_01v8_lvt w=8.4   l=0.15 ad=2.436  as=2.436  pd=17.38  ps=17.38  $ two segments merged
+xq01  p01  vss     vreg vreg sky130_fd_pr__pfet_01v8_lvt w=168   l=0.35 ad=48.72  as=48.72  pd=336.58 ps=336.58 $ tied on so every segment has the same stack
+xp01  out  in      p01  vreg sky130_fd_pr__pfet_01v8_lvt w=16.8  l=0.35 ad=4.872  as=4.872  pd=34.18  ps=34.18  $ two segments merged
 
 * segment 2
-xm2   n2   en0     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=50.4  l=0.15 ad=14.616 as=14.616 pd=101.38 ps=101.38 $ six times the input
-xn2   out  in      n2   vss  sky130_fd_pr__nfet_01v8_lvt w=8.4   l=0.15 ad=2.436  as=2.436  pd=17.38  ps=17.38  $ twice 4.2 um for area, 6% of the mismatch
-xq2   p2   en0b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=105   l=0.35 ad=30.45  as=30.45  pd=210.58 ps=210.58 $ ten times the input
-xp2   out  in      p2   vreg sky130_fd_pr__pfet_01v8_lvt w=10.5  l=0.35 ad=3.045  as=3.045  pd=21.58  ps=21.58  $ 1.25 times 8.4 um, 0.7 of the forward pfet
+xm2   n2   en0     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=25.2  l=0.15 ad=7.308  as=7.308  pd=50.98  ps=50.98  $ 0.7 of forward
+xn2   out  in      n2   vss  sky130_fd_pr__nfet_01v8_lvt w=4.2   l=0.15 ad=1.218  as=1.218  pd=8.98   ps=8.98   $ 0.7 of forward
+xq2   p2   en0b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=84    l=0.35 ad=24.36  as=24.36  pd=168.58 ps=168.58 $ 0.7 of forward
+xp2   out  in      p2   vreg sky130_fd_pr__pfet_01v8_lvt w=8.4   l=0.35 ad=2.436  as=2.436  pd=17.38  ps=17.38  $ 0.7 of forward
 
 * segment 3
-xm3   n3   en1     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=50.4  l=0.15 ad=14.616 as=14.616 pd=101.38 ps=101.38 $ same as segment 2
-xn3   out  in      n3   vss  sky130_fd_pr__nfet_01v8_lvt w=8.4   l=0.15 ad=2.436  as=2.436  pd=17.38  ps=17.38  $ same as segment 2
-xq3   p3   en1b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=105   l=0.35 ad=30.45  as=30.45  pd=210.58 ps=210.58 $ same as segment 2
-xp3   out  in      p3   vreg sky130_fd_pr__pfet_01v8_lvt w=10.5  l=0.35 ad=3.045  as=3.045  pd=21.58  ps=21.58  $ same as segment 2
+xm3   n3   en1     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=25.2  l=0.15 ad=7.308  as=7.308  pd=50.98  ps=50.98  $ same as segment 2
+xn3   out  in      n3   vss  sky130_fd_pr__nfet_01v8_lvt w=4.2   l=0.15 ad=1.218  as=1.218  pd=8.98   ps=8.98   $ same as segment 2
+xq3   p3   en1b    vreg vreg sky130_fd_pr__pfet_01v8_lvt w=84    l=0.35 ad=24.36  as=24.36  pd=168.58 ps=168.58 $ same as segment 2
+xp3   out  in      p3   vreg sky130_fd_pr__pfet_01v8_lvt w=8.4   l=0.35 ad=2.436  as=2.436  pd=17.38  ps=17.38  $ same as segment 2
 .ends reif_osc_latch
 
 * ==================================================================
@@ -63,16 +62,16 @@ xp3   out  in      p3   vreg sky130_fd_pr__pfet_01v8_lvt w=10.5  l=0.35 ad=3.045
 * ==================================================================
 .subckt reif_osc_bank net vss band0 band1 band2 band3 band4
 
-xc0   net  s0      sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28 m=1                                                $ unit about 11.8 fF, 1.6 times the area for matching
-xs0   s0   band0   vss  vss  sky130_fd_pr__nfet_01v8     w=1.6   l=0.15 ad=0.464  as=0.464  pd=3.78   ps=3.78  $ about 510 Ohm on, same R*C and Q as the 1.8 um unit
-xc1   net  s1      sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28 m=2                                                $ 2 units
-xs1   s1   band1   vss  vss  sky130_fd_pr__nfet_01v8     w=3.2   l=0.15 ad=0.928  as=0.928  pd=6.98   ps=6.98  $ 2 units, same R*C as bit 0
-xc2   net  s2      sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28 m=4                                                $ 4 units
-xs2   s2   band2   vss  vss  sky130_fd_pr__nfet_01v8     w=6.4   l=0.15 ad=1.856  as=1.856  pd=13.38  ps=13.38 $ 4 units, same R*C as bit 0
-xc3   net  s3      sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28 m=8                                                $ 8 units
-xs3   s3   band3   vss  vss  sky130_fd_pr__nfet_01v8     w=12.8  l=0.15 ad=3.712  as=3.712  pd=26.18  ps=26.18 $ 8 units, same R*C as bit 0
-xc4   net  s4      sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28 m=16                                               $ 16 units
-xs4   s4   band4   vss  vss  sky130_fd_pr__nfet_01v8     w=25.6  l=0.15 ad=7.424  as=7.424  pd=51.78  ps=51.78 $ 16 units, same R*C as bit 0
+xc0   net  s0      sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=1                                           $ unit 7.6 fF, 2.3% of the net at band 0 at ss
+xs0   s0   band0   vss  vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 820 Ohm on, Q about 33 at 700 MHz
+xc1   net  s1      sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=2                                           $ 2 units
+xs1   s1   band1   vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 2 units, same R*C as bit 0
+xc2   net  s2      sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=4                                           $ 4 units
+xs2   s2   band2   vss  vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 4 units, same R*C as bit 0
+xc3   net  s3      sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=8                                           $ 8 units
+xs3   s3   band3   vss  vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 8 units, same R*C as bit 0
+xc4   net  s4      sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=16                                          $ 16 units
+xs4   s4   band4   vss  vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 16 units, same R*C as bit 0
 .ends reif_osc_bank
 
 * ==================================================================
