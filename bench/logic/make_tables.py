@@ -28,12 +28,12 @@ COARSE_STEP = {0: 1 / 1.40, 1: 1.0, 3: 1.345}
 BAND_LSB = 0.0215
 LDO_OFFSET = -0.005
 
-# window taps and mean hysteresis, fixed in volts (reif_window_supply and
-# reif_window_trip, schematic)
+# window taps at each corner's own temperature (reif_window_taps, schematic,
+# bandgap window) and mean hysteresis (reif_window_trip, schematic)
 WINDOW = {
-    "tt": (0.8477, 0.9007, 0.9537, 0.00131),
-    "ss": (0.8531, 0.9065, 0.9598, 0.00124),
-    "ff": (0.8499, 0.9030, 0.9562, 0.00126),
+    "tt": (0.8558, 0.9216, 0.9875, 0.00131),
+    "ss": (0.8534, 0.9190, 0.9847, 0.00124),
+    "ff": (0.8517, 0.9172, 0.9830, 0.00126),
 }
 
 CORNERS = {
