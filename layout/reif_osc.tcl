@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# reif_osc.tcl   drawn quadrature ring, its enables and bank
+# reif_osc.tcl   drawn quadrature ring, enables, bank and start hold
 # ----------------------------------------------------------------------------
 # Run from the project root by make layout; writes build/layout/reif_osc.gds.
 
@@ -7,7 +7,8 @@
 # inverter that drives X, the latch inverter that drives X and the bank of X.
 # The four nets run as a met2 bus of equal tracks across all slices, each net
 # track between two vss shields, and every net has the same taps: two driver
-# outputs and the bank in its own slice, one forward gate and one latch gate.
+# outputs and the bank in its own slice, one forward gate, one latch gate and
+# one start-hold nfet at the left edge.
 # The pitches below come from the kit's generators (0.48 um nfet and 0.64 um
 # pfet finger pitch) and the MIM rule capm.11 (1.34 um from a capacitor to
 # other met3), which sets the 4.8 x 3.34 um bank pitch and so the slice width.
@@ -197,6 +198,16 @@ set xEnd     77.0
 
 # enable level lines on met3
 array set xLine {coarse0 -8.55 en0b -7.25 en0 -5.15 coarse1 -4.35 en1b -3.05 en1 -0.95}
+
+# start hold column, left of the spines
+set xLoad    -13.5
+set yLoad     5.8
+set yLoadTap  8.0
+set yHold    10.05
+set xRes    -21.4
+set yRes     28.0
+set xMim    -17.4
+set yMim     16.0
 
 # ============================================================================
 # one inverter: input pair and its enables
@@ -481,6 +492,115 @@ proc levels {} {
 }
 
 # ============================================================================
+# start hold, left of the spines
+# ============================================================================
+# The nets' loads sit in one row above the bus, d nearest the spines and a
+# furthest. Each track runs on to its drain line, which rises to its load, so
+# the 2 um track pitch matches the 2 um load pitch and every net gets the
+# same length of wire, part met2 and part met3.
+proc hold {} {
+    global track xLoad yLoad yLoadTap yHold xRes yRes xMim yMim xVss xVreg yNtap
+    set loads {d xhd c xhc b xhb a xha}
+
+    # loads and drain lines
+    foreach {net name} $loads k {0 1 2 3} {
+        set xd [expr {$xLoad - 2.0 * $k}]
+        mos $name sky130_fd_pr__nfet_01v8_lvt 2 0.15 1 [expr {$xd - 0.24}] $yLoad
+        hwire m2 $track($net) [expr {$xd - 0.19}] 0.0 0.2
+        via2 $xd $track($net)
+        vwire m3 $xd $track($net) [expr {$yLoad - 0.5}] 0.3
+        via2  $xd [expr {$yLoad - 0.5}]
+        via1v $xd [expr {$yLoad - 0.5}]
+
+        # source onto the top shield
+        set xs [col $name 0]
+        via1v $xs [expr {$yLoad + 0.5}]
+        vwire m2 $xs 4.0 [expr {$yLoad + 0.5}] 0.26
+        padfill $name -1 0
+
+        # held-off gates onto the tap row
+        if {$net ne "a"} {vwire m1 [finger $name 0] [pady $name 1] $yLoadTap 0.26}
+    }
+    set xShield [expr {[col xha 0] - 0.13}]
+    foreach y {4.0 2.0 0.0 -2.0 -4.0} {hwire m2 $y $xShield $xVss 0.2}
+
+    # tap row, joined to the guard ring
+    set xGuard [expr {$xRes + 0.74}]
+    tap p $yLoadTap [expr {$xGuard + 0.16}] [expr {$xLoad + 0.3}]
+    rect li [expr {$xRes + 0.66}] [expr {$yLoadTap - 0.165}] [expr {$xGuard + 0.2}] [expr {$yLoadTap + 0.165}]
+    hwire m1 $yLoadTap [expr {$xLoad + 0.3}] $xVss 0.5
+    via1v $xVss $yLoadTap
+    via2  $xVss $yLoadTap
+
+    # hold inverter over load a
+    set xn [expr {$xLoad - 6.24}]
+    set xp [expr {$xn + 2.0}]
+    mos xih sky130_fd_pr__nfet_01v8_lvt 1 0.15 1 $xn $yHold
+    mos xjh sky130_fd_pr__pfet_01v8_lvt 2 0.35 1 $xp $yHold
+    padfill xih 1 0
+    padfill xjh 1 0
+    rect nwell [expr {$xp - 0.645}] [expr {$yHold - 1.5}] [expr {$xp + 1.45}] [expr {[lindex $yNtap 0] + 0.4}]
+    tap n [lindex $yNtap 0] [expr {$xp - 0.25}] [expr {$xp + 1.15}]
+    hwire m1 [lindex $yNtap 0] [expr {$xp + 1.15}] $xVreg 0.5
+
+    # sources to their taps
+    set xs [col xih 0]
+    via1v $xs $yHold
+    vwire m2 $xs $yLoadTap $yHold 0.26
+    via1v $xs $yLoadTap
+    set xs [col xjh 1]
+    via1v $xs [expr {$yHold + 0.5}]
+    vwire m2 $xs [expr {$yHold + 0.5}] [lindex $yNtap 0] 0.26
+    via1v $xs [lindex $yNtap 0]
+
+    # hold to the xha gate
+    set xd [col xih 1]
+    via1v $xd $yHold
+    via1v [col xjh 0] $yHold
+    hwire m2 $yHold $xd [col xjh 0] 0.26
+    set ya [pady xha 1]
+    via1h [finger xha 0] $ya
+    hwire m2 $ya [finger xha 0] $xd 0.26
+    vwire m2 $xd $ya $yHold 0.26
+
+    # holdb to MIM and resistor
+    set xg [expr {($xn + $xp) / 2.0}]
+    set yn [pady xih -1]
+    set yp [pady xjh -1]
+    hwire m1 $yn [expr {$xn - 0.145}] [expr {$xg + 0.13}] 0.23
+    rect  m1 [expr {$xg - 0.13}] [expr {$yp - 0.115}] [expr {$xg + 0.13}] [expr {$yn + 0.115}]
+    hwire m1 $yp [expr {$xg - 0.13}] [expr {$xp + 0.155}] 0.23
+    set yg [expr {($yn + $yp) / 2.0}]
+    via1v $xg $yg
+    via2  $xg $yg
+    via3  $xg $yg
+    set yLow [expr {$yRes - 31.0}]
+    hwire m3 $yg [expr {$xGuard - 0.15}] $xg 0.3
+    vwire m3 $xGuard $yLow [expr {$yg + 0.15}] 0.3
+    via2 $xGuard $yLow
+    hwire m2 $yLow $xRes $xGuard 0.26
+    via1v $xRes $yLow
+    vwire m4 $xg $yg [expr {$yMim - 3.0}] 0.4
+
+    # resistor along the edge
+    # It is drawn straight, because the kit's snake form extracts longer than
+    # its l by the bends and would no longer match the schematic's 60 um.
+    set params [dict merge [sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults] {l 60}]
+    place sky130_fd_pr__res_xhigh_po_0p35 xrh $params $xRes $yRes
+    set yTop [lindex $yNtap end]
+    vwire m1 $xRes [expr {$yRes + 30.0}] $yTop 0.25
+    hwire m1 $yTop [expr {$xRes - 0.125}] $xVreg 0.5
+
+    # MIM, bottom plate to vss
+    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 7 l 7}]
+    place sky130_fd_pr__cap_mim_m3_1 xch $params $xMim $yMim
+    set xb [expr {$xMim + 4.0}]
+    via2 $xb $yMim
+    hwire m2 $yMim $xb $xVss 0.26
+    via2 $xVss $yMim
+}
+
+# ============================================================================
 # top cell
 # ============================================================================
 foreach s {0 1 2 3} net {a b c d} fwdin {b c d a} latchin {c d a b} {
@@ -489,6 +609,7 @@ foreach s {0 1 2 3} net {a b c d} fwdin {b c d a} latchin {c d a b} {
     bank $s $net
 }
 levels
+hold
 mimarray
 
 # well over every pfet row, taps to vreg and vss
