@@ -30,6 +30,11 @@ NOT_FINITE_ONLY = re.compile(rf"^{NOT_FINITE}$", re.I)
 # so it counts as trouble too
 TROUBLE = re.compile(r"\berror\b|failed|timestep too small|simulation\(s\) aborted|singular matrix|"
                      r"no such vector|is not available", re.I)
+# ngspice tries dynamic or true gmin stepping, then source stepping, for an
+# operating point; a method that fails is only a warning when a later one in
+# the same log completes.
+STEPPING_FAILED = re.compile(r"^\s*Warning: (?:Dynamic gmin|True gmin|gmin|source) stepping failed\s*$", re.I)
+STEPPING_DONE = re.compile(r"^\s*Note: (?:Dynamic gmin|True gmin|gmin|source) stepping completed\s*$", re.I)
 FAILED_MEASURE = re.compile(r"^\s*(?:Error: measure\s+(\w+)\s|\.?meas\w*\s+\w+\s+(\w+)\s.*failed!)", re.I)
 
 # reif_div_count looks for one output edge past the last that it counts; that
@@ -121,11 +126,15 @@ def figures(text):
 
 
 def trouble(text, expected=(), comments=False):
-    """Lines that mean the run went wrong, less the failed meas named in expected
-    and, with comments, a bench's own lines that start with "# "."""
+    """Lines that mean the run went wrong, less the failed meas named in expected,
+    a stepping method that a later one made good and, with comments, a bench's
+    own lines that start with "# "."""
     problems = []
-    for line in text.splitlines():
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
         if not TROUBLE.search(line) or comments and line.startswith("# "):
+            continue
+        if STEPPING_FAILED.match(line) and any(STEPPING_DONE.match(later) for later in lines[number + 1:]):
             continue
         failed = FAILED_MEASURE.search(line)
         if failed and (failed.group(1) or failed.group(2)).lower() in expected:

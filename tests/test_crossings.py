@@ -83,6 +83,12 @@ class Figures(unittest.TestCase):
         self.assertEqual(len(crossings.trouble(case("failed_measure.log"))), 2)
         self.assertEqual(len(crossings.trouble(case("aborted.log"))), 2)
 
+    def test_stepping_failure_made_good_later(self):
+        self.assertEqual(crossings.trouble(case("stepping_recovered.log")), [])
+        self.assertEqual(len(crossings.trouble(case("stepping_aborted.log"))), 3)
+        # a completion before the failure does not excuse it
+        self.assertEqual(len(crossings.trouble(case("stepping_late_failure.log"))), 3)
+
     def test_expected_failure_is_named_measure_only(self):
         self.assertEqual(crossings.trouble(case("divider_extra.log"), {"extra"}), [])
         self.assertEqual(len(crossings.trouble(case("divider_extra.log"), {"t1"})), 2)
