@@ -295,11 +295,14 @@ is not built yet names its open item in signoff/pending.
        fastest code the search can choose reaches 598.5 MHz at vhi on the extracted
        ring, and at sf, 1.71 V, -40 C 600 MHz lies above the window.
      - serious
-     - The oscillator rows are judged at -40 and 125 C at every process corner. The
-       range at every crossing with margin is not built yet.
-     - vco bench at six points: range_low, range_high and band_overlap met at all six,
-       the search's code at ss -40 C spans 352.1 to 598.4 MHz (crossing-ss-cold-search,
-       reif:spec:supply_step).
+     - The oscillator rows are judged at -40 and 125 C at every process corner, and the
+       crossings add sf_cold and fs_hot. The window's reference is a PNP bandgap core,
+       so vhi stays within 0.981 to 0.988 V at every crossing.
+     - vco bench at the six sign-off points and make crossing-vco: the search's fastest
+       code reaches 653.2 MHz at vhi at ss -40 C and 654.8 MHz at sf_cold, and the
+       slowest code 358.6 MHz at vlo at ff 125 C (extracted ring of ef2a7bf). The case
+       at ff, 125 C, N = 8 now locks at band 30 inside the window with cal_fail clear
+       (logic bench, listed miss range_end_hot_n8, whose target is no longer a range end).
    * - V2
      - The transistor loop starts at the model's lock point, never where the product
        releases.
@@ -309,8 +312,10 @@ is not built yet names its open item in signoff/pending.
    * - V3
      - Phase spacing is measured as positions against out0, not as the four spacings.
      - serious
-     - Not built yet.
-     - Open (reif:spec:phase_spacing).
+     - bench/spacing.py takes the four spacings out0 to out1, out1 to out2, out2 to out3
+       and out3 to the next out0 against a quarter period, worst over every sample,
+       with known-answer tests of unequal deviations in both orders (tests/test_spacing.py).
+     - phase_spacing row. The drawn ring stays open (reif:spec:phase_spacing).
    * - V4
      - The model's bank rows see three codes of 32, so no carry step is judged.
      - moderate
@@ -320,9 +325,11 @@ is not built yet names its open item in signoff/pending.
    * - V5
      - The vco bench picks the supply-step code with its own copy of the search.
      - moderate
-     - Not built yet. Where that code misses 600 MHz the row is left unmeasured, not
-       the bench stopped.
-     - Open (reif:spec:supply_step at ss -40 C).
+     - The step code comes from reif_model startup on the bench's own corner tables, as
+       the loop bench takes it, and the range margins are printed as figures.
+     - supply_step on the logic's code at the six sign-off points (tests/test_vco.py
+       for the start-up reading); the row is open at ss -40 C and fs_hot
+       (reif:spec:supply_step).
    * - V6
      - The whole-loop run passes 30 minutes a corner, and the split was no faster.
      - moderate
@@ -336,5 +343,8 @@ is not built yet names its open item in signoff/pending.
      - At slow and cold the ring takes up to 0.44 us to start, past the logic's
        0.32 us wait.
      - moderate
-     - Not built yet. The start cases are judged on a project row.
-     - ring_start, open at ss -40 C (reif:spec:ring_start).
+     - A start hold in reif_osc: while an RC on vreg (442 kOhm, 102 fF) is low, an nfet
+       pulls net a to vss, so the ring leaves the symmetric state by design.
+     - bench/blocks/reif_osc_enable.spice from every net at 0 V: quadrature 94 to 97 ns
+       after enable at ss_cold and 76 to 80 ns at sf_cold (schematic); ring_start on the
+       vco bench's start cases.

@@ -130,6 +130,56 @@ behavioural stand-ins.
        a project row, ring_start (at most 0 cases, at -40 and 125 C at every corner),
        open at ss and -40 C.
 
+   * - At ss, 1.71 V, -40 C the fastest code the band search can choose (coarse 3,
+       band 2) reached 598.4 MHz at vhi, and at sf, 1.71 V, -40 C the same code reached
+       465.3 MHz at vhi (vco bench, extracted ring, make crossing-vco), so 600 MHz lay
+       above the window where the ring is slowest.
+     - Near threshold the ring is slower cold than hot, and the window's taps moved with
+       process, because its reference rested on MOS thresholds (vhi 0.904 V at sf cold,
+       0.958 V at ss cold, 0.998 V at fs hot). The drawn ring loses about 20% to its
+       wiring at ss cold.
+     - A bandgap window (section 4) with vhi 0.981 to 0.988 V at every crossing. The
+       search's fastest code then reaches 653.2 MHz at ss cold (search_margin_pct
+       8.86) and 654.8 MHz at sf cold (9.13), and the slowest code 358.6 MHz at vlo at
+       ff, 125 C (bottom_margin_pct 10.35); vco bench on the extraction of
+       layout/reif_osc.tcl of ef2a7bf.
+   * - Attempt 4 on phase_spacing: attempt 3 drawn (forward nfets 2.5 times, pfets 1.25
+       times, latch nfets twice, pfets 1.25 times, bank unit 2.28 um). The extracted
+       ring lost range at the bottom: coarse 0, band 31 at ff, 1.71 V, 125 C gave 472.6
+       MHz at 0.873 V against 397.9 MHz for the drawn ring of 6cd04a7, so range_low at
+       ff and 125 C would be about 417 MHz with the bandgap window, over the 400 MHz
+       limit.
+     - Wider inputs add drive faster than the larger bank adds switched capacitance, so
+       the bank's share of the net falls and the slowest code speeds up. The schematic
+       also left the segment 2 and 3 input nfets at 1.25 in place of 2.5 times.
+     - Not taken. The ring and its drawing went back to those of 6cd04a7, and
+       phase_spacing stays open. Next: the bank unit near 2.7 um a side, to restore the
+       bottom of the range, with every input at its intended width.
+   * - The start check's swing limit (80% of vreg at the ring nets) failed at fs, 1.89 V,
+       125 C on the slowest code (79 to 82% on every run), with the ring in quadrature.
+     - The check was wrong, not the ring. The buffers switch within 54 mV of the
+       crossing of their inputs, against a 0.76 V ring swing, so a swing of 80% is no
+       requirement of the product.
+     - A start is judged at the buffer outputs: each output passes 10% and 90% of vdd,
+       and the outputs are in quadrature within 5 degrees.
+   * - From the regulator's enable the ring took 260 to 437 ns to start at ss, -40 C and
+       180 to 390 ns at sf, -40 C (extracted ring), against the logic's 320 ns wait.
+     - The four nets rise together to the inverters' trip point, a symmetric state that
+       the ring leaves only by the growth of round-off.
+     - A start hold: holdb follows vreg through 442 kOhm and 102 fF, and while it is low
+       an nfet pulls net a to vss, so the ring starts from a static state once vreg has
+       settled. The three other nets carry the same nfet held off. From every net at 0 V
+       the enable deck (bench/blocks/reif_osc_enable.spice, schematic) reaches
+       quadrature 94 to 97 ns after enable at ss_cold and 76 to 80 ns at sf_cold. With
+       half the resistor coarse 0 did not start at ss_cold.
+   * - The vco bench chose its supply-step code with its own copy of the band search,
+       and stopped when that code missed 600 MHz.
+     - The copy differed from reif_ctrl, which tries coarse 3 only when coarse 1 at band
+       0 cannot reach 600 MHz.
+     - The code comes from reif_model startup on the bench's own corner tables, as the
+       loop bench takes it, and the range margins are printed as figures
+       (search_margin_pct, bottom_margin_pct), so a miss is a figure.
+
 2 Buffer (reif_buf)
 -------------------
 
@@ -279,6 +329,17 @@ behavioural stand-ins.
    * - The window reference stayed at zero after the bias was enabled.
      - Zero current is a stable state of a self-referenced core.
      - A kick device lifts the core until a sense device on vref turns it off.
+   * - The window's taps moved with process: vhi was 0.904 V at sf, 1.71 V, -40 C
+       with high passives, 0.958 V at ss cold and 0.998 V at fs, 1.89 V, 125 C, so the
+       window left the ring's 600 MHz point at the cold slow corners.
+     - The reference core took its voltage from MOS devices, whose thresholds move with
+       process and temperature.
+     - A bandgap core on vertical PNPs (1x and 24x emitters, resistor ratios of the
+       ladder's own unit) with taps at 13/12, 14/12 and 15/12 of a 0.79 V vref, so the
+       window is 131.7 mV wide at tt against 106.0 mV. At twelve corner and
+       temperature points vhi is 0.9810 to 0.9880 V and vlo 0.8502 to 0.8562 V
+       (bench/blocks/reif_window_taps.spice, schematic). The reference now starts
+       3.3 us after the bias enable (2.5 us before), inside the first preset's wait.
    * - reif_cp reached its current 0.11 to 0.65 us after pump_en, sinks first, and at
        sel 15 the sources still gave half current 0.7 us after it.
      - Disabled, the pump clamped ngate to vss and pulled pgate to vdd, and only the
@@ -518,6 +579,14 @@ events, so the mixed steps ran slower than the whole transistor loop.
      - The registers were held in reset with the sequencer.
      - The registers are reset by rst_n alone and the sequencer through the
        synchroniser.
+   * - With the bandgap window the closed-loop bandwidth fell to 1.79 MHz at tt
+       (model bench), under the 2 MHz limit.
+     - The gain count spans the window, which is 24% wider, so GAIN_K / count chose a
+       lower pump current.
+     - GAIN_K 634, from reif_model gain on the model bench's tt table (631 gives
+       3.2 MHz at N = 12). The model then gives 2.35 to 4.51 MHz at tt, ss and ff and
+       every start temperature, with 0.87 dB worst peaking (reif_model figures on the
+       model bench's tables, extracted ring of ef2a7bf).
    * - The first preset's wait of 6.24 us was short once the real bias and window
        reference ran in the preset bench.
      - The window reference starts 1 us after the bias enable.
