@@ -8,6 +8,7 @@
 #include <functional>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include "analog.hpp"
 #include "figures.hpp"
@@ -405,7 +406,14 @@ void test_start_up() {
     check(lock_s > 10e-6 && lock_s < 200e-6, "lock time " + std::to_string(lock_s * 1e6) + " us");
     loop.run_cycles(2000);
     check(loop.lock() && !loop.cal_fail(), "locked with cal_fail clear");
-    near(loop.ring_hz(), 600e6, 1e3, "locked at 600 MHz");
+    // The pump's ripple moves the ring a few kHz within each reference cycle, so the
+    // frequency is taken over whole divided periods.
+    std::vector<double> edges;
+    loop.on_edge([&](const Edge& edge) { edges.push_back(edge.time_s); });
+    loop.run_cycles(200);
+    check(edges.size() > 100, "divided edges counted");
+    if (edges.size() > 100)
+        near(12.0 * (edges.size() - 1) / (edges.back() - edges.front()), 600e6, 1e3, "locked at 600 MHz");
     check(std::fabs(loop.phase_error_s()) < 50e-12, "locked phase error " + std::to_string(loop.phase_error_s()));
     check(loop.read(1) == 12, "N register reads 12");
     loop.write(1, 13);
