@@ -174,7 +174,7 @@ after rst_n rises, and the sequencer starts two edges later.
 
 Lock is declared after four 64-cycle windows whose divided counts are within one of
 64, and dropped after a window that differs by two or more, or 15 divided edges after
-the reference stops. icp_sel + 1 = floor(510 / GAIN), clamped to 0 to 15, so the pump
+the reference stops. icp_sel + 1 = floor(634 / GAIN), clamped to 0 to 15, so the pump
 rounds toward the lower current. cal_fail is set only when tracking sits at band 0 or
 31 with its comparator still asserted after the 100-cycle wait, and is cleared by the
 next bank step or a restart.
@@ -209,12 +209,15 @@ it on the block-run tables (model).
      - regulator and ring start
      - ldo_en
      - 16 cycles
-     - reif_ldo_tran, 61 ns to 2 mV at ss, and the ring's 36 ns start
+     - reif_ldo_tran, 61 ns to 2 mV at ss, and the ring's start, 94 to 97 ns after
+       ldo_en at ss, 1.71 V, -40 C (reif_osc_enable)
    * - 3
      - preset to vmid
      - pre 01
      - until 450 cycles after the bias settle
-     - bench/logic/preset_cold.spice, 10.79 us at ss from vctrl at 0 V
+     - bench/logic/preset_cold.spice, 10.79 us at ss from vctrl at 0 V, and the
+       window's reference, 3.32 us after bias_en at ss, 1.71 V, -40 C
+       (reif_window_start)
    * - 4
      - coarse choice
      - div_rstb high
@@ -247,21 +250,32 @@ it on the block-run tables (model).
      - 4 or 5 windows of 64 cycles to lock
      - lock rule
 
-Release comes 34.7 to 35.6 us after reset, and lock 39.9 to 42.0 us after reset at
-N = 8 to 12 on the tt, ss and ff tables. The lock_time stretch row (20 us) is not met,
-because the two gain presets and their counts take 18.5 us. In manual mode lock comes
-17.5 us after reset in the logic bench, where the first window after the release is
-still settling, and 16.35 us after reset with reif_ctrl in d_cosim on ideal clocks
+In the logic bench run on commit 1926f9d (bash bench/logic.sh, on the committed tt, ss
+and ff tables), release comes 34.8 to 35.6 us after reset and lock 41.2 to 42.0 us after
+reset at N = 8 to 12. The lock_time stretch row (20 us) is not met, because the two
+gain presets and their counts take 18.5 us. In manual mode lock comes 17.5 us after
+reset in the logic bench, where the first window after the release is still settling,
+and 16.35 us after reset with reif_ctrl in d_cosim on ideal clocks
 (bench/cosim), where the divided clock runs through the arm state and the first window
 is already full. With the divider held until the release, as in the product, the first
 window counts about 61 and lock takes five windows.
+
+The ring must start within the 16 cycles (320 ns, LDO_START) that the logic waits after
+ldo_en. Without help the four nets rise together to the inverters' trip point, a
+symmetric state that the ring leaves only slowly, so reif_osc holds net a at vss until
+vreg has settled (section 5.1). From every net at 0 V the enable deck
+(bench/blocks/reif_osc_enable.spice, schematic) reaches quadrature 94 to 97 ns after
+ldo_en at ss, 1.71 V, -40 C and 76 to 80 ns at sf, 1.71 V, -40 C.
 
 5 Blocks
 --------
 
 The leaf cells are listed below with the figures that their own testbenches gave on the
 schematic at tt (1.8 V, 27 C), unless a corner is named. The benches are in bench/blocks
-and are run with bench/blockrun.
+and are run with bench/blockrun. The window's figures come from block runs of the
+present reif_window, unchanged since commit 0de8d68 (reif_window_supply and
+reif_window_start on commit 1926f9d). A corner named without a temperature is at its
+own (ss 125 C, ff -40 C).
 
 .. list-table::
    :header-rows: 1
@@ -286,10 +300,15 @@ and are run with bench/blockrun.
      - R 8 kOhm in series with C1 100 pF, C2 1.2 pF across
      - zero at 199 kHz
    * - reif_window
-     - own 0.80 V reference, ladder, two comparators, preset buffer
-     - taps 0.848, 0.901 and 0.954 V, moving 0.16 to 0.41 mV for a 90 mV supply step,
-       hysteresis 1.30 mV, preset to 2 mV in 3.55 us into the first filter
-       (reif_window_supply, reif_window_trip, reif_window_preset)
+     - bandgap reference of about 0.79 V on vertical PNPs (1x and 24x emitters),
+       ladder with taps at 13/12, 14/12 and 15/12 of it, two comparators, preset
+       buffer
+     - taps 0.8558, 0.9216 and 0.9875 V (reif_window_taps), moving 0.13 to 0.19 mV
+       for a 90 mV supply step, hysteresis 1.92 mV at vhi and 2.13 mV at vlo on a
+       2 mV/us ramp (reif_window_supply), vmid within 2 mV of its level 2.43 us after
+       the bias enable and 3.32 us at ss, 1.71 V, -40 C (reif_window_start). The
+       preset figure, 2 mV in 3.55 us into the first filter (reif_window_preset), is
+       that of the window before the bandgap core and was not rerun.
    * - reif_ldo
      - 5T OTA with LVT pair, PMOS pass device, 200 pF output
      - closed-loop pole 63 MHz at 1.6 mA, 59 degrees or more at 2.37 mA at ff
@@ -298,9 +317,12 @@ and are run with bench/blockrun.
      - four-net segmented latch ring (latch 0.7) and 5-bit bank, drawn
      - see section 5.1 and section 7 (vco bench)
    * - reif_buf
-     - PMOS-pair level restorer with main and tap outputs
+     - PMOS-pair level restorer with main and tap outputs, and an LVT device from o
+       to inp that cancels the supply-dependent charge of the input pair on the ring
+       nets
      - 262 ps delay, delay sigma 1.14 ps, 39 fF input, four buffers 5.03 mW at
-       600 MHz (reif_buf_tran, reif_buf_mismatch)
+       600 MHz (reif_buf_tran, reif_buf_mismatch), all measured before the LVT device
+       was added. The delay sigma with it has not been measured in a committed run.
    * - reif_div
      - TSPC 2/3 prescaler and counter, N = 8 to 12
      - exact division at 400 to 800 MHz (reif_div_count)
@@ -316,14 +338,22 @@ forward inverter and the latch inverter that drive net X, and the five switches 
 between two vss shields, and every net has the same five taps. The MIM units sit in one
 array with a ring of dummy units, both plates of each dummy on vss.
 
+The start hold is placed at the left edge. holdb follows vreg through a 442 kOhm
+xhigh_po resistor and a 102 fF MIM capacitor, an inverter makes hold from it, and a
+2 um nfet pulls net a to vss while hold is high. Nets b, c and d carry the same nfet,
+held off, so every bus track sees one equal load.
+
 Capacitance only is extracted. The loop benches simulate Magic's netlist with the
 parallel fingers of each device merged into one device with m the finger count
 (make extract, layout/merge_fingers.py), which gave the same ring frequency to 1 ppm in
 a ring-alone run at tt and a third of the run time. The drawn ring's own sign-off,
 signoff/reif_osc.toml, uses Magic's netlist as written.
 
-The layout figures below come from signoff's DRC, LVS and extraction checks and from
-the extracted netlist of the layout of commit 32aec5d.
+The layout figures below come from a run of signoff on signoff/reif_osc.toml for the
+layout of commit ab2a162 (DRC, LVS, extraction and ring_quadrature, SIGNOFF PASS) and
+from its extracted netlist. The parts of each net's wiring come from the extraction of
+commit 32aec5d, whose drawing is the same apart from the start hold. ring_quadrature is
+the drawn ring's own row, driven alone at 600 MHz with a buffer pair on each net.
 
 .. list-table::
    :header-rows: 1
@@ -332,22 +362,28 @@ the extracted netlist of the layout of commit 32aec5d.
    * - Quantity
      - Value
    * - size
-     - 93.5 x 133.5 um (12483 um2)
+     - 103.38 x 133.46 um (13797 um2)
    * - devices
-     - 348 transistor fingers (124 devices merged), 124 MIM units and 56 dummies
+     - 354 transistor fingers (130 devices merged), 124 bank MIM units and 56
+       dummies, and the hold's MIM capacitor and resistor
    * - wiring capacitance, whole cell
-     - 2107.5 fF
+     - 2136.9 fF
    * - wiring capacitance of a, b, c, d
-     - 84.38, 84.28, 84.04, 83.96 fF (estimated before at 5 fF)
-   * - wiring of each net, largest parts
+     - 88.15, 87.97, 87.73, 87.84 fF, within 0.26% of their mean (estimated before
+       at 5 fF)
+   * - added by the start hold
+     - 3.7 to 3.9 fF a net
+   * - wiring of each net, largest parts (32aec5d)
      - bank top plate 26 fF, internal nodes of its inverters 24 fF, bus track 11 fF
+   * - ring_quadrature at tt, ss, ff (6 or less)
+     - 0.508, 0.949, 0.606 ps
 
 The wiring slows the ring by 15 to 18% at its fastest code. The table below compares
 the schematic, with its earlier wire estimates of 5 fF a net (CI run of commit 2b61eb7),
 with the extracted ring (CI run of commit 75fe3a0). The fastest and slowest codes are
 coarse 3, band 0 at vhi and coarse 0, band 31 at vlo (vco bench), and Kvco is measured
-at 600 MHz (N = 12) on the logic's preset by the loop bench. ring_quadrature is the
-drawn ring's own row, driven alone at 600 MHz with a buffer pair on each net.
+at 600 MHz (N = 12) on the logic's preset by the loop bench. Both runs predate the
+bandgap window and the start hold, so vhi and vlo were then 0.954 and 0.848 V.
 
 .. list-table::
    :header-rows: 1
@@ -381,18 +417,11 @@ drawn ring's own row, driven alone at 600 MHz with a buffer pair on each net.
      - 1697.8
      - 1997.4
      - 2027.6
-   * - ring_quadrature (ps, 6 or less)
-     -
-     - 0.486
-     -
-     - 0.948
-     -
-     - 0.578
 
 Every row that held on the schematic holds on the extracted ring, so no part of the
-ring or its layout was changed for speed. range_high at ss, the row closest to its
-limit, is 718.9 MHz at the corner's 125 C and 629.1 MHz at -40 C (section 7), against
-600 MHz. The layout is shown in doc/plots/reif_osc_layout.png
+ring or its layout was changed for speed. With the bandgap window the closest margins
+are those of the band search's fastest code at ss, 1.71 V, -40 C and of the slowest code
+at ff, 1.89 V, 125 C (section 7). The layout is shown in doc/plots/reif_osc_layout.png
 (make layout-plot).
 
 5.2 Control logic flow
@@ -447,7 +476,11 @@ the other benches.
 ------
 
 The loop values below are the design values. Kvco is measured by the logic from its
-two gain counts and by the model from the band table.
+two gain counts and by the model from the band table. The window taps are those of
+reif_window_taps (schematic) at each corner's own temperature. They are 0.8534, 0.9190
+and 0.9847 V at ss and 125 C and 0.8517, 0.9175 and 0.9827 V at ff and -40 C. Over
+twelve corner and temperature points vhi stays within 0.9810 to 0.9880 V and vlo
+within 0.8502 to 0.8562 V. The window was 106.0 mV wide at tt before the bandgap core.
 
 .. list-table::
    :header-rows: 1
@@ -469,8 +502,8 @@ two gain counts and by the model from the band table.
      - 3.2 MHz
      - zero at about a tenth of crossover
    * - window vlo, vmid, vhi
-     - 0.848, 0.901, 0.954 V at tt
-     - fixed in volts
+     - 0.8558, 0.9216, 0.9875 V at tt, 131.7 mV wide
+     - 13/12, 14/12 and 15/12 of the bandgap reference
 
 7 Performance
 -------------
@@ -480,14 +513,20 @@ its figure at each corner and its source. The oscillator rows (range_low, range_
 band_overlap, supply_step and ring_start) are judged at -40 C and 125 C at every process
 corner, at the corner's supply, and each of their cells gives the -40 C figure first.
 They come from signoff sim runs of the vco bench of commit bc7d301, one at each of the
-six points, which took 623 to 816 s each. The loop rows (lock_typical, lock,
-reference_spur, power and model_agreement) come from the two-run split at tt and ff
-(signoff sim runs of commit 4c80013) and from the whole loop at ss (CI run of commit
-7caae8c), and each cell names its run (section 8.1). The other rows come from the
-benches of signoff/reif.toml, the flow bench among them, in a run of .ci/run on a clean
-clone of commit 75fe3a0, and gave the same figures in the CI run of 7caae8c. The run of
-.ci/run on a clean clone of commit 7ec060a gave every figure of this table again,
-unchanged to the digits shown.
+six points, which took 623 to 816 s each. That commit predates the bandgap window and
+the start hold, and the newer figures are given below the table. The loop rows
+(lock_typical, lock, reference_spur, power and model_agreement) come from the two-run
+split at tt and ff (signoff sim runs of commit 4c80013) and from the whole loop at ss
+(CI run of commit 7caae8c), and each cell names its run (section 8.1). They predate the
+bandgap window and GAIN_K 634 and have not been rerun.
+
+The model rows (bandwidth to lock_time) come from signoff sim signoff/reif.toml model
+at tt, ss and ff on the cells of commit 1926f9d with the extracted ring of commit
+ab2a162, GAIN_K 634. logic_bench and logic_reset come from the logic bench
+(bash bench/logic.sh) on commit 1926f9d, where range_bottom_tracking and
+range_end_hot_n8 fail. The stage rows and the flow rows come from the
+benches of signoff/reif.toml in a run of .ci/run on a clean clone of commit 75fe3a0,
+and gave the same figures in the CI runs of 7caae8c and 7ec060a.
 
 Extracted means the drawn reif_osc as extracted (capacitance only) with the other
 blocks as schematics. The split's transistor lock run is extracted in this sense, and
@@ -555,38 +594,38 @@ ring at the same corner.
      - 10 or less
      - %
      - extracted
-   * - phase_spacing (spacing.error_ps), ten samples
-     - 7.20
+   * - phase_spacing (spacing.error_ps), four spacings, ten samples
+     - 7.49
      -
      -
      - 6 or less, missed
      - ps
      - extracted
    * - bandwidth (model.bandwidth_mhz), every N and both temperature ends
-     - 2.43 to 3.99
-     - 2.45 to 4.34
-     - 2.41 to 3.87
+     - 2.46 to 4.02
+     - 2.61 to 4.44
+     - 2.45 to 3.73
      - 2 to 5
      - MHz
      - model
    * - peaking (model.peaking_db)
      - 0.66
-     - 0.55
-     - 0.88
+     - 0.53
+     - 0.87
      - 1.5 or less
      - dB
      - model
    * - jitter (model.jitter_ps), estimate
-     - 8.50
-     - 7.75
-     - 8.47
+     - 7.50
+     - 7.24
+     - 7.86
      - 12 or less
      - ps
      - model
    * - bank_lsb (model.bank_lsb_pct)
      - 1.85
-     - 2.34
-     - 1.44
+     - 2.31
+     - 1.45
      - 3 or less
      - %
      - model
@@ -598,14 +637,14 @@ ring at the same corner.
      -
      - model
    * - bank_step_error (model.bank_step_error_ns)
-     - 1.11
-     - 1.49
-     - 1.03
+     - 1.01
+     - 1.32
+     - 0.94
      - 3 or less
      - ns
      - model
    * - lock_time (model.lock_time_us), stretch
-     - 42.0
+     - 41.2
      - 42.0
      - 41.2
      - 20 or less
@@ -640,7 +679,7 @@ ring at the same corner.
      - %
      - model against the settling run at tt and ff, against the whole loop at ss
    * - logic_bench (logic.failures)
-     - 1
+     - 2
      -
      -
      - 0, missed
@@ -675,21 +714,39 @@ ring at the same corner.
      - violations
      - flow
 
-At ss and -40 C the band search's code for 600 MHz (coarse 3, band 2) spans 352.1 to
-598.4 MHz, so supply_step, which is taken at 600 MHz, has no figure there. At the same
-point the three starts from the regulator's ramp miss quadrature. The four nets stay
-between 0.503 and 0.510 V, with vreg/2 at 0.444 V, to the end of their 150 to 164 ns
-runs. The vco bench starts the ring from two static states and from the regulator's
-ramp at every coarse code, and every other start, at all six points, reaches quadrature.
+With the bandgap window the range ends that matter are the band search's fastest code
+at the cold slow corners and the slowest code at the hot fast ones. At ss, 1.71 V,
+-40 C the search's fastest code (coarse 3, band 2) reaches 653.2 MHz at vhi
+(search_margin_pct 8.86), and at ff, 1.89 V, 125 C the slowest code reaches 358.6 MHz at
+vlo (bottom_margin_pct 10.35). supply_step is 0.884% at ss, -40 C and 0.4865% at ff,
+125 C. These figures come from signoff sim runs of the vco bench on the extraction of
+commit ef2a7bf, which has the start hold in the schematic but not drawn. On the same
+extraction the crossings (make crossing-vco) gave search_margin_pct 9.13 at sf_cold
+and bottom_margin_pct 11.32 at ff_hot, and supply_step 0.790% at sf_cold, 0.630% at
+fs_hot and 0.689% at ff_hot. supply_step stays open.
+
+The ring_start cell at ss, -40 C (3 cases) is that of the ring before the start hold,
+whose three starts from the regulator's ramp stayed near the inverters' trip point. The
+start hold and its enable deck are described in sections 4 and 5.1. The vco bench's
+start cases on the extraction with the start hold drawn (ab2a162) are not given here.
+
+phase_spacing is measured as four spacings (out0 to out1, out1 to out2, out2 to out3
+and out3 to the next out0) against a quarter period, worst over every sample. For the
+present ring the 7.49 ps comes from the positions of the CI run of commit 7ec060a,
+taken as four spacings, and the bench has not been rerun on the ring with the start
+hold. A ring resized for phase spacing (attempt 3) was drawn and gave 6.50 ps worst of
+nine samples at tt, the tenth having run past the bench's 15-minute time-out. It was not
+taken, because it would still miss 6 ps and its slowest code, coarse 0 and band 31 at
+ff, 1.71 V, 125 C, rose to 472.6 MHz at 0.873 V, so range_low would miss.
 
 The split's figures carry the caveats of section 8.1. Its spur is an upper bound, and
 its model_agreement checks the other blocks and the logic, not the ring.
 
-The jitter estimate is shared by source below (model estimate, model bench of the CI
-run of commit 75fe3a0, with noise tables from the extracted ring and the other blocks'
-schematics). ngspice has no periodic noise analysis, so the ring's sensitivity comes from 32
-charge kicks in one transient and every source's noise from .noise of the schematic,
-shaped by the loop in the model.
+The jitter estimate is shared by source below (model estimate, the model bench runs of
+the model rows above, with noise tables from the extracted ring of ab2a162 and the other
+blocks' schematics). ngspice has no periodic noise analysis, so the ring's sensitivity
+comes from 32 charge kicks in one transient and every source's noise from .noise of the
+schematic, shaped by the loop in the model.
 
 .. list-table::
    :header-rows: 1
@@ -701,34 +758,34 @@ shaped by the loop in the model.
      - ff
      - Unit
    * - Pump
-     - 1.29
-     - 1.60
-     - 1.10
+     - 1.19
+     - 1.53
+     - 1.02
      - ps
    * - Filter resistor
-     - 5.52
-     - 5.59
-     - 4.89
+     - 4.83
+     - 5.18
+     - 4.46
      - ps
    * - Regulator
-     - 3.59
-     - 3.64
-     - 3.22
+     - 3.14
+     - 3.38
+     - 2.95
      - ps
    * - Bias through the regulator
-     - 5.06
-     - 3.29
-     - 5.90
+     - 4.52
+     - 3.16
+     - 5.57
      - ps
    * - Ring
-     - 1.25
-     - 1.48
-     - 1.14
+     - 1.13
+     - 1.37
+     - 1.09
      - ps
    * - Total
-     - 8.50
-     - 7.75
-     - 8.47
+     - 7.50
+     - 7.24
+     - 7.86
      - ps
 
 8 Loop model
