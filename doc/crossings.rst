@@ -11,8 +11,8 @@ REIF corner crossings
 The sign-off corners pair each process with one end of the supply and temperature
 ranges and with the passives of the same direction. The specification allows a supply
 of 1.71 to 1.89 V and a die from -40 to 125 C, so other pairings can occur on a real
-part. Four of them, the crossings, are run outside CI by ``make crossings``, which runs
-the shortest testbench of every block at each crossing and once at tt for comparison.
+part. Six of them, the crossings, are run outside CI by ``make crossings``, which runs
+one short testbench of every block at each crossing and once at tt for comparison.
 
 The corners are listed below. The corner names are those of bench/header.
 
@@ -56,6 +56,18 @@ The corners are listed below. The corner names are those of bench/header.
      - 125 C
      - low
      - make crossings
+   * - sf_cold
+     - sf
+     - 1.71 V
+     - -40 C
+     - high
+     - make crossings
+   * - fs_hot
+     - fs
+     - 1.89 V
+     - 125 C
+     - low
+     - make crossings
    * - tt_rc_high
      - tt
      - 1.80 V
@@ -70,17 +82,23 @@ The corners are listed below. The corner names are those of bench/header.
      - make crossings
 
 ss_cold and ff_hot keep the passives of their sign-off corner, so each moves only
-supply and temperature, and the passives are moved against the transistors on their own
-in tt_rc_high and tt_rc_low.
+supply and temperature. Near threshold the ring is slowest cold and fastest hot, and the
+skewed processes move the window and the pump against the ring, so sf_cold puts sf at
+the cold end and fs_hot puts fs at the hot end, each with the passives of its direction.
+tt_rc_high and tt_rc_low move the passives against the transistors on their own.
 
 2 Runs
 ------
 
-Every figure in section 3 comes from ``make crossings`` at commit 0aef0fe, run in a
-fresh clone with three single-thread ngspice runs at once. The 45 runs took 172 s.
-Every run finished and printed its figures, so the summary reported no failed run. All
-figures come from the schematic netlists (spice/\*.spice, with their estimated wire
-loads). The drawn ring was run only in the further runs of section 5.
+Every figure in section 3 comes from ``make crossings CROSSING_JOBS=2`` on the cells of
+commit 377e37c, with two single-thread ngspice runs at once. The 63 runs took 441 s,
+and the summary of bench/crossings.py reports 63 runs ok and 0 failed. The window run
+at fs_hot printed "Warning: Dynamic gmin stepping failed" at one point of its DC sweep
+of vctrl, followed by "True gmin stepping completed". Since commit 377e37c
+bench/crossings.py counts a stepping method that a later one makes good as no trouble,
+as the loop bench does, and the summary made before that change counted this run as
+failed. All figures come from the schematic netlists (spice/\*.spice, with their
+estimated wire loads). The drawn ring was run only in the further runs of section 5.
 
 Each run has its own folder, build/crossings/CORNER/DECK, with its log, exit status and
 run time, and bench/crossings.py collects the figures that every run printed into
@@ -88,11 +106,12 @@ build/crossings/summary.txt. ``make crossings`` fails when a run crashes, prints
 figure, prints a figure that is not a number, or reports a failed meas. The one
 exception is the meas of reif_div_count that looks for an output edge past the last one
 counted, which must fail. The testbenches print figures but no verdict, so every figure
-below was compared with its budget in the architecture by reading it.
+below was compared with the architecture's budget by reading it.
 
-One testbench was chosen for each block, the shortest that still shows the block doing
-its job. The table gives the choice and its run time at tt. The times of the other
-testbenches come from single runs at tt by bench/blockrun, outside ``make crossings``.
+One testbench was chosen for each block, short but still showing the block doing its
+job. The table gives the choice and its run time at tt in the run above, two runs at
+once. The times of the other testbenches come from earlier single runs at tt by
+bench/blockrun, outside ``make crossings``, and were not repeated on the present cells.
 
 .. list-table::
    :header-rows: 1
@@ -104,43 +123,44 @@ testbenches come from single runs at tt by bench/blockrun, outside ``make crossi
      - Reason
    * - reif_bias
      - reif_bias_dead
-     - 0.5 s
+     - 0.9 s
      - Start-up from the zero-current state. reif_bias_op (0.3 s) gives only an
        operating point, which cannot show the start-up.
    * - reif_pfd
      - reif_pfd_reset
-     - 3.8 s
+     - 6.0 s
      - Shortest of the seven detector benches.
    * - reif_cp
      - reif_cp_tran
-     - 6.1 s
-     - Shortest. Steered pulses into a filter, both locked and a single up pulse.
+     - 8.7 s
+     - Steered pulses into a filter, both locked and a single up pulse.
    * - reif_lpf
      - static deck of bench/tables.py
-     - 2.6 s
+     - 5.8 s
      - The filter has no block testbench. This deck fits R, C1 and C2 to the filter's
        admittance at 20 kHz and 5 MHz, as the loop tables do.
    * - reif_window
      - reif_window_trip
-     - 7.2 s
-     - Shortest that trips the comparators. reif_window_start (1.5 s) and
-       reif_window_preset (4.0 s) do not trip them.
+     - 9.6 s
+     - Taps, both trip points and the comparator delays in one run. reif_window_start
+       (1.5 s), reif_window_preset (4.0 s) and reif_window_taps do not trip the
+       comparators.
    * - reif_ldo
      - reif_ldo_ac
-     - 0.2 s
-     - Shortest. Loop, supply rejection and noise.
+     - 0.4 s
+     - Loop, supply rejection and noise in one run.
    * - reif_osc
      - reif_osc_bufload
-     - 14.3 s
-     - Shortest (reif_osc_temp 38 s, reif_osc_corner 48 s). The ring at two bands
-       with the four phase buffers as load.
+     - 22.8 s
+     - The ring at two bands with the four phase buffers as load. reif_osc_temp (38 s)
+       and reif_osc_corner (48 s) take longer.
    * - reif_buf
      - reif_buf_tran
-     - 5.6 s
-     - Shortest.
+     - 7.3 s
+     - Delay, edges, duty cycle, power and input capacitance in one run.
    * - reif_div
      - reif_div_count
-     - 48.9 s
+     - 59.1 s
      - Shortest that divides more than once. reif_div_reset (20 s) stops at the first
        output edge.
 
@@ -160,81 +180,102 @@ value.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 23 11 11 11 11 11 11 11
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - sf_cold
+     - fs_hot
      - tt_rc_high
      - tt_rc_low
    * - Iunit (uA)
      - 0.981
      - 0.722
      - 1.435
+     - 0.639
+     - 1.637
      - 0.804
      - 1.266
    * - nbias copy (uA)
      - 10.12
      - 7.39
      - 14.76
+     - 6.55
+     - 16.83
      - 8.25
      - 13.04
    * - pbias copy (uA)
      - 10.00
      - 7.35
      - 14.58
+     - 6.48
+     - 16.77
      - 8.20
      - 12.92
    * - nbias at 90% (us)
      - 2.57
      - 3.15
      - 2.04
+     - 3.25
+     - 1.96
      - 3.18
      - 1.98
    * - ncp at 90% (us)
      - 1.52
      - 2.05
      - 1.06
+     - 2.20
+     - 1.00
      - 1.85
      - 1.19
 
 Iunit follows the filter resistor on purpose, so Icp R stays fixed. This deck does not
-print Iunit R, which reif_bias_op gives.
+print Iunit R, which reif_bias_op gives. The sequencer's 2 us bias settle is sized from
+reif_bias_enable, which starts from the enable and was not run at the crossings.
 
 3.2 Detector (reif_pfd_reset)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The detector's reset pulse at coincident sharp edges is given below. Its budget is
-150 ps or more at the fast corner and 1 ns or less at the slow corner. The detector has
-no passives, so tt_rc_high and tt_rc_low repeat tt.
+150 ps or more at the fast corner and 1 ns or less at the slow corner, which every
+crossing meets. The detector has no passives, so tt_rc_high and tt_rc_low repeat tt.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 23 11 11 11 11 11 11 11
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - sf_cold
+     - fs_hot
      - tt_rc_high
      - tt_rc_low
    * - up pulse (ps)
      - 332.4
      - 455.0
      - 306.9
+     - 396.0
+     - 320.5
      - 332.4
      - 332.4
    * - dn pulse (ps)
      - 333.1
      - 455.6
      - 307.6
+     - 396.6
+     - 321.1
      - 333.1
      - 333.1
    * - up peak over vdd
      - 1.020
      - 1.028
      - 1.019
+     - 1.033
+     - 1.016
      - 1.020
      - 1.020
 
@@ -243,46 +284,58 @@ no passives, so tt_rc_high and tt_rc_low repeat tt.
 
 The pump runs at code 11 from ideal bias currents into the deck's own filter (16 kOhm,
 50 pF, 0.6 pF), so only the filter follows the passives. The locked cycle has equal up
-and dn pulses of 200 ps every 20 ns, and its net charge is positive into the filter.
+and dn pulses of 200 ps every 20 ns.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 23 11 11 11 11 11 11 11
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - sf_cold
+     - fs_hot
      - tt_rc_high
      - tt_rc_low
    * - single 1 ns up pulse (fC)
      - 10.21
      - 9.65
      - 10.44
+     - 9.43
+     - 10.47
      - 10.21
      - 10.23
    * - up current early in the pulse (uA)
      - 10.06
      - 8.47
      - 10.05
+     - 7.09
+     - 9.97
      - 10.17
      - 9.95
    * - net charge of a locked cycle (fC)
      - -0.037
      - -0.132
      - +0.192
+     - -0.242
+     - +0.315
      - -0.037
      - -0.037
    * - ripple of a locked cycle (mV)
      - 0.156
      - 0.166
      - 0.826
+     - 0.410
+     - 1.225
      - 0.139
      - 0.177
 
-The net charge at ff_hot is five times that at tt and of the other sign. The up/down
-mismatch budget (5% in the window) is measured by reif_cp_dc, which was not run at the
-crossings.
+The net charge of a locked cycle changes sign at the fast hot corners, and at fs_hot it
+is +0.315 fC, eight times that at tt, with a ripple of 1.225 mV. At sf_cold the up
+current early in the pulse is 7.09 uA, 30% under tt, while the charge of the 1 ns pulse
+is only 8% under. The up/down mismatch budget (5% in the window) is measured by
+reif_cp_dc, which was not run at the crossings.
 
 3.4 Filter (static deck of bench/tables.py)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -292,22 +345,28 @@ with C1, and the pole that of R with C1 and C2 in series.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 23 11 11 11 11 11 11 11
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - sf_cold
+     - fs_hot
      - tt_rc_high
      - tt_rc_low
    * - R (kOhm)
      - 8.108
      - 8.903
      - 7.387
+     - 8.972
+     - 7.329
      - 9.228
      - 6.916
    * - C1 (pF)
      - 100.2
+     - 112.0
+     - 89.0
      - 112.0
      - 89.0
      - 112.0
@@ -318,105 +377,153 @@ with C1, and the pole that of R with C1 and C2 in series.
      - 1.068
      - 1.359
      - 1.068
+     - 1.359
+     - 1.068
    * - zero (kHz)
      - 195.8
      - 159.6
      - 242.1
+     - 158.3
+     - 244.0
      - 153.9
      - 258.6
    * - ripple pole (MHz)
      - 16.43
      - 13.31
      - 20.43
+     - 13.21
+     - 20.59
      - 12.84
      - 21.82
 
 Icp R is fixed by construction, so the crossover does not follow the filter's
-passives, while the zero moves from 154 to 259 kHz. The same run at the sign-off
-corners, ``python3 bench/crossings.py filter CORNER DIR``, gives a zero of 146.4 kHz
-at ss and 263.9 kHz at ff, so no crossing moves the zero or the ripple pole outside
-what the sign-off corners already cover.
+passives, while the zero moves from 154 to 259 kHz. The same deck at the sign-off
+corners, ``python3 bench/crossings.py filter CORNER DIR`` at commit 0aef0fe (whose
+filter cell and corner settings are unchanged), gives a zero of 146.4 kHz at ss and
+263.9 kHz at ff, so no crossing moves the zero or the ripple pole outside what the
+sign-off corners already cover. The budgets of the zero and the ripple pole are set
+against the crossover, which was not measured at the crossings.
 
 3.5 Window (reif_window_trip)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The window's reference, taps and comparators are given below. The comparators run from
-an ideal 10 uA nbias in this deck. The trip offsets are the trip points less their taps.
+The window's reference is a bandgap core on vertical PNPs, and its ladder puts vlo,
+vmid and vhi at 13/12, 14/12 and 15/12 of vref. The reference, taps and comparators
+are given below. The comparators run from an ideal 10 uA nbias in this deck. The trip
+offsets are the trip points less their taps.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 23 11 11 11 11 11 11 11
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - sf_cold
+     - fs_hot
      - tt_rc_high
      - tt_rc_low
    * - vref (V)
-     - 0.7953
-     - 0.8006
-     - 0.8164
-     - 0.7781
-     - 0.8197
-   * - vlo, vmid, vhi taps (V)
-     - 0.8477, 0.9007, 0.9537
-     - 0.8532, 0.9066, 0.9599
-     - 0.8702, 0.9246, 0.9789
-     - 0.8296, 0.8815, 0.9333
-     - 0.8734, 0.9280, 0.9826
+     - 0.7903
+     - 0.7890
+     - 0.7857
+     - 0.7875
+     - 0.7856
+     - 0.7913
+     - 0.7893
+   * - vlo tap (V)
+     - 0.8558
+     - 0.8543
+     - 0.8507
+     - 0.8528
+     - 0.8502
+     - 0.8570
+     - 0.8544
+   * - vmid tap (V)
+     - 0.9216
+     - 0.9200
+     - 0.9161
+     - 0.9184
+     - 0.9156
+     - 0.9229
+     - 0.9202
+   * - vhi tap (V)
+     - 0.9874
+     - 0.9857
+     - 0.9816
+     - 0.9840
+     - 0.9810
+     - 0.9888
+     - 0.9859
    * - window width (mV)
-     - 106.0
-     - 106.7
-     - 108.8
-     - 103.7
-     - 109.2
+     - 131.7
+     - 131.4
+     - 130.9
+     - 131.2
+     - 130.8
+     - 131.8
+     - 131.5
    * - hysteresis hi, lo (mV)
-     - 1.30, 1.32
-     - 1.11, 1.11
-     - 0.95, 1.02
-     - 1.34, 1.31
-     - 1.31, 1.31
+     - 1.31, 1.36
+     - 1.08, 1.12
+     - 0.95, 0.99
+     - 0.98, 1.06
+     - 0.87, 0.87
+     - 1.31, 1.36
+     - 1.31, 1.38
    * - trip offset hi, lo (mV)
-     - +0.06, -0.05
-     - +0.13, -0.09
-     - -0.54, +0.56
-     - +0.12, -0.03
-     - +0.08, -0.06
+     - +0.09, -0.08
+     - +0.11, -0.10
+     - -0.57, +0.59
+     - +0.05, -0.08
+     - -0.62, +0.70
+     - +0.10, -0.08
+     - +0.08, -0.11
    * - delay lo, hi at 20 mV overdrive (ns)
-     - 155, 141
-     - 113, 113
-     - 171, 146
-     - 157, 141
-     - 155, 138
+     - 160, 142
+     - 115, 83
+     - 174, 146
+     - 95, 69
+     - 225, 196
+     - 160, 142
+     - 159, 142
    * - input capacitance (fF)
-     - 85.1
+     - 87.2
+     - 86.9
+     - 86.8
+     - 85.9
+     - 88.0
+     - 87.6
      - 86.7
-     - 97.9
-     - 82.7
-     - 98.2
 
-The window is fixed in volts, but its reference follows the passives, and the taps move
-from 0.830 V (vlo, tt_rc_high) to 0.983 V (vhi, tt_rc_low). reif_cp_dc judges the pump
-mismatch from 0.84 to 0.97 V as the taps over every corner, which these crossings
-exceed at both ends.
+vref stays within 0.7856 to 0.7913 V and vhi within 0.9810 to 0.9888 V over the seven
+corners, so process, supply and passives move the window by less than 8 mV. The limits
+of reif_window_taps (vhi at 0.975 V or more, vlo at 0.862 V or less) hold at every
+corner. The window is 131 mV wide and reaches 0.55 of a 1.8 V supply, wider and higher
+than the architecture's budget (section 4). reif_cp_dc judges the pump mismatch from
+0.84 to 0.97 V, which leaves out the top 11 to 19 mV of the window at every corner. At
+the fast hot corners the hi comparator trips about 0.6 mV under its tap and the lo
+comparator as much over its own, and the delays are longest at fs_hot.
 
 3.6 Regulator (reif_ldo_ac)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The regulator runs from an ideal 10 uA nbias at vctrl = vdd / 2 into a resistor and
-2 pF. The loads of 2250, 800 and 600 Ohm draw 0.38 to 1.5 mA. The budgets are a
+2 pF. The loads of 2250, 800 and 600 Ohm draw 0.38 to 1.57 mA. The budgets are a
 closed-loop pole of 25 MHz or more, a DC rejection of 40 dB or more and an input noise
 of 15 nV/sqrt(Hz) or less.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 23 11 11 11 11 11 11 11
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - sf_cold
+     - fs_hot
      - tt_rc_high
      - tt_rc_low
    * - vreg - vctrl (mV)
@@ -424,55 +531,76 @@ of 15 nV/sqrt(Hz) or less.
      - -2.6
      - -3.7
      - -3.3
+     - -4.3
+     - -3.3
      - -4.1
    * - loop gain at 800 Ohm
      - 36.6
      - 68.9
      - 22.6
+     - 45.2
+     - 23.9
      - 40.0
      - 32.6
    * - pole at 2250 Ohm (MHz)
      - 25.2
      - 33.1
      - 11.5, missed
+     - 33.1
+     - 10.5, missed
      - 25.0
      - 24.7, missed
    * - pole at 800 Ohm (MHz)
      - 52.4
      - 61.2
      - 34.5
+     - 59.6
+     - 36.8
      - 51.5
      - 52.2
    * - pole at 600 Ohm (MHz)
      - 60.8
      - 68.8
      - 42.5
+     - 66.0
+     - 46.4
      - 59.5
      - 61.0
    * - phase margin at 600 Ohm (deg)
      - 65.5
      - 62.0
      - 73.1
+     - 64.5
+     - 71.4
      - 64.2
      - 67.6
    * - DC rejection (dB)
      - 45.7
      - 46.8
      - 42.1
+     - 45.6
+     - 43.3
      - 46.4
      - 44.8
    * - input noise at 1 MHz (nV/sqrt(Hz))
      - 11.6
      - 9.1
      - 15.7, missed
+     - 9.8
+     - 15.8, missed
      - 11.0
      - 12.5
    * - input noise at 10 MHz (nV/sqrt(Hz))
      - 8.3
      - 6.3
      - 11.7
+     - 6.6
+     - 11.6
      - 8.0
      - 8.7
+
+The loop gain at 2250 Ohm falls to 24.2 at ff_hot and 22.0 at fs_hot, against 53.6 at
+tt, and the light-load pole with it. The cold corners keep the most margin.
 
 3.7 Ring (reif_osc_bufload)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -482,48 +610,61 @@ phases are those of net b and of out1, each after a rising edge of a.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 23 11 11 11 11 11 11 11
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - sf_cold
+     - fs_hot
      - tt_rc_high
      - tt_rc_low
    * - frequency at band 16 (MHz)
-     - 543.7
-     - 313.8
-     - 735.9
-     - 513.2
-     - 573.2
+     - 547.3
+     - 311.6
+     - 727.2
+     - 323.3
+     - 542.2
+     - 517.1
+     - 576.2
    * - frequency at band 6 (MHz)
-     - 637.3
-     - 387.9
-     - 824.9
-     - 620.6
-     - 652.7
+     - 638.5
+     - 384.1
+     - 806.9
+     - 403.1
+     - 598.7
+     - 622.4
+     - 653.3
    * - ring current at band 16 (mA)
+     - 1.155
+     - 0.614
+     - 1.854
+     - 0.679
+     - 1.420
      - 1.152
-     - 0.617
-     - 1.846
-     - 1.150
-     - 1.154
+     - 1.157
    * - b after a at band 16 (deg)
-     - 89.85
+     - 89.84
      - 90.27
+     - 89.92
+     - 90.03
      - 89.92
      - 89.85
      - 89.84
    * - out1 after out0 at band 16 (deg)
-     - 90.06
-     - 90.11
-     - 90.06
+     - 90.05
+     - 90.10
+     - 90.05
+     - 90.09
+     - 90.03
      - 90.05
      - 90.06
 
-The ring oscillated in quadrature at every crossing. ss_cold is the slowest corner at a
-fixed vreg, 42% under tt, because the ring devices run close to their threshold at
-0.9 V. Section 5 gives the span ends.
+The ring oscillated in quadrature at every crossing. At a fixed vreg the cold slow
+corners are the slowest, ss_cold 43% and sf_cold 41% under tt, because the ring devices
+run close to their threshold at 0.9 V. fs_hot runs within 1% of tt at band 16. Section 5
+gives the span ends.
 
 3.8 Buffer (reif_buf_tran)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -534,50 +675,67 @@ repeat tt.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 23 11 11 11 11 11 11 11
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - sf_cold
+     - fs_hot
      - tt_rc_high
      - tt_rc_low
    * - delay, rising (ps)
-     - 262.0
-     - 329.5
-     - 248.7
-     - 262.0
-     - 262.0
+     - 277.8
+     - 354.4
+     - 264.8
+     - 342.5
+     - 245.6
+     - 277.8
+     - 277.8
    * - delay, falling (ps)
-     - 328.6
-     - 422.0
-     - 325.3
-     - 328.6
-     - 328.6
+     - 418.3
+     - 500.3
+     - 417.3
+     - 486.4
+     - 373.5
+     - 418.3
+     - 418.3
    * - rise, fall time 10 to 90% (ps)
      - 86.2, 83.2
      - 110.8, 87.0
      - 81.5, 90.1
+     - 111.0, 76.3
+     - 76.0, 96.0
      - 86.2, 83.2
      - 86.2, 83.2
    * - duty cycle
-     - 0.540
-     - 0.556
-     - 0.546
-     - 0.540
-     - 0.540
+     - 0.584
+     - 0.588
+     - 0.592
+     - 0.586
+     - 0.577
+     - 0.584
+     - 0.584
    * - four buffers (mW)
-     - 5.03
-     - 3.93
-     - 4.70
-     - 5.03
-     - 5.03
+     - 5.23
+     - 4.06
+     - 4.95
+     - 3.94
+     - 6.86
+     - 5.23
+     - 5.23
    * - input capacitance (fF)
-     - 39.4
-     - 33.5
-     - 41.4
-     - 39.4
-     - 39.4
+     - 36.1
+     - 35.6
+     - 34.7
+     - 35.3
+     - 34.1
+     - 36.1
+     - 36.1
+
+The four buffers draw 5.23 mW at tt, over the architecture's typical share of 3 mW
+(section 4). fs_hot draws the most, 6.86 mW at 1.89 V.
 
 3.9 Divider (reif_div_count)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -590,15 +748,19 @@ tt_rc_low repeat tt.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 23 11 11 11 11 11 11 11
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - sf_cold
+     - fs_hot
      - tt_rc_high
      - tt_rc_low
    * - cases dividing exactly
+     - 9 of 9
+     - 9 of 9
      - 9 of 9
      - 9 of 9
      - 9 of 9
@@ -608,94 +770,124 @@ tt_rc_low repeat tt.
      - 391.7 to 393.4
      - 590.5 to 593.9
      - 349.7 to 351.1
+     - 426.2 to 428.6
+     - 378.3 to 379.1
      - 391.7 to 393.4
      - 391.7 to 393.4
    * - supply current at 600 MHz, N = 12 (uA)
      - 40.0
      - 35.2
      - 42.1
+     - 34.6
+     - 48.5
      - 40.0
      - 40.0
 
 4 Misses
 --------
 
-Every block worked at every crossing in its own testbench. The further runs of
-section 5 found the ring slow to start at ss_cold. The misses of a block budget, a
-specification row or a bench check are listed below, with the run that showed each.
+Every block worked at every crossing in its own testbench. The misses of a block
+budget, a specification row or a bench check are listed below, with the run that showed
+each and a name for the list of open items (signoff/pending). The search's fastest code
+now reaches 653.2 MHz at vhi at ss_cold on the extracted ring (section 5.2), so
+crossing-ss-cold-search is met. The lowest frequency at ff_hot, missed on the schematic
+against the earlier window, is 354.7 MHz on the extracted ring and meets range_low.
 
 .. list-table::
    :header-rows: 1
-   :widths: 11 21 32 36
+   :widths: 17 10 19 26 28
 
-   * - Corner
+   * - Name
+     - Corner
      - Figure (run)
      - Miss
      - Cause
-   * - ss_cold
-     - ring start from the regulator's enable (vco bench, section 5.4)
-     - No edge within the 150 ns start run at coarse 00, 01 and 11, on the schematic and
-       the extracted ring. In 1 us runs the extracted ring started after 260 ns at the
-       codes and vctrl of reif_ctrl's start (coarse 00, band 18, vmid) and after 437 ns
-       at coarse 11, band 31, vlo, against 49 and 48 ns at ss.
-     - All four nets rise together to about half of vreg, where at -40 C on the slow
-       process both devices of every inverter are near their threshold, and the ring
-       leaves that state slowly. reif_ctrl waits 16 cycles (320 ns) for the start, sized
-       from a 36 ns start. Its first count comes only after the preset to vmid, about
-       9 us later. A start during that slow preset was not run.
-   * - ss_cold
-     - 600 MHz on the search's code (vco bench, section 5.3)
-     - The fastest code that the search can choose (coarse 11, band 2) reaches 598.4 MHz at
-       vhi on the extracted ring, and the vco bench stops on this check. range_high holds
-       (band 0, 629.0 MHz).
-     - Slow and cold is the slowest corner at the top of the range, 629.0 MHz at the
-       fastest code against 718.9 MHz at ss (extracted).
-   * - ss_cold
-     - supply_step on the schematic (vco bench, section 5.3)
-     - 1.49% against 0.5% or less. The extracted ring was not run, because the bench
-       stopped before its supply step.
-     - The row is missed on the schematic at every corner (0.86%, 0.56% and 0.95% at tt,
-       ss and ff), as the datasheet records. ss_cold is the worst of them.
-   * - ff_hot
-     - range_low on the schematic (vco bench, section 5.2)
-     - The lowest frequency is 420.1 MHz against 400 MHz or less. The extracted ring,
-       which sign-off simulates, reaches 363.4 MHz and meets the row.
-     - The ring runs near threshold at vlo, so the fast process is faster hot than cold
-       there (434.1 MHz at ff_hot against 404.0 MHz at ff, slowest code at 0.846 V).
-       vlo also sits higher at ff_hot (0.873 V against 0.848 V at tt), because the
-       window reference follows the passives (0.820 V at tt_rc_low against 0.795 V at
-       tt).
-   * - ff_hot
-     - regulator pole at 2250 Ohm, 0.38 mA (reif_ldo_ac)
-     - 11.5 MHz against 25 MHz or more.
-     - The loop gain at that load falls to 24 (54 at tt). Not isolated further. The ring
-       does not draw so little at ff_hot, where even the slowest code draws 1.17 mA
-       (vco bench), and the pole at 800 Ohm (1.07 mA) is 34.5 MHz.
-   * - tt_rc_low
-     - regulator pole at 2250 Ohm, 0.40 mA (reif_ldo_ac)
-     - 24.7 MHz against 25 MHz or more (25.2 MHz at tt).
-     - The same light-load point is 0.2 MHz over the budget at tt. The ring draws
-       0.54 mA or more at tt at its slowest code (section 5.1).
-   * - ff_hot
+   * - crossing-ss-cold-supply-step
+     - ss_cold
+     - supply_step (make crossing-vco, extracted, section 5.2)
+     - 0.884% against 0.5% or less, on the down step (0.652% up).
+     - Not isolated at the crossings. The row is open at the sign-off points too
+       (reif:spec:supply_step), and signoff sim at ss and -40 C gave the same 0.884%.
+   * - crossing-sf-cold-supply-step
+     - sf_cold
+     - supply_step (make crossing-vco, extracted, section 5.2)
+     - 0.790% on the down step (0.406% up).
+     - Not isolated, as at ss_cold.
+   * - crossing-ff-hot-supply-step
+     - ff_hot
+     - supply_step (make crossing-vco, extracted, section 5.2)
+     - 0.689% on the down step (0.588% up).
+     - Not isolated. At ff, 1.89 V and 125 C the row is met with 0.4865% (signoff sim,
+       extracted ring of ef2a7bf).
+   * - crossing-fs-hot-supply-step
+     - fs_hot
+     - supply_step (make crossing-vco, extracted, section 5.2)
+     - 0.630% on the down step (0.521% up).
+     - Not isolated.
+   * - reif:spec:ring_start
+     - ss_cold
+     - start_failures (make crossing-vco, extracted, section 5.3)
+     - 1 case. Coarse 00, band 31 from the regulator's ramp is not in quadrature
+       over its judged span of 125 to 164.4 ns, with periods of 8.60 to 8.83 ns. a and
+       c stand half of vreg apart at 118.2 ns.
+     - The drawing of ef2a7bf has no start hold. With the start hold the schematic
+       reaches quadrature 94 to 97 ns after the enable (section 5.3).
+   * - crossing-sf-cold-ring-start
+     - sf_cold
+     - start_failures (make crossing-vco, extracted, section 5.3)
+     - 1 case, the same start. Periods of 8.08 to 8.71 ns over 125 to 164.1 ns, a and c
+       half of vreg apart at 134.2 ns.
+     - As at ss_cold. With the start hold the schematic reaches quadrature 76 to 80 ns
+       after the enable.
+   * - crossing-ldo-light-load
+     - ff_hot, fs_hot, tt_rc_low
+     - regulator pole at 2250 Ohm (reif_ldo_ac)
+     - 11.5, 10.5 and 24.7 MHz against 25 MHz or more (25.2 MHz at tt).
+     - The loop gain at that load falls to 24.2 and 22.0 at the fast hot corners (53.6
+       at tt). Not isolated further. The load draws 0.38 to 0.42 mA, while the
+       extracted ring draws 1.084 mA at ff_hot and 0.868 mA at fs_hot at its slowest
+       code and vlo (make crossing-vco), and the schematic ring 0.542 mA at tt_rc_low
+       (section 5.1).
+   * - crossing-ff-hot-ldo-noise
+     - ff_hot
      - regulator input noise at 1 MHz (reif_ldo_ac)
      - 15.7 nV/sqrt(Hz) against 15 or less.
      - Thermal noise rises at 125 C. The jitter row is judged on the model's estimate at
        the sign-off corners, which was not run at the crossings.
+   * - crossing-fs-hot-ldo-noise
+     - fs_hot
+     - regulator input noise at 1 MHz (reif_ldo_ac)
+     - 15.8 nV/sqrt(Hz) against 15 or less.
+     - As at ff_hot.
+   * - reif-window-span
+     - every corner
+     - window taps (reif_window_trip)
+     - 130.8 to 131.8 mV wide against about 110 mV, and vhi at 0.981 to 0.989 V against
+       0.53 of VDD (0.954 V at 1.8 V).
+     - The taps sit at 13/12 to 15/12 of the bandgap vref so that the ring's span
+       carries its spread, as reif_window_taps checks. The budget is written in
+       fractions of VDD, for a window that followed the supply.
+   * - reif-buf-power
+     - tt
+     - four buffers at 600 MHz (reif_buf_tran)
+     - 5.23 mW against the architecture's typical share of 3 mW.
+     - Not isolated. The deck drives the buffers from ideal pulses. The power row of the
+       specification is judged on the whole loop, which was not run at the crossings.
 
 5 Further runs
 --------------
 
 reif_osc_bufload does not reach the ends of the tuning span, so further runs were made
-on the same netlists, outside ``make crossings``. They are listed here with their
-figures.
+outside ``make crossings``. They are listed here with their figures.
 
 5.1 Span ends
 ~~~~~~~~~~~~~
 
-``bench/blockrun bench/blocks/reif_osc_corner.spice CORNER`` was run at every corner of
-section 1. It runs the slowest code (coarse 00, band 31) and the fastest (coarse 11,
-band 0) at a fixed vreg with light buffer loads, so its frequencies are higher than the
-vco bench's.
+``bench/blockrun bench/blocks/reif_osc_corner.spice CORNER`` was run on the cells of
+commit 0aef0fe, whose ring is the present one without its start hold. It runs the
+slowest code (coarse 00, band 31) and the fastest (coarse 11, band 0) at a fixed vreg
+with light buffer loads, so its frequencies are higher than the vco bench's. sf_cold
+and fs_hot were not run by this deck.
 
 .. list-table::
    :header-rows: 1
@@ -735,136 +927,144 @@ vco bench's.
      - 1345.5
 
 The slowest code is faster at ff_hot than at ff, and the fastest code is slower at
-ss_cold than at ss, so the vco bench was run at those two crossings.
+ss_cold than at ss.
 
-5.2 vco bench at ff_hot
-~~~~~~~~~~~~~~~~~~~~~~~
+5.2 vco bench on the extracted ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The vco bench was run by ``python3 bench/vco.py --header HEADER --netlist NETLIST --dir
-DIR --vdd 1.71 --coarse 0``, with coarse 00 alone because it holds the slowest bands.
-HEADER was written by ``bench/header ff_hot``. NETLIST held the schematic cells in one
-run, and in the other the extracted ring of ``make layout extract`` at commit 0aef0fe in
-place of spice/reif_osc.spice. Both runs passed every start check.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Figure at ff_hot, coarse 00
-     - schematic
-     - extracted
-   * - window vlo (V)
-     - 0.8731
-     - 0.8731
-   * - band 31 at vlo (MHz)
-     - 420.1
-     - 363.4
-   * - band 0 at vlo (MHz)
-     - 603.1
-     - 491.8
-   * - pass-device current at vlo (mA)
-     - 1.170
-     - 1.155
-
-The extracted ring is 13.5% slower than the schematic at band 31, so range_low holds at
-ff_hot for the product with 9% to spare, while the schematic misses it by 5%.
-
-5.3 vco bench at ss_cold
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-The same two runs were made at ss_cold with ``--coarse 3``, the fastest coarse code,
-which holds the top of the range. The extracted run stopped after its band sweep on
-the search's code (section 4), so its supply step and start checks were not run.
+``make crossing-vco CROSSING=CORNER`` runs the vco bench with the header of that corner,
+the extracted ring in place of spice/reif_osc.spice and the schematics of the other
+cells. It sweeps every band of coarse 00, 01 and 11 at vlo and vhi, takes its step code
+from reif_model startup on the corner's own tables, steps the supply by 90 mV either
+way with vctrl held, and starts the ring at band 31 of each coarse code from two static
+states and from the regulator's ramp. The runs were made on the tree of commit 849a88d
+with the extraction of layout/reif_osc.tcl of commit ef2a7bf, in which the start hold
+is not drawn. The window is that of the bench's own operating point, with nbias from
+reif_bias in place of the trip deck's ideal 10 uA, and lies within 5 mV of section 3.5.
+The figures are given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 32 17 17 17 17
 
-   * - Figure at ss_cold, coarse 11
-     - schematic
-     - extracted
-   * - window vlo, vhi (V)
-     - 0.8518, 0.9583
-     - 0.8518, 0.9583
-   * - band 0 at vhi (MHz)
-     - 786.6
-     - 629.0
-   * - band 2 at vhi, the search's fastest code (MHz)
-     - 746.1
-     - 598.4
-   * - band 31 at vlo (MHz)
-     - 248.4
-     - 219.2
-   * - supply_step (%)
-     - 1.49
-     - not run
-   * - start checks in quadrature
-     - 2 of 3
-     - not run
-
-The schematic reaches 786.6 MHz at its fastest code and vhi, over the 750 MHz that the
-architecture asks of it at ss.
-
-5.4 Ring start at ss_cold
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The vco bench's start checks were run alone at ss_cold for coarse 00, 01 and 11, by
-calling its start_checks with vctrl at vlo. Each starts the ring at band 31 from a
-static state (a and c high, or b and d high) and from the regulator's enable, with 1 mV
-on one net.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 24 24 24
-
-   * - Start at ss_cold, band 31
-     - coarse 00
-     - coarse 01
-     - coarse 11
-   * - static states, schematic
-     - one of two
-     - both, 191.3 MHz
-     - both, 248.4 MHz
-   * - static states, extracted
-     - none of two
-     - both, 167.9 MHz
-     - both, 219.2 MHz
-   * - regulator enable, schematic
-     - no edge
-     - no edge
-     - no edge
-   * - regulator enable, extracted
-     - no edge
-     - no edge
-     - no edge
-
-At coarse 00 the static starts that missed gave three edges where the check needs four
-in the last 25 ns of its 70 ns run, which the 131 MHz slowest band cannot give at this
-corner, so these misses are of the check's length and not of the ring. The starts from
-the regulator's enable were run again for 1 us on the extracted ring, from a copy of
-the vco bench's start deck, at ss_cold and at ss.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 27 27
-
-   * - Start from the regulator's enable, extracted, 1 us
+   * - Figure, extracted ring
      - ss_cold
-     - ss
-   * - coarse 00, band 18, vctrl at 0.905 V (ns)
-     - 260
-     - 49
-   * - coarse 11, band 31, vctrl at 0.852 V (ns)
-     - 437
-     - 48
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - window vlo, vmid, vhi (V)
+     - 0.8524, 0.9179, 0.9835
+     - 0.8536, 0.9192, 0.9849
+     - 0.8502, 0.9156, 0.9810
+     - 0.8543, 0.9201, 0.9858
+   * - fmin_mhz
+     - 114.27
+     - 354.72
+     - 114.72
+     - 278.58
+   * - fmax_mhz
+     - 686.07
+     - 1053.95
+     - 689.13
+     - 867.33
+   * - band_overlap_pct
+     - 2034.22
+     - 1336.01
+     - 2030.20
+     - 1708.61
+   * - coarse 11, band 2 at vhi (MHz)
+     - 653.2
+     - 1029.9
+     - 654.8
+     - 848.4
+   * - search_margin_pct
+     - 8.86
+     - 71.65
+     - 9.13
+     - 41.40
+   * - coarse 00, band 31 at vlo (MHz)
+     - 114.3
+     - 354.7
+     - 114.7
+     - 278.6
+   * - bottom_margin_pct
+     - 71.43
+     - 11.32
+     - 71.32
+     - 30.36
+   * - step code from reif_model startup
+     - coarse 11, band 2, vctrl 0.9605 V
+     - coarse 01, band 22, vctrl 0.9069 V
+     - coarse 11, band 2, vctrl 0.9586 V
+     - coarse 11, band 22, vctrl 0.9067 V
+   * - step point from the sweep, vctrl (V)
+     - 0.9603
+     - 0.9102
+     - 0.9582
+     - 0.9102
+   * - frequency change, step up, down (%)
+     - 0.652, 0.884
+     - 0.588, 0.689
+     - 0.406, 0.790
+     - 0.521, 0.630
+   * - supply_step_pct
+     - 0.8836, missed
+     - 0.6888, missed
+     - 0.7901, missed
+     - 0.6296, missed
+   * - start_failures
+     - 1, missed
+     - 0
+     - 1, missed
+     - 0
+   * - bench time (s)
+     - 1154
+     - 872
+     - 1334
+     - 938
 
-The time is from the start of the run to where a and c first stand half of vreg apart.
-The regulator is enabled at 5 ns.
+The vco bench was run at ss_cold, ff_hot, sf_cold and fs_hot. It was not run at
+tt_rc_high and tt_rc_low. The architecture's budget asks 630 MHz or more at vhi on the
+search's fastest code (search_margin_pct 5 or more) and 380 MHz or less at vlo on the
+slowest code (bottom_margin_pct 5 or more), and both hold at every crossing run, with
+the least margins 8.86% at ss_cold and 11.32% at ff_hot. range_low, range_high and
+band_overlap hold as well. supply_step misses its 0.5% at all four crossings, and one
+start case misses at each cold crossing (section 4).
 
-The vco bench now judges each start over the longer of 25 ns and 4.5 periods of band 31
-at vlo, and its runs at ss_cold last up to 164 ns. In `signoff sim signoff/reif.toml vco
---corner ss --at temp=-40` on commit bc7d301 (extracted ring) both static starts reach
-quadrature at every coarse code (114.0, 167.9 and 219.2 MHz), and the three starts from
-the regulator's ramp still end with the four nets at 0.503 to 0.510 V, vreg/2 being
-0.444 V. Sign-off judges these cases on the project row ring_start, open in
-signoff/pending.
+The vco bench by ``signoff sim signoff/reif.toml vco --corner ss --at temp=-40``, the
+conditions of ss_cold, on the extracted ring of ef2a7bf gave the same search_margin_pct
+(8.86), supply_step_pct (0.884) and start_failures (1). With ``--corner ff --at
+temp=125`` (1.89 V) it gave a lowest frequency of 358.62 MHz (bottom_margin_pct 10.35)
+and a supply_step_pct of 0.4865, against 354.72 MHz and 0.6888 at ff_hot, 1.71 V.
+
+5.3 Ring start
+~~~~~~~~~~~~~~
+
+The vco bench judges each start over the longer of 25 ns and 4.5 periods of band 31 at
+vlo, from 125 ns on for a start from the regulator's ramp. On the extracted ring without
+the start hold, eight of the nine starts reached quadrature at each cold crossing. The
+start from the regulator's ramp at coarse 00, band 31 did not. The ring left its
+symmetric state only at 118.2 ns (ss_cold) and 134.2 ns (sf_cold), and its periods still
+differed by 3% and 8% within the judged span. At coarse 01 and 11 the same start
+separated a and c at 79.8 to 105.0 ns. At the hot crossings every start reached
+quadrature, and the ramp starts separated a and c within 30 ns.
+
+The start hold on net a is in the schematic ring. ``bench/blockrun
+bench/blocks/reif_osc_enable.spice CORNER`` starts the schematic ring from the
+regulator's enable with every net at 0 V, and the table gives when it reaches
+quadrature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Start from the regulator's enable, schematic with start hold
+     - ss_cold
+     - sf_cold
+   * - quadrature after the enable (ns)
+     - 94 to 97
+     - 76 to 80
+
+reif_ctrl waits 16 reference cycles (320 ns) for the regulator and ring start, which
+these times meet. The start hold is drawn in commit ab2a162, and the vco bench has not
+been run on that extraction.
