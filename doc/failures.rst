@@ -68,9 +68,20 @@ behavioural stand-ins.
        not taken. With vreg held, a ring-and-buffer deck showed the cause more exactly:
        while inp is high the pair's tail has no current path, node s rises to vdd and
        the charge on xpa's gate follows vdd (+0.82 and -0.64% for a 90 mV step at ss;
-       0.003% with the tail and the pair's well on a fixed supply). Next: a path for the
-       tail current in both half-cycles (a symmetric load or a clamp from s), so s is set
-       by the ring net and not by vdd.
+       0.003% with the tail and the pair's well on a fixed supply). Attempt 4, on the
+       extracted ring: an LVT device from o to inp in each buffer, whose charge cancels
+       the pair's. supply_step is 0.884% at ss, -40 C and 0.487% at ff, 1.89 V, 125 C
+       (vco bench), 0.790% at sf_cold, 0.689% at ff_hot and 0.630% at fs_hot (make
+       crossing-vco). Kept, because it lowered the worst corner (1.49% on the schematic
+       at ss cold before). bench/blocks/reif_osc_step.spice then gave each path its own
+       supply at ss cold: with vreg held the step moves the ring -0.96 and +1.28%
+       (extracted), the regulator alone +0.33 and -0.36% (vreg moves 0.6 to 0.85 mV, in
+       the direction that helps), and the code levels 0.03%. So the buffers set the row,
+       and the device cancels too little at ss cold (-0.90 and +1.18% with vreg held) and
+       too much at ff hot (+0.29 and -0.31%). A wider device, a regular-Vt canceller, a
+       tail from 4 to 128 um and a wider pair each moved one corner past 0.5% while
+       mending the other (deck runs, none taken). Next: a pair tail fed from a bias that
+       does not follow vdd, which needs a bias port on reif_buf.
    * - The spacing row missed by 2.2 ps with the resized buffer (8.18 ps worst of ten
        samples at tt).
      - The ring's own mismatch, about 2.4 ps a phase against a 0.9 ps budget. With the
@@ -152,8 +163,11 @@ behavioural stand-ins.
      - Wider inputs add drive faster than the larger bank adds switched capacitance, so
        the bank's share of the net falls and the slowest code speeds up. The schematic
        also left the segment 2 and 3 input nfets at 1.25 in place of 2.5 times.
-     - Not taken. The ring and its drawing went back to those of 6cd04a7, and
-       phase_spacing stays open. Next: the bank unit near 2.7 um a side, to restore the
+     - Not taken. With the four spacings, the drawn attempt 3 gave 6.50 ps worst of nine
+       samples at tt (spacing bench on the extraction of 21bc9df, the tenth sample ran
+       past the bench's 15-minute limit on a loaded machine), so it missed 6 ps as well.
+       The ring and its drawing went back to those of 6cd04a7, and phase_spacing stays
+       open. Next: the bank unit near 2.7 um a side, to restore the
        bottom of the range, with every input at its intended width.
    * - The start check's swing limit (80% of vreg at the ring nets) failed at fs, 1.89 V,
        125 C on the slowest code (79 to 82% on every run), with the ring in quadrature.
