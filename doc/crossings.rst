@@ -791,7 +791,9 @@ budget, a specification row or a bench check are listed below, with the run that
 each and a name for the list of open items (signoff/pending). The search's fastest code
 now reaches 653.2 MHz at vhi at ss_cold on the extracted ring (section 5.2), so
 crossing-ss-cold-search is met. The lowest frequency at ff_hot, missed on the schematic
-against the earlier window, is 354.7 MHz on the extracted ring and meets range_low.
+against the earlier window, is 354.7 MHz on the extracted ring and meets range_low. The
+ring-start misses of the drawing without the start hold at ss_cold and sf_cold are closed
+on the drawing with it (section 5.3).
 
 .. list-table::
    :header-rows: 1
@@ -824,21 +826,6 @@ against the earlier window, is 354.7 MHz on the extracted ring and meets range_l
      - supply_step (make crossing-vco, extracted, section 5.2)
      - 0.630% on the down step (0.521% up).
      - Not isolated.
-   * - reif:spec:ring_start
-     - ss_cold
-     - start_failures (make crossing-vco, extracted, section 5.3)
-     - 1 case. Coarse 00, band 31 from the regulator's ramp is not in quadrature
-       over its judged span of 125 to 164.4 ns, with periods of 8.60 to 8.83 ns. a and
-       c stand half of vreg apart at 118.2 ns.
-     - The drawing of ef2a7bf has no start hold. With the start hold the schematic
-       reaches quadrature 94 to 97 ns after the enable (section 5.3).
-   * - crossing-sf-cold-ring-start
-     - sf_cold
-     - start_failures (make crossing-vco, extracted, section 5.3)
-     - 1 case, the same start. Periods of 8.08 to 8.71 ns over 125 to 164.1 ns, a and c
-       half of vreg apart at 134.2 ns.
-     - As at ss_cold. With the start hold the schematic reaches quadrature 76 to 80 ns
-       after the enable.
    * - crossing-ldo-light-load
      - ff_hot, fs_hot, tt_rc_low
      - regulator pole at 2250 Ohm (reif_ldo_ac)
@@ -1066,5 +1053,57 @@ quadrature.
      - 76 to 80
 
 reif_ctrl waits 16 reference cycles (320 ns) for the regulator and ring start, which
-these times meet. The start hold is drawn in commit ab2a162, and the vco bench has not
-been run on that extraction.
+these times meet. The start hold is drawn in commit ab2a162. On that extraction every
+start case of the vco bench reached quadrature at sf_cold, tt_rc_high and tt_rc_low
+(make crossing-vco on the cells of 1a222b9) and at ss, 1.71 V, -40 C (signoff sim on
+the same cells), so the two ring-start misses of the drawing without the hold are
+closed. The table gives the other figures of the runs on that extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure, extraction of ab2a162
+     - ss_cold (signoff sim)
+     - sf_cold
+     - tt_rc_high
+     - tt_rc_low
+   * - fmin_mhz
+     - 113.32
+     - 113.78
+     - 207.13
+     - 251.79
+   * - fmax_mhz
+     - 676.88
+     - 680.07
+     - 927.19
+     - 956.80
+   * - search_margin_pct
+     - 7.47
+     - 7.77
+     - 48.33
+     - 55.15
+   * - bottom_margin_pct
+     - 71.67
+     - 71.55
+     - 48.22
+     - 37.05
+   * - supply_step_pct
+     - 0.856
+     - 0.719
+     - 0.261
+     - 0.247
+   * - start_failures
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bench time (s)
+     - 1158
+     - 1250
+     - 903
+     - 880
+
+The hold's nfets add about 3.8 fF to each ring net, which lowers the search's fastest
+code at vhi by 1.2 to 1.3% at the cold crossings. The supply step at tt_rc_high and
+tt_rc_low is met.
