@@ -9,15 +9,11 @@
 * slower mirror path sets only the falling edge, which spacing does not use.
 * The pair's threshold offset over the ring's slope is most of the delay
 * mismatch. Each gate loads its ring net with about 40 fF.
-* Node s sits near vdd, so the pair's gate charge, and with it the ring's
-* period, follows a supply step. xpn couples the opposite charge from o back
-* onto inp and cancels most of it (bench/blocks/reif_buf_supply.spice).
 xpt  s    vss  vdd  vdd sky130_fd_pr__pfet_01v8 w=16  l=0.15 nf=2 ad=2.32  as=4.64  pd=16.58 ps=33.16 $ about 570 uA while xpb conducts, keeps the mirror fast
 xpa  o    inn  s    vdd sky130_fd_pr__pfet_01v8 w=18  l=0.3  nf=2 ad=2.61  as=5.22  pd=18.58 ps=37.16 $ 5.4 um2 for 1.0 ps of pair sigma
 xpb  m    inp  s    vdd sky130_fd_pr__pfet_01v8 w=18  l=0.3  nf=2 ad=2.61  as=5.22  pd=18.58 ps=37.16 $ matches xpa
 xnm  m    m    vss  vss sky130_fd_pr__nfet_01v8 w=8   l=1          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ long l lowers gm, so its offset counts less
 xno  o    m    vss  vss sky130_fd_pr__nfet_01v8 w=8   l=1          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ matches xnm
-xpn  o    inp  o    vdd sky130_fd_pr__pfet_01v8_lvt w=14  l=0.35 nf=2 ad=2.03  as=4.06  pd=15.16 ps=30.32 $ LVT, so it stays inverted at -40 C
 
 * main driver chain, four inversions
 xn1  o1   o    vss  vss sky130_fd_pr__nfet_01v8 w=4   l=0.15       ad=1.16  as=1.16  pd=8.58  ps=8.58  $ sets the rising edge's trip point, 4 um for matching

@@ -5,7 +5,7 @@ reif_buf delay mismatch from per-device threshold sensitivity
 .include header.spice
 .options method=trap rshunt=1e12
 .param vr=0.9 band=3 coarse=1
-.param dnone=0 dpt=0 dpa=0 dpb=0 dnm=0 dno=0 dpn=0 dn1=0 dp1=0 dn2=0 dp2=0 dn3=0 dp3=0 dn4=0 dp4=0
+.param dnone=0 dpt=0 dpa=0 dpb=0 dnm=0 dno=0 dn1=0 dp1=0 dn2=0 dp2=0 dn3=0 dp3=0 dn4=0 dp4=0
 
 vdd  vdd  0 {vdd}
 vreg vreg 0 {vr}
@@ -30,7 +30,6 @@ vpa  c    gpa  {-dpa}
 vpb  a    gpb  {-dpb}
 vnm  m    gnm  {dnm}
 vno  m    gno  {dno}
-vpn  a    gpn  {-dpn}
 vn1  o    gn1  {dn1}
 vp1  o    gp1  {-dp1}
 vn2  o1   gn2  {dn2}
@@ -44,7 +43,6 @@ xpa  o    gpa  s    vdd sky130_fd_pr__pfet_01v8 w=18  l=0.3  nf=2 ad=2.61  as=5.
 xpb  m    gpb  s    vdd sky130_fd_pr__pfet_01v8 w=18  l=0.3  nf=2 ad=2.61  as=5.22  pd=18.58 ps=37.16
 xnm  m    gnm  0    0   sky130_fd_pr__nfet_01v8 w=8   l=1          ad=2.32  as=2.32  pd=16.58 ps=16.58
 xno  o    gno  0    0   sky130_fd_pr__nfet_01v8 w=8   l=1          ad=2.32  as=2.32  pd=16.58 ps=16.58
-xpn  o    gpn  o    vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=15.16 ps=30.32
 xn1  o1   gn1  0    0   sky130_fd_pr__nfet_01v8 w=4   l=0.15       ad=1.16  as=1.16  pd=8.58  ps=8.58
 xp1  o1   gp1  vdd  vdd sky130_fd_pr__pfet_01v8 w=8   l=0.15       ad=2.32  as=2.32  pd=16.58 ps=16.58
 xn2  o2   gn2  0    0   sky130_fd_pr__nfet_01v8 w=4   l=0.15       ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -80,13 +78,11 @@ ct3 tap3 0 6.6f
 
 .control
 * threshold sigma a device, kit matching constants over sqrt(w*l)
-* xpn takes the LVT constant of the kit's narrower bins, the larger of the two.
 let sg_dpt = 5.856e-3/sqrt(16*0.15)
 let sg_dpa = 5.856e-3/sqrt(18*0.3)
 let sg_dpb = 5.856e-3/sqrt(18*0.3)
 let sg_dnm = 3.356e-3/sqrt(8*1)
 let sg_dno = 3.356e-3/sqrt(8*1)
-let sg_dpn = 1.389e-2/sqrt(14*0.35)
 let sg_dn1 = 3.356e-3/sqrt(4*0.15)
 let sg_dp1 = 5.856e-3/sqrt(8*0.15)
 let sg_dn2 = 3.356e-3/sqrt(4*0.15)
@@ -100,7 +96,7 @@ let varr = 0
 let tdr0 = 0
 
 * delay from the rising crossing of a over c to out0 at mid-rail, mean of five
-foreach d dnone dpt dpa dpb dnm dno dpn dn1 dp1 dn2 dp2 dn3 dp3 dn4 dp4
+foreach d dnone dpt dpa dpb dnm dno dn1 dp1 dn2 dp2 dn3 dp3 dn4 dp4
   alterparam $d = 0.01
   reset
   tran 2p 20n 0 2p
