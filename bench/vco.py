@@ -228,7 +228,11 @@ def circuit_body():
     lines += [
         "",
         "* ring state at the operating point",
+        "* The window's bandgap core also has a zero-current state. With the ring",
+        "* nets held by .ic, every stepping method failed at ff and -40 C until vref",
+        "* was given its level as a first guess.",
         ".ic v(a)={ka*vset+ea} v(b)={kb*vset+eb} v(c)={kc*vset} v(d)={kd*vset}",
+        ".nodeset v(xwindow.vref)=0.79",
         ".save " + " ".join(vector(name) for name in START_SIGNALS) + " v(xwindow.vlo) v(xwindow.vmid) v(xwindow.vhi)",
         "",
     ]

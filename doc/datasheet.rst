@@ -317,12 +317,9 @@ own (ss 125 C, ff -40 C).
      - four-net segmented latch ring (latch 0.7) and 5-bit bank, drawn
      - see section 5.1 and section 7 (vco bench)
    * - reif_buf
-     - PMOS-pair level restorer with main and tap outputs, and an LVT device from o
-       to inp that cancels the supply-dependent charge of the input pair on the ring
-       nets
+     - PMOS-pair level restorer with main and tap outputs
      - 262 ps delay, delay sigma 1.14 ps, 39 fF input, four buffers 5.03 mW at
-       600 MHz (reif_buf_tran, reif_buf_mismatch), all measured before the LVT device
-       was added. The delay sigma with it has not been measured in a committed run.
+       600 MHz (reif_buf_tran, reif_buf_mismatch)
    * - reif_div
      - TSPC 2/3 prescaler and counter, N = 8 to 12
      - exact division at 400 to 800 MHz (reif_div_count)

@@ -72,13 +72,16 @@ behavioural stand-ins.
        extracted ring: an LVT device from o to inp in each buffer, whose charge cancels
        the pair's. supply_step is 0.884% at ss, -40 C and 0.487% at ff, 1.89 V, 125 C
        (vco bench), 0.790% at sf_cold, 0.689% at ff_hot and 0.630% at fs_hot (make
-       crossing-vco). Kept, because it lowered the worst corner (1.49% on the schematic
-       at ss cold before). bench/blocks/reif_osc_step.spice then gave each path its own
+       crossing-vco), but 0.525% at tt, 125 C (0.109% before). It was then taken out
+       again, because with it the vco bench's probe found no operating point at ff,
+       1.89 V, -40 C (every stepping method failed). Without it the row gives 0.966% at
+       ss, -40 C and 0.119% at ff, 125 C (vco bench, cells of 9d42588).
+       bench/blocks/reif_osc_step.spice then gave each path its own
        supply at ss cold: with vreg held the step moves the ring -0.96 and +1.28%
        (extracted), the regulator alone +0.33 and -0.36% (vreg moves 0.6 to 0.85 mV, in
        the direction that helps), and the code levels 0.03%. So the buffers set the row,
        and the device cancels too little at ss cold (-0.90 and +1.18% with vreg held) and
-       too much at ff hot (+0.29 and -0.31%). A wider device, a regular-Vt canceller, a
+       too much at ff hot (+0.29 and -0.31%), measured with the device in. A wider device, a regular-Vt canceller, a
        tail from 4 to 128 um and a wider pair each moved one corner past 0.5% while
        mending the other (deck runs, none taken). Next: a pair tail fed from a bias that
        does not follow vdd, which needs a bias port on reif_buf.
@@ -186,6 +189,14 @@ behavioural stand-ins.
        the enable deck (bench/blocks/reif_osc_enable.spice, schematic) reaches
        quadrature 94 to 97 ns after enable at ss_cold and 76 to 80 ns at sf_cold. With
        half the resistor coarse 0 did not start at ss_cold.
+   * - With the device of attempt 4 out again, the vco bench's probe still found no
+       operating point at ff, 1.89 V, -40 C on one of its cases, and ngspice's
+       transient operating point ran for 28 min.
+     - The window's bandgap core has a zero-current state, and with the ring nets held
+       by .ic every stepping method failed.
+     - The bench's decks give vref 0.79 V as a first guess (.nodeset). The failing case
+       then converged at once (ngspice deck of that case alone). The whole bench at that
+       point was not rerun before the CI run.
    * - The vco bench chose its supply-step code with its own copy of the band search,
        and stopped when that code missed 600 MHz.
      - The copy differed from reif_ctrl, which tries coarse 3 only when coarse 1 at band
