@@ -195,8 +195,14 @@ behavioural stand-ins.
      - The window's bandgap core has a zero-current state, and with the ring nets held
        by .ic every stepping method failed.
      - The bench's decks give vref 0.79 V as a first guess (.nodeset). The failing case
-       then converged at once (ngspice deck of that case alone). The whole bench at that
-       point was not rerun before the CI run.
+       then converged at once (ngspice deck of that case alone). Open: in the CI run of
+       ba05526 the bench at ff, -40 C passed its probe and sweeps, but its supply-step
+       deck hung in the same way, 50 min in the transient operating point, and the run
+       was stopped. In that deck (logic inputs through resistors) the plain operating
+       point fails too, while the window of 6cd04a7 converges with and without .ic, and
+       a .nodeset of every window node from a solved state did not help. The five other
+       points took 994 to 1418 s each in that run. Next: trace the device that stalls
+       Newton there, or start the ring from a short current pulse in place of .ic.
    * - The vco bench chose its supply-step code with its own copy of the band search,
        and stopped when that code missed 600 MHz.
      - The copy differed from reif_ctrl, which tries coarse 3 only when coarse 1 at band
