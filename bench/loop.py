@@ -96,11 +96,14 @@ def values_of(text):
 # ----------------------------------------------------------------------------
 # Netlist pieces
 # ----------------------------------------------------------------------------
-# 1 pS from every node to ground lets the operating point converge with the
-# divider's dynamic nodes and the ring's disabled segments floating. trtol=15 cuts
+# 10 pS from every node to ground lets the operating point converge with the
+# divider's dynamic nodes and the ring's disabled segments floating. With 1 pS
+# the run at ff and -40 C with the ring nets held by .ic found its operating
+# point only by the transient ramp, and in a state where the ring did not
+# oscillate, because the window's bandgap start-up stalls Newton. trtol=15 cuts
 # rejected steps at the edges, where the 33 ps cap already holds the step; device
 # bypass is left off, because it moved the lock error by 50 ps.
-OPTIONS = ".options method=trap rshunt=1e12 trtol=15"
+OPTIONS = ".options method=trap rshunt=1e11 trtol=15"
 
 # ngspice sets trtol to 1 in a deck with any XSPICE device, which took three
 # times the steps with the logic's bridges in; xtrtol keeps the loop's 15.

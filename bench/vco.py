@@ -149,9 +149,11 @@ def values_of(text, prefix):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-# 1 pS from every node lets the operating point converge with the divider's
-# dynamic nodes and the disabled ring segments floating.
-OPTIONS = ".options method=trap rshunt=1e12"
+# 10 pS from every node lets the operating point converge with the divider's
+# dynamic nodes and the disabled ring segments floating. With 1 pS every
+# stepping method failed at ff and -40 C once the ring nets were held by .ic,
+# because the window's bandgap start-up stalls Newton there.
+OPTIONS = ".options method=trap rshunt=1e11"
 
 
 def circuit(arguments, title, supply="{vdd}", ldo_enable="{vdd}", bands=None, code=None):
@@ -228,11 +230,7 @@ def circuit_body():
     lines += [
         "",
         "* ring state at the operating point",
-        "* The window's bandgap core also has a zero-current state. With the ring",
-        "* nets held by .ic, every stepping method failed at ff and -40 C until vref",
-        "* was given its level as a first guess.",
         ".ic v(a)={ka*vset+ea} v(b)={kb*vset+eb} v(c)={kc*vset} v(d)={kd*vset}",
-        ".nodeset v(xwindow.vref)=0.79",
         ".save " + " ".join(vector(name) for name in START_SIGNALS) + " v(xwindow.vlo) v(xwindow.vmid) v(xwindow.vhi)",
         "",
     ]

@@ -194,15 +194,22 @@ behavioural stand-ins.
        transient operating point ran for 28 min.
      - The window's bandgap core has a zero-current state, and with the ring nets held
        by .ic every stepping method failed.
-     - The bench's decks give vref 0.79 V as a first guess (.nodeset). The failing case
-       then converged at once (ngspice deck of that case alone). Open: in the CI run of
+     - A first guess of 0.79 V for vref (.nodeset) let that case converge (ngspice deck of
+       that case alone). In the CI run of
        ba05526 the bench at ff, -40 C passed its probe and sweeps, but its supply-step
        deck hung in the same way, 50 min in the transient operating point, and the run
        was stopped. In that deck (logic inputs through resistors) the plain operating
        point fails too, while the window of 6cd04a7 converges with and without .ic, and
-       a .nodeset of every window node from a solved state did not help. The five other
-       points took 994 to 1418 s each in that run. Next: trace the device that stalls
-       Newton there, or start the ring from a short current pulse in place of .ic.
+       a .nodeset of every window node from a solved state did not help, nor did
+       removing vref's guess. A node shunt of 10 pS in place of 1 pS (vco and loop
+       benches) let the probe, the sweeps and the supply step converge at ff, -40 C
+       (supply_step 0.538%) and left the figures at ss, -40 C as they were (0.9653%,
+       search_margin_pct 8.71), and the loop bench's ten transistor cycles at ff, which
+       had found a state without oscillation, then ran with 18 output edges in 31 ns.
+       A start case from a static state at ff, -40 C still found no operating point with
+       shunts of 10 pS, 100 pS and 1 nS. The five other points took 994 to 1418 s each
+       in the CI run. Open. Next: trace the device that stalls Newton there, or start the
+       ring from a short current pulse in place of .ic.
    * - The vco bench chose its supply-step code with its own copy of the band search,
        and stopped when that code missed 600 MHz.
      - The copy differed from reif_ctrl, which tries coarse 3 only when coarse 1 at band

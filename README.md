@@ -46,26 +46,26 @@ and the logic is `rtl/reif_ctrl.sv`.
 
 | Row | tt | ss | ff | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
-| range_low, -40 / 125 C | 193.6 / 247.0 | 114.0 / 172.7 | 309.1 / 363.6 | 400 or less | MHz | extracted |
-| range_high, -40 / 125 C | 871.9 / 878.9 | 629.1 / 719.0 | 1155.6 / 1091.2 | 600 or more | MHz | extracted |
-| band_overlap, -40 / 125 C | 1653.1 / 1164.3 | 1731.4 / 1149.5 | 1549.2 / 1145.5 | 33.34 or more | % | extracted |
-| supply_step, -40 / 125 C | 0.765 / 0.109 | not measured / 0.553 | 0.535 / 0.078 | 0.5 or less, missed | % | extracted |
-| ring_start (project row), -40 / 125 C | 0 / 0 | 3 / 0 | 0 / 0 | 0, missed | cases | extracted |
+| range_low, -40 / 125 C | 195.5 / 241.3 | 113.5 / 171.4 | not measured / 344.1 | 400 or less | MHz | extracted |
+| range_high, -40 / 125 C | 941.6 / 903.0 | 684.9 / 752.0 | not measured / 1084.8 | 600 or more | MHz | extracted |
+| band_overlap, -40 / 125 C | 1985.2 / 1444.2 | 2081.5 / 1404.6 | not measured / 1436.1 | 33.34 or more | % | extracted |
+| supply_step, -40 / 125 C | 0.753 / 0.431 | 0.965 / 0.533 | not measured / 0.120 | 0.5 or less, missed | % | extracted |
+| ring_start (project row), -40 / 125 C | 0 / 0 | 0 / 0 | not measured / 0 | 0 | cases | extracted |
 | stage_phase | 88.60 | 88.87 | 88.46 | 80 to 100 | deg | extracted |
 | stage_prediction | 1.58 | 1.28 | 1.74 | 10 or less | % | extracted |
-| phase_spacing, ten samples | 7.20 | | | 6 or less, missed | ps | extracted |
-| bandwidth, every N and both temperature ends | 2.43 to 3.99 | 2.45 to 4.34 | 2.41 to 3.87 | 2 to 5 | MHz | model |
-| peaking | 0.66 | 0.55 | 0.88 | 1.5 or less | dB | model |
-| jitter, estimate | 8.50 | 7.75 | 8.47 | 12 or less | ps | model |
-| bank_lsb | 1.85 | 2.34 | 1.44 | 3 or less | % | model |
+| phase_spacing, ten samples, four spacings | 9.95 | | | 6 or less, missed | ps | extracted |
+| bandwidth, every N and both temperature ends | 2.56 to 3.95 | 2.43 to 4.43 | 2.39 to 4.07 | 2 to 5 | MHz | model |
+| peaking | 0.64 | 0.56 | 0.89 | 1.5 or less | dB | model |
+| jitter, estimate | 8.05 | 7.75 | 8.53 | 12 or less | ps | model |
+| bank_lsb | 1.83 | 2.33 | 1.42 | 3 or less | % | model |
 | ramp_slips, ramp_unlocks | 0, 0 | 0, 0 | 0, 0 | 0 | | model |
-| bank_step_error | 1.11 | 1.49 | 1.03 | 3 or less | ns | model |
-| lock_time, stretch | 42.0 | 42.0 | 41.2 | 20 or less | us | model |
+| bank_step_error | 1.05 | 1.31 | 1.03 | 3 or less | ns | model |
+| lock_time, stretch | 41.2 | 42.0 | 41.2 | 20 or less | us | model |
 | lock_typical, lock | 3.42 (settling run) | 20.83 (whole loop) | 7.07 (settling run) | 100 or less | ps | tt, ff: split; ss: extracted |
 | reference_spur | -53.7 (transistor cycles) | -70.9 (whole loop) | -73.2 (transistor cycles) | -32 or lower | dBc | extracted |
 | power | 8.31 (transistor cycles) | | | 18 or less, tt | mW | extracted |
 | model_agreement | 2.4 (settling run) | 5.6 (whole loop) | 3.0 (settling run) | 20 or less | % | model against the run named |
-| logic_bench | 1 | | | 0, missed | checks | model and logic |
+| logic_bench | 2 | | | 0, missed | checks | model and logic |
 | logic_reset | 0 | | | 0 | outputs | logic |
 | logic_setup_slack | 0.421 | | | 0 or more | ns | flow |
 | logic_hold_slack | 0.142 | | | 0 or more | ns | flow |
@@ -74,17 +74,23 @@ and the logic is `rtl/reif_ctrl.sv`.
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The four
 oscillator rows and the project's ring_start row are judged at -40 C and at 125 C at
 every process corner, because near threshold the regulated ring is slower cold than
-hot. Their figures come from `signoff sim signoff/reif.toml vco` at each of the six
-points on the vco bench of commit bc7d301. At ss and -40 C the fastest code that the
-band search can choose (coarse 3, band 2) reaches 598.4 MHz at vhi, so there is no
-600 MHz point for the supply step and the row is not measured there, and the three
-starts from the regulator's ramp stay near half of vreg to the end of their runs.
+hot. The window's taps come from a bandgap reference and hold 0.981 to 0.988 V at vhi
+over process, so the fastest code the band search can choose reaches 652.2 MHz at vhi
+at ss, -40 C (search_margin_pct 8.70) and the slowest code 344.1 MHz at vlo at ff,
+125 C (bottom_margin_pct 13.97). The oscillator figures at five of the six points, and
+the model and spacing figures, come from a run of `.ci/run` on a clean clone of commit
+ba05526 that was stopped after 67 minutes, when its vco bench at ff and -40 C had hung
+in an operating point (doc/failures.rst section 1). At ff and -40 C the bench has no
+figures yet: with a 10 pS node shunt its probe, sweeps and supply step converge (0.538%
+on the down step, signoff sim on the cells of a3a8808 with that shunt), but a start case
+still finds no operating point. That CI run gave no verdict.
 
 "Extracted" means the drawn reif_osc as extracted (capacitance only) with the other
-cells as schematics. The stage, spacing, model, logic and flow rows come from the
-benches of `signoff/reif.toml` in a run of `.ci/run` on a clean clone of commit 75fe3a0.
-The run of `.ci/run` on a clean clone of 7ec060a (section 4) gave every figure of the
-table again, unchanged to the digits shown. Model figures come from the model bench, which
+cells as schematics. The stage and flow rows come from the benches of
+`signoff/reif.toml` in a run of `.ci/run` on a clean clone of commit 75fe3a0, and the
+logic bench row from `bash bench/logic.sh` on 849a88d. The loop rows below come from
+earlier runs with the old window (loop bench at tt on 79e7891: lock 10 ps, spur
+-54.3 dBc, 8.14 mW, model_agreement 2.75%). Model figures come from the model bench, which
 makes its tables from block runs on the extracted ring at the same corner and then runs
 the C++ model with the Verilated logic. The drawn ring's own row, ring_quadrature of
 `signoff/reif_osc.toml`, is 0.486, 0.948 and 0.578 ps at tt, ss and ff against 6 ps in
