@@ -122,7 +122,7 @@ def fail(message):
 def run_ngspice(folder, name, text):
     deck = folder / f"{name}.spice"
     deck.write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n" + OPTRAN + "\n")
     log = folder / f"{name}.log"
     started = time.time()
     with open(log, "w") as output:
@@ -154,6 +154,18 @@ def values_of(text, prefix):
 # stepping method failed at ff and -40 C once the ring nets were held by .ic,
 # because the window's bandgap start-up stalls Newton there.
 OPTIONS = ".options method=trap rshunt=1e11"
+
+# The ring's starting state. Held by .ic, the ring nets left the operating point
+# unsolved at ff, 1.89 V, -40 C in a start case from a static state (coarse 0,
+# band 31, vctrl at vlo): every stepping method failed, and ngspice's last
+# resort, a transient from which it takes the operating point, ran on for
+# hours with the ring free to oscillate in it (its default is 10 us in 100 ns
+# steps), and it did not keep the .ic state. Held through a 1 Ohm switch that
+# opens at 1 ps, every start case there solved at once. The switch also holds
+# the nets in that last resort, which is cut to 1 us in 100 ps steps (the held
+# filter node settles in 50 ns), so a deck that needs it still ends, from the
+# state it asked for.
+OPTRAN = "optran 1 1 1 100p 1u 0"
 
 
 def circuit(arguments, title, supply="{vdd}", ldo_enable="{vdd}", bands=None, code=None):
@@ -206,9 +218,8 @@ def circuit_body():
         f"rhold    held     vctrl {HOLD_OHMS:g}",
         f"chold    vctrl    0 {HOLD_FARADS:g}",
         "",
-        "* bias, window, regulator, ring",
+        "* bias, regulator, ring; the window is left out (see window_levels)",
         "xbias    vdd 0 bias_en nbias pbias ncp reif_bias",
-        "xwindow  vdd 0 nbias vctrl pre0 pre1 hi lo reif_window",
         "xldo     vdd 0 nbias ldo_en vctrl vreg reif_ldo",
         "xosc     vreg 0 a b c d band0 band1 band2 band3 band4 coarse0 coarse1 reif_osc",
         "",
@@ -229,24 +240,66 @@ def circuit_body():
     lines += [f"cload{k}   out{k}     0 150f" for k in range(4)]
     lines += [
         "",
-        "* ring state at the operating point",
-        ".ic v(a)={ka*vset+ea} v(b)={kb*vset+eb} v(c)={kc*vset} v(d)={kd*vset}",
-        ".save " + " ".join(vector(name) for name in START_SIGNALS) + " v(xwindow.vlo) v(xwindow.vmid) v(xwindow.vhi)",
+        "* ring state at the operating point: each net held through 1 Ohm until 1 ps",
+        ".model ring_hold sw vt=0.5 vh=0 ron=1 roff=1e12",
+        "vrelease release  0 pwl(0 1 1p 0)",
+        "vha      ha       0 {ka*vset+ea}",
+        "vhb      hb       0 {kb*vset+eb}",
+        "vhc      hc       0 {kc*vset}",
+        "vhd      hd       0 {kd*vset}",
+        "sha      a ha release 0 ring_hold",
+        "shb      b hb release 0 ring_hold",
+        "shc      c hc release 0 ring_hold",
+        "shd      d hd release 0 ring_hold",
+        ".save " + " ".join(vector(name) for name in START_SIGNALS),
         "",
     ]
     return lines
 
 
-def window_lines():
-    return [
+# The window is not in the ring's decks. With it there, ngspice found no
+# operating point at ff, 1.89 V, -40 C in a start case (coarse 1, band 31, vctrl
+# at vlo) and in the supply-step deck: every stepping method failed and the
+# transient operating point ran on, because the window's reference core has a
+# zero-current state beside its started one and each comparator, with its
+# hysteresis, two states near its trip point. In these decks the preset is off
+# and the comparators only watch vctrl, which is held through 1 kOhm and 50 pF,
+# so the window adds no more than its input capacitance there. Its levels come
+# from a deck of the bias and the window alone at the same corner, which
+# converges at once.
+def window_levels(arguments, folder):
+    """vlo, vmid and vhi of the window at this corner."""
+    lines = [
+        "* REIF vco bench, window levels",
+        f'.include "{arguments.header}"',
+        f'.include "{arguments.netlist}"',
+        OPTIONS,
+        "vdd      vdd      0 {vdd}",
+        "vbias_en bias_en  0 {vdd}",
+        "vpre0    pre0     0 0",
+        "vpre1    pre1     0 0",
+        "vctrl    vctrl    0 {vdd/2}",
+        "xbias    vdd 0 bias_en nbias pbias ncp reif_bias",
+        "xwindow  vdd 0 nbias vctrl pre0 pre1 hi lo reif_window",
+        ".control",
         "op",
         "let wlo = v(xwindow.vlo)",
         "let wmid = v(xwindow.vmid)",
         "let whi = v(xwindow.vhi)",
         "echo WINDOW levels $&wlo $&wmid $&whi",
-        "set wlo = $&wlo",
-        "set whi = $&whi",
+        "quit",
+        ".endc",
+        ".end",
+        "",
     ]
+    text = run_ngspice(folder, "window", "\n".join(lines))
+    try:
+        window = values_of(text, "WINDOW").get("levels", [])
+    except ValueError:
+        fail(f"window levels not read from {folder / 'window.log'}")
+    if len(window) != 3 or not 0 < window[0] < window[1] < window[2] < arguments.vdd:
+        fail(f"window levels {window} are not three levels in order under vdd")
+    return window
 
 
 def kick_lines(state):
@@ -292,10 +345,10 @@ def wave_lines(name, signals=SIGNALS):
 # ----------------------------------------------------------------------------
 # Band sweeps
 # ----------------------------------------------------------------------------
-def probe(arguments, folder, coarse_codes):
-    """Window levels, and the ring periods of bands 0 and 31 at vlo for each coarse code."""
+def probe(arguments, folder, window, coarse_codes):
+    """The ring periods of bands 0 and 31 at vlo for each coarse code."""
     cases = [(coarse, band) for coarse in coarse_codes for band in (0, BANDS - 1)]
-    window, edges = probe_run(arguments, folder, "probe", dict.fromkeys(cases, PROBE_RUN))
+    edges = probe_run(arguments, folder, "probe", window, dict.fromkeys(cases, PROBE_RUN))
 
     longer = {}
     for case in cases:
@@ -305,7 +358,7 @@ def probe(arguments, folder, coarse_codes):
             except measure.MeasureError as error:
                 fail(f"probe at coarse {case[0]}, band {case[1]}: {error}")
     if longer:
-        edges |= probe_run(arguments, folder, "probe_slow", longer)[1]
+        edges |= probe_run(arguments, folder, "probe_slow", window, longer)
 
     periods = {}
     for coarse, band in cases:
@@ -314,22 +367,19 @@ def probe(arguments, folder, coarse_codes):
                                                       if moment >= PROBE_FROM], PROBE_PERIODS)
         except measure.MeasureError as error:
             fail(f"probe at coarse {coarse}, band {band}: {error}")
-    return window, {coarse: (periods[(coarse, 0)], periods[(coarse, BANDS - 1)]) for coarse in coarse_codes}
+    return {coarse: (periods[(coarse, 0)], periods[(coarse, BANDS - 1)]) for coarse in coarse_codes}
 
 
-def probe_run(arguments, folder, name, runs):
+def probe_run(arguments, folder, name, window, runs):
     """One deck with a transient of the given length for each (coarse, band)
-    at vlo; the window levels and every rising edge of a - c."""
-    lines = [circuit(arguments, "REIF vco bench, period probe"), ".control", *window_lines()]
+    at vlo; every rising edge of a - c."""
+    lines = [circuit(arguments, "REIF vco bench, period probe"), ".control"]
     for (coarse, band), stop in runs.items():
-        lines += ["alterparam vset = $wlo", f"alterparam coarse = {coarse}", f"alterparam band = {band}",
+        lines += [f"alterparam vset = {window[0]:.6f}", f"alterparam coarse = {coarse}", f"alterparam band = {band}",
                   *kick_lines("run"), "reset", f"tran 10p {stop:.4e} 0 {MAX_STEP[coarse]:g}",
                   *wave_lines(f"{name}_{coarse}_{band}.txt")]
     lines += ["quit", ".endc", ".end", ""]
-    text = run_ngspice(folder, name, "\n".join(lines))
-    window = values_of(text, "WINDOW").get("levels", [])
-    if len(window) != 3 or not window[0] < window[1] < window[2]:
-        fail(f"window levels {window} are not in order")
+    run_ngspice(folder, name, "\n".join(lines))
     edges = {}
     for coarse, band in runs:
         try:
@@ -337,15 +387,15 @@ def probe_run(arguments, folder, name, runs):
             edges[(coarse, band)] = measure.crossings(times, measure.difference(waves["a"], waves["c"]), 0.0, True)
         except measure.MeasureError as error:
             fail(f"probe at coarse {coarse}, band {band}: {error}")
-    return window, edges
+    return edges
 
 
-def sweep(arguments, folder, coarse, slowest):
+def sweep(arguments, folder, window, coarse, slowest):
     bits, windows = band_schedule(slowest)
     stop = windows[-1][1]
-    lines = [circuit(arguments, f"REIF vco bench, bands at coarse {coarse}", bands=bits), ".control", *window_lines()]
-    for end in ("lo", "hi"):
-        lines += [f"alterparam vset = $w{end}", f"alterparam coarse = {coarse}", *kick_lines("run"), "reset",
+    lines = [circuit(arguments, f"REIF vco bench, bands at coarse {coarse}", bands=bits), ".control"]
+    for end, level in (("lo", window[0]), ("hi", window[2])):
+        lines += [f"alterparam vset = {level:.6f}", f"alterparam coarse = {coarse}", *kick_lines("run"), "reset",
                   f"tran 10p {stop:.4e} 0 {MAX_STEP[coarse]:g}", *wave_lines(f"sweep_{coarse}_{end}.txt")]
     lines += ["quit", ".endc", ".end", ""]
     run_ngspice(folder, f"sweep_{coarse}", "\n".join(lines))
@@ -606,9 +656,10 @@ def main():
     started = time.time()
 
     table = {}
-    window, slowest = probe(arguments, folder, arguments.coarse)
+    window = window_levels(arguments, folder)
+    slowest = probe(arguments, folder, window, arguments.coarse)
     for coarse in arguments.coarse:
-        rows = sweep(arguments, folder, coarse, slowest[coarse])
+        rows = sweep(arguments, folder, window, coarse, slowest[coarse])
         for code in range(BANDS):
             table[(coarse, code)] = tuple((rows[(code, end)][0], rows[(code, end)][2]) for end in ("lo", "hi"))
         print("# coarse band   f_vlo_MHz f_vhi_MHz   offset_vlo_mV offset_vhi_mV   iring_vlo_mA iring_vhi_mA")

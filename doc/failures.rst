@@ -210,8 +210,24 @@ behavioural stand-ins.
        model_agreement 3.6%, signoff sim on the cells of add849d).
        A start case from a static state at ff, -40 C still found no operating point with
        shunts of 10 pS, 100 pS and 1 nS. The five other points took 994 to 1418 s each
-       in the CI run. Open. Next: trace the device that stalls Newton there, or start the
-       ring from a short current pulse in place of .ic.
+       in the CI run. Then the start case (coarse 1, band 31, vctrl at vlo, 0.852 V)
+       run alone with a 20 ps transient hung with and without the .ic on the ring
+       nets, and converged with the window's start-up devices taken out or with a
+       .nodeset of kick at 0 V, but that nodeset made the supply-step deck hang, and
+       ngspice's noopiter option mended both decks until vctrl moved by 10 uV. The
+       window alone converges at once; in the bench its reference core has a
+       zero-current state and its comparators, at vctrl on a window level, two states
+       inside their hysteresis. Without the window the supply-step deck converged, but
+       the start case at coarse 0 hung in the same way, and the transient operating
+       point (ngspice's last resort, 10 us in 100 ns steps by default) ran on with the
+       ring oscillating in it and did not keep the .ic state. Fix, in bench/vco.py:
+       the ring nets are held through a 1 Ohm switch that opens at 1 ps in place of
+       .ic; the window is left out of the ring's decks, where the preset is off and its
+       comparators only watch the held vctrl, and its levels come from a deck of the
+       bias and window alone at the same corner; and the last resort is cut to 1 us in
+       100 ps steps, so a deck that needs it ends, from the held state. With these, the
+       nine start cases and the supply-step deck at seven vctrl levels solved directly
+       at all six points of the bench (20 ps transients, no transient operating point).
    * - The vco bench chose its supply-step code with its own copy of the band search,
        and stopped when that code missed 600 MHz.
      - The copy differed from reif_ctrl, which tries coarse 3 only when coarse 1 at band

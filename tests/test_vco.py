@@ -9,6 +9,7 @@ import math
 import os
 import sys
 import tempfile
+from types import SimpleNamespace
 import unittest
 from pathlib import Path
 from unittest import mock
@@ -487,6 +488,27 @@ class Simulator(unittest.TestCase):
 
     def test_clean_run_returns_its_log(self):
         self.assertIn("WINDOW levels 0.85 0.90 0.95", self.run_with("echo WINDOW levels 0.85 0.90 0.95"))
+
+    def levels_with(self, body, vdd=1.8):
+        """window_levels with an ngspice stand-in that runs body."""
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            stand_in = folder / "ngspice"
+            stand_in.write_text(f"#!/bin/sh\n{body}\n")
+            stand_in.chmod(0o755)
+            arguments = SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=vdd)
+            with mock.patch.dict(os.environ, {"PATH": f"{folder}{os.pathsep}{os.environ['PATH']}"}), \
+                    contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
+                return vco.window_levels(arguments, folder)
+
+    def test_window_levels_known_values(self):
+        self.assertEqual(self.levels_with("echo WINDOW levels 0.8517 0.9172 0.9827"), [0.8517, 0.9172, 0.9827])
+
+    def test_window_levels_that_cannot_serve_fail(self):
+        for body in ("echo WINDOW levels 0.8517 0.9827", "echo WINDOW levels 0.9827 0.9172 0.8517",
+                     "echo WINDOW levels 0.8517 0.9172 1.95", "echo WINDOW levels 0.8517 x 0.9827", "echo done"):
+            with self.assertRaises(SystemExit, msg=body):
+                self.levels_with(body)
 
     def test_failed_runs_exit_non_zero(self):
         for body in ("exit 1", "echo 'Error: no such vector a'", "echo 'doAnalyses: TRAN:  Timestep too small'",
