@@ -720,7 +720,12 @@ vlo (bottom_margin_pct 10.35). supply_step is 0.884% at ss, -40 C and 0.4865% at
 commit ef2a7bf, which has the start hold in the schematic but not drawn. On the same
 extraction the crossings (make crossing-vco) gave search_margin_pct 9.13 at sf_cold
 and bottom_margin_pct 11.32 at ff_hot, and supply_step 0.790% at sf_cold, 0.630% at
-fs_hot and 0.689% at ff_hot. supply_step stays open.
+fs_hot and 0.689% at ff_hot. supply_step stays open. At ff, 1.89 V, -40 C the vco bench
+of commit 16377c0, which holds the ring nets through a switch in place of .ic and takes
+the window's levels from a deck of its own (doc/failures.rst section 1), gave range_low
+308.4 MHz, range_high 1222.2 MHz, band_overlap 1863.4%, supply_step 0.530% and no
+start failure on the extraction of ab2a162 (signoff sim, 803 s); the README gives the
+other five points from the stopped CI run of ba05526.
 
 The ring_start cell at ss, -40 C (3 cases) is that of the ring before the start hold,
 whose three starts from the regulator's ramp stayed near the inverters' trip point. The

@@ -46,11 +46,11 @@ and the logic is `rtl/reif_ctrl.sv`.
 
 | Row | tt | ss | ff | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
-| range_low, -40 / 125 C | 195.5 / 241.3 | 113.5 / 171.4 | not measured / 344.1 | 400 or less | MHz | extracted |
-| range_high, -40 / 125 C | 941.6 / 903.0 | 684.9 / 752.0 | not measured / 1084.8 | 600 or more | MHz | extracted |
-| band_overlap, -40 / 125 C | 1985.2 / 1444.2 | 2081.5 / 1404.6 | not measured / 1436.1 | 33.34 or more | % | extracted |
-| supply_step, -40 / 125 C | 0.753 / 0.431 | 0.965 / 0.533 | not measured / 0.120 | 0.5 or less, missed | % | extracted |
-| ring_start (project row), -40 / 125 C | 0 / 0 | 0 / 0 | not measured / 0 | 0 | cases | extracted |
+| range_low, -40 / 125 C | 195.5 / 241.3 | 113.5 / 171.4 | 308.4 / 344.1 | 400 or less | MHz | extracted |
+| range_high, -40 / 125 C | 941.6 / 903.0 | 684.9 / 752.0 | 1222.2 / 1084.8 | 600 or more | MHz | extracted |
+| band_overlap, -40 / 125 C | 1985.2 / 1444.2 | 2081.5 / 1404.6 | 1863.4 / 1436.1 | 33.34 or more | % | extracted |
+| supply_step, -40 / 125 C | 0.753 / 0.431 | 0.965 / 0.533 | 0.530 / 0.120 | 0.5 or less, missed | % | extracted |
+| ring_start (project row), -40 / 125 C | 0 / 0 | 0 / 0 | 0 / 0 | 0 | cases | extracted |
 | stage_phase | 88.60 | 88.87 | 88.46 | 80 to 100 | deg | extracted |
 | stage_prediction | 1.58 | 1.28 | 1.74 | 10 or less | % | extracted |
 | phase_spacing, ten samples, four spacings | 9.95 | | | 6 or less, missed | ps | extracted |
@@ -80,10 +80,12 @@ at ss, -40 C (search_margin_pct 8.70) and the slowest code 344.1 MHz at vlo at f
 125 C (bottom_margin_pct 13.97). The oscillator figures at five of the six points, and
 the model and spacing figures, come from a run of `.ci/run` on a clean clone of commit
 ba05526 that was stopped after 67 minutes, when its vco bench at ff and -40 C had hung
-in an operating point (doc/failures.rst section 1). At ff and -40 C the bench has no
-figures yet: with a 10 pS node shunt its probe, sweeps and supply step converge (0.538%
-on the down step, signoff sim on the cells of a3a8808 with that shunt), but a start case
-still finds no operating point. That CI run gave no verdict.
+in an operating point. The bench now holds the ring nets through a switch in place of
+.ic and leaves the window out of the ring's decks (doc/failures.rst section 1), and
+the figures at ff and -40 C come from `signoff sim signoff/reif.toml vco --corner ff
+--at temp=-40` with the bench of commit 16377c0 (803 s; search_margin_pct
+97.70, bottom_margin_pct 22.89). The other five points have not been rerun with it. That
+CI run gave no verdict.
 
 "Extracted" means the drawn reif_osc as extracted (capacitance only) with the other
 cells as schematics. The stage and flow rows come from the benches of
