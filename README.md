@@ -47,9 +47,9 @@ and the logic is `rtl/reif_ctrl.sv`.
 | Row | tt | ss | ff | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
 | range_low, -40 / 125 C | 195.5 / 241.3 | 113.5 / 171.4 | 308.4 / 344.1 | 400 or less | MHz | extracted |
-| range_high, -40 / 125 C | 941.6 / 903.0 | 684.9 / 752.0 | 1222.2 / 1084.8 | 600 or more | MHz | extracted |
-| band_overlap, -40 / 125 C | 1985.2 / 1444.2 | 2081.5 / 1404.6 | 1863.4 / 1436.1 | 33.34 or more | % | extracted |
-| supply_step, -40 / 125 C | 0.753 / 0.431 | 0.965 / 0.533 | 0.530 / 0.120 | 0.5 or less, missed | % | extracted |
+| range_high, -40 / 125 C | 941.7 / 903.0 | 684.9 / 752.0 | 1222.2 / 1084.8 | 600 or more | MHz | extracted |
+| band_overlap, -40 / 125 C | 1986.6 / 1443.4 | 2029.1 / 1404.9 | 1863.4 / 1436.0 | 33.34 or more | % | extracted |
+| supply_step, -40 / 125 C | 0.755 / 0.430 | 0.965 / 0.533 | 0.530 / 0.119 | 0.5 or less, missed | % | extracted |
 | ring_start (project row), -40 / 125 C | 0 / 0 | 0 / 0 | 0 / 0 | 0 | cases | extracted |
 | stage_phase | 88.60 | 88.87 | 88.46 | 80 to 100 | deg | extracted |
 | stage_prediction | 1.58 | 1.28 | 1.74 | 10 or less | % | extracted |
@@ -75,17 +75,16 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The
 oscillator rows and the project's ring_start row are judged at -40 C and at 125 C at
 every process corner, because near threshold the regulated ring is slower cold than
 hot. The window's taps come from a bandgap reference and hold 0.981 to 0.988 V at vhi
-over process, so the fastest code the band search can choose reaches 652.2 MHz at vhi
-at ss, -40 C (search_margin_pct 8.70) and the slowest code 344.1 MHz at vlo at ff,
-125 C (bottom_margin_pct 13.97). The oscillator figures at five of the six points, and
-the model and spacing figures, come from a run of `.ci/run` on a clean clone of commit
-ba05526 that was stopped after 67 minutes, when its vco bench at ff and -40 C had hung
-in an operating point. The bench now holds the ring nets through a switch in place of
-.ic and leaves the window out of the ring's decks (doc/failures.rst section 1), and
-the figures at ff and -40 C come from `signoff sim signoff/reif.toml vco --corner ff
---at temp=-40` with the bench of commit 16377c0 (803 s; search_margin_pct
-97.70, bottom_margin_pct 22.89). The other five points have not been rerun with it. That
-CI run gave no verdict.
+over process, so the fastest code the band search can choose reaches 652.3 MHz at vhi
+at ss, -40 C (search_margin_pct 8.71) and the slowest code 344.1 MHz at vlo at ff,
+125 C (bottom_margin_pct 13.97). The oscillator figures at all six points come from a
+run of `.ci/run` on a clean clone of commit 00e0a35, which ended SIGNOFF OPEN for
+`signoff/reif.toml` (supply_step, phase_spacing and logic_bench open, as
+signoff/pending lists them) and SIGNOFF PASS for `signoff/reif_osc.toml` in 86 minutes,
+11 of them for the build and tests. Its vco bench took 757 to 1039 s a point; it holds
+the ring nets through a switch in place of .ic and leaves the window out of the ring's
+decks (doc/failures.rst section 1). The phase_spacing figure is that run's too (9.949
+ps); the model figures come from the stopped CI run of ba05526.
 
 "Extracted" means the drawn reif_osc as extracted (capacitance only) with the other
 cells as schematics. The stage and flow rows come from the benches of
