@@ -150,9 +150,9 @@ def values_of(text, prefix):
 # Deck
 # ----------------------------------------------------------------------------
 # 10 pS from every node lets the operating point converge with the divider's
-# dynamic nodes and the disabled ring segments floating. With 1 pS every
-# stepping method failed at ff and -40 C once the ring nets were held by .ic,
-# because the window's bandgap start-up stalls Newton there.
+# dynamic nodes and the disabled ring segments floating. It was raised from
+# 1 pS while the window was still in these decks and the ring nets were held
+# by .ic (doc/failures.rst section 1); it has not been tried at 1 pS since.
 OPTIONS = ".options method=trap rshunt=1e11"
 
 # The ring's starting state. Held by .ic, the ring nets left the operating point

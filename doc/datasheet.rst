@@ -724,8 +724,9 @@ fs_hot and 0.689% at ff_hot. supply_step stays open. At ff, 1.89 V, -40 C the vc
 of commit 16377c0, which holds the ring nets through a switch in place of .ic and takes
 the window's levels from a deck of its own (doc/failures.rst section 1), gave range_low
 308.4 MHz, range_high 1222.2 MHz, band_overlap 1863.4%, supply_step 0.530% and no
-start failure on the extraction of ab2a162 (signoff sim, 803 s); the README gives the
-other five points from the stopped CI run of ba05526.
+start failure on the extraction of ab2a162 (signoff sim, 803 s), and the same figures in
+the run of .ci/run on a clean clone of commit 00e0a35; the README gives all six points
+from that run.
 
 The ring_start cell at ss, -40 C (3 cases) is that of the ring before the start hold,
 whose three starts from the regulator's ramp stayed near the inverters' trip point. The
