@@ -150,9 +150,9 @@ xcmphi vdd vss nbias vctrl vhi   hi reif_window_comp
 xcmplo vdd vss nbias vlo   vctrl lo reif_window_comp
 
 * preset select inverters
-xi0p pre0b pre0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      $ minimum, drives four gates
+xi0p pre0b pre0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      $ minimum, drives two gates
 xi0n pre0b pre0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum
-xi1p pre1b pre1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      $ minimum, drives four gates
+xi1p pre1b pre1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      $ minimum, drives three gates
 xi1n pre1b pre1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ minimum
 
 cw_pre0b pre0b vss 5f                                                     $ wire estimate
@@ -162,36 +162,73 @@ cw_pre1b pre1b vss 5f                                                     $ wire
 * The selected tap drives only the buffer input, so the ladder carries no
 * preset current. pre1 low selects vmid, also while released, so the buffer
 * already sits at vmid when a preset starts. pre1 high selects vhi on pre0
-* and vlo on pre0b.
-xman  vmid    pre1b target vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ no current, minimum
-xmap  vmid    pre1  target vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ no current, minimum
-xhan  vhi     pre0  hmid   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xman
-xhap  vhi     pre0b hmid   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as xmap
-xhbn  hmid    pre1  target vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xman
-xhbp  hmid    pre1b target vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as xmap
-xlan  vlo     pre0b lmid   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xman
-xlap  vlo     pre0  lmid   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as xmap
-xlbn  lmid    pre1  target vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as xman
-xlbp  lmid    pre1b target vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as xmap
+* and vlo on pre0b. The PMOS are LVT because a core PMOS passes almost
+* nothing near 0.9 V at ss, -40 C.
+xman  vmid    pre1b target vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ no current, minimum
+xmap  vmid    pre1  target vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ 12 kOhm at 0.92 V, ss, -40 C
+xhan  vhi     pre0  hmid   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as xman
+xhap  vhi     pre0b hmid   vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ as xmap
+xhbn  hmid    pre1  target vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as xman
+xhbp  hmid    pre1b target vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ as xmap
+xlan  vlo     pre0b lmid   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as xman
+xlap  vlo     pre0  lmid   vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ as xmap
+xlbn  lmid    pre1  target vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ as xman
+xlbp  lmid    pre1b target vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ as xmap
 
 cw_target target vss 5f                                                   $ wire estimate
 
+* preset enable
+* drive is high on any code but 00 and idle is its complement. idle follows
+* drive, so the NMOS of every select open before the PMOS at release.
+xnap  nora    pre0  vdd   vdd sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ minimum, series pair
+xnbp  rest    pre1  nora  vdd sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ minimum
+xnan  rest    pre0  vss   vss sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
+xnbn  rest    pre1  vss   vss sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
+xdrp  drive   rest  vdd   vdd sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ minimum, drives six gates
+xdrn  drive   rest  vss   vss sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
+xidp  idle    drive vdd   vdd sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ minimum, drives five gates
+xidn  idle    drive vss   vss sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
+
+cw_rest  rest  vss 2f                                                     $ wire estimate
+cw_idle  idle  vss 5f                                                     $ wire estimate
+cw_drive drive vss 5f                                                     $ wire estimate
+
 * preset buffer
-* Unity-gain follower with the output on the diode side, the same as the pump's
-* dump buffer. Its 1/gm is about a tenth of the filter resistor.
-xft   ftail nbias vss   vss sky130_fd_pr__nfet_01v8     w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ four nbias diodes, 40 uA tail
-xfp   fmir  target ftail vss sky130_fd_pr__nfet_01v8_lvt w=20  l=0.5  ad=5.8    as=5.8    pd=40.58 ps=40.58  $ wide for gm, lvt for headroom
-xfn   pout  pout  ftail vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5  ad=5.8    as=5.8    pd=40.58 ps=40.58  $ matched to xfp
-xfmd  fmir  fmir  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64   as=4.64   pd=32.58 ps=32.58  $ l=2 keeps the systematic offset near 1 mV
-xfmo  pout  fmir  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64   as=4.64   pd=32.58 ps=32.58  $ matched to xfmd
-xfc   pout  vss             sky130_fd_pr__cap_mim_m3_1  w=16   l=16                                            $ 0.5 pF, stable with the output open
+* A two-stage Miller OTA. During a preset its feedback and its Miller
+* capacitor are both taken from vctrl, behind the output switch. The output
+* stage then works as a current source into the filter, so the switch adds
+* neither a pole with C2 nor a source resistance. Released, both are taken
+* from pout, which rests at the target, and the switch is open.
+xbt   btail   nbias vss   vss sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ half the nbias diode, 5 uA, sets the bandwidth with xbc
+xbf   bdio    fb    btail vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ lvt for headroom at vlo, small so its gate kicks the taps little
+xbr   bone    target btail vss sky130_fd_pr__nfet_01v8_lvt w=4   l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matched to xbf
+xbd   bdio    bdio  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 2.5 uA, long for gain
+xbm   bone    bdio  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ matched to xbd
+xbo   pout    bone  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 16 times the density of xbm, sources the cold preset
+xbs   pout    nbias vss   vss sky130_fd_pr__nfet_01v8     w=8    l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 40 uA, over twice the largest downward step's 16 uA
+xbc   bone    cmp             sky130_fd_pr__cap_mim_m3_1  w=16   l=16                                             $ 0.5 pF Miller capacitor
+
+cw_bone  bone  vss 5f                                                     $ wire estimate
+cw_fb    fb    vss 5f                                                     $ wire estimate
+cw_cmp   cmp   vss 5f                                                     $ wire estimate
+
+* feedback and Miller select
+* LVT PMOS pass near 0.9 V, where a core NMOS and PMOS at ss, -40 C do not.
+* The resistance of xcvp in series with xbc is the Miller zero.
+xfvn  fb      drive vctrl vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ gate load only, minimum
+xfvp  fb      idle  vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, charge at release
+xfon  fb      idle  pout  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
+xfop  fb      drive pout  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
+xcvn  cmp     drive vctrl vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ carries xbc from 0 V in the cold preset
+xcvp  cmp     idle  vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ 25 kOhm at 0.92 V, ss, -40 C, at 0.42 um the crossover reached 40 MHz
+xcon  cmp     idle  pout  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
+xcop  cmp     drive pout  vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ as xcvp
 
 * preset output switch
-* Parallel devices on pre0 and pre1 close the switch on any preset code.
-xon0  pout  pre0  vctrl vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ about 1 kOhm with its pair
-xon1  pout  pre1  vctrl vss sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ as xon0
-xop0  pout  pre0b vctrl vdd sky130_fd_pr__pfet_01v8     w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ twice nfet width for mobility
-xop1  pout  pre1b vctrl vdd sky130_fd_pr__pfet_01v8     w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ as xop0
+* Only the output stage's drain current passes here, so the switch is sized
+* for the charge it leaves on vctrl at release and not for resistance.
+xson  pout    drive vctrl vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lvt, 21 kOhm at 0.92 V, ss, -40 C and 1.9 kOhm at tt
+xsop  pout    idle  vctrl vdd sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ passes the cold preset's current once pout is high
 
 cw_pout pout vss 10f                                                      $ wire estimate
 .ends reif_window

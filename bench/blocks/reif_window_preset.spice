@@ -1,112 +1,120 @@
-* reif_window_preset   preset of the loop filter to each tap
+* reif_window_preset   the logic's preset steps into the loop filter
 .include header.spice
 
 * ------------------------------------------------------------------
-* reif_window_preset.spice   preset settling into the loop filter
+* reif_window_preset.spice   preset steps, held level and release
 * ------------------------------------------------------------------
 
 vdd   vdd  0 {vdd}
 ibias vdd  nbias 10u
 xdio  nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* select lines, preset held from 0.5 us to 10.5 us
-vsel  sel  0 pulse(0 {vdd} 0.5u 1n 1n 10u 20u)
+* step sequence
+* pre1 pre0 from vmid settled: vlo at 3 us, vhi at 6 us, vmid at 9 us, vhi
+* at 12 us, vlo at 15 us, released at 24 us. Every step is held 3 us. The last
+* is held 9 us, because with the slow resistor and capacitor corners the C1
+* plate is still 0.3 mV from vctrl 6 us after a 130 mV step.
+vp0   p0   0 pwl(0 {vdd} 3u {vdd} 3.0001u 0 6u 0 6.0001u {vdd} 15u {vdd} 15.0001u 0)
+vp1   p1   0 pwl(0 0 3u 0 3.0001u {vdd} 9u {vdd} 9.0001u 0 12u 0 12.0001u {vdd} 24u {vdd} 24.0001u 0)
+xws   vdd 0 nbias vcs p0 p1 his los reif_window
+xfs   vcs 0 reif_lpf
+.ic v(vcs)=0.92 v(xfs.zero)=0.92
 
-* one window and filter per case, filter starting at 0.6 V or 1.2 V
-xwml vdd 0 nbias vcml sel  0    himl loml reif_window
-xwmh vdd 0 nbias vcmh sel  0    himh lomh reif_window
-xwll vdd 0 nbias vcll 0    sel  hill loll reif_window
-xwlh vdd 0 nbias vclh 0    sel  hilh lolh reif_window
-xwhl vdd 0 nbias vchl sel  sel  hihl lohl reif_window
-xwhh vdd 0 nbias vchh sel  sel  hihh lohh reif_window
-
-xfml vcml 0 reif_lpf
-xfmh vcmh 0 reif_lpf
-xfll vcll 0 reif_lpf
-xflh vclh 0 reif_lpf
-xfhl vchl 0 reif_lpf
-xfhh vchh 0 reif_lpf
-
-.ic v(vcml)=0.6 v(xfml.zero)=0.6 v(vcmh)=1.2 v(xfmh.zero)=1.2
-.ic v(vcll)=0.6 v(xfll.zero)=0.6 v(vclh)=1.2 v(xflh.zero)=1.2
-.ic v(vchl)=0.6 v(xfhl.zero)=0.6 v(vchh)=1.2 v(xfhh.zero)=1.2
+* release from vhi and from vmid at 6 us
+vrel  rel  0 pwl(0 {vdd} 6u {vdd} 6.0001u 0)
+xwh   vdd 0 nbias vch rel rel hih loh reif_window
+xfh   vch 0 reif_lpf
+xwm   vdd 0 nbias vcm rel 0 him lom reif_window
+xfm   vcm 0 reif_lpf
+.ic v(vch)=0.99 v(xfh.zero)=0.99 v(vcm)=0.92 v(xfm.zero)=0.92
 
 .control
-tran 5n 11.5u 0 20n
+tran 2n 25.5u 0 10n
 
-* taps of the cell, and the level each preset holds at the end
-meas tran tap_mid find v(xwml.vmid) at=10.4u
-meas tran tap_lo  find v(xwml.vlo)  at=10.4u
-meas tran tap_hi  find v(xwml.vhi)  at=10.4u
-meas tran vml_on  find v(vcml) at=10.4u
-meas tran vmh_on  find v(vcmh) at=10.4u
-meas tran vll_on  find v(vcll) at=10.4u
-meas tran vlh_on  find v(vclh) at=10.4u
-meas tran vhl_on  find v(vchl) at=10.4u
-meas tran vhh_on  find v(vchh) at=10.4u
+* taps and held levels
+meas tran tap_lo  find v(xws.vlo)  at=5.99u
+meas tran tap_mid find v(xws.vmid) at=5.99u
+meas tran tap_hi  find v(xws.vhi)  at=5.99u
+meas tran v_mid0  find v(vcs) at=2.99u
+meas tran v_lo1   find v(vcs) at=5.99u
+meas tran v_hi2   find v(vcs) at=8.99u
+meas tran v_mid3  find v(vcs) at=11.99u
+meas tran v_hi4   find v(vcs) at=14.99u
+meas tran v_lo5   find v(vcs) at=23.99u
+let err_lo_mv  = (v_lo1 - tap_lo)*1e3
+let err_mid_mv = (v_mid3 - tap_mid)*1e3
+let err_hi_mv  = (v_hi2 - tap_hi)*1e3
+print tap_lo tap_mid tap_hi err_lo_mv err_mid_mv err_hi_mv
 
-* settling to within 2 mV of the held level
-let target = vml_on - 0.002
-meas tran t_mid_from_low  when v(vcml)=$&target from=0.5u to=10.4u cross=last
-let target = vmh_on + 0.002
-meas tran t_mid_from_high when v(vcmh)=$&target from=0.5u to=10.4u cross=last
-let target = vll_on - 0.002
-meas tran t_lo_from_low   when v(vcll)=$&target from=0.5u to=10.4u cross=last
-let target = vlh_on + 0.002
-meas tran t_lo_from_high  when v(vclh)=$&target from=0.5u to=10.4u cross=last
-let target = vhl_on - 0.002
-meas tran t_hi_from_low   when v(vchl)=$&target from=0.5u to=10.4u cross=last
-let target = vhh_on + 0.002
-meas tran t_hi_from_high  when v(vchh)=$&target from=0.5u to=10.4u cross=last
-let settle_mid_low  = t_mid_from_low  - 0.5u
-let settle_mid_high = t_mid_from_high - 0.5u
-let settle_lo_low   = t_lo_from_low   - 0.5u
-let settle_lo_high  = t_lo_from_high  - 0.5u
-let settle_hi_low   = t_hi_from_low   - 0.5u
-let settle_hi_high  = t_hi_from_high  - 0.5u
-print settle_mid_low settle_mid_high settle_lo_low settle_lo_high settle_hi_low settle_hi_high
-let times = vector(6)
-let times[0] = settle_mid_low
-let times[1] = settle_mid_high
-let times[2] = settle_lo_low
-let times[3] = settle_lo_high
-let times[4] = settle_hi_low
-let times[5] = settle_hi_high
-let settle_worst_us = vecmax(times)*1e6
-print settle_worst_us
+* settling to 2 mV of the held level
+* The last time that vctrl is 2 mV or more from the level it holds at the end
+* of the step, so an overshoot counts as well as the approach. Each time
+* starts at 1 s, which a failed measurement keeps, so a step that is never
+* found reads as unsettled.
+let dev1 = abs(v(vcs) - v_lo1)
+let dev2 = abs(v(vcs) - v_hi2)
+let dev3 = abs(v(vcs) - v_mid3)
+let dev4 = abs(v(vcs) - v_hi4)
+let dev5 = abs(v(vcs) - v_lo5)
+let t1 = 1
+let t2 = 1
+let t3 = 1
+let t4 = 1
+let t5 = 1
+meas tran t1 when dev1=0.002 from=3u  to=5.99u  cross=last
+meas tran t2 when dev2=0.002 from=6u  to=8.99u  cross=last
+meas tran t3 when dev3=0.002 from=9u  to=11.99u cross=last
+meas tran t4 when dev4=0.002 from=12u to=14.99u cross=last
+meas tran t5 when dev5=0.002 from=15u to=23.99u cross=last
+let settle_mid_lo_ns = (t1 - 3u)*1e9
+let settle_lo_hi_ns  = (t2 - 6u)*1e9
+let settle_hi_mid_ns = (t3 - 9u)*1e9
+let settle_mid_hi_ns = (t4 - 12u)*1e9
+let settle_hi_lo_ns  = (t5 - 15u)*1e9
+print settle_mid_lo_ns settle_lo_hi_ns settle_hi_mid_ns settle_mid_hi_ns settle_hi_lo_ns
+let settle_worst_ns = max(max(max(settle_mid_lo_ns, settle_lo_hi_ns), max(settle_hi_mid_ns, settle_mid_hi_ns)), settle_hi_lo_ns)
+let steps_settled = settle_worst_ns lt 2500
+print settle_worst_ns steps_settled
 
-* settling to within 10 mV, worst pair only
-let target = vhl_on - 0.010
-meas tran t10_hi_from_low when v(vchl)=$&target from=0.5u to=10.4u cross=last
-let target = vlh_on + 0.010
-meas tran t10_lo_from_high when v(vclh)=$&target from=0.5u to=10.4u cross=last
-let settle10_hi_low  = t10_hi_from_low - 0.5u
-let settle10_lo_high = t10_lo_from_high - 0.5u
-print settle10_hi_low settle10_lo_high
+* source resistance
+* vctrl's offset from its held level over the current into C1, 0.5 us into
+* the two largest steps, one sourcing and one sinking.
+meas tran vsu  find v(vcs)      at=6.5u
+meas tran zsu  find v(xfs.zero) at=6.5u
+meas tran vsi  find v(vcs)      at=15.5u
+meas tran zsi  find v(xfs.zero) at=15.5u
+let rp_source_ohm = 8e3*(v_hi2 - vsu)/(vsu - zsu)
+let rp_sink_ohm   = 8e3*(v_lo5 - vsi)/(vsi - zsi)
+print rp_source_ohm rp_sink_ohm
 
-* source resistance seen by the filter, from the jump 100 ns after closing
-meas tran vjump find v(vcml) at=0.6u
-meas tran vzero find v(xfml.zero) at=0.6u
-let source_res = 16e3*(vml_on - vjump)/(vjump - vzero)
-print source_res
-
-* held level against the tap, and step at release
-meas tran vml_off find v(vcml) at=11.5u
-meas tran vhh_off find v(vchh) at=11.5u
-meas tran vll_off find v(vcll) at=11.5u
-let err_mid = vml_on - tap_mid
-let err_hi  = vhh_on - tap_hi
-let err_lo  = vll_on - tap_lo
-let step_mid = vml_off - vml_on
-let step_hi  = vhh_off - vhh_on
-let step_lo  = vll_off - vll_on
-meas tran peak_mid min v(vcml) from=10.5u to=10.7u
-meas tran peak_hi  min v(vchh) from=10.5u to=10.7u
-meas tran peak_lo  min v(vcll) from=10.5u to=10.7u
-let glitch_mid = peak_mid - vml_on
-let glitch_hi  = peak_hi - vhh_on
-let glitch_lo  = peak_lo - vll_on
-print tap_lo tap_mid tap_hi
-print err_mid err_hi err_lo step_mid step_hi step_lo glitch_mid glitch_hi glitch_lo
+* release glitch
+* Largest excursion in the 300 ns after pre falls, its area over that time,
+* and the level 1 us later.
+meas tran vrs_max max v(vcs) from=24u to=24.3u
+meas tran vrs_min min v(vcs) from=24u to=24.3u
+meas tran vrs_end find v(vcs) at=25u
+meas tran vrh_on  find v(vch) at=5.99u
+meas tran vrh_max max v(vch) from=6u to=6.3u
+meas tran vrh_min min v(vch) from=6u to=6.3u
+meas tran vrh_end find v(vch) at=7u
+meas tran vrm_on  find v(vcm) at=5.99u
+meas tran vrm_max max v(vcm) from=6u to=6.3u
+meas tran vrm_min min v(vcm) from=6u to=6.3u
+meas tran vrm_end find v(vcm) at=7u
+let glitch_lo_mv  = ((vrs_max - v_lo5) gt (v_lo5 - vrs_min)) ? (vrs_max - v_lo5)*1e3 : (vrs_min - v_lo5)*1e3
+let glitch_hi_mv  = ((vrh_max - vrh_on) gt (vrh_on - vrh_min)) ? (vrh_max - vrh_on)*1e3 : (vrh_min - vrh_on)*1e3
+let glitch_mid_mv = ((vrm_max - vrm_on) gt (vrm_on - vrm_min)) ? (vrm_max - vrm_on)*1e3 : (vrm_min - vrm_on)*1e3
+meas tran ars integ v(vcs) from=24u to=24.3u
+meas tran arh integ v(vch) from=6u to=6.3u
+meas tran arm integ v(vcm) from=6u to=6.3u
+let area_lo_mv_ns  = (ars - v_lo5*0.3u)*1e12
+let area_hi_mv_ns  = (arh - vrh_on*0.3u)*1e12
+let area_mid_mv_ns = (arm - vrm_on*0.3u)*1e12
+let step_lo_mv  = (vrs_end - v_lo5)*1e3
+let step_hi_mv  = (vrh_end - vrh_on)*1e3
+let step_mid_mv = (vrm_end - vrm_on)*1e3
+print glitch_lo_mv glitch_mid_mv glitch_hi_mv
+print area_lo_mv_ns area_mid_mv_ns area_hi_mv_ns
+print step_lo_mv step_mid_mv step_hi_mv
 .endc
 .end
