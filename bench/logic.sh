@@ -23,7 +23,7 @@ gain_k=$(sed -n 's/^ *parameter int GAIN_K *= *\([0-9][0-9]*\).*/\1/p' rtl/reif_
 
 build/logic/logic_bench "${args[@]}" \
   --top tests/cases/logic_top.txt --bottom tests/cases/logic_bottom.txt \
-  --bottom-near tests/cases/logic_bottom_near.txt \
+  --bottom-near tests/cases/logic_bottom_near.txt --hot tests/cases/logic_hot.txt \
   --slow tests/cases/logic_slow.txt --gain-k "$gain_k" | tee "$work/logic_bench.log"
 grep -Eq '^failures = [0-9]+$' "$work/logic_bench.log" || { echo "logic bench: no result" >&2; exit 1; }
 

@@ -14,8 +14,9 @@ namespace reif {
 
 namespace {
 
-// preset buffer output and switch, from the window's preset settling at ss
-constexpr double default_preset_r = 4.2e3;
+// preset buffer output and switch, the design target of the driver sized for
+// the 100 pF filter, not yet a measurement
+constexpr double default_preset_r = 400;
 constexpr double compliance = 0.4;
 
 // Values at the two table temperatures around temp, blended linearly.

@@ -3,27 +3,29 @@
 // ----------------------------------------------------------------------------
 module reif_ctrl #(
   // Waits in 50 MHz reference cycles, each beside the settling it covers.
-  // Figures are schematic runs at the slowest corner.
+  // BIAS_SETTLE, LDO_START and TRIAL_SETTLE are schematic runs at the slowest
+  // corner. The two preset waits are the design target of the preset driver
+  // sized for the 100 pF filter (400 Ohm source), not yet a measurement.
   parameter int BIAS_SETTLE   = 100,  // 2 us, reif_bias enable
   parameter int LDO_START     = 16,   // 0.32 us, reif_ldo 61 ns to 2 mV at ss plus ring start 36 ns
-  parameter int PRESET_SETTLE = 335,  // 6.7 us, reif_window_preset at ss, 300 mV steps to 2 mV in 6.62 us
-  parameter int PRESET_COLD   = 450,  // 9.0 us from bias settled, preset_cold 10.79 us from bias enable at ss
+  parameter int PRESET_SETTLE = 50,   // 1.0 us, vctrl to 2 mV for the 65 and 130 mV steps between taps
+  parameter int PRESET_COLD   = 175,  // 3.5 us from bias settled, vctrl from 0 V to 2 mV of vmid
   parameter int TRIAL_SETTLE  = 8,    // 0.16 us, regulator at a new ring load, 22 MHz pole at ss and 0.53 mA
   parameter int TRIAL_COUNT   = 32,
-  parameter int GAIN_COUNT    = 128,
+  parameter int GAIN_COUNT    = 64,
   parameter int ARM_CYCLES    = 8,    // 0.16 us, as TRIAL_SETTLE for manual codes loaded on entry
-  parameter int LOCK_WINDOW   = 64,
-  parameter int LOCK_WINDOWS  = 4,
+  parameter int LOCK_CYCLES   = 128,  // 2.56 us with one divided edge in every reference cycle
   parameter int TRACK_FILTER  = 4,
   parameter int TRACK_WAIT    = 100,  // 2 us, twice R C1 at ss (1 us) after a bank step
   parameter int TRACK_HOLDOFF = 512,  // 10 us, tracking starts here if lock has not come first
   parameter int REF_LOSS      = 15,   // divided edges without a reference edge
 
   // icp_sel + 1 = floor(GAIN_K / gain), toward the lower current. A closed-loop
-  // bandwidth of 3.2 MHz needs 631 at tt and N = 12 with the 8 kOhm filter and
-  // the bandgap window (reif_model gain on the model bench's tt table, extracted
-  // ring). 634 keeps the 1% margin that the narrower window's 510 had over 504.
-  parameter int GAIN_K        = 634
+  // bandwidth of 3.2 MHz needs 309 at tt and N = 12 with the 8 kOhm filter, the
+  // bandgap window and 64-cycle counts after 1 us presets (reif_model gain on
+  // the model bench's tt table, extracted ring). 311 is the top of the range
+  // that gives there the icp_sel of the 128-cycle count and of 634.
+  parameter int GAIN_K        = 311
 ) (
   input  logic       rst_n,
   input  logic       ref_clk,
@@ -47,11 +49,17 @@ module reif_ctrl #(
   output logic       cal_fail
 );
 
+  // Tracking at band 0 or 31 with its comparator asking for one more step.
+  // cal_fail is raised there only when lock is not held, and holds until a
+  // bank step or a restart.
+  logic range_end;
+
   // --------------------------------------------------------------------------
   // Constants
   // --------------------------------------------------------------------------
   localparam int TW = 12;   // sequencer timer
   localparam int CW = 10;   // divided-edge Gray counter
+  localparam int LW = 8;    // lock detector run
 
   localparam logic [1:0] PRE_RELEASE = 2'b00;
   localparam logic [1:0] PRE_MID     = 2'b01;
@@ -90,9 +98,9 @@ module reif_ctrl #(
   localparam logic [TW-1:0] T_ARM      = TW'(ARM_CYCLES - 1);
   localparam logic [TW-1:0] T_HOLDOFF  = TW'(TRACK_HOLDOFF - 1);
   localparam logic [TW-1:0] T_TRACK    = TW'(TRACK_WAIT);
-  localparam logic [TW-1:0] T_WINDOW   = TW'(LOCK_WINDOW - 1);
   localparam logic [CW-1:0] TRIAL_REF  = CW'(TRIAL_COUNT);
-  localparam logic [CW-1:0] WINDOW_REF = CW'(LOCK_WINDOW);
+  localparam logic [CW-1:0] GAIN_REF   = CW'(GAIN_COUNT);
+  localparam logic [LW-1:0] T_LOCK     = LW'(LOCK_CYCLES - 1);
   localparam logic [12:0]   K          = 13'(GAIN_K);
 
   function automatic logic [CW-1:0] to_gray(input logic [CW-1:0] value);
@@ -244,9 +252,8 @@ module reif_ctrl #(
   logic          preset_cold;
   logic [CW-1:0] count_start;
   logic [CW-1:0] count_lo;
-  logic [1:0]    trial;
-  logic [1:0]    best_coarse;
-  logic [CW-1:0] best_error;
+  logic          second_trial;
+  logic [CW-1:0] first_error;
   logic [1:0]    bit_index;
   logic [2:0]    upper;
   logic [12:0]   icp_sum;
@@ -267,6 +274,22 @@ module reif_ctrl #(
   assign gain_done   = (timer == T_GAIN_E);
   assign icp_next    = icp_sum + {5'd0, gain};
 
+  // Tap nearest the lock point that the two gain counts predict, for the
+  // release. to_lo and to_hi are the lock point's distances in counts from
+  // the vlo and vhi counts, negative beyond them.
+  logic [CW:0]   to_lo, to_hi;
+  logic [CW+2:0] to_lo_3, to_hi_3;
+  logic          near_lo, near_hi;
+  logic [1:0]    release_tap;
+
+  assign to_lo       = {1'b0, GAIN_REF} - {1'b0, count_lo};
+  assign to_hi       = {1'b0, count} - {1'b0, GAIN_REF};
+  assign to_lo_3     = {1'b0, to_lo, 1'b0} + {2'b00, to_lo};
+  assign to_hi_3     = {1'b0, to_hi, 1'b0} + {2'b00, to_hi};
+  assign near_lo     = to_lo[CW] || to_lo == '0 || (!to_hi[CW] && to_lo_3 < {2'b00, to_hi});
+  assign near_hi     = to_hi[CW] || to_hi == '0 || (!to_lo[CW] && to_hi_3 < {2'b00, to_lo});
+  assign release_tap = near_lo ? PRE_LO : near_hi ? PRE_HI : PRE_MID;
+
   // trial bit kept when the count is above the reference count
   logic [2:0] trial_bit, next_bit, kept;
   assign trial_bit = 3'b001 << bit_index;
@@ -274,20 +297,19 @@ module reif_ctrl #(
   assign kept      = trial_fast ? upper : (upper & ~trial_bit);
 
   // lock detector and tracking state, driven below
-  logic [TW-1:0] window_timer;
-  logic [CW-1:0] window_start;
-  logic [2:0]    good_windows;
+  logic [CW-1:0] count_last;
+  logic [LW-1:0] clean_cycles;
   logic          lock_q;
   logic [TW-1:0] track_timer;
   logic [2:0]    agree;
   logic [1:0]    request, request_q, last_step;
-  logic          window_end;
-  logic          window_good;
+  logic          one_edge;
   logic          released;
+  logic          at_end;
 
-  assign window_end  = (window_timer == T_WINDOW);
-  assign window_good = (distance(count_now - window_start, WINDOW_REF) <= CW'(1));
-  assign released    = (state == S_LOCK_WAIT) || (state == S_TRACK);
+  assign one_edge  = (count_now - count_last == CW'(1));
+  assign released  = (state == S_LOCK_WAIT) || (state == S_TRACK);
+  assign at_end    = (request == STEP_DOWN) ? (band == 5'd0) : (band == 5'd31);
 
   // Both comparators asserted can only come from a failed comparator, and
   // tracking then goes on in its last direction so that it ends at a code end.
@@ -305,9 +327,8 @@ module reif_ctrl #(
       preset_cold  <= 1'b1;
       count_start  <= '0;
       count_lo     <= '0;
-      trial        <= '0;
-      best_coarse  <= '0;
-      best_error   <= '0;
+      second_trial <= 1'b0;
+      first_error  <= '0;
       bit_index    <= '0;
       upper        <= '0;
       icp_sum      <= '0;
@@ -321,9 +342,9 @@ module reif_ctrl #(
       band         <= BAND_MID;
       div_rstb     <= 1'b0;
       cal_fail     <= 1'b0;
-      window_timer <= '0;
-      window_start <= '0;
-      good_windows <= '0;
+      range_end    <= 1'b0;
+      count_last   <= '0;
+      clean_cycles <= '0;
       lock_q       <= 1'b0;
       track_timer  <= '0;
       agree        <= '0;
@@ -342,8 +363,9 @@ module reif_ctrl #(
         pump_en      <= 1'b0;
         div_rstb     <= 1'b0;
         cal_fail     <= 1'b0;
+        range_end    <= 1'b0;
         lock_q       <= 1'b0;
-        good_windows <= '0;
+        clean_cycles <= '0;
       end else begin
         case (state)
           S_RESET: begin
@@ -378,51 +400,37 @@ module reif_ctrl #(
                 icp_sel <= icp_manual;
                 state   <= S_ARM;
               end else begin
-                div_rstb   <= 1'b1;
-                trial      <= 2'd0;
-                coarse     <= 2'd0;
-                band       <= BAND_MID;
-                best_error <= '1;
-                state      <= S_COARSE;
+                div_rstb     <= 1'b1;
+                second_trial <= 1'b0;
+                coarse       <= 2'd1;
+                band         <= BAND_MID;
+                state        <= S_COARSE;
               end
             end
 
-          // coarse 0 and 1 at band 18, then coarse 1 at band 0, then coarse 3
-          // at band 18 only if coarse 1 cannot reach the target
+          // Two trials. Coarse 1 at band 18 first: if it reaches the target,
+          // the nearer of coarse 0 and 1 at band 18 is kept, otherwise coarse 1
+          // at band 0 decides between coarse 1 and coarse 3. Coarse 0 is the
+          // slower setting at every code, so it never needs a trial when coarse 1
+          // falls short, and coarse 3 is taken untried because it is the only
+          // setting left.
           S_COARSE: begin
             if (timer == T_TRIAL_S) count_start <= count_now;
             if (trial_done) begin
               timer <= '0;
-              case (trial)
-                2'd0, 2'd1: begin
-                  if (trial_error < best_error) begin
-                    best_error  <= trial_error;
-                    best_coarse <= coarse;
-                  end
-                  if (trial == 2'd1) band <= 5'd0;
-                  coarse <= 2'd1;
-                  trial  <= trial + 1'b1;
-                end
-                2'd2:
-                  if (count < TRIAL_REF) begin
-                    coarse <= 2'd3;
-                    band   <= BAND_MID;
-                    trial  <= 2'd3;
-                  end else begin
-                    coarse    <= best_coarse;
-                    band      <= BAND_MID;
-                    upper     <= 3'b100;
-                    bit_index <= 2'd2;
-                    state     <= S_SEARCH;
-                  end
-                default: begin
-                  coarse    <= (trial_error < best_error) ? 2'd3 : best_coarse;
-                  band      <= BAND_MID;
-                  upper     <= 3'b100;
-                  bit_index <= 2'd2;
-                  state     <= S_SEARCH;
-                end
-              endcase
+              if (!second_trial) begin
+                second_trial <= 1'b1;
+                first_error  <= trial_error;
+                if (count >= TRIAL_REF) coarse <= 2'd0;
+                else                    band   <= 5'd0;
+              end else begin
+                if (coarse == 2'd0) coarse <= (trial_error <= first_error) ? 2'd0 : 2'd1;
+                else                coarse <= (count < TRIAL_REF) ? 2'd3 : 2'd1;
+                band      <= BAND_MID;
+                upper     <= 3'b100;
+                bit_index <= 2'd2;
+                state     <= S_SEARCH;
+              end
             end
           end
 
@@ -465,6 +473,7 @@ module reif_ctrl #(
                 if (count <= count_lo)                 gain <= 8'd0;
                 else if (count - count_lo > CW'(255)) gain <= 8'd255;
                 else                                   gain <= 8'(count - count_lo);
+                pre     <= release_tap;
                 icp_sum <= '0;
                 icp_sel <= 4'd0;
                 timer   <= '0;
@@ -497,9 +506,8 @@ module reif_ctrl #(
               pump_en      <= 1'b1;
               div_rstb     <= 1'b1;
               timer        <= '0;
-              window_timer <= '0;
-              window_start <= count_now;
-              good_windows <= '0;
+              count_last   <= count_now;
+              clean_cycles <= '0;
               lock_q       <= 1'b0;
               state        <= S_LOCK_WAIT;
             end
@@ -513,7 +521,9 @@ module reif_ctrl #(
               state       <= S_TRACK;
             end
 
-          // one bank step after TRACK_FILTER agreeing cycles, then TRACK_WAIT
+          // One decision after TRACK_FILTER agreeing cycles: a bank step and
+          // TRACK_WAIT, or at an end code the status and TRACK_WAIT. A quiet
+          // pair of comparators clears range_end after the same filter.
           S_TRACK:
             if (track_timer != '0) begin
               track_timer <= track_timer - 1'b1;
@@ -521,26 +531,23 @@ module reif_ctrl #(
               request_q   <= STEP_NONE;
             end else begin
               request_q <= request;
-              if (request == STEP_NONE)      agree <= '0;
-              else if (request != request_q) agree <= 3'd1;
-              else                           agree <= agree + 1'b1;
+              if (request != request_q)               agree <= 3'd1;
+              else if (agree != 3'(TRACK_FILTER - 1)) agree <= agree + 1'b1;
 
-              if (request != STEP_NONE && request == request_q && agree == 3'(TRACK_FILTER - 1)) begin
-                track_timer <= T_TRACK;
-                agree       <= '0;
-                request_q   <= STEP_NONE;
-                last_step   <= request;
-                if (request == STEP_DOWN) begin
-                  if (band == 5'd0) cal_fail <= 1'b1;
-                  else begin
-                    band     <= band - 1'b1;
-                    cal_fail <= 1'b0;
-                  end
-                end else begin
-                  if (band == 5'd31) cal_fail <= 1'b1;
-                  else begin
-                    band     <= band + 1'b1;
-                    cal_fail <= 1'b0;
+              if (request == request_q && agree == 3'(TRACK_FILTER - 1)) begin
+                if (request == STEP_NONE) range_end <= 1'b0;
+                else begin
+                  track_timer <= T_TRACK;
+                  agree       <= '0;
+                  request_q   <= STEP_NONE;
+                  last_step   <= request;
+                  if (at_end) begin
+                    range_end <= 1'b1;
+                    if (!lock_q) cal_fail <= 1'b1;
+                  end else begin
+                    band      <= (request == STEP_DOWN) ? band - 1'b1 : band + 1'b1;
+                    range_end <= 1'b0;
+                    cal_fail  <= 1'b0;
                   end
                 end
               end
@@ -549,22 +556,20 @@ module reif_ctrl #(
           default: state <= S_RESET;
         endcase
 
-        // lock detector on 64-cycle windows after release
+        // Lock detector. The count is sampled half a reference cycle from
+        // the divided edge in lock, so it advances by exactly one a cycle
+        // until the phase error passes half a period, as it does at every
+        // slip. Lock asserts after LOCK_CYCLES such cycles in a row and falls
+        // on the first other one, or on a lost reference.
         if (released) begin
-          window_timer <= window_end ? '0 : window_timer + 1'b1;
-          if (window_end) begin
-            window_start <= count_now;
-            if (window_good && !lost_s2) begin
-              if (good_windows != 3'(LOCK_WINDOWS)) good_windows <= good_windows + 1'b1;
-              if (good_windows == 3'(LOCK_WINDOWS - 1)) lock_q <= 1'b1;
-            end else begin
-              good_windows <= '0;
-              lock_q       <= 1'b0;
-            end
-          end
-          if (lost_s2) begin
-            good_windows <= '0;
+          count_last <= count_now;
+          if (!one_edge || lost_s2) begin
+            clean_cycles <= '0;
             lock_q       <= 1'b0;
+          end else if (clean_cycles != T_LOCK) begin
+            clean_cycles <= clean_cycles + 1'b1;
+          end else begin
+            lock_q <= 1'b1;
           end
         end
       end
@@ -579,7 +584,7 @@ module reif_ctrl #(
     case (addr)
       3'd0:    rdata = {7'd0, manual};
       3'd1:    rdata = {4'd0, n};
-      3'd2:    rdata = {state, 1'b0, (state < S_LOCK_WAIT), cal_fail, lock};
+      3'd2:    rdata = {state, range_end, (state < S_LOCK_WAIT), cal_fail, lock};
       3'd3:    rdata = {6'd0, coarse};
       3'd4:    rdata = {3'd0, band};
       3'd5:    rdata = {4'd0, icp_sel};

@@ -134,7 +134,7 @@ class DeckRuns(unittest.TestCase):
         cls.deck = DECK.read_text()
         cls.period_us = 1e6 / float(deck_parameters(cls.deck)["ref_hz"])
         cls.arm_cycles = rtl_parameter("ARM_CYCLES")
-        cls.lock_cycles = cls.arm_cycles + rtl_parameter("LOCK_WINDOWS") * rtl_parameter("LOCK_WINDOW")
+        cls.lock_cycles = cls.arm_cycles + rtl_parameter("LOCK_CYCLES")
 
     def check_run(self, name, locks, settings):
         parameters = {**deck_parameters(self.deck), **settings}

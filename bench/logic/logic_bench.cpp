@@ -35,17 +35,20 @@ const char* const state_names[] = {"reset", "bias", "ldo", "preset", "coarse", "
                                    "gain_hi", "icp", "arm", "lock_wait", "track"};
 
 constexpr double cycle_s = 20e-9;
-constexpr int window_cycles = 64;
 constexpr double startup_timeout_s = 150e-6;
 constexpr double relock_timeout_s = 200e-6;
+constexpr double tap_margin_v = 10e-3;   // lock point this near a midpoint between taps may take either tap
 
-// expected state lengths in reference cycles
-constexpr int bias_cycles = 100;        // 2 us
+// expected lengths in reference cycles
+constexpr int bias_cycles = 100;         // 2 us
 constexpr int ldo_cycles = 16;
-constexpr int cold_preset_cycles = 550; // from reset release to the first trial, 450 after the bias
-constexpr int trial_cycles = 40;        // 8 settling, 32 counted
-constexpr int gain_cycles = 335 + 128;  // preset settling, 128 counted
+constexpr int cold_preset_cycles = 275;  // from reset release to the first trial, 175 after the bias
+constexpr int trial_cycles = 40;         // 8 settling, 32 counted
+constexpr int gain_cycles = 50 + 64;     // preset settling, 64 counted
 constexpr int arm_cycles = 8;
+constexpr int lock_cycles = 128;         // clean cycles before lock
+constexpr int align_cycles = 64;         // divided edge moved onto the reference this often
+constexpr int relock_cycles = 640;       // after a reference step of several cycles
 
 // ----------------------------------------------------------------------------
 // Results
@@ -91,11 +94,13 @@ std::string format(const char* pattern, ...) {
 // Loop helpers
 // ----------------------------------------------------------------------------
 int state_of(Loop& loop) { return (loop.read(reg_status) >> 4) & 15; }
+bool range_end_of(Loop& loop) { return (loop.read(reg_status) >> 3) & 1; }
 
 struct Start {
     bool locked = false;
     double lock_s = 0;       // from the end of reset
     double release_s = 0;
+    int release_pre = -1;    // preset tap held up to the release
     int coarse = 0, band = 0, icp_sel = 0, gain = 0;
     int highest_coarse = 0;
     bool cal_fail_seen = false;
@@ -110,6 +115,7 @@ Start start_up(Loop& loop, double timeout_s, bool do_reset = true) {
     int last = -1;
     while (loop.time_s() - begin < timeout_s) {
         int state = state_of(loop);
+        if (state == s_arm) start.release_pre = loop.controls().pre;
         if (state != last) {
             start.states.push_back(state);
             if (state == s_lock_wait) start.release_s = loop.time_s() - begin;
@@ -131,19 +137,33 @@ Start start_up(Loop& loop, double timeout_s, bool do_reset = true) {
     return start;
 }
 
+// Preset tap nearest vctrl (1 vmid, 2 vlo, 3 vhi), and whether vctrl lies
+// within margin of a midpoint between taps, where either neighbour will do.
+int nearest_tap(const reif::WindowValues& window, double vctrl, double margin, bool& near_midpoint) {
+    double low = 0.5 * (window.vlo_tap_v + window.vmid_v), high = 0.5 * (window.vmid_v + window.vhi_tap_v);
+    near_midpoint = std::fabs(vctrl - low) < margin || std::fabs(vctrl - high) < margin;
+    return vctrl < low ? 2 : vctrl > high ? 3 : 1;
+}
+
+const char* tap_name(int pre) { return pre == 1 ? "vmid" : pre == 2 ? "vlo" : pre == 3 ? "vhi" : "none"; }
+
 bool visited(const Start& start, int state) {
     for (int s : start.states)
         if (s == state) return true;
     return false;
 }
 
-// Runs for a time and reports whether lock and a clear cal_fail held throughout.
+// Runs for a time and reports whether lock, no slip and a clear cal_fail held throughout.
 bool hold(Loop& loop, double seconds, std::string& why) {
     loop.clear_counts();
     loop.run_time(seconds);
     const auto& counts = loop.counts();
     if (counts.lock_drops || !loop.lock()) {
         why = format("lock dropped %ld times in %.0f us", counts.lock_drops, seconds * 1e6);
+        return false;
+    }
+    if (counts.slips) {
+        why = format("%ld slips in %.0f us with lock asserted", counts.slips, seconds * 1e6);
         return false;
     }
     if (counts.cal_fail_rises || loop.cal_fail()) {
@@ -157,6 +177,16 @@ bool run_to_state(Loop& loop, int state, double timeout_s) {
     return loop.run_until([&] { return state_of(loop) == state; }, timeout_s);
 }
 
+// Runs to the release and returns the preset tap held in the arm state, or -1.
+int run_to_release(Loop& loop, double timeout_s) {
+    int tap = -1;
+    bool released = loop.run_until([&] {
+        if (state_of(loop) == s_arm) tap = loop.controls().pre;
+        return state_of(loop) == s_lock_wait;
+    }, timeout_s);
+    return released ? tap : -1;
+}
+
 std::string codes(const Start& start) {
     return format("coarse %d, band %d, icp_sel %d, gain %d", start.coarse, start.band, start.icp_sel, start.gain);
 }
@@ -166,7 +196,7 @@ std::string codes(const Start& start) {
 // ----------------------------------------------------------------------------
 struct Setup {
     std::map<std::string, std::string> corners;   // corner name to table path
-    std::string top, bottom, bottom_near, slow;
+    std::string top, bottom, bottom_near, hot, slow;
     int gain_k = 0;
 };
 
@@ -180,6 +210,14 @@ Result lock_at(const Table& table, int ratio, double gain_k) {
     if (start.cal_fail_seen) return {false, "cal_fail rose during start-up"};
     std::string why;
     if (!hold(loop, 100e-6, why)) return {false, why};
+
+    // release from the tap nearest the lock point
+    bool near_midpoint = false;
+    auto window = loop.analog().window(temp, loop.analog().vdd());
+    int tap = nearest_tap(window, loop.vctrl(), tap_margin_v, near_midpoint);
+    if (start.release_pre != tap && !near_midpoint)
+        return {false, format("released from %s, the lock point %.4f V is nearest %s", tap_name(start.release_pre),
+                              loop.vctrl(), tap_name(tap))};
 
     // icp_sel is the floor of K / gain, less one, within 0 to 15 (F9)
     int sel = start.icp_sel, gain = start.gain;
@@ -196,8 +234,8 @@ Result lock_at(const Table& table, int ratio, double gain_k) {
     if (start.highest_coarse == 3 && fastest_1 >= target)
         return {false, format("coarse 3 visited though coarse 1 reaches %.0f MHz at band 0", fastest_1 * 1e-6)};
 
-    return {true, format("lock %.1f us after reset, release %.1f us, %s", start.lock_s * 1e6, start.release_s * 1e6,
-                         codes(start).c_str())};
+    return {true, format("lock %.2f us after reset, release %.2f us from %s, %s", start.lock_s * 1e6,
+                         start.release_s * 1e6, tap_name(start.release_pre), codes(start).c_str())};
 }
 
 // States in order, each with its length in cycles, and the release edge.
@@ -207,6 +245,7 @@ Result startup_sequence(const Table& table) {
     std::vector<std::pair<int, int>> lengths;   // state, cycles
     int last = state_of(loop), cycles = 0;
     bool bad_outputs = false, release_seen = false, release_ok = false;
+    int release_tap = -1;
     std::string why;
     reif::Controls before = loop.controls();
     for (int cycle = 0; cycle < 6000 && last != s_track; ++cycle) {
@@ -215,9 +254,15 @@ Result startup_sequence(const Table& table) {
         int state = state_of(loop);
         auto c = loop.controls();
 
-        // outputs each state must hold
+        // outputs each state must hold, the release tap one from the gain counts to the release
         bool released = state == s_lock_wait || state == s_track;
-        int want_pre = released ? 0 : state == s_gain_lo ? 2 : (state == s_gain_hi || state == s_icp || state == s_arm) ? 3 : 1;
+        if ((state == s_icp || state == s_arm) && release_tap < 0) release_tap = c.pre;
+        int want_pre = released ? 0 : state == s_gain_lo ? 2 : state == s_gain_hi ? 3
+                     : (state == s_icp || state == s_arm) ? release_tap : 1;
+        if (release_tap == 0 && !bad_outputs) {
+            bad_outputs = true;
+            why = "preset released before the arm state ended";
+        }
         if (state >= s_bias && c.pre != want_pre && !bad_outputs) {
             bad_outputs = true;
             why = format("pre %d in state %s", c.pre, state_names[state]);
@@ -263,18 +308,19 @@ Result startup_sequence(const Table& table) {
         case s_bias: want = bias_cycles; break;
         case s_ldo: want = ldo_cycles; break;
         case s_search: want = 3 * trial_cycles; break;
+        case s_coarse: want = 2 * trial_cycles; break;
         case s_gain_lo:
         case s_gain_hi: want = gain_cycles; break;
         case s_arm: want = arm_cycles; break;
         default: break;
         }
-        if (state == s_coarse && length != 3 * trial_cycles && length != 4 * trial_cycles) timing_ok = false;
+        if (state == s_lock_wait && length < lock_cycles) timing_ok = false;
         if (state <= s_preset) preset_total += length;
         if (want >= 0 && std::abs(length - want) > 2) timing_ok = false;
     }
     if (std::abs(preset_total - cold_preset_cycles) > 4) timing_ok = false;
     if (!timing_ok) return {false, "state lengths off: " + trace};
-    return {true, "cycles " + trace.substr(0, trace.size() - 2)};
+    return {true, "cycles " + trace + "release from " + tap_name(release_tap)};
 }
 
 Result n_write_after_lock(const Table& table, const Start& clean8) {
@@ -361,9 +407,13 @@ Result unreachable(const Table& table) {
     if (lock_seen) return {false, "lock rose although no code reaches the target"};
     if (!loop.cal_fail()) return {false, format("cal_fail clear after 400 us, band %d, vctrl %.3f V", loop.band(), loop.vctrl())};
     if (loop.band() != 0) return {false, format("cal_fail at band %d, not at the end code", loop.band())};
-    return {true, format("cal_fail at coarse %d, band 0, vctrl %.3f V, lock never", loop.coarse(), loop.vctrl())};
+    if (!range_end_of(loop)) return {false, "cal_fail at band 0 without range_end"};
+    return {true, format("cal_fail and range_end at coarse %d, band 0, vctrl %.3f V, lock never", loop.coarse(),
+                         loop.vctrl())};
 }
 
+// A comparator held asserted walks the bank to its end code, where range_end
+// rises. cal_fail then follows lock: clear while it holds, set once it falls.
 Result stuck(const Table& table, bool high) {
     Loop loop(table, 12, table.param("corner_temp_c"));
     Start start = start_up(loop, startup_timeout_s);
@@ -377,12 +427,21 @@ Result stuck(const Table& table, bool high) {
         int b = loop.band();
         if (high ? b > last : b < last) wrong_way = true;
         last = b;
-        return loop.cal_fail();
+        return range_end_of(loop);
     }, 200e-6);
     if (wrong_way) return {false, "the bank stepped away from the end code"};
-    if (!loop.cal_fail() || loop.band() != end)
-        return {false, format("band %d, cal_fail %d after 200 us", loop.band(), int(loop.cal_fail()))};
-    return {true, format("stepped from band %d to %d, cal_fail set", start.band, end)};
+    if (!range_end_of(loop) || loop.band() != end)
+        return {false, format("band %d, range_end %d after 200 us", loop.band(), int(range_end_of(loop)))};
+
+    // two more decisions at the end code
+    loop.clear_counts();
+    loop.run_time(10e-6);
+    bool locked = loop.lock() && loop.counts().lock_drops == 0;
+    if (!range_end_of(loop) || loop.band() != end) return {false, "range_end or the end code not held"};
+    if (loop.cal_fail() == locked)
+        return {false, format("cal_fail %d with lock %s", int(loop.cal_fail()), locked ? "held" : "lost")};
+    return {true, format("stepped from band %d to %d, range_end set, lock %s, cal_fail %s", start.band, end,
+                         locked ? "held" : "lost", loop.cal_fail() ? "set" : "clear")};
 }
 
 // Manual codes at an end code whose lock point lies nearest mid-window (F13).
@@ -416,16 +475,21 @@ Result end_code_in_window(const Table& table, int end) {
     std::string why;
     if (!hold(loop, 150e-6, why)) return {false, why + format(", band %d, vctrl %.4f V", loop.band(), loop.vctrl())};
     if (loop.band() != end) return {false, format("tracking left band %d for %d", end, loop.band())};
-    return {true, format("held at coarse %d, band %d, N = %d, vctrl %.4f V, cal_fail clear", best_coarse, end,
-                         best_ratio, loop.vctrl())};
+    if (range_end_of(loop)) return {false, format("range_end set at band %d inside the window", end)};
+    return {true, format("held at coarse %d, band %d, N = %d, vctrl %.4f V, cal_fail and range_end clear", best_coarse,
+                         end, best_ratio, loop.vctrl())};
 }
 
 // Target in the top or bottom part of the span, reached by tracking from the
-// search's last code (R2).
-Result range_end(const Table& table, int ratio, int end) {
+// search's last code (R2). range_end tells whether the comparator stays asserted
+// there, and the release comes from the window end on the target's side.
+Result range_end(const Table& table, int ratio, int end, bool comparator_held) {
     double temp = table.param("corner_temp_c");
     Loop loop(table, ratio, temp);
     loop.reset();
+    int tap = run_to_release(loop, startup_timeout_s);
+    int want_tap = end == 0 ? 3 : 2;
+    if (tap != want_tap) return {false, format("released from %s, not %s", tap_name(tap), tap_name(want_tap))};
     bool settled = loop.run_until([&] { return loop.lock() && loop.band() == end && state_of(loop) == s_track; },
                                   300e-6);
     if (!settled)
@@ -434,12 +498,16 @@ Result range_end(const Table& table, int ratio, int end) {
     loop.run_time(20e-6);
     std::string why;
     if (!hold(loop, 100e-6, why)) return {false, why + format(" at band %d, vctrl %.4f V", loop.band(), loop.vctrl())};
-    return {true, format("locked at band %d, vctrl %.4f V, cal_fail clear", loop.band(), loop.vctrl())};
+    if (range_end_of(loop) != comparator_held)
+        return {false, format("range_end %d at band %d, vctrl %.4f V", int(range_end_of(loop)), loop.band(), loop.vctrl())};
+    return {true, format("released from %s, locked at band %d, vctrl %.4f V, cal_fail clear, range_end %s",
+                         tap_name(tap), loop.band(), loop.vctrl(), comparator_held ? "set" : "clear")};
 }
 
-// Lock point below vlo at band 31, so cal_fail must rise and stay (R2). With
+// Lock point below vlo at band 31 inside the pump's range, so lock holds with
+// lo asserted: range_end must rise and stay, and cal_fail stay clear (R2). With
 // coarse set the codes are loaded in manual mode, otherwise the search runs.
-Result range_end_sets_cal_fail(const Table& table, int ratio, double temp, int coarse) {
+Result range_end_held(const Table& table, int ratio, double temp, int coarse) {
     Loop loop(table, ratio, temp);
     loop.reset();
     if (coarse >= 0) {
@@ -449,16 +517,21 @@ Result range_end_sets_cal_fail(const Table& table, int ratio, double temp, int c
         loop.write(reg_ctrl, 1);
     }
     double vlo = loop.analog().window(temp, loop.analog().vdd()).vlo_v;
-    bool failed = loop.run_until([&] { return loop.cal_fail(); }, 300e-6);
-    if (!failed)
-        return {false, format("cal_fail clear after 300 us at band %d, vctrl %.1f mV from vlo", loop.band(),
+    int tap = run_to_release(loop, startup_timeout_s);
+    int want_tap = coarse >= 0 ? 1 : 2;
+    if (tap != want_tap) return {false, format("released from %s, not %s", tap_name(tap), tap_name(want_tap))};
+    bool at_end = loop.run_until([&] { return range_end_of(loop); }, 300e-6);
+    if (!at_end)
+        return {false, format("range_end clear after 300 us at band %d, vctrl %.1f mV from vlo", loop.band(),
                               (loop.vctrl() - vlo) * 1e3)};
-    loop.run_time(50e-6);
+    std::string why;
+    if (!hold(loop, 50e-6, why)) return {false, why + format(" at band %d", loop.band())};
     double below = (vlo - loop.vctrl()) * 1e3;
     if (loop.band() != 31 || below <= 0)
         return {false, format("not a range end: band %d, vctrl %.1f mV from vlo", loop.band(), -below)};
-    if (!loop.cal_fail()) return {false, "cal_fail fell with the lock point below vlo"};
-    return {true, format("cal_fail at coarse %d, band 31, vctrl %.1f mV below vlo", loop.coarse(), below)};
+    if (!range_end_of(loop)) return {false, "range_end fell with the lock point below vlo"};
+    return {true, format("released from %s, lock held, range_end set, cal_fail clear at coarse %d, band 31, "
+                         "vctrl %.1f mV below vlo", tap_name(tap), loop.coarse(), below)};
 }
 
 // Divided edges on the reference edge from release on (R7).
@@ -468,16 +541,16 @@ Result edge_on_reference(const Table& table) {
     if (!run_to_state(loop, s_lock_wait, startup_timeout_s)) return {false, "no release"};
     double release = loop.time_s();
     loop.align_divided_edge();
-    bool locked = loop.run_until([&] { return loop.lock(); }, 6 * window_cycles * cycle_s);
-    if (!locked) return {false, format("no lock within 6 windows of release with the edges aligned")};
+    bool locked = loop.run_until([&] { return loop.lock(); }, 3 * lock_cycles * cycle_s);
+    if (!locked) return {false, format("no lock within %d cycles of release with the edges aligned", 3 * lock_cycles)};
     double lock_after = loop.time_s() - release;
     loop.clear_counts();
-    for (int window = 0; window < 32; ++window) {
+    for (int alignment = 0; alignment < 32; ++alignment) {
         loop.align_divided_edge();
-        loop.run_cycles(window_cycles);
+        loop.run_cycles(align_cycles);
     }
     if (loop.counts().lock_drops || !loop.lock()) return {false, "lock dropped with the edges aligned"};
-    return {true, format("lock %.2f us after release, held over 32 aligned windows", lock_after * 1e6)};
+    return {true, format("lock %.2f us after release, held over 32 alignments", lock_after * 1e6)};
 }
 
 // A reference step within one count keeps lock, one of several counts drops it.
@@ -489,15 +562,15 @@ Result reference_step(const Table& table, double step_s, bool expect_drop) {
     if (!hold(loop, 10e-6, why)) return {false, "before the step: " + why};
     loop.clear_counts();
     loop.set_reference_step(loop.time_s() + 1e-6, step_s);
-    loop.run_time(2e-6 + 2 * window_cycles * cycle_s);
+    loop.run_time(2e-6 + 2 * align_cycles * cycle_s);
     long drops = loop.counts().lock_drops;
     if (!expect_drop) {
         if (!hold(loop, 20e-6, why) || drops) return {false, format("%.0f ns step: lock dropped", step_s * 1e9)};
         return {true, format("%.0f ns step, lock held", step_s * 1e9)};
     }
     if (!drops) return {false, format("%.0f ns step: lock held", step_s * 1e9)};
-    bool again = loop.run_until([&] { return loop.lock(); }, 10 * window_cycles * cycle_s);
-    if (!again) return {false, format("%.0f ns step: no relock within 10 windows", step_s * 1e9)};
+    bool again = loop.run_until([&] { return loop.lock(); }, relock_cycles * cycle_s);
+    if (!again) return {false, format("%.0f ns step: no relock within %d cycles", step_s * 1e9, relock_cycles)};
     return {true, format("%.0f ns step, lock dropped and returned", step_s * 1e9)};
 }
 
@@ -598,7 +671,7 @@ Result register_map(const Table& table) {
     expect("STATUS lock", status & 1, 1);
     expect("STATUS cal_fail", (status >> 1) & 1, 0);
     expect("STATUS busy", (status >> 2) & 1, 0);
-    expect("STATUS bit 3", (status >> 3) & 1, 0);
+    expect("STATUS range_end", (status >> 3) & 1, 0);
     expect("COARSE", loop.read(reg_coarse), loop.coarse());
     expect("BAND", loop.read(reg_band), loop.band());
     expect("ICP_SEL", loop.read(reg_icp), loop.icp_sel());
@@ -624,8 +697,8 @@ Result register_map(const Table& table) {
 
 int usage() {
     std::fprintf(stderr,
-                 "usage: logic_bench --corner NAME=TABLE ... --top TABLE --bottom TABLE --bottom-near TABLE --slow TABLE "
-                 "--gain-k K\n");
+                 "usage: logic_bench --corner NAME=TABLE ... --top TABLE --bottom TABLE --bottom-near TABLE --hot TABLE "
+                 "--slow TABLE --gain-k K\n");
     return 2;
 }
 
@@ -644,12 +717,13 @@ int main(int argc, char** argv) {
         } else if (arg == "--top") setup.top = value;
         else if (arg == "--bottom") setup.bottom = value;
         else if (arg == "--bottom-near") setup.bottom_near = value;
+        else if (arg == "--hot") setup.hot = value;
         else if (arg == "--slow") setup.slow = value;
         else if (arg == "--gain-k") setup.gain_k = std::atoi(value.c_str());
         else return usage();
     }
     if (setup.corners.empty() || setup.top.empty() || setup.bottom.empty() || setup.bottom_near.empty() ||
-        setup.slow.empty() || setup.gain_k <= 0)
+        setup.hot.empty() || setup.slow.empty() || setup.gain_k <= 0)
         return usage();
 
     std::map<std::string, Table> tables;
@@ -658,6 +732,7 @@ int main(int argc, char** argv) {
         tables.emplace("top", Table::read(setup.top));
         tables.emplace("bottom", Table::read(setup.bottom));
         tables.emplace("bottom_near", Table::read(setup.bottom_near));
+        tables.emplace("hot", Table::read(setup.hot));
         tables.emplace("slow", Table::read(setup.slow));
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic bench: %s\n", error.what());
@@ -698,11 +773,11 @@ int main(int argc, char** argv) {
     run_check("stuck_lo_end_code", [&] { return stuck(tt, false); });
     run_check("end_code_0_in_window", [&] { return end_code_in_window(tt, 0); });
     run_check("end_code_31_in_window", [&] { return end_code_in_window(tt, 31); });
-    run_check("range_top_tracking", [&] { return range_end(tables.at("top"), 12, 0); });
-    run_check("range_bottom_tracking", [&] { return range_end(tables.at("bottom"), 8, 31); });
-    run_check("range_bottom_near_trip", [&] { return range_end(tables.at("bottom_near"), 8, 31); });
-    run_check("range_end_hot_n8", [&] { return range_end_sets_cal_fail(tables.at("ff"), 8, 125, -1); });
-    run_check("range_end_coarse3_n8", [&] { return range_end_sets_cal_fail(tt, 8, tt.param("corner_temp_c"), 3); });
+    run_check("range_top_tracking", [&] { return range_end(tables.at("top"), 12, 0, false); });
+    run_check("range_bottom_tracking", [&] { return range_end(tables.at("bottom"), 8, 31, true); });
+    run_check("range_bottom_near_trip", [&] { return range_end(tables.at("bottom_near"), 8, 31, false); });
+    run_check("range_end_hot_n8", [&] { return range_end_held(tables.at("hot"), 8, 125, -1); });
+    run_check("range_end_coarse3_n8", [&] { return range_end_held(tt, 8, tt.param("corner_temp_c"), 3); });
     run_check("divided_edge_on_reference", [&] { return edge_on_reference(tt); });
     run_check("lock_holds_8ns_step", [&] { return reference_step(tt, 8e-9, false); });
     run_check("lock_drops_70ns_step", [&] { return reference_step(tt, 70e-9, true); });

@@ -12,8 +12,9 @@ and Vt, the special tables scale K to place the target at a code end or out of
 reach. Pump, regulator and divider figures are the schematic ones of the first
 loop, and the filter is the present one (8 kOhm, 100 pF, 1.2 pF). The window is
 fixed in volts, with the taps and hysteresis of its schematic runs at each
-corner and a preset source of 4.2 kOhm (reif_window_preset at ss). The ring,
-pump and filter figures do not come from block runs at these corners.
+corner, and the preset source is the 400 Ohm design target of the driver
+sized for the 100 pF filter. The ring, pump and filter figures do not come
+from block runs at these corners.
 """
 import math
 import sys
@@ -34,6 +35,7 @@ WINDOW = {
     "tt": (0.8558, 0.9216, 0.9875, 0.00131),
     "ss": (0.8534, 0.9190, 0.9847, 0.00124),
     "ff": (0.8517, 0.9172, 0.9830, 0.00126),
+    "ff_hot": (0.8517, 0.9172, 0.9830, 0.00126),
 }
 
 CORNERS = {
@@ -41,6 +43,7 @@ CORNERS = {
     "tt": (27, 1.80, 1.00, 0.00, 8.0e3, 100e-12, 1.20e-12, 3.23e-10, 3.5e-10),
     "ss": (125, 1.71, 0.95, 0.02, 8.8e3, 110e-12, 1.32e-12, 4.22e-10, 4.6e-10),
     "ff": (-40, 1.89, 1.10, -0.04, 7.2e3, 90e-12, 1.08e-12, 2.47e-10, 2.6e-10),
+    "ff_hot": (125, 1.89, 1.10, -0.04, 7.2e3, 90e-12, 1.08e-12, 2.47e-10, 2.6e-10),
 }
 
 # name: corner, K scale on top of the corner's own, high vctrl points, note
@@ -54,6 +57,9 @@ SPECIAL = {
     "bottom_near": ("ff", 1.0, False,
                     "Fast corner, where 400 MHz needs band 31 after band 30 leaves the window "
                     "by 0.3 mV"),
+    "hot": ("ff_hot", 1.0, False,
+            "Fast corner at 125 C, where 400 MHz lies 20 mV below vlo at band 31, well inside "
+            "the pump's compliance"),
     "slow": ("ss", 0.30, True,
              "Slow corner with the ring at 0.3 of its speed, so that no code reaches "
              "600 MHz below the pump's compliance"),
@@ -88,6 +94,12 @@ def bottom_near_scale():
     return 400e6 / ring_hz("ff", 1.0, temp, 0, 30, WINDOW["ff"][0] - 0.0003 + LDO_OFFSET)
 
 
+def hot_scale():
+    # f(coarse 0, band 31) at 400 MHz 20 mV under vlo, at ff and 125 C
+    temp = CORNERS["ff_hot"][0]
+    return 400e6 / ring_hz("ff_hot", 1.0, temp, 0, 31, WINDOW["ff_hot"][0] - 0.020 + LDO_OFFSET)
+
+
 def top_scale():
     # f(coarse 3, band 1) at 600 MHz 0.5 mV over vhi, at ss and 125 C
     temp = CORNERS["ss"][0]
@@ -102,6 +114,8 @@ def table_text(name):
         scale = bottom_near_scale()
     if name == "top":
         scale = top_scale()
+    if name == "hot":
+        scale = hot_scale()
     temp, vdd, _, _, r, c1, c2, reset, delay = CORNERS[corner]
     temps = sorted({-40, temp, 125})
     vlo, vmid, vhi, hyst = WINDOW[corner]
@@ -119,7 +133,7 @@ def table_text(name):
         f"param corner_temp_c   {temp}",
         f"param vdd_v           {vdd}",
         f"param scale_k         {scale:.4f}",
-        "param preset_r_ohm    4.2e3",
+        "param preset_r_ohm    400",
         "",
         "table band    temp_c coarse band vctrl_v freq_hz vreg_v iring_a",
     ]

@@ -24,7 +24,7 @@ expect_refusal() {
   fi
 }
 others=(--top "$cases/logic_top.txt" --bottom "$cases/logic_bottom.txt"
-        --bottom-near "$cases/logic_bottom_near.txt" --slow "$cases/logic_slow.txt")
+        --bottom-near "$cases/logic_bottom_near.txt" --hot "$cases/logic_hot.txt" --slow "$cases/logic_slow.txt")
 
 expect_refusal "a garbled table" --corner "tt=$work/garbled.txt" "${others[@]}" --gain-k 290
 expect_refusal "a missing table" --corner "tt=$work/none.txt" "${others[@]}" --gain-k 290
