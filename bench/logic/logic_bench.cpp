@@ -47,6 +47,7 @@ constexpr int trial_cycles = 40;         // 8 settling, 32 counted
 constexpr int gain_cycles = 50 + 64;     // preset settling, 64 counted
 constexpr int arm_cycles = 8;
 constexpr int lock_cycles = 128;         // clean cycles before lock
+constexpr int lock_latency = 6;          // divider start and count synchronisers, in cycles
 constexpr int align_cycles = 64;         // divided edge moved onto the reference this often
 constexpr int relock_cycles = 640;       // after a reference step of several cycles
 
@@ -100,6 +101,7 @@ struct Start {
     bool locked = false;
     double lock_s = 0;       // from the end of reset
     double release_s = 0;
+    double clean_s = 0;      // last slip, or the release if later
     int release_pre = -1;    // preset tap held up to the release
     int coarse = 0, band = 0, icp_sel = 0, gain = 0;
     int highest_coarse = 0;
@@ -113,13 +115,18 @@ Start start_up(Loop& loop, double timeout_s, bool do_reset = true) {
     if (do_reset) loop.reset();
     double begin = loop.time_s();
     int last = -1;
+    long slips = loop.counts().slips;
     while (loop.time_s() - begin < timeout_s) {
         int state = state_of(loop);
         if (state == s_arm) start.release_pre = loop.controls().pre;
         if (state != last) {
             start.states.push_back(state);
-            if (state == s_lock_wait) start.release_s = loop.time_s() - begin;
+            if (state == s_lock_wait) start.release_s = start.clean_s = loop.time_s() - begin;
             last = state;
+        }
+        if (loop.counts().slips != slips) {
+            slips = loop.counts().slips;
+            if (state == s_lock_wait || state == s_track) start.clean_s = loop.time_s() - begin;
         }
         start.highest_coarse = std::max(start.highest_coarse, loop.coarse());
         if (loop.cal_fail()) start.cal_fail_seen = true;
@@ -208,6 +215,9 @@ Result lock_at(const Table& table, int ratio, double gain_k) {
         return {false, format("no lock in %.0f us (%s, cal_fail %d)", startup_timeout_s * 1e6, codes(start).c_str(),
                               int(loop.cal_fail()))};
     if (start.cal_fail_seen) return {false, "cal_fail rose during start-up"};
+    double clean_cycles = (start.lock_s - start.clean_s) / cycle_s;
+    if (clean_cycles < lock_cycles || clean_cycles > lock_cycles + lock_latency)
+        return {false, format("lock %.0f cycles after the last slip or the release", clean_cycles)};
     std::string why;
     if (!hold(loop, 100e-6, why)) return {false, why};
 
@@ -234,8 +244,9 @@ Result lock_at(const Table& table, int ratio, double gain_k) {
     if (start.highest_coarse == 3 && fastest_1 >= target)
         return {false, format("coarse 3 visited though coarse 1 reaches %.0f MHz at band 0", fastest_1 * 1e-6)};
 
-    return {true, format("lock %.2f us after reset, release %.2f us from %s, %s", start.lock_s * 1e6,
-                         start.release_s * 1e6, tap_name(start.release_pre), codes(start).c_str())};
+    return {true, format("lock %.2f us after reset, release %.2f us from %s, %.0f cycles after the last slip, %s",
+                         start.lock_s * 1e6, start.release_s * 1e6, tap_name(start.release_pre), clean_cycles,
+                         codes(start).c_str())};
 }
 
 // States in order, each with its length in cycles, and the release edge.
@@ -553,7 +564,9 @@ Result edge_on_reference(const Table& table) {
     return {true, format("lock %.2f us after release, held over 32 alignments", lock_after * 1e6)};
 }
 
-// A reference step within one count keeps lock, one of several counts drops it.
+// A reference step within one count keeps lock. One of several counts drops
+// it, and lock returns exactly LOCK_CYCLES, plus the count's latency, after
+// the last slip.
 Result reference_step(const Table& table, double step_s, bool expect_drop) {
     Loop loop(table, 12, table.param("corner_temp_c"));
     Start start = start_up(loop, startup_timeout_s);
@@ -562,16 +575,31 @@ Result reference_step(const Table& table, double step_s, bool expect_drop) {
     if (!hold(loop, 10e-6, why)) return {false, "before the step: " + why};
     loop.clear_counts();
     loop.set_reference_step(loop.time_s() + 1e-6, step_s);
-    loop.run_time(2e-6 + 2 * align_cycles * cycle_s);
-    long drops = loop.counts().lock_drops;
     if (!expect_drop) {
+        loop.run_time(2e-6 + 2 * align_cycles * cycle_s);
+        long drops = loop.counts().lock_drops;
         if (!hold(loop, 20e-6, why) || drops) return {false, format("%.0f ns step: lock dropped", step_s * 1e9)};
         return {true, format("%.0f ns step, lock held", step_s * 1e9)};
     }
-    if (!drops) return {false, format("%.0f ns step: lock held", step_s * 1e9)};
-    bool again = loop.run_until([&] { return loop.lock(); }, relock_cycles * cycle_s);
+
+    long slips = 0;
+    double last_slip = 0;
+    bool dropped = false;
+    bool again = loop.run_until([&] {
+        if (loop.counts().slips != slips) {
+            slips = loop.counts().slips;
+            last_slip = loop.time_s();
+        }
+        dropped = dropped || !loop.lock();
+        return dropped && loop.lock();
+    }, 1e-6 + relock_cycles * cycle_s);
+    if (!dropped) return {false, format("%.0f ns step: lock held", step_s * 1e9)};
     if (!again) return {false, format("%.0f ns step: no relock within %d cycles", step_s * 1e9, relock_cycles)};
-    return {true, format("%.0f ns step, lock dropped and returned", step_s * 1e9)};
+    double clean_cycles = (loop.time_s() - last_slip) / cycle_s;
+    if (clean_cycles < lock_cycles || clean_cycles > lock_cycles + lock_latency)
+        return {false, format("%.0f ns step: relock %.0f cycles after the last slip", step_s * 1e9, clean_cycles)};
+    return {true, format("%.0f ns step, %ld slips, relock %.0f cycles after the last", step_s * 1e9, slips,
+                         clean_cycles)};
 }
 
 // Drift from the corner temperature to both ends with tracking.
