@@ -133,11 +133,19 @@ module reif_ctrl #(
   // --------------------------------------------------------------------------
   // Divided-clock domain
   // --------------------------------------------------------------------------
-  logic [CW-1:0] gray_div;
+  // The count runs in binary beside its Gray copy, so that the Gray flops
+  // are one XOR behind the incrementer. Decoding the Gray count first put a
+  // nine-XOR chain ahead of the adder and missed the 5 ns clock at ss.
+  logic [CW-1:0] count_div, gray_div;
 
   always_ff @(posedge div_clk or negedge reset_n)
-    if (!reset_n) gray_div <= '0;
-    else          gray_div <= to_gray(from_gray(gray_div) + 1'b1);
+    if (!reset_n) begin
+      count_div <= '0;
+      gray_div  <= '0;
+    end else begin
+      count_div <= count_div + 1'b1;
+      gray_div  <= to_gray(count_div + 1'b1);
+    end
 
   // Reference watchdog. A 2-bit Gray tick from the reference domain is
   // resynchronised here, so that lock can fall while the reference is stopped.

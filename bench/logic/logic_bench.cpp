@@ -444,7 +444,7 @@ Result stuck(const Table& table, bool high) {
     if (!range_end_of(loop) || loop.band() != end)
         return {false, format("band %d, range_end %d after 200 us", loop.band(), int(range_end_of(loop)))};
 
-    // two more decisions at the end code
+    // four more decisions at the end code
     loop.clear_counts();
     loop.run_time(10e-6);
     bool locked = loop.lock() && loop.counts().lock_drops == 0;
