@@ -18,13 +18,21 @@ for corner in tt ss ff; do
   args+=(--corner "$corner=$table")
 done
 
-gain_k=$(sed -n 's/^ *parameter int GAIN_K *= *\([0-9][0-9]*\).*/\1/p' rtl/reif_ctrl.sv)
-[ -n "$gain_k" ] || { echo "logic bench: no GAIN_K in rtl/reif_ctrl.sv" >&2; exit 1; }
+parameter() {
+  local value
+  value=$(sed -n "s/^ *parameter int $1 *= *\([0-9][0-9]*\).*/\1/p" rtl/reif_ctrl.sv)
+  [ "$(printf '%s\n' "$value" | grep -c .)" = 1 ] || { echo "logic bench: no single $1 in rtl/reif_ctrl.sv" >&2; exit 1; }
+  echo "$value"
+}
+gain_k=$(parameter GAIN_K)
+preset_settle=$(parameter PRESET_SETTLE)
+preset_cold=$(parameter PRESET_COLD)
 
 build/logic/logic_bench "${args[@]}" \
   --top tests/cases/logic_top.txt --bottom tests/cases/logic_bottom.txt \
   --bottom-near tests/cases/logic_bottom_near.txt --hot tests/cases/logic_hot.txt \
-  --slow tests/cases/logic_slow.txt --gain-k "$gain_k" | tee "$work/logic_bench.log"
+  --slow tests/cases/logic_slow.txt --gain-k "$gain_k" \
+  --preset-settle "$preset_settle" --preset-cold "$preset_cold" | tee "$work/logic_bench.log"
 grep -Eq '^failures = [0-9]+$' "$work/logic_bench.log" || { echo "logic bench: no result" >&2; exit 1; }
 
 bench/logic/reset.sh rtl/reif_ctrl.sv "$work/reset"

@@ -42,9 +42,8 @@ constexpr double tap_margin_v = 10e-3;   // lock point this near a midpoint betw
 // expected lengths in reference cycles
 constexpr int bias_cycles = 100;         // 2 us
 constexpr int ldo_cycles = 16;
-constexpr int cold_preset_cycles = 275;  // from reset release to the first trial, 175 after the bias
 constexpr int trial_cycles = 40;         // 8 settling, 32 counted
-constexpr int gain_cycles = 50 + 64;     // preset settling, 64 counted
+constexpr int gain_count_cycles = 64;
 constexpr int arm_cycles = 8;
 constexpr int lock_cycles = 128;         // clean cycles before lock
 constexpr int lock_latency = 6;          // divider start and count synchronisers, in cycles
@@ -61,6 +60,10 @@ struct Result {
 
 int failures = 0;
 int checks = 0;
+
+// PRESET_SETTLE and PRESET_COLD of the RTL, given on the command line
+int preset_settle_cycles = 0;
+int preset_cold_cycles = 0;
 
 void report(const std::string& name, const Result& result) {
     ++checks;
@@ -321,7 +324,7 @@ Result startup_sequence(const Table& table) {
         case s_search: want = 3 * trial_cycles; break;
         case s_coarse: want = 2 * trial_cycles; break;
         case s_gain_lo:
-        case s_gain_hi: want = gain_cycles; break;
+        case s_gain_hi: want = preset_settle_cycles + gain_count_cycles; break;
         case s_arm: want = arm_cycles; break;
         default: break;
         }
@@ -329,7 +332,7 @@ Result startup_sequence(const Table& table) {
         if (state <= s_preset) preset_total += length;
         if (want >= 0 && std::abs(length - want) > 2) timing_ok = false;
     }
-    if (std::abs(preset_total - cold_preset_cycles) > 4) timing_ok = false;
+    if (std::abs(preset_total - (bias_cycles + preset_cold_cycles)) > 4) timing_ok = false;
     if (!timing_ok) return {false, "state lengths off: " + trace};
     return {true, "cycles " + trace + "release from " + tap_name(release_tap)};
 }
@@ -380,9 +383,10 @@ Result n_write_during_preset(const Table& table) {
     loop.write(reg_n, 11);
     if (!run_to_state(loop, s_coarse, 50e-6)) return {false, "no coarse choice after the write"};
     double first_trial = (loop.time_s() - begin) / cycle_s;
-    if (first_trial < cold_preset_cycles - 2)
+    int cold_cycles = bias_cycles + preset_cold_cycles;
+    if (first_trial < cold_cycles - 2)
         return {false, format("first trial %.0f cycles after reset, the preset from 0 V needs %d", first_trial,
-                              cold_preset_cycles)};
+                              cold_cycles)};
     Start start = start_up(loop, startup_timeout_s, false);
     if (!start.locked || loop.n() != 11) return {false, format("no lock at N = 11 (n %d)", loop.n())};
     return {true, format("first trial %.0f cycles after reset, lock at N = 11", first_trial)};
@@ -726,7 +730,7 @@ Result register_map(const Table& table) {
 int usage() {
     std::fprintf(stderr,
                  "usage: logic_bench --corner NAME=TABLE ... --top TABLE --bottom TABLE --bottom-near TABLE --hot TABLE "
-                 "--slow TABLE --gain-k K\n");
+                 "--slow TABLE --gain-k K --preset-settle CYCLES --preset-cold CYCLES\n");
     return 2;
 }
 
@@ -748,10 +752,13 @@ int main(int argc, char** argv) {
         else if (arg == "--hot") setup.hot = value;
         else if (arg == "--slow") setup.slow = value;
         else if (arg == "--gain-k") setup.gain_k = std::atoi(value.c_str());
+        else if (arg == "--preset-settle") preset_settle_cycles = std::atoi(value.c_str());
+        else if (arg == "--preset-cold") preset_cold_cycles = std::atoi(value.c_str());
         else return usage();
     }
     if (setup.corners.empty() || setup.top.empty() || setup.bottom.empty() || setup.bottom_near.empty() ||
-        setup.hot.empty() || setup.slow.empty() || setup.gain_k <= 0)
+        setup.hot.empty() || setup.slow.empty() || setup.gain_k <= 0 || preset_settle_cycles <= 0 ||
+        preset_cold_cycles <= 0)
         return usage();
 
     std::map<std::string, Table> tables;

@@ -26,10 +26,13 @@ expect_refusal() {
 others=(--top "$cases/logic_top.txt" --bottom "$cases/logic_bottom.txt"
         --bottom-near "$cases/logic_bottom_near.txt" --hot "$cases/logic_hot.txt" --slow "$cases/logic_slow.txt")
 
-expect_refusal "a garbled table" --corner "tt=$work/garbled.txt" "${others[@]}" --gain-k 290
-expect_refusal "a missing table" --corner "tt=$work/none.txt" "${others[@]}" --gain-k 290
-expect_refusal "no gain constant" --corner "tt=$cases/tables_tt.txt" "${others[@]}"
-expect_refusal "no special tables" --corner "tt=$cases/tables_tt.txt" --gain-k 290
+waits=(--preset-settle 50 --preset-cold 175)
+
+expect_refusal "a garbled table" --corner "tt=$work/garbled.txt" "${others[@]}" --gain-k 290 "${waits[@]}"
+expect_refusal "a missing table" --corner "tt=$work/none.txt" "${others[@]}" --gain-k 290 "${waits[@]}"
+expect_refusal "no gain constant" --corner "tt=$cases/tables_tt.txt" "${others[@]}" "${waits[@]}"
+expect_refusal "no preset waits" --corner "tt=$cases/tables_tt.txt" "${others[@]}" --gain-k 290
+expect_refusal "no special tables" --corner "tt=$cases/tables_tt.txt" --gain-k 290 "${waits[@]}"
 
 [ $fails -eq 0 ] || exit 1
 echo "logic bench inputs: garbled, missing and incomplete inputs refused"
