@@ -14,9 +14,11 @@ namespace reif {
 
 namespace {
 
-// preset buffer output and switch, the design target of the driver sized for
-// the 100 pF filter, not yet a measurement
-constexpr double default_preset_r = 400;
+// Preset driver as one source resistance. 160 Ohm gives the 130 mV step between
+// taps the settling of bench/blocks/reif_window_preset.spice (within 2 mV in
+// 0.22 us at the worst crossing); the driver's own output resistance is 25 Ohm
+// or less, and its settling is set by its amplifier, not by a resistance.
+constexpr double default_preset_r = 160;
 constexpr double compliance = 0.4;
 
 // Values at the two table temperatures around temp, blended linearly.

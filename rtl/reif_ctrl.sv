@@ -3,13 +3,15 @@
 // ----------------------------------------------------------------------------
 module reif_ctrl #(
   // Waits in 50 MHz reference cycles, each beside the settling it covers.
-  // BIAS_SETTLE, LDO_START and TRIAL_SETTLE are schematic runs at the slowest
-  // corner. The two preset waits are the design target of the preset driver
-  // sized for the 100 pF filter (400 Ohm source), not yet a measurement.
-  parameter int BIAS_SETTLE   = 100,  // 2 us, reif_bias enable
-  parameter int LDO_START     = 16,   // 0.32 us, reif_ldo 61 ns to 2 mV at ss plus ring start 36 ns
-  parameter int PRESET_SETTLE = 50,   // 1.0 us, vctrl to 2 mV for the 65 and 130 mV steps between taps
-  parameter int PRESET_COLD   = 175,  // 3.5 us from bias settled, vctrl from 0 V to 2 mV of vmid
+  // Figures are schematic block runs (extracted ring) at the slowest of tt,
+  // ss, ff and the crossings ss_cold, ff_hot, sf_cold and fs_hot. nbias is at
+  // 46 to 73% of its current 2 us after bias_en and at 99% by 3.8 us, so the
+  // ring start below was measured with the bias that young, and the first
+  // count comes after the cold preset.
+  parameter int BIAS_SETTLE   = 100,  // 2 us, orders ldo_en after bias_en, nbias 99% at 3.77 us at sf_cold
+  parameter int LDO_START     = 16,   // 0.32 us, ring start 117 ns at ss_cold, 120 ns with bias_en 2 us before
+  parameter int PRESET_SETTLE = 25,   // 0.5 us, vctrl to 2 mV in 223 ns for the worst step between taps (fs_hot)
+  parameter int PRESET_COLD   = 175,  // 3.5 us from bias settled, vmid to 2 mV 4.67 us after bias_en at ss
   parameter int TRIAL_SETTLE  = 8,    // 0.16 us, regulator at a new ring load, 22 MHz pole at ss and 0.53 mA
   parameter int TRIAL_COUNT   = 32,
   parameter int GAIN_COUNT    = 64,
@@ -22,9 +24,9 @@ module reif_ctrl #(
 
   // icp_sel + 1 = floor(GAIN_K / gain), toward the lower current. A closed-loop
   // bandwidth of 3.2 MHz needs 309 at tt and N = 12 with the 8 kOhm filter, the
-  // bandgap window and 64-cycle counts after 1 us presets (reif_model gain on
-  // the model bench's tt table, extracted ring). 311 is the top of the range
-  // that gives there the icp_sel of the 128-cycle count and of 634.
+  // bandgap window and 64-cycle counts after 0.5 us presets (reif_model gain on
+  // the committed tt table, extracted ring). 311 is the top of the range, 288
+  // to 311, that gives icp_sel 11 there at the count of 24.
   parameter int GAIN_K        = 311
 ) (
   input  logic       rst_n,

@@ -12,8 +12,8 @@ and Vt, the special tables scale K to place the target at a code end or out of
 reach. Pump, regulator and divider figures are the schematic ones of the first
 loop, and the filter is the present one (8 kOhm, 100 pF, 1.2 pF). The window is
 fixed in volts, with the taps and hysteresis of its schematic runs at each
-corner, and the preset source is the 400 Ohm design target of the driver
-sized for the 100 pF filter. The ring, pump and filter figures do not come
+corner, and the preset source is 160 Ohm, the single resistance that gives
+the driver's measured settling of the 130 mV step (reif_window_preset). The ring, pump and filter figures do not come
 from block runs at these corners.
 """
 import math
@@ -133,7 +133,7 @@ def table_text(name):
         f"param corner_temp_c   {temp}",
         f"param vdd_v           {vdd}",
         f"param scale_k         {scale:.4f}",
-        "param preset_r_ohm    400",
+        "param preset_r_ohm    160",
         "",
         "table band    temp_c coarse band vctrl_v freq_hz vreg_v iring_a",
     ]
