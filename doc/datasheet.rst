@@ -144,7 +144,8 @@ after rst_n rises, and the sequencer starts two edges later.
      - STATUS
      - ro
      - 0x00
-     - bit 0 lock, bit 1 cal_fail, bit 2 busy, bits 7:4 sequencer state
+     - bit 0 lock, bit 1 cal_fail, bit 2 busy, bit 3 range_end, bits 7:4 sequencer
+       state
    * - 3
      - COARSE
      - rw
@@ -164,7 +165,7 @@ after rst_n rises, and the sequencer starts two edges later.
      - GAIN
      - ro
      - 0
-     - divided count at vhi minus the count at vlo over 128 reference cycles,
+     - divided count at vhi minus the count at vlo over 64 reference cycles,
        saturating
    * - 7
      - reserved
@@ -172,19 +173,27 @@ after rst_n rises, and the sequencer starts two edges later.
      - 0
      -
 
-Lock is declared after four 64-cycle windows whose divided counts are within one of
-64, and dropped after a window that differs by two or more, or 15 divided edges after
-the reference stops. icp_sel + 1 = floor(634 / GAIN), clamped to 0 to 15, so the pump
-rounds toward the lower current. cal_fail is set only when tracking sits at band 0 or
-31 with its comparator still asserted after the 100-cycle wait, and is cleared by the
-next bank step or a restart.
+Lock is declared after 128 reference cycles in a row in each of which the divided count
+advances by exactly one, so no cycle slip has come in that time. It is dropped on the
+first cycle that does not, or 15 divided edges after the reference stops.
+icp_sel + 1 = floor(311 / GAIN), clamped to 0 to 15, so the pump rounds toward the
+lower current.
+
+range_end is set when tracking sits at band 0 or 31 and its comparator still asks for
+a step after the filter and the 100-cycle wait. The loop then has no room left for
+drift in that direction. It is cleared by a bank step, a restart, or four cycles with
+both comparators quiet. cal_fail means that the loop cannot reach its target: it is
+set at such an end-code decision only while lock is not held, and is cleared by the
+next bank step or a restart. A loop that holds lock at an end code shows range_end
+with cal_fail clear.
 
 4 Start-up timing
 -----------------
 
-Every wait is sized from a settling measured on the schematic at the slowest corner.
-The table gives each step of a start from reset at N = 12, as the logic bench measured
-it on the block-run tables (model).
+Every wait is sized from a settling measured in a block run at the slowest of the
+sign-off corners and the crossings (ss_cold, ff_hot, sf_cold, fs_hot), on the schematic
+and the extracted ring. The table gives each step of a start from reset at N = 12, in
+the cycle counts that the logic bench measured on the committed tt table (model).
 
 .. list-table::
    :header-rows: 1
@@ -204,24 +213,24 @@ it on the block-run tables (model).
      - bias settle
      - bias_en
      - 100 cycles, 2 us
-     - reif_bias enable
+     - orders ldo_en after bias_en. nbias reaches 99% of its current 3.77 us after
+       bias_en at sf_cold (reif_bias_enable), inside the cold preset below
    * - 2
      - regulator and ring start
      - ldo_en
      - 16 cycles
-     - reif_ldo_tran, 61 ns to 2 mV at ss, and the ring's start, 94 to 97 ns after
-       ldo_en at ss, 1.71 V, -40 C (reif_osc_enable)
+     - the extracted ring's start, 117 ns after ldo_en at ss_cold, 120 ns with bias_en
+       only 2 us before (reif_osc_enable)
    * - 3
      - preset to vmid
      - pre 01
-     - until 450 cycles after the bias settle
-     - bench/logic/preset_cold.spice, 10.79 us at ss from vctrl at 0 V, and the
-       window's reference, 3.32 us after bias_en at ss, 1.71 V, -40 C
-       (reif_window_start)
+     - until 175 cycles after the bias settle (159 in this state)
+     - bench/logic/preset_cold.spice, vctrl within 2 mV of vmid 4.67 us after bias_en
+       at ss, set by the window's reference (the vmid tap settles in 4.65 us)
    * - 4
      - coarse choice
      - div_rstb high
-     - 3 trials of 40 cycles (4 when coarse 3 is needed)
+     - 2 trials of 40 cycles
      - 8 cycles of settling for the regulator's 22 MHz light-load pole at ss, 32
        counted
    * - 5
@@ -232,13 +241,14 @@ it on the block-run tables (model).
    * - 6, 7
      - gain at vlo, then at vhi
      - pre 10, then 11
-     - 463 cycles each
-     - reif_window_preset, 6.62 us at ss into the 100 pF filter, then 128 counted
+     - 89 cycles each
+     - reif_window_preset, vctrl within 2 mV 223 ns after the worst step between taps
+       (fs_hot), in a 25-cycle wait, then 64 counted
    * - 8
      - pump setting
-     -
+     - pre to the release tap
      - up to 17 cycles
-     -
+     - the preset moves to the tap nearest the lock point that the gain counts predict
    * - 9
      - arm
      - div_rstb low
@@ -247,18 +257,17 @@ it on the block-run tables (model).
    * - 10, 11
      - release, lock wait, tracking
      - pre 00, pump_en and div_rstb on one edge
-     - 4 or 5 windows of 64 cycles to lock
+     - 128 cycles with one divided edge each after the pull-in's last slip
      - lock rule
 
-In the logic bench run on commit 1926f9d (bash bench/logic.sh, on the committed tt, ss
-and ff tables), release comes 34.8 to 35.6 us after reset and lock 41.2 to 42.0 us after
-reset at N = 8 to 12. The lock_time stretch row (20 us) is not met, because the two
-gain presets and their counts take 18.5 us. In manual mode lock comes 17.5 us after
-reset in the logic bench, where the first window after the release is still settling,
-and 16.35 us after reset with reif_ctrl in d_cosim on ideal clocks
-(bench/cosim), where the divided clock runs through the arm state and the first window
-is already full. With the divider held until the release, as in the product, the first
-window counts about 61 and lock takes five windows.
+In the logic bench run on commit 5795cae (bash bench/logic.sh, on the committed tt, ss
+and ff tables), release comes 13.50 to 13.58 us after reset and lock 16.16 to 16.60 us
+after reset at N = 8 to 12, against the lock_time stretch row of 20 us. Every release
+on those tables is from vmid. Before this sequence, lock came 41.2 to 42.0 us after
+reset, most of it in three presets through the 100 pF filter behind a buffer of about
+4.2 kOhm. The preset driver is now an amplifier closed around its output switch
+(section 5), whose settling is set by its own loop, so the presets between taps take
+0.5 us. The gain counts are 64 cycles, and the coarse choice takes two trials.
 
 The ring must start within the 16 cycles (320 ns, LDO_START) that the logic waits after
 ldo_en. Without help the four nets rise together to the inverters' trip point, a
@@ -272,9 +281,10 @@ ldo_en at ss, 1.71 V, -40 C and 76 to 80 ns at sf, 1.71 V, -40 C.
 
 The leaf cells are listed below with the figures that their own testbenches gave on the
 schematic at tt (1.8 V, 27 C), unless a corner is named. The benches are in bench/blocks
-and are run with bench/blockrun. The window's figures come from block runs of the
-present reif_window, unchanged since commit 0de8d68 (reif_window_supply and
-reif_window_start on commit 1926f9d). A corner named without a temperature is at its
+and are run with bench/blockrun. The window's reference, ladder and comparators are
+unchanged since commit 0de8d68 (reif_window_supply and reif_window_start on commit
+1926f9d), and its preset driver figures are block runs on commit c075bf6, where taps,
+trips and supply moves matched the earlier runs at tt. A corner named without a temperature is at its
 own (ss 125 C, ff -40 C).
 
 .. list-table::
@@ -302,13 +312,14 @@ own (ss 125 C, ff -40 C).
    * - reif_window
      - bandgap reference of about 0.79 V on vertical PNPs (1x and 24x emitters),
        ladder with taps at 13/12, 14/12 and 15/12 of it, two comparators, preset
-       buffer
+       driver (a two-stage amplifier closed around its output switch at vctrl)
      - taps 0.8558, 0.9216 and 0.9875 V (reif_window_taps), moving 0.13 to 0.19 mV
        for a 90 mV supply step, hysteresis 1.92 mV at vhi and 2.13 mV at vlo on a
        2 mV/us ramp (reif_window_supply), vmid within 2 mV of its level 2.43 us after
-       the bias enable and 3.32 us at ss, 1.71 V, -40 C (reif_window_start). The
-       preset figure, 2 mV in 3.55 us into the first filter (reif_window_preset), is
-       that of the window before the bandgap core and was not rerun.
+       the bias enable and 3.32 us at ss, 1.71 V, -40 C (reif_window_start). Every
+       preset step between taps within 2 mV in 223 ns or less into the 100 pF filter,
+       held level within 0.94 mV of its tap, release glitch 1.32 mV or less, over tt,
+       ss, ff and the four crossings (reif_window_preset)
    * - reif_ldo
      - 5T OTA with LVT pair, PMOS pass device, 200 pF output
      - closed-loop pole 63 MHz at 1.6 mA, 59 degrees or more at 2.37 mA at ff

@@ -428,6 +428,55 @@ behavioural stand-ins.
      - The zero-current state of a beta multiplier is stable.
      - Weak long pull-up and a sense device that releases it.
 
+   * - The preset buffer, a follower with its output on the diode side, held vhi
+       56.6 mV short at ss_cold and 32 mV short at sf_cold, and presented 2.6 to
+       26 kOhm to the filter, so a 300 mV preset took 6.62 us to 2 mV and lock from
+       reset took 42 us (model).
+     - The follower ran out of headroom at the slow cold corners, and its 1/gm and the
+       switch were in series with the filter's 8 kOhm in front of C1.
+     - A two-stage amplifier whose feedback and Miller capacitor are taken at vctrl,
+       behind the output switch, so the switch is inside the loop. Every step between
+       taps settles to 2 mV in 223 ns or less and the held level is within 0.94 mV of
+       the tap over tt, ss, ff and the four crossings (reif_window_preset, commit c075bf6).
+   * - With the switch inside the loop, the first version rang at ss_cold: 9 to 28
+       degrees of phase margin while sinking, 35 to 65 mV of overshoot on a 130 mV step.
+     - At 0.9 V and ss, -40 C the switch's core nfet is off by body effect and its pfet
+       near threshold, so the switch is 6 to 10 kOhm and makes a 13 to 25 MHz pole with
+       C2 inside the crossover.
+     - The Miller capacitor is taken at vctrl through a select switch, so the output
+       switch carries only drain current. A loop-gain probe (deck not kept) gave 7.3 to
+       14.7 MHz crossover and 73 to 104 degrees at tt, ss_cold and ff.
+   * - Minimum core devices in the feedback select were nearly off at ss_cold, and vctrl
+       rang at 4 MHz. The core pfets of the target select passed about 780 kOhm at
+       0.92 V there.
+     - Threshold near the 0.9 V signal level at slow and cold.
+     - LVT pfets in the feedback and target selects.
+   * - A feed-forward path (50 kOhm and 1 pF from the buffer output to the feedback
+       node) left a 2.5 mV settling tail.
+     - The path's time constant times the slope of the output.
+     - Dropped.
+   * - A 0.25 pF capacitor on the target node kicked the vlo tap by 40 mV at every
+       select change.
+     - Charge sharing between the node and the ladder tap.
+     - Removed, with a smaller input pair.
+   * - The held level was 1.3 mV off its tap.
+     - A short-channel pair and mirror gave a first-stage gain of about 55.
+     - Pair l = 1 and mirror l = 2: 0.12 to 0.94 mV.
+   * - The release kicked vctrl by 2.6 to 2.95 mV at ff_hot and fs_hot.
+     - idle came from the NOR one stage ahead of drive, so the pfets opened before the
+       nfets.
+     - idle is the inverse of drive, so every nfet opens first: 1.32 mV or less.
+   * - The preset testbench printed twice the real source resistance and could report a
+       stale settling time when a measurement failed.
+     - It still used the first filter's 16 kOhm, and a failed measure kept its old value.
+     - Both fixed. A failed measurement now reports the step as unsettled.
+   * - nbias reaches only 46 to 73% of its current 2 us after bias_en (99% at 3.5 to
+       3.8 us), against BIAS_SETTLE's 2 us.
+     - The 0.8 us filter on nbias is not the slowest part of the bias start.
+     - Not changed. The ring's start after ldo_en was run with bias_en only 2 us before
+       (120 ns at ss_cold), and the first count comes after the cold preset, 4.67 us or
+       more after bias_en. BIAS_SETTLE's comment says so.
+
 5 Closing the loop
 ------------------
 
@@ -691,6 +740,32 @@ events, so the mixed steps ran slower than the whole transistor loop.
        drive. It stays released at 1.0 mV. The model's comparator does not have this
        band.
      - Open (``reif-window-ss-reassert``).
+
+   * - Lock from reset took 41.2 to 42.0 us in the model against the 20 us stretch row.
+     - Three presets through the 100 pF filter (9.0 us cold, 6.7 us before each gain
+       count), two 128-cycle gain counts, four coarse trials and four 64-cycle lock
+       windows.
+     - The preset driver sized for the filter (0.5 us waits), 64-cycle gain counts with
+       GAIN_K 311, two coarse trials, and a lock rule of 128 clean cycles: 16.16 to
+       16.60 us at every corner table and N (logic bench, commit 5795cae).
+   * - cal_fail was raised at ff, 125 C, N = 8 while the loop stayed locked at band 31,
+       and range_bottom_tracking failed.
+     - cal_fail was set at every end-code decision, lock or not.
+     - cal_fail only while lock is not held, and the status bit range_end for an end
+       code with its comparator asserted. Both cases pass.
+   * - For a lock point above vhi the release-tap choice picked vlo
+       (range_top_tracking).
+     - A negative distance was compared as unsigned.
+     - The distance is compared only when the other one is not negative.
+   * - Setup slack fell to -0.272 ns at the slow corner on the divided clock's Gray
+       increment once the logic grew.
+     - Gray decode, adder and re-encode in one 5 ns cycle.
+     - A binary counter beside its Gray copy: 1.183 ns setup, 0.115 ns hold
+       (flow bench on commit 52e373e).
+   * - GAIN_K 317, half of 634, gave 4.90 MHz at ss, N = 11, against the 5 MHz limit.
+     - The 1 us presets of the first plan left vctrl 1 to 2 mV short of each tap during
+       the counts, so the gain read about 1.5% low.
+     - GAIN_K 311, the top of the range that gives icp_sel 11 at tt, N = 12.
 
 7 Loop model and its tables
 ---------------------------
