@@ -48,6 +48,11 @@ STEP_SIZE      = 1.0e-9
 STEP_TIME      = 2.14e-6
 STOP_TIME      = 7.0e-6
 
+# vctrl is compared 1 ns before each reference edge, clear of the pump pulses
+SAMPLE_LEAD     = 1e-9
+PULLIN_FIGURES  = ("pullin_cycles", "pullin_move_mv", "model_error_pullin_at_us", "model_error_pullin_pct")
+STEP_FIGURES    = ("compared_cycles", "model_error_step_at_us", "model_error_step_pct")
+
 # detector and pump runs at the preset
 OFFSET_SETTLE  = 3             # reference cycles before the charge is counted
 OFFSET_CYCLES  = 2
@@ -323,10 +328,10 @@ LOGIC_OUTPUTS = [*[f"rdata{bit}" for bit in range(7, -1, -1)], "bias_en", "ldo_e
                  "sel3", "sel2", "sel1", "sel0", "coarse1", "coarse0", "band4", "band3", "band2", "band1", "band0",
                  "n3", "n2", "n1", "n0", "div_rstb", "lock", "cal_fail"]
 
-# The analog blocks start settled at their preset, so the enables and the
-# filter preset are held at their released levels, and the logic's own are
-# only read back.
-HELD = ("bias_en", "ldo_en", "pre1", "pre0")
+# Bias and regulator start settled, so their enables are held high and the
+# logic's own are only read back. pre comes from the logic, which presets vmid
+# until it releases.
+HELD = ("bias_en", "ldo_en")
 CODE_GROUPS = {"coarse": ["coarse1", "coarse0"], "band": [f"band{bit}" for bit in range(4, -1, -1)],
                "icp_sel": [f"sel{bit}" for bit in range(3, -1, -1)], "n": [f"n{bit}" for bit in range(3, -1, -1)],
                "pre": ["pre1", "pre0"], "bias_en": ["bias_en"], "ldo_en": ["ldo_en"], "pump_en": ["pump_en"],
@@ -372,6 +377,39 @@ def logic_lines(vdd, logic_object, held=()):
     ]
 
 
+RELEASE_GROUPS = {"coarse": ["coarse1", "coarse0"], "band": [f"band{bit}" for bit in range(4, -1, -1)],
+                  "icp_sel": [f"sel{bit}" for bit in range(3, -1, -1)]}
+
+
+def release_readout(vdd):
+    """ngspice lines that echo the codes and the C1 plate at pump_en's rise, as release_NAME."""
+    lines, at = [], f"when v(pump_en)={vdd / 2:g} rise=1"
+    for name, nodes in RELEASE_GROUPS.items():
+        for node in nodes:
+            lines.append(f"meas tran at_{node} find v({node}) {at}")
+        weigh = " + ".join(f"{1 << k} * (at_{node} gt {vdd / 2:g})" for k, node in enumerate(reversed(nodes)))
+        lines += [f"let release_{name} = {weigh}", f'echo "release_{name} = $&release_{name}"']
+    return lines + [f"meas tran zero_release find v(xcore.xlpf.zero) {at}",
+                    'echo "zero_release_v = $&zero_release"']
+
+
+RELEASE_FIGURES = ("zero_release_v", *(f"release_{name}" for name in RELEASE_GROUPS))
+
+
+def release_figures(body):
+    """The C1 plate and the codes at the release from a run's log; a missing, repeated or garbled one fails."""
+    found = {}
+    for name in RELEASE_FIGURES:
+        values = re.findall(rf"(?m)^{name} = (.*)$", body)
+        if len(values) != 1:
+            raise BenchError(f"run log gives {name} {len(values)} times")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise BenchError(f"run log: {name} = {values[0].strip()} is not a number") from None
+    return found
+
+
 def code_readout(vdd, held=()):
     """ngspice lines that echo the logic's codes and levels at the end of the run, as final_NAME."""
     node = lambda name: f"logic_{name}" if name in held else name
@@ -386,9 +424,24 @@ def code_readout(vdd, held=()):
 # ----------------------------------------------------------------------------
 # Whole loop
 # ----------------------------------------------------------------------------
-def loop_deck(arguments, presets, step_time, stop, logic_object=LOGIC_OBJECT):
+def window_vmid(table_path, vdd):
+    """vmid of the table's window rows at its corner temperature, linear in vdd between rows."""
+    import split
+    try:
+        blocks, params = split.read_table(table_path)
+    except split.BenchError as error:
+        raise BenchError(str(error)) from None
+    temp = params.get("corner_temp_c")
+    rows = sorted((row["vdd_v"], row["vmid_v"]) for row in blocks.get("window", [])
+                  if temp is not None and abs(row["temp_c"] - temp) <= 0.5)
+    for (low, low_v), (high, high_v) in zip(rows, rows[1:]):
+        if low <= vdd <= high:
+            return low_v + (high_v - low_v) * (vdd - low) / (high - low)
+    raise BenchError(f"{table_path}: no window rows around {vdd:g} V at the corner temperature")
+
+
+def loop_deck(arguments, presets, step_time, stop, vmid, logic_object=LOGIC_OBJECT):
     vdd = arguments.vdd
-    vctrl = presets["preset_vctrl_v"]
     held = controls(vdd, {name: level for name, level in code_levels(0, 0, 0).items() if name in HELD})
     return "\n".join([
         preamble(arguments, "REIF whole loop, transistors, reif_ctrl in d_cosim, reference phase step"),
@@ -404,9 +457,11 @@ def loop_deck(arguments, presets, step_time, stop, logic_object=LOGIC_OBJECT):
         "",
         *logic_lines(vdd, logic_object, HELD),
         "",
-        f".ic v(vctrl)={vctrl:.6f} v(xcore.xlpf.zero)={vctrl:.6f}",
-        RING_KICK.format(va=vctrl, vc=0, vh=vctrl / 2),
-        ".save v(ref) v(divout) v(out0) v(vctrl) v(xcore.vreg) i(vdd) "
+        "* The filter starts at vmid, where the logic's preset holds it until the",
+        "* release, because make cosim cuts the waits before the arm state to 4 cycles.",
+        f".ic v(vctrl)={vmid:.6f} v(xcore.xlpf.zero)={vmid:.6f}",
+        RING_KICK.format(va=vmid, vc=0, vh=vmid / 2),
+        ".save v(ref) v(divout) v(out0) v(vctrl) v(xcore.vreg) v(xcore.xlpf.zero) i(vdd) "
         + " ".join(f"v({'logic_' + node if node in HELD else node})" for node in LOGIC_OUTPUTS[8:]),
         ".control",
         "set num_threads=1",
@@ -425,6 +480,7 @@ def loop_deck(arguments, presets, step_time, stop, logic_object=LOGIC_OBJECT):
         'echo "release_at_s = $&release_at"',
         f"meas tran vctrl_release find v(vctrl) when v(pump_en)={vdd / 2:g} rise=1",
         'echo "vctrl_release_v = $&vctrl_release"',
+        *release_readout(vdd),
         f"let lock_seen = vecmax(v(lock)) gt {vdd / 2:g}",
         'echo "lock_seen = $&lock_seen"',
         "if lock_seen",
@@ -460,32 +516,77 @@ def logic_figures(body, vdd):
     return found
 
 
-def model_comparison(arguments, folder, table_path, presets, release, vctrl, step_time, stop):
-    """Model run from the same codes and the vctrl at the release, with its time zero at the release."""
+def model_comparison(vdd, folder, table_path, state, step_time, stop, pullin=True):
+    """reif_model step from the codes, vctrl and C1 plate at the release, against a run's loop.txt.
+
+    state holds release_at_s, vctrl_release_v, zero_release_v, the release_NAME
+    codes and, for the pull-in, lock_at_s, as the settling and whole-loop decks
+    echo them. Time zero of both runs is the release. The pull-in figure
+    compares vctrl 1 ns before each reference edge from the release to lock,
+    the step figure the phase error after the step, and model_error_pct is the
+    worse of the two (the step figure alone when pullin is false).
+    """
     if not MODEL.exists():
         raise BenchError(f"no {MODEL.relative_to(ROOT)}; run make all")
+    release = state["release_at_s"]
     step_at, until = step_time - release, stop - release
-    code, text, error = run_tool(MEASURE, "errors", folder / "loop.txt", "--vdd", arguments.vdd,
+    code, text, error = run_tool(MEASURE, "errors", folder / "loop.txt", "--vdd", vdd,
                                  "--reference-hz", REFERENCE_HZ, "--origin", release)
     if code:
         raise BenchError(f"transistor phase error trace: {error}")
     (folder / "transistor_trace.txt").write_text(text)
+    code, text, error = run_tool(MEASURE, "samples", folder / "loop.txt", "--vdd", vdd,
+                                 "--origin", release, "--before", SAMPLE_LEAD)
+    if code:
+        raise BenchError(f"transistor vctrl trace: {error}")
+    (folder / "transistor_vctrl.txt").write_text(text)
 
-    trace = folder / "model_trace.txt"
-    code, text, error = run_tool(MODEL, "step", table_path, "--ratio", RATIO, "--coarse", presets["preset_coarse"],
-                                 "--band", presets["preset_band"], "--icp-sel", presets["preset_icp_sel"],
-                                 "--vctrl", f"{vctrl:.6f}", "--step-s", f"{STEP_SIZE:g}",
-                                 "--step-at-s", f"{step_at:.9g}", "--stop-s", f"{until:.9g}", "--trace", trace)
+    trace, vctrl_trace = folder / "model_trace.txt", folder / "model_vctrl.txt"
+    code, text, error = run_tool(MODEL, "step", table_path, "--ratio", RATIO,
+                                 "--coarse", int(state["release_coarse"]), "--band", int(state["release_band"]),
+                                 "--icp-sel", int(state["release_icp_sel"]),
+                                 "--vctrl", f"{state['vctrl_release_v']:.6f}",
+                                 "--plate", f"{state['zero_release_v']:.6f}", "--step-s", f"{STEP_SIZE:g}",
+                                 "--step-at-s", f"{step_at:.9g}", "--stop-s", f"{until:.9g}", "--trace", trace,
+                                 "--vctrl-trace", vctrl_trace, "--before-s", f"{SAMPLE_LEAD:g}")
     (folder / "model_step.log").write_text(text + error)
     if code:
         raise BenchError(f"reif_model step failed: {error}")
 
+    found = {}
+    if pullin:
+        code, text, error = run_tool(MEASURE, "pullin", folder / "transistor_vctrl.txt", vctrl_trace,
+                                     "--until", state["lock_at_s"] - release, "--period", PERIOD)
+        if code:
+            raise BenchError(f"model comparison on the pull-in: {error}")
+        found |= comparison_figures(text, PULLIN_FIGURES)
+
     # The last transistor cycle needs room for its partner edge.
-    code, text, error = run_tool(MEASURE, "compare", folder / "transistor_trace.txt", trace, "--step", STEP_SIZE,
-                                 "--step-at", step_at, "--until", until - PERIOD, "--period", PERIOD)
+    code, text, error = run_tool(MEASURE, "compare", folder / "transistor_trace.txt", trace,
+                                 "--step", STEP_SIZE, "--step-at", step_at, "--until", until - PERIOD,
+                                 "--period", PERIOD)
     if code:
-        raise BenchError(f"model comparison: {error}")
-    return text
+        raise BenchError(f"model comparison on the step: {error}")
+    found |= comparison_figures(text, STEP_FIGURES)
+    found["model_error_pct"] = max(found.get("model_error_pullin_pct", 0.0), found["model_error_step_pct"])
+    return found
+
+
+def comparison_figures(text, names):
+    """Named figures of reif_measure pullin or compare; an unparsed line or a missing figure fails."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if not match:
+            raise BenchError(f"reif_measure: unparsed line '{line.strip()}'")
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"reif_measure: {line.strip()} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"reif_measure printed no {' '.join(missing)}")
+    return {name: found[name] for name in names}
 
 
 def logic_state(state, presets, stop):
@@ -522,10 +623,12 @@ def run_loop(arguments, table_path, presets, step_time=STEP_TIME, stop=STOP_TIME
     """Detector and pump runs, whole-loop run with the logic and model comparison at one corner.
 
     arguments needs header, netlist, dir and vdd; presets holds the four
-    PRESET_NAMES as reif_model startup prints them. table_path None leaves the
-    model comparison out, and the bench then fails. Prints name = number lines
-    and returns 0, or raises BenchError.
+    PRESET_NAMES as reif_model startup prints them, and table_path the corner's
+    model table, which gives vmid and the model. Prints name = number lines and
+    returns 0, or raises BenchError.
     """
+    if table_path is None:
+        raise BenchError("no model table given, so no vmid and no model comparison")
     presets = {name: (float if name.endswith("_v") else int)(presets[name]) for name in PRESET_NAMES}
     folder = Path(arguments.dir)
     folder.mkdir(parents=True, exist_ok=True)
@@ -543,11 +646,14 @@ def run_loop(arguments, table_path, presets, step_time=STEP_TIME, stop=STOP_TIME
     print(f"block_minutes = {(time.monotonic() - started) / 60:.2f}")
     sys.stdout.flush()
 
-    # whole loop from the presets, the logic in manual mode
+    # whole loop from vmid, the logic in manual mode on the presets
+    vmid = window_vmid(table_path, arguments.vdd)
+    print(f"vmid_v = {vmid:.4f}")
     started = time.monotonic()
-    body = run_ngspice(folder, "loop", loop_deck(arguments, presets, step_time, stop))
+    body = run_ngspice(folder, "loop", loop_deck(arguments, presets, step_time, stop, vmid))
     print(f"loop_minutes = {(time.monotonic() - started) / 60:.2f}")
-    figures, failures = logic_state(logic_figures(body, arguments.vdd), presets, stop)
+    state = logic_figures(body, arguments.vdd) | release_figures(body)
+    figures, failures = logic_state(state, presets, stop)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     code, text, error = run_tool(MEASURE, "loop", folder / "loop.txt", "--ratio", RATIO, "--vdd", arguments.vdd,
@@ -562,12 +668,11 @@ def run_loop(arguments, table_path, presets, step_time=STEP_TIME, stop=STOP_TIME
         print(f"loop bench: {failure}", file=sys.stderr)
 
     # model against transistors
-    if table_path is None:
-        print("loop bench: no model table given, so no model comparison", file=sys.stderr)
-        return 1
-    release = figures["release_us"] * 1e-6
-    sys.stdout.write(model_comparison(arguments, folder, table_path, presets, release, figures["vctrl_release_v"],
-                                      step_time, stop))
+    # The step comes before lock here, and vmid lies within a few mV of the
+    # lock point, so the step alone is compared.
+    for name, value in model_comparison(arguments.vdd, folder, table_path, state, step_time, stop,
+                                        pullin=False).items():
+        print(f"{name} = {value:.3f}")
     return 1 if failures else 0
 
 

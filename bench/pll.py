@@ -15,9 +15,12 @@ RATIO = 12
 PRESETS = ("preset_coarse", "preset_band", "preset_icp_sel", "preset_vctrl_v")
 
 # The whole loop took 34.6, 29.8 and 42.8 minutes at tt, ss and ff in the CI
-# run of 7caae8c, so the two-run split stands in for it at tt and ff.
+# run of 7caae8c for 7 us started at the lock point. From reset with the
+# product's waits it must run through the search, the gain counts and the
+# pull-in, about 41 us before lock, which would take far beyond the 30 minutes
+# a corner. The two-run split stands in for it at every corner, and
 # REIF_LOOP_RUN=whole or split overrides the choice.
-SPLIT_CORNERS = ("tt", "ff")
+SPLIT_CORNERS = ("tt", "ss", "ff")
 LOOP_RUNS = ("whole", "split")
 
 
@@ -56,13 +59,17 @@ def corner_presets(folder):
     text = run([model_tool(), "startup", table, "--ratio", RATIO], "reif_model startup", capture=True)
     sys.stderr.write(text)
     found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
-    missing = [name for name in PRESETS if name not in found]
+    missing = [name for name in PRESETS + ("lock_time_us",) if name not in found]
     if missing:
         raise BenchError(f"reif_model startup printed no {' '.join(missing)}")
+    try:
+        lock_time_s = float(found["lock_time_us"]) * 1e-6
+    except ValueError:
+        raise BenchError(f"reif_model startup: lock_time_us = {found['lock_time_us']} is not a number") from None
     sys.path.insert(0, str(ROOT / "bench"))
     arguments = SimpleNamespace(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 dir=str(folder), vdd=float(os.environ["SIGNOFF_VDD"]))
-    return table, arguments, {name: found[name] for name in PRESETS}
+    return table, arguments, {name: found[name] for name in PRESETS}, lock_time_s
 
 
 def loop_run():
@@ -76,7 +83,7 @@ def loop_run():
 
 def loop_bench(folder):
     corner, chosen = loop_run()
-    table, arguments, presets = corner_presets(folder)
+    table, arguments, presets, lock_time_s = corner_presets(folder)
     sys.stdout.flush()
     if chosen == "whole":
         print(f"# whole loop on transistors at {corner}")
@@ -86,12 +93,12 @@ def loop_bench(folder):
         except loop.BenchError as error:
             raise BenchError(f"loop bench: {error}") from None
 
-    print(f"# two-run split at {corner}: settling run on a ring stand-in, then transistor cycles")
+    print(f"# two-run split at {corner}: settling run from reset on a ring stand-in, then transistor cycles")
     import split
     for name in PRESETS:
         print(f"{name} = {presets[name]}")
     try:
-        return split.run_split(arguments, table, presets)
+        return split.run_split(arguments, table, presets, lock_time_s)
     except split.BenchError as error:
         raise BenchError(f"split bench: {error}") from None
 

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "spice" / "reif_core.spice"
 MEASURE = ROOT / "build" / "reif_measure"
 MODEL = ROOT / "build" / "reif_model"
+LOGIC_OBJECT = ROOT / "build" / "cosim" / "reif_ctrl_cosim.so"
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -24,9 +25,14 @@ FIRST_EDGE      = loop.FIRST_EDGE
 STANDIN         = "reif_ring_div_fit"
 FIT_TOLERANCE   = 0.01           # stand-in against the band table
 
-# settling run, the whole loop's reset, step and stop
-STEP_TIME       = loop.STEP_TIME
-STOP_TIME       = loop.STOP_TIME
+# settling run
+# The step comes two lock windows (64 cycles each) after the model's lock time
+# for the corner's table, midway between reference edges, so a transistor lock
+# one window behind the model's still comes before it. The run then goes on for
+# the whole loop's 4.86 us from step to stop, which held the last 40 cycles
+# settled in the settling runs at tt and ff.
+LOCK_MARGIN     = 2 * 64 * PERIOD
+STEP_TO_STOP    = loop.STOP_TIME - loop.STEP_TIME
 SETTLED_CYCLES  = loop.SETTLED_CYCLES
 SETTLING_STEP   = 200e-12        # no ring nets, so the cap follows the reference
 
@@ -519,13 +525,20 @@ def divider_start(body, ratios=START_RATIOS):
 # ----------------------------------------------------------------------------
 # Settling run
 # ----------------------------------------------------------------------------
-def settling_deck(arguments, core_file, presets, step_time, stop, step_cap):
+def auto_bus(vdd):
+    """Reset released on the second reference cycle, and an idle register bus, so the logic runs in auto mode."""
+    reset = FIRST_EDGE + 0.75 * PERIOD
+    lines = [f"vrst_n rst_n 0 pwl(0 0 {reset:.12g} 0 {reset + 100e-12:.12g} {vdd:g})"]
+    lines += [f"vaddr{bit} addr{bit} 0 dc 0" for bit in range(3)]
+    lines += [f"vwdata{bit} wdata{bit} 0 dc 0" for bit in range(8)]
+    return lines + ["vwe we 0 dc 0"]
+
+
+RESET_RELEASE = FIRST_EDGE + 0.75 * PERIOD + 50e-12
+def settling_deck(arguments, core_file, step_time, stop, step_cap, logic_object=LOGIC_OBJECT):
     vdd = arguments.vdd
-    vctrl = presets["preset_vctrl_v"]
-    held = loop.controls(vdd, {name: level for name, level in loop.code_levels(0, 0, 0).items()
-                               if name in loop.HELD})
     return "\n".join([
-        "* REIF settling run, ring and divider stand-in, reif_ctrl in d_cosim, reference phase step",
+        "* REIF settling run from reset, ring and divider stand-in, reif_ctrl in d_cosim, reference phase step",
         f'.include "{arguments.header}"',
         f'.include "{arguments.netlist}"',
         f'.include "{core_file}"',
@@ -535,17 +548,18 @@ def settling_deck(arguments, core_file, presets, step_time, stop, step_cap):
         loop.reference_pwl(vdd, step_time, stop),
         f"rref refsrc ref {loop.SOURCE_OHMS}",
         loop.core_instance().replace(" reif_core", " reif_core_split"),
-        held,
         loop.loads(),
         "",
-        "* reset and register bus, manual mode on the preset codes",
-        *loop.bus_sources(vdd, presets),
+        "* reset and an idle register bus, auto mode",
+        *auto_bus(vdd),
         "",
-        *loop.logic_lines(vdd, loop.LOGIC_OBJECT, loop.HELD),
+        "* Every control, the enables and the window preset included, comes from the",
+        "* logic with the product's waits, and no node is set, so the operating point",
+        "* is taken with the logic in reset and its enables low.",
+        *loop.logic_lines(vdd, logic_object),
         "",
-        f".ic v(vctrl)={vctrl:.6f} v(xcore.xlpf.zero)={vctrl:.6f}",
         ".save v(ref) v(divout) v(vctrl) v(xcore.vreg) v(xcore.xlpf.zero) i(vdd) "
-        + " ".join(f"v({'logic_' + node if node in loop.HELD else node})" for node in loop.LOGIC_OUTPUTS[8:]),
+        + " ".join(f"v({node})" for node in loop.LOGIC_OUTPUTS[8:]),
         ".control",
         "set num_threads=1",
         f"tran {step_cap:.4g} {stop + 10e-9:.6g} 0 {step_cap:.4g}",
@@ -561,13 +575,14 @@ def settling_deck(arguments, core_file, presets, step_time, stop, step_cap):
         'echo "release_at_s = $&release_at"',
         f"meas tran vctrl_release find v(vctrl) when v(pump_en)={vdd / 2:g} rise=1",
         'echo "vctrl_release_v = $&vctrl_release"',
+        *loop.release_readout(vdd),
         f"let lock_seen = vecmax(v(lock)) gt {vdd / 2:g}",
         'echo "lock_seen = $&lock_seen"',
         "if lock_seen",
         f"  meas tran lock_at when v(lock)={vdd / 2:g} rise=1",
         '  echo "lock_at_s = $&lock_at"',
         "end",
-        *loop.code_readout(vdd, loop.HELD),
+        *loop.code_readout(vdd),
         "let vctrl_end = vctrl[$&last]",
         "let zero_end = v(xcore.xlpf.zero)[$&last]",
         "let vreg_end = vreg[$&last]",
@@ -582,12 +597,58 @@ def settling_deck(arguments, core_file, presets, step_time, stop, step_cap):
 END_VOLTAGES = ("vctrl_end_v", "zero_end_v", "vreg_end_v")
 
 
+def step_placement(lock_time_s):
+    """Step midway between reference edges, LOCK_MARGIN or more after the model's lock, and the stop."""
+    if not lock_time_s > 0:
+        raise BenchError(f"model lock time of {lock_time_s * 1e6:g} us")
+    earliest = RESET_RELEASE + lock_time_s + LOCK_MARGIN
+    cycle = math.ceil((earliest - FIRST_EDGE) / PERIOD - 0.5)
+    step = FIRST_EDGE + (cycle + 0.5) * PERIOD
+    return step, step + STEP_TO_STOP
+
+
+def logic_state(state, step_time, stop):
+    """Release and lock figures of the settling run, and the reasons its logic state fails it."""
+    release = state["release_at_s"]
+    if not RESET_RELEASE < release < step_time:
+        raise BenchError(f"the logic released at {release * 1e6:.3f} us, not between reset and the step at "
+                         f"{step_time * 1e6:.3f} us")
+    figures = {"release_us": release * 1e6, "vctrl_release_v": state["vctrl_release_v"],
+               "zero_release_v": state["zero_release_v"], "step_us": step_time * 1e6}
+    for name in loop.RELEASE_GROUPS:
+        figures[f"{name}_release"] = int(state[f"release_{name}"])
+    if state["lock_seen"] == 1:
+        figures["lock_asserted_us"] = state["lock_at_s"] * 1e6
+        figures["lock_after_release_us"] = (state["lock_at_s"] - release) * 1e6
+    for name in ("coarse", "band", "icp_sel", "n", "pre", "pump_en", "div_rstb", "lock", "cal_fail"):
+        figures[f"{name}_end"] = int(state[f"final_{name}"])
+
+    failures = []
+    if state["lock_seen"] != 1:
+        failures.append("lock never asserted")
+    elif state["lock_at_s"] >= step_time:
+        failures.append(f"lock asserted at {state['lock_at_s'] * 1e6:.3f} us, after the step at "
+                        f"{step_time * 1e6:.3f} us")
+    elif state["final_lock"] != 1:
+        failures.append("lock fell before the end of the run")
+    if state["final_cal_fail"] != 0:
+        failures.append("cal_fail is set")
+    released = {"n": RATIO, "pre": 0, "pump_en": 1, "div_rstb": 1, "bias_en": 1, "ldo_en": 1}
+    failures += [f"the logic ends with {name} = {int(state[f'final_{name}'])}, not {value}"
+                 for name, value in released.items() if state[f"final_{name}"] != value]
+    return figures, failures
+
+
 def settling_figures(body, vdd):
     """Release, lock, final codes and end voltages that the settling deck echoes; a missing or garbled one fails."""
     try:
         found = loop.logic_figures(body, vdd)
     except loop.BenchError as error:
         raise BenchError(str(error).replace("whole-loop", "settling")) from None
+    try:
+        found |= loop.release_figures(body)
+    except loop.BenchError as error:
+        raise BenchError(str(error)) from None
     for name in END_VOLTAGES:
         values = re.findall(rf"(?m)^{name} = (.*)$", body)
         if len(values) != 1:
@@ -815,18 +876,20 @@ def say(name, value, form=".3f"):
     print(f"{name} = {value:{form}}")
 
 
-def run_split(arguments, table_path, presets, step_cap=SETTLING_STEP):
+def run_split(arguments, table_path, presets, lock_time_s, step_cap=SETTLING_STEP):
     """Block runs, settling run, model comparison and transistor cycles at one corner.
 
-    Prints name = number lines under a # line naming each run, and returns 0,
-    or 1 when lock, the logic's codes, the output count or a correction sign
-    fails; raises BenchError when a run or a measurement cannot be made.
+    presets and lock_time_s are what reif_model startup prints for the corner's
+    table. Prints name = number lines under a # line naming each run, and
+    returns 0, or 1 when lock, the logic's state, the output count or a
+    correction sign fails; raises BenchError when a run or a measurement cannot
+    be made.
     """
     presets = {name: (float if name.endswith("_v") else int)(presets[name]) for name in loop.PRESET_NAMES}
     folder = Path(arguments.dir)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = arguments.vdd
-    for path in (MEASURE, MODEL, loop.LOGIC_OBJECT):
+    for path in (MEASURE, MODEL, LOGIC_OBJECT):
         if not path.exists():
             raise BenchError(f"no {path.relative_to(ROOT)}; run make all")
     failures = []
@@ -864,24 +927,24 @@ def run_split(arguments, table_path, presets, step_cap=SETTLING_STEP):
     core_file = folder / "core_split.spice"
     core_file.write_text(core_variant(CORE.read_text(), "reif_core_split", standin=STANDIN) + standin)
 
-    # settling run
+    # settling run from reset
+    step_time, stop = step_placement(lock_time_s)
     started = time.monotonic()
-    run_ngspice(folder, "settling", settling_deck(arguments, core_file, presets, STEP_TIME, STOP_TIME, step_cap))
+    run_ngspice(folder, "settling", settling_deck(arguments, core_file, step_time, stop, step_cap))
     minutes = (time.monotonic() - started) / 60
     state = settling_figures((folder / "settling.log").read_text(errors="replace"), vdd)
-    try:
-        figures, logic_failures = loop.logic_state(state, presets, STOP_TIME)
-    except loop.BenchError as error:
-        raise BenchError(str(error)) from None
+    figures, logic_failures = logic_state(state, step_time, stop)
     failures += logic_failures
     code, text, error = loop.run_tool(MEASURE, "loop", folder / "loop.txt", "--ratio", RATIO, "--vdd", vdd,
                                       "--cycles", SETTLED_CYCLES, "--no-output")
     if code:
         raise BenchError(f"settling run measurement: {error}")
     lock = lock_figures(text)
-    print(f"# settling run: {STANDIN} for ring, buffers and divider, fitted at the corner; every other block"
-          f" transistors, reif_ctrl in d_cosim, step cap {step_cap * 1e12:.0f} ps")
+    print(f"# settling run from reset: {STANDIN} for ring, buffers and divider, fitted at the corner; every other"
+          f" block transistors, reif_ctrl in d_cosim in auto mode with the product's waits, step cap"
+          f" {step_cap * 1e12:.0f} ps")
     say("settling_minutes", minutes, ".2f")
+    say("model_lock_time_us", lock_time_s * 1e6, ".2f")
     for name, value in figures.items():
         say(name, value, ".4f" if isinstance(value, float) else "d")
     for name in LOCK_FIGURES:
@@ -891,8 +954,15 @@ def run_split(arguments, table_path, presets, step_cap=SETTLING_STEP):
     sys.stdout.flush()
 
     # model against the settling run
-    print("# model against the settling run's step response")
-    sys.stdout.write(model_comparison(vdd, folder, table_path, presets, state, STEP_TIME, STOP_TIME))
+    if state["lock_seen"] != 1 or state["lock_at_s"] >= step_time:
+        raise BenchError("no lock before the step, so no model comparison")
+    print("# model against the settling run, pull-in from the release to lock and step response")
+    try:
+        compared = loop.model_comparison(vdd, folder, table_path, state, step_time, stop)
+    except loop.BenchError as error:
+        raise BenchError(str(error)) from None
+    for name, value in compared.items():
+        say(name, value)
     sys.stdout.flush()
     if state["final_n"] != RATIO:
         raise BenchError(f"the logic holds N = {int(state['final_n'])}, so the transistor runs have no N = {RATIO}")
@@ -924,31 +994,6 @@ def run_split(arguments, table_path, presets, step_cap=SETTLING_STEP):
     for failure in failures:
         print(f"split bench: {failure}", file=sys.stderr)
     return 1 if failures else 0
-
-
-def model_comparison(vdd, folder, table_path, presets, state, step_time, stop):
-    release = state["release_at_s"]
-    step_at, until = step_time - release, stop - release
-    code, text, error = loop.run_tool(MEASURE, "errors", folder / "loop.txt", "--vdd", vdd,
-                                      "--reference-hz", loop.REFERENCE_HZ, "--origin", release)
-    if code:
-        raise BenchError(f"settling phase error trace: {error}")
-    (folder / "settling_trace.txt").write_text(text)
-    trace = folder / "model_trace.txt"
-    code, text, error = loop.run_tool(MODEL, "step", table_path, "--ratio", RATIO,
-                                      "--coarse", presets["preset_coarse"], "--band", presets["preset_band"],
-                                      "--icp-sel", presets["preset_icp_sel"],
-                                      "--vctrl", f"{state['vctrl_release_v']:.6f}", "--step-s", f"{loop.STEP_SIZE:g}",
-                                      "--step-at-s", f"{step_at:.9g}", "--stop-s", f"{until:.9g}", "--trace", trace)
-    (folder / "model_step.log").write_text(text + error)
-    if code:
-        raise BenchError(f"reif_model step failed: {error}")
-    code, text, error = loop.run_tool(MEASURE, "compare", folder / "settling_trace.txt", trace,
-                                      "--step", loop.STEP_SIZE, "--step-at", step_at, "--until", until - PERIOD,
-                                      "--period", PERIOD)
-    if code:
-        raise BenchError(f"model comparison: {error}")
-    return text
 
 
 def free_running_hz(path, vdd, start, end):

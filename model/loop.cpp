@@ -584,9 +584,12 @@ void Loop::set_controls(const Controls& controls) {
     s.apply(controls, false, false);
 }
 
-void Loop::set_vctrl(double vctrl_v) {
+void Loop::set_vctrl(double vctrl_v) { set_vctrl(vctrl_v, vctrl_v); }
+
+void Loop::set_vctrl(double vctrl_v, double plate_v) {
     State& s = *state_;
-    s.filter.v = s.filter.v1 = vctrl_v;
+    s.filter.v = vctrl_v;
+    s.filter.v1 = plate_v;
     s.regulator_vreg = never;
     if (s.controls.bias_en && s.controls.ldo_en)
         s.vreg = s.analog.rail(s.controls.coarse, s.controls.band, vctrl_v, s.temp) +

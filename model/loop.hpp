@@ -104,6 +104,8 @@ public:
     void set_controls(const Controls& controls);
     // Both filter capacitors and the regulator placed at their steady state for vctrl_v.
     void set_vctrl(double vctrl_v);
+    // vctrl (C2) and the C1 plate placed apart, the regulator at its steady state for vctrl_v.
+    void set_vctrl(double vctrl_v, double plate_v);
 
     // observation
     bool lock() const;

@@ -25,8 +25,8 @@ constexpr int lowest_ratio = 8, highest_ratio = 12;
 
 const char* usage =
     "usage: reif_model startup TABLE [--ratio N]\n"
-    "       reif_model step TABLE --ratio N --coarse C --band B --icp-sel S --vctrl V\n"
-    "                  --step-s S --step-at-s T --stop-s T --trace FILE\n"
+    "       reif_model step TABLE --ratio N --coarse C --band B --icp-sel S --vctrl V [--plate V]\n"
+    "                  --step-s S --step-at-s T --stop-s T --trace FILE [--vctrl-trace FILE --before-s T]\n"
     "       reif_model figures TABLE [--psd FILE]\n"
     "       reif_model gain TABLE [--ratio N]\n";
 
@@ -110,8 +110,10 @@ int startup(const Options& options) {
 // step
 // ----------------------------------------------------------------------------
 // The analog part is driven directly, as the transistor loop bench drives it:
-// codes and vctrl preset, then divider, detector and pump released together
-// 1 ns after a reference edge. Time zero of the trace is that release.
+// codes, vctrl and the C1 plate placed, then divider, detector and pump
+// released together 1 ns after a reference edge. Time zero of the traces is
+// that release. The vctrl trace holds vctrl before_s ahead of each reference
+// edge, its first line the held level before the release.
 int step(const Options& options) {
     Table table = Table::read(options.table);
     int ratio = ratio_of(options);
@@ -127,13 +129,24 @@ int step(const Options& options) {
         controls.icp_sel > 15)
         throw FigureError("step: code out of range");
     loop.set_controls(controls);
-    loop.set_vctrl(options.number("vctrl"));
+    double vctrl = options.number("vctrl"), plate = options.has("plate") ? options.number("plate") : vctrl;
+    loop.set_vctrl(vctrl, plate);
     double size = options.number("step-s"), at = options.number("step-at-s"), stop = options.number("stop-s");
     if (!(stop > at && at > 0)) throw FigureError("step: needs 0 < step-at-s < stop-s");
+    bool sampled = options.has("vctrl-trace");
+    double before = sampled ? options.number("before-s") : 0;
+    if (sampled != options.has("before-s")) throw FigureError("step: --vctrl-trace and --before-s go together");
+    if (sampled && !(before > 0 && before < period / 2))
+        throw FigureError("step: --before-s must lie between the release and the reference edge before it");
 
+    const double lead = 1e-9;
     loop.run_cycles(3);
-    loop.run_time(1e-9);
+    loop.run_time(lead);
     double zero = loop.time_s();
+
+    // The window's preset holds vctrl up to the release in the product, so the
+    // filter is placed again here, after its own relaxation over the lead-in.
+    loop.set_vctrl(vctrl, plate);
     controls.div_rstb = controls.pump_en = true;
     loop.set_controls(controls);
     loop.set_reference_step(zero + at, size);
@@ -148,7 +161,29 @@ int step(const Options& options) {
         trace << line;
         ++written;
     });
-    loop.run_time(stop);
+
+    // vctrl ahead of each reference edge, at zero - lead + k period before the step
+    std::ofstream samples;
+    if (sampled) {
+        samples.open(options.text("vctrl-trace"));
+        if (!samples) throw FigureError("cannot write " + options.text("vctrl-trace"));
+        samples << "time_s vctrl_v\n";
+        char line[64];
+        std::snprintf(line, sizeof line, "%.12e %.8e\n", -lead - before, loop.vctrl());
+        samples << line;
+        for (long k = 1;; ++k) {
+            double edge = -lead + k * period;
+            if (edge >= at) edge += size;
+            double when = edge - before;
+            if (when > stop) break;
+            loop.run_time(zero + when - loop.time_s());
+            std::snprintf(line, sizeof line, "%.12e %.8e\n", when, loop.vctrl());
+            samples << line;
+        }
+        samples.close();
+        if (!samples) throw FigureError("write failed: " + options.text("vctrl-trace"));
+    }
+    loop.run_time(zero + stop - loop.time_s());
     loop.on_edge(nullptr);
     trace.close();
     if (!trace) throw FigureError("write failed: " + options.text("trace"));
@@ -355,8 +390,8 @@ int main(int argc, char** argv) {
         std::string command = argv[1];
         if (command == "startup") return startup(parse(argc, argv, {"ratio"}));
         if (command == "step")
-            return step(parse(argc, argv, {"ratio", "coarse", "band", "icp-sel", "vctrl", "step-s", "step-at-s",
-                                           "stop-s", "trace"}));
+            return step(parse(argc, argv, {"ratio", "coarse", "band", "icp-sel", "vctrl", "plate", "step-s",
+                                           "step-at-s", "stop-s", "trace", "vctrl-trace", "before-s"}));
         if (command == "figures") return figures(parse(argc, argv, {"psd"}));
         if (command == "gain") return gain(parse(argc, argv, {"ratio"}));
         std::fputs(usage, stderr);

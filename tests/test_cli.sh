@@ -26,9 +26,9 @@ check "garbled waveform fails in errors" $? 2
 # model comparison: 1 ns step at 100 ns, cycles to 310 ns
 compare() { "$tool" compare "$1" "$2" --step 1e-9 --step-at 100e-9 --until 310e-9 --period 20e-9; }
 figure() { awk -v name="$1" '$1==name {print $3}'; }
-check "identical traces" "$(compare "$cases/loop_trace_transistor.txt" "$cases/loop_trace_transistor.txt" | figure model_error_pct)" 0.000
-check "0.1 ns off is 10%" "$(compare "$cases/loop_trace_transistor.txt" "$cases/loop_trace_model.txt" | figure model_error_pct)" 10.000
-check "0.1 ns off, other order" "$(compare "$cases/loop_trace_model.txt" "$cases/loop_trace_transistor.txt" | figure model_error_pct)" 10.000
+check "identical traces" "$(compare "$cases/loop_trace_transistor.txt" "$cases/loop_trace_transistor.txt" | figure model_error_step_pct)" 0.000
+check "0.1 ns off is 10%" "$(compare "$cases/loop_trace_transistor.txt" "$cases/loop_trace_model.txt" | figure model_error_step_pct)" 10.000
+check "0.1 ns off, other order" "$(compare "$cases/loop_trace_model.txt" "$cases/loop_trace_transistor.txt" | figure model_error_step_pct)" 10.000
 check "cycles after the step" "$(compare "$cases/loop_trace_transistor.txt" "$cases/loop_trace_model.txt" | figure compared_cycles)" 11
 compare "$cases/loop_trace_transistor.txt" "$cases/loop_trace_garbled.txt" >/dev/null 2>&1
 check "garbled trace fails" $? 2
@@ -38,6 +38,33 @@ compare "$cases/loop_trace_transistor.txt" "$cases/no_such_file.txt" >/dev/null 
 check "missing trace fails" $? 2
 "$tool" compare "$cases/loop_trace_transistor.txt" "$cases/loop_trace_model.txt" --step 1e-9 --step-at 100e-9 >/dev/null 2>&1
 check "missing option fails" $? 2
+
+# pull-in: 60 mV over 400 ns from the release, lock at 500 ns
+pullin() { "$tool" pullin "$cases/loop_trace_vctrl_$1.txt" "$cases/loop_trace_vctrl_$2.txt" --until 500e-9 --period 20e-9; }
+check "identical pull-ins" "$(pullin transistor transistor | figure model_error_pullin_pct)" 0.000
+check "pull-in move" "$(pullin transistor model | figure pullin_move_mv)" 60.000
+check "pull-in points" "$(pullin transistor model | figure pullin_cycles)" 26
+# 3 mV and the 0.5 ns grid offset on the 0.15 mV/ns slope
+check "3 mV off is 5.125%" "$(pullin transistor model | figure model_error_pullin_pct)" 5.125
+check "3 mV off, other order" "$(pullin model transistor | figure model_error_pullin_pct)" 5.125
+check "pull-in the wrong way" "$(pullin transistor reversed | figure model_error_pullin_pct)" 200.000
+pullin transistor garbled >/dev/null 2>&1
+check "garbled pull-in fails" $? 2
+pullin transistor short >/dev/null 2>&1
+check "pull-in ending before lock fails" $? 2
+pullin transistor no_such_file >/dev/null 2>&1
+check "missing pull-in trace fails" $? 2
+"$tool" pullin "$cases/loop_trace_vctrl_transistor.txt" "$cases/loop_trace_vctrl_model.txt" --period 20e-9 >/dev/null 2>&1
+check "pull-in without lock time fails" $? 2
+
+# vctrl 1 ns ahead of reference edges at 10 and 30 ns, 0.9 V + 1 mV/ns
+samples() { "$tool" samples "$cases/loop_trace_vctrl_waves.txt" --vdd 1.8 --origin 10.5e-9 --before 1e-9; }
+check "first sample" "$(samples | awk 'NR == 2')" "-1.500000000000e-09 9.09000000e-01"
+check "second sample" "$(samples | awk 'NR == 3')" "1.850000000000e-08 9.29000000e-01"
+"$tool" samples "$cases/loop_trace_transistor.txt" --vdd 1.8 --origin 0 --before 1e-9 >/dev/null 2>&1
+check "samples without columns fail" $? 2
+"$tool" samples "$cases/garbled_waves.txt" --vdd 1.8 --origin 0 --before 1e-9 >/dev/null 2>&1
+check "samples of garbled waves fail" $? 2
 
 # short run in lock: tones over a 50 ps quadratic drift, ten cycles
 waves=$(mktemp -d)

@@ -2,7 +2,9 @@
 # ----------------------------------------------------------------------------
 # test_loop.py   loop bench's reading of its ngspice log and logic
 # ----------------------------------------------------------------------------
+import shutil
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -118,15 +120,68 @@ class LogicFigures(unittest.TestCase):
             loop.logic_figures(logic_log() + "final_band = 14\n", 1.8)
 
 
+RELEASE_LOG = "zero_release_v = 0.8871\nrelease_coarse = 3\nrelease_band = 14\nrelease_icp_sel = 10\n"
+
+
+class ReleaseFigures(unittest.TestCase):
+    def test_known_log(self):
+        found = loop.release_figures(CLEAN + RELEASE_LOG)
+        self.assertEqual(found, {"zero_release_v": 0.8871, "release_coarse": 3, "release_band": 14,
+                                 "release_icp_sel": 10})
+
+    def test_missing_repeated_or_garbled(self):
+        for body in (RELEASE_LOG.replace("release_band = 14\n", ""), RELEASE_LOG + "release_band = 15\n",
+                     RELEASE_LOG.replace("0.8871", "nan-ish")):
+            with self.assertRaises(loop.BenchError):
+                loop.release_figures(CLEAN + body)
+
+
+WINDOW_TABLE = """param corner_temp_c 27
+table window temp_c vdd_v vlo_v vmid_v vhi_v hyst_v vlo_tap_v vhi_tap_v hi_hyst_v lo_hyst_v
+-40 1.8 0.85 0.80 0.98 0.002 0.85 0.98 0.002 0.002
+27 1.71 0.85 0.90 0.98 0.002 0.85 0.98 0.002 0.002
+27 1.8 0.85 0.92 0.98 0.002 0.85 0.98 0.002 0.002
+27 1.89 0.85 0.96 0.98 0.002 0.85 0.98 0.002 0.002
+"""
+
+
+class WindowMid(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        self.table = self.folder / "table.txt"
+        self.table.write_text(WINDOW_TABLE)
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_row_and_between_rows(self):
+        self.assertAlmostEqual(loop.window_vmid(self.table, 1.8), 0.92, places=9)
+        self.assertAlmostEqual(loop.window_vmid(self.table, 1.845), 0.94, places=9)
+        self.assertAlmostEqual(loop.window_vmid(self.table, 1.755), 0.91, places=9)
+
+    def test_outside_the_rows_or_no_window(self):
+        with self.assertRaises(loop.BenchError):
+            loop.window_vmid(self.table, 1.95)
+        self.table.write_text("param corner_temp_c 27\n")
+        with self.assertRaises(loop.BenchError):
+            loop.window_vmid(self.table, 1.8)
+
+
 class LogicDeck(unittest.TestCase):
-    def test_held_controls_and_logic_nodes(self):
+    def test_held_enables_logic_preset_and_vmid_start(self):
         arguments = type("Arguments", (), {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8})()
-        deck = loop.loop_deck(arguments, PRESETS, loop.STEP_TIME, loop.STOP_TIME, Path("/x/reif_ctrl_loop.so"))
+        deck = loop.loop_deck(arguments, PRESETS, loop.STEP_TIME, loop.STOP_TIME, 0.9173,
+                              Path("/x/reif_ctrl_loop.so"))
         for name in loop.HELD:
             self.assertIn(f"logic_{name}", deck)
         self.assertIn("vbias_en bias_en 0 dc 1.8", deck)
-        self.assertIn("vpre0 pre0 0 dc 0", deck)
+        self.assertNotIn("vpre0", deck)
+        self.assertNotIn("logic_pre0", deck)
+        self.assertIn(" pre1 pre0 pump_en ", deck)
         self.assertNotIn("vpump_en", deck)
+        self.assertIn(".ic v(vctrl)=0.917300 v(xcore.xlpf.zero)=0.917300", deck)
+        self.assertNotIn("0.8896", deck.split(".ic", 1)[1].split("\n", 1)[0])
+        self.assertIn("release_band", deck)
         self.assertIn('simulation="/x/reif_ctrl_loop.so"', deck)
         self.assertEqual(deck.count(" d_cosim "), 1)
         self.assertLess(deck.index(loop.KEEP_TRTOL), deck.index("tran "))

@@ -341,7 +341,7 @@ reif::Trace step_response(double step, double step_at, double delay, double offs
         const double t = 10e-9 + k * period;
         const double since = t - step_at - delay;
         trace.time.push_back(t);
-        trace.error.push_back(since > 0 ? sign * (-step * std::exp(-(since - period / 2) / tau) + offset) : 0.0);
+        trace.value.push_back(since > 0 ? sign * (-step * std::exp(-(since - period / 2) / tau) + offset) : 0.0);
     }
     return trace;
 }
@@ -369,10 +369,10 @@ void test_compare() {
 
     // worst of an early and a late difference, in both orders
     auto early_bump = base, late_bump = base;
-    early_bump.error[50] += 0.3 * step;
-    early_bump.error[100] += 0.15 * step;
-    late_bump.error[50] += 0.15 * step;
-    late_bump.error[100] += 0.3 * step;
+    early_bump.value[50] += 0.3 * step;
+    early_bump.value[100] += 0.15 * step;
+    late_bump.value[50] += 0.15 * step;
+    late_bump.value[100] += 0.3 * step;
     near("worst early difference", pct(base, early_bump), 30, 1e-9);
     near("worst late difference", pct(late_bump, base), 30, 1e-9);
     near("time of the worst", reif::compare_traces(base, late_bump, step, step_at, until, period).worst_time,
@@ -380,7 +380,7 @@ void test_compare() {
 
     // differences before the step do not count
     auto before = base;
-    before.error[10] += 0.9 * step;
+    before.value[10] += 0.9 * step;
     near("difference before the step", pct(base, before), 0, 1e-12);
 
     // model time grid half a cycle off does not pair
@@ -391,19 +391,19 @@ void test_compare() {
     // a missing cycle, a short trace and bad arguments fail
     auto gap = base;
     gap.time.erase(gap.time.begin() + 70);
-    gap.error.erase(gap.error.begin() + 70);
+    gap.value.erase(gap.value.begin() + 70);
     throws("missing cycle fails", [&] { pct(base, gap); });
     throws("missing cycle fails, other order", [&] { pct(gap, base); });
     auto short_trace = base;
     short_trace.time.resize(90);
-    short_trace.error.resize(90);
+    short_trace.value.resize(90);
     throws("trace ending early fails", [&] { pct(base, short_trace); });
     throws("zero step fails", [&] { reif::compare_traces(base, base, 0, step_at, until, period); });
 
     // trace files
     std::istringstream good("time_s phase_error_s\n# model\n1e-8 -2e-11\n3e-8 1.5e-11\n");
     const auto read = reif::read_trace(good, "good");
-    near("trace value", read.error[1], 1.5e-11, 0);
+    near("trace value", read.value[1], 1.5e-11, 0);
     throws("garbled trace fails", [] {
         std::istringstream text("1e-8 -2e-11\n3e-8 nan\n");
         reif::read_trace(text, "garbled");
@@ -423,6 +423,108 @@ void test_compare() {
     throws("missing trace file fails", [] { reif::read_trace_file("no_such_trace.txt"); });
 }
 
+// vctrl 1 ns before each reference edge from the cycle before the release:
+// held at start up to the release, then a straight move of `move` over 700 ns,
+// held after it.
+reif::Trace pull_in(double start, double move, double lead = 1.5e-9) {
+    const double period = 20e-9, until = 700e-9;
+    reif::Trace trace;
+    for (int k = 0; k < 60; ++k) {
+        const double t = -lead + k * period;
+        trace.time.push_back(t);
+        trace.value.push_back(start - move * std::clamp(t / until, 0.0, 1.0));
+    }
+    return trace;
+}
+
+void test_pullin() {
+    const double until = 800e-9, period = 20e-9, move = 0.06;
+    const auto base = pull_in(0.98, move);
+    auto pct = [&](const reif::Trace& a, const reif::Trace& b) {
+        return reif::compare_pullin(a, b, until, period).worst_pct;
+    };
+    near("identical pull-ins differ by 0", pct(base, base), 0, 1e-12);
+    const auto result = reif::compare_pullin(base, base, until, period);
+    near("move is the first point less the last", result.move, move, 1e-12);
+    check("points from the release to lock", result.cycles == 41);
+
+    // model a step behind the transistors, 2 ns against 1.5 ns ahead of the edge
+    near("model grid 0.5 ns off pairs", pct(base, pull_in(0.98, move, 2e-9)), 0, 0.1);
+
+    // 3 mV over the 60 mV move
+    const auto offset = pull_in(0.983, move);
+    near("3 mV off is 5%", pct(base, offset), 5, 1e-9);
+    near("3 mV off, other order", pct(offset, base), 5, 1e-9);
+
+    // the move of the first trace is the scale, so a swapped pair reads apart
+    const auto half = pull_in(0.98, move / 2);
+    near("half the move against the whole", pct(base, half), 50, 1e-9);
+    near("the whole move against half", pct(half, base), 100, 1e-9);
+
+    // a model moving the wrong way
+    near("sign error", pct(base, pull_in(0.98, -move)), 200, 1e-9);
+
+    // worst of an early and a late difference, in both orders
+    auto early_bump = base, late_bump = base;
+    early_bump.value[10] += 0.3 * move;
+    early_bump.value[30] += 0.15 * move;
+    late_bump.value[10] += 0.15 * move;
+    late_bump.value[30] += 0.3 * move;
+    near("worst early difference", pct(base, early_bump), 30, 1e-9);
+    near("worst late difference", pct(late_bump, base), 30, 1e-9);
+    near("time of the worst pull-in point", reif::compare_pullin(base, late_bump, until, period).worst_time,
+         base.time[30], 1e-15);
+
+    // points after lock do not count
+    auto after = base;
+    after.value[45] += 0.5 * move;
+    near("difference after lock", pct(base, after), 0, 1e-12);
+
+    // bad traces fail
+    auto skewed = base;
+    for (double& t : skewed.time) t += period / 2;
+    throws("unpaired pull-in grids fail", [&] { pct(base, skewed); });
+    auto gap = base;
+    gap.time.erase(gap.time.begin() + 20);
+    gap.value.erase(gap.value.begin() + 20);
+    throws("missing pull-in cycle fails", [&] { pct(base, gap); });
+    throws("missing pull-in cycle fails, other order", [&] { pct(gap, base); });
+    auto short_trace = base;
+    short_trace.time.resize(30);
+    short_trace.value.resize(30);
+    throws("pull-in trace ending before lock fails", [&] { pct(base, short_trace); });
+    auto late_start = base;
+    late_start.time.erase(late_start.time.begin());
+    late_start.value.erase(late_start.value.begin());
+    throws("no point before the release fails", [&] { pct(late_start, late_start); });
+    throws("no point before the release fails, model", [&] { pct(base, late_start); });
+    const auto flat = pull_in(0.98, 0);
+    throws("a flat transistor trace fails", [&] { pct(flat, base); });
+    throws("lock within a cycle fails", [&] { reif::compare_pullin(base, base, 10e-9, period); });
+
+    // vctrl trace files
+    std::istringstream good("time_s vctrl_v\n-1.5e-9 0.98\n1.85e-8 0.975\n");
+    near("vctrl trace value", reif::read_trace(good, "good").value[1], 0.975, 0);
+}
+
+void test_sample_before() {
+    // value = 0.9 V + 1 mV/ns, sampled 1 ns ahead of edges at 10, 30 and 50 ns
+    std::vector<double> time, value;
+    for (int k = 0; k <= 400; ++k) {
+        time.push_back(k * 0.1e-9);
+        value.push_back(0.9 + 1e6 * time.back());
+    }
+    const auto trace = reif::sample_before(time, value, {10e-9, 30e-9, 50e-9}, 1e-9, 10.5e-9);
+    check("samples inside the run only", trace.time.size() == 2);
+    near("sample time from the origin", trace.time[0], -1.5e-9, 1e-18);
+    near("sample value 1 ns ahead", trace.value[0], 0.909, 1e-12);
+    near("second sample", trace.value[1], 0.929, 1e-12);
+    near("sample between time points", reif::sample_before(time, value, {10.05e-9, 20e-9}, 1e-9, 0).value[0],
+         0.90905, 1e-12);
+    throws("one edge inside the run fails", [&] { reif::sample_before(time, value, {10e-9, 60e-9}, 1e-9, 0); });
+    throws("too few samples fail", [&] { reif::sample_before({0.0}, {0.9}, {1e-9, 2e-9}, 0, 0); });
+}
+
 }  // namespace
 
 int main() {
@@ -435,6 +537,8 @@ int main() {
     test_power();
     test_waves();
     test_compare();
+    test_pullin();
+    test_sample_before();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
 }

@@ -180,14 +180,89 @@ class SettlingFigures(unittest.TestCase):
             with self.assertRaises(split.BenchError):
                 split.settling_figures(bad, VDD)
 
-    def test_a_run_without_lock_reads_and_fails_the_logic_check(self):
-        found = split.settling_figures(self.log.replace("lock_seen = 1\nlock_at_s = 6.8121e-06\n", "lock_seen = 0\n")
-                                       .replace("final_lock = 1", "final_lock = 0"), VDD)
-        presets = {"preset_coarse": 3, "preset_band": 14, "preset_icp_sel": 10, "preset_vctrl_v": 0.88959}
-        _, failures = split.loop.logic_state(found, presets, split.STOP_TIME)
-        self.assertEqual(failures, ["lock never asserted"])
-        _, failures = split.loop.logic_state(split.settling_figures(self.log, VDD), presets, split.STOP_TIME)
+    def test_release_figures(self):
+        found = split.settling_figures(self.log, VDD)
+        self.assertAlmostEqual(found["zero_release_v"], 0.888705)
+        self.assertEqual((found["release_coarse"], found["release_band"], found["release_icp_sel"]), (3, 14, 10))
+        for bad in (self.log.replace("release_icp_sel = 10\n", ""), self.log + "zero_release_v = 0.9\n",
+                    self.log.replace("zero_release_v = 0.888705", "zero_release_v = 0.88x")):
+            with self.assertRaises(split.BenchError):
+                split.settling_figures(bad, VDD)
+
+
+class SettlingState(unittest.TestCase):
+    log = (CASES / "settling.log").read_text()
+    step, stop = 8e-6, 12e-6
+
+    def state(self, step=None, **changes):
+        found = split.settling_figures(self.log, VDD) | changes
+        return split.logic_state(found, step or self.step, self.stop)
+
+    def test_locked_run(self):
+        figures, failures = self.state()
         self.assertEqual(failures, [])
+        self.assertAlmostEqual(figures["lock_after_release_us"], 6.8121 - 0.41205, places=6)
+        self.assertAlmostEqual(figures["zero_release_v"], 0.888705)
+        self.assertEqual(figures["band_release"], 14)
+        self.assertAlmostEqual(figures["step_us"], 8.0)
+
+    def test_no_lock(self):
+        figures, failures = self.state(lock_seen=0, final_lock=0)
+        self.assertNotIn("lock_asserted_us", figures)
+        self.assertEqual(failures, ["lock never asserted"])
+
+    def test_lock_after_the_step_fails(self):
+        _, failures = self.state(step=6.8e-6)
+        self.assertEqual(len(failures), 1)
+        self.assertIn("after the step", failures[0])
+        self.assertEqual(self.state(step=6.82e-6)[1], [])
+
+    def test_lock_lost_cal_fail_and_a_preset_left_on(self):
+        self.assertEqual(self.state(final_lock=0)[1], ["lock fell before the end of the run"])
+        self.assertEqual(len(self.state(final_cal_fail=1, final_pre=3)[1]), 2)
+
+    def test_release_before_reset_or_after_the_step(self):
+        for release in (0.0, 9e-6):
+            with self.assertRaises(split.BenchError):
+                self.state(release_at_s=release)
+
+
+class StepPlacement(unittest.TestCase):
+    def test_midway_after_the_model_lock_and_margin(self):
+        for lock_time in (41.2e-6, 20.0e-6, 20.011e-6):
+            step, stop = split.step_placement(lock_time)
+            earliest = split.RESET_RELEASE + lock_time + split.LOCK_MARGIN
+            self.assertGreaterEqual(step, earliest)
+            self.assertLess(step, earliest + split.PERIOD)
+            cycles = (step - split.FIRST_EDGE) / split.PERIOD
+            self.assertAlmostEqual(cycles - math.floor(cycles), 0.5, places=6)
+            self.assertAlmostEqual(stop - step, 4.86e-6, places=12)
+
+    def test_known_answer_and_a_later_lock(self):
+        step, _ = split.step_placement(41.2e-6)
+        self.assertAlmostEqual(step, 43.8e-6, delta=1e-12)
+        self.assertGreater(split.step_placement(42.2e-6)[0], step)
+
+    def test_no_lock_time_fails(self):
+        for lock_time in (0.0, -1e-6, float("nan")):
+            with self.assertRaises(split.BenchError):
+                split.step_placement(lock_time)
+
+
+class SettlingDeck(unittest.TestCase):
+    def test_auto_mode_from_reset_with_the_product_logic(self):
+        arguments = type("Arguments", (), {"header": "h.spice", "netlist": "n.spice", "vdd": VDD})()
+        deck = split.settling_deck(arguments, Path("core.spice"), 43.8e-6, 48.66e-6, 200e-12)
+        self.assertNotIn(".ic", deck)
+        self.assertIn(f'simulation="{ROOT}/build/cosim/reif_ctrl_cosim.so"', deck)
+        self.assertEqual(deck.count(" d_cosim "), 1)
+        for name in ("bias_en", "ldo_en", "pre0", "pre1", "pump_en"):
+            self.assertNotIn(f"v{name} ", deck)
+            self.assertNotIn(f"logic_{name}", deck)
+        self.assertIn("vwe we 0 dc 0", deck)
+        self.assertIn("tran 2e-10 4.867e-05 0 2e-10", deck)
+        self.assertIn("meas tran zero_release find v(xcore.xlpf.zero) when v(pump_en)=0.945 rise=1", deck)
+        self.assertIn("let release_band = 1 * (at_band0 gt 0.945) + 2 * (at_band1 gt 0.945)", deck)
 
 
 class LockFigures(unittest.TestCase):
@@ -280,10 +355,11 @@ class LoopRunChoice(unittest.TestCase):
                 if value is not None:
                     os.environ[name] = value
 
-    def test_split_at_tt_and_ff_whole_at_ss(self):
+    def test_split_at_every_corner(self):
         self.assertEqual(self.choose(SIGNOFF_CORNER="tt"), ("tt", "split"))
         self.assertEqual(self.choose(SIGNOFF_CORNER="ff"), ("ff", "split"))
-        self.assertEqual(self.choose(SIGNOFF_CORNER="ss"), ("ss", "whole"))
+        self.assertEqual(self.choose(SIGNOFF_CORNER="ss"), ("ss", "split"))
+        self.assertEqual(self.choose(SIGNOFF_CORNER="ss_cold"), ("ss_cold", "whole"))
         self.assertEqual(self.choose(), ("unnamed corner", "whole"))
 
     def test_override_either_way_and_a_wrong_name_fails(self):

@@ -1,8 +1,10 @@
 // ----------------------------------------------------------------------------
-// compare.cpp   model against transistor phase error traces
+// compare.cpp   model against transistor traces
 // ----------------------------------------------------------------------------
 #include "compare.hpp"
 
+#include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <fstream>
 #include <sstream>
@@ -60,7 +62,7 @@ Trace read_trace(std::istream& input, const std::string& name) {
         std::vector<std::string> words;
         for (std::string word; row >> word;) words.push_back(word);
         if (words.empty() || words[0][0] == '#') continue;
-        const bool header = first && words.size() == 2 && words[0] == "time_s" && words[1] == "phase_error_s";
+        const bool header = first && words.size() == 2 && words[0] == "time_s" && std::isalpha(words[1][0]);
         first = false;
         if (header) continue;
         const std::string where = name + " line " + std::to_string(number_of_line);
@@ -68,7 +70,7 @@ Trace read_trace(std::istream& input, const std::string& name) {
         const double time = number(words[0], where);
         if (!trace.time.empty() && !(time > trace.time.back())) throw std::runtime_error(where + ": time does not rise");
         trace.time.push_back(time);
-        trace.error.push_back(number(words[1], where));
+        trace.value.push_back(number(words[1], where));
     }
     if (trace.time.size() < 2) throw std::runtime_error(name + " holds fewer than two cycles");
     return trace;
@@ -97,7 +99,58 @@ Comparison compare_traces(const Trace& a, const Trace& b, double step, double st
         if (std::fabs(a.time[i] - b.time[j]) > period / 4)
             throw std::runtime_error("cycles at " + std::to_string(a.time[i] * 1e6) + " and " +
                                      std::to_string(b.time[j] * 1e6) + " us do not pair");
-        const double pct = std::fabs(a.error[i] - b.error[j]) / std::fabs(step) * 100;
+        const double pct = std::fabs(a.value[i] - b.value[j]) / std::fabs(step) * 100;
+        if (pct > result.worst_pct) {
+            result.worst_pct = pct;
+            result.worst_time = a.time[i];
+        }
+    }
+    result.cycles = static_cast<int>(in_a.size());
+    return result;
+}
+
+Trace sample_before(const std::vector<double>& time, const std::vector<double>& value,
+                    const std::vector<double>& edges, double before, double origin) {
+    if (time.size() != value.size() || time.size() < 2) throw std::runtime_error("samples need two points or more");
+    Trace trace;
+    for (double edge : edges) {
+        const double when = edge - before;
+        if (when < time.front() || when > time.back()) continue;
+        auto after = std::lower_bound(time.begin(), time.end(), when);
+        size_t high = std::max<size_t>(1, after - time.begin());
+        const size_t low = high - 1;
+        const double share = (when - time[low]) / (time[high] - time[low]);
+        trace.time.push_back(when - origin);
+        trace.value.push_back(value[low] + share * (value[high] - value[low]));
+    }
+    if (trace.time.size() < 2) throw std::runtime_error("fewer than two edges inside the samples");
+    return trace;
+}
+
+PullIn compare_pullin(const Trace& a, const Trace& b, double until, double period) {
+    if (!(period > 0) || !(until > period)) throw std::runtime_error("bad pull-in arguments");
+    const auto in_a = span(a, -period, until);
+    const auto in_b = span(b, -period, until);
+    auto opening = [&](const Trace& trace, const std::vector<size_t>& inside, const char* which) {
+        if (inside.empty() || trace.time[inside.front()] > 0)
+            throw std::runtime_error(std::string("trace ") + which + " has no point in the cycle before the release");
+        check_cover(trace, inside, trace.time[inside.front()], until, period, which);
+    };
+    opening(a, in_a, "a");
+    opening(b, in_b, "b");
+    if (in_a.size() != in_b.size())
+        throw std::runtime_error("traces hold " + std::to_string(in_a.size()) + " and " + std::to_string(in_b.size()) +
+                                 " cycles in the pull-in");
+
+    PullIn result;
+    result.move = a.value[in_a.front()] - a.value[in_a.back()];
+    if (!(std::fabs(result.move) > 0)) throw std::runtime_error("trace a does not move over the pull-in");
+    for (size_t k = 0; k < in_a.size(); ++k) {
+        const size_t i = in_a[k], j = in_b[k];
+        if (std::fabs(a.time[i] - b.time[j]) > period / 4)
+            throw std::runtime_error("points at " + std::to_string(a.time[i] * 1e6) + " and " +
+                                     std::to_string(b.time[j] * 1e6) + " us do not pair");
+        const double pct = std::fabs(a.value[i] - b.value[j]) / std::fabs(result.move) * 100;
         if (pct > result.worst_pct) {
             result.worst_pct = pct;
             result.worst_time = a.time[i];

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// compare.hpp   model against transistor phase error traces
+// compare.hpp   model against transistor traces
 // ----------------------------------------------------------------------------
 #pragma once
 
@@ -9,16 +9,16 @@
 
 namespace reif {
 
-// One phase error a reference cycle, t_fb - t_ref in seconds, at the cycle's
-// reference edge time.
+// One value a reference cycle: the phase error t_fb - t_ref in seconds at the
+// cycle's reference edge, or vctrl in volts sampled ahead of it.
 struct Trace {
     std::vector<double> time;
-    std::vector<double> error;
+    std::vector<double> value;
 };
 
-// Lines of "time_s phase_error_s". A first line naming those two columns and
-// lines starting with # are skipped; any other line must hold two numbers, and
-// time must rise.
+// Lines of "time_s value". A first line naming the columns (time_s and a
+// name) and lines starting with # are skipped; any other line must hold two
+// numbers, and time must rise.
 Trace read_trace(std::istream& input, const std::string& name);
 Trace read_trace_file(const std::string& path);
 
@@ -32,5 +32,24 @@ struct Comparison {
 // traces, one point each and no more than a quarter period apart in time, or
 // the call throws.
 Comparison compare_traces(const Trace& a, const Trace& b, double step, double step_at, double until, double period);
+
+// value at each edge less `before`, interpolated; time is that instant less
+// origin. Edges whose instant falls outside the samples are left out.
+Trace sample_before(const std::vector<double>& time, const std::vector<double>& value,
+                    const std::vector<double>& edges, double before, double origin);
+
+struct PullIn {
+    double worst_pct = 0;          // largest |a - b| as a share of |move|
+    double worst_time = 0;         // s, sample of trace a
+    double move = 0;               // V, a's first point less its last
+    int cycles = 0;                // points compared
+};
+
+// Compares vctrl traces from the last point before time zero (the release)
+// to the last point at or before until (lock). Trace a is the transistor
+// run, whose move over that span is the scale. Every cycle must be in both
+// traces, one point each and paired within a quarter period, or the call
+// throws; so does a span with no move.
+PullIn compare_pullin(const Trace& a, const Trace& b, double until, double period);
 
 }  // namespace reif

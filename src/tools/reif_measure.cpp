@@ -31,11 +31,12 @@ struct Options {
 
 Options parse(int count, char** words) {
     if (count < 3)
-        throw std::runtime_error("usage: reif_measure loop|spur|errors FILE | compare FILE FILE  --name value ...");
+        throw std::runtime_error(
+            "usage: reif_measure loop|spur|errors|samples FILE | compare|pullin FILE FILE  --name value ...");
     Options options{words[1], words[2], "", {}, false};
     int first = 3;
-    if (options.command == "compare") {
-        if (count < 4) throw std::runtime_error("compare needs two trace files");
+    if (options.command == "compare" || options.command == "pullin") {
+        if (count < 4) throw std::runtime_error(options.command + " needs two trace files");
         options.second = words[3];
         first = 4;
     }
@@ -121,8 +122,27 @@ int run(const Options& options) {
         const auto b = reif::read_trace_file(options.second);
         const auto result = reif::compare_traces(a, b, options.get("step"), options.get("step-at"), options.get("until"),
                                                  options.get("period"));
-        std::printf("compared_cycles = %d\nmodel_error_at_us = %.4f\nmodel_error_pct = %.3f\n", result.cycles,
-                    result.worst_time * 1e6, result.worst_pct);
+        std::printf("compared_cycles = %d\nmodel_error_step_at_us = %.4f\nmodel_error_step_pct = %.3f\n",
+                    result.cycles, result.worst_time * 1e6, result.worst_pct);
+        return 0;
+    }
+    if (options.command == "samples") {
+        const double vdd = options.get("vdd");
+        const auto waves = reif::read_waves_file(options.file, {"ref", "vctrl"});
+        const auto reference = reif::crossings(waves.time, waves.column("ref"), vdd / 2, reif::Edge::rising, 0.1 * vdd);
+        const auto trace = reif::sample_before(waves.time, waves.column("vctrl"), reference, options.get("before"),
+                                               options.get("origin"));
+        std::printf("time_s vctrl_v\n");
+        for (size_t k = 0; k < trace.time.size(); ++k) std::printf("%.12e %.8e\n", trace.time[k], trace.value[k]);
+        return 0;
+    }
+    if (options.command == "pullin") {
+        const auto a = reif::read_trace_file(options.file);
+        const auto b = reif::read_trace_file(options.second);
+        const auto result = reif::compare_pullin(a, b, options.get("until"), options.get("period"));
+        std::printf("pullin_cycles = %d\npullin_move_mv = %.3f\nmodel_error_pullin_at_us = %.4f\n"
+                    "model_error_pullin_pct = %.3f\n",
+                    result.cycles, result.move * 1e3, result.worst_time * 1e6, result.worst_pct);
         return 0;
     }
     throw std::runtime_error("unknown command " + options.command);
