@@ -668,8 +668,8 @@ def run_loop(arguments, table_path, presets, step_time=STEP_TIME, stop=STOP_TIME
         print(f"loop bench: {failure}", file=sys.stderr)
 
     # model against transistors
-    # The step comes before lock here, and vmid lies within a few mV of the
-    # lock point, so the step alone is compared.
+    # The step comes 1.73 us after the release here, before lock, so the
+    # step alone is compared.
     for name, value in model_comparison(arguments.vdd, folder, table_path, state, step_time, stop,
                                         pullin=False).items():
         print(f"{name} = {value:.3f}")

@@ -151,15 +151,29 @@ int step(const Options& options) {
     loop.set_controls(controls);
     loop.set_reference_step(zero + at, size);
 
+    // one line a reference edge
+    // In the pull-in two divided edges can pair with one reference edge; the
+    // nearer is kept, as reif_measure errors pairs the transistor run's edges.
     std::ofstream trace(options.text("trace"));
     if (!trace) throw FigureError("cannot write " + options.text("trace"));
     trace << "time_s phase_error_s\n";
     long written = 0;
-    loop.on_edge([&](const Edge& edge) {
+    bool held = false;
+    Edge last{};
+    auto flush = [&] {
         char line[64];
-        std::snprintf(line, sizeof line, "%.12e %.6e\n", edge.reference_s - zero, edge.phase_error_s);
+        std::snprintf(line, sizeof line, "%.12e %.6e\n", last.reference_s - zero, last.phase_error_s);
         trace << line;
         ++written;
+    };
+    loop.on_edge([&](const Edge& edge) {
+        if (held && edge.reference_index == last.reference_index) {
+            if (std::fabs(edge.phase_error_s) < std::fabs(last.phase_error_s)) last = edge;
+            return;
+        }
+        if (held) flush();
+        last = edge;
+        held = true;
     });
 
     // vctrl ahead of each reference edge, at zero - lead + k period before the step
@@ -185,6 +199,7 @@ int step(const Options& options) {
     }
     loop.run_time(zero + stop - loop.time_s());
     loop.on_edge(nullptr);
+    if (held) flush();
     trace.close();
     if (!trace) throw FigureError("write failed: " + options.text("trace"));
     if (written < long(0.9 * stop / period)) throw FigureError("step: divided edges missing from the trace");
