@@ -160,20 +160,21 @@ class SettlingFigures(unittest.TestCase):
 
     def test_known_log(self):
         found = split.settling_figures(self.log, VDD)
-        self.assertEqual(found["final_band"], 14)
+        self.assertEqual(found["final_band"], 2)
         self.assertEqual(found["final_n"], 12)
-        self.assertAlmostEqual(found["lock_at_s"], 6.8121e-6)
-        self.assertAlmostEqual(found["release_at_s"], 0.41205e-6)
-        self.assertAlmostEqual(found["vctrl_end_v"], 0.889731)
-        self.assertAlmostEqual(found["zero_end_v"], 0.889702)
-        self.assertAlmostEqual(found["vreg_end_v"], 0.871044)
+        self.assertAlmostEqual(found["lock_at_s"], 41.2106e-6)
+        self.assertAlmostEqual(found["release_at_s"], 34.8106e-6)
+        self.assertAlmostEqual(found["vctrl_release_v"], 0.986291)
+        self.assertAlmostEqual(found["vctrl_end_v"], 0.922222)
+        self.assertAlmostEqual(found["zero_end_v"], 0.922222)
+        self.assertAlmostEqual(found["vreg_end_v"], 0.916225)
 
     def test_missing_garbled_and_repeated_figures_fail(self):
-        for bad in (self.log.replace("final_band = 14\n", ""),
-                    self.log.replace("vreg_end_v = 0.871044\n", ""),
-                    self.log.replace("zero_end_v = 0.889702", "zero_end_v = 0.88x"),
-                    self.log.replace("lock_at_s = 6.8121e-06", "lock_at_s = "),
-                    self.log.replace("lock_at_s = 6.8121e-06\n", ""),
+        for bad in (self.log.replace("final_band = 2\n", ""),
+                    self.log.replace("vreg_end_v = 0.916225\n", ""),
+                    self.log.replace("zero_end_v = 0.922222", "zero_end_v = 0.92x"),
+                    self.log.replace("lock_at_s = 4.12106E-05", "lock_at_s = "),
+                    self.log.replace("lock_at_s = 4.12106E-05\n", ""),
                     self.log + "vctrl_end_v = 0.9\n",
                     self.log + "final_n = 8\n",
                     ""):
@@ -182,17 +183,17 @@ class SettlingFigures(unittest.TestCase):
 
     def test_release_figures(self):
         found = split.settling_figures(self.log, VDD)
-        self.assertAlmostEqual(found["zero_release_v"], 0.888705)
-        self.assertEqual((found["release_coarse"], found["release_band"], found["release_icp_sel"]), (3, 14, 10))
-        for bad in (self.log.replace("release_icp_sel = 10\n", ""), self.log + "zero_release_v = 0.9\n",
-                    self.log.replace("zero_release_v = 0.888705", "zero_release_v = 0.88x")):
+        self.assertAlmostEqual(found["zero_release_v"], 0.987732)
+        self.assertEqual((found["release_coarse"], found["release_band"], found["release_icp_sel"]), (1, 2, 11))
+        for bad in (self.log.replace("release_icp_sel = 11\n", ""), self.log + "zero_release_v = 0.9\n",
+                    self.log.replace("zero_release_v = 0.987732", "zero_release_v = 0.98x")):
             with self.assertRaises(split.BenchError):
                 split.settling_figures(bad, VDD)
 
 
 class SettlingState(unittest.TestCase):
     log = (CASES / "settling.log").read_text()
-    step, stop = 8e-6, 12e-6
+    step, stop = 43.8e-6, 48.66e-6
 
     def state(self, step=None, **changes):
         found = split.settling_figures(self.log, VDD) | changes
@@ -201,10 +202,10 @@ class SettlingState(unittest.TestCase):
     def test_locked_run(self):
         figures, failures = self.state()
         self.assertEqual(failures, [])
-        self.assertAlmostEqual(figures["lock_after_release_us"], 6.8121 - 0.41205, places=6)
-        self.assertAlmostEqual(figures["zero_release_v"], 0.888705)
-        self.assertEqual(figures["band_release"], 14)
-        self.assertAlmostEqual(figures["step_us"], 8.0)
+        self.assertAlmostEqual(figures["lock_after_release_us"], 6.4, places=6)
+        self.assertAlmostEqual(figures["zero_release_v"], 0.987732)
+        self.assertEqual(figures["band_release"], 2)
+        self.assertAlmostEqual(figures["step_us"], 43.8)
 
     def test_no_lock(self):
         figures, failures = self.state(lock_seen=0, final_lock=0)
@@ -212,17 +213,17 @@ class SettlingState(unittest.TestCase):
         self.assertEqual(failures, ["lock never asserted"])
 
     def test_lock_after_the_step_fails(self):
-        _, failures = self.state(step=6.8e-6)
+        _, failures = self.state(step=41.2e-6)
         self.assertEqual(len(failures), 1)
         self.assertIn("after the step", failures[0])
-        self.assertEqual(self.state(step=6.82e-6)[1], [])
+        self.assertEqual(self.state(step=41.22e-6)[1], [])
 
     def test_lock_lost_cal_fail_and_a_preset_left_on(self):
         self.assertEqual(self.state(final_lock=0)[1], ["lock fell before the end of the run"])
         self.assertEqual(len(self.state(final_cal_fail=1, final_pre=3)[1]), 2)
 
     def test_release_before_reset_or_after_the_step(self):
-        for release in (0.0, 9e-6):
+        for release in (0.0, 44e-6):
             with self.assertRaises(split.BenchError):
                 self.state(release_at_s=release)
 
