@@ -29,8 +29,9 @@ FIT_TOLERANCE   = 0.01           # stand-in against the band table
 # The step comes two lock windows (64 cycles each) after the model's lock time
 # for the corner's table, midway between reference edges, so a transistor lock
 # one window behind the model's still comes before it. The run then goes on for
-# the whole loop's 4.86 us from step to stop, which held the last 40 cycles
-# settled in the settling runs at tt and ff.
+# the whole loop's 4.86 us from step to stop. In the settling run from reset at
+# tt the mean phase error of the last 20 cycles and of the 20 before read -8.79
+# and -8.22 ps.
 LOCK_MARGIN     = 2 * 64 * PERIOD
 STEP_TO_STOP    = loop.STOP_TIME - loop.STEP_TIME
 SETTLED_CYCLES  = loop.SETTLED_CYCLES
@@ -534,7 +535,10 @@ def auto_bus(vdd):
     return lines + ["vwe we 0 dc 0"]
 
 
+# midpoint of rst_n's rise
 RESET_RELEASE = FIRST_EDGE + 0.75 * PERIOD + 50e-12
+
+
 def settling_deck(arguments, core_file, step_time, stop, step_cap, logic_object=LOGIC_OBJECT):
     vdd = arguments.vdd
     return "\n".join([
@@ -607,7 +611,7 @@ def step_placement(lock_time_s):
     return step, step + STEP_TO_STOP
 
 
-def logic_state(state, step_time, stop):
+def logic_state(state, step_time):
     """Release and lock figures of the settling run, and the reasons its logic state fails it."""
     release = state["release_at_s"]
     if not RESET_RELEASE < release < step_time:
@@ -933,7 +937,7 @@ def run_split(arguments, table_path, presets, lock_time_s, step_cap=SETTLING_STE
     run_ngspice(folder, "settling", settling_deck(arguments, core_file, step_time, stop, step_cap))
     minutes = (time.monotonic() - started) / 60
     state = settling_figures((folder / "settling.log").read_text(errors="replace"), vdd)
-    figures, logic_failures = logic_state(state, step_time, stop)
+    figures, logic_failures = logic_state(state, step_time)
     failures += logic_failures
     code, text, error = loop.run_tool(MEASURE, "loop", folder / "loop.txt", "--ratio", RATIO, "--vdd", vdd,
                                       "--cycles", SETTLED_CYCLES, "--no-output")

@@ -193,11 +193,11 @@ class SettlingFigures(unittest.TestCase):
 
 class SettlingState(unittest.TestCase):
     log = (CASES / "settling.log").read_text()
-    step, stop = 43.8e-6, 48.66e-6
+    step = 43.8e-6
 
     def state(self, step=None, **changes):
         found = split.settling_figures(self.log, VDD) | changes
-        return split.logic_state(found, step or self.step, self.stop)
+        return split.logic_state(found, step or self.step)
 
     def test_locked_run(self):
         figures, failures = self.state()
