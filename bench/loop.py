@@ -672,7 +672,7 @@ def run_loop(arguments, table_path, presets, step_time=STEP_TIME, stop=STOP_TIME
     # step alone is compared.
     for name, value in model_comparison(arguments.vdd, folder, table_path, state, step_time, stop,
                                         pullin=False).items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value:.0f}" if name.endswith("cycles") else f"{name} = {value:.3f}")
     return 1 if failures else 0
 
 

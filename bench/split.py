@@ -966,7 +966,7 @@ def run_split(arguments, table_path, presets, lock_time_s, step_cap=SETTLING_STE
     except loop.BenchError as error:
         raise BenchError(str(error)) from None
     for name, value in compared.items():
-        say(name, value)
+        say(name, value, ".0f" if name.endswith("cycles") else ".3f")
     sys.stdout.flush()
     if state["final_n"] != RATIO:
         raise BenchError(f"the logic holds N = {int(state['final_n'])}, so the transistor runs have no N = {RATIO}")
