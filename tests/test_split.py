@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 import math
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -342,6 +343,58 @@ class DividerStart(unittest.TestCase):
                     ""):
             with self.assertRaises(split.BenchError):
                 split.divider_start(bad)
+
+
+class ModelStep(unittest.TestCase):
+    """reif_model step from the tt settling run's release, on the model bench's tt table."""
+    table = ROOT / "tests" / "cases" / "tables_tt.txt"
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def run_step(self, plate=0.987732, extra=()):
+        words = [split.MODEL, "step", self.table, "--ratio", "12", "--coarse", "1", "--band", "2",
+                 "--icp-sel", "11", "--vctrl", "0.986291", "--plate", str(plate), "--step-s", "1e-9",
+                 "--step-at-s", "9.0e-6", "--stop-s", "13.86e-6", "--trace", self.folder / "phase.txt", *extra]
+        return subprocess.run([str(word) for word in words], capture_output=True, text=True)
+
+    def traces(self, plate=0.987732):
+        done = self.run_step(plate, ("--vctrl-trace", self.folder / "vctrl.txt", "--before-s", "1e-9"))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        read = lambda name: [tuple(map(float, line.split())) for line in
+                             (self.folder / name).read_text().splitlines()[1:]]
+        return read("phase.txt"), read("vctrl.txt")
+
+    def test_one_phase_line_a_reference_edge_through_the_pull_in(self):
+        # A slip leaves a reference edge unpaired, so a gap may span whole periods, and the step adds 1 ns.
+        phase, _ = self.traces()
+        gaps = [later[0] - earlier[0] for earlier, later in zip(phase, phase[1:])]
+        periods = [(gap - (1e-9 if earlier[0] < 9e-6 <= later[0] else 0)) / split.PERIOD
+                   for gap, earlier, later in zip(gaps, phase, phase[1:])]
+        self.assertTrue(all(count >= 0.999 and abs(count - round(count)) < 1e-3 for count in periods),
+                        "phase trace repeats or splits a reference edge")
+        self.assertGreater(len(phase), 0.9 * 13.86e-6 / split.PERIOD)
+
+    def test_vctrl_held_to_the_release_then_pulled_in(self):
+        _, vctrl = self.traces()
+        self.assertEqual(vctrl[0], (-2e-9, 0.986291))
+        self.assertAlmostEqual(vctrl[1][0], 18e-9, delta=1e-15)
+        self.assertLess(vctrl[1][1], 0.986291)
+        self.assertAlmostEqual(vctrl[-1][1], 0.916, delta=0.005)
+
+    def test_a_higher_plate_holds_vctrl_higher(self):
+        _, low = self.traces(plate=0.980)
+        _, high = self.traces(plate=0.990)
+        self.assertGreater(high[1][1] - low[1][1], 1e-3)
+        self.assertGreater(high[4][1] - low[4][1], 2e-3)
+
+    def test_vctrl_trace_needs_its_lead(self):
+        vctrl = self.folder / "vctrl.txt"
+        self.assertNotEqual(self.run_step(extra=("--vctrl-trace", vctrl)).returncode, 0)
+        self.assertNotEqual(self.run_step(extra=("--vctrl-trace", vctrl, "--before-s", "15e-9")).returncode, 0)
 
 
 class LoopRunChoice(unittest.TestCase):
