@@ -16,10 +16,11 @@ PRESETS = ("preset_coarse", "preset_band", "preset_icp_sel", "preset_vctrl_v")
 
 # The whole loop took 34.6, 29.8 and 42.8 minutes at tt, ss and ff in the CI
 # run of 7caae8c for 7 us started at the lock point. From reset with the
-# product's waits it must run through the search, the gain counts and the
-# pull-in, about 41 us before lock, which would take far beyond the 30 minutes
-# a corner. The two-run split stands in for it at every corner, and
-# REIF_LOOP_RUN=whole or split overrides the choice.
+# product's waits a run must go through the search, the gain counts and the
+# pull-in, 41.2 us to lock at tt and 48.7 us with the step response, which at
+# those rates would take 3.5 to 5 hours, far beyond the 30 minutes a corner.
+# The two-run split stands in for it at every corner, and REIF_LOOP_RUN=whole
+# or split overrides the choice.
 SPLIT_CORNERS = ("tt", "ss", "ff")
 LOOP_RUNS = ("whole", "split")
 
