@@ -53,20 +53,25 @@ def model_bench(folder):
     run([model_tool(), "figures", table, "--psd", folder / "psd.txt"], "reif_model figures")
 
 
-def corner_presets(folder):
-    """Corner band table and the presets that reif_ctrl chose in the model's start-up run."""
+def corner_presets(folder, need_lock_time):
+    """Corner band table, the presets that reif_ctrl chose in the model's start-up run and its lock time.
+
+    The lock time (None when need_lock_time is false) places the split's step.
+    """
     table = folder / "tables_corner.txt"
     run([sys.executable, "bench/tables.py", "--corner-temp-only", "--out", table], "bench/tables.py")
     text = run([model_tool(), "startup", table, "--ratio", RATIO], "reif_model startup", capture=True)
     sys.stderr.write(text)
     found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
-    missing = [name for name in PRESETS + ("lock_time_us",) if name not in found]
+    missing = [name for name in PRESETS + ("lock_time_us",) * need_lock_time if name not in found]
     if missing:
         raise BenchError(f"reif_model startup printed no {' '.join(missing)}")
-    try:
-        lock_time_s = float(found["lock_time_us"]) * 1e-6
-    except ValueError:
-        raise BenchError(f"reif_model startup: lock_time_us = {found['lock_time_us']} is not a number") from None
+    lock_time_s = None
+    if need_lock_time:
+        try:
+            lock_time_s = float(found["lock_time_us"]) * 1e-6
+        except ValueError:
+            raise BenchError(f"reif_model startup: lock_time_us = {found['lock_time_us']} is not a number") from None
     sys.path.insert(0, str(ROOT / "bench"))
     arguments = SimpleNamespace(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 dir=str(folder), vdd=float(os.environ["SIGNOFF_VDD"]))
@@ -84,7 +89,7 @@ def loop_run():
 
 def loop_bench(folder):
     corner, chosen = loop_run()
-    table, arguments, presets, lock_time_s = corner_presets(folder)
+    table, arguments, presets, lock_time_s = corner_presets(folder, chosen == "split")
     sys.stdout.flush()
     if chosen == "whole":
         print(f"# whole loop on transistors at {corner}")

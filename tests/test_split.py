@@ -397,6 +397,32 @@ class ModelStep(unittest.TestCase):
         self.assertNotEqual(self.run_step(extra=("--vctrl-trace", vctrl, "--before-s", "15e-9")).returncode, 0)
 
 
+class ModelLockTime(unittest.TestCase):
+    STARTUP = "preset_coarse = 1\npreset_band = 2\npreset_icp_sel = 11\npreset_vctrl_v = 0.92178\n"
+
+    def presets(self, text, need_lock_time=True):
+        saved_run, saved_environment = pll.run, dict(os.environ)
+        pll.run = lambda words, what, capture=False: text if capture else ""
+        os.environ.update(SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n", SIGNOFF_VDD="1.8")
+        try:
+            return pll.corner_presets(Path("/nonexistent"), need_lock_time)
+        finally:
+            pll.run = saved_run
+            os.environ.clear()
+            os.environ.update(saved_environment)
+
+    def test_lock_time_read_for_the_split(self):
+        _, _, presets, lock_time = self.presets(self.STARTUP + "lock_time_us = 41.20\n")
+        self.assertAlmostEqual(lock_time, 41.2e-6, delta=1e-15)
+        self.assertEqual(presets["preset_band"], "2")
+
+    def test_missing_or_garbled_lock_time_fails_the_split_only(self):
+        for text in (self.STARTUP, self.STARTUP + "lock_time_us = 41.2x\n"):
+            with self.assertRaises(pll.BenchError):
+                self.presets(text)
+        self.assertIsNone(self.presets(self.STARTUP, need_lock_time=False)[3])
+
+
 class LoopRunChoice(unittest.TestCase):
     def choose(self, **environment):
         saved = {name: os.environ.pop(name, None) for name in ("SIGNOFF_CORNER", "REIF_LOOP_RUN")}
