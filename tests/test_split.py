@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 import math
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -160,34 +161,110 @@ class SettlingFigures(unittest.TestCase):
 
     def test_known_log(self):
         found = split.settling_figures(self.log, VDD)
-        self.assertEqual(found["final_band"], 14)
+        self.assertEqual(found["final_band"], 2)
         self.assertEqual(found["final_n"], 12)
-        self.assertAlmostEqual(found["lock_at_s"], 6.8121e-6)
-        self.assertAlmostEqual(found["release_at_s"], 0.41205e-6)
-        self.assertAlmostEqual(found["vctrl_end_v"], 0.889731)
-        self.assertAlmostEqual(found["zero_end_v"], 0.889702)
-        self.assertAlmostEqual(found["vreg_end_v"], 0.871044)
+        self.assertAlmostEqual(found["lock_at_s"], 41.2106e-6)
+        self.assertAlmostEqual(found["release_at_s"], 34.8106e-6)
+        self.assertAlmostEqual(found["vctrl_release_v"], 0.986291)
+        self.assertAlmostEqual(found["vctrl_end_v"], 0.922222)
+        self.assertAlmostEqual(found["zero_end_v"], 0.922222)
+        self.assertAlmostEqual(found["vreg_end_v"], 0.916225)
 
     def test_missing_garbled_and_repeated_figures_fail(self):
-        for bad in (self.log.replace("final_band = 14\n", ""),
-                    self.log.replace("vreg_end_v = 0.871044\n", ""),
-                    self.log.replace("zero_end_v = 0.889702", "zero_end_v = 0.88x"),
-                    self.log.replace("lock_at_s = 6.8121e-06", "lock_at_s = "),
-                    self.log.replace("lock_at_s = 6.8121e-06\n", ""),
+        for bad in (self.log.replace("final_band = 2\n", ""),
+                    self.log.replace("vreg_end_v = 0.916225\n", ""),
+                    self.log.replace("zero_end_v = 0.922222", "zero_end_v = 0.92x"),
+                    self.log.replace("lock_at_s = 4.12106E-05", "lock_at_s = "),
+                    self.log.replace("lock_at_s = 4.12106E-05\n", ""),
                     self.log + "vctrl_end_v = 0.9\n",
                     self.log + "final_n = 8\n",
                     ""):
             with self.assertRaises(split.BenchError):
                 split.settling_figures(bad, VDD)
 
-    def test_a_run_without_lock_reads_and_fails_the_logic_check(self):
-        found = split.settling_figures(self.log.replace("lock_seen = 1\nlock_at_s = 6.8121e-06\n", "lock_seen = 0\n")
-                                       .replace("final_lock = 1", "final_lock = 0"), VDD)
-        presets = {"preset_coarse": 3, "preset_band": 14, "preset_icp_sel": 10, "preset_vctrl_v": 0.88959}
-        _, failures = split.loop.logic_state(found, presets, split.STOP_TIME)
-        self.assertEqual(failures, ["lock never asserted"])
-        _, failures = split.loop.logic_state(split.settling_figures(self.log, VDD), presets, split.STOP_TIME)
+    def test_release_figures(self):
+        found = split.settling_figures(self.log, VDD)
+        self.assertAlmostEqual(found["zero_release_v"], 0.987732)
+        self.assertEqual((found["release_coarse"], found["release_band"], found["release_icp_sel"]), (1, 2, 11))
+        for bad in (self.log.replace("release_icp_sel = 11\n", ""), self.log + "zero_release_v = 0.9\n",
+                    self.log.replace("zero_release_v = 0.987732", "zero_release_v = 0.98x")):
+            with self.assertRaises(split.BenchError):
+                split.settling_figures(bad, VDD)
+
+
+class SettlingState(unittest.TestCase):
+    log = (CASES / "settling.log").read_text()
+    step = 43.8e-6
+
+    def state(self, step=None, **changes):
+        found = split.settling_figures(self.log, VDD) | changes
+        return split.logic_state(found, step or self.step)
+
+    def test_locked_run(self):
+        figures, failures = self.state()
         self.assertEqual(failures, [])
+        self.assertAlmostEqual(figures["lock_after_release_us"], 6.4, places=6)
+        self.assertAlmostEqual(figures["zero_release_v"], 0.987732)
+        self.assertEqual(figures["band_release"], 2)
+        self.assertAlmostEqual(figures["step_us"], 43.8)
+
+    def test_no_lock(self):
+        figures, failures = self.state(lock_seen=0, final_lock=0)
+        self.assertNotIn("lock_asserted_us", figures)
+        self.assertEqual(failures, ["lock never asserted"])
+
+    def test_lock_after_the_step_fails(self):
+        _, failures = self.state(step=41.2e-6)
+        self.assertEqual(len(failures), 1)
+        self.assertIn("after the step", failures[0])
+        self.assertEqual(self.state(step=41.22e-6)[1], [])
+
+    def test_lock_lost_cal_fail_and_a_preset_left_on(self):
+        self.assertEqual(self.state(final_lock=0)[1], ["lock fell before the end of the run"])
+        self.assertEqual(len(self.state(final_cal_fail=1, final_pre=3)[1]), 2)
+
+    def test_release_before_reset_or_after_the_step(self):
+        for release in (0.0, 44e-6):
+            with self.assertRaises(split.BenchError):
+                self.state(release_at_s=release)
+
+
+class StepPlacement(unittest.TestCase):
+    def test_midway_after_the_model_lock_and_margin(self):
+        for lock_time in (41.2e-6, 20.0e-6, 20.011e-6):
+            step, stop = split.step_placement(lock_time)
+            earliest = split.RESET_RELEASE + lock_time + split.LOCK_MARGIN
+            self.assertGreaterEqual(step, earliest)
+            self.assertLess(step, earliest + split.PERIOD)
+            cycles = (step - split.FIRST_EDGE) / split.PERIOD
+            self.assertAlmostEqual(cycles - math.floor(cycles), 0.5, places=6)
+            self.assertAlmostEqual(stop - step, 4.86e-6, places=12)
+
+    def test_known_answer_and_a_later_lock(self):
+        step, _ = split.step_placement(41.2e-6)
+        self.assertAlmostEqual(step, 43.8e-6, delta=1e-12)
+        self.assertGreater(split.step_placement(42.2e-6)[0], step)
+
+    def test_no_lock_time_fails(self):
+        for lock_time in (0.0, -1e-6, float("nan")):
+            with self.assertRaises(split.BenchError):
+                split.step_placement(lock_time)
+
+
+class SettlingDeck(unittest.TestCase):
+    def test_auto_mode_from_reset_with_the_product_logic(self):
+        arguments = type("Arguments", (), {"header": "h.spice", "netlist": "n.spice", "vdd": VDD})()
+        deck = split.settling_deck(arguments, Path("core.spice"), 43.8e-6, 48.66e-6, 200e-12)
+        self.assertNotIn(".ic", deck)
+        self.assertIn(f'simulation="{ROOT}/build/cosim/reif_ctrl_cosim.so"', deck)
+        self.assertEqual(deck.count(" d_cosim "), 1)
+        for name in ("bias_en", "ldo_en", "pre0", "pre1", "pump_en"):
+            self.assertNotIn(f"v{name} ", deck)
+            self.assertNotIn(f"logic_{name}", deck)
+        self.assertIn("vwe we 0 dc 0", deck)
+        self.assertIn("tran 2e-10 4.867e-05 0 2e-10", deck)
+        self.assertIn("meas tran zero_release find v(xcore.xlpf.zero) when v(pump_en)=0.945 rise=1", deck)
+        self.assertIn("let release_band = 1 * (at_band0 gt 0.945) + 2 * (at_band1 gt 0.945)", deck)
 
 
 class LockFigures(unittest.TestCase):
@@ -268,6 +345,84 @@ class DividerStart(unittest.TestCase):
                 split.divider_start(bad)
 
 
+class ModelStep(unittest.TestCase):
+    """reif_model step from the tt settling run's release, on the model bench's tt table."""
+    table = ROOT / "tests" / "cases" / "tables_tt.txt"
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def run_step(self, plate=0.987732, extra=()):
+        words = [split.MODEL, "step", self.table, "--ratio", "12", "--coarse", "1", "--band", "2",
+                 "--icp-sel", "11", "--vctrl", "0.986291", "--plate", str(plate), "--step-s", "1e-9",
+                 "--step-at-s", "9.0e-6", "--stop-s", "13.86e-6", "--trace", self.folder / "phase.txt", *extra]
+        return subprocess.run([str(word) for word in words], capture_output=True, text=True)
+
+    def traces(self, plate=0.987732):
+        done = self.run_step(plate, ("--vctrl-trace", self.folder / "vctrl.txt", "--before-s", "1e-9"))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        read = lambda name: [tuple(map(float, line.split())) for line in
+                             (self.folder / name).read_text().splitlines()[1:]]
+        return read("phase.txt"), read("vctrl.txt")
+
+    def test_one_phase_line_a_reference_edge_through_the_pull_in(self):
+        # A slip leaves a reference edge unpaired, so a gap may span whole periods, and the step adds 1 ns.
+        phase, _ = self.traces()
+        gaps = [later[0] - earlier[0] for earlier, later in zip(phase, phase[1:])]
+        periods = [(gap - (1e-9 if earlier[0] < 9e-6 <= later[0] else 0)) / split.PERIOD
+                   for gap, earlier, later in zip(gaps, phase, phase[1:])]
+        self.assertTrue(all(count >= 0.999 and abs(count - round(count)) < 1e-3 for count in periods),
+                        "phase trace repeats or splits a reference edge")
+        self.assertGreater(len(phase), 0.9 * 13.86e-6 / split.PERIOD)
+
+    def test_vctrl_held_to_the_release_then_pulled_in(self):
+        _, vctrl = self.traces()
+        self.assertEqual(vctrl[0], (-2e-9, 0.986291))
+        self.assertAlmostEqual(vctrl[1][0], 18e-9, delta=1e-15)
+        self.assertLess(vctrl[1][1], 0.986291)
+        self.assertAlmostEqual(vctrl[-1][1], 0.916, delta=0.005)
+
+    def test_a_higher_plate_holds_vctrl_higher(self):
+        _, low = self.traces(plate=0.980)
+        _, high = self.traces(plate=0.990)
+        self.assertGreater(high[1][1] - low[1][1], 1e-3)
+        self.assertGreater(high[4][1] - low[4][1], 2e-3)
+
+    def test_vctrl_trace_needs_its_lead(self):
+        vctrl = self.folder / "vctrl.txt"
+        self.assertNotEqual(self.run_step(extra=("--vctrl-trace", vctrl)).returncode, 0)
+        self.assertNotEqual(self.run_step(extra=("--vctrl-trace", vctrl, "--before-s", "15e-9")).returncode, 0)
+
+
+class ModelLockTime(unittest.TestCase):
+    STARTUP = "preset_coarse = 1\npreset_band = 2\npreset_icp_sel = 11\npreset_vctrl_v = 0.92178\n"
+
+    def presets(self, text, need_lock_time=True):
+        saved_run, saved_environment = pll.run, dict(os.environ)
+        pll.run = lambda words, what, capture=False: text if capture else ""
+        os.environ.update(SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n", SIGNOFF_VDD="1.8")
+        try:
+            return pll.corner_presets(Path("/nonexistent"), need_lock_time)
+        finally:
+            pll.run = saved_run
+            os.environ.clear()
+            os.environ.update(saved_environment)
+
+    def test_lock_time_read_for_the_split(self):
+        _, _, presets, lock_time = self.presets(self.STARTUP + "lock_time_us = 41.20\n")
+        self.assertAlmostEqual(lock_time, 41.2e-6, delta=1e-15)
+        self.assertEqual(presets["preset_band"], "2")
+
+    def test_missing_or_garbled_lock_time_fails_the_split_only(self):
+        for text in (self.STARTUP, self.STARTUP + "lock_time_us = 41.2x\n"):
+            with self.assertRaises(pll.BenchError):
+                self.presets(text)
+        self.assertIsNone(self.presets(self.STARTUP, need_lock_time=False)[3])
+
+
 class LoopRunChoice(unittest.TestCase):
     def choose(self, **environment):
         saved = {name: os.environ.pop(name, None) for name in ("SIGNOFF_CORNER", "REIF_LOOP_RUN")}
@@ -280,10 +435,11 @@ class LoopRunChoice(unittest.TestCase):
                 if value is not None:
                     os.environ[name] = value
 
-    def test_split_at_tt_and_ff_whole_at_ss(self):
+    def test_split_at_every_corner(self):
         self.assertEqual(self.choose(SIGNOFF_CORNER="tt"), ("tt", "split"))
         self.assertEqual(self.choose(SIGNOFF_CORNER="ff"), ("ff", "split"))
-        self.assertEqual(self.choose(SIGNOFF_CORNER="ss"), ("ss", "whole"))
+        self.assertEqual(self.choose(SIGNOFF_CORNER="ss"), ("ss", "split"))
+        self.assertEqual(self.choose(SIGNOFF_CORNER="ss_cold"), ("ss_cold", "whole"))
         self.assertEqual(self.choose(), ("unnamed corner", "whole"))
 
     def test_override_either_way_and_a_wrong_name_fails(self):
