@@ -33,6 +33,15 @@ LEVEL_MEASURE  = {0: 16e-9, 1: 10e-9, 3: 10e-9}   # by coarse code, two periods 
 BAND_MAX_STEP  = 1 / TARGET_HZ / 50
 VREG_DRIFT     = 1e-3             # largest vreg move inside a measured level
 
+# bank runs: every code in one transient a coarse code, at the corner's own temperature
+# The first whole period after a switch ran up to 0.7% long and the next one
+# within 0.02% (tt, 27 C, coarse 0), so BANK_SKIP leaves out the first.
+BANK_CODES     = 32
+BANK_SKIP      = 1.5              # periods after a switch, see below
+BANK_PERIODS   = 2                # whole periods measured a code
+BANK_MARGIN    = 1.1              # on the period predicted from the band rows
+BANK_EDGE      = 50e-12           # band bit edges
+
 # window ramps: slow only where a comparator trips
 TRIP_SPAN      = 0.012            # slow part of the ramp, each side of a tap
 RAMP_SLOW      = 2e-3 / 1e-6      # V/s
@@ -59,6 +68,7 @@ RELEASE        = 2e-9
 
 TABLE_COLUMNS = {
     "band":    "temp_c coarse band vctrl_v freq_hz vreg_v iring_a",
+    "bank":    "temp_c coarse band vctrl_v freq_hz vreg_v iring_a",
     "pump":    "temp_c sel vctrl_v up_a dn_a",
     "offset":  "temp_c sel vctrl_v charge_c leak_a",
     "pfd":     "temp_c reset_s",
@@ -602,30 +612,45 @@ def level_starts(settles, windows):
     return starts, now
 
 
-def band_deck(bench, temp, levels, settles, windows, codes):
+def ring_circuit(bench, temp, title, vctrl_points, sources, saves=()):
+    """Deck lines up to the control block: reif_core with only the ring path, vctrl from a PWL.
+
+    sources gives each control input a DC level or a PWL; the ring nets start
+    in quadrature at the first vctrl level.
+    """
     vdd = bench.vdd
     core = bench.folder / "core_band.spice"
     core.write_text(band_core(CORE.read_text()))
+    nodes = {port: port for port in bench.ports["reif_core"]}
+    nodes |= {"vdd": "vdd", "vss": "0", "ref": "0"}
+    start = vctrl_points[0][1]
+    return [bench.preamble(title, temp, "method=trap rshunt=1e12 trtol=15"),
+            f'.include "{core.name}"',
+            f"vdd vdd 0 {vdd:.6f}",
+            "vctrl vctrl 0 pwl(" + " ".join(f"{t:.9g} {v:.6f}" for t, v in vctrl_points) + ")",
+            place(bench.ports, "xcore", "reif_core", nodes).replace(" reif_core", " reif_core_band"),
+            *[f"v{name} {name} 0 {source}" for name, source in sources.items()],
+            *[f"cload{k} out{k} 0 150f" for k in range(4)], "cdiv divout 0 10f",
+            f".ic v(xcore.a)={start:.4f} v(xcore.c)=0 v(xcore.b)={start / 2:.4f} "
+            f"v(xcore.d)={start / 2 + 1e-3:.4f}",
+            " ".join([".save v(out0) v(xcore.vreg) i(v.xcore.vring)", *saves]),
+            ".control", "set wr_singlescale", "set wr_vecnames"]
+
+
+def ring_controls(vdd, coarse, band):
+    controls = {"bias_en": vdd, "ldo_en": vdd, "pump_en": 0, "pre0": 0, "pre1": 0, "div_rstb": vdd}
+    controls |= bits("sel", 0, 4, vdd) | bits("coarse", coarse, 2, vdd) | bits("band", band, 5, vdd)
+    return controls | bits("n", DIVIDER_RATIO, 4, vdd)
+
+
+def band_deck(bench, temp, levels, settles, windows, codes):
+    vdd = bench.vdd
     starts, stop = level_starts(settles, windows)
     points = []
     for k, (begin, level) in enumerate(zip(starts, levels)):
         points += [(begin + (100e-12 if k else 0.0), level), (starts[k + 1] if k + 1 < len(starts) else stop, level)]
-    controls = {"bias_en": vdd, "ldo_en": vdd, "pump_en": 0, "pre0": 0, "pre1": 0, "div_rstb": vdd}
-    controls |= bits("sel", 0, 4, vdd) | bits("coarse", 0, 2, vdd) | bits("band", 0, 5, vdd)
-    controls |= bits("n", DIVIDER_RATIO, 4, vdd)
-    nodes = {port: port for port in bench.ports["reif_core"]}
-    nodes |= {"vdd": "vdd", "vss": "0", "ref": "0"}
-    lines = [bench.preamble(f"REIF band runs at {temp:g} C", temp, "method=trap rshunt=1e12 trtol=15"),
-             f'.include "{core.name}"',
-             f"vdd vdd 0 {vdd:.6f}",
-             "vctrl vctrl 0 pwl(" + " ".join(f"{t:.9g} {v:.6f}" for t, v in points) + ")",
-             place(bench.ports, "xcore", "reif_core", nodes).replace(" reif_core", " reif_core_band"),
-             *[f"v{name} {name} 0 {level:g}" for name, level in controls.items()],
-             *[f"cload{k} out{k} 0 150f" for k in range(4)], "cdiv divout 0 10f",
-             f".ic v(xcore.a)={levels[0]:.4f} v(xcore.c)=0 v(xcore.b)={levels[0] / 2:.4f} "
-             f"v(xcore.d)={levels[0] / 2 + 1e-3:.4f}",
-             ".save v(out0) v(xcore.vreg) i(v.xcore.vring)",
-             ".control", "set wr_singlescale", "set wr_vecnames"]
+    sources = {name: f"{level:g}" for name, level in ring_controls(vdd, 0, 0).items()}
+    lines = ring_circuit(bench, temp, f"REIF band runs at {temp:g} C", points, sources)
     for coarse, band in codes:
         for name, level in (bits("coarse", coarse, 2, vdd) | bits("band", band, 5, vdd)).items():
             lines.append(f"alter v{name} dc = {level:g}")
@@ -672,6 +697,133 @@ def band_rows(bench, temp, levels, tag):
                     raise BenchError(f"band run at {temp:g} C, coarse {coarse}, band {band}, "
                                      f"vctrl {level:.4f}: {error}") from None
                 rows.append((temp, coarse, band, level, freq, vreg, iring))
+    return rows
+
+
+# ============================================================================
+# Bank runs: every code at both window ends
+# ============================================================================
+def lagrange(xs, ys, at):
+    """Quadratic through three points, or a line through two."""
+    if len(xs) == 2:
+        return ys[0] + (ys[1] - ys[0]) * (at - xs[0]) / (xs[1] - xs[0])
+    value = 0.0
+    for i in range(3):
+        term = ys[i]
+        for j in range(3):
+            if j != i:
+                term *= (at - xs[j]) / (xs[i] - xs[j])
+        value += term
+    return value
+
+
+def predicted_period(band, coarse, code, vctrl):
+    """Ring period at a code and vctrl from one temperature's band rows.
+
+    The period is linear in vctrl between levels (extrapolated from the end
+    ones), and a quadratic in code through the three band codes nearest it.
+    """
+    codes = sorted({row[2] for row in band if row[1] == coarse})
+    if len(codes) < 2:
+        raise BenchError(f"band rows at coarse {coarse} hold {len(codes)} band codes, 2 or more needed")
+    codes = sorted(sorted(codes, key=lambda c: (abs(c - code), c))[:3])
+    periods = []
+    for band_code in codes:
+        points = sorted((row[3], 1 / row[4]) for row in band if row[1] == coarse and row[2] == band_code)
+        if len(points) < 2:
+            raise BenchError(f"band rows at coarse {coarse}, band {band_code} hold fewer than two levels")
+        k = next((k for k in range(1, len(points) - 1) if vctrl < points[k][0]), len(points) - 1)
+        periods.append(lagrange([points[k - 1][0], points[k][0]], [points[k - 1][1], points[k][1]], vctrl))
+    period = lagrange(codes, periods, code)
+    if not period > 0:
+        raise BenchError(f"band rows give no period at coarse {coarse}, band {code}, vctrl {vctrl:.4f} V")
+    return period
+
+
+def bank_schedule(periods):
+    """Codes 0 to 31 at vlo, then vctrl at vhi and codes 31 to 0, from each code's predicted period.
+
+    periods[end][code] is in seconds, end 0 at vlo and 1 at vhi. Returns the
+    steps (end, code, switch, measure_start, measure_stop) and the stop time.
+    The first code at each end settles for LEVEL_SETTLE, every later one skips
+    BANK_SKIP periods, and each is measured over BANK_PERIODS + 1 periods, so
+    that BANK_PERIODS whole ones fall inside at any phase.
+    """
+    order = [(0, code) for code in range(BANK_CODES)] + [(1, code) for code in reversed(range(BANK_CODES))]
+    steps, now = [], 0.0
+    for k, (end, code) in enumerate(order):
+        cycle = BANK_MARGIN * periods[end][code]
+        settle = LEVEL_SETTLE if k == 0 or order[k - 1][0] != end else BANK_EDGE + BANK_SKIP * cycle
+        begin = now + settle
+        stop = begin + (BANK_PERIODS + 1) * cycle
+        steps.append((end, code, now, begin, stop))
+        now = stop
+    return steps, now
+
+
+def bank_sources(steps, ends, vdd):
+    """vctrl points and band bit PWL sources of a bank schedule."""
+    change = next(switch for end, _, switch, _, _ in steps if end == 1)
+    vctrl = [(0.0, ends[0]), (change, ends[0]), (change + 100e-12, ends[1]), (steps[-1][4], ends[1])]
+    sources = {}
+    for bit in range(5):
+        level = (steps[0][1] >> bit & 1) * vdd
+        points = [(0.0, level)]
+        for _, code, switch, _, _ in steps[1:]:
+            wanted = (code >> bit & 1) * vdd
+            if wanted != level:
+                points += [(switch, level), (switch + BANK_EDGE, wanted)]
+                level = wanted
+        sources[f"band{bit}"] = "pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in points) + ")"
+    return vctrl, sources
+
+
+def bank_deck(bench, temp, coarse, ends, steps):
+    vdd = bench.vdd
+    vctrl, bands = bank_sources(steps, ends, vdd)
+    sources = {name: f"{level:g}" for name, level in ring_controls(vdd, coarse, 0).items()} | bands
+    lines = ring_circuit(bench, temp, f"REIF bank run at {temp:g} C, coarse {coarse}", vctrl, sources,
+                         ("v(xcore.a)", "v(xcore.c)"))
+    # Two time points 1e-14 s apart at a band switch printed as one with the
+    # default eight digits, so the scale is written with twelve.
+    lines += ["set numdgt=12", f"tran 10p {steps[-1][4]:.9g} 0 {BAND_MAX_STEP:.4g}",
+              "let ring = v(xcore.a) - v(xcore.c)", "let vreg = v(xcore.vreg)", "let iring = i(v.xcore.vring)",
+              f"wrdata bank_{coarse}.txt ring vreg iring", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def bank_level(times, out, vreg, iring, start, stop, threshold):
+    edges = crossings(times, out, threshold, True, start, stop)
+    if len(edges) < BANK_PERIODS + 1:
+        raise BenchError(f"{len(edges)} rising edges between {start:.4g} and {stop:.4g} s, "
+                         f"{BANK_PERIODS + 1} needed")
+    return ring_level(times, out, vreg, iring, start, stop, threshold)
+
+
+def bank_rows(bench, temp, band, ends, tag):
+    """Every bank code at coarse 0, 1 and 3 with vctrl held at ends (vlo, vhi), one run a coarse code.
+
+    Periods are taken where a - c rises through zero. The buffer output
+    crosses mid-rail within one 33 ps time step, and its interpolated edges
+    moved a code's frequency by up to 1% over two periods (tt, 27 C).
+    """
+    rows = []
+    for coarse in COARSE_CODES:
+        periods = [[predicted_period(band, coarse, code, level) for code in range(BANK_CODES)] for level in ends]
+        steps, _ = bank_schedule(periods)
+        bench.run(f"bank{tag}_{coarse}", bank_deck(bench, temp, coarse, ends, steps), [f"bank_{coarse}.txt"])
+        waves = bench.waves(f"bank_{coarse}.txt")
+        times = list(waves.values())[0]
+        found = {}
+        for end, code, _, begin, stop in steps:
+            try:
+                found[(end, code)] = bank_level(times, column(waves, "ring"), column(waves, "vreg"),
+                                                column(waves, "iring"), begin, stop, 0.0)
+            except BenchError as error:
+                raise BenchError(f"bank run at {temp:g} C, coarse {coarse}, band {code}, "
+                                 f"{('vlo', 'vhi')[end]} {ends[end]:.4f} V: {error}") from None
+        rows += [(temp, coarse, code, ends[end], *found[(end, code)])
+                 for end in (0, 1) for code in range(BANK_CODES)]
     return rows
 
 
@@ -852,10 +1004,13 @@ def write_table(path, command, corner, temps, vdd, corner_temp, tables):
             f"# corner {corner}, temperatures {' '.join(f'{t:g}' for t in temps)} C, schematic block runs",
             "# window: vlo_v and vhi_v are where lo and hi assert, hyst_v the mean of both comparators' hysteresis,",
             "# vlo_tap_v and vhi_tap_v the ladder taps that the presets drive; offset charge is positive into vctrl",
-            "# and includes leak_a, the pump's current into vctrl between edges, over the whole cycle",
-            f"param corner_temp_c {corner_temp:g}",
-            f"param vdd_v {vdd:g}"]
+            "# and includes leak_a, the pump's current into vctrl between edges, over the whole cycle"]
+    if tables["bank"]:
+        text += ["# bank: every band code at the corner's own temperature, vctrl held at the window's vlo_v and vhi_v"]
+    text += [f"param corner_temp_c {corner_temp:g}", f"param vdd_v {vdd:g}"]
     for name in TABLE_COLUMNS:
+        if name == "bank" and not tables[name]:
+            continue
         text += ["", format_table(name, tables[name])]
     Path(path).write_text("\n".join(text) + "\n")
 
@@ -867,8 +1022,13 @@ def band_levels(window):
     return [window["vlo_tap"] - WINDOW_MARGIN, window["vmid"], window["vhi_tap"] + WINDOW_MARGIN]
 
 
-def corner_tables(bench, temps, log):
+def corner_tables(bench, temps, log, bank):
+    """Every table at each temperature; the bank rows, when bank is set, at the corner's own only.
+
+    Returns the tables and the bank runs' time in seconds.
+    """
     tables = {name: [] for name in TABLE_COLUMNS}
+    bank_seconds = 0.0
     for temp in temps:
         tag = f"_{temp:g}".replace("-", "m")
         started = time.monotonic()
@@ -893,7 +1053,16 @@ def corner_tables(bench, temps, log):
         tables["band"] += band
         tables["ldo"] += ldo_rows(bench, temp, nominal["vmid"], ldo_loads(band), tag)
         log(f"{temp:g} C band and regulator runs", started)
-    return tables
+
+        # Tracking steps the bank when vctrl reaches a trip level, so the bank
+        # rows hold vctrl there, not at the ladder taps.
+        if bank and temp == bench.corner_temp:
+            started = time.monotonic()
+            trips = next(row for row in tables["window"] if row[0] == temp and row[1] == nominal["vdd"])
+            tables["bank"] += bank_rows(bench, temp, band, (trips[2], trips[4]), tag)
+            bank_seconds = time.monotonic() - started
+            log(f"{temp:g} C bank runs", started)
+    return tables, bank_seconds
 
 
 def main(argv=None):
@@ -901,7 +1070,8 @@ def main(argv=None):
     parser.add_argument("--out", help="table file (default: SIGNOFF_DIR/tables.txt)")
     parser.add_argument("--rundir", help="run folder (default: SIGNOFF_DIR/tables)")
     parser.add_argument("--corner-temp-only", action="store_true",
-                        help="only the corner's own temperature, for the loop bench")
+                        help="only the corner's own temperature and no bank rows, for the loop bench")
+    parser.add_argument("--bank", action="store_true", help="bank rows with --corner-temp-only too")
     options = parser.parse_args(argv)
     environment = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in
                    ("header", "netlist", "dir", "corner", "vdd", "temp")}
@@ -918,6 +1088,8 @@ def main(argv=None):
     folder = Path(options.rundir or Path(environment["dir"]) / "tables")
     temps = [corner_temp] if options.corner_temp_only else sorted({corner_temp, *END_TEMPS})
     command = "python3 bench/tables.py" + (" --corner-temp-only" if options.corner_temp_only else "")
+    command += " --bank" if options.bank else ""
+    bank = options.bank or not options.corner_temp_only
 
     started = time.monotonic()
 
@@ -926,12 +1098,14 @@ def main(argv=None):
 
     try:
         bench = Bench(environment["header"], environment["netlist"], folder, vdd, corner_temp)
-        tables = corner_tables(bench, temps, log)
+        tables, bank_seconds = corner_tables(bench, temps, log, bank)
         write_table(out, command, environment["corner"], temps, vdd, corner_temp, tables)
     except (BenchError, OSError) as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1
     print(f"tables_minutes = {(time.monotonic() - started) / 60:.2f}")
+    if bank:
+        print(f"bank_minutes = {bank_seconds / 60:.2f}")
     return 0
 
 

@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # test_tables.py   tests of the block-run measurements
 # ----------------------------------------------------------------------------
+import bisect
 import importlib.util
 import math
 import os
@@ -328,6 +329,144 @@ class Filter(unittest.TestCase):
         points = [(f, 0.0, 2 * math.pi * f * 50e-12) for f in tables.FILTER_FREQS]
         with self.assertRaises(BenchError):
             tables.filter_elements(points)
+
+
+# ----------------------------------------------------------------------------
+# Bank runs
+# ----------------------------------------------------------------------------
+ENDS = (0.85, 0.98)
+BAND_LEVELS = (0.82, 0.915, 1.01)
+
+
+def ring_hz(coarse, code, vctrl, carry=None):
+    """Test ring: 1 GHz at coarse 0, band 0, vctrl 0.85 V, 2.5% a code; carry scales bands 8 to 15."""
+    freq = 1e9 * (1 + 2 * (vctrl - 0.85)) * (1 + 0.3 * coarse) / (1 + 0.025 * code)
+    if carry and (coarse, vctrl) == carry[0] and 8 <= code <= 15:
+        freq *= carry[1]
+    return freq
+
+
+def band_rows_of(freq=ring_hz):
+    return [(27.0, coarse, code, level, freq(coarse, code, level), level - 5e-3, 1e-3)
+            for coarse in tables.COARSE_CODES for code in (0, 16, 31) for level in BAND_LEVELS]
+
+
+def pwl_points(text):
+    values = [float(word) for word in text[text.index("pwl(") + 4:text.rindex(")")].split()]
+    return [values[::2], values[1::2]]
+
+
+def pwl_value(text, at):
+    times, values = pwl_points(text) if isinstance(text, str) else text
+    if at >= times[-1]:
+        return values[-1]
+    k = bisect.bisect_right(times, at)
+    return values[k - 1] + (values[k] - values[k - 1]) * (at - times[k - 1]) / (times[k] - times[k - 1])
+
+
+class RingStandIn:
+    """Bench whose runs write the waves of a ring that follows the deck's band and vctrl sources."""
+
+    def __init__(self, folder, freq, step=20e-12):
+        self.vdd, self.folder, self.freq, self.step = VDD, Path(folder), freq, step
+        self.ports = tables.subckt_ports(tables.CORE.read_text())
+        self.decks = {}
+
+    def preamble(self, title, temp, options=""):
+        return f"* {title}\n"
+
+    def run(self, name, text, outputs):
+        self.decks[name] = text
+        sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
+        coarse = sum(1 << bit for bit in range(2) if float(sources[f"vcoarse{bit}"].split()[3]) > VDD / 2)
+        sources = {name: pwl_points(line) for name, line in sources.items() if "pwl(" in line}
+        stop = float(next(line.split()[2] for line in text.splitlines() if line.startswith("tran ")))
+        times, out, phase = grid(stop, self.step), [], 0.0
+        for k, moment in enumerate(times):
+            code = sum(1 << bit for bit in range(5) if pwl_value(sources[f"vband{bit}"], moment) > VDD / 2)
+            vctrl = pwl_value(sources["vctrl"], moment)
+            if k:
+                phase += 2 * math.pi * self.freq(coarse, code, round(vctrl, 6)) * self.step
+            out.append(0.8 * math.sin(phase - math.pi / 3))
+        write_waves(self.folder, outputs[0], {"time": times, "ring": out,
+                                              "vreg": [0.9] * len(times), "iring": [1e-3] * len(times)})
+
+    def waves(self, name):
+        return tables.read_waves(self.folder / name)
+
+
+class Bank(unittest.TestCase):
+    def test_predicted_period(self):
+        band = band_rows_of()
+        for coarse, code, vctrl in ((1, 7, 0.87), (1, 24, 0.87), (3, 8, 0.98), (0, 15, 1.03)):
+            with self.subTest(coarse=coarse, code=code, vctrl=vctrl):
+                # the test ring's period is linear in code, and close to linear in vctrl
+                found = tables.predicted_period(band, coarse, code, vctrl)
+                self.assertAlmostEqual(found * ring_hz(coarse, code, vctrl), 1, delta=0.01)
+        self.assertAlmostEqual(tables.predicted_period(band, 1, 7, 0.915) * ring_hz(1, 7, 0.915), 1, delta=1e-9)
+        with self.assertRaises(BenchError):
+            tables.predicted_period([row for row in band if row[3] != 0.82 and row[3] != 1.01], 1, 7, 0.9)
+        with self.assertRaises(BenchError):
+            tables.predicted_period([row for row in band if row[2] == 0], 1, 7, 0.9)
+
+    def test_schedule(self):
+        periods = [[1e-9 * (1 + 0.025 * code) for code in range(32)], [0.7e-9 * (1 + 0.025 * code) for code in range(32)]]
+        steps, stop = tables.bank_schedule(periods)
+        self.assertEqual([(end, code) for end, code, *_ in steps],
+                         [(0, code) for code in range(32)] + [(1, code) for code in reversed(range(32))])
+        self.assertEqual(stop, steps[-1][4])
+        for k, (end, code, switch, begin, finish) in enumerate(steps):
+            cycle = tables.BANK_MARGIN * periods[end][code]
+            settle = tables.LEVEL_SETTLE if k in (0, 32) else tables.BANK_EDGE + tables.BANK_SKIP * cycle
+            self.assertAlmostEqual(begin - switch, settle, delta=1e-15)
+            self.assertAlmostEqual(finish - begin, (tables.BANK_PERIODS + 1) * cycle, delta=1e-15)
+            if k:
+                self.assertEqual(switch, steps[k - 1][4])
+
+    def test_sources_follow_the_schedule(self):
+        periods = [[1e-9] * 32, [0.7e-9] * 32]
+        steps, _ = tables.bank_schedule(periods)
+        vctrl, bands = tables.bank_sources(steps, ENDS, VDD)
+        line = "vctrl vctrl 0 pwl(" + " ".join(f"{t:.9g} {v:.6f}" for t, v in vctrl) + ")"
+        for end, code, switch, begin, finish in steps:
+            for moment in (begin, finish - 1e-12):
+                found = sum(1 << bit for bit in range(5) if pwl_value(bands[f"band{bit}"], moment) > VDD / 2)
+                self.assertEqual(found, code)
+                self.assertAlmostEqual(pwl_value(line, moment), ENDS[end], delta=1e-9)
+
+    def test_rows_known_answer_with_a_carry(self):
+        # bands 8 to 15 at coarse 1, vhi 4% slow: steps of 6.4% at 7 to 8 and -1.6% at 15 to 16
+        carry = ((1, ENDS[1]), 0.96)
+        freq = lambda coarse, code, vctrl: ring_hz(coarse, code, vctrl, carry)  # noqa: E731
+        with tempfile.TemporaryDirectory() as folder:
+            bench = RingStandIn(folder, freq)
+            rows = tables.bank_rows(bench, 27.0, band_rows_of(), ENDS, "_27")
+            self.assertEqual(sorted(bench.decks), ["bank_27_0", "bank_27_1", "bank_27_3"])
+        self.assertEqual([row[1:4] for row in rows],
+                         [(coarse, code, level) for coarse in tables.COARSE_CODES for level in ENDS
+                          for code in range(32)])
+        for row in rows:
+            self.assertAlmostEqual(row[4] / freq(*row[1:4]), 1, delta=2e-4, msg=row[:4])
+            self.assertEqual(row[0], 27.0)
+            self.assertAlmostEqual(row[5], 0.9, delta=1e-9)
+        found = {(row[1], row[2], row[3]): row[4] for row in rows}
+        self.assertAlmostEqual(1 - found[(1, 8, ENDS[1])] / found[(1, 7, ENDS[1])], 1 - 0.96 * 1.175 / 1.2, delta=3e-4)
+        self.assertAlmostEqual(1 - found[(1, 16, ENDS[1])] / found[(1, 15, ENDS[1])], 1 - 1.375 / 1.4 / 0.96,
+                               delta=3e-4)
+        self.assertAlmostEqual(1 - found[(1, 8, ENDS[0])] / found[(1, 7, ENDS[0])], 1 - 1.175 / 1.2, delta=3e-4)
+
+    def test_ring_far_slower_than_predicted_fails(self):
+        slow = lambda coarse, code, vctrl: 0.4 * ring_hz(coarse, code, vctrl)  # noqa: E731
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(BenchError) as caught:
+            tables.bank_rows(RingStandIn(folder, slow), 27.0, band_rows_of(), ENDS, "_27")
+        self.assertIn("coarse 0, band 0", str(caught.exception))
+
+    def test_stopped_ring_fails(self):
+        def stops(coarse, code, vctrl):
+            return 1.0 if (coarse, code, vctrl) == (1, 20, ENDS[1]) else ring_hz(coarse, code, vctrl)
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(BenchError) as caught:
+            tables.bank_rows(RingStandIn(folder, stops), 27.0, band_rows_of(), ENDS, "_27")
+        self.assertIn("coarse 1, band 20, vhi", str(caught.exception))
 
 
 # ----------------------------------------------------------------------------
