@@ -17,6 +17,7 @@ namespace {
 // preset buffer output and switch, from the window's preset settling at ss
 constexpr double default_preset_r = 4.2e3;
 constexpr double compliance = 0.4;
+constexpr int bank_codes = 32;
 
 // Values at the two table temperatures around temp, blended linearly.
 double blend(const Block& block, double temp, const std::function<double(const Block&)>& value) {
@@ -100,6 +101,15 @@ Quadratic fit_quadratic(const std::vector<double>& x, const std::vector<double>&
     q.c1 = m[1][3] / m[1][1];
     q.c2 = m[2][3] / m[2][2];
     return q;
+}
+
+// First of the three codes nearest band (all of them when there are fewer).
+int nearest_first(const std::vector<double>& codes, int band) {
+    int count = std::min<int>(3, codes.size());
+    int first = 0;
+    while (first + count < int(codes.size()) && std::fabs(codes[first + count] - band) < std::fabs(codes[first] - band))
+        ++first;
+    return first;
 }
 
 // Quadratic through three points, or a line through two.
@@ -208,6 +218,69 @@ Analog::Analog(const Table& table)
     }
     if (std::find(coarse_codes_.begin(), coarse_codes_.end(), 1) == coarse_codes_.end())
         throw TableError(origin + "band table has no coarse code 1");
+    if (table.has_block("bank")) read_bank(table.block("bank"), origin);
+}
+
+void Analog::read_bank(const Block& rows, const std::string& origin) {
+    const std::string where = origin + "bank table: ";
+    for (const char* name : {"temp_c", "coarse", "band", "vctrl_v", "freq_hz", "vreg_v"}) {
+        try {
+            rows.column(name);
+        } catch (const TableError& error) {
+            throw TableError(where + error.what());
+        }
+    }
+    auto temps = rows.distinct("temp_c");
+    if (temps.size() != 1 || std::fabs(temps[0] - corner_temp_) > 0.5)
+        throw TableError(where + "rows must all be at the corner temperature");
+    for (double code : rows.distinct("coarse"))
+        if (std::find(coarse_codes_.begin(), coarse_codes_.end(), int(std::lround(code))) == coarse_codes_.end())
+            throw TableError(where + "coarse code " + std::to_string(code) + " is not in the band table");
+
+    int kb = rows.column("band"), kf = rows.column("freq_hz"), kv = rows.column("vreg_v");
+    for (int coarse : coarse_codes_) {
+        Block at_coarse = rows.where("coarse", coarse);
+        auto levels = at_coarse.distinct("vctrl_v");
+        if (levels.size() != 2)
+            throw TableError(where + "coarse " + std::to_string(coarse) + " has rows at " +
+                             std::to_string(levels.size()) + " vctrl levels, two needed");
+        for (int end = 0; end < 2; ++end) {
+            BankEnd& bank = bank_[coarse][end];
+            bank.vctrl_v = levels[end];
+            bank.freq_hz.assign(bank_codes, 0);
+            bank.vreg_v.assign(bank_codes, 0);
+            bank.ratio.assign(bank_codes, 0);
+            for (const auto& row : at_coarse.where("vctrl_v", levels[end]).rows) {
+                long code = std::lround(row[kb]);
+                if (code < 0 || code >= bank_codes || row[kb] != double(code))
+                    throw TableError(where + "band code " + std::to_string(row[kb]) + " is not 0 to 31");
+                if (bank.freq_hz[code] != 0)
+                    throw TableError(where + "two rows at coarse " + std::to_string(coarse) + ", band " +
+                                     std::to_string(code));
+                if (!(row[kf] > 0)) throw TableError(where + "frequency not positive");
+                bank.freq_hz[code] = row[kf];
+                bank.vreg_v[code] = row[kv];
+            }
+            for (int code = 0; code < bank_codes; ++code)
+                if (bank.freq_hz[code] == 0)
+                    throw TableError(where + "no row at coarse " + std::to_string(coarse) + ", band " +
+                                     std::to_string(code) + ", vctrl " + std::to_string(levels[end]));
+
+            // each code against the period quadratic through the band table's codes
+            for (int code = 0; code < bank_codes; ++code) {
+                int first = nearest_first(band_codes_, code), count = std::min<int>(3, band_codes_.size());
+                double codes[3], periods[3];
+                for (int i = 0; i < count; ++i) {
+                    codes[i] = band_codes_[first + i];
+                    long at = std::lround(codes[i]);
+                    if (at < 0 || at >= bank_codes || codes[i] != double(at))
+                        throw TableError(where + "band table code " + std::to_string(codes[i]) + " is not 0 to 31");
+                    periods[i] = 1 / bank.freq_hz[at];
+                }
+                bank.ratio[code] = bank.freq_hz[code] * lagrange(codes, periods, count, code);
+            }
+        }
+    }
 }
 
 std::string Analog::missing_at(double temp) const {
@@ -238,12 +311,8 @@ const Analog::Fit& Analog::fit(int temp_index, int coarse, int band_index) const
 }
 
 double Analog::ring_at(int coarse, int band, double vreg, int t) const {
-    // three band codes nearest the band
     int count = std::min<int>(3, band_codes_.size());
-    int first = 0;
-    while (first + count < int(band_codes_.size()) &&
-           std::fabs(band_codes_[first + count] - band) < std::fabs(band_codes_[first] - band))
-        ++first;
+    int first = nearest_first(band_codes_, band);
     double codes[3], periods[3];
     for (int i = 0; i < count; ++i) {
         const Fit& f = fit(t, coarse, first + i);
@@ -265,15 +334,28 @@ double Analog::ring_at(int coarse, int band, double vreg, int t) const {
     return period > 0 ? 1 / period : 0;
 }
 
+// The bank table is taken at the corner's own temperature only. Its ratios
+// are applied at every temperature, because a carry's share of the step is
+// set by capacitance more than by the devices.
 double Analog::ring_hz(int coarse, int band, double vreg, double temp) const {
     coarse = electrical(coarse);
-    std::vector<double> values;
-    if (temps_.size() == 1) return ring_at(coarse, band, vreg, 0);
+    double ratio = bank_ratio(coarse, band, vreg);
+    if (temps_.size() == 1) return ratio * ring_at(coarse, band, vreg, 0);
     size_t k = std::upper_bound(temps_.begin(), temps_.end(), temp) - temps_.begin();
     k = std::clamp<size_t>(k, 1, temps_.size() - 1);
     double low = ring_at(coarse, band, vreg, int(k - 1)), high = ring_at(coarse, band, vreg, int(k));
     if (low <= 0 || high <= 0) return 0;
-    return std::max(0.0, interpolate({temps_[k - 1], temps_[k]}, {low, high}, temp));
+    return ratio * std::max(0.0, interpolate({temps_[k - 1], temps_[k]}, {low, high}, temp));
+}
+
+double Analog::bank_ratio(int coarse, int band, double vreg) const {
+    if (bank_.empty()) return 1;
+    if (band < 0 || band >= bank_codes) throw TableError("bank code " + std::to_string(band) + " is not 0 to 31");
+    const auto& [low, high] = bank_.at(electrical(coarse));
+    double from = low.vreg_v[band], to = high.vreg_v[band];
+    if (from == to) return low.ratio[band];
+    double share = std::clamp((vreg - from) / (to - from), 0.0, 1.0);
+    return low.ratio[band] + share * (high.ratio[band] - low.ratio[band]);
 }
 
 double Analog::current_at(int coarse, int band, double vreg, int t) const {

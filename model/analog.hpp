@@ -3,7 +3,9 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <array>
 #include <map>
+#include <string>
 #include <vector>
 
 #include "table.hpp"
@@ -36,6 +38,14 @@ struct Quadratic {
     }
 };
 
+// Every bank code at one coarse code and one window end, at the corner's own
+// temperature. ratio is each code's frequency over the period quadratic
+// through the band table's codes, so it is 1 at those codes.
+struct BankEnd {
+    double vctrl_v = 0;
+    std::vector<double> freq_hz, vreg_v, ratio;   // by band code
+};
+
 class Analog {
 public:
     explicit Analog(const Table& table);
@@ -53,8 +63,14 @@ public:
     // fitted quadratic in vreg a band code, the period is interpolated in band
     // (the bank adds capacitance), and the result is linear in temperature.
     // Zero where the fit reaches zero (ring stopped).
+    // With a bank table the result is scaled by its ratio at the code,
+    // linear in vreg between the two window ends and held beyond them.
     double ring_hz(int coarse, int band, double vreg, double temp) const;
     double ring_current(int coarse, int band, double vreg, double temp) const;
+    // bank table rows by coarse code, vlo end first; empty without a bank table
+    bool has_bank() const { return !bank_.empty(); }
+    const std::map<int, std::array<BankEnd, 2>>& bank() const { return bank_; }
+    double bank_ratio(int coarse, int band, double vreg) const;
     // Regulated rail at a held vctrl in the band runs, averaged over band codes.
     double vreg_at(int coarse, double vctrl, double temp) const;
 
@@ -87,12 +103,14 @@ private:
     double current_at(int coarse, int band, double vreg, int temp_index) const;
     const Fit& fit(int temp_index, int coarse, int band_index) const;
     int electrical(int coarse) const;
+    void read_bank(const Block& rows, const std::string& origin);
 
     double corner_temp_, vdd_, preset_r_;
     double pump_low_ = 0, pump_high_ = 0;
     std::vector<double> temps_, band_codes_;
     std::vector<int> coarse_codes_;
     std::map<std::tuple<int, int, int>, Fit> fits_;
+    std::map<int, std::array<BankEnd, 2>> bank_;
     Block pump_, offset_, pfd_, filter_, ldo_, window_, divider_;
 };
 

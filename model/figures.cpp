@@ -197,6 +197,7 @@ Ramp run_ramp(const Table& table, int ratio, double start_c, double far_c, doubl
 }
 
 double forced_bank_steps(Loop& loop) {
+    if (!loop.analog().has_bank()) throw FigureError("bank step: the table has no bank rows");
     require_lock(loop, "bank step");
     double peak = 0;
     for (bool down : {true, false}) {
@@ -239,24 +240,18 @@ SupplyStep run_supply_step(const Table& table, int ratio, double step_v, double 
 }
 
 double bank_lsb_share(const Analog& analog, BankStep* where) {
-    double worst = 0;
-    for (double temp : analog.temperatures())
-        for (int coarse : analog.coarse_codes()) {
-            WindowValues window = analog.window(temp, analog.vdd());
-            for (double vctrl : {window.vlo_v, window.vmid_v, window.vhi_v})
-                for (int band = 0; band < 31; ++band) {
-                    double vreg = analog.vreg_at(coarse, vctrl, temp);
-                    double f0 = analog.ring_hz(coarse, band, vreg, temp);
-                    double f1 = analog.ring_hz(coarse, band + 1, vreg, temp);
-                    if (f0 <= 0 || f1 <= 0) throw FigureError("bank step: the ring stops inside the band table");
-                    double share = std::fabs(f0 - f1) / f0;
-                    if (share > worst) {
-                        worst = share;
-                        if (where) *where = BankStep{share, temp, vctrl, coarse, band};
-                    }
-                }
+    if (!analog.has_bank()) throw FigureError("bank LSB: the table has no bank rows");
+    BankStep worst;
+    for (const auto& [coarse, ends] : analog.bank())
+        for (int end = 0; end < 2; ++end) {
+            const std::vector<double>& freq = ends[end].freq_hz;
+            for (int band = 0; band + 1 < int(freq.size()); ++band) {
+                double share = std::fabs(freq[band + 1] - freq[band]) / freq[band];
+                if (share > worst.share) worst = BankStep{share, ends[end].vctrl_v, coarse, band, end};
+            }
         }
-    return worst;
+    if (where) *where = worst;
+    return worst.share;
 }
 
 double band_row_error(const Analog& analog, const Table& table) {

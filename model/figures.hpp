@@ -61,7 +61,7 @@ Ramp run_ramp(const Table& table, int ratio, double start_c, double far_c, doubl
 
 // Locked loop: one bank step down and one up, each asked for by holding a
 // comparator asserted until the band moves. Returns the peak |phase error|
-// within 2 us of either step.
+// within 2 us of either step. Throws without a bank table.
 double forced_bank_steps(Loop& loop);
 
 struct SupplyStep {
@@ -73,11 +73,12 @@ struct SupplyStep {
 // Locked at the corner temperature, vdd steps by step_v and the loop runs on for run_s.
 SupplyStep run_supply_step(const Table& table, int ratio, double step_v, double run_s);
 
-// Largest share of frequency that one bank LSB moves, over the table's
-// temperatures and coarse codes, at vctrl on vlo, vmid and vhi.
+// Largest |f(b + 1) - f(b)| / f(b) over the bank table's codes, coarse codes
+// and window ends. Throws without a bank table.
 struct BankStep {
-    double share = 0, temp_c = 0, vctrl_v = 0;
+    double share = 0, vctrl_v = 0;
     int coarse = 0, band = 0;   // step from band to band + 1
+    int end = 0;                // 0 at vlo, 1 at vhi
 };
 double bank_lsb_share(const Analog& analog, BankStep* worst = nullptr);
 

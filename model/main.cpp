@@ -240,6 +240,8 @@ int figures(const Options& options) {
         if (!missing.empty())
             throw FigureError(options.table + ": no rows at " + std::to_string(int(temp)) + " C in" + missing);
     }
+    if (!analog.has_bank())
+        throw FigureError(options.table + ": no bank table, so bank_lsb_pct and bank_step_error_ns cannot be measured");
     double worst_peaking = -1e9;
     bool complete = true;
 
@@ -321,8 +323,8 @@ int figures(const Options& options) {
     print("band_row_error_pct", 100 * band_row_error(analog, table), "%.3f");
     BankStep worst_step;
     print("bank_lsb_pct", 100 * bank_lsb_share(analog, &worst_step), "%.3f");
-    std::printf("bank_lsb_worst = %g C, coarse %d, band %d to %d, vctrl %.4f V\n", worst_step.temp_c, worst_step.coarse,
-                worst_step.band, worst_step.band + 1, worst_step.vctrl_v);
+    std::printf("bank_lsb_worst = coarse %d, band %d to %d, %s (vctrl %.4f V, %g C)\n", worst_step.coarse,
+                worst_step.band, worst_step.band + 1, worst_step.end ? "vhi" : "vlo", worst_step.vctrl_v, corner);
     print("lock_time_us", lock_time_s * 1e6, "%.2f");
 
     // jitter estimate at N = 12, corner temperature

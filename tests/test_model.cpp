@@ -343,23 +343,101 @@ void test_tables() {
 }
 
 void test_bank_step_order() {
-    // The hand table has its largest step at code 0, this one at code 30 to 31.
+    // Without a bank table the period is the quadratic through the band codes:
+    // the hand table has its largest step at code 0, this one at code 30 to 31.
     Table table = Table::read(cases + "/model_convex_bank.txt");
     Analog analog(table);
     auto period = [](double b) {
         return 1.0 * (b - 16) * (b - 31) / (16.0 * 31.0) - 1.1 * b * (b - 31) / (16.0 * 15.0) +
                1.5 * b * (b - 16) / (31.0 * 15.0);
     };
-    double want = (period(31) - period(30)) / period(31);
-    near(bank_lsb_share(analog), want, 1e-7, "largest bank step at the top code");
-    check(want > (period(1) - period(0)) / period(1), "top step larger than the bottom one");
+    auto step = [&](int b) { return 1 - analog.ring_hz(1, b + 1, 0.9, 27) / analog.ring_hz(1, b, 0.9, 27); };
+    near(step(30), (period(31) - period(30)) / period(31), 1e-7, "interpolated step at the top code");
+    near(step(0), (period(1) - period(0)) / period(1), 1e-7, "interpolated step at the bottom code");
+    check(step(30) > step(0), "top step larger than the bottom one");
+    throws([&] { bank_lsb_share(analog); }, "no bank rows", "bank LSB without bank rows");
+}
+
+// ----------------------------------------------------------------------------
+// Bank table
+// ----------------------------------------------------------------------------
+Table with_bank(const std::string& name) {
+    return Table::parse(text_of(cases + "/model_tt_hand.txt") + "\n" + text_of(cases + "/" + name), name);
+}
+
+void test_bank_table() {
+    const double a = 0.0215;
+    auto lsb = [&](double b) { return (1 + a * b) / (1 + a * (b + 1)); };   // f(b + 1) / f(b) of the hand ring
+
+    // over 3% at 7 to 8 (coarse 3, vhi), under at 15 to 16
+    {
+        Analog analog(with_bank("bank_carry_7_over.txt"));
+        BankStep worst;
+        near(bank_lsb_share(analog, &worst), 1 - 0.98 * lsb(7), 1e-7, "bank LSB at the 7 to 8 carry");
+        check(worst.coarse == 3 && worst.band == 7 && worst.end == 1,
+              "worst step placed at coarse " + std::to_string(worst.coarse) + ", band " + std::to_string(worst.band) +
+                  ", end " + std::to_string(worst.end));
+        near(worst.vctrl_v, 0.9529, 1e-9, "worst step at vhi");
+
+        // the ring sees the whole step at vhi's rail and beyond, half of it halfway, none at vlo
+        auto ratio = [&](double vreg, double temp) {
+            return analog.ring_hz(3, 8, vreg, temp) / analog.ring_hz(3, 7, vreg, temp);
+        };
+        near(ratio(0.948, 27), 0.98 * lsb(7), 2e-6, "ring step at the carry, vhi");
+        near(ratio(1.0, 27), 0.98 * lsb(7), 2e-6, "ring step at the carry, above vhi");
+        near(ratio(0.895, 27), 0.99 * lsb(7), 2e-6, "ring step at the carry, halfway");
+        near(ratio(0.842, 27), lsb(7), 2e-6, "ring step at the carry, vlo");
+        near(ratio(0.948, -40), 0.98 * lsb(7), 2e-6, "ring step at the carry, -40 C");
+        near(analog.ring_hz(3, 16, 0.948, 27) / analog.ring_hz(3, 15, 0.948, 27), lsb(15) / 0.98, 2e-6,
+             "ring step back at 15 to 16");
+        near(analog.ring_hz(1, 8, 0.948, 27) / analog.ring_hz(1, 7, 0.948, 27), lsb(7), 2e-6,
+             "no carry step at coarse 1");
+        // the band table's codes keep their rows
+        near(analog.ring_hz(3, 16, 0.895, 27), 6.58184e8, 1e3, "ring at a table row with the bank rows");
+        check(band_row_error(analog, Table::read(cases + "/model_tt_hand.txt")) < 0.005,
+              "band rows within 0.5% with the bank rows");
+    }
+
+    // the other way round: over 3% at 15 to 16 (coarse 0, vlo), under at 7 to 8
+    {
+        Analog analog(with_bank("bank_carry_15_over.txt"));
+        BankStep worst;
+        near(bank_lsb_share(analog, &worst), 1 - lsb(15) / 1.02, 1e-7, "bank LSB at the 15 to 16 carry");
+        check(worst.coarse == 0 && worst.band == 15 && worst.end == 0,
+              "worst step placed at coarse " + std::to_string(worst.coarse) + ", band " + std::to_string(worst.band) +
+                  ", end " + std::to_string(worst.end));
+        near(worst.vctrl_v, 0.8471, 1e-9, "worst step at vlo");
+        near(analog.ring_hz(0, 16, 0.842, 27) / analog.ring_hz(0, 15, 0.842, 27), lsb(15) / 1.02, 2e-6,
+             "ring step at the carry, vlo");
+    }
+
+    // missing, short or garbled bank rows
+    Table hand = Table::read(cases + "/model_tt_hand.txt");
+    throws([&] { bank_lsb_share(Analog(hand)); }, "no bank rows", "bank LSB without bank rows");
+    throws(
+        [&] {
+            Loop loop(hand, 12, 27);
+            forced_bank_steps(loop);
+        },
+        "no bank rows", "forced bank steps without bank rows");
+    throws([&] { with_bank("bank_garbled.txt"); }, "not a number: 8x", "garbled bank code");
+    throws([&] { Analog analog(with_bank("bank_missing_code.txt")); }, "no row at coarse 1, band 20",
+           "bank table without one code");
+    throws([&] { Analog analog(with_bank("bank_one_end.txt")); }, "coarse 0 has rows at 1 vctrl levels",
+           "bank table with one window end");
+    std::string text = text_of(cases + "/bank_carry_7_over.txt");
+    std::string cold;
+    std::istringstream lines(text);
+    for (std::string line; std::getline(lines, line);) cold += (line.rfind("27 ", 0) == 0 ? "-40" + line.substr(2) : line) + "\n";
+    throws([&] { Analog analog(Table::parse(text_of(cases + "/model_tt_hand.txt") + "\n" + cold, "cold")); },
+           "corner temperature", "bank rows away from the corner temperature");
 }
 
 void test_hand_table() {
     Table table = Table::read(cases + "/model_tt_hand.txt");
     Analog analog(table);
     // f = K (vreg - Vt)^1.3 / vreg / (1 + 0.0215 band): the period is linear in band
-    near(bank_lsb_share(analog), 0.0215 / 1.0215, 1e-6, "bank LSB of the hand table");
+    throws([&] { bank_lsb_share(analog); }, "no bank rows", "bank LSB of the hand table, which has no bank rows");
     // rows are reproduced, also through the regulator's offset at the ring's load
     check(band_row_error(analog, table) < 0.005, "band rows through the regulator within 0.5%");
     near(analog.ring_hz(3, 16, 0.895, 27), 6.58184e8, 1e3, "ring at a table row");
@@ -479,6 +557,7 @@ int main(int argc, char** argv) {
         test_tables();
         test_hand_table();
         test_bank_step_order();
+        test_bank_table();
         test_start_up();
         test_hooks();
     } catch (const std::exception& error) {

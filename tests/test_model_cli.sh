@@ -30,6 +30,8 @@ refuses "short row"       "$model" startup "$cases/model_short_row.txt"
 refuses "garbled number"  "$model" startup "$cases/model_garbled.txt"
 refuses "ratio 13"        "$model" startup "$cases/model_tt_hand.txt" --ratio 13
 refuses "figures from one temperature" "$model" figures "$cases/model_flat_ring.txt"
+refuses "figures without bank rows" "$model" figures "$cases/model_tt_hand.txt"
+grep -q "no bank table" "$work/err" || fail "figures without bank rows: message names the bank table"
 refuses "unknown option"  "$model" startup "$cases/model_tt_hand.txt" --speed 2
 refuses "step without vctrl" "$model" step "$cases/model_tt_hand.txt" --ratio 12 --coarse 1 --band 2 \
     --icp-sel 5 --step-s 1e-9 --step-at-s 1e-6 --stop-s 2e-6 --trace "$work/trace.txt"
