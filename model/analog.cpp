@@ -348,6 +348,11 @@ double Analog::ring_hz(int coarse, int band, double vreg, double temp) const {
     return ratio * std::max(0.0, interpolate({temps_[k - 1], temps_[k]}, {low, high}, temp));
 }
 
+const std::array<BankEnd, 2>& Analog::bank_at(int coarse) const {
+    if (bank_.empty()) throw TableError("the table has no bank rows");
+    return bank_.at(electrical(coarse));
+}
+
 double Analog::bank_ratio(int coarse, int band, double vreg) const {
     if (bank_.empty()) return 1;
     if (band < 0 || band >= bank_codes) throw TableError("bank code " + std::to_string(band) + " is not 0 to 31");

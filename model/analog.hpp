@@ -70,6 +70,7 @@ public:
     // bank table rows by coarse code, vlo end first; empty without a bank table
     bool has_bank() const { return !bank_.empty(); }
     const std::map<int, std::array<BankEnd, 2>>& bank() const { return bank_; }
+    const std::array<BankEnd, 2>& bank_at(int coarse) const;   // throws without a bank table
     double bank_ratio(int coarse, int band, double vreg) const;
     // Regulated rail at a held vctrl in the band runs, averaged over band codes.
     double vreg_at(int coarse, double vctrl, double temp) const;

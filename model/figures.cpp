@@ -196,7 +196,56 @@ Ramp run_ramp(const Table& table, int ratio, double start_c, double far_c, doubl
     return ramp;
 }
 
-double forced_bank_steps(Loop& loop) {
+namespace {
+
+// One forced bank step toward band + direction with the other comparator held
+// low, then the watch and the settling with both held low, so that tracking
+// leaves the band where the step put it.
+void forced_step(Loop& loop, int direction, double& peak) {
+    int band = loop.band();
+    loop.force_hi(direction < 0 ? Force::high : Force::low);
+    loop.force_lo(direction > 0 ? Force::high : Force::low);
+    bool moved = loop.run_until([&] { return loop.band() != band; }, 2e-6);
+    loop.force_hi(Force::low);
+    loop.force_lo(Force::low);
+    if (!moved) throw FigureError("bank step: the band did not move with a comparator held");
+    if (loop.band() - band != direction) throw FigureError("bank step: the band moved more than one code");
+    loop.on_edge([&](const Edge& edge) { peak = std::max(peak, std::fabs(edge.phase_error_s)); });
+    loop.run_time(step_watch_s);
+    loop.on_edge(nullptr);
+    loop.run_cycles(locked_settle);
+    require_lock(loop, "bank step");
+}
+
+// Largest bank table step between two codes that both lock inside the window
+// (vlo to vhi trip levels) at the loop's N, coarse code and temperature.
+BankStep worst_reachable_step(const Loop& loop) {
+    const Analog& analog = loop.analog();
+    int coarse = loop.coarse();
+    double temp = loop.temperature(), target = loop.n() * reference_hz;
+    WindowValues window = analog.window(temp, loop.supply());
+    auto locks = [&](int band) {
+        double low = analog.ring_hz(coarse, band, analog.rail(coarse, band, window.vlo_v, temp), temp);
+        double high = analog.ring_hz(coarse, band, analog.rail(coarse, band, window.vhi_v, temp), temp);
+        return low <= target && target <= high;
+    };
+    const auto& ends = analog.bank_at(coarse);
+    BankStep worst;
+    worst.band = -1;
+    for (int band = 0; band + 1 < int(ends[0].freq_hz.size()); ++band) {
+        if (!locks(band) || !locks(band + 1)) continue;
+        for (int end = 0; end < 2; ++end) {
+            const std::vector<double>& freq = ends[end].freq_hz;
+            double share = std::fabs(freq[band + 1] - freq[band]) / freq[band];
+            if (worst.band < 0 || share > worst.share) worst = BankStep{share, ends[end].vctrl_v, coarse, band, end};
+        }
+    }
+    return worst;
+}
+
+}  // namespace
+
+double forced_bank_steps(Loop& loop, BankStep* crossed) {
     if (!loop.analog().has_bank()) throw FigureError("bank step: the table has no bank rows");
     require_lock(loop, "bank step");
     double peak = 0;
@@ -216,6 +265,17 @@ double forced_bank_steps(Loop& loop) {
         loop.run_cycles(locked_settle);
         require_lock(loop, "bank step");
     }
+
+    // walk to the largest reachable step and across it both ways
+    BankStep worst = worst_reachable_step(loop);
+    if (crossed) *crossed = worst;
+    if (worst.band >= 0) {
+        while (loop.band() != worst.band) forced_step(loop, loop.band() < worst.band ? 1 : -1, peak);
+        forced_step(loop, 1, peak);
+        forced_step(loop, -1, peak);
+    }
+    loop.force_hi(Force::none);
+    loop.force_lo(Force::none);
     return peak;
 }
 

@@ -59,10 +59,20 @@ struct Ramp {
 // and ramp back.
 Ramp run_ramp(const Table& table, int ratio, double start_c, double far_c, double rate_c_per_s);
 
+// One bank step of the bank table, from band to band + 1
+struct BankStep {
+    double share = 0, vctrl_v = 0;
+    int coarse = 0, band = 0;
+    int end = 0;                // 0 at vlo, 1 at vhi
+};
+
 // Locked loop: one bank step down and one up, each asked for by holding a
-// comparator asserted until the band moves. Returns the peak |phase error|
-// within 2 us of either step. Throws without a bank table.
-double forced_bank_steps(Loop& loop);
+// comparator asserted until the band moves. The band is then walked, one
+// forced step at a time, to the largest step of the bank table between two
+// codes that both lock inside the window at this N, and stepped across it
+// both ways. Returns the peak |phase error| within 2 us of any step, and the
+// crossed pair in crossed when given. Throws without a bank table.
+double forced_bank_steps(Loop& loop, BankStep* crossed = nullptr);
 
 struct SupplyStep {
     double step_v = 0;
@@ -75,11 +85,6 @@ SupplyStep run_supply_step(const Table& table, int ratio, double step_v, double 
 
 // Largest |f(b + 1) - f(b)| / f(b) over the bank table's codes, coarse codes
 // and window ends. Throws without a bank table.
-struct BankStep {
-    double share = 0, vctrl_v = 0;
-    int coarse = 0, band = 0;   // step from band to band + 1
-    int end = 0;                // 0 at vlo, 1 at vhi
-};
 double bank_lsb_share(const Analog& analog, BankStep* worst = nullptr);
 
 // Largest relative difference between a band row's frequency and the model's

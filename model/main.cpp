@@ -265,8 +265,14 @@ int figures(const Options& options) {
         Sweep sweep = sweep_bandwidth(loop);
         print("bandwidth_mhz", sweep.bandwidth_hz / 1e6, "%.3f");
         print(("peaking_db_n" + std::to_string(ratio)).c_str(), sweep.peaking_db, "%.3f");
-        double forced = forced_bank_steps(loop);
+        BankStep crossed;
+        double forced = forced_bank_steps(loop, &crossed);
         print(("bank_step_error_forced_ns_n" + std::to_string(ratio)).c_str(), forced * 1e9, "%.3f");
+        if (crossed.band >= 0)
+            std::printf("bank_step_crossed_n%d = coarse %d, band %d to %d, %.3f %% at %s\n", ratio, crossed.coarse,
+                        crossed.band, crossed.band + 1, 100 * crossed.share, crossed.end ? "vhi" : "vlo");
+        else
+            std::printf("bank_step_crossed_n%d = none, no two adjacent codes lock inside the window\n", ratio);
         forced_error = std::max(forced_error, forced);
         worst_peaking = std::max(worst_peaking, sweep.peaking_db);
         if (ratio == highest_ratio) {

@@ -411,6 +411,25 @@ void test_bank_table() {
              "ring step at the carry, vlo");
     }
 
+    // forced steps walk to the largest step that locks on both sides at N = 12 (coarse 1, band 2)
+    double peaks[2];
+    for (int carry = 0; carry < 2; ++carry) {
+        Loop loop(with_bank(carry ? "bank_carry_2_over.txt" : "bank_carry_7_over.txt"), 12, 27);
+        start_up(loop);
+        loop.run_cycles(2000);
+        check(loop.coarse() == 1 && loop.band() == 2, "hand table locks at coarse 1, band 2");
+        BankStep crossed;
+        peaks[carry] = forced_bank_steps(loop, &crossed);
+        int band = carry ? 2 : 0;
+        check(crossed.coarse == 1 && crossed.band == band && loop.band() == band,
+              "forced steps cross coarse " + std::to_string(crossed.coarse) + ", band " +
+                  std::to_string(crossed.band) + " and end at band " + std::to_string(loop.band()));
+        near(crossed.share, carry ? 1 - 0.98 * lsb(2) : 1 - lsb(0), 1e-7, "share of the crossed step");
+    }
+    check(peaks[1] > 1.5 * peaks[0], "phase error after the 3.98% step (" + std::to_string(peaks[1] * 1e9) +
+                                         " ns) over 1.5 times that after 2.1% (" + std::to_string(peaks[0] * 1e9) +
+                                         " ns)");
+
     // missing, short or garbled bank rows
     Table hand = Table::read(cases + "/model_tt_hand.txt");
     throws([&] { bank_lsb_share(Analog(hand)); }, "no bank rows", "bank LSB without bank rows");
