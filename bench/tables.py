@@ -35,9 +35,12 @@ VREG_DRIFT     = 1e-3             # largest vreg move inside a measured level
 
 # bank runs: every code in one transient a coarse code, at the corner's own temperature
 # The first whole period after a switch ran up to 0.7% long and the next one
-# within 0.02% (tt, 27 C, coarse 0), so BANK_SKIP leaves out the first.
+# within 0.02% (tt, 27 C, coarse 0), so BANK_SKIP leaves out the first. After
+# vctrl stepped from vlo to vhi, vreg still moved 2.3 mV over the first code
+# 20 ns later (ss, 125 C, coarse 3), where the band runs needed 40 ns.
 BANK_CODES     = 32
 BANK_SKIP      = 1.5              # periods after a switch, see below
+BANK_SETTLE    = 60e-9            # at each end's first code, see below
 BANK_PERIODS   = 2                # whole periods measured a code
 BANK_MARGIN    = 1.1              # on the period predicted from the band rows
 BANK_EDGE      = 50e-12           # band bit edges
@@ -745,7 +748,7 @@ def bank_schedule(periods):
 
     periods[end][code] is in seconds, end 0 at vlo and 1 at vhi. Returns the
     steps (end, code, switch, measure_start, measure_stop) and the stop time.
-    The first code at each end settles for LEVEL_SETTLE, every later one skips
+    The first code at each end settles for BANK_SETTLE, every later one skips
     BANK_SKIP periods, and each is measured over BANK_PERIODS + 1 periods, so
     that BANK_PERIODS whole ones fall inside at any phase.
     """
@@ -753,7 +756,7 @@ def bank_schedule(periods):
     steps, now = [], 0.0
     for k, (end, code) in enumerate(order):
         cycle = BANK_MARGIN * periods[end][code]
-        settle = LEVEL_SETTLE if k == 0 or order[k - 1][0] != end else BANK_EDGE + BANK_SKIP * cycle
+        settle = BANK_SETTLE if k == 0 or order[k - 1][0] != end else BANK_EDGE + BANK_SKIP * cycle
         begin = now + settle
         stop = begin + (BANK_PERIODS + 1) * cycle
         steps.append((end, code, now, begin, stop))

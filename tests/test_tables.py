@@ -417,7 +417,7 @@ class Bank(unittest.TestCase):
         self.assertEqual(stop, steps[-1][4])
         for k, (end, code, switch, begin, finish) in enumerate(steps):
             cycle = tables.BANK_MARGIN * periods[end][code]
-            settle = tables.LEVEL_SETTLE if k in (0, 32) else tables.BANK_EDGE + tables.BANK_SKIP * cycle
+            settle = tables.BANK_SETTLE if k in (0, 32) else tables.BANK_EDGE + tables.BANK_SKIP * cycle
             self.assertAlmostEqual(begin - switch, settle, delta=1e-15)
             self.assertAlmostEqual(finish - begin, (tables.BANK_PERIODS + 1) * cycle, delta=1e-15)
             if k:
