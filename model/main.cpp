@@ -268,11 +268,12 @@ int figures(const Options& options) {
         BankStep crossed;
         double forced = forced_bank_steps(loop, &crossed);
         print(("bank_step_error_forced_ns_n" + std::to_string(ratio)).c_str(), forced * 1e9, "%.3f");
+        // the band first, so that the figure's value is a number
         if (crossed.band >= 0)
-            std::printf("bank_step_crossed_n%d = coarse %d, band %d to %d, %.3f %% at %s\n", ratio, crossed.coarse,
-                        crossed.band, crossed.band + 1, 100 * crossed.share, crossed.end ? "vhi" : "vlo");
+            std::printf("bank_step_crossed_n%d = %d (band %d to %d, coarse %d, %.3f %% at %s)\n", ratio, crossed.band,
+                        crossed.band, crossed.band + 1, crossed.coarse, 100 * crossed.share, crossed.end ? "vhi" : "vlo");
         else
-            std::printf("bank_step_crossed_n%d = none, no two adjacent codes lock inside the window\n", ratio);
+            std::printf("bank_step_crossed_n%d = none (no two adjacent codes lock inside the window)\n", ratio);
         forced_error = std::max(forced_error, forced);
         worst_peaking = std::max(worst_peaking, sweep.peaking_db);
         if (ratio == highest_ratio) {
@@ -329,8 +330,9 @@ int figures(const Options& options) {
     print("band_row_error_pct", 100 * band_row_error(analog, table), "%.3f");
     BankStep worst_step;
     print("bank_lsb_pct", 100 * bank_lsb_share(analog, &worst_step), "%.3f");
-    std::printf("bank_lsb_worst = coarse %d, band %d to %d, %s (vctrl %.4f V, %g C)\n", worst_step.coarse,
-                worst_step.band, worst_step.band + 1, worst_step.end ? "vhi" : "vlo", worst_step.vctrl_v, corner);
+    std::printf("bank_lsb_worst = %d (band %d to %d, coarse %d, %s, vctrl %.4f V, %g C)\n", worst_step.band,
+                worst_step.band, worst_step.band + 1, worst_step.coarse, worst_step.end ? "vhi" : "vlo",
+                worst_step.vctrl_v, corner);
     print("lock_time_us", lock_time_s * 1e6, "%.2f");
 
     // jitter estimate at N = 12, corner temperature
