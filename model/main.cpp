@@ -290,6 +290,8 @@ int figures(const Options& options) {
         if (!missing.empty())
             throw FigureError(options.table + ": no rows at " + std::to_string(int(temp)) + " C in" + missing);
     }
+    if (!analog.has_bank())
+        throw FigureError(options.table + ": no bank table, so bank_lsb_pct and bank_step_error_ns cannot be measured");
     double worst_peaking = -1e9;
     bool complete = true;
 
@@ -313,8 +315,15 @@ int figures(const Options& options) {
         Sweep sweep = sweep_bandwidth(loop);
         print("bandwidth_mhz", sweep.bandwidth_hz / 1e6, "%.3f");
         print(("peaking_db_n" + std::to_string(ratio)).c_str(), sweep.peaking_db, "%.3f");
-        double forced = forced_bank_steps(loop);
+        BankStep crossed;
+        double forced = forced_bank_steps(loop, &crossed);
         print(("bank_step_error_forced_ns_n" + std::to_string(ratio)).c_str(), forced * 1e9, "%.3f");
+        // the band first, so that the figure's value is a number
+        if (crossed.band >= 0)
+            std::printf("bank_step_crossed_n%d = %d (band %d to %d, coarse %d, %.3f %% at %s)\n", ratio, crossed.band,
+                        crossed.band, crossed.band + 1, crossed.coarse, 100 * crossed.share, crossed.end ? "vhi" : "vlo");
+        else
+            std::printf("bank_step_crossed_n%d = none (no two adjacent codes lock inside the window)\n", ratio);
         forced_error = std::max(forced_error, forced);
         worst_peaking = std::max(worst_peaking, sweep.peaking_db);
         if (ratio == highest_ratio) {
@@ -371,8 +380,9 @@ int figures(const Options& options) {
     print("band_row_error_pct", 100 * band_row_error(analog, table), "%.3f");
     BankStep worst_step;
     print("bank_lsb_pct", 100 * bank_lsb_share(analog, &worst_step), "%.3f");
-    std::printf("bank_lsb_worst = %g C, coarse %d, band %d to %d, vctrl %.4f V\n", worst_step.temp_c, worst_step.coarse,
-                worst_step.band, worst_step.band + 1, worst_step.vctrl_v);
+    std::printf("bank_lsb_worst = %d (band %d to %d, coarse %d, %s, vctrl %.4f V, %g C)\n", worst_step.band,
+                worst_step.band, worst_step.band + 1, worst_step.coarse, worst_step.end ? "vhi" : "vlo",
+                worst_step.vctrl_v, corner);
     print("lock_time_us", lock_time_s * 1e6, "%.2f");
 
     // jitter estimate at N = 12, corner temperature
