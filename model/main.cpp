@@ -326,10 +326,8 @@ int figures(const Options& options) {
             std::printf("bank_step_crossed_n%d = none (no two adjacent codes lock inside the window)\n", ratio);
         forced_error = std::max(forced_error, forced);
         worst_peaking = std::max(worst_peaking, sweep.peaking_db);
-        if (ratio == highest_ratio) {
-            lock_time_s = lock_s;
-            jitter_point = point;
-        }
+        lock_time_s = std::max(lock_time_s, lock_s);
+        if (ratio == highest_ratio) jitter_point = point;
         std::fflush(stdout);
     }
 
