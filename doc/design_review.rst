@@ -319,9 +319,15 @@ is not built yet names its open item in signoff/pending.
    * - V4
      - The model's bank rows see three codes of 32, so no carry step is judged.
      - moderate
-     - Not built yet.
-     - Open. The split's start trim takes out the same interpolation error (+0.47% at
-       tt, coarse 3, band 14).
+     - The model bench sweeps every bank code at coarse 0, 1 and 3 at both trip levels
+       at the corner's temperature. bank_lsb is read from those rows, and the model's
+       ring is corrected by them at every code, so the forced bank steps walk to the
+       largest table step that locks and cross it both ways.
+     - bank_lsb and bank_step_error rows (model bench), known-answer tests in
+       tests/test_model.cpp (a carry step over 3% and one under, in both orders). With
+       the band-4 fault in, bank_lsb is 4.051% at tt (model bench on a patched copy,
+       outside CI, so the fault's CI rerun stays on band_overlap alone); bank_step_error
+       stays under its limit there (2.876 ns).
    * - V5
      - The vco bench picks the supply-step code with its own copy of the search.
      - moderate

@@ -810,6 +810,31 @@ events, so the mixed steps ran slower than the whole transistor loop.
      - The filter reads every line of the log.
      - Deck titles avoid the word.
 
+   * - bank_lsb and bank_step_error were read off a quadratic through bank codes 0, 16
+       and 31, so no carry step was judged, and the planted band-4 fault (code 16 below
+       code 15) passed both rows.
+     - The band table held three codes of 32.
+     - A bank table of every code at coarse 0, 1 and 3 at both trip levels, at the
+       corner's temperature (bench/tables.py), from which bank_lsb is read and by which
+       the ring's frequency is corrected at every code. With the band-4 fault in,
+       bank_lsb is 4.051% at tt (model bench on a patched copy, not in CI).
+   * - A code's frequency read from out0 in the bank sweep was up to 1% off.
+     - The buffer output crosses mid-rail within one 33 ps time step.
+     - Periods are taken where a minus c crosses zero.
+   * - The bank sweep stopped with "scale does not increase".
+     - wrdata's default 8 digits printed two points 1e-14 s apart as one time.
+     - The bank deck sets numdgt=12. The band runs keep the default and have not met it.
+   * - At ss, 125 C, coarse 3, vreg still moved 2.3 mV 20 ns after the step to vhi.
+     - The regulator at the corner's lightest load.
+     - 60 ns of settling at the first code of each end.
+   * - The first whole period after a band switch ran up to 0.7% long.
+     - The ring and regulator settle to the new load.
+     - 1.5 periods are skipped after each switch, and two are measured.
+   * - The forced bank steps stayed near the locked code and never crossed a carry.
+     - Every N locks near the low codes at the corner tables (N = 8 at band 2 at tt).
+     - The forced steps walk to the largest table step between two codes that both lock
+       inside the window and cross it both ways.
+
 8 Jitter estimate
 -----------------
 
