@@ -50,7 +50,7 @@ STOP_TIME      = 7.0e-6
 
 # vctrl is compared 1 ns before each reference edge, clear of the pump pulses
 SAMPLE_LEAD     = 1e-9
-PULLIN_FIGURES  = ("pullin_cycles", "pullin_move_mv", "model_error_pullin_at_us", "model_error_pullin_pct")
+PULLIN_FIGURES  = ("pullin_cycles", "pullin_step_mv", "model_error_pullin_at_us", "model_error_pullin_pct")
 STEP_FIGURES    = ("compared_cycles", "model_error_step_at_us", "model_error_step_pct")
 
 # detector and pump runs at the preset
@@ -516,15 +516,44 @@ def logic_figures(body, vdd):
     return found
 
 
+def filter_caps(table_path):
+    """C1 and C2 of the table's filter row at its corner temperature; a missing row or column fails."""
+    columns, rows, corner = None, [], None
+    for line in Path(table_path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "param" and len(words) == 3 and words[1] == "corner_temp_c":
+            corner = float(words[2])
+        elif words[0] == "table":
+            columns = words[2:] if words[1] == "filter" else None
+        elif columns is not None:
+            if len(words) != len(columns):
+                raise BenchError(f"{table_path}: filter row '{line.strip()}' does not match its columns")
+            rows.append(dict(zip(columns, map(float, words))))
+    if corner is None or not rows or not {"temp_c", "c1_f", "c2_f"} <= set(rows[0]):
+        raise BenchError(f"{table_path}: no filter row with temp_c, c1_f and c2_f, or no corner_temp_c")
+    row = min(rows, key=lambda row: abs(row["temp_c"] - corner))
+    return row["c1_f"], row["c2_f"]
+
+
+def release_level(state, table_path):
+    """The filter's charge level at the release, the level that sets the frequency step."""
+    c1, c2 = filter_caps(table_path)
+    return (c1 * state["zero_release_v"] + c2 * state["vctrl_release_v"]) / (c1 + c2)
+
+
 def model_comparison(vdd, folder, table_path, state, step_time, stop, pullin=True):
     """reif_model step from the codes, vctrl and C1 plate at the release, against a run's loop.txt.
 
     state holds release_at_s, vctrl_release_v, zero_release_v, the release_NAME
     codes and, for the pull-in, lock_at_s, as the settling and whole-loop decks
     echo them. Time zero of both runs is the release. The pull-in figure
-    compares vctrl 1 ns before each reference edge from the release to lock,
-    the step figure the phase error after the step, and model_error_pct is the
-    worse of the two (the step figure alone when pullin is false).
+    compares vctrl 1 ns before each reference edge from the release to lock, as
+    a share of the frequency step (the filter's charge level at the release less
+    the transistor run's vctrl at lock). The step figure compares the phase
+    error after the step, and model_error_pct is the worse of the two (the step
+    figure alone when pullin is false).
     """
     if not MODEL.exists():
         raise BenchError(f"no {MODEL.relative_to(ROOT)}; run make all")
@@ -556,7 +585,8 @@ def model_comparison(vdd, folder, table_path, state, step_time, stop, pullin=Tru
     found = {}
     if pullin:
         code, text, error = run_tool(MEASURE, "pullin", folder / "transistor_vctrl.txt", vctrl_trace,
-                                     "--until", state["lock_at_s"] - release, "--period", PERIOD)
+                                     "--until", state["lock_at_s"] - release, "--period", PERIOD,
+                                     "--release-v", f"{release_level(state, table_path):.6f}")
         if code:
             raise BenchError(f"model comparison on the pull-in: {error}")
         found |= comparison_figures(text, PULLIN_FIGURES)

@@ -39,22 +39,32 @@ check "missing trace fails" $? 2
 "$tool" compare "$cases/loop_trace_transistor.txt" "$cases/loop_trace_model.txt" --step 1e-9 --step-at 100e-9 >/dev/null 2>&1
 check "missing option fails" $? 2
 
-# pull-in: 60 mV over 400 ns from the release, lock at 500 ns
-pullin() { "$tool" pullin "$cases/loop_trace_vctrl_$1.txt" "$cases/loop_trace_vctrl_$2.txt" --until 500e-9 --period 20e-9; }
+# pull-in: 60 mV over 400 ns from the release, lock at 500 ns; the release
+# level is each first trace's own first point
+pullin() { "$tool" pullin "$cases/loop_trace_vctrl_$1.txt" "$cases/loop_trace_vctrl_$2.txt" --until 500e-9 --period 20e-9 \
+               --release-v "${3:-0.98}"; }
 check "identical pull-ins" "$(pullin transistor transistor | figure model_error_pullin_pct)" 0.000
-check "pull-in move" "$(pullin transistor model | figure pullin_move_mv)" 60.000
+check "pull-in step" "$(pullin transistor model | figure pullin_step_mv)" 60.000
 check "pull-in points" "$(pullin transistor model | figure pullin_cycles)" 26
 # 3 mV and the 0.5 ns grid offset on the 0.15 mV/ns slope
 check "3 mV off is 5.125%" "$(pullin transistor model | figure model_error_pullin_pct)" 5.125
-check "3 mV off, other order" "$(pullin model transistor | figure model_error_pullin_pct)" 5.125
+check "3 mV off, other order" "$(pullin model transistor 0.983 | figure model_error_pullin_pct)" 5.125
 check "pull-in the wrong way" "$(pullin transistor reversed | figure model_error_pullin_pct)" 200.000
+# a release level 60 mV above the first point doubles the scale, halving the share
+check "release level sets the scale" "$(pullin transistor model 1.04 | figure model_error_pullin_pct)" 2.563
 pullin transistor garbled >/dev/null 2>&1
 check "garbled pull-in fails" $? 2
 pullin transistor short >/dev/null 2>&1
 check "pull-in ending before lock fails" $? 2
 pullin transistor no_such_file >/dev/null 2>&1
 check "missing pull-in trace fails" $? 2
-"$tool" pullin "$cases/loop_trace_vctrl_transistor.txt" "$cases/loop_trace_vctrl_model.txt" --period 20e-9 >/dev/null 2>&1
+"$tool" pullin "$cases/loop_trace_vctrl_transistor.txt" "$cases/loop_trace_vctrl_model.txt" --until 500e-9 \
+    --period 20e-9 >/dev/null 2>&1
+check "pull-in without release level fails" $? 2
+pullin transistor transistor 0.92 >/dev/null 2>&1
+check "pull-in with no step fails" $? 2
+"$tool" pullin "$cases/loop_trace_vctrl_transistor.txt" "$cases/loop_trace_vctrl_model.txt" --period 20e-9 \
+    --release-v 0.98 >/dev/null 2>&1
 check "pull-in without lock time fails" $? 2
 
 # vctrl 1 ns ahead of reference edges at 10 and 30 ns, 0.9 V + 1 mV/ns

@@ -187,5 +187,51 @@ class LogicDeck(unittest.TestCase):
         self.assertLess(deck.index(loop.KEEP_TRTOL), deck.index("tran "))
 
 
+FILTER_TABLE = """param corner_temp_c 125
+table filter temp_c r_ohm c1_f c2_f
+-40 7600 1.0e-10 1.0e-12
+125 8400 1.2e-10 2.0e-12
+table divider temp_c delay_s
+125 6e-10
+"""
+
+
+class ReleaseLevel(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def table(self, text):
+        path = self.folder / "table.txt"
+        path.write_text(text)
+        return path
+
+    def test_caps_at_the_corner_temperature(self):
+        self.assertEqual(loop.filter_caps(self.table(FILTER_TABLE)), (1.2e-10, 2.0e-12))
+
+    def test_level_weights_the_plate_by_c1(self):
+        # 30 mV between plate and vctrl, C1 60 times C2: the level is 30/61 mV under the plate
+        state = {"zero_release_v": 0.948, "vctrl_release_v": 0.918}
+        level = loop.release_level(state, self.table(FILTER_TABLE))
+        self.assertAlmostEqual(level, 0.948 - 0.030 / 61, places=12)
+        swapped = {"zero_release_v": 0.918, "vctrl_release_v": 0.948}
+        self.assertAlmostEqual(loop.release_level(swapped, self.table(FILTER_TABLE)), 0.918 + 0.030 / 61,
+                               places=12)
+
+    def test_missing_filter_table_fails(self):
+        with self.assertRaises(loop.BenchError):
+            loop.filter_caps(self.table(FILTER_TABLE.replace("table filter", "table other")))
+
+    def test_missing_corner_fails(self):
+        with self.assertRaises(loop.BenchError):
+            loop.filter_caps(self.table(FILTER_TABLE.replace("param corner_temp_c 125\n", "")))
+
+    def test_garbled_filter_row_fails(self):
+        with self.assertRaises(loop.BenchError):
+            loop.filter_caps(self.table(FILTER_TABLE.replace("125 8400 1.2e-10 2.0e-12", "125 8400 1.2e-10")))
+
+
 if __name__ == "__main__":
     unittest.main()

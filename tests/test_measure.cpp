@@ -441,11 +441,11 @@ void test_pullin() {
     const double until = 800e-9, period = 20e-9, move = 0.06;
     const auto base = pull_in(0.98, move);
     auto pct = [&](const reif::Trace& a, const reif::Trace& b) {
-        return reif::compare_pullin(a, b, until, period).worst_pct;
+        return reif::compare_pullin(a, b, until, period, a.value.front()).worst_pct;
     };
     near("identical pull-ins differ by 0", pct(base, base), 0, 1e-12);
-    const auto result = reif::compare_pullin(base, base, until, period);
-    near("move is the first point less the last", result.move, move, 1e-12);
+    const auto result = reif::compare_pullin(base, base, until, period, 0.98);
+    near("the step is the release level less the level at lock", result.step, move, 1e-12);
     check("points from the release to lock", result.cycles == 41);
 
     // model a step behind the transistors, 2 ns against 1.5 ns ahead of the edge
@@ -472,8 +472,28 @@ void test_pullin() {
     late_bump.value[30] += 0.3 * move;
     near("worst early difference", pct(base, early_bump), 30, 1e-9);
     near("worst late difference", pct(late_bump, base), 30, 1e-9);
-    near("time of the worst pull-in point", reif::compare_pullin(base, late_bump, until, period).worst_time,
+    near("time of the worst pull-in point", reif::compare_pullin(base, late_bump, until, period, 0.98).worst_time,
          base.time[30], 1e-15);
+
+    // A release with the plate 30 mV above vctrl: vctrl jumps up 21 mV, falls
+    // to 17 mV under its lock level and comes back. The scale is the plate's
+    // 40 mV from the lock level, not vctrl's 10 mV net move.
+    auto swing = base;
+    for (size_t k = 0; k < swing.value.size(); ++k) {
+        const double t = swing.time[k];
+        swing.value[k] = t < 0 ? 0.918 : t < 60e-9 ? 0.939 : t < 300e-9 ? 0.891 : 0.908;
+    }
+    const auto swing_result = reif::compare_pullin(swing, swing, until, period, 0.948);
+    near("step from the release level", swing_result.step, 0.040, 1e-12);
+    auto swing_off = swing;
+    swing_off.value[10] += 0.004;
+    auto swing_pct = [&](const reif::Trace& a, const reif::Trace& b) {
+        return reif::compare_pullin(a, b, until, period, 0.948).worst_pct;
+    };
+    near("4 mV over the 40 mV step is 10%", swing_pct(swing, swing_off), 10, 1e-9);
+    near("same, other order", swing_pct(swing_off, swing), 10, 1e-9);
+    throws("a release level at the lock level fails",
+           [&] { reif::compare_pullin(swing, swing, until, period, 0.908); });
 
     // points after lock do not count
     auto after = base;
@@ -500,7 +520,7 @@ void test_pullin() {
     throws("no point before the release fails, model", [&] { pct(base, late_start); });
     const auto flat = pull_in(0.98, 0);
     throws("a flat transistor trace fails", [&] { pct(flat, base); });
-    throws("lock within a cycle fails", [&] { reif::compare_pullin(base, base, 10e-9, period); });
+    throws("lock within a cycle fails", [&] { reif::compare_pullin(base, base, 10e-9, period, 0.98); });
 
     // vctrl trace files
     std::istringstream good("time_s vctrl_v\n-1.5e-9 0.98\n1.85e-8 0.975\n");

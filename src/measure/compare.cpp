@@ -127,7 +127,7 @@ Trace sample_before(const std::vector<double>& time, const std::vector<double>& 
     return trace;
 }
 
-PullIn compare_pullin(const Trace& a, const Trace& b, double until, double period) {
+PullIn compare_pullin(const Trace& a, const Trace& b, double until, double period, double release_level) {
     if (!(period > 0) || !(until > period)) throw std::runtime_error("bad pull-in arguments");
     const auto in_a = span(a, -period, until);
     const auto in_b = span(b, -period, until);
@@ -143,14 +143,14 @@ PullIn compare_pullin(const Trace& a, const Trace& b, double until, double perio
                                  " cycles in the pull-in");
 
     PullIn result;
-    result.move = a.value[in_a.front()] - a.value[in_a.back()];
-    if (!(std::fabs(result.move) > 0)) throw std::runtime_error("trace a does not move over the pull-in");
+    result.step = release_level - a.value[in_a.back()];
+    if (!(std::fabs(result.step) > 0)) throw std::runtime_error("no frequency step between the release and lock");
     for (size_t k = 0; k < in_a.size(); ++k) {
         const size_t i = in_a[k], j = in_b[k];
         if (std::fabs(a.time[i] - b.time[j]) > period / 4)
             throw std::runtime_error("points at " + std::to_string(a.time[i] * 1e6) + " and " +
                                      std::to_string(b.time[j] * 1e6) + " us do not pair");
-        const double pct = std::fabs(a.value[i] - b.value[j]) / std::fabs(result.move) * 100;
+        const double pct = std::fabs(a.value[i] - b.value[j]) / std::fabs(result.step) * 100;
         if (pct > result.worst_pct) {
             result.worst_pct = pct;
             result.worst_time = a.time[i];

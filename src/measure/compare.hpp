@@ -39,17 +39,20 @@ Trace sample_before(const std::vector<double>& time, const std::vector<double>& 
                     const std::vector<double>& edges, double before, double origin);
 
 struct PullIn {
-    double worst_pct = 0;          // largest |a - b| as a share of |move|
+    double worst_pct = 0;          // largest |a - b| as a share of step
     double worst_time = 0;         // s, sample of trace a
-    double move = 0;               // V, a's first point less its last
+    double step = 0;               // V, release level less a's last point
     int cycles = 0;                // points compared
 };
 
 // Compares vctrl traces from the last point before time zero (the release)
 // to the last point at or before until (lock). Trace a is the transistor
-// run, whose move over that span is the scale. Every cycle must be in both
-// traces, one point each and paired within a quarter period, or the call
-// throws; so does a span with no move.
-PullIn compare_pullin(const Trace& a, const Trace& b, double until, double period);
+// run. The scale is the frequency step in volts: release_level, the filter's
+// charge level at the release ((C1 plate + C2 vctrl) / (C1 + C2)), less a's
+// level at lock. vctrl alone is a poor scale, because the preset holds it at
+// the tap while the plate still lags, and it jumps to the plate at release.
+// Every cycle must be in both traces, one point each and paired within a
+// quarter period, or the call throws; so does a zero step.
+PullIn compare_pullin(const Trace& a, const Trace& b, double until, double period, double release_level);
 
 }  // namespace reif

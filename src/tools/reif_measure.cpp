@@ -139,10 +139,11 @@ int run(const Options& options) {
     if (options.command == "pullin") {
         const auto a = reif::read_trace_file(options.file);
         const auto b = reif::read_trace_file(options.second);
-        const auto result = reif::compare_pullin(a, b, options.get("until"), options.get("period"));
-        std::printf("pullin_cycles = %d\npullin_move_mv = %.3f\nmodel_error_pullin_at_us = %.4f\n"
+        const auto result = reif::compare_pullin(a, b, options.get("until"), options.get("period"),
+                                                  options.get("release-v"));
+        std::printf("pullin_cycles = %d\npullin_step_mv = %.3f\nmodel_error_pullin_at_us = %.4f\n"
                     "model_error_pullin_pct = %.3f\n",
-                    result.cycles, result.move * 1e3, result.worst_time * 1e6, result.worst_pct);
+                    result.cycles, result.step * 1e3, result.worst_time * 1e6, result.worst_pct);
         return 0;
     }
     throw std::runtime_error("unknown command " + options.command);
