@@ -619,17 +619,24 @@ def comparison_figures(text, names):
     return {name: found[name] for name in names}
 
 
+def lock_and_end_figures(state):
+    """Lock time after reset and after the release, and the logic's codes and levels at the end of the run."""
+    figures = {}
+    if state["lock_seen"] == 1:
+        figures["lock_asserted_us"] = state["lock_at_s"] * 1e6
+        figures["lock_after_release_us"] = (state["lock_at_s"] - state["release_at_s"]) * 1e6
+    for name in ("coarse", "band", "icp_sel", "n", "pre", "pump_en", "div_rstb", "lock", "cal_fail"):
+        figures[f"{name}_end"] = int(state[f"final_{name}"])
+    return figures
+
+
 def logic_state(state, presets, stop):
     """Release and lock figures, and the reasons the logic's state fails the run."""
     release = state["release_at_s"]
     if not 0 < release <= LATEST_RELEASE:
         raise BenchError(f"the logic released at {release * 1e6:.3f} us, not by {LATEST_RELEASE * 1e6:.2f} us")
     figures = {"release_us": release * 1e6, "vctrl_release_v": state["vctrl_release_v"]}
-    if state["lock_seen"] == 1:
-        figures["lock_asserted_us"] = state["lock_at_s"] * 1e6
-        figures["lock_after_release_us"] = (state["lock_at_s"] - release) * 1e6
-    for name in ("coarse", "band", "icp_sel", "n", "pre", "pump_en", "div_rstb", "lock", "cal_fail"):
-        figures[f"{name}_end"] = int(state[f"final_{name}"])
+    figures |= lock_and_end_figures(state)
 
     failures = []
     if state["lock_seen"] != 1:

@@ -621,11 +621,7 @@ def logic_state(state, step_time):
                "zero_release_v": state["zero_release_v"], "step_us": step_time * 1e6}
     for name in loop.RELEASE_GROUPS:
         figures[f"{name}_release"] = int(state[f"release_{name}"])
-    if state["lock_seen"] == 1:
-        figures["lock_asserted_us"] = state["lock_at_s"] * 1e6
-        figures["lock_after_release_us"] = (state["lock_at_s"] - release) * 1e6
-    for name in ("coarse", "band", "icp_sel", "n", "pre", "pump_en", "div_rstb", "lock", "cal_fail"):
-        figures[f"{name}_end"] = int(state[f"final_{name}"])
+    figures |= loop.lock_and_end_figures(state)
 
     failures = []
     if state["lock_seen"] != 1:

@@ -827,8 +827,10 @@ build/verilated. The commands are:
    * - reif_model startup TABLE --ratio N
      - the logic's presets and lock time
    * - reif_model step TABLE --ratio N --coarse C --band B --icp-sel S --vctrl V
-       --step-s S --step-at-s T --stop-s T --trace FILE
-     - phase error a reference cycle after a step from presets
+       [--plate V] --step-s S --step-at-s T --stop-s T --trace FILE
+       [--vctrl-trace FILE --before-s T]
+     - phase error a reference edge from a release at the given codes, vctrl and C1
+       plate, with a reference phase step, and vctrl T before each reference edge
    * - reif_model gain TABLE --ratio N
      - bandwidth against icp_sel, and GAIN_K for 3.2 MHz
 

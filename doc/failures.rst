@@ -659,6 +659,34 @@ events, so the mixed steps ran slower than the whole transistor loop.
      - The transistor runs trim vctrl to the ring's own 600 MHz within 3e-4 before the
        release (-1.84 mV at tt, +1.27 mV at ff, two trims each).
 
+   * - The loop bench started vctrl and C1 at the model's lock point with pre held at
+       00, so the product's release and its pull-in never ran on transistors.
+     - The logic ran in manual mode with its waits cut, and the blocks were started
+       settled.
+     - The split's settling run starts from reset with the product's logic in auto
+       mode, which drives bias_en, ldo_en and pre into the transistor blocks, and runs
+       through search, gain counts, release, pull-in and lock to the step. The split
+       serves at tt, ss and ff.
+   * - reif_model step repeated a reference edge during a pull-in, and the comparison
+       refused the trace.
+     - Two divided edges paired with one reference edge at a cycle slip. Runs that
+       start in lock never slip.
+     - One line per reference edge, with the nearer divided edge.
+   * - A 1 ns step cap in the settling run raised lock_error from 9.42 to 15.40 ps and
+       the pull-in's model error from 7.21 to 10.53% at tt (old logic).
+     - The cap sets the pump pulses' resolution.
+     - The 200 ps cap stays.
+   * - With the release from vmid, the pull-in's model error read 73.8% at ss, as a
+       share of vctrl's net move over the pull-in (8.2 mV).
+     - The preset moves vctrl to the release tap 0.4 us before the release while C1's
+       plate lags behind 8 kOhm (0.948 V against vctrl at 0.9185 V at ss). At release
+       vctrl jumps toward the plate and swings 30 mV before it settles, so its net move
+       is not the frequency step.
+     - The scale is the frequency step, from the filter's charge level at the release
+       ((C1 plate + C2 vctrl) / (C1 + C2)) to vctrl at lock: 16.1% at ss on the same
+       run. The largest difference is the model's trough, 6.1 mV deeper than the
+       transistors' 0.26 us after the release, which is not traced yet.
+
 6 Control logic (reif_ctrl)
 ---------------------------
 
