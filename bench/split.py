@@ -54,7 +54,7 @@ RUN_CYCLES      = 10
 PHASE_OFFSET    = 100e-12
 RING_START      = 3              # reference cycles before the release
 TRANSISTOR_STEP = loop.MAX_STEP
-TRIM_RUNS       = 3
+TRIM_RUNS       = 5               # a reading scatters by about 4e-4, near the tolerance
 
 # The free-running ring's frequency is taken from 40 ns to the release. In
 # alignment runs at ff (extracted ring) it still moved by about 1e-4 over
@@ -62,6 +62,11 @@ TRIM_RUNS       = 3
 # a reference cycle.
 FREE_FROM       = 40e-9
 TRIM_TOLERANCE  = 3e-4
+
+# out0's periods on the 33 ps grid scatter by about 0.8% from cycle to cycle
+# (alignment run at tt, b3bcb28), so 30 ns of them read the ring to about 4e-4,
+# and a secant over a smaller change once fell at tt.
+TRIM_RESOLUTION = 1e-3
 
 # The first two cycles after the release carry the pump enable's kick on
 # vctrl (0.8 mV in the lock run at tt, which moved the divided edge by 40 ps),
@@ -1029,13 +1034,15 @@ def trim_start(measure, start, fits, coarse, band):
         if attempt == TRIM_RUNS:
             break
 
-        # the table's slope first, then the secant through the last two runs
-        if len(tried) == 1:
+        # The table's slope first, then the secant through the last two runs.
+        # A change within TRIM_RESOLUTION takes the table's slope again.
+        (v0, f0), (v1, f1) = tried[-2:] if len(tried) > 1 else (tried[0], tried[0])
+        if len(tried) == 1 or abs(f1 - f0) <= TRIM_RESOLUTION * loop.TARGET_HZ:
             shift = trim_volts(fits, coarse, band, start["vreg_end_v"], hz)
         else:
-            (v0, f0), (v1, f1) = tried[-2:]
             if not (f1 - f0) / (v1 - v0) > 0:
-                raise BenchError("the transistor ring's frequency does not rise with vctrl between trims")
+                runs = ", ".join(f"{volts:.6f} V {hz / 1e6:.3f} MHz" for volts, hz in tried)
+                raise BenchError(f"the transistor ring's frequency does not rise with vctrl between trims ({runs})")
             shift = (loop.TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
         start = {name: value + shift for name, value in start.items()}
     raise BenchError(f"the transistor ring runs at {tried[-1][1] / 1e6:.3f} MHz after {TRIM_RUNS} trims of vctrl")

@@ -516,6 +516,17 @@ class Fits(unittest.TestCase):
         trimmed, tried = split.trim_start(lambda volts: split.loop.TARGET_HZ, start, fits, 1, 18)
         self.assertEqual((trimmed, len(tried)), (start, 1))
 
+    def test_start_trim_takes_the_table_slope_over_a_change_within_resolution(self):
+        # the second reading rises by 1e-5 of the target where the trim asked for a fall of 5e-4
+        fits = split.ring_fits(TABLE)
+        start = {"vctrl_end_v": 0.89, "zero_end_v": 0.89, "vreg_end_v": 0.88}
+        target = split.loop.TARGET_HZ
+        readings = iter((target * 1.0005, target * 1.00051, target))
+        trimmed, tried = split.trim_start(lambda volts: next(readings), start, fits, 1, 18)
+        self.assertEqual(len(tried), 3)
+        self.assertLess(tried[1][0], tried[0][0])
+        self.assertLess(tried[2][0], tried[1][0])
+
     def test_divider_delay_from_the_table(self):
         self.assertAlmostEqual(split.divider_delay(TABLE), 3.62234e-10)
         with tempfile.TemporaryDirectory() as folder:
