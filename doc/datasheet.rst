@@ -523,10 +523,11 @@ corner, at the corner's supply, and each of their cells gives the -40 C figure f
 They come from signoff sim runs of the vco bench of commit bc7d301, one at each of the
 six points, which took 623 to 816 s each. That commit predates the bandgap window and
 the start hold, and the newer figures are given below the table. The loop rows
-(lock_typical, lock, reference_spur, power and model_agreement) come from the two-run
-split at tt and ff (signoff sim runs of commit 4c80013) and from the whole loop at ss
-(CI run of commit 7caae8c), and each cell names its run (section 8.1). They predate the
-bandgap window and GAIN_K 634 and have not been rerun.
+(lock_typical, lock, reference_spur, power and model_agreement) come from the loop bench's
+settling runs from reset and its transistor cycles, signoff sim runs of commit b3bcb28
+at tt and ff and of af18f80 at ss (section 8.1). The bank_lsb, bank_step_error and
+lock_time rows come from reif_model figures on af18f80 with the committed tables, and
+the other model rows predate the re-planned start-up.
 
 The model rows (bandwidth to lock_time) come from signoff sim signoff/reif.toml model
 at tt, ss and ff on the cells of commit 1926f9d with the extracted ring of commit
@@ -630,10 +631,10 @@ ring at the same corner.
      - 12 or less
      - ps
      - model
-   * - bank_lsb (model.bank_lsb_pct)
-     - 1.85
-     - 2.31
-     - 1.45
+   * - bank_lsb (model.bank_lsb_pct), every code
+     - 2.20
+     - 2.40
+     - 2.01
      - 3 or less
      - %
      - model
@@ -645,52 +646,52 @@ ring at the same corner.
      -
      - model
    * - bank_step_error (model.bank_step_error_ns)
-     - 1.01
-     - 1.32
-     - 0.94
+     - 1.52
+     - 1.80
+     - 1.59
      - 3 or less
      - ns
      - model
-   * - lock_time (model.lock_time_us), stretch
-     - 41.2
-     - 42.0
-     - 41.2
+   * - lock_time (model.lock_time_us), stretch, worst N
+     - 16.20
+     - 16.24
+     - 16.60
      - 20 or less
      - us
      - model
    * - lock_typical, lock (loop.lock_error_ps)
-     - 3.4, settling run
-     - 20.8, whole loop
-     - 7.1, settling run
+     - 9.09
+     - 17.83
+     - 3.52
      - 100 or less
      - ps
-     - settling run at tt and ff, whole loop at ss
+     - settling run from reset
    * - reference_spur (loop.spur_dbc)
-     - -53.7, transistor lock run
-     - -70.9, whole loop
-     - -73.2, transistor lock run
+     - no figure
+     - -64.0
+     - no figure yet
      - -32 or lower
      - dBc
-     - transistor lock run at tt and ff, whole loop at ss
+     - transistor lock run
    * - power (loop.power_mw)
-     - 8.31, transistor lock run
-     -
-     -
+     - no figure
+     - 7.37
+     - no figure yet
      - 18 or less, tt
      - mW
      - transistor lock run
-   * - model_agreement (loop.model_error_pct)
-     - 2.4, settling run
-     - 5.6, whole loop
-     - 3.0, settling run
+   * - model_agreement (loop.model_error_pct), pull-in / step
+     - 17.5 / 4.1
+     - 16.1 / 7.9
+     - 10.8 / 3.4
      - 20 or less
      - %
-     - model against the settling run at tt and ff, against the whole loop at ss
+     - model against the settling run from reset
    * - logic_bench (logic.failures)
-     - 2
+     - 0
      -
      -
-     - 0, missed
+     - 0
      - checks
      - model and logic
    * - logic_reset (logic.unknown_outputs)
@@ -834,138 +835,114 @@ build/verilated. The commands are:
    * - reif_model gain TABLE --ratio N
      - bandwidth against icp_sel, and GAIN_K for 3.2 MHz
 
-The whole-loop run carries reif_ctrl in d_cosim, in manual mode on the presets, with
-its start-up waits before the arm state cut to 4 cycles because the analog blocks start
-settled. The logic releases the loop 0.41 us after reset, and lock asserts 6.40 us
-later, after five 64-cycle windows, at tt, ss and ff. The runs of signoff sim on
-commit 607de92 (extracted ring) gave a mean phase
-error over the 20 cycles before the last 20 of -4.2 ps at tt, -20.3 ps at ss and 0.5 ps
-at ff. The pump's charge at zero phase error, with the feedback edge from the divider,
-was -6.7 ps at tt, -16.6 ps at ss and -0.02 ps at ff as a phase. Those runs took 33.3,
-26.4 and 42.6 min at tt, ss and ff with the three corners at once and other runs on
-the machine, and the same runs in the CI run of 7caae8c took 34.6, 29.8 and 42.8 min.
+The settling run of the loop bench carries reif_ctrl in d_cosim in auto mode with the
+product's waits, so the model's start-up and the transistor blocks' start-up can be set
+side by side. In the runs of section 8.1 lock asserted 16.15 to 16.17 us after reset,
+against 16.20 to 16.24 us from reif_model startup on the same corner tables.
 
 8.1 Loop bench runs
 ~~~~~~~~~~~~~~~~~~~
 
-The loop bench (bench/pll.py loop) runs the whole loop on transistors (bench/loop.py)
-at ss and the specification's two-run split (bench/split.py) at tt and ff, because at
-those two corners the whole loop takes longer than the specification's 30 minutes a
-corner. REIF_LOOP_RUN=whole or split overrides the choice, and make loop runs the whole
-loop at tt.
+The loop bench (bench/pll.py loop) runs the specification's two-run split
+(bench/split.py) at tt, ss and ff. The whole loop on transistors from the product's
+release would take longer than the specification's 30 minutes a corner: it took 24.6 to
+42.8 min for 7 us from the lock point, and a start from reset needs about 21 us. make
+loop runs the whole loop at tt in manual mode, released from vmid with its waits cut;
+it is outside CI and was not run on this sequence.
 
-The split's settling run puts one stand-in, reif_ring_div_fit, in place of the ring,
-the buffers and the divider. Its state is the divided phase, which it advances as a
+The settling run puts one stand-in, reif_ring_div_fit, in place of the ring, the
+buffers and the divider. Its state is the divided phase, which it advances as a
 two-integrator oscillator at f_ring/N, with f_ring from fits to the corner's band table
-and N from the n bits. The phase is held in reset, and the first divided edge after the
-release is placed from a short transistor run of reif_div. The output edge, the divider
-delay and the ring current drawn from vreg come from the table. Every other block is on
-transistors, and reif_ctrl runs in d_cosim in manual mode on the presets, as in the
-whole loop. The reference steps 1 ns late at 2.14 us, and the run stops at 7.0 us, with
-a 200 ps step cap and trtol 1. lock_error_ps is read from this run, and the model is
-compared with it for model_error_pct.
+and N from the n bits. The first divided edge after the release is placed from a short
+transistor run of reif_div, and the ring current drawn from vreg comes from the table.
+Every other block is on transistors. reif_ctrl starts from reset in auto mode and drives
+bias_en, ldo_en, pre, the codes, pump_en and div_rstb, so the bias start, the window's
+presets into the 100 pF filter, the search, the gain counts and the release all run on
+the transistor blocks. The reference steps 1 ns late 2.56 us after the model's lock
+time, midway between reference edges, and the run stops 4.86 us later, with a 200 ps
+step cap and trtol 1. The run fails unless lock asserts before the step and holds.
+
+The model is compared with the settling run from the codes, vctrl and C1 plate at the
+release. Over the pull-in, vctrl 1 ns before each reference edge is compared from the
+release to lock, as a share of the frequency step: the filter's charge level at the
+release ((C1 plate + C2 vctrl) / (C1 + C2)) less vctrl at lock. The preset moves vctrl
+to the release tap 0.4 us before the release, and the plate lags behind 8 kOhm (0.948 V
+against 0.9185 V at ss), so vctrl jumps toward the plate at the release. After the step
+the phase errors are compared as a share of the step. model_error_pct is the worse of
+the two.
 
 Ten reference cycles then run on transistors alone, the extracted ring included, from
 the settling run's end state. vctrl is trimmed first so that the transistor ring runs
 at its own 600 MHz within 3e-4. Four runs follow: an alignment run, the reference
 100 ps late, the reference 100 ps early, and the reference on time (the lock run). Spur
-and power are taken over the last 8 cycles of the lock run, where reif_measure fits a
-quadratic trend and the reference-rate tone together.
+and power are taken over the last 8 cycles of the lock run.
 
-The table gives the split's figures from signoff sim runs of commit 4c80013, beside the
-whole loop at ff (signoff sim run of commit 6e3d5a5, with the loop code of 7caae8c) and
-at ss (CI run of commit 7caae8c).
+The table gives the figures of signoff sim runs of commit b3bcb28 at tt and ff and of
+af18f80 at ss. The ss pull-in figure was measured again from that run's traces with the
+scale of b3bcb28.
 
 .. list-table::
    :header-rows: 1
-   :widths: 32 17 17 17 17
+   :widths: 34 22 22 22
 
    * - Figure
-     - tt, split
-     - ff, split
-     - ff, whole loop
-     - ss, whole loop
-   * - lock_error_ps (ps)
-     - 3.42, settling run
-     - 7.07, settling run
-     - 10.10
-     - 20.83
-   * - mean error, last 20 cycles (ps)
-     - -3.02
-     - 2.87
-     - 1.59
-     -
-   * - mean error, the 20 cycles before (ps)
-     - -2.70
-     - 1.73
-     - 0.45
-     - -20.3
+     - tt
+     - ss
+     - ff
+   * - release after reset, tap
+     - 13.53 us, vmid
+     - 13.55 us, vmid
+     - 13.53 us, vmid
+   * - vctrl and C1 plate at the release (V)
+     - 0.9212, 0.9536
+     - 0.9185, 0.9480
+     - 0.9169, 0.9479
    * - lock asserted after reset (us)
-     - 6.81, settling run
-     - 6.81, settling run
-     - 6.81
-     - 6.81
-   * - spur_dbc (dBc)
-     - -53.74, transistor lock run
-     - -73.22, transistor lock run
-     - -59.07
-     - -70.9
-   * - power_mw (mW)
-     - 8.312, transistor lock run
-     - 9.442, transistor lock run
-     - 9.440
-     - 7.35
-   * - model_error_pct (%)
-     - 2.36, model against the settling run
-     - 3.01, model against the settling run
-     - 5.32
-     - 5.6
-   * - output edges, transistor runs
-     - 12 every cycle
-     - 12 every cycle
-     - 240 in 20 cycles
-     - 240 in 20 cycles
-   * - correction sign, reference 100 ps late and early
-     - right in both
-     - right in both
-     -
-     -
-   * - stand-in against the band table (%)
-     - 0.084
-     - 0.143
-     -
-     -
-   * - transistor ring at the settling end state, untrimmed
-     - 603.37 MHz, trim -1.84 mV
-     - 597.54 MHz, trim +1.27 mV
-     -
-     -
-   * - run time (min)
+     - 16.15
+     - 16.17
+     - 16.15
+   * - lock_error_ps (ps)
+     - 9.09
+     - 17.83
+     - 3.52
+   * - model_error_pct, pull-in (%)
+     - 17.5
+     - 16.1
      - 10.8
-     - 13.6
-     - 32.1
-     - 29.8
+   * - model_error_pct, step (%)
+     - 4.1
+     - 7.9
+     - 3.4
+   * - spur_dbc, transistor lock run (dBc)
+     - no figure
+     - -64.0
+     - no figure yet
+   * - power_mw, transistor lock run (mW)
+     - no figure
+     - 7.37
+     - no figure yet
+   * - settling run (min)
+     - 13.5
+     - 14.2
+     - 14.7
 
-At tt the split bench took 10.8 min: 1.8 for the band tables, 1.0 for the block runs,
-3.0 for the settling run and 4.6 for the transistor runs. At ff it took 13.6 min (2.6,
-1.1, 3.2 and 6.4). The whole loop at ff took 32.1 min for its loop run and 35.7 min for
-the bench, with four other runs on the machine.
+The whole bench took 25.6 min at ss, with other runs on the machine. At ff the
+transistor runs had not ended when this was written. At tt the
+transistor runs stopped in their start trim, whose secant fell within the reading's
+scatter (doc/failures.rst section 5); the trim now takes the table's slope over a change
+under 1e-3 and has five runs.
 
-The following caveats apply to the split's figures:
+The following caveats apply:
 
+* The pull-in figure samples vctrl inside a pump pulse whenever the divided edge leads,
+  so part of it is the pump's ripple, which the model spreads differently. The phase
+  errors of model and settling run agree within 0.12 ns over the same 0.26 us at tt.
+  The C1 plate would be the better state to compare (loop-pullin-ripple).
 * The split's spur is an upper bound, because ten cycles from an imposed state keep
-  some pull-in. With the start trimmed within 1e-4 the tt spur read -67.29 dBc, against
-  -53.74 dBc within 3e-4, the bench's setting.
+  some pull-in.
 * model_error_pct compares the model with a settling run whose ring is the model's own
-  table fit, so at tt and ff it checks the other blocks and the logic, not the ring.
+  table fit, so it checks the other blocks and the logic, not the ring.
 * The settling run's lock error leaves out the ring's and the divider's own coupling.
-  At ff the whole loop gave 10.10 ps, against 7.07 ps from the split.
-* With the loop deck's trtol of 15 the pump pulses set no step of their own, and the
-  settling run's lock error moved with the step cap (72.9 ps at 200 ps, 9.5 at 100, 5.0
-  at 50 and 3.2 at 25). With trtol 1 the 200 ps and 100 ps caps agree within 0.27 ps.
-* The band table holds bank codes 0, 16 and 31 only. At tt, coarse 3 and 0.89 V the
-  transistor ring runs at 608.09 MHz at band 14, against 605.27 MHz interpolated
-  (+0.47%), and the start trim takes this difference out.
 
 9 Verification
 --------------
@@ -980,8 +957,8 @@ stand-in.
 
 In CI the benches of signoff/reif.toml run at tt, ss and ff. The vco bench runs at
 -40 C and 125 C at each of them, six points in all, and gives the band rows and
-ring_start at every point. The loop bench runs the whole loop at ss and the two-run
-split at tt and ff (section 8.1). The spacing bench runs ten mismatch samples, and the
+ring_start at every point. The loop bench runs the two-run split at tt, ss and ff,
+its settling run from reset (section 8.1). The spacing bench runs ten mismatch samples, and the
 flow bench runs once. signoff/reif_osc.toml runs DRC, LVS, extraction and
 ring_quadrature on the drawn ring. Four planted faults are run by signoff: the tracking
 direction in reif_ctrl, the filter resistor's length, a miscounted bank capacitor (drawn

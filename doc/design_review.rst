@@ -278,7 +278,7 @@ run that covers it.
 
 The landed loop, with reif_ctrl in the whole-loop run and the drawn ring, was read
 against the specification's words, with runs added at points that no bench named. It
-gave findings V1 to V7, listed below with what covers each so far. A finding whose fix
+gave findings V1 to V7, listed below with what covers each. A finding whose fix
 is not built yet names its open item in signoff/pending.
 
 .. list-table::
@@ -307,8 +307,18 @@ is not built yet names its open item in signoff/pending.
      - The transistor loop starts at the model's lock point, never where the product
        releases.
      - serious
-     - Not built yet.
-     - Open. The loop bench still starts from the presets.
+     - The split's settling run starts from reset, with reif_ctrl in auto mode driving
+       the transistor bias, regulator, window, detector and pump, and runs through the
+       search, the gain counts, the release from the tap the logic chooses, the pull-in
+       and lock to the phase step. The model is compared on the pull-in as well as on
+       the step. The logic releases from the tap nearest the lock point that its gain
+       counts predict.
+     - Loop bench at tt, ss and ff (model_agreement, lock, lock_typical): the settling runs from reset (signoff sim on b3bcb28 at tt and
+       ff, af18f80 at ss) released from vmid 13.53 to 13.55 us after reset and
+       asserted lock at 16.15 to 16.17 us. model_agreement on the pull-in was 17.5% at
+       tt, 16.1% at ss (the ss traces measured with the pull-in scale of b3bcb28) and
+       10.8% at ff, and 4.1, 7.9 and 3.4% on the step. The pull-in figure samples vctrl
+       where a pump pulse can be on (loop-pullin-ripple in signoff/pending).
    * - V3
      - Phase spacing is measured as positions against out0, not as the four spacings.
      - serious
@@ -340,11 +350,13 @@ is not built yet names its open item in signoff/pending.
      - The whole-loop run passes 30 minutes a corner, and the split was no faster.
      - moderate
      - The split's stand-in for ring, buffers and divider has the divided phase as its
-       state, so the settling run steps at the reference's pace. The loop bench runs
-       the split at tt and ff and the whole loop at ss.
-     - Loop bench: 10.8 min at tt and 13.6 min at ff (signoff sim, commit 4c80013),
-       with lock asserted in the settling run, 12 edges a cycle and the right
-       correction sign in the transistor cycles.
+       state, so the settling run steps at the reference's pace, and the split serves
+       at tt, ss and ff. Lock from reset is 16.2 to 16.6 us in the model, which keeps
+       the settling run from reset short.
+     - Loop bench time: 25.6 min at ss (af18f80: settling run 14.2 min,
+       transistor runs 6.7 min), and settling runs of 13.5 min at tt and 14.7 min at
+       ff (b3bcb28), against 27 to 31 min for the settling run of the earlier 41 us
+       start. CI's own figures are in the datasheet, section 9.
    * - V7
      - At slow and cold the ring takes up to 0.44 us to start, past the logic's
        0.32 us wait.

@@ -687,6 +687,16 @@ events, so the mixed steps ran slower than the whole transistor loop.
        run. The largest difference is the model's trough, 6.1 mV deeper than the
        transistors' 0.26 us after the release, which is not traced yet.
 
+   * - The split's transistor runs at tt stopped with "the transistor ring's frequency
+       does not rise with vctrl between trims" (b3bcb28).
+     - The start trim read 597.33 MHz at 0.9222 V and 599.80 MHz at 0.9235 V, 3.3e-4
+       over the 3e-4 tolerance, and its secant over the next, smaller step fell within
+       the reading's scatter: out0's periods on the 33 ps grid scatter by about 0.8%
+       from cycle to cycle, so 30 ns of them read the ring to about 4e-4.
+     - A change under 1e-3 takes the table's slope in place of the secant, and the trim
+       has five runs in place of three. Not yet rerun on transistors at the time of
+       writing.
+
 6 Control logic (reif_ctrl)
 ---------------------------
 

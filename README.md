@@ -57,15 +57,15 @@ and the logic is `rtl/reif_ctrl.sv`.
 | bandwidth, every N and both temperature ends | 2.56 to 3.95 | 2.43 to 4.43 | 2.39 to 4.07 | 2 to 5 | MHz | model |
 | peaking | 0.64 | 0.56 | 0.89 | 1.5 or less | dB | model |
 | jitter, estimate | 8.05 | 7.75 | 8.53 | 12 or less | ps | model |
-| bank_lsb | 1.83 | 2.33 | 1.42 | 3 or less | % | model |
+| bank_lsb, every code | 2.20 | 2.40 | 2.01 | 3 or less | % | model |
 | ramp_slips, ramp_unlocks | 0, 0 | 0, 0 | 0, 0 | 0 | | model |
-| bank_step_error | 1.05 | 1.31 | 1.03 | 3 or less | ns | model |
-| lock_time, stretch | 41.2 | 42.0 | 41.2 | 20 or less | us | model |
-| lock_typical, lock | 3.42 (settling run) | 20.83 (whole loop) | 7.07 (settling run) | 100 or less | ps | tt, ff: split; ss: extracted |
-| reference_spur | -53.7 (transistor cycles) | -70.9 (whole loop) | -73.2 (transistor cycles) | -32 or lower | dBc | extracted |
-| power | 8.31 (transistor cycles) | | | 18 or less, tt | mW | extracted |
-| model_agreement | 2.4 (settling run) | 5.6 (whole loop) | 3.0 (settling run) | 20 or less | % | model against the run named |
-| logic_bench | 2 | | | 0, missed | checks | model and logic |
+| bank_step_error | 1.52 | 1.80 | 1.59 | 3 or less | ns | model |
+| lock_time, stretch, worst N | 16.20 | 16.24 | 16.60 | 20 or less | us | model |
+| lock_typical, lock | 9.09 | 17.83 | 3.52 | 100 or less | ps | settling run from reset |
+| reference_spur | | -64.0 | no figure yet | -32 or lower | dBc | extracted, transistor cycles |
+| power | | | | 18 or less, tt | mW | extracted, transistor cycles |
+| model_agreement, worse of pull-in and step | 17.5 | 16.1 | 10.8 | 20 or less | % | model against the settling run |
+| logic_bench | 0 | | | 0 | checks | model and logic |
 | logic_reset | 0 | | | 0 | outputs | logic |
 | logic_setup_slack | 0.421 | | | 0 or more | ns | flow |
 | logic_hold_slack | 0.142 | | | 0 or more | ns | flow |
@@ -89,65 +89,54 @@ ps); the model figures come from the stopped CI run of ba05526.
 "Extracted" means the drawn reif_osc as extracted (capacitance only) with the other
 cells as schematics. The stage and flow rows come from the benches of
 `signoff/reif.toml` in a run of `.ci/run` on a clean clone of commit 75fe3a0, and the
-logic bench row from `bash bench/logic.sh` on 849a88d. The loop rows below come from
-earlier runs with the old window (loop bench at tt on 79e7891: lock 10 ps, spur
--54.3 dBc, 8.14 mW, model_agreement 2.75%). Model figures come from the model bench, which
+logic bench row from `bash bench/logic.sh` on 5795cae. The bank_lsb, bank_step_error
+and lock_time rows come from `reif_model figures` on af18f80 with the committed tables
+(tests/cases/tables_*.txt, whose bank rows are sweeps of the model bench at each corner
+and whose other rows are older block runs); the bandwidth, peaking and jitter rows come
+from the stopped CI run of ba05526, before the start-up was re-planned. The model bench
 makes its tables from block runs on the extracted ring at the same corner and then runs
 the C++ model with the Verilated logic. The drawn ring's own row, ring_quadrature of
 `signoff/reif_osc.toml`, is 0.486, 0.948 and 0.578 ps at tt, ss and ff against 6 ps in
 the same run. The datasheet (`doc/datasheet.rst`, sections 5.1 and 7) compares the
 schematic and the extracted ring and shares the jitter by source.
 
-The loop bench takes its presets from the logic's choice in the model's start-up run
-at that corner and measures the detector's reset pulse, the pump currents and the
-pump's charge per reference cycle at zero phase error at the preset. At ss it then
-runs the whole transistor loop at N = 12 with reif_ctrl itself in ngspice's d_cosim
-(Verilator). The analog blocks start settled at the preset, so the logic's enables and
-filter preset are read back but not wired, and its start-up waits before the arm state
-are cut to 4 cycles in this build (`make cosim`). The logic is written into manual mode
-on the preset codes over its bus, releases the divider, the detector and the pump
-0.41 us after reset, and then acts on the loop with its lock detector and tracking. A
-1 ns reference phase step comes at 2.14 us, and the run goes to 7.0 us. The bench fails
-unless lock asserts and holds, cal_fail stays low and the logic ends on the preset's
-coarse and icp_sel and N = 12. The lock figures are taken over the last 20 reference
-cycles. The model runs the same codes and step from the vctrl at the release, and
-model_error_pct is the largest difference of the two phase-error traces after the
-step, as a share of the step.
+The loop bench (`bench/pll.py loop`) runs the specification's two-run split
+(`bench/split.py`) at tt, ss and ff. Its settling run starts from reset: reif_ctrl runs
+in ngspice's d_cosim (Verilator) in auto mode with the product's waits, and drives
+bias_en, ldo_en, pre, the codes, pump_en and div_rstb into the transistor bias,
+regulator, window, detector and pump. No node starts at a lock point. The run goes
+through the coarse choice, the bank search, the two gain counts, the release from the
+tap that the logic chooses, the pull-in and lock asserted. A 1 ns reference phase step
+then comes 2.56 us after the model's lock time, and the run stops 4.86 us later. One
+stand-in takes the place of the ring, the buffers and the divider. Its state is the
+divided phase, with the ring's frequency and current from the corner's band table, so
+the simulator steps at the reference's pace. Ten reference cycles on transistors alone,
+the extracted ring included, then start from the settling run's end state and show 12
+output edges a cycle and the pump's correction of the right sign for a reference 100 ps
+late and early. Spur and power come from the last 8 cycles of the run on time.
 
-At tt and ff the whole loop took 34.6 and 42.8 minutes in the CI run of 7caae8c (29.8 at
-ss), over the specification's 30 minutes a corner, so the specification's two-run split
-(`bench/split.py`) takes its place there. Its settling run is the same deck with one
-stand-in for the ring, the buffers and the divider, whose state is the divided phase.
-The stand-in runs at f/N, with the ring frequency and current taken from the corner's
-band table and the first divided edge after the release from a transistor run of
-reif_div, so the simulator steps at the reference's pace. Every other block is
-transistors, and the logic acts as in the whole loop. Ten reference cycles on
-transistors alone then start from the settling run's end state, with vctrl trimmed to
-the transistor ring's own 600 MHz, and show 12 output edges a cycle and the pump's
-correction of the right sign for a reference 100 ps late and 100 ps early. Spur and
-power come from the last 8 cycles of the run on time. The split's figures come from
-`signoff sim signoff/reif.toml loop` on commit 4c80013, and the ss figures from the CI
-run of 7caae8c. The clean-clone CI run of 7ec060a gave the same figure for every oscillator
-and loop row, in 10.7, 24.7 and 13.1 minutes at tt, ss and ff for the loop bench and 11
-to 13 minutes a point for the vco bench.
+The model is compared with the settling run twice, from the codes, vctrl and C1 plate
+that the run had at the release. Over the pull-in, vctrl 1 ns before each reference edge
+is compared from the release to lock, as a share of the frequency step (the filter's
+charge level at the release less vctrl at lock). After the phase step, the phase
+errors are compared as a share of the step. model_error_pct is the worse of the two.
+The bench fails unless lock asserts before the step and holds, cal_fail stays low and
+the logic ends released at N = 12. The whole loop on transistors from the product's
+release would take over 30 minutes a corner (24.6 to 42.8 minutes for 7 us from the
+lock point in earlier runs), so it is not in CI. `make loop` runs it at tt in manual
+mode from vmid.
 
-| Corner | run | lock asserted | lock_error | reference_spur | power | model_agreement | time |
+The table gives the loop bench's figures from `signoff sim signoff/reif.toml loop` on
+commit b3bcb28 at tt and ff and on af18f80 at ss, where the pull-in figure was measured
+again from the run's traces with the pull-in scale of b3bcb28. At tt the transistor
+runs stopped in their start trim (doc/failures.rst section 5), so that run gave no spur
+or power, and at ff the transistor runs had not ended when this was written.
+
+| Corner | release | lock asserted | lock_error | reference_spur | power | model_agreement, pull-in / step | time |
 |---|---|---|---|---|---|---|---|
-| tt | split | 6.81 us | 3.42 ps | -53.7 dBc | 8.31 mW | 2.4 % | 10.8 min |
-| ss | whole loop | 6.81 us | 20.83 ps | -70.9 dBc | 7.35 mW | 5.6 % | 29.8 min |
-| ff | split | 6.81 us | 7.07 ps | -73.2 dBc | 9.44 mW | 3.0 % | 13.6 min |
-| ff | whole loop | 6.81 us | 10.10 ps | -59.1 dBc | 9.44 mW | 5.3 % | 35.7 min |
-
-The ff whole-loop figures come from `REIF_LOOP_RUN=whole` on commit 6e3d5a5, whose loop
-code is that of 7caae8c, with four other runs on the machine. The split's spur is an
-upper bound, because ten cycles from an imposed state keep some of the pull-in (with
-the start trimmed to 1e-4 in place of 3e-4 the tt spur read -67.3 dBc). Its
-model_agreement compares the model with a settling run whose ring is the model's own
-table fit, so it checks the other blocks and the logic, not the ring.
-
-Lock asserts 6.40 us after the release at every corner, after five 64-cycle windows,
-because the first window counts about 61 while the held divider starts. No bank step
-was taken.
+| tt | 13.53 us, vmid | 16.15 us | 9.09 ps | | | 17.5 / 4.1 % | settling run 13.5 min |
+| ss | 13.55 us, vmid | 16.17 us | 17.83 ps | -64.0 dBc | 7.37 mW | 16.1 / 7.9 % | 25.6 min |
+| ff | 13.53 us, vmid | 16.15 us | 3.52 ps | no figure yet | no figure yet | 10.8 / 3.4 % | settling run 14.7 min |
 
 The plots in `doc/plots` are the lock transient at tt (`lock_tt.png`), the tuning curves
 of every band (`tuning.png`) and the phase noise by source at each corner
@@ -210,7 +199,7 @@ The repository holds the following.
 | `rtl/sim/` | simulation wrapper of reif_ctrl for ngspice's d_cosim, in two builds (`make cosim`) |
 | `flow/` | stock OpenROAD flow on reif_ctrl: script, settings, constraints |
 | `model/` | event-driven C++ loop model, table reader, jitter estimate |
-| `bench/pll.py` | model and loop benches: block runs, model, whole loop at ss and the split at tt and ff (`REIF_LOOP_RUN=whole` or `split` overrides) |
+| `bench/pll.py` | model and loop benches: block runs, model, and the split at tt, ss and ff (`REIF_LOOP_RUN=whole` or `split` overrides) |
 | `bench/tables.py`, `bench/jitter.py` | block runs that make the model's tables, noise and ISF runs |
 | `bench/loop.py` | whole-loop transistor bench with reif_ctrl in d_cosim, and model comparison |
 | `bench/vco.py`, `bench/stage.py`, `bench/spacing.py` | ring, stage and phase-spacing benches |
@@ -218,7 +207,7 @@ The repository holds the following.
 | `bench/logic.sh`, `bench/logic/` | logic bench around the model, Icarus reset test |
 | `bench/flow.py` | flow bench: slack at both corners and route violations from the flow's reports |
 | `bench/cosim/` | reif_ctrl in d_cosim on ideal clocks, manual mode to lock |
-| `bench/split.py` | two-run split of the whole loop: settling run with a stand-in for ring, buffers and divider at the divided phase, then ten transistor cycles |
+| `bench/split.py` | two-run split of the whole loop: settling run from reset with a stand-in for ring, buffers and divider at the divided phase, then ten transistor cycles |
 | `bench/blocks/` | block testbenches, run with `bench/blockrun DECK CORNER` |
 | `bench/behavioural/` | behavioural stand-ins used to close the loop first, never part of the product |
 | `bench/plot_*.py` | lock, tuning, phase-noise and layout plots |
