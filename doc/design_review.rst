@@ -157,7 +157,7 @@ start from both static states, each with 1 mV on one net, and from a regulator r
 every coarse code and corner.
 
 3 Findings on the first loop
----------------------------
+----------------------------
 
 The first closed loop was read as netlists and waveforms against the budgets, which gave
 findings F1 to F14. Each is listed below with its failing case, its fix and the test or
