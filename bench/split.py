@@ -709,6 +709,15 @@ def spur_figures(code, text, error):
 # ----------------------------------------------------------------------------
 # Transistor run
 # ----------------------------------------------------------------------------
+# Nets b and d are left to the operating point. With all four ring nets set,
+# every stepping method failed at ff, -40 C once the window carried its
+# preset amplifier (c075bf6), and the transient operating point that followed
+# left the ring static (split bench on b3bcb28). With a and c set alone the
+# operating point converged at ff and tt and the ring ran from its first
+# nanosecond.
+RING_KICK = ".ic v(xcore.a)={va} v(xcore.c)=0\n"
+
+
 def transistor_deck(arguments, core_file, state, release, reference, stop, pump=True):
     vdd = arguments.vdd
     levels = loop.code_levels(int(state["final_coarse"]), int(state["final_band"]), int(state["final_icp_sel"]),
@@ -736,7 +745,7 @@ def transistor_deck(arguments, core_file, state, release, reference, stop, pump=
         f"vpump_en pump_en 0 {ramp if pump else 0}",
         loop.loads(),
         f".ic v(vctrl)={vctrl:.6f} v(xcore.xlpf.zero)={zero:.6f} v(xcore.vreg)={vreg:.6f}",
-        loop.RING_KICK.format(va=vreg, vc=0, vh=vreg / 2),
+        RING_KICK.format(va=vreg),
         ".save v(ref) v(divout) v(out0) v(vctrl) i(vdd) i(v.xcore.vpump)",
         ".control",
         "set num_threads=1",
