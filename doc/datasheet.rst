@@ -522,12 +522,10 @@ band_overlap, supply_step and ring_start) are judged at -40 C and 125 C at every
 corner, at the corner's supply, and each of their cells gives the -40 C figure first.
 They come from signoff sim runs of the vco bench of commit bc7d301, one at each of the
 six points, which took 623 to 816 s each. That commit predates the bandgap window and
-the start hold, and the newer figures are given below the table. The loop rows
-(lock_typical, lock, reference_spur, power and model_agreement) come from the loop bench's
-settling runs from reset and its transistor cycles, signoff sim runs of commit b3bcb28
-at tt and ff and of af18f80 at ss (section 8.1). The bank_lsb, bank_step_error and
-lock_time rows come from reif_model figures on af18f80 with the committed tables, and
-the other model rows predate the re-planned start-up.
+the start hold, and the newer figures are given below the table. The model,
+loop and logic rows come from a run of .ci/run on a clean clone of commit 62e9f8d. The
+loop rows (lock_typical, lock, reference_spur, power and model_agreement) come from the
+loop bench's settling runs from reset and its transistor cycles (section 8.1).
 
 The model rows (bandwidth to lock_time) come from signoff sim signoff/reif.toml model
 at tt, ss and ff on the cells of commit 1926f9d with the extracted ring of commit
@@ -611,28 +609,28 @@ ring at the same corner.
      - ps
      - extracted
    * - bandwidth (model.bandwidth_mhz), every N and both temperature ends
-     - 2.46 to 4.02
-     - 2.61 to 4.44
-     - 2.45 to 3.73
+     - 2.51 to 3.79
+     - 2.43 to 4.26
+     - 2.46 to 4.05
      - 2 to 5
      - MHz
      - model
    * - peaking (model.peaking_db)
-     - 0.66
-     - 0.53
+     - 0.64
+     - 0.56
      - 0.87
      - 1.5 or less
      - dB
      - model
    * - jitter (model.jitter_ps), estimate
-     - 7.50
-     - 7.24
-     - 7.86
+     - 8.48
+     - 8.03
+     - 8.52
      - 12 or less
      - ps
      - model
    * - bank_lsb (model.bank_lsb_pct), every code
-     - 2.20
+     - 2.22
      - 2.40
      - 2.01
      - 3 or less
@@ -646,16 +644,16 @@ ring at the same corner.
      -
      - model
    * - bank_step_error (model.bank_step_error_ns)
-     - 1.52
-     - 1.80
      - 1.59
+     - 1.52
+     - 1.54
      - 3 or less
      - ns
      - model
    * - lock_time (model.lock_time_us), stretch, worst N
-     - 16.20
-     - 16.24
-     - 16.60
+     - 16.58
+     - 16.22
+     - 16.52
      - 20 or less
      - us
      - model
@@ -667,16 +665,16 @@ ring at the same corner.
      - ps
      - settling run from reset
    * - reference_spur (loop.spur_dbc)
-     - no figure
-     - -64.0
-     - no figure yet
+     - -66.6
+     - -70.3
+     - -62.8
      - -32 or lower
      - dBc
      - transistor lock run
    * - power (loop.power_mw)
-     - no figure
-     - 7.37
-     - no figure yet
+     - 7.98
+     - 
+     - 
      - 18 or less, tt
      - mW
      - transistor lock run
@@ -702,14 +700,14 @@ ring at the same corner.
      - outputs
      - logic
    * - logic_setup_slack (flow.setup_slack_ns)
-     - 0.421
+     - 1.137
      -
      -
      - 0 or more
      - ns
      - flow
    * - logic_hold_slack (flow.hold_slack_ns)
-     - 0.142
+     - 0.104
      -
      -
      - 0 or more
@@ -877,9 +875,7 @@ at its own 600 MHz within 3e-4. Four runs follow: an alignment run, the referenc
 100 ps late, the reference 100 ps early, and the reference on time (the lock run). Spur
 and power are taken over the last 8 cycles of the lock run.
 
-The table gives the figures of signoff sim runs of commit b3bcb28 at tt and ff and of
-af18f80 at ss. The ss pull-in figure was measured again from that run's traces with the
-scale of b3bcb28.
+The table gives the figures of the CI run of commit 62e9f8d.
 
 .. list-table::
    :header-rows: 1
@@ -906,31 +902,37 @@ scale of b3bcb28.
      - 17.83
      - 3.52
    * - model_error_pct, pull-in (%)
-     - 17.5
-     - 16.1
-     - 10.8
+     - 17.54
+     - 16.13
+     - 10.79
    * - model_error_pct, step (%)
-     - 4.1
-     - 7.9
-     - 3.4
+     - 4.09
+     - 7.94
+     - 3.39
    * - spur_dbc, transistor lock run (dBc)
-     - no figure
-     - -64.0
-     - no figure yet
+     - -66.60
+     - -70.28
+     - -62.82
    * - power_mw, transistor lock run (mW)
-     - no figure
+     - 7.98
      - 7.37
-     - no figure yet
-   * - settling run (min)
-     - 13.5
-     - 14.2
-     - 14.7
+     - 9.60
+   * - start trims of the transistor cycles
+     - 2
+     - 3
+     - 3
+   * - settling run, transistor runs (min)
+     - 13.5, 6.9
+     - 13.1, 6.5
+     - 14.7, 8.9
+   * - whole bench (min)
+     - 34
+     - 34
+     - 39
 
-The whole bench took 25.6 min at ss, with other runs on the machine. At ff the
-transistor runs had not ended when this was written. At tt the
-transistor runs stopped in their start trim, whose secant fell within the reading's
-scatter (doc/failures.rst section 5); the trim now takes the table's slope over a change
-under 1e-3 and has five runs.
+The whole bench ran with the other benches of the CI run on the machine. It is over the
+30 minutes a corner that the specification allows the whole loop, with the settling
+run from reset about 14 minutes of it.
 
 The following caveats apply:
 
@@ -968,10 +970,9 @@ transistors with high and with low passives). doc/crossings.rst gives every figu
 the misses, which stay open in signoff/pending. The model and loop benches were not run
 at the crossings.
 
-A run of .ci/run on a clean clone of commit 7ec060a, with an empty HOME, took 74
-minutes: 10 for the build, the layout and make test, 37 for the benches, and 35 for the
-three fault reruns, which run one after another. Each gave its figure as in sections 7
-and 8.1. The loop bench took 10.7, 24.7 and 13.1 min at tt, ss and ff, and the vco bench
-644 to 782 s a point. reif ended SIGNOFF OPEN, with supply_step, phase_spacing,
-logic_bench and ring_start failing and on the pending list, and every fault caught.
-reif_osc ended SIGNOFF PASS.
+A run of .ci/run on a clean clone of commit 62e9f8d, with an empty HOME, took 91
+minutes: 10 for the build, the layout and make test, 46 for the benches, and the rest
+for the three fault reruns. Each gave its figure as in sections 7 and 8.1. The loop
+bench took 34, 34 and 39 min at tt, ss and ff, and the model bench 24 to 26 min with
+its bank sweep. reif ended SIGNOFF OPEN, with supply_step and phase_spacing failing
+and on the pending list, and every fault caught. reif_osc ended SIGNOFF PASS.

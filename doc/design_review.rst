@@ -313,12 +313,12 @@ is not built yet names its open item in signoff/pending.
        and lock to the phase step. The model is compared on the pull-in as well as on
        the step. The logic releases from the tap nearest the lock point that its gain
        counts predict.
-     - Loop bench at tt, ss and ff (model_agreement, lock, lock_typical): the settling runs from reset (signoff sim on b3bcb28 at tt and
-       ff, af18f80 at ss) released from vmid 13.53 to 13.55 us after reset and
-       asserted lock at 16.15 to 16.17 us. model_agreement on the pull-in was 17.5% at
-       tt, 16.1% at ss (the ss traces measured with the pull-in scale of b3bcb28) and
-       10.8% at ff, and 4.1, 7.9 and 3.4% on the step. The pull-in figure samples vctrl
-       where a pump pulse can be on (loop-pullin-ripple in signoff/pending).
+     - Loop bench at tt, ss and ff (model_agreement, lock, lock_typical). In the CI run
+       of 62e9f8d the settling runs from reset released from vmid 13.53 to 13.55 us
+       after reset and asserted lock at 16.15 to 16.17 us. model_agreement was 17.5,
+       16.1 and 10.8% on the pull-in at tt, ss and ff, and 4.1, 7.9 and 3.4% on the
+       step. The pull-in figure samples vctrl where a pump pulse can be on
+       (loop-pullin-ripple in signoff/pending).
    * - V3
      - Phase spacing is measured as positions against out0, not as the four spacings.
      - serious
@@ -353,10 +353,10 @@ is not built yet names its open item in signoff/pending.
        state, so the settling run steps at the reference's pace, and the split serves
        at tt, ss and ff. Lock from reset is 16.2 to 16.6 us in the model, which keeps
        the settling run from reset short.
-     - Loop bench time: 25.6 min at ss (af18f80: settling run 14.2 min,
-       transistor runs 6.7 min), and settling runs of 13.5 min at tt and 14.7 min at
-       ff (b3bcb28), against 27 to 31 min for the settling run of the earlier 41 us
-       start. CI's own figures are in the datasheet, section 9.
+     - Loop bench time in the CI run of 62e9f8d: 34, 34 and 39 min at tt, ss and ff
+       with the other benches on the machine, of which the settling run from reset
+       took 13.1 to 14.7 min and the transistor cycles 6.5 to 8.9 min. The bench
+       stays over 30 min a corner (ci-time in signoff/pending).
    * - V7
      - At slow and cold the ring takes up to 0.44 us to start, past the logic's
        0.32 us wait.

@@ -694,8 +694,18 @@ events, so the mixed steps ran slower than the whole transistor loop.
        the reading's scatter: out0's periods on the 33 ps grid scatter by about 0.8%
        from cycle to cycle, so 30 ns of them read the ring to about 4e-4.
      - A change under 1e-3 takes the table's slope in place of the secant, and the trim
-       has five runs in place of three. Not yet rerun on transistors at the time of
-       writing.
+       has five runs in place of three. In the CI run of 62e9f8d the trim took 2, 3
+       and 3 runs at tt, ss and ff.
+
+   * - At ff the split's first transistor run found no operating point (every stepping
+       method failed), ran ngspice's default 10 us transient operating point for 19
+       minutes, and left the ring static: 0 output edges (b3bcb28).
+     - The ring kick set all four ring nets by .ic, and with the window's new preset
+       amplifier in the deck Newton no longer converged at ff, -40 C.
+     - The kick sets nets a and c alone and leaves b and d to the operating point. In
+       runs of the same deck the operating point converged by gmin stepping at ff and
+       tt, and the ring's first edge came 1.3 to 1.4 ns into the run (597.85 MHz at ff,
+       600.47 MHz at tt before the trim).
 
 6 Control logic (reif_ctrl)
 ---------------------------

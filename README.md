@@ -54,21 +54,21 @@ and the logic is `rtl/reif_ctrl.sv`.
 | stage_phase | 88.60 | 88.87 | 88.46 | 80 to 100 | deg | extracted |
 | stage_prediction | 1.58 | 1.28 | 1.74 | 10 or less | % | extracted |
 | phase_spacing, ten samples, four spacings | 9.95 | | | 6 or less, missed | ps | extracted |
-| bandwidth, every N and both temperature ends | 2.56 to 3.95 | 2.43 to 4.43 | 2.39 to 4.07 | 2 to 5 | MHz | model |
-| peaking | 0.64 | 0.56 | 0.89 | 1.5 or less | dB | model |
-| jitter, estimate | 8.05 | 7.75 | 8.53 | 12 or less | ps | model |
-| bank_lsb, every code | 2.20 | 2.40 | 2.01 | 3 or less | % | model |
+| bandwidth, every N and both temperature ends | 2.51 to 3.79 | 2.43 to 4.26 | 2.46 to 4.05 | 2 to 5 | MHz | model |
+| peaking | 0.64 | 0.56 | 0.87 | 1.5 or less | dB | model |
+| jitter, estimate | 8.48 | 8.03 | 8.52 | 12 or less | ps | model |
+| bank_lsb, every code | 2.22 | 2.40 | 2.01 | 3 or less | % | model |
 | ramp_slips, ramp_unlocks | 0, 0 | 0, 0 | 0, 0 | 0 | | model |
-| bank_step_error | 1.52 | 1.80 | 1.59 | 3 or less | ns | model |
-| lock_time, stretch, worst N | 16.20 | 16.24 | 16.60 | 20 or less | us | model |
+| bank_step_error | 1.59 | 1.52 | 1.54 | 3 or less | ns | model |
+| lock_time, stretch, worst N | 16.58 | 16.22 | 16.52 | 20 or less | us | model |
 | lock_typical, lock | 9.09 | 17.83 | 3.52 | 100 or less | ps | settling run from reset |
-| reference_spur | | -64.0 | no figure yet | -32 or lower | dBc | extracted, transistor cycles |
-| power | | | | 18 or less, tt | mW | extracted, transistor cycles |
+| reference_spur | -66.6 | -70.3 | -62.8 | -32 or lower | dBc | extracted, transistor cycles |
+| power | 7.98 | | | 18 or less, tt | mW | extracted, transistor cycles |
 | model_agreement, worse of pull-in and step | 17.5 | 16.1 | 10.8 | 20 or less | % | model against the settling run |
 | logic_bench | 0 | | | 0 | checks | model and logic |
 | logic_reset | 0 | | | 0 | outputs | logic |
-| logic_setup_slack | 0.421 | | | 0 or more | ns | flow |
-| logic_hold_slack | 0.142 | | | 0 or more | ns | flow |
+| logic_setup_slack | 1.137 | | | 0 or more | ns | flow |
+| logic_hold_slack | 0.104 | | | 0 or more | ns | flow |
 | logic_route_violations | 0 | | | 0 | violations | flow |
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The four
@@ -87,18 +87,17 @@ decks (doc/failures.rst section 1). The phase_spacing figure is that run's too (
 ps); the model figures come from the stopped CI run of ba05526.
 
 "Extracted" means the drawn reif_osc as extracted (capacitance only) with the other
-cells as schematics. The stage and flow rows come from the benches of
-`signoff/reif.toml` in a run of `.ci/run` on a clean clone of commit 75fe3a0, and the
-logic bench row from `bash bench/logic.sh` on 5795cae. The bank_lsb, bank_step_error
-and lock_time rows come from `reif_model figures` on af18f80 with the committed tables
-(tests/cases/tables_*.txt, whose bank rows are sweeps of the model bench at each corner
-and whose other rows are older block runs); the bandwidth, peaking and jitter rows come
-from the stopped CI run of ba05526, before the start-up was re-planned. The model bench
-makes its tables from block runs on the extracted ring at the same corner and then runs
-the C++ model with the Verilated logic. The drawn ring's own row, ring_quadrature of
+cells as schematics. The model, loop, logic, stage and flow rows come from a run of
+`.ci/run` on a clean clone of commit 62e9f8d, which ended SIGNOFF OPEN for
+`signoff/reif.toml` (supply_step and phase_spacing open) and SIGNOFF PASS for
+`signoff/reif_osc.toml` in 91 minutes. Its oscillator and spacing
+figures equal those of 00e0a35 above, except supply_step at ff 125 C (0.093%). The
+model bench makes its tables from block runs on the extracted ring at the same corner,
+with a sweep of every bank code at both trip levels, and then runs the C++ model with
+the Verilated logic. The drawn ring's own row, ring_quadrature of
 `signoff/reif_osc.toml`, is 0.486, 0.948 and 0.578 ps at tt, ss and ff against 6 ps in
-the same run. The datasheet (`doc/datasheet.rst`, sections 5.1 and 7) compares the
-schematic and the extracted ring and shares the jitter by source.
+the CI run of 00e0a35. The datasheet (`doc/datasheet.rst`, sections 5.1 and 7) compares
+the schematic and the extracted ring and shares the jitter by source.
 
 The loop bench (`bench/pll.py loop`) runs the specification's two-run split
 (`bench/split.py`) at tt, ss and ff. Its settling run starts from reset: reif_ctrl runs
@@ -126,17 +125,15 @@ release would take over 30 minutes a corner (24.6 to 42.8 minutes for 7 us from 
 lock point in earlier runs), so it is not in CI. `make loop` runs it at tt in manual
 mode from vmid.
 
-The table gives the loop bench's figures from `signoff sim signoff/reif.toml loop` on
-commit b3bcb28 at tt and ff and on af18f80 at ss, where the pull-in figure was measured
-again from the run's traces with the pull-in scale of b3bcb28. At tt the transistor
-runs stopped in their start trim (doc/failures.rst section 5), so that run gave no spur
-or power, and at ff the transistor runs had not ended when this was written.
+The table gives the loop bench's figures from the same CI run. Every release was from
+vmid. The time is the bench's own, from its start with the other benches of the run
+on the machine.
 
 | Corner | release | lock asserted | lock_error | reference_spur | power | model_agreement, pull-in / step | time |
 |---|---|---|---|---|---|---|---|
-| tt | 13.53 us, vmid | 16.15 us | 9.09 ps | | | 17.5 / 4.1 % | settling run 13.5 min |
-| ss | 13.55 us, vmid | 16.17 us | 17.83 ps | -64.0 dBc | 7.37 mW | 16.1 / 7.9 % | 25.6 min |
-| ff | 13.53 us, vmid | 16.15 us | 3.52 ps | no figure yet | no figure yet | 10.8 / 3.4 % | settling run 14.7 min |
+| tt | 13.53 us | 16.15 us | 9.09 ps | -66.6 dBc | 7.98 mW | 17.5 / 4.1 % | 34 min |
+| ss | 13.55 us | 16.17 us | 17.83 ps | -70.3 dBc | 7.37 mW | 16.1 / 7.9 % | 34 min |
+| ff | 13.53 us | 16.15 us | 3.52 ps | -62.8 dBc | 9.60 mW | 10.8 / 3.4 % | 39 min |
 
 The plots in `doc/plots` are the lock transient at tt (`lock_tt.png`), the tuning curves
 of every band (`tuning.png`) and the phase noise by source at each corner
