@@ -139,13 +139,13 @@ int step(const Options& options) {
     if (sampled && !(before > 0 && before < period / 2))
         throw FigureError("step: --before-s must lie between the release and the reference edge before it");
 
-    const double lead = 1e-9;
+    const double edge_offset = 1e-9;
     loop.run_cycles(3);
-    loop.run_time(lead);
+    loop.run_time(edge_offset);
     double zero = loop.time_s();
 
     // The window's preset holds vctrl up to the release in the product, so the
-    // filter is placed again here, after its own relaxation over the lead-in.
+    // filter is placed again here, after its own relaxation over the cycles before it.
     loop.set_vctrl(vctrl, plate);
     controls.div_rstb = controls.pump_en = true;
     loop.set_controls(controls);
@@ -176,17 +176,17 @@ int step(const Options& options) {
         held = true;
     });
 
-    // vctrl ahead of each reference edge, at zero - lead + k period before the step
+    // vctrl ahead of each reference edge, at zero - edge_offset + k period before the step
     std::ofstream samples;
     if (sampled) {
         samples.open(options.text("vctrl-trace"));
         if (!samples) throw FigureError("cannot write " + options.text("vctrl-trace"));
         samples << "time_s vctrl_v\n";
         char line[64];
-        std::snprintf(line, sizeof line, "%.12e %.8e\n", -lead - before, loop.vctrl());
+        std::snprintf(line, sizeof line, "%.12e %.8e\n", -edge_offset - before, loop.vctrl());
         samples << line;
         for (long k = 1;; ++k) {
-            double edge = -lead + k * period;
+            double edge = -edge_offset + k * period;
             if (edge >= at) edge += size;
             double when = edge - before;
             if (when > stop) break;
