@@ -307,10 +307,10 @@ xbias vdd 0 en nbias pbias ncp reif_bias
 xldo  vdd 0 nbias en vctrl vreg reif_ldo
 vring vreg vring 0
 xosc  vring 0 a b c d band0 band1 band2 band3 band4 coarse0 coarse1 reif_osc
-xbuf0 vdd 0 a c out0 tap0 reif_buf
-xbuf1 vdd 0 b d out1 tap1 reif_buf
-xbuf2 vdd 0 c a out2 tap2 reif_buf
-xbuf3 vdd 0 d b out3 tap3 reif_buf
+xbuf0 vdd vring 0 a c out0 tap0 reif_buf
+xbuf1 vdd vring 0 b d out1 tap1 reif_buf
+xbuf2 vdd vring 0 c a out2 tap2 reif_buf
+xbuf3 vdd vring 0 d b out3 tap3 reif_buf
 cout0 out0 0 150f
 cout1 out1 0 150f
 cout2 out2 0 150f

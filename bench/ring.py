@@ -125,7 +125,7 @@ def buffer_lines():
     """The four buffers as the core wires them, each output into its load."""
     lines = []
     for index, (first, second) in enumerate((("a", "c"), ("b", "d"), ("c", "a"), ("d", "b"))):
-        lines += [f"xbuf{index} vdd 0 {first} {second} out{index} tap{index} reif_buf",
+        lines += [f"xbuf{index} vdd vreg 0 {first} {second} out{index} tap{index} reif_buf",
                   f"cload{index} out{index} 0 {LOAD_FARADS:g}",
                   f"cw_tap{index} tap{index} 0 5f",
                   f"xtapn{index} 0 tap{index} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 "

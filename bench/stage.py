@@ -336,12 +336,12 @@ def code_sources():
     return lines
 
 
-def buffer_pair(first, second, index):
+def buffer_pair(first, second, index, rail="vreg"):
     """The two buffers on a pair of complementary nets, with their loads and taps."""
     lines = []
     for k, (inp, inn) in enumerate(((first, second), (second, first))):
         name = f"{index}{k}"
-        lines += [f"xbuf{name} vdd 0 {inp} {inn} out{name} tap{name} reif_buf",
+        lines += [f"xbuf{name} vdd {rail} 0 {inp} {inn} out{name} tap{name} reif_buf",
                   f"cload{name} out{name} 0 150f",
                   f"cw_tap{name} tap{name} 0 5f",
                   f"xtapn{name} 0 tap{name} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 "
@@ -405,7 +405,7 @@ def stage_deck(arguments, cut_path, coarse, band, vreg, cycle, drive):
         f"xload  vreg2 0 a2 b3 c2 d3 a3 c3 {codes} {CUT}",
         "",
         "* buffers on every ring net and its copy",
-        *buffer_pair("a", "c", 0), *buffer_pair("b", "d", 1), *buffer_pair("a2", "c2", 2), *buffer_pair("b3", "d3", 3),
+        *buffer_pair("a", "c", 0), *buffer_pair("b", "d", 1), *buffer_pair("a2", "c2", 2, "vreg2"), *buffer_pair("b3", "d3", 3, "vreg2"),
     ]
     stop = STAGE_CYCLES * cycle
     lines += [

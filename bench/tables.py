@@ -350,7 +350,8 @@ def place(ports, name, cell, nodes, optional=()):
 
 
 def band_core(text):
-    """reif_core with a current sense in the ring supply and no blocks beside the ring path.
+    """reif_core with a current sense in the regulated supply (ring and buffer first stages) and no blocks
+    beside the ring path.
 
     The detector, pump, filter and window sit on nets that the band runs hold
     (vctrl) or leave static, and the divider hangs on a buffer tap behind the
@@ -384,6 +385,11 @@ def band_core(text):
             words[1] = "vreg_ring"
             line = " ".join(words)
             found.add(cell)
+        if cell == "reif_buf":
+            if words[2] != "vreg":
+                raise BenchError("reif_buf in reif_core has no first stage on vreg")
+            words[2] = "vreg_ring"
+            line = " ".join(words)
         lines.append(line)
     if "reif_osc" not in found or "reif_ldo" not in joined:
         raise BenchError("reif_core has no reif_osc or reif_ldo")
@@ -962,8 +968,9 @@ def divider_deck(bench, temp, vring):
              f"vpsrc psrc 0 pulse(0 {vring:.4f} 0 {edge:.6g} {edge:.6g} {cycle / 2 - edge:.6g} {cycle:.6g})",
              f"vnsrc nsrc 0 pulse({vring:.4f} 0 0 {edge:.6g} {edge:.6g} {cycle / 2 - edge:.6g} {cycle:.6g})",
              "rp psrc inp 1k", "rn nsrc inn 1k",
+             f"vring vring 0 {vring:.4f}",
              place(bench.ports, "xbuf", "reif_buf",
-                   {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "out": "out", "tap": "tap"}),
+                   {"vdd": "vdd", "vreg": "vring", "vss": "0", "inp": "inp", "inn": "inn", "out": "out", "tap": "tap"}),
              "cout out 0 150f", "ctap tap 0 5f",
              place(bench.ports, "xdiv", "reif_div",
                    {"vdd": "vdd", "vss": "0", "clk": "tap", **{f"n{k}": f"n{k}" for k in range(4)}, "rstb": "rstb",

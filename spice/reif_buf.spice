@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * reif_buf.spice   ring-to-1.8 V clock buffer with divider tap
 * ----------------------------------------------------------------------------
-.subckt reif_buf vdd vss inp inn out tap
+.subckt reif_buf vdd vreg vss inp inn out tap
 
 * input comparator
 * The tail gate is tied to vss so the buffer needs no bias line.

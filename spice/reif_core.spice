@@ -19,10 +19,10 @@ xldo    vdd vss nbias ldo_en vctrl vreg                          reif_ldo
 xosc    vreg vss a b c d band0 band1 band2 band3 band4 coarse0 coarse1 reif_osc
 
 * phase buffers, one a phase, each with its tap
-xbuf0   vdd vss a c out0 tap0                                    reif_buf
-xbuf1   vdd vss b d out1 tap1                                    reif_buf
-xbuf2   vdd vss c a out2 tap2                                    reif_buf
-xbuf3   vdd vss d b out3 tap3                                    reif_buf
+xbuf0   vdd vreg vss a c out0 tap0                                    reif_buf
+xbuf1   vdd vreg vss b d out1 tap1                                    reif_buf
+xbuf2   vdd vreg vss c a out2 tap2                                    reif_buf
+xbuf3   vdd vreg vss d b out3 tap3                                    reif_buf
 
 * divider on tap 0
 xdiv    vdd vss tap0 n0 n1 n2 n3 div_rstb divout                 reif_div

@@ -6,15 +6,16 @@ reif_buf transient: delay, edges, duty, current, input load
 .options method=trap
 .param vsw=0.9 freq=600e6 per={1/freq} edge=200p
 
-vdd vdd 0 {vdd}
+vdd  vdd  0 {vdd}
+vreg vreg 0 {vsw}
 
 * ring stand-in
 va a 0 pulse(0 {vsw} 100p {edge} {edge} {per/2-edge} {per})
 vc c 0 pulse(0 {vsw} {100p+per/2} {edge} {edge} {per/2-edge} {per})
 
 * buffers 0 and 2 share the nets
-x0 vdd 0 a c out0 tap0 reif_buf
-x2 vdd 0 c a out2 tap2 reif_buf
+x0 vdd vreg 0 a c out0 tap0 reif_buf
+x2 vdd vreg 0 c a out2 tap2 reif_buf
 cl0 out0 0 150f
 cl2 out2 0 150f
 ct0 tap0 0 5f

@@ -37,10 +37,10 @@ xldo     vdd 0 nbias ldo_en vctrl vreg reif_ldo
 xosc     vreg 0 a b c d band0 band1 band2 band3 band4 coarse0 coarse1 reif_osc
 
 * buffers, divider on tap 0, tap dummies
-xbuf0    vdd 0 a c out0 tap0 reif_buf
-xbuf1    vdd 0 b d out1 tap1 reif_buf
-xbuf2    vdd 0 c a out2 tap2 reif_buf
-xbuf3    vdd 0 d b out3 tap3 reif_buf
+xbuf0    vdd vreg 0 a c out0 tap0 reif_buf
+xbuf1    vdd vreg 0 b d out1 tap1 reif_buf
+xbuf2    vdd vreg 0 c a out2 tap2 reif_buf
+xbuf3    vdd vreg 0 d b out3 tap3 reif_buf
 xdiv     vdd 0 tap0 n0 n1 n2 n3 div_rstb divout reif_div
 xtapn1   0   tap1 0   0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtapp1   vdd tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -21,10 +21,10 @@ vc1 coarse1 0 {vdd*floor(coarse/2)}
 xosc vreg 0 a b c d band0 band1 band2 band3 band4 coarse0 coarse1 reif_osc
 
 * buffers as the vco bench loads them
-xbuf0 vdd 0 a c out0 tap0 reif_buf
-xbuf1 vdd 0 b d out1 tap1 reif_buf
-xbuf2 vdd 0 c a out2 tap2 reif_buf
-xbuf3 vdd 0 d b out3 tap3 reif_buf
+xbuf0 vdd vreg 0 a c out0 tap0 reif_buf
+xbuf1 vdd vreg 0 b d out1 tap1 reif_buf
+xbuf2 vdd vreg 0 c a out2 tap2 reif_buf
+xbuf3 vdd vreg 0 d b out3 tap3 reif_buf
 cload0 out0 0 150f
 cload1 out1 0 150f
 cload2 out2 0 150f

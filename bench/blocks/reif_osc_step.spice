@@ -38,10 +38,10 @@ xldo    vddl 0 nbias vddl vctrl vreg reif_ldo
 xosc    vreg 0 a b c d band0 band1 band2 band3 band4 coarse0 coarse1 reif_osc
 
 * buffers, divider on tap 0
-xbuf0 vddb 0 a c out0 tap0 reif_buf
-xbuf1 vddb 0 b d out1 tap1 reif_buf
-xbuf2 vddb 0 c a out2 tap2 reif_buf
-xbuf3 vddb 0 d b out3 tap3 reif_buf
+xbuf0 vddb vreg 0 a c out0 tap0 reif_buf
+xbuf1 vddb vreg 0 b d out1 tap1 reif_buf
+xbuf2 vddb vreg 0 c a out2 tap2 reif_buf
+xbuf3 vddb vreg 0 d b out3 tap3 reif_buf
 xdiv  vddb 0 tap0 0 0 vddb vddb vddb divout reif_div
 
 * loads
