@@ -17,6 +17,7 @@ import tables  # noqa: E402
 DECK = ROOT / "bench" / "blocks" / "reif_lpf_ac.spice"
 TABLE = ROOT / "tests" / "cases" / "tables_tt.txt"
 MODEL = ROOT / "build" / "reif_model"
+MODEL_TARGET = "build/reif_model"
 CORNER = "tt"
 NAME = "filter_bandwidth"
 
@@ -211,10 +212,13 @@ def check(folder, table):
 
     # The built table's noise tables still hold the committed filter, so its
     # jitter figures are not read.
+    if MODEL_TARGET:
+        done = subprocess.run(["make", "-s", MODEL_TARGET], cwd=ROOT, stdout=subprocess.DEVNULL,
+                              stderr=subprocess.PIPE, text=True)
+        if done.returncode != 0:
+            raise CheckError(f"make {MODEL_TARGET} failed: {done.stderr.strip()[-200:]}")
     if not MODEL.exists():
-        subprocess.run(["make", "-s", "build/reif_model"], cwd=ROOT, check=False)
-    if not MODEL.exists():
-        raise CheckError("no build/reif_model")
+        raise CheckError(f"no {MODEL}")
     runs = [start_model(table, folder / "model_table.log"), start_model(built_table, folder / "model_built.log")]
     results, errors = [], []
     for run, what in zip(runs, ("the committed table", "the built filter")):

@@ -211,15 +211,15 @@ class Check(unittest.TestCase):
                              "awk -v r=\"$r\" 'BEGIN{printf \"bandwidth_mhz = %.3f\\npeaking_db_n8 = 0.6\\n\", "
                              "3*r/8108.33; printf \"bandwidth_mhz = 2.500\\npeaking_db_n8_from_cold = 0.6\\n\"}'\n")
             model.chmod(0o755)
-            saved = filter_check.MODEL, filter_check.block_run
-            filter_check.MODEL = model
+            saved = filter_check.MODEL, filter_check.MODEL_TARGET, filter_check.block_run
+            filter_check.MODEL, filter_check.MODEL_TARGET = model, None
             filter_check.block_run = lambda _: block_text
             output = io.StringIO()
             try:
                 with contextlib.redirect_stdout(output):
                     code = filter_check.main(["--table", str(table), "--dir", str(folder / "run")])
             finally:
-                filter_check.MODEL, filter_check.block_run = saved
+                filter_check.MODEL, filter_check.MODEL_TARGET, filter_check.block_run = saved
             return code, output.getvalue()
 
     def test_built_filter_as_committed_passes(self):
