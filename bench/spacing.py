@@ -93,7 +93,47 @@ def rising_edges(time, values, level, start=0.0):
     return edges
 
 
+def falling_edges(time, values, level, start=0.0):
+    """Times where values drop from level or above to below it after start, interpolated."""
+    edges = []
+    for k in range(1, len(time)):
+        if values[k - 1] >= level > values[k] and time[k] > start:
+            share = (level - values[k - 1]) / (values[k] - values[k - 1])
+            edge = time[k - 1] + share * (time[k] - time[k - 1])
+            if edge > start:
+                edges.append(edge)
+    return edges
+
+
 SPACINGS = ("out0_out1", "out1_out2", "out2_out3", "out3_out0")
+
+
+def phase_cycles(edges, start, cycles):
+    """Rising edges of the four outputs over the first cycles out0 cycles.
+
+    Returns the mean period and one row a cycle: out0's edge, the single edges
+    of out1, out2 and out3 inside the cycle, and the next out0 edge.
+    """
+    reference = edges["out0"]
+    if len(reference) < cycles + 2:
+        raise BenchError(f"out0 has {len(reference)} rising edges after {start:g} s, {cycles + 2} needed")
+    reference = reference[:cycles + 1]
+    period = (reference[-1] - reference[0]) / cycles
+    gaps = [b - a for a, b in zip(reference, reference[1:])]
+    if max(gaps) > 1.1 * period or min(gaps) < 0.9 * period:
+        raise BenchError(f"out0 periods spread from {min(gaps):g} to {max(gaps):g} s")
+
+    rows = []
+    for begin, end in zip(reference, reference[1:]):
+        positions = [begin]
+        for phase in (1, 2, 3):
+            inside = [t for t in edges[f"out{phase}"] if begin < t < end]
+            if len(inside) != 1:
+                raise BenchError(f"out{phase} has {len(inside)} rising edges in the out0 cycle from {begin:g} s")
+            positions.append(inside[0])
+        positions.append(end)
+        rows.append(positions)
+    return period, rows
 
 
 def spacing(time, waves, level, start, cycles):
@@ -105,32 +145,57 @@ def spacing(time, waves, level, start, cycles):
     mean deviations in seconds, in the order of SPACINGS (positive = long).
     """
     edges = {name: rising_edges(time, values, level, start) for name, values in waves.items()}
-    reference = edges["out0"]
-    if len(reference) < cycles + 2:
-        raise BenchError(f"out0 has {len(reference)} rising edges after {start:g} s, {cycles + 2} needed")
-    reference = reference[:cycles + 1]
-    period = (reference[-1] - reference[0]) / cycles
-    gaps = [b - a for a, b in zip(reference, reference[1:])]
-    if max(gaps) > 1.1 * period or min(gaps) < 0.9 * period:
-        raise BenchError(f"out0 periods spread from {min(gaps):g} to {max(gaps):g} s")
-
+    period, rows = phase_cycles(edges, start, cycles)
     totals = [0.0] * len(SPACINGS)
-    for begin, end in zip(reference, reference[1:]):
-        positions = [begin]
-        for phase in (1, 2, 3):
-            inside = [t for t in edges[f"out{phase}"] if begin < t < end]
-            if len(inside) != 1:
-                raise BenchError(f"out{phase} has {len(inside)} rising edges in the out0 cycle from {begin:g} s")
-            positions.append(inside[0])
-        positions.append(end)
-        quarter = (end - begin) / 4
+    for positions in rows:
+        quarter = (positions[-1] - positions[0]) / 4
         for k in range(len(SPACINGS)):
             totals[k] += positions[k + 1] - positions[k] - quarter
     return period, [total / cycles for total in totals]
 
 
+def next_fall(falls, rise, name):
+    after = [t for t in falls if t > rise]
+    if not after:
+        raise BenchError(f"{name} has no falling edge after its rising edge at {rise:g} s")
+    return after[0]
+
+
+def falling(time, waves, level, start, cycles):
+    """Duty cycles and falling-edge spacings over the cycles of spacing().
+
+    A high time runs from an output's rising edge in the cycle to its next
+    falling edge, which for out3 lies in the following cycle. The duty cycle
+    is the summed high time over the summed cycle periods. The falling-edge
+    spacings take the same pairs as SPACINGS, each less a quarter of the
+    period from out0's falling edge to its next one. Returns the four duty
+    cycles as fractions and the four mean deviations in seconds.
+    """
+    rises = {name: rising_edges(time, values, level, start) for name, values in waves.items()}
+    falls = {name: falling_edges(time, values, level, start) for name, values in waves.items()}
+    _, rows = phase_cycles(rises, start, cycles)
+    highs = [0.0] * 4
+    totals = [0.0] * len(SPACINGS)
+    for positions in rows:
+        edges = []
+        for phase, rise in enumerate(positions):
+            name = f"out{phase % 4}"
+            edges.append(next_fall(falls[name], rise, name))
+        for phase in range(4):
+            highs[phase] += edges[phase] - positions[phase]
+        quarter = (edges[-1] - edges[0]) / 4
+        for k in range(len(SPACINGS)):
+            totals[k] += edges[k + 1] - edges[k] - quarter
+    span = rows[-1][-1] - rows[0][0]
+    return [high / span for high in highs], [total / cycles for total in totals]
+
+
 def worst(deviations):
     return max(abs(value) for value in deviations)
+
+
+def duty_error(duties):
+    return max(abs(duty - 0.5) for duty in duties)
 
 
 # ----------------------------------------------------------------------------
@@ -295,11 +360,17 @@ def simulate(arguments):
                    "vctrl": float(final[3]), "ivdd": float(final[4])}
 
 
-def report(period, deviations):
+def report(period, deviations, duties, falls):
     print(f"error_ps = {worst(deviations) * 1e12:.3f}")
     print(f"frequency_mhz = {1e-6 / period:.3f}")
     for name, value in zip(SPACINGS, deviations):
         print(f"spacing_{name}_ps = {value * 1e12:.3f}")
+    print(f"duty_error_pct = {duty_error(duties) * 100:.3f}")
+    for phase, duty in enumerate(duties):
+        print(f"duty_out{phase}_pct = {duty * 100:.3f}")
+    print(f"fall_error_ps = {worst(falls) * 1e12:.3f}")
+    for name, value in zip(SPACINGS, falls):
+        print(f"fall_spacing_{name}_ps = {value * 1e12:.3f}")
 
 
 def parse_arguments():
@@ -330,6 +401,7 @@ def main():
             waves, point = simulate(arguments)
         time, values = read_waves(waves)
         period, deviations = spacing(time, values, arguments.vdd / 2, arguments.start, arguments.cycles)
+        duties, falls = falling(time, values, arguments.vdd / 2, arguments.start, arguments.cycles)
         if not arguments.measure:
             if abs(1 / period / TARGET_HZ - 1) > TOLERANCE:
                 raise BenchError(f"ring at {1e-6 / period:.2f} MHz after the search, {TARGET_HZ * 1e-6:g} MHz needed")
@@ -338,7 +410,7 @@ def main():
     except BenchError as error:
         print(f"spacing bench: {error}", file=sys.stderr)
         sys.exit(1)
-    report(period, deviations)
+    report(period, deviations, duties, falls)
 
 
 if __name__ == "__main__":
