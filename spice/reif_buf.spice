@@ -20,9 +20,9 @@ xpn  xn   inn  vreg vreg sky130_fd_pr__pfet_01v8_lvt w=6  l=0.35       ad=1.74  
 * The tail gate is tied to vss so the buffer needs no bias line. xpa takes
 * xp, so o rises through the direct side and the mirror sets only the falling
 * edge.
-xpt  s    vss  vdd  vdd  sky130_fd_pr__pfet_01v8     w=8  l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16 $ a third of the old tail, xp and xn already swing fast
-xpa  o    xp   s    vdd  sky130_fd_pr__pfet_01v8     w=12 l=0.3  nf=2 ad=1.74  as=3.48  pd=12.58 ps=25.16 $ 3.6 um2, offset over xp's slope about 0.3 ps
-xpb  m    xn   s    vdd  sky130_fd_pr__pfet_01v8     w=12 l=0.3  nf=2 ad=1.74  as=3.48  pd=12.58 ps=25.16 $ matches xpa
+xpt  s    vss  vdd  vdd  sky130_fd_pr__pfet_01v8     w=8  l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16 $ half the width of a pair tail on the ring nets, xp and xn swing fast
+xpa  o    xp   s    vdd  sky130_fd_pr__pfet_01v8     w=6  l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58  ps=13.16 $ small, because its gate charge follows vdd and reaches the ring through xnp
+xpb  m    xn   s    vdd  sky130_fd_pr__pfet_01v8     w=6  l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58  ps=13.16 $ matches xpa
 xnm  m    m    vss  vss  sky130_fd_pr__nfet_01v8     w=2  l=1          ad=0.58  as=0.58  pd=4.58  ps=4.58  $ long l lowers gm, so its offset counts less
 xno  o    m    vss  vss  sky130_fd_pr__nfet_01v8     w=2  l=1          ad=0.58  as=0.58  pd=4.58  ps=4.58  $ matches xnm
 

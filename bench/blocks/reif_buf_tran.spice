@@ -4,10 +4,10 @@ reif_buf transient: delay, edges, duty, current, input load
 * ----------------------------------------------------------------------------
 .include header.spice
 .options method=trap
-.param vsw=0.9 freq=600e6 per={1/freq} edge=200p
+.param vsw=0.9 freq=600e6 per={1/freq} edge=200p dvdd=0
 
-vdd  vdd  0 {vdd}
-vreg vreg 0 {vsw}
+vdd  vdd  0 {vdd+dvdd}
+vreg vreg 0 {vsw}                                          $ the ring's rail, at the nets' swing
 
 * ring stand-in
 va a 0 pulse(0 {vsw} 100p {edge} {edge} {per/2-edge} {per})
@@ -22,6 +22,10 @@ ct0 tap0 0 5f
 ct2 tap2 0 5f
 
 .control
+* held across plots, so made before the first run
+let tdhi = -1
+let tdlo = -1
+
 foreach swing 0.90 0.80 0.95
   foreach f 600e6 400e6
     alterparam vsw = $swing
@@ -47,16 +51,47 @@ foreach swing 0.90 0.80 0.95
     meas tran trtap trig v(tap0) val=$&v10 rise=1 td=$&tm targ v(tap0) val=$&v90 rise=1 td=$&tm
     let t1 = tm + 2*per
     meas tran iavg avg i(vdd) from=$&tm to=$&t1
+    meas tran ireg avg i(vreg) from=$&tm to=$&t1
     let tq0 = tm + 100p
     let tq1 = tq0 + per/2
     meas tran qa integ i(va) from=$&tq0 to=$&tq1
     let duty = thigh/per
     let spacing = t02/per
-    let pwr4 = -2*iavg*vsup*1e3
+    * The regulator draws vreg's current from vdd, so it counts at vdd.
+    let pwr4 = -2*(iavg + ireg)*vsup*1e3
+    let ireg4 = -2*ireg*1e3
     let cin = -qa/(2*$swing)
     echo "CASE swing $swing f $f"
-    print tdr tdf tr tf duty spacing tdtap trtap pwr4 cin
+    print tdr tdf tr tf duty spacing tdtap trtap pwr4 ireg4 cin
   end
+end
+
+* delay against vdd with vreg and the nets held
+* The delay is taken to half the stepped vdd, where logic on vdd switches.
+alterparam vsw = 0.90
+alterparam freq = 600e6
+let per = 1/600e6
+let tm = 3*per
+let tstop = 6*per
+foreach step 0.09 -0.09
+  alterparam dvdd = $step
+  reset
+  tran 2p $&tstop 0 2p
+  let vmid = v(vdd)[0]/2
+  let tdv = -1
+  meas tran tdv trig v(a) val=0.45 rise=1 td=$&tm targ v(out0) val=$&vmid rise=1 td=$&tm
+  if $step > 0
+    let tdhi = tdv
+  else
+    let tdlo = tdv
+  end
+end
+echo "CASE vdd step +-90 mV, swing 0.90, f 600e6"
+if tdhi < 0 | tdlo < 0
+  echo "ERROR delay against vdd: an edge was not found"
+else
+  let dtd_dvdd = (tdhi - tdlo)/0.18*1e12*1e-3
+  print tdhi tdlo dtd_dvdd
 end
 .endc
 .end
