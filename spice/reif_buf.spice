@@ -31,10 +31,10 @@ xn1  o1   o    vss  vss  sky130_fd_pr__nfet_01v8     w=4  l=0.15       ad=1.16  
 xp1  o1   o    vdd  vdd  sky130_fd_pr__pfet_01v8     w=8  l=0.15       ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 2:1 for a mid-rail trip point
 xn2  o2   o1   vss  vss  sky130_fd_pr__nfet_01v8     w=4  l=0.15       ad=1.16  as=1.16  pd=8.58  ps=8.58  $ fan-out about 2
 xp2  o2   o1   vdd  vdd  sky130_fd_pr__pfet_01v8     w=10 l=0.15 nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16 $ fan-out about 2, fast o2 rise
-xn3  o3   o2   vss  vss  sky130_fd_pr__nfet_01v8     w=7  l=0.15 nf=2 ad=1.015 as=2.03  pd=7.58  ps=15.16 $ fan-out about 2, fast o3 fall
-xp3  o3   o2   vdd  vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 nf=2 ad=2.32  as=4.64  pd=16.58 ps=33.16 $ fan-out about 2
-xn4  out  o3   vss  vss  sky130_fd_pr__nfet_01v8     w=7  l=0.15 nf=2 ad=1.015 as=2.03  pd=7.58  ps=15.16 $ 150 fF fall in under 100 ps
-xp4  out  o3   vdd  vdd  sky130_fd_pr__pfet_01v8     w=22 l=0.15 nf=4 ad=3.19  as=4.785 pd=23.16 ps=34.74 $ 150 fF rise in under 100 ps
+xn3  o3   o2   vss  vss  sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16 $ fan-out about 2, fast o3 fall
+xp3  o3   o2   vdd  vdd  sky130_fd_pr__pfet_01v8     w=18 l=0.15 nf=2 ad=2.61  as=5.22  pd=18.58 ps=37.16 $ fan-out about 2
+xn4  out  o3   vss  vss  sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16 $ 150 fF fall in under 100 ps at ss, 7 um gave 114 ps
+xp4  out  o3   vdd  vdd  sky130_fd_pr__pfet_01v8     w=24 l=0.15 nf=4 ad=3.48  as=5.22  pd=25.16 ps=37.74 $ 150 fF rise in under 100 ps at ss
 
 * divider tap
 xnt  tap  o3   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5 fF clock-gate load, light on o3

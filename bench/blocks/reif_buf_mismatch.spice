@@ -56,10 +56,10 @@ xn1  o1   gn1  0    0    sky130_fd_pr__nfet_01v8     w=4  l=0.15       ad=1.16  
 xp1  o1   gp1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=8  l=0.15       ad=2.32  as=2.32  pd=16.58 ps=16.58
 xn2  o2   gn2  0    0    sky130_fd_pr__nfet_01v8     w=4  l=0.15       ad=1.16  as=1.16  pd=8.58  ps=8.58
 xp2  o2   gp2  vdd  vdd  sky130_fd_pr__pfet_01v8     w=10 l=0.15 nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
-xn3  o3   gn3  0    0    sky130_fd_pr__nfet_01v8     w=7  l=0.15 nf=2 ad=1.015 as=2.03  pd=7.58  ps=15.16
-xp3  o3   gp3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=16 l=0.15 nf=2 ad=2.32  as=4.64  pd=16.58 ps=33.16
-xn4  out0 gn4  0    0    sky130_fd_pr__nfet_01v8     w=7  l=0.15 nf=2 ad=1.015 as=2.03  pd=7.58  ps=15.16
-xp4  out0 gp4  vdd  vdd  sky130_fd_pr__pfet_01v8     w=22 l=0.15 nf=4 ad=3.19  as=4.785 pd=23.16 ps=34.74
+xn3  o3   gn3  0    0    sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16
+xp3  o3   gp3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=18 l=0.15 nf=2 ad=2.61  as=5.22  pd=18.58 ps=37.16
+xn4  out0 gn4  0    0    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
+xp4  out0 gp4  vdd  vdd  sky130_fd_pr__pfet_01v8     w=24 l=0.15 nf=4 ad=3.48  as=5.22  pd=25.16 ps=37.74
 xnt  tap0 o3   0    0    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xptp tap0 o3   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15     ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cw_xp xp  0 1f
@@ -105,10 +105,10 @@ let sg_dn1 = 3.356e-3/sqrt(4*0.15)
 let sg_dp1 = 5.856e-3/sqrt(8*0.15)
 let sg_dn2 = 3.356e-3/sqrt(4*0.15)
 let sg_dp2 = 5.856e-3/sqrt(10*0.15)
-let sg_dn3 = 3.356e-3/sqrt(7*0.15)
-let sg_dp3 = 5.856e-3/sqrt(16*0.15)
-let sg_dn4 = 3.356e-3/sqrt(7*0.15)
-let sg_dp4 = 5.856e-3/sqrt(22*0.15)
+let sg_dn3 = 3.356e-3/sqrt(8*0.15)
+let sg_dp3 = 5.856e-3/sqrt(18*0.15)
+let sg_dn4 = 3.356e-3/sqrt(10*0.15)
+let sg_dp4 = 5.856e-3/sqrt(24*0.15)
 let step = 0.01
 let varr = 0
 let tdr0 = 0
