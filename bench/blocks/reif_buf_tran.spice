@@ -42,10 +42,16 @@ foreach swing 0.90 0.80 0.95
     let v10 = 0.1*vsup
     let v90 = 0.9*vsup
     meas tran tdr trig v(a) val=$&vhalf rise=1 td=$&tm targ v(out0) val=$&vmid rise=1 td=$&tm
-    meas tran tdf trig v(a) val=$&vhalf fall=1 td=$&tm targ v(out0) val=$&vmid fall=1 td=$&tm
+    * Falling edges are found after the edge that starts them, because at ss
+    * the fall delay passes the next rising edge of out0.
+    meas tran tafall when v(a)=$&vhalf fall=1 td=$&tm
+    meas tran tofall when v(out0)=$&vmid fall=1 td=tafall
+    let tdf = tofall - tafall
     meas tran tr trig v(out0) val=$&v10 rise=1 td=$&tm targ v(out0) val=$&v90 rise=1 td=$&tm
     meas tran tf trig v(out0) val=$&v90 fall=1 td=$&tfall targ v(out0) val=$&v10 fall=1 td=$&tfall
-    meas tran thigh trig v(out0) val=$&vmid rise=1 td=$&tm targ v(out0) val=$&vmid fall=1 td=$&tm
+    meas tran torise when v(out0)=$&vmid rise=1 td=$&tm
+    meas tran toend when v(out0)=$&vmid fall=1 td=torise
+    let thigh = toend - torise
     meas tran t02 trig v(out0) val=$&vmid rise=1 td=$&tm targ v(out2) val=$&vmid rise=1 td=$&tm
     meas tran tdtap trig v(a) val=$&vhalf rise=1 td=$&tm targ v(tap0) val=$&vmid rise=1 td=$&tm
     meas tran trtap trig v(tap0) val=$&v10 rise=1 td=$&tm targ v(tap0) val=$&v90 rise=1 td=$&tm
