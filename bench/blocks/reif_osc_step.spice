@@ -78,12 +78,13 @@ cdiv  divout 0 20f
 *   2 vreg held                      +0.00   +0.03       0      0
 *   3 codes only                     +0.02   +0.02       0      0
 *   4 regulator                      +0.24   -0.24      +0.77  -0.91
+*
 * All from bench/blockrun with REIF_RING=build/layout/reif_osc.spice, the old
 * buffer as of 2f12737 and the new one as of e7da8bd, whose ring side is the
 * present cell's. The old buffer is the PMOS pair on the ring nets, whose tail
-* and gate charge follow vdd. In the new buffer only the vreg inverters touch the ring nets, so with
-* vreg held the step moves the ring no more than the code levels do, and the
-* regulator sets case 1.
+* and gate charge follow vdd. In the new buffer only the vreg inverters touch
+* the ring nets, so with vreg held the step moves the ring no more than the
+* code levels do, and the regulator sets case 1.
 echo "RES case step_mV vreg0_V dvreg_mV f0_MHz f1_MHz change_pct"
 let vr0 = 0
 foreach c 1 2 3 4
