@@ -5,7 +5,8 @@
 
 * first stage on vreg
 * Only these four gates sit on the ring nets, and their sources and bulks are
-* on vreg and vss, so a step on vdd moves no charge on the ring. The two
+* on vreg and vss, so a step on vdd reaches the ring only through their
+* gate-drain capacitance, from the comparator's load on xp and xn. The two
 * inverters are skewed on purpose: on the rising output edge xp falls through
 * xnp and xn rises early through xpn, so the crossing that the comparator
 * sees is set by xnp alone, and the poorly matched LVT pfets barely count.
@@ -20,7 +21,7 @@ xpn  xn   inn  vreg vreg sky130_fd_pr__pfet_01v8_lvt w=6  l=0.35       ad=1.74  
 * The tail gate is tied to vss so the buffer needs no bias line. xpa takes
 * xp, so o rises through the direct side and the mirror sets only the falling
 * edge.
-xpt  s    vss  vdd  vdd  sky130_fd_pr__pfet_01v8     w=8  l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16 $ half the width of a pair tail on the ring nets, xp and xn swing fast
+xpt  s    vss  vdd  vdd  sky130_fd_pr__pfet_01v8     w=8  l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16 $ xp and xn swing fast, so a light tail will do
 xpa  o    xp   s    vdd  sky130_fd_pr__pfet_01v8     w=6  l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58  ps=13.16 $ small, because its gate charge follows vdd and reaches the ring through xnp
 xpb  m    xn   s    vdd  sky130_fd_pr__pfet_01v8     w=6  l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58  ps=13.16 $ matches xpa
 xnm  m    m    vss  vss  sky130_fd_pr__nfet_01v8     w=2  l=1          ad=0.58  as=0.58  pd=4.58  ps=4.58  $ long l lowers gm, so its offset counts less
