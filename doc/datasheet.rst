@@ -328,11 +328,9 @@ own (ss 125 C, ff -40 C).
      - four-net segmented latch ring (latch 0.7) and 5-bit bank, drawn
      - see section 5.1 and section 7 (vco bench)
    * - reif_buf
-     - two LVT inverters on vreg, PMOS-pair comparator on vdd, driver chain with
-       main and tap outputs
-     - 279 ps delay, changing by -0.20 ps/mV with vdd at held vreg, delay sigma
-       1.37 ps, 40 fF input, four buffers 3.97 mW at 600 MHz with their vreg current
-       (reif_buf_tran, reif_buf_mismatch, schematic ring)
+     - PMOS-pair level restorer with main and tap outputs
+     - 262 ps delay, delay sigma 1.14 ps, 39 fF input, four buffers 5.03 mW at
+       600 MHz (reif_buf_tran, reif_buf_mismatch)
    * - reif_div
      - TSPC 2/3 prescaler and counter, N = 8 to 12
      - exact division at 400 to 800 MHz (reif_div_count)

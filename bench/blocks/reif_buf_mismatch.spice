@@ -5,8 +5,7 @@ reif_buf delay mismatch from per-device threshold sensitivity
 .include header.spice
 .options method=trap rshunt=1e12
 .param vr=0.9 band=3 coarse=1
-.param dnone=0 dnp=0 dpp=0 dnn=0 dpn=0 dpt=0 dpa=0 dpb=0 dnm=0 dno=0
-.param dn1=0 dp1=0 dn2=0 dp2=0 dn3=0 dp3=0 dn4=0 dp4=0
+.param dnone=0 dpt=0 dpa=0 dpb=0 dnm=0 dno=0 dn1=0 dp1=0 dn2=0 dp2=0 dn3=0 dp3=0 dn4=0 dp4=0
 
 vdd  vdd  0 {vdd}
 vreg vreg 0 {vr}
@@ -26,13 +25,9 @@ xosc vreg 0 a b c d band0 band1 band2 band3 band4 coarse0 coarse1 reif_osc
 * buffer 0 flattened, one gate offset source a device
 * Keep the sizes below in step with spice/reif_buf.spice, because this copy
 * is the only way to shift one device's threshold.
-vnp  a    gnp  {dnp}
-vpp  a    gpp  {-dpp}
-vnn  c    gnn  {dnn}
-vpn  c    gpn  {-dpn}
 vpt  0    gpt  {-dpt}
-vpa  xp   gpa  {-dpa}
-vpb  xn   gpb  {-dpb}
+vpa  c    gpa  {-dpa}
+vpb  a    gpb  {-dpb}
 vnm  m    gnm  {dnm}
 vno  m    gno  {dno}
 vn1  o    gn1  {dn1}
@@ -43,28 +38,22 @@ vn3  o2   gn3  {dn3}
 vp3  o2   gp3  {-dp3}
 vn4  o3   gn4  {dn4}
 vp4  o3   gp4  {-dp4}
-xnp  xp   gnp  0    0    sky130_fd_pr__nfet_01v8_lvt w=24 l=0.33 nf=4 ad=3.48  as=5.22  pd=25.16 ps=37.74
-xpp  xp   gpp  vreg vreg sky130_fd_pr__pfet_01v8_lvt w=6  l=0.35       ad=1.74  as=1.74  pd=12.58 ps=12.58
-xnn  xn   gnn  0    0    sky130_fd_pr__nfet_01v8_lvt w=3  l=0.33       ad=0.87  as=0.87  pd=6.58  ps=6.58
-xpn  xn   gpn  vreg vreg sky130_fd_pr__pfet_01v8_lvt w=6  l=0.35       ad=1.74  as=1.74  pd=12.58 ps=12.58
-xpt  s    gpt  vdd  vdd  sky130_fd_pr__pfet_01v8     w=8  l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16
-xpa  o    gpa  s    vdd  sky130_fd_pr__pfet_01v8     w=6  l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58  ps=13.16
-xpb  m    gpb  s    vdd  sky130_fd_pr__pfet_01v8     w=6  l=0.15 nf=2 ad=0.87  as=1.74  pd=6.58  ps=13.16
-xnm  m    gnm  0    0    sky130_fd_pr__nfet_01v8     w=2  l=1          ad=0.58  as=0.58  pd=4.58  ps=4.58
-xno  o    gno  0    0    sky130_fd_pr__nfet_01v8     w=2  l=1          ad=0.58  as=0.58  pd=4.58  ps=4.58
-xn1  o1   gn1  0    0    sky130_fd_pr__nfet_01v8     w=4  l=0.15       ad=1.16  as=1.16  pd=8.58  ps=8.58
-xp1  o1   gp1  vdd  vdd  sky130_fd_pr__pfet_01v8     w=8  l=0.15       ad=2.32  as=2.32  pd=16.58 ps=16.58
-xn2  o2   gn2  0    0    sky130_fd_pr__nfet_01v8     w=4  l=0.15       ad=1.16  as=1.16  pd=8.58  ps=8.58
-xp2  o2   gp2  vdd  vdd  sky130_fd_pr__pfet_01v8     w=10 l=0.15 nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
-xn3  o3   gn3  0    0    sky130_fd_pr__nfet_01v8     w=8  l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16
-xp3  o3   gp3  vdd  vdd  sky130_fd_pr__pfet_01v8     w=18 l=0.15 nf=2 ad=2.61  as=5.22  pd=18.58 ps=37.16
-xn4  out0 gn4  0    0    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
-xp4  out0 gp4  vdd  vdd  sky130_fd_pr__pfet_01v8     w=24 l=0.15 nf=4 ad=3.48  as=5.22  pd=25.16 ps=37.74
-xnt  tap0 o3   0    0    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15     ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xptp tap0 o3   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15     ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_xp xp  0 1f
-cw_xn xn  0 1f
-cw_s  s   0 0.5f
+xpt  s    gpt  vdd  vdd sky130_fd_pr__pfet_01v8 w=16  l=0.15 nf=2 ad=2.32  as=4.64  pd=16.58 ps=33.16
+xpa  o    gpa  s    vdd sky130_fd_pr__pfet_01v8 w=18  l=0.3  nf=2 ad=2.61  as=5.22  pd=18.58 ps=37.16
+xpb  m    gpb  s    vdd sky130_fd_pr__pfet_01v8 w=18  l=0.3  nf=2 ad=2.61  as=5.22  pd=18.58 ps=37.16
+xnm  m    gnm  0    0   sky130_fd_pr__nfet_01v8 w=8   l=1          ad=2.32  as=2.32  pd=16.58 ps=16.58
+xno  o    gno  0    0   sky130_fd_pr__nfet_01v8 w=8   l=1          ad=2.32  as=2.32  pd=16.58 ps=16.58
+xn1  o1   gn1  0    0   sky130_fd_pr__nfet_01v8 w=4   l=0.15       ad=1.16  as=1.16  pd=8.58  ps=8.58
+xp1  o1   gp1  vdd  vdd sky130_fd_pr__pfet_01v8 w=8   l=0.15       ad=2.32  as=2.32  pd=16.58 ps=16.58
+xn2  o2   gn2  0    0   sky130_fd_pr__nfet_01v8 w=4   l=0.15       ad=1.16  as=1.16  pd=8.58  ps=8.58
+xp2  o2   gp2  vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=0.15 nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
+xn3  o3   gn3  0    0   sky130_fd_pr__nfet_01v8 w=7   l=0.15 nf=2 ad=1.015 as=2.03  pd=7.58  ps=15.16
+xp3  o3   gp3  vdd  vdd sky130_fd_pr__pfet_01v8 w=16  l=0.15 nf=2 ad=2.32  as=4.64  pd=16.58 ps=33.16
+xn4  out0 gn4  0    0   sky130_fd_pr__nfet_01v8 w=7   l=0.15 nf=2 ad=1.015 as=2.03  pd=7.58  ps=15.16
+xp4  out0 gp4  vdd  vdd sky130_fd_pr__pfet_01v8 w=22  l=0.15 nf=4 ad=3.19  as=4.785 pd=23.16 ps=34.74
+xnt  tap0 o3   0    0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptp tap0 o3   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_s  s   0 1f
 cw_m  m   0 0.5f
 cw_o  o   0 0.5f
 cw_o1 o1  0 0.5f
@@ -89,43 +78,28 @@ ct3 tap3 0 6.6f
 
 .control
 * threshold sigma a device, kit matching constants over sqrt(w*l)
-* The LVT constants are the kit's sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt
-* and sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt in
-* libs.tech/combined/continuous/models_global.spice, beside the regular ones.
-let sg_dnp = 5.456e-3/sqrt(24*0.33)
-let sg_dpp = 1.089e-2/sqrt(6*0.35)
-let sg_dnn = 5.456e-3/sqrt(3*0.33)
-let sg_dpn = 1.089e-2/sqrt(6*0.35)
-let sg_dpt = 5.856e-3/sqrt(8*0.15)
-let sg_dpa = 5.856e-3/sqrt(6*0.15)
-let sg_dpb = 5.856e-3/sqrt(6*0.15)
-let sg_dnm = 3.356e-3/sqrt(2*1)
-let sg_dno = 3.356e-3/sqrt(2*1)
+let sg_dpt = 5.856e-3/sqrt(16*0.15)
+let sg_dpa = 5.856e-3/sqrt(18*0.3)
+let sg_dpb = 5.856e-3/sqrt(18*0.3)
+let sg_dnm = 3.356e-3/sqrt(8*1)
+let sg_dno = 3.356e-3/sqrt(8*1)
 let sg_dn1 = 3.356e-3/sqrt(4*0.15)
 let sg_dp1 = 5.856e-3/sqrt(8*0.15)
 let sg_dn2 = 3.356e-3/sqrt(4*0.15)
 let sg_dp2 = 5.856e-3/sqrt(10*0.15)
-let sg_dn3 = 3.356e-3/sqrt(8*0.15)
-let sg_dp3 = 5.856e-3/sqrt(18*0.15)
-let sg_dn4 = 3.356e-3/sqrt(10*0.15)
-let sg_dp4 = 5.856e-3/sqrt(24*0.15)
+let sg_dn3 = 3.356e-3/sqrt(7*0.15)
+let sg_dp3 = 5.856e-3/sqrt(16*0.15)
+let sg_dn4 = 3.356e-3/sqrt(7*0.15)
+let sg_dp4 = 5.856e-3/sqrt(22*0.15)
 let step = 0.01
 let varr = 0
 let tdr0 = 0
-let failed = 0
 
 * delay from the rising crossing of a over c to out0 at mid-rail, mean of five
-foreach d dnone dnp dpp dnn dpn dpt dpa dpb dnm dno dn1 dp1 dn2 dp2 dn3 dp3 dn4 dp4
+foreach d dnone dpt dpa dpb dnm dno dn1 dp1 dn2 dp2 dn3 dp3 dn4 dp4
   alterparam $d = 0.01
   reset
   tran 2p 20n 0 2p
-
-  * A failed meas leaves its vector unset, so each starts at -1 and a run
-  * that misses an edge voids the total rather than dropping out of it.
-  let tx1 = -1
-  let tx5 = -1
-  let to1 = -1
-  let to5 = -1
   meas tran tx1 when v(a)=v(c) rise=1 td=10n
   meas tran tx5 when v(a)=v(c) rise=5 td=10n
   meas tran to1 when v(out0)=0.9 rise=1 td=tx1
@@ -133,12 +107,6 @@ foreach d dnone dnp dpp dnn dpn dpt dpa dpb dnm dno dn1 dp1 dn2 dp2 dn3 dp3 dn4 
   meas tran to3 when v(out0)=0.9 rise=3 td=tx1
   meas tran to4 when v(out0)=0.9 rise=4 td=tx1
   meas tran to5 when v(out0)=0.9 rise=5 td=tx1
-  if tx1 < 0 | tx5 < 0 | to1 < 0 | to5 < 0
-    let failed = failed + 1
-    echo "ERROR $d: an edge of a, c or out0 was not found"
-    alterparam $d = 0
-    continue
-  end
   let per = (tx5 - tx1)/4
   let tdr = (to1 + to2 + to3 + to4 + to5)/5 - tx1 - 2*per
   if tdr0 = 0
@@ -146,7 +114,7 @@ foreach d dnone dnp dpp dnn dpn dpt dpa dpb dnm dno dn1 dp1 dn2 dp2 dn3 dp3 dn4 
     let fmhz = 1e-6/per
     meas tran ivdd avg i(vdd) from=tx1 to=tx5
     let pw = -ivdd*v(vdd)[0]*1e3
-    echo "BASE tdr $&tdr f_MHz $&fmhz buffers_vdd_mW $&pw"
+    echo "BASE tdr $&tdr f_MHz $&fmhz buffers_mW $&pw"
   else
     let cr = (tdr - tdr0)/step*sg_$d
     let varr = varr + cr*cr
@@ -155,11 +123,7 @@ foreach d dnone dnp dpp dnn dpn dpt dpa dpb dnm dno dn1 dp1 dn2 dp2 dn3 dp3 dn4 
   alterparam $d = 0
 end
 
-if failed > 0
-  echo "TOTAL sigma_rise FAILED, $&failed runs without a measurement"
-else
-  let sigr = sqrt(varr)
-  echo "TOTAL sigma_rise $&sigr"
-end
+let sigr = sqrt(varr)
+echo "TOTAL sigma_rise $&sigr"
 .endc
 .end

@@ -66,25 +66,15 @@ cdiv  divout 0 20f
 * vctrl and code are the vco bench's step point at ss and -40 C. Frequency
 * comes from four periods of a over c before the step and at the run's end.
 *
-* Frequency change in % for +90 and -90 mV, extracted ring, vreg change in mV
-* for the new buffer
-*   ss_cold       old buffer         new buffer         vreg
-*   1 all         -0.94   +0.98      +0.34   -0.39      +0.66  -0.89
-*   2 vreg held   -1.22   +1.36      +0.04   +0.02       0      0
-*   3 codes only  +0.03   +0.03      +0.03   +0.03       0      0
-*   4 regulator   +0.33   -0.37      +0.34   -0.39      +0.68  -0.92
-*   ff
-*   1 all                            +0.22   -0.23      +0.76  -0.89
-*   2 vreg held                      +0.00   +0.03       0      0
-*   3 codes only                     +0.02   +0.02       0      0
-*   4 regulator                      +0.24   -0.24      +0.77  -0.91
-*
-* All from bench/blockrun with REIF_RING=build/layout/reif_osc.spice, the old
-* buffer as of 2f12737 and the new one as of e7da8bd, whose ring side is the
-* present cell's. The old buffer is the PMOS pair on the ring nets, whose tail
-* and gate charge follow vdd. In the new buffer only the vreg inverters touch
-* the ring nets, so with vreg held the step moves the ring no more than the
-* code levels do, and the regulator sets case 1.
+* Frequency change in % for +90 and -90 mV at ss_cold, vreg change in mV
+*   case          schematic ring     extracted ring     vreg
+*   1 all         -1.11   +1.26      -0.69   +0.89      +0.61  -0.84
+*   2 vreg held   -1.38   +1.67      -0.96   +1.28       0      0
+*   3 codes only  +0.05   +0.06      +0.03   +0.03       0      0
+*   4 regulator   +0.36   -0.35      +0.33   -0.36      +0.65  -0.85
+* Schematic from bench/blockrun at ss_cold. Extracted from the same deck on
+* the vco bench's cells (extracted reif_osc) at ss, 1.71 V, -40 C. The buffers
+* carry the step, and the regulator's own change partly offsets it.
 echo "RES case step_mV vreg0_V dvreg_mV f0_MHz f1_MHz change_pct"
 let vr0 = 0
 foreach c 1 2 3 4
