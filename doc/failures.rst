@@ -83,8 +83,16 @@ behavioural stand-ins.
        and the device cancels too little at ss cold (-0.90 and +1.18% with vreg held) and
        too much at ff hot (+0.29 and -0.31%), measured with the device in. A wider device, a regular-Vt canceller, a
        tail from 4 to 128 um and a wider pair each moved one corner past 0.5% while
-       mending the other (deck runs, none taken). Next: a pair tail fed from a bias that
-       does not follow vdd, which needs a bias port on reif_buf.
+       mending the other (deck runs, none taken). Attempt 5 changed the buffer's
+       structure (section 2): the ring nets see only two skewed LVT inverters on vreg,
+       ahead of a small PMOS comparator on vdd. With vreg held the step then moves the
+       ring +0.04 and +0.02% at ss_cold (reif_osc_step, extracted ring), and the vco
+       bench gave supply_step 0.277, 0.337, 0.435, 0.447 and 0.219% at tt -40 C,
+       tt 125 C, ss -40 C, ss 125 C and ff -40 C (signoff sim on the cells of ed1e1db,
+       extracted ring). At ff, 125 C and at fs_hot its band sweep stopped with
+       "Timestep too small" at the last bank switch, which the old cell passes in the
+       same deck, and at the crossings supply_step was 0.922% at sf_cold and 0.520% at
+       ff_hot. The cell was not taken, and the row stays open.
    * - The spacing row missed by 2.2 ps with the resized buffer (8.18 ps worst of ten
        samples at tt).
      - The ring's own mismatch, about 2.4 ps a phase against a 0.9 ps budget. With the
@@ -270,6 +278,29 @@ behavioural stand-ins.
        share near 1.1 ps.
      - Less pair current and gm slowed o, and the gate load slowed the ring's edges.
      - Area through width at L 0.3 with a wider tail.
+   * - Inverters on vreg as the buffer's first stage, so that no gate on a ring net
+       sees a node that follows vdd: regular-Vt pfets never switched, and balanced LVT
+       inverters gave 1.9 to 6 ps of delay sigma.
+     - At 0.9 V the two LVT thresholds add up to more than vreg, so a balanced
+       inverter is in weak inversion at its trip point and switches 150 to 200 ps
+       after the crossing, where the ring net is slow.
+     - Skewed inverters: a 24/0.33 LVT nfet alone sets the rising edge. Delay sigma
+       1.37 ps at tt, of which that nfet gives 1.00 ps and the comparator pair 0.77 ps
+       (reif_buf_mismatch, schematic ring). Not taken (section 1, supply_step attempt 5).
+   * - A cross-coupled level shifter on vdd behind the vreg inverters gave 4.1 ps of
+       delay sigma, 2.7 ps from the shifter's pull-down alone.
+     - The vreg inverters' edges were slow where the shifter switched.
+     - Not taken.
+   * - A pseudo-differential first stage (equal nfets on inp and inn) gave no better
+       than 1.71 ps, and a reworked comparator behind the skewed stage about 1.31 ps
+       (estimate from partial runs).
+     - Each ring net carries the inp stage of one buffer and the inn stage of
+       another, so splitting a fixed gate area between two devices doubles the slope
+       but adds two offsets, and the sigma stays about k over the slope times the
+       square root of the area. 0.8 ps needs about 12.5 um2 of LVT nfet a net for that
+       device alone, and 10.6 um2 already cost 4.7% of the ring frequency at tt.
+     - Open (``reif-buf-mismatch``). The 0.8 ps budget needs more input area, which
+       the ring's present net capacitance cannot carry within the range margin.
 
 3 Regulator (reif_ldo)
 ----------------------
