@@ -801,6 +801,19 @@ schematic, shaped by the loop in the model.
      - 7.86
      - ps
 
+7.1 Output edges
+~~~~~~~~~~~~~~~~
+
+The spacing bench also measures the falling edges, which set the sub-converters' track
+time. Each output's duty cycle is its time at or above vdd/2, from its rising edge to the
+next falling edge, over the period, averaged over the same 16 cycles as the rising
+spacings (duty_out0_pct to duty_out3_pct, worst distance from 50% as duty_error_pct). The
+falling-edge spacings take the same four pairs as the rising ones, each against a quarter
+of the period between out0's falling edges (fall_spacing_NAME_ps, worst as
+fall_error_ps). No limit applies. Over the ten samples at tt the duty cycles lay between
+52.5% and 53.3%, duty_error_pct was 3.29% at most and fall_error_ps 9.30 ps at most
+(signoff sim of the spacing bench on commit 97ed083, extracted ring).
+
 8 Loop model
 ------------
 
@@ -964,7 +977,15 @@ its settling run from reset (section 8.1). The spacing bench runs ten mismatch s
 flow bench runs once. signoff/reif_osc.toml runs DRC, LVS, extraction and
 ring_quadrature on the drawn ring. Four planted faults are run by signoff: the tracking
 direction in reif_ctrl, the filter resistor's length, a miscounted bank capacitor (drawn
-and in the schematic) and a bank landed on the wrong net in the layout. Outside CI, make crossings runs the shortest testbench of every
+and in the schematic) and a bank landed on the wrong net in the layout. The tracking fault
+is judged on a named check of the logic bench. The filter-resistor fault is judged by
+bench/filter_check.py, which runs reif_lpf at tt, puts the fitted R, C1 and C2 into the
+committed tt table and fails when the model's bandwidth moves more than 5% at any of its
+15 points (0.935 to 1.240 MHz with the fault, 2.404 to 4.103 MHz without). The band-4
+fault is judged by bench/bank_check.py, which runs bank codes 0, 15, 16 and 31 on the
+extracted ring at tt and fails when the bank is out of order or the top carry is 1 LSB
+or more from the mean step (+0.67 LSB without the fault). The three fault runs took
+1 min 39 s together (signoff run --only faults on commit 53bd4e7). Outside CI, make crossings runs the shortest testbench of every
 block at four more corners (slow and cold, fast and hot at low supply, and typical
 transistors with high and with low passives). doc/crossings.rst gives every figure and
 the misses, which stay open in signoff/pending. The model and loop benches were not run

@@ -336,8 +336,8 @@ is not built yet names its open item in signoff/pending.
      - bank_lsb and bank_step_error rows (model bench), known-answer tests in
        tests/test_model.cpp (a carry step over 3% and one under, in both orders). With
        the band-4 fault in, bank_lsb is 4.051% at tt (model bench on a patched copy,
-       outside CI, so the fault's CI rerun stays on band_overlap alone); bank_step_error
-       stays under its limit there (2.876 ns).
+       outside CI); bank_step_error stays under its limit there (2.876 ns). In CI the
+       fault is judged by bench/bank_check.py, which finds code 16 faster than code 15.
    * - V5
      - The vco bench picks the supply-step code with its own copy of the search.
      - moderate
@@ -366,3 +366,52 @@ is not built yet names its open item in signoff/pending.
      - bench/blocks/reif_osc_enable.spice from every net at 0 V: quadrature 94 to 97 ns
        after enable at ss_cold and 76 to 80 ns at sf_cold (schematic); ring_start on the
        vco bench's start cases.
+
+5 Findings on the start from reset and the missed rows
+------------------------------------------------------
+
+The loop from reset, the split bench and the two missed rows were worked through again,
+and the transistor core was run from reset in the product's own sequence. The findings
+W1 to W12 are listed below. A finding whose cover is not built yet is named by its key in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1, W2, W3, W6, W7, W9, W11, W12
+     - The start trim, the model's comparison, the plate preset, the start sequence,
+       the zero gain count, the noise operating point, the pull-in scale and the ten
+       unsettled cycles, each as its finding states.
+     - serious or moderate
+     - Not built yet.
+     - ``review-w1-trim-bound`` to ``review-w12-settled-cycles`` in signoff/pending.
+   * - W4
+     - The buffers' input pair follows vdd, which sets the supply_step miss.
+     - serious
+     - A first stage of skewed LVT inverters on vreg was designed. It meets supply_step
+       at five of the six points but stops the vco bench's band sweep at ff, 125 C
+       and fs_hot, so it is not landed (doc/failures.rst sections 1 and 2).
+     - ``reif:spec:supply_step`` and ``review-w4-buffer-supply``; bench/blocks/
+       reif_osc_step.spice splits the step by path.
+   * - W5
+     - The ring's and buffers' mismatch give about 2.7 ps a phase against 1.6 ps.
+     - serious
+     - Not built yet (ring, bank and regulator resize).
+     - ``reif:spec:phase_spacing``, ``reif-osc-mismatch``, ``reif-buf-mismatch``.
+   * - W8
+     - Falling-edge spacing and duty cycle are never measured.
+     - moderate
+     - The spacing bench prints each output's duty cycle and the four falling-edge
+       spacings, with known-answer tests in tests/test_spacing.py.
+     - Spacing bench, datasheet section 7.1.
+   * - W10
+     - The README's results name runs that disagree with each other.
+     - moderate
+     - Not done yet.
+     - ``review-w10-one-run``.

@@ -172,7 +172,9 @@ runs `signoff run` on every configuration in `signoff/` at once, prints `signoff
 than `SIGNOFF PASS` or `SIGNOFF OPEN`. A run of `.ci/run` on a clean clone of 7ec060a
 (empty HOME, CI=true) ended with reif at SIGNOFF OPEN and reif_osc at SIGNOFF PASS in
 74 minutes: 10 for the build and tests, 37 for the benches with up to eight at once, and
-35 for the three fault reruns one after another. The specification aims at 30 minutes
+35 for the three fault reruns one after another. The filter-resistor and band-4 faults are now judged by the two short checks in the
+file table, and `signoff run signoff/reif.toml --only faults` took 1 min 39 s for all
+three faults (commit 53bd4e7). The specification aims at 30 minutes
 (open item `ci-time`). `make plots` draws the plots from the waveforms
 and logs of such a run. `make crossings` runs every block's shortest testbench at the
 corner crossings, outside CI (`doc/crossings.rst`).
@@ -206,6 +208,7 @@ The repository holds the following.
 | `bench/cosim/` | reif_ctrl in d_cosim on ideal clocks, manual mode to lock |
 | `bench/split.py` | two-run split of the whole loop: settling run from reset with a stand-in for ring, buffers and divider at the divided phase, then ten transistor cycles |
 | `bench/blocks/` | block testbenches, run with `bench/blockrun DECK CORNER` |
+| `bench/filter_check.py`, `bench/bank_check.py` | the built filter through the loop model on the tt table, and the bank's order at its ends and top carry on the extracted ring (the planted faults' checks) |
 | `bench/behavioural/` | behavioural stand-ins used to close the loop first, never part of the product |
 | `bench/plot_*.py` | lock, tuning, phase-noise and layout plots |
 | `src/measure/`, `src/tools/` | measurement code (edges, phase error, spur, power, model comparison) |
