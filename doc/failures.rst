@@ -290,7 +290,14 @@ behavioural stand-ins.
    * - A cross-coupled level shifter on vdd behind the vreg inverters gave 4.1 ps of
        delay sigma, 2.7 ps from the shifter's pull-down alone.
      - The vreg inverters' edges were slow where the shifter switched.
-     - Not taken.
+     - Not taken. This and the next row come from run-folder copies of reif_buf_mismatch
+       at tt on the schematic ring, with the candidate flattened there.
+   * - reif_buf_tran gave a fall delay of -0.998 ns and a negative duty cycle at ss
+       for a buffer whose fall delay passed the next rising edge of out0.
+     - The falling edges were searched from a fixed time, so the next cycle's edge
+       was found.
+     - Each falling edge is found after the edge that starts it. The deck also counts
+       the vreg current in the power and gives the delay against vdd.
    * - A pseudo-differential first stage (equal nfets on inp and inn) gave no better
        than 1.71 ps, and a reworked comparator behind the skewed stage about 1.31 ps
        (estimate from partial runs).
