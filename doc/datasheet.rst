@@ -214,19 +214,22 @@ the cycle counts that the logic bench measured on the committed tt table (model)
      - bias_en
      - 100 cycles, 2 us
      - orders ldo_en after bias_en. nbias reaches 99% of its current 3.77 us after
-       bias_en at sf_cold (reif_bias_enable), inside the cold preset below
+       bias_en at sf_cold (reif_bias_enable), inside the cold preset below, measured
+       with the supply up before bias_en
    * - 2
      - regulator and ring start
      - ldo_en
      - 16 cycles
      - the extracted ring's start, 117 ns after ldo_en at ss_cold, 120 ns with bias_en
-       only 2 us before (reif_osc_enable)
+       only 2 us before (reif_osc_enable), measured with the supply up before bias_en
+       and vctrl at vmid
    * - 3
      - preset to vmid
      - pre 01
      - until 175 cycles after the bias settle (159 in this state)
      - bench/logic/preset_cold.spice, vctrl within 2 mV of vmid 4.67 us after bias_en
-       at ss, set by the window's reference (the vmid tap settles in 4.65 us)
+       at ss, measured with the supply up before bias_en, set by the window's
+       reference (the vmid tap settles in 4.65 us)
    * - 4
      - coarse choice
      - div_rstb high
@@ -260,6 +263,12 @@ the cycle counts that the logic bench measured on the committed tt table (model)
      - 128 cycles with one divided edge each after the pull-in's last slip
      - lock rule
 
+After a power-on the window's reference settles later. At ss and sf, -40 C the ring
+then starts only as the preset brings vctrl near vmid, after LDO_START, and the first
+coarse trial counts while vctrl is still below vmid. At tt the ring also starts after
+LDO_START. No testbench of the project starts from a supply ramp in the product's
+order (review-w6-start-sequence in signoff/pending).
+
 In the logic bench run on commit 5795cae (bash bench/logic.sh, on the committed tt, ss
 and ff tables), release comes 13.50 to 13.58 us after reset and lock 16.16 to 16.60 us
 after reset at N = 8 to 12, against the lock_time stretch row of 20 us. Every release
@@ -273,8 +282,9 @@ The ring must start within the 16 cycles (320 ns, LDO_START) that the logic wait
 ldo_en. Without help the four nets rise together to the inverters' trip point, a
 symmetric state that the ring leaves only slowly, so reif_osc holds net a at vss until
 vreg has settled (section 5.1). From every net at 0 V the enable deck
-(bench/blocks/reif_osc_enable.spice, schematic) reaches quadrature 94 to 97 ns after
-ldo_en at ss, 1.71 V, -40 C and 76 to 80 ns at sf, 1.71 V, -40 C.
+(bench/blocks/reif_osc_enable.spice, schematic, measured with the supply up before
+bias_en and vctrl held at vmid) reaches quadrature 94 to 97 ns after ldo_en at ss,
+1.71 V, -40 C and 76 to 80 ns at sf, 1.71 V, -40 C.
 
 5 Blocks
 --------
@@ -316,7 +326,8 @@ own (ss 125 C, ff -40 C).
      - taps 0.8558, 0.9216 and 0.9875 V (reif_window_taps), moving 0.13 to 0.19 mV
        for a 90 mV supply step, hysteresis 1.92 mV at vhi and 2.13 mV at vlo on a
        2 mV/us ramp (reif_window_supply), vmid within 2 mV of its level 2.43 us after
-       the bias enable and 3.32 us at ss, 1.71 V, -40 C (reif_window_start). Every
+       the bias enable and 3.32 us at ss, 1.71 V, -40 C, with the supply up before
+       bias_en (reif_window_start). Every
        preset step between taps within 2 mV in 223 ns or less into the 100 pF filter,
        held level within 0.94 mV of its tap, release glitch 1.32 mV or less, over tt,
        ss, ff and the four crossings (reif_window_preset)
@@ -670,7 +681,7 @@ ring at the same corner.
      - -62.8
      - -32 or lower
      - dBc
-     - transistor lock run
+     - transistor lock run, from 8 transistor cycles that had not settled
    * - power (loop.power_mw)
      - 7.98
      - 
@@ -752,8 +763,9 @@ nine samples at tt, the tenth having run past the bench's 15-minute time-out. It
 taken, because it would still miss 6 ps and its slowest code, coarse 0 and band 31 at
 ff, 1.71 V, 125 C, rose to 472.6 MHz at 0.873 V, so range_low would miss.
 
-The split's figures carry the caveats of section 8.1. Its spur is an upper bound, and
-its model_agreement checks the other blocks and the logic, not the ring.
+The split's figures carry the caveats of section 8.1. Its spur figures come from 8
+transistor cycles that had not settled, and its model_agreement checks the other blocks
+and the logic, not the ring.
 
 The jitter estimate is shared by source below (model estimate, the model bench runs of
 the model rows above, with noise tables from the extracted ring of ab2a162 and the other
@@ -922,7 +934,7 @@ The table gives the figures of the CI run of commit 62e9f8d.
      - 4.09
      - 7.94
      - 3.39
-   * - spur_dbc, transistor lock run (dBc)
+   * - spur_dbc, transistor lock run, from 8 transistor cycles that had not settled (dBc)
      - -66.60
      - -70.28
      - -62.82
@@ -953,8 +965,10 @@ The following caveats apply:
   so part of it is the pump's ripple, which the model spreads differently. The phase
   errors of model and settling run agree within 0.12 ns over the same 0.26 us at tt.
   The C1 plate would be the better state to compare (loop-pullin-ripple).
-* The split's spur is an upper bound, because ten cycles from an imposed state keep
-  some pull-in.
+* The split's spur comes from the last 8 of ten transistor cycles, which start from an
+  imposed state and have not settled. It is not a bound and can understate the spur of
+  a settled loop. No settled run of the loop on transistors is among the project's
+  testbenches (review-w12-settled-cycles in signoff/pending).
 * model_error_pct compares the model with a settling run whose ring is the model's own
   table fit, so it checks the other blocks and the logic, not the ring.
 * The settling run's lock error leaves out the ring's and the divider's own coupling.

@@ -372,7 +372,7 @@ is not built yet names its open item in signoff/pending.
 
 The loop from reset, the split bench and the two missed rows were worked through again,
 and the transistor core was run from reset in the product's own sequence. The findings
-W1 to W12 are listed below. A finding whose cover is not built yet is named by its key in
+W1 to W13 are listed below. A finding whose cover is not built yet is named by its key in
 signoff/pending.
 
 .. list-table::
@@ -415,3 +415,9 @@ signoff/pending.
      - moderate
      - Not done yet.
      - ``review-w10-one-run``.
+   * - W13
+     - Start-up figures hold only with the supply up before bias_en, and spur figures
+       come from unsettled cycles.
+     - moderate
+     - Both stated so in the datasheet, README and logic comments.
+     - ``review-w6-start-sequence``, ``review-w12-settled-cycles``.

@@ -514,6 +514,15 @@ behavioural stand-ins.
      - Not changed. The ring's start after ldo_en was run with bias_en only 2 us before
        (120 ns at ss_cold), and the first count comes after the cold preset, 4.67 us or
        more after bias_en. BIAS_SETTLE's comment says so.
+   * - After a power-on in the product's order the ring started after LDO_START at tt
+       and at ss and sf, -40 C, and at ss and sf, -40 C the first coarse trial counted
+       with vctrl below vmid. The start figures of the datasheet did not hold.
+     - The window's reference settles later after a supply ramp, so vctrl is still
+       low when ldo_en rises. Every start deck had the supply up before bias_en, and
+       reif_osc_enable also held vctrl at vmid.
+     - Not fixed. The datasheet and the comments of reif_ctrl give the condition of
+       their start figures, and the start from a supply ramp is open
+       (review-w6-start-sequence).
 
 5 Closing the loop
 ------------------
@@ -744,6 +753,13 @@ events, so the mixed steps ran slower than the whole transistor loop.
        runs of the same deck the operating point converged by gmin stepping at ff and
        tt, and the ring's first edge came 1.3 to 1.4 ns into the run (597.85 MHz at ff,
        600.47 MHz at tt before the trim).
+
+   * - The reference spur of the split was given as an upper bound.
+     - It is read over the last 8 of ten transistor cycles that start from an imposed
+       state and have not settled. Longer whole-loop runs on transistors gave larger
+       50 MHz sidebands at ss and ff.
+     - The figures are marked as from unsettled cycles until a settled run of the
+       project's own gives them (review-w12-settled-cycles).
 
 6 Control logic (reif_ctrl)
 ---------------------------

@@ -8,10 +8,14 @@ module reif_ctrl #(
   // 46 to 73% of its current 2 us after bias_en and at 99% by 3.8 us, so the
   // ring start below was measured with the bias that young, and the first
   // count comes after the cold preset.
+  // The start figures hold with the supply up before bias_en. After a
+  // power-on the window's reference settles later, so the ring starts after
+  // LDO_START (tt, and ss and sf at -40 C) and at ss and sf, -40 C the first
+  // trial counts below vmid.
   parameter int BIAS_SETTLE   = 100,  // 2 us, orders ldo_en after bias_en, nbias 99% at 3.77 us at sf_cold
-  parameter int LDO_START     = 16,   // 0.32 us, ring start 117 ns at ss_cold, 120 ns with bias_en 2 us before
+  parameter int LDO_START     = 16,   // 0.32 us, ring start 117 ns at ss_cold, 120 ns with bias_en 2 us before (vctrl at vmid, supply up first)
   parameter int PRESET_SETTLE = 25,   // 0.5 us, vctrl to 2 mV in 223 ns for the worst step between taps (fs_hot)
-  parameter int PRESET_COLD   = 175,  // 3.5 us from bias settled, vmid to 2 mV 4.67 us after bias_en at ss
+  parameter int PRESET_COLD   = 175,  // 3.5 us from bias settled, vmid to 2 mV 4.67 us after bias_en at ss (supply up first)
   parameter int TRIAL_SETTLE  = 8,    // 0.16 us, regulator at a new ring load, 22 MHz pole at ss and 0.53 mA
   parameter int TRIAL_COUNT   = 32,
   parameter int GAIN_COUNT    = 64,

@@ -62,7 +62,7 @@ and the logic is `rtl/reif_ctrl.sv`.
 | bank_step_error | 1.59 | 1.52 | 1.54 | 3 or less | ns | model |
 | lock_time, stretch, worst N | 16.58 | 16.22 | 16.52 | 20 or less | us | model |
 | lock_typical, lock | 9.09 | 17.83 | 3.52 | 100 or less | ps | settling run from reset |
-| reference_spur | -66.6 | -70.3 | -62.8 | -32 or lower | dBc | extracted, transistor cycles |
+| reference_spur | -66.6 | -70.3 | -62.8 | -32 or lower | dBc | extracted, from 8 transistor cycles that had not settled |
 | power | 7.98 | | | 18 or less, tt | mW | extracted, transistor cycles |
 | model_agreement, worse of pull-in and step | 17.5 | 16.1 | 10.8 | 20 or less | % | model against the settling run |
 | logic_bench | 0 | | | 0 | checks | model and logic |
@@ -112,7 +112,8 @@ divided phase, with the ring's frequency and current from the corner's band tabl
 the simulator steps at the reference's pace. Ten reference cycles on transistors alone,
 the extracted ring included, then start from the settling run's end state and show 12
 output edges a cycle and the pump's correction of the right sign for a reference 100 ps
-late and early. Spur and power come from the last 8 cycles of the run on time.
+late and early. Spur and power come from the last 8 cycles of the run on time. Those
+cycles have not settled, so the spur figures can understate the spur of a settled loop.
 
 The model is compared with the settling run twice, from the codes, vctrl and C1 plate
 that the run had at the release. Over the pull-in, vctrl 1 ns before each reference edge
@@ -126,8 +127,9 @@ lock point in earlier runs), so it is not in CI. `make loop` runs it at tt in ma
 mode from vmid.
 
 The table gives the loop bench's figures from the same CI run. Every release was from
-vmid. The time is the bench's own, from its start with the other benches of the run
-on the machine.
+vmid. The reference_spur figures are from 8 transistor cycles that had not settled. The
+time is the bench's own, from its start with the other benches of the run on the
+machine.
 
 | Corner | release | lock asserted | lock_error | reference_spur | power | model_agreement, pull-in / step | time |
 |---|---|---|---|---|---|---|---|
