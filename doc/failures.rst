@@ -515,8 +515,10 @@ behavioural stand-ins.
        (120 ns at ss_cold), and the first count comes after the cold preset, 4.67 us or
        more after bias_en. BIAS_SETTLE's comment says so.
    * - After a power-on in the product's order the ring started after LDO_START at tt
-       and at ss and sf, -40 C, and at ss and sf, -40 C the first coarse trial counted
-       with vctrl below vmid. The start figures of the datasheet did not hold.
+       and at ss and sf, -40 C, where the first coarse trial also counted with vctrl
+       below vmid. The start figures of the datasheet did not hold. This was seen in
+       runs of the whole reif_core on transistors with the extracted ring from a 1 us
+       supply ramp, which are not kept as testbenches.
      - The window's reference settles later after a supply ramp, so vctrl is still
        low when ldo_en rises. Every start deck had the supply up before bias_en, and
        reif_osc_enable also held vctrl at vmid.
@@ -756,8 +758,9 @@ events, so the mixed steps ran slower than the whole transistor loop.
 
    * - The reference spur of the split was given as an upper bound.
      - It is read over the last 8 of ten transistor cycles that start from an imposed
-       state and have not settled. Longer whole-loop runs on transistors gave larger
-       50 MHz sidebands at ss and ff.
+       state and have not settled. Whole-loop runs on transistors read over the last
+       1 us of 3 us, which are not kept as testbenches, gave larger 50 MHz sidebands at
+       ss and ff.
      - The figures are marked as from unsettled cycles until a settled run of the
        project's own gives them (review-w12-settled-cycles).
 
